@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Post-processing of the event bench: reads event.raw and the netlist of the
+run, prints event.ok and the figures ('name = number'), one line each.
+
+Run by signoff after each run (SIGNOFF_DIR is the run's folder), or by hand:
+  python3 benches/event_post.py RUN_FOLDER
+A raw file or netlist that cannot be read exits non-zero and prints no figure.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import event, netlist, raw  # noqa: E402
+
+
+def main():
+    run = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    vq = float(os.environ.get("SIGNOFF_VQ", "5.0"))
+    data = raw.read_raw(os.path.join(run, "event.raw"))
+
+    def wave(name):
+        if name == "0":
+            return data["time"] * 0.0
+        for key in (name, f"v({name})"):
+            if key in data:
+                return data[key]
+        raise KeyError(f"node {name} not in event.raw")
+
+    def current(src):
+        for key in (f"i({src})", f"{src}#branch"):
+            if key in data:
+                return data[key]
+        raise KeyError(f"current of {src} not in event.raw")
+
+    w = {
+        "t": data["time"], "anode": wave("an"), "dout": wave("dout"), "rel": wave("rel"),
+        "gq": wave("xdut.gq"), "gr": wave("xdut.gr"), "vq": wave("vqp"), "vssq": wave("vssqp"),
+        "sense": wave("xdut.sense"), "iav": current("v.xspad.vav"),
+        "ivdd": -current("vvdd"), "ivq": -current("vvq"),
+    }
+    fig, photons, misses = event.analyse(w, vdd, vq, holdoff=2)
+
+    # every 5 V device of the run's netlist, flattened from the DUT instance
+    text = ""
+    for name in ("cells.spice", "run.sp"):
+        p = os.path.join(run, name)
+        if os.path.exists(p):
+            text += open(p).read() + "\n"
+    top = [ln.split() for ln in text.lower().splitlines() if ln.startswith("xdut ")]
+    if len(top) != 1:
+        raise SystemExit("event_post: the run's deck has no single xdut instance")
+    devs = netlist.devices_of(text, "xdut", top[0][1:-1], top[0][-1], "g5v0d10v5")
+    volts, dev, pair = event.stress(w, devs, wave)
+    fig["stress_v"] = volts
+
+    for k, p in enumerate(photons, 1):
+        for key, val in p.items():
+            if val is not None:
+                print(f"photon{k}_{key} = {val:.6g}")
+    print(f"note: {len(devs)} 5 V devices judged for stress; worst {dev} |V{pair}|")
+    for m in misses:
+        print(f"miss: {m}")
+    for key in ("ok", "quench_ns", "reset_ns", "charge_pc", "energy_pj", "sense_peak_v",
+                "stress_v", "overlap_ns"):
+        if key in fig:
+            print(f"{key} = {fig[key]:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+"""Measurement code of the ophis-quench benches (product code, tested in tests/)."""

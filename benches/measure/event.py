@@ -1,0 +1,152 @@
+"""Figures of the `event` bench (architecture, "Benches": event.ok and the
+per-photon figures), from waveforms already read from the raw file.
+
+Waveforms (dict of equal arrays): t; anode (the SPAD's anode, behind the
+bond wire); dout, rel (at the latch's pins); gq, gr (switch gates); vq, vssq
+(the chip's side of the bond wires); sense; iav (avalanche branch current);
+ivdd, ivq (currents delivered by the VDD and VQ supplies, positive out of
+the supply). Thresholds below are the specification's or the architecture's.
+"""
+import numpy as np
+
+from .wave import crossings, first_after, integral, window
+
+QUENCH_BAND = 0.3      # anode within 0.3 V of vq counts as quenched
+RESET_LEVEL = 0.25     # anode below 0.25 V counts as reset
+QUENCH_MAX = 4.0e-9    # quench-time limit
+RESET_MAX = 5.0e-9     # reset-time limit
+HELD_TOL = 5.0e-9      # held time within 5 ns of 5h ns
+QUIET = 10.0e-9        # DOUT low and anode reset for 10 ns before photons 1, 3
+PHOTON2_DOUT = 1.0e-9  # photon 2: DOUT within 1 ns of GR falling
+ONSET_CURRENT = 100e-6 # avalanche onset: branch current above I_latch
+# Overlap (F7) by each switch's own threshold. The smallest |Vth| that the
+# 5 V devices reach over the corners is taken, so the test is the stricter one.
+VTP_QSW = 0.6
+VTN_RSW = 0.5
+
+
+def onsets(t, iav):
+    return list(crossings(t, iav, ONSET_CURRENT, "rise"))
+
+
+def analyse(w, vdd, vq, holdoff):
+    """Return (figures, per_photon, misses). figures holds only what was
+    measured; misses lists every reason that event.ok is 0."""
+    t = w["t"]
+    misses = []
+    fig = {}
+    half = vdd / 2
+    on = onsets(t, w["iav"])
+    dout_up = list(crossings(t, w["dout"], half, "rise"))
+    rel_up = list(crossings(t, w["rel"], half, "rise"))
+    rel_dn = list(crossings(t, w["rel"], half, "fall"))
+    if not rel_dn:
+        misses.append("REL never fell: the front end never armed")
+        start = t[-1]
+    else:
+        start = rel_dn[0]
+    up_q = list(crossings(t, w["anode"], vq - QUENCH_BAND, "rise"))
+    dn_q = list(crossings(t, w["anode"], vq - QUENCH_BAND, "fall"))
+    dn_r = list(crossings(t, w["anode"], RESET_LEVEL, "fall"))
+    gr_dn = list(crossings(t, w["gr"], VTN_RSW, "fall"))
+
+    if len(on) != 3:
+        misses.append(f"{len(on)} avalanche onsets, not 3")
+    if len(dout_up) != 3:
+        misses.append(f"{len(dout_up)} DOUT rises, not 3")
+    rel_after = [x for x in rel_up if x > start]
+    if len(rel_after) != 3:
+        misses.append(f"{len(rel_after)} REL rises after start-up, not 3")
+
+    photons = []
+    for k, t0 in enumerate(on[:3]):
+        p = {"onset_ns": t0 * 1e9}
+        nxt = on[k + 1] if k + 1 < len(on) else t[-1]
+        if k == 1:
+            g = first_after(gr_dn, t0)
+            p["gr_fall_ns"] = None if g is None else g * 1e9
+            if g is None:
+                misses.append("photon 2: GR never fell")
+            else:
+                d = [x for x in dout_up if abs(x - g) <= PHOTON2_DOUT]
+                if len(d) != 1:
+                    misses.append(f"photon 2: {len(d)} DOUT rises within 1 ns of GR falling")
+                tq = first_after(up_q, g)
+                if tq is None or tq - g > QUENCH_MAX:
+                    misses.append("photon 2: anode not quenched within 4 ns of GR falling")
+                else:
+                    p["quench_after_gr_ns"] = (tq - g) * 1e9
+        tq = first_after(up_q, t0, nxt)
+        if tq is not None:
+            p["quench_ns"] = (tq - t0) * 1e9
+        rel = first_after(rel_up, t0, nxt)
+        if rel is not None:
+            p["release_ns"] = rel * 1e9
+            tr = first_after(dn_r, rel)
+            if tr is not None:
+                p["reset_ns"] = (tr - rel) * 1e9
+        if tq is not None:
+            td = first_after(dn_q, tq)
+            if td is not None:
+                p["held_ns"] = (td - tq) * 1e9
+        p["charge_pc"] = integral(t, w["iav"], max(t0 - 0.2e-9, t[0]), nxt) * 1e12
+        if k in (0, 2):
+            if "quench_ns" not in p or p["quench_ns"] > QUENCH_MAX * 1e9:
+                misses.append(f"photon {k + 1}: not quenched within 4 ns")
+            if "reset_ns" not in p or p["reset_ns"] > RESET_MAX * 1e9:
+                misses.append(f"photon {k + 1}: not reset below 0.25 V within 5 ns of release")
+            lo = t0 - QUIET
+            if lo < start:
+                misses.append(f"photon {k + 1}: less than 10 ns armed before it")
+            else:
+                if np.max(window(t, w["dout"], lo, t0)) >= half:
+                    misses.append(f"photon {k + 1}: DOUT high in the 10 ns before it")
+                if np.max(window(t, w["anode"], lo, t0)) >= RESET_LEVEL:
+                    misses.append(f"photon {k + 1}: anode not below 0.25 V in the 10 ns before it")
+        h = max(holdoff, 1) * 5.0
+        if "held_ns" not in p or abs(p["held_ns"] - h) > HELD_TOL * 1e9:
+            misses.append(f"photon {k + 1}: held time not within 5 ns of {h:g} ns")
+        photons.append(p)
+
+    # break-before-make (F7): never both switches past their own thresholds
+    both = ((w["vq"] - w["gq"]) > VTP_QSW) & ((w["gr"] - w["vssq"]) > VTN_RSW)
+    both &= t > start
+    fig["overlap_ns"] = float(np.sum(np.diff(t)[both[:-1]])) * 1e9
+    if fig["overlap_ns"] > 0:
+        misses.append(f"switches overlap for {fig['overlap_ns']:.3g} ns")
+
+    measured = [p for k, p in enumerate(photons) if k in (0, 2)]
+    if len(measured) == 2 and all("quench_ns" in p for p in measured):
+        fig["quench_ns"] = max(p["quench_ns"] for p in measured)
+    rs = [p["reset_ns"] for p in photons if "reset_ns" in p]
+    if len(photons) == 3 and len(rs) == 3:
+        fig["reset_ns"] = max(rs)
+    if len(measured) == 2:
+        fig["charge_pc"] = max(p["charge_pc"] for p in measured)
+    if on and rel_dn:
+        end = on[1] - 0.1e-9 if len(on) > 1 else on[0] + 20e-9
+        e = integral(t, vdd * w["ivdd"] + vq * w["ivq"], on[0] - 1e-9, end)
+        fig["energy_pj"] = e * 1e12
+        fig["sense_peak_v"] = float(np.max(w["sense"][t > start]))
+    fig["ok"] = 0 if misses else 1
+    return fig, photons, misses
+
+
+def stress(w, devices, node_wave):
+    """Largest |Vgs|, |Vgd|, |Vgb| over the run on the given MOS devices.
+
+    devices: [(name, model, [d, g, s, b])]; node_wave(name) returns the
+    waveform of a flat node ('0' is ground). Returns (volts, device, pair).
+    """
+    if not devices:
+        raise ValueError("no devices to judge for stress")
+    worst = (-1.0, None, None)
+    for name, _model, nodes in devices:
+        if len(nodes) != 4:
+            raise ValueError(f"{name}: {len(nodes)} terminals, a MOS has 4")
+        d, g, s, b = (node_wave(n) for n in nodes)
+        for pair, other in (("gs", s), ("gd", d), ("gb", b)):
+            v = float(np.max(np.abs(g - other)))
+            if v > worst[0]:
+                worst = (v, name, pair)
+    return worst

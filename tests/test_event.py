@@ -1,0 +1,150 @@
+"""Known-answer tests of the event figures on synthetic waveforms."""
+import numpy as np
+import pytest
+
+from measure import event, netlist
+
+VDD, VQ = 1.8, 5.0
+T = np.arange(0, 140e-9, 5e-12)
+NS = 1e-9
+
+
+def pwl(points):
+    ts, vs = zip(*points)
+    return np.interp(T, np.array(ts) * NS, vs)
+
+
+def build(q1=2.0, q3=2.5, rst=1.0, photons=3, overlap=False, dout_extra=False):
+    """Three events: onsets 50, 64 (in photon 1's RESET), 105 ns.
+    q1, q3: onset to anode at VQ (linear ramp); rst: anode fall time."""
+    on = [50.0, 64.0, 105.0][:photons]
+    rel_up = [61.0, 80.0, 116.0]
+    gr_fall_2 = 67.0
+    rel = [(0, 1.8), (30, 1.8), (30.1, 0)]
+    for r in rel_up:
+        rel += [(r, 0), (r + 0.1, 1.8), (r + 5, 1.8), (r + 5.1, 0)]
+    anode = [(0, 0), (50, 0), (50 + q1, VQ), (61.5, VQ), (61.5 + rst, 0)]
+    anode += [(gr_fall_2, 0), (gr_fall_2 + 2, VQ), (80.5, VQ), (80.5 + rst, 0)]
+    anode += [(105, 0), (105 + q3, VQ), (116.5, VQ), (116.5 + rst, 0), (140, 0)]
+    dout = [(0, 0)]
+    for a, b in ((51.5, 61.5), (67.5, 80.5), (106.5, 116.5)):
+        dout += [(a, 0), (a + 0.1, 1.8), (b, 1.8), (b + 0.1, 0)]
+    if dout_extra:
+        dout += [(125, 0), (125.1, 1.8), (126, 1.8), (126.1, 0)]
+    dout += [(140, 0)]
+    gr = [(0, 0), (25, 0), (25.1, 5), (30, 5), (30.1, 0)]
+    for r in rel_up:
+        g_on = r + 1.0 if not overlap else r - 0.5
+        g_off = gr_fall_2 if r == 61.0 else r + 6
+        gr += [(g_on, 0), (g_on + 0.1, 5), (g_off - 0.1, 5), (g_off, 0)]
+    gr += [(140, 0)]
+    gq = [(0, 0), (25, 0), (25.1, VQ)]
+    for a, b in ((50.5, 61.5), (67.2, 80.5), (105.5, 116.5)):
+        gq += [(a, VQ), (a + 0.1, 0), (b, 0), (b + 0.1, VQ)]
+    gq += [(140, VQ)]
+    iav = np.zeros_like(T)
+    for a, b in ((on[0], on[0] + 1.0), (64.0, gr_fall_2 + 0.5), (105.0, 106.0))[:photons]:
+        iav[(T >= a * NS) & (T < b * NS)] = 2e-3
+    ivq = np.where((T >= 50 * NS) & (T < 52 * NS), 1e-3, 0.0)
+    return {
+        "t": T, "anode": pwl(anode), "dout": pwl(dout), "rel": pwl(rel), "gr": pwl(gr),
+        "gq": pwl(gq), "vq": np.full_like(T, VQ), "vssq": np.zeros_like(T),
+        "sense": np.where(pwl(anode) > 1, 1.0, 0.0), "iav": iav,
+        "ivdd": np.zeros_like(T), "ivq": ivq,
+    }
+
+
+def test_known_figures():
+    fig, ph, misses = event.analyse(build(q1=2.0, q3=2.5), VDD, VQ, holdoff=2)
+    assert misses == []
+    assert fig["ok"] == 1
+    # anode crosses VQ - 0.3 at 4.7/5 of its ramp
+    assert fig["quench_ns"] == pytest.approx(2.5 * 0.94, abs=0.01)
+    assert ph[0]["quench_ns"] == pytest.approx(2.0 * 0.94, abs=0.01)
+    # release at REL's 50 % point (r + 0.05); anode falls 5 -> 0.25 V at 0.95 of 1 ns after r + 0.5
+    assert fig["reset_ns"] == pytest.approx(0.5 - 0.05 + 0.95, abs=0.01)
+    assert fig["charge_pc"] == pytest.approx(2.0, rel=0.01)
+    assert fig["energy_pj"] == pytest.approx(10.0, rel=0.01)
+    assert fig["sense_peak_v"] == pytest.approx(1.0)
+    assert fig["overlap_ns"] == 0
+
+
+@pytest.mark.parametrize("q1,q3", [(3.0, 1.5), (1.5, 3.0)])
+def test_worst_photon_in_both_orders(q1, q3):
+    fig, _, _ = event.analyse(build(q1=q1, q3=q3), VDD, VQ, holdoff=2)
+    assert fig["quench_ns"] == pytest.approx(3.0 * 0.94, abs=0.01)
+
+
+def test_slow_quench_fails_ok():
+    fig, _, misses = event.analyse(build(q1=4.5), VDD, VQ, holdoff=2)
+    assert fig["ok"] == 0
+    assert any("photon 1: not quenched" in m for m in misses)
+
+
+def test_missing_photon_fails_ok():
+    fig, _, misses = event.analyse(build(photons=2), VDD, VQ, holdoff=2)
+    assert fig["ok"] == 0
+    assert "quench_ns" not in fig
+
+
+def test_extra_dout_and_overlap_fail_ok():
+    fig, _, misses = event.analyse(build(dout_extra=True), VDD, VQ, holdoff=2)
+    assert fig["ok"] == 0 and any("DOUT rises" in m for m in misses)
+    fig, _, misses = event.analyse(build(overlap=True), VDD, VQ, holdoff=2)
+    assert fig["ok"] == 0 and fig["overlap_ns"] > 0.4
+
+
+def test_inverted_dout_fails_ok():
+    w = build()
+    w["dout"] = 1.8 - w["dout"]
+    fig, _, _ = event.analyse(w, VDD, VQ, holdoff=2)
+    assert fig["ok"] == 0
+
+
+def test_missing_waveform_fails():
+    w = build()
+    del w["gr"]
+    with pytest.raises(KeyError):
+        event.analyse(w, VDD, VQ, holdoff=2)
+
+
+def test_stress_known_and_both_orders():
+    t = np.zeros(3)
+    waves = {"g1": np.array([0, 5.2, 0.0]), "s1": t, "d1": np.array([0, 0.5, 0]), "b1": t,
+             "g2": np.array([0, 1.0, 0.0]), "s2": np.array([0, 4.0, 0]), "d2": t,
+             "b2": np.array([0, 6.0, 0.0])}
+    devs = [("x.a", "nfet_g5v0d10v5", ["d1", "g1", "s1", "b1"]),
+            ("x.b", "pfet_g5v0d10v5", ["d2", "g2", "s2", "b2"])]
+    for order in (devs, devs[::-1]):
+        v, name, pair = event.stress(None, order, waves.__getitem__)
+        assert (v, name, pair) == (pytest.approx(5.2), "x.a", "gs")
+    with pytest.raises(ValueError):
+        event.stress(None, [], waves.__getitem__)
+
+
+NET = """
+.subckt inv A Y VDD VSS
+XM1 Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1
++ nf=1
+XM2 Y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1
+.ends
+.subckt top IN OUT VDD VSS
+x1 IN mid VDD VSS inv
+x2 mid OUT VDD VSS inv
+.ends
+"""
+
+
+def test_netlist_flatten_known():
+    devs = netlist.devices_of(NET, "xdut", ["a", "y", "vdd", "0"], "top", "g5v0d10v5")
+    assert devs == [
+        ("xdut.x1.xm1", "sky130_fd_pr__nfet_g5v0d10v5", ["xdut.mid", "a", "0", "0"]),
+        ("xdut.x2.xm1", "sky130_fd_pr__nfet_g5v0d10v5", ["y", "xdut.mid", "0", "0"]),
+    ]
+
+
+def test_netlist_garbled_fails():
+    with pytest.raises(netlist.NetlistError):
+        netlist.parse_subckts(".subckt a x y\nx1 x y b\n")
+    with pytest.raises(netlist.NetlistError):
+        netlist.flatten(netlist.parse_subckts(NET), "x", ["a"], "top")
