@@ -124,8 +124,8 @@ def test_stress_known_and_both_orders():
 
 NET = """
 .subckt inv A Y VDD VSS
-XM1 Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1
-+ nf=1
+XM1 Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ nf=1 as = {W * 0.29}
 XM2 Y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1
 .ends
 .subckt top IN OUT VDD VSS

@@ -47,7 +47,14 @@ def parse_subckts(text):
             subs[cur[0]] = (cur[1], cur[2])
             cur = None
         elif cur is not None and tok[0].startswith("x"):
-            words = [t for t in re.sub(r"\s*=\s*", "=", low).split() if "=" not in t]
+            # drop quoted and braced parameter values (they may hold spaces),
+            # then the nodes and the model are the words before the first '='
+            bare = re.sub(r"'[^']*'|\"[^\"]*\"|\{[^}]*\}", "v", low)
+            words = []
+            for t in re.sub(r"\s*=\s*", "=", bare).split():
+                if "=" in t:
+                    break
+                words.append(t)
             if len(words) < 3:
                 raise NetlistError(f"instance line unreadable: {line}")
             cur[2].append((words[0], words[1:-1], words[-1]))

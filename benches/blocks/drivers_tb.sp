@@ -1,0 +1,307 @@
+drivers_tb: lshift x2 + qdrive + rdrive + decap, quench / release / held reset / three short RESETs
+* Dev bench (helper "drivers"). Run: cd benches/blocks && ngspice -b drivers_tb.sp
+* Sequence: VQ ramps 1-11 ns (requests low, armed); 20 ns quench request -> QSW on;
+* 40 ns release: quench request off and reset request on together -> QSW off, then RSW on;
+* reset request held 100 ns -> the one-shot ends RSW; 160/185/210 ns: three 20 ns RESETs 5 ns apart.
+* Figures (.meas in seconds unless the name says _ns, _v, _ohm, _ua):
+*  lsq_/lsr_*: lshift IN (VDD/2) -> OUT/OUTB (VQ/2); lshift_max_ns the worst of the eight
+*  qd_in_gq_on/off: qdrive IN -> GQ (quench / release edge); rd_in_gr_on/off: rdrive IN -> GR
+*  anode_rise: 10 % VQ -> VQ - 0.3 V; anode_fall: VQ - 0.25 V -> 0.25 V (chip side; _pad = SPAD side)
+*  overshoot_*_v: anode max during quench minus VQ; overlap_v: max over t of
+*  min(VQ - GQ - |Vtp|, GR - VSSQ - Vtn), > 0 is overlap; shoot_ua: max of min(|I_QSW|, |I_RSW|)
+*  oneshot_on: GR on-time with the reset request held; rst1-3_on: GR on-time of the 20 ns RESETs;
+*  os_recover: RESET end -> C1 below 0.05 V; stress_v: max |Vgs|,|Vgd|,|Vgb| of every 5 V device from 15 ns
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../build/xschem/lshift.spice
+.include ../../build/xschem/qdrive.spice
+.include ../../build/xschem/rdrive.spice
+.include ../../build/xschem/decap.spice
+.param vdd=1.8 vq=5.0
+.temp 27
+.option num_threads=1
+.option method=gear
+
+* ---- supplies: VDD ideal; VQ and VSSQ through 1 nH + 0.1 Ohm bond wires; VQ ramps up over 10 ns
+* (the ramp end rings the bond wire against the decap: a bench artifact, so stress is taken from 15 ns on)
+Vdd vdd 0 {vdd}
+Vq vqx 0 pwl(0 0 1n 0 11n {vq})
+Lq vqx vq1 1n
+Rq vq1 vq 0.1
+Lg vssq vg1 1n
+Rg vg1 0 0.1
+
+* ---- bench logic sources (100 ps edges, 1 kOhm) into real 1.8 V inverters
+* quench request: on 20 ns, off 40 ns (release)
+Vqr qsrc 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0)
+* reset request: on at release (40 ns) held 100 ns; then three 20 ns RESETs with 5 ns gaps
+Vrr rsrc 0 pwl(0 0 40n 0 40.1n {vdd} 140n {vdd} 140.1n 0
++ 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0
++ 185n 0 185.1n {vdd} 205n {vdd} 205.1n 0
++ 210n 0 210.1n {vdd} 230n {vdd} 230.1n 0)
+Rqs qsrc qa 1k
+Rrs rsrc ra 1k
+* qa -> QINB -> QIN ; ra -> RINB -> RIN (latch-like output inverters)
+Xq1n qinb qa 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+Xq1p qinb qa vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+Xq2n qin qinb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+Xq2p qin qinb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+Xr1n rinb ra 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+Xr1p rinb ra vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+Xr2n rin rinb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+Xr2p rin rinb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
+* ---- the blocks (leaf VSS = VSSQ, VSUB = substrate = bench ground)
+Xlq qin qinb lqo lqob vdd vq vssq 0 lshift
+Xlr rin rinb lro lrob vdd vq vssq 0 lshift
+Xqd lqob gr gq anode vq vssq 0 qdrive
+Xrd lro gq gr anode vq vssq 0 rdrive
+Xdc vq vdd 0 vssq decap
+
+
+* ---- switch resistances: copies of qdrive and rdrive with the switch held on, anode 0.1 V from its rail
+* (on an ideal VQ copy; read 10 ns after the enable edges, well inside the one-shot)
+Vqi vqi 0 pwl(0 0 1n 0 11n {vq})
+Vqen qen 0 pwl(0 0 15n 0 15.1n {vq})
+Vqin qinx 0 pwl(0 0 1n 0 11n {vq} 15n {vq} 15.1n 0)
+Xqr qinx 0 gqx aq vqi 0 0 qdrive
+Vaq aq vqi -0.1
+Xrr qen vqi grx ar vqi 0 0 rdrive
+Var ar 0 0.1
+
+* ---- anode: chip side holds the rest (sense cascode drain, ~0.1 pF); SPAD 1 pF + pad 0.25 pF behind 1 nH + 0.1 Ohm
+Csense anode 0 0.1p
+La anode a1 1n
+Ra a1 apad 0.1
+Cspad apad 0 1p
+Cpad apad 0 0.25p
+Rbleed apad 0 10Meg
+
+.save v(vdd) v(vqx) v(vq) v(vssq) v(qin) v(rin) v(qinb) v(rinb) v(lqo) v(lqob) v(lro) v(lrob) v(gq) v(gr) v(anode) v(apad)
++ i(Vaq) i(Var) v(xqd.x) v(xqd.y) v(xrd.z) v(xrd.vc) v(xrd.osok) v(xrd.inbo) v(xrd.rt) v(xrd.n1) v(xrd.n2) i(Vq)
++ @m.xqd.xmqsw.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xrd.xmrsw.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xqd.xmqsw.msky130_fd_pr__pfet_g5v0d10v5[vth] @m.xrd.xmrsw.msky130_fd_pr__nfet_g5v0d10v5[vth]
+
+* ---- lshift delays, IN (VDD/2) -> OUT/OUTB (VQ/2), both edges, both instances
+.meas tran lsq_out_r trig v(qin) val={vdd/2} rise=1 td=15n targ v(lqo) val={vq/2} rise=1 td=15n
+.meas tran lsq_outb_f trig v(qin) val={vdd/2} rise=1 td=15n targ v(lqob) val={vq/2} fall=1 td=15n
+.meas tran lsq_out_f trig v(qin) val={vdd/2} fall=1 td=15n targ v(lqo) val={vq/2} fall=1 td=15n
+.meas tran lsq_outb_r trig v(qin) val={vdd/2} fall=1 td=15n targ v(lqob) val={vq/2} rise=1 td=15n
+.meas tran lsr_out_r trig v(rin) val={vdd/2} rise=1 td=15n targ v(lro) val={vq/2} rise=1 td=15n
+.meas tran lsr_outb_f trig v(rin) val={vdd/2} rise=1 td=15n targ v(lrob) val={vq/2} fall=1 td=15n
+.meas tran lsr_out_f trig v(rin) val={vdd/2} fall=1 td=15n targ v(lro) val={vq/2} fall=1 td=15n
+.meas tran lsr_outb_r trig v(rin) val={vdd/2} fall=1 td=15n targ v(lrob) val={vq/2} rise=1 td=15n
+* ---- qdrive: IN (lshift_q.OUTB, VQ/2) -> GQ (VQ/2): quench edge (GQ falls) and release edge (GQ rises)
+.meas tran qd_in_gq_on trig v(lqob) val={vq/2} fall=1 td=15n targ v(gq) val={vq/2} fall=1 td=15n
+.meas tran qd_in_gq_off trig v(lqob) val={vq/2} rise=1 td=15n targ v(gq) val={vq/2} rise=1 td=15n
+* ---- rdrive: IN (lshift_r.OUT, VQ/2) -> GR (VQ/2): release edge (waits for GQ), and IN falling -> GR falling
+.meas tran rd_in_gr_on trig v(lro) val={vq/2} rise=1 td=15n targ v(gr) val={vq/2} rise=1 td=15n
+.meas tran rd_in_gr_off trig v(lro) val={vq/2} fall=2 td=15n targ v(gr) val={vq/2} fall=2 td=15n
+* ---- whole paths from the 1.8 V requests
+.meas tran qin_to_gq trig v(qin) val={vdd/2} rise=1 td=15n targ v(gq) val={vq/2} fall=1 td=15n
+.meas tran rin_to_gr trig v(rin) val={vdd/2} rise=1 td=15n targ v(gr) val={vq/2} rise=1 td=15n
+* ---- anode rise 10 % -> VQ - 0.3 V and fall VQ - 0.25 V -> 0.25 V (chip side); reset from RIN
+.meas tran anode_rise trig v(anode) val={0.1*vq} rise=1 td=15n targ v(anode) val={vq-0.3} rise=1 td=15n
+.meas tran anode_rise_pad trig v(apad) val={0.1*vq} rise=1 td=15n targ v(apad) val={vq-0.3} rise=1 td=15n
+.meas tran anode_fall trig v(anode) val={vq-0.25} fall=1 td=38n targ v(anode) val=0.25 fall=1 td=38n
+.meas tran anode_fall_pad trig v(apad) val={vq-0.25} fall=1 td=38n targ v(apad) val=0.25 fall=1 td=38n
+.meas tran rin_to_anode_low trig v(rin) val={vdd/2} rise=1 td=15n targ v(apad) val=0.25 fall=1 td=38n
+.meas tran anode_max max v(anode) from=20n to=40n
+.meas tran apad_max max v(apad) from=20n to=40n
+.meas tran apad_min min v(apad) from=40n to=60n
+.meas tran anode_min min v(anode) from=40n to=60n
+.meas tran gr_bump_quench max v(gr) from=20n to=40n
+.meas tran osok_min min v(xrd.osok) from=15n to=240n
+.meas tran vq_max max v(vq) from=15n to=240n
+.meas tran vq_min min v(vq) from=15n to=240n
+* ---- one-shot: GR on-time while the reset request is held 100 ns; three 20 ns RESETs 5 ns apart
+.meas tran oneshot_on trig v(gr) val={vq/2} rise=1 td=38n targ v(gr) val={vq/2} fall=1 td=38n
+.meas tran rst1_on trig v(gr) val={vq/2} rise=1 td=150n targ v(gr) val={vq/2} fall=1 td=150n
+.meas tran rst2_on trig v(gr) val={vq/2} rise=1 td=183n targ v(gr) val={vq/2} fall=1 td=183n
+.meas tran rst3_on trig v(gr) val={vq/2} rise=1 td=208n targ v(gr) val={vq/2} fall=1 td=208n
+.meas tran vc_at_rst2 find v(xrd.vc) at=185n
+.meas tran vc_at_rst3 find v(xrd.vc) at=210n
+.meas tran vc_peak_rst1 max v(xrd.vc) from=160n to=182n
+.meas tran os_recover trig v(rin) val={vdd/2} fall=1 td=175n targ v(xrd.vc) val=0.05 fall=1 td=180n
+
+.control
+set num_threads=1
+tran 10p 240n
+let vtp = abs(mean(@m.xqd.xmqsw.msky130_fd_pr__pfet_g5v0d10v5[vth]))
+let vtn = mean(@m.xrd.xmrsw.msky130_fd_pr__nfet_g5v0d10v5[vth])
+* overlap: both switches driven past their own thresholds at once; figure = max over t of min(VQ-GQ-|Vtp|, GR-Vtn) (> 0 is overlap)
+let oq = v(vq) - v(gq) - vtp
+let orr = v(gr) - v(vssq) - vtn
+let omin = (oq + orr - abs(oq - orr)) / 2
+let overlap_v = vecmax(omin)
+* shoot-through: current through both switches at once
+let iqs = abs(@m.xqd.xmqsw.msky130_fd_pr__pfet_g5v0d10v5[id])
+let irs = abs(@m.xrd.xmrsw.msky130_fd_pr__nfet_g5v0d10v5[id])
+let ishoot = (iqs + irs - abs(iqs - irs)) / 2
+let shoot_ua = vecmax(ishoot) * 1e6
+* stress: |Vgs|, |Vgd|, |Vgb| of every 5 V device (gate node against each other terminal), from 15 ns on
+let win = time gt 15n
+let m1 = vecmax(abs(v(gq) - v(vq)) * win)
+let m2 = vecmax(abs(v(gq) - v(anode)) * win)
+let m3 = vecmax(abs(v(gr) - v(anode)) * win)
+let m4 = vecmax(abs(v(gr) - v(vssq)) * win)
+let m5 = vecmax(abs(v(gr)) * win)
+let m6 = vecmax(abs(v(gr) - v(vq)) * win)
+let m7 = vecmax(abs(v(lqo) - v(vq)) * win)
+let m8 = vecmax(abs(v(lqo) - v(lqob)) * win)
+let m9 = vecmax(abs(v(lro) - v(vq)) * win)
+let m10 = vecmax(abs(v(lro) - v(lrob)) * win)
+let m11 = vecmax(abs(v(lqob) - v(vq)) * win)
+let m12 = vecmax(abs(v(lrob) - v(vq)) * win)
+let m13 = vecmax(abs(v(lqob) - v(vssq)) * win)
+let m14 = vecmax(abs(v(lqob)) * win)
+let m15 = vecmax(abs(v(lqob) - v(xqd.x)) * win)
+let m16 = vecmax(abs(v(lqob) - v(xqd.y)) * win)
+let m17 = vecmax(abs(v(gr) - v(xqd.y)) * win)
+let m18 = vecmax(abs(v(gr) - v(xqd.x)) * win)
+let m19 = vecmax(abs(v(xqd.x) - v(vq)) * win)
+let m20 = vecmax(abs(v(xqd.x) - v(gq)) * win)
+let m21 = vecmax(abs(v(xqd.x) - v(vssq)) * win)
+let m22 = vecmax(abs(v(xqd.x)) * win)
+let m23 = vecmax(abs(v(lro) - v(xrd.inbo)) * win)
+let m24 = vecmax(abs(v(lro) - v(vssq)) * win)
+let m25 = vecmax(abs(v(lro)) * win)
+let m26 = vecmax(abs(v(lro) - v(xrd.z)) * win)
+let m27 = vecmax(abs(v(lro) - v(xrd.n1)) * win)
+let m28 = vecmax(abs(v(lro) - v(xrd.n2)) * win)
+let m29 = vecmax(abs(v(xrd.inbo) - v(vq)) * win)
+let m30 = vecmax(abs(v(xrd.inbo) - v(xrd.rt)) * win)
+let m31 = vecmax(abs(v(xrd.inbo) - v(xrd.vc)) * win)
+let m32 = vecmax(abs(v(xrd.inbo) - v(vssq)) * win)
+let m33 = vecmax(abs(v(xrd.inbo)) * win)
+let m34 = vecmax(abs(v(xrd.vc) - v(vq)) * win)
+let m35 = vecmax(abs(v(xrd.vc) - v(xrd.osok)) * win)
+let m36 = vecmax(abs(v(xrd.vc) - v(vssq)) * win)
+let m37 = vecmax(abs(v(xrd.vc)) * win)
+let m38 = vecmax(abs(v(gq) - v(xrd.z)) * win)
+let m39 = vecmax(abs(v(gq) - v(xrd.n1)) * win)
+let m40 = vecmax(abs(v(gq)) * win)
+let m41 = vecmax(abs(v(xrd.osok) - v(vq)) * win)
+let m42 = vecmax(abs(v(xrd.osok) - v(xrd.z)) * win)
+let m43 = vecmax(abs(v(xrd.osok) - v(xrd.n2)) * win)
+let m44 = vecmax(abs(v(xrd.osok) - v(vssq)) * win)
+let m45 = vecmax(abs(v(xrd.osok)) * win)
+let m46 = vecmax(abs(v(xrd.z) - v(vq)) * win)
+let m47 = vecmax(abs(v(xrd.z) - v(gr)) * win)
+let m48 = vecmax(abs(v(xrd.z) - v(vssq)) * win)
+let m49 = vecmax(abs(v(xrd.z)) * win)
+let m50 = vecmax(abs(v(lqo) - v(vssq)) * win)
+let m51 = vecmax(abs(v(lrob) - v(vssq)) * win)
+let m52 = vecmax(abs(v(lqo)) * win)
+let m53 = vecmax(abs(v(lrob)) * win)
+let m54 = vecmax(abs(v(qin) - v(lqob)) * win)
+let m55 = vecmax(abs(v(qinb) - v(lqo)) * win)
+let m56 = vecmax(abs(v(rin) - v(lrob)) * win)
+let m57 = vecmax(abs(v(rinb) - v(lro)) * win)
+let m58 = vecmax(abs(v(lro) - v(vq)) * win)
+let allm = vector(58)
+let allm[0] = m1
+let allm[1] = m2
+let allm[2] = m3
+let allm[3] = m4
+let allm[4] = m5
+let allm[5] = m6
+let allm[6] = m7
+let allm[7] = m8
+let allm[8] = m9
+let allm[9] = m10
+let allm[10] = m11
+let allm[11] = m12
+let allm[12] = m13
+let allm[13] = m14
+let allm[14] = m15
+let allm[15] = m16
+let allm[16] = m17
+let allm[17] = m18
+let allm[18] = m19
+let allm[19] = m20
+let allm[20] = m21
+let allm[21] = m22
+let allm[22] = m23
+let allm[23] = m24
+let allm[24] = m25
+let allm[25] = m26
+let allm[26] = m27
+let allm[27] = m28
+let allm[28] = m29
+let allm[29] = m30
+let allm[30] = m31
+let allm[31] = m32
+let allm[32] = m33
+let allm[33] = m34
+let allm[34] = m35
+let allm[35] = m36
+let allm[36] = m37
+let allm[37] = m38
+let allm[38] = m39
+let allm[39] = m40
+let allm[40] = m41
+let allm[41] = m42
+let allm[42] = m43
+let allm[43] = m44
+let allm[44] = m45
+let allm[45] = m46
+let allm[46] = m47
+let allm[47] = m48
+let allm[48] = m49
+let allm[49] = m50
+let allm[50] = m51
+let allm[51] = m52
+let allm[52] = m53
+let allm[53] = m54
+let allm[54] = m55
+let allm[55] = m56
+let allm[56] = m57
+let allm[57] = m58
+let stress_v = vecmax(allm)
+* worst lshift delay over both instances and both edges (control-side copies of the lsq_/lsr_ measures)
+let hd = vecmax(v(vdd)) / 2
+let hq = vecmax(v(vqx)) / 2
+meas tran k1 trig v(qin) val=$&hd rise=1 td=15n targ v(lqo) val=$&hq rise=1 td=15n
+meas tran k2 trig v(qin) val=$&hd rise=1 td=15n targ v(lqob) val=$&hq fall=1 td=15n
+meas tran k3 trig v(qin) val=$&hd fall=1 td=15n targ v(lqo) val=$&hq fall=1 td=15n
+meas tran k4 trig v(qin) val=$&hd fall=1 td=15n targ v(lqob) val=$&hq rise=1 td=15n
+meas tran k5 trig v(rin) val=$&hd rise=1 td=15n targ v(lro) val=$&hq rise=1 td=15n
+meas tran k6 trig v(rin) val=$&hd rise=1 td=15n targ v(lrob) val=$&hq fall=1 td=15n
+meas tran k7 trig v(rin) val=$&hd fall=1 td=15n targ v(lro) val=$&hq fall=1 td=15n
+meas tran k8 trig v(rin) val=$&hd fall=1 td=15n targ v(lrob) val=$&hq rise=1 td=15n
+let kk = vector(8) * 0
+let kk[0] = k1
+let kk[1] = k2
+let kk[2] = k3
+let kk[3] = k4
+let kk[4] = k5
+let kk[5] = k6
+let kk[6] = k7
+let kk[7] = k8
+let lshift_max_ns = vecmax(kk) * 1e9
+echo "lshift_max_ns = $&lshift_max_ns"
+meas tran iqsw find i(Vaq) at=25n
+meas tran irsw find i(Var) at=25n
+let qsw_ohm = 0.1 / abs(iqsw)
+let rsw_ohm = 0.1 / abs(irsw)
+meas tran apx max v(apad) from=20n to=40n
+meas tran anx max v(anode) from=20n to=40n
+let overshoot_pad_v = apx - vecmax(v(vqx))
+let overshoot_anode_v = anx - vecmax(v(vqx))
+echo "overshoot_pad_v = $&overshoot_pad_v"
+echo "overshoot_anode_v = $&overshoot_anode_v"
+meas tran iqidle avg i(Vq) from=235n to=240n
+let iq_idle_ua = abs(iqidle) * 1e6
+echo "iq_idle_ua = $&iq_idle_ua"
+echo "qsw_ohm = $&qsw_ohm"
+echo "rsw_ohm = $&rsw_ohm"
+echo "vtn = $&vtn"
+echo "vtp = $&vtp"
+echo "overlap_v = $&overlap_v"
+echo "shoot_ua = $&shoot_ua"
+echo "stress_v = $&stress_v"
+echo "stress_anode_qsw_v = $&m2"
+echo "stress_anode_rsw_v = $&m3"
+echo "stress_rail_v = $&m1"
+.endc
+.end

@@ -1,0 +1,50 @@
+"""Figures of the holdoff bench: the time the anode is held within 0.3 V of
+VQ after each photon, grouped by hold-off code; for each code the photon
+whose held time lies farthest from 5h ns is the figure (architecture,
+"Benches": holdoff)."""
+import numpy as np
+
+from .wave import crossings, first_after
+
+QUENCH_BAND = 0.3
+ONSET_CURRENT = 100e-6
+
+
+def held_times(t, anode, iav, vq):
+    """[(onset, held)] for every avalanche onset; held is None where the
+    anode never reached or never left the band."""
+    on = crossings(t, iav, ONSET_CURRENT, "rise")
+    up = crossings(t, anode, vq - QUENCH_BAND, "rise")
+    dn = crossings(t, anode, vq - QUENCH_BAND, "fall")
+    out = []
+    for k, t0 in enumerate(on):
+        nxt = on[k + 1] if k + 1 < len(on) else np.inf
+        a = first_after(up, t0, nxt)
+        b = first_after(dn, a, nxt) if a is not None else None
+        out.append((t0, None if b is None else b - a))
+    return out
+
+
+def worst_per_code(held, codes, per_code):
+    """codes: the hold-off code of each group of per_code photons, in order.
+    Returns {code: (held_ns farthest from 5h, index)}; a code whose group is
+    incomplete or has a photon without a held time is left out."""
+    if len(held) != len(codes) * per_code:
+        raise ValueError(f"{len(held)} photons for {len(codes)} codes of {per_code}")
+    out = {}
+    for g, code in enumerate(codes):
+        group = held[g * per_code:(g + 1) * per_code]
+        if any(h is None for _, h in group):
+            continue
+        target = 5.0 * max(code, 1)
+        vals = [h * 1e9 for _, h in group]
+        k = int(np.argmax([abs(v - target) for v in vals]))
+        out[code] = (vals[k], g * per_code + k)
+    return out
+
+
+def edge_distance(times, period, falling_at):
+    """Distance of each time to the nearest falling clock edge (edges at
+    falling_at + n * period)."""
+    ph = (np.asarray(times) - falling_at) % period
+    return np.minimum(ph, period - ph)

@@ -1,0 +1,383 @@
+// Self-checking bench for rtl/quench_timer.sv (Icarus, -g2012).
+// Prints exactly one line "failures = N"; other lines carry no "name = number".
+// If the bench could not run (too few edges, captures or delay checks) it
+// stops with $fatal (exit code 1) and prints no failures line.
+//
+// Reference: an edge-number / event-time model. It keeps a log of det's
+// transitions with their times and looks det up at the recorded times of
+// the two falling clock edges before each rising edge (no flip-flops);
+// HOLD and RESET ends are absolute edge numbers (no down-counters).
+// Independent checks beside the cycle compare:
+//  - X/Z on an output at any compare (reset test: inputs X during reset);
+//  - an output that changes off a rising clock edge (rst_n fall excepted);
+//  - DOUT-to-REL within 5h +- 2.5 ns, h = max(code, 1), from the det rise;
+//  - directed REL counts (reset code 0 with a photon in RESET, F7; a det
+//    level at ARMED start is no event; gate toggles).
+// det is made by a latch model (lmode = 1: a photon sets it, REL clears it,
+// a photon in RESET fires once REL falls, one in OFF is lost) or driven
+// directly (lmode = 0).
+
+`timescale 1ns / 1ps
+
+module quench_timer_tb;
+
+  // ---------------- DUT ----------------
+  logic       clk = 1'b0;
+  logic       rst_n, gate, det;
+  logic [3:0] holdoff;
+  logic [1:0] rcode;
+  wire        rel, rch, frc;
+
+  quench_timer dut (
+      .clk(clk), .rst_n(rst_n), .gate(gate), .holdoff(holdoff), .reset(rcode),
+      .det(det), .rel(rel), .rch(rch), .\force (frc));
+
+  // 200 MHz: falling edges at 5k ns, rising edges at 5k + 2.5 ns.
+  always #2.5 clk = ~clk;
+
+  // ---------------- bookkeeping ----------------
+  int  failures = 0;
+  int  compares = 0, captures = 0, delay_checks = 0;
+  int  seed = 12345, seed0;
+  real dmin[16], dmax[16];   // DOUT-to-REL range seen per effective code
+
+  task automatic fail(input string msg);
+    failures++;
+    if (failures <= 30) $display("FAIL at %0.3f ns: %s", $realtime, msg);
+  endtask
+
+  function automatic int rnd(input int n);  // 0 .. n-1
+    rnd = $unsigned($random(seed)) % n;
+  endfunction
+
+  // ---------------- det log and clock-edge times ----------------
+  real  dlog_t[$];
+  logic dlog_v[$];
+  always @(det) begin
+    dlog_t.push_back($realtime);
+    dlog_v.push_back(det);
+    if (dlog_t.size() > 64) begin void'(dlog_t.pop_front()); void'(dlog_v.pop_front()); end
+  end
+
+  // det's value just before time t (transitions are kept off clock edges)
+  function automatic logic det_at(input real t);
+    det_at = 1'b0;
+    for (int i = dlog_t.size() - 1; i >= 0; i--)
+      if (dlog_t[i] < t) begin det_at = dlog_v[i]; return det_at; end
+  endfunction
+
+  real tf1 = -1.0, tf2 = -1.0;  // last and previous falling edge
+  real t_pos = -1.0, t_rstfall = -1.0;
+  always @(negedge clk) begin tf2 = tf1; tf1 = $realtime; end
+  always @(posedge clk) t_pos = $realtime;
+  always @(negedge rst_n) t_rstfall = $realtime;
+
+  // ---------------- reference model ----------------
+  localparam int M_OFF = 0, M_RESET = 1, M_ARMED = 2, M_HOLD = 3;
+  int     m = M_OFF;
+  longint n = 0;           // rising-edge number
+  longint end_n = 0;       // edge at which the current HOLD or RESET ends
+  logic   e_rel = 1'b1, e_rch = 1'b0, e_frc = 1'b1;
+  int     cap_h = 1;       // effective hold-off code of the last capture
+  real    cap_td = 0.0;    // det rise time behind the last capture
+
+  task automatic ref_off();
+    m = M_OFF; e_frc = 1'b1; e_rel = 1'b1; e_rch = 1'b0;
+  endtask
+
+  task automatic ref_reset_from(input longint k);  // RESET from edge k
+    m = M_RESET; end_n = k + rcode + 1; e_rel = 1'b1; e_rch = 1'b1; e_frc = 1'b0;
+  endtask
+
+  always @(negedge rst_n) ref_off();
+
+  always @(posedge clk) begin
+    n++;
+    if (rst_n !== 1'b1) ref_off();
+    else if (gate !== 1'b1) ref_off();
+    else if (m == M_OFF) ref_reset_from(n);
+    else if (m == M_RESET) begin
+      if (n == end_n) begin m = M_ARMED; e_rel = 1'b0; e_rch = 1'b0; end
+    end else if (m == M_ARMED) begin
+      // synchronised det rose: high at the last falling edge, low at the one before
+      if (det_at(tf1) === 1'b1 && det_at(tf2) === 1'b0) begin
+        captures++;
+        cap_h = (holdoff == 0) ? 1 : holdoff;
+        end_n = n + cap_h - 1;         // REL rises (h - 1) edges after capture
+        cap_td = -1.0;
+        for (int i = dlog_t.size() - 1; i >= 1; i--)
+          if (dlog_t[i] < tf1 && dlog_v[i] === 1'b1 && dlog_v[i-1] === 1'b0) begin
+            cap_td = dlog_t[i]; break;
+          end
+        if (end_n == n) ref_reset_from(n);
+        else m = M_HOLD;
+      end
+    end else if (m == M_HOLD) begin
+      if (n == end_n) ref_reset_from(n);
+    end
+  end
+
+  // ---------------- checks ----------------
+  task automatic compare(input string when);
+    compares++;
+    if ((^{rel, rch, frc}) === 1'bx)   // any X or Z (Icarus: no $isunknown on wires)
+      fail($sformatf("X/Z on an output (%s): rel %b rch %b force %b", when, rel, rch, frc));
+    else if ({rel, rch, frc} !== {e_rel, e_rch, e_frc})
+      fail($sformatf("%s: rel/rch/force %b%b%b, reference %b%b%b", when,
+                     rel, rch, frc, e_rel, e_rch, e_frc));
+  endtask
+
+  always @(posedge clk) #0.1 compare("after a rising edge");
+  always @(negedge clk) compare("mid-cycle");
+  always @(negedge rst_n) #0.1 compare("after rst_n fell");
+
+  // Glitch-free: outputs move only at a rising clock edge or at rst_n's fall.
+  always @(rel or rch or frc)
+    if ($realtime != t_pos && $realtime != t_rstfall && $realtime > 0.0)
+      fail("an output changed off a rising clock edge");
+
+  // DOUT-to-REL: a rising REL that ends a HOLD (force low) is 5h +- 2.5 ns
+  // after the det rise behind its capture.
+  always @(posedge rel) begin
+    real t_rel;
+    t_rel = $realtime;
+    #0.01;   // let force and the reference settle
+    if (frc === 1'b0 && m == M_RESET && e_rel === 1'b1 && cap_td >= 0.0 && end_n == n + rcode + 1) begin
+      real d;
+      d = t_rel - cap_td;
+      delay_checks++;
+      if (d < dmin[cap_h]) dmin[cap_h] = d;
+      if (d > dmax[cap_h]) dmax[cap_h] = d;
+      if (d < 5.0 * cap_h - 2.5 || d > 5.0 * cap_h + 2.5)
+        fail($sformatf("DOUT-to-REL %0.3f ns at code %0d, outside 5h +- 2.5", d, cap_h));
+      cap_td = -1.0;
+    end
+  end
+
+  int rel_rises = 0;
+  always @(posedge rel) rel_rises++;
+
+  // ---------------- det sources ----------------
+  bit lmode = 1'b1;   // 1: latch model drives det
+  bit pend = 1'b0;    // photon in RESET waiting for REL to fall
+
+  // Keep det transitions at least 3 ps off a falling clock edge (5k ns).
+  function automatic real off_edge(input real t);
+    real ph;
+    ph = t - 5.0 * $floor(t / 5.0);
+    if (ph < 0.003 || ph > 4.997) off_edge = t + 0.007;
+    else off_edge = t;
+  endfunction
+
+  task automatic det_set_at(input real t, input logic v);
+    fork
+      begin
+        #(off_edge(t) - $realtime);
+        det = v;
+      end
+    join_none
+  endtask
+
+  // A photon at this moment (latch model).
+  task automatic photon();
+    if (!lmode) return;
+    if (frc !== 1'b0) return;                  // OFF: lost
+    if (rel === 1'b1) pend = 1'b1;             // RESET: fires once REL falls
+    else if (det === 1'b0) det_set_at($realtime + 0.3, 1'b1);
+  endtask
+
+  always @(negedge rel) if (lmode && pend) begin
+    pend = 1'b0;
+    det_set_at($realtime + 0.4, 1'b1);
+  end
+  always @(posedge rel) if (lmode) det_set_at($realtime + 0.3, 1'b0);  // REL clears the latch
+  always @(posedge frc) pend = 1'b0;                                    // QSW quenches it
+
+  // ---------------- stimulus helpers ----------------
+  // Wait to phase p (ns) after the next rising clock edge.
+  task automatic at_phase(input real p);
+    @(posedge clk);
+    #(p);
+  endtask
+
+  task automatic cycles(input int k);
+    repeat (k) @(posedge clk);
+  endtask
+
+  // Wait until the reference is ARMED (REL low), with a time-out.
+  task automatic wait_armed();
+    int k;
+    k = 0;
+    while (!(m == M_ARMED && e_rel === 1'b0) && k < 200) begin @(posedge clk); #0.2; k++; end
+    if (k >= 200) fail("never armed");
+  endtask
+
+  // Wait until ARMED with det low and nothing in flight for 3 edges.
+  task automatic wait_idle();
+    int k, quiet;
+    k = 0; quiet = 0;
+    while (quiet < 3 && k < 300) begin
+      @(posedge clk); #0.2; k++;
+      if (m == M_ARMED && e_rel === 1'b0 && det === 1'b0 && !pend) quiet++;
+      else quiet = 0;
+    end
+    if (k >= 300) fail("never idle");
+  endtask
+
+  // One photon timed so det rises at phase p after a rising edge.
+  task automatic photon_at_phase(input real p);
+    wait_idle();
+    cycles(1 + rnd(3));
+    #((p >= 0.3) ? p - 0.3 : p + 4.7);   // det rises 0.3 ns after the photon
+    photon();
+  endtask
+
+  // ---------------- main ----------------
+  initial begin
+    int h_list[5];
+    real p_list[7];
+    int base;
+    int ok_counts;
+
+    void'($value$plusargs("seed=%d", seed));
+    seed0 = seed;
+    for (int i = 0; i < 16; i++) begin dmin[i] = 1e9; dmax[i] = -1e9; end
+
+    // ---- reset test: every input unknown, rst_n low from 1 ns ----
+    rst_n = 1'bx; gate = 1'bx; holdoff = 4'bx; rcode = 2'bx; det = 1'bx;
+    #1 rst_n = 1'b0;
+    #0.5;
+    if ((^{rel, rch, frc}) === 1'bx || {rel, rch, frc} !== 3'b101)
+      fail($sformatf("reset: outputs %b%b%b before any clock, expected 101", rel, rch, frc));
+    cycles(4);                      // clock runs, inputs still X
+    #1.0;
+    gate = 1'b0; holdoff = 4'd1; rcode = 2'd0; det = 1'b0;
+    cycles(1);
+    #1.3 rst_n = 1'b1;
+    cycles(2);
+
+    // ---- gate on: one RESET of (code + 1) cycles, then ARMED ----
+    #0.7 gate = 1'b1;
+    wait_armed();
+
+    // ---- directed sweep: codes and det phases (incl. within 0.1 ns of edges) ----
+    h_list = '{1, 8, 0, 2, 15};
+    p_list = '{0.05, 1.25, 2.4, 2.45, 2.55, 2.6, 4.95};
+    foreach (h_list[i]) begin
+      for (int r = 0; r < 4; r += 3) begin
+        wait_idle();
+        #0.5 holdoff = h_list[i]; rcode = r;
+        foreach (p_list[j]) photon_at_phase(p_list[j]);
+      end
+    end
+    wait_idle();
+    for (int c = 0; c < 16; c++) if (c != 0 && dmin[c] < 1e8)
+      $display("directed: code %0d DOUT-to-REL %0.3f .. %0.3f ns", c, dmin[c], dmax[c]);
+
+    // ---- F7: reset code 0, a photon in RESET fires once REL falls ----
+    wait_idle();
+    #0.5 holdoff = 4'd2; rcode = 2'd0;
+    cycles(2);
+    base = rel_rises;
+    #1.0 photon();                  // armed photon
+    @(posedge rel); #1.0;           // RESET (one cycle, code 0)
+    photon();                       // lands in RESET
+    cycles(12);
+    if (rel_rises - base != 2) fail($sformatf("F7: %0d REL rises for an armed photon and one in RESET, expected 2", rel_rises - base));
+    // a photon in HOLD (det already high) is not a second event
+    wait_idle();
+    base = rel_rises;
+    #1.0 photon();
+    cycles(1); #2.0 photon();       // in HOLD
+    cycles(12);
+    if (rel_rises - base != 1) fail($sformatf("photon in HOLD: %0d REL rises, expected 1", rel_rises - base));
+
+    // ---- level, not edge: det already high when ARMED starts ----
+    wait_idle();
+    lmode = 1'b0;
+    #0.5 holdoff = 4'd3; rcode = 2'd3;
+    det_set_at($realtime + 1.0, 1'b1);
+    @(posedge rel);                 // captured once
+    cycles(2);                      // det stays high through RESET
+    base = rel_rises;
+    cycles(20);                     // ARMED with det high all along
+    if (rel_rises - base != 0) fail("det level high at ARMED start was taken as an event");
+    det_set_at($realtime + 1.3, 1'b0);
+    cycles(3);
+    base = rel_rises;
+    det_set_at($realtime + 2.2, 1'b1);  // fresh rising edge
+    cycles(8);
+    if (rel_rises - base != 1) fail("fresh det rise after a high level was not taken");
+    det_set_at($realtime + 0.9, 1'b0);
+    cycles(8);
+    lmode = 1'b1;
+
+    // ---- gate toggles: armed, in HOLD, in RESET, back to back ----
+    wait_idle();
+    #0.5 holdoff = 4'd8; rcode = 2'd3;
+    cycles(2);
+    #0.8 gate = 1'b0;               // armed
+    cycles(3);
+    #1.1 gate = 1'b1;
+    wait_idle();
+    cycles(1); #1.0 photon();
+    cycles(4); #3.3 gate = 1'b0;    // in HOLD
+    cycles(2);
+    #0.9 gate = 1'b1;
+    cycles(2); #0.6 gate = 1'b0;    // in RESET
+    cycles(1); #4.0 gate = 1'b1;
+    wait_idle();
+    // async reset in HOLD
+    cycles(1); #1.0 photon();
+    cycles(3); #1.7 rst_n = 1'b0;
+    cycles(2); #3.1 rst_n = 1'b1;
+    wait_idle();
+
+    // ---- random: photons, raw det, codes, gate, async reset ----
+    for (int k = 0; k < 40000; k++) begin
+      real p;
+      @(posedge clk);
+      // a phase off both clock edges (rising at 0, falling at 2.5)
+      p = 0.3 + 0.001 * rnd(1900);
+      if (rnd(2)) p = p + 2.5;
+      #(p);
+      case (rnd(200))
+        0, 1:   gate = ~gate;
+        2:      holdoff = rnd(16);
+        3:      rcode = rnd(4);
+        4:      if (rnd(8) == 0) begin        // async reset, released off the edges
+                  rst_n = 1'b0;
+                  cycles(rnd(3));
+                  at_phase(0.3 + 0.001 * rnd(1900));
+                  rst_n = 1'b1;
+                end
+        5:      begin lmode = ~lmode; pend = 1'b0; if (lmode) det_set_at($realtime + 0.2, 1'b0); end
+        default: begin
+          if (lmode && rnd(10) == 0) photon();
+          else if (!lmode && rnd(6) == 0) det_set_at($realtime + 0.001 * rnd(2500), ~det);
+        end
+      endcase
+      if (gate === 1'b0 && rnd(20) == 0) gate = 1'b1;   // do not stay OFF long
+    end
+    cycles(30);
+
+    // ---- summary ----
+    for (int c = 1; c < 16; c++) if (dmin[c] < 1e8)
+      $display("all: code %0d DOUT-to-REL %0.3f .. %0.3f ns", c, dmin[c], dmax[c]);
+    $display("ran: %0d compares, %0d captures, %0d DOUT-to-REL checks, seed %0d",
+             compares, captures, delay_checks, seed0);
+    // Ran enough to judge? (delay checks need the DUT to agree, so they
+    // only gate a clean result.)
+    ok_counts = (compares > 50000 && captures > 1000 && (failures > 0 || delay_checks > 500));
+    if (!ok_counts) $fatal(1, "bench did not exercise the timer: no verdict");
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  // Watchdog: a hung bench gives no verdict.
+  initial begin
+    #5ms;
+    $fatal(1, "watchdog: bench did not finish");
+  end
+
+endmodule

@@ -1,0 +1,103 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+T {sense: protected voltage-mode sensing of the SPAD anode (0 to VQ).
+MC (5 V nfet, gate on VDD) passes the anode to SENSE while the anode is low and
+clamps SENSE near VDD - Vth once the anode rises to VQ, so the 1.8 V threshold
+inverter (MN, MP, limiter ML) never sees more than the clamp. Two inverters buffer
+its output X to DETB. DETB is high while armed and falls when the anode passes
+the detection threshold (0.59-0.67 V over the corners).} -460 -420 0 0 0.25 0.25 {}
+T {MK keeper: long narrow 5 V nfet, gate VDD; 2-10 uA pins the
+armed anode at 0 V against SPAD leakage and costs little
+while the anode is held at VQ (drain rated 10.5 V).} -460 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -340 -100 0 0 {name=MK L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -320 -130 0 1 {name=l1 lab=ANODE}
+C {lab_pin.sym} -360 -100 0 0 {name=l2 lab=VDD}
+C {lab_pin.sym} -320 -70 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} -320 -100 0 1 {name=l4 lab=VSS}
+T {MC cascode: 5 V nfet, gate VDD, W=10 in 5 fingers, L=0.5: near its
+threshold (SENSE about VDD - Vth) it must still charge SENSE at the anode's
+1.25 V/ns, which W=2 could not do at 1.62 V, slow, -20 C. Body tied to
+SENSE (isolated p-well in deep n-well): no body effect, so the clamp
+keeps its headroom there; the drain-to-p-well junction is the
+ANODE-to-SENSE coupling that bounds the sense peak.} -200 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -80 -100 0 0 {name=MC L=0.5 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -60 -130 0 1 {name=l5 lab=ANODE}
+C {lab_pin.sym} -100 -100 0 0 {name=l6 lab=VDD}
+C {lab_pin.sym} -60 -70 0 1 {name=l7 lab=SENSE}
+C {lab_pin.sym} -60 -100 0 1 {name=l8 lab=SENSE}
+T {MB bleed: diode-connected 5 V nfet, W/L about 1/200 of MC's.
+It defines the clamp: SENSE settles where MC's current
+equals MB's (nA range), and since both are the same device
+type the clamp tracks MC's Vth over process and temperature
+(about 1.0 V slow-cold to 1.55 V fast-hot). L=4, not longer:
+its gate is load on SENSE.} 60 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 -100 0 0 {name=MB L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 200 -130 0 1 {name=l11 lab=SENSE}
+C {lab_pin.sym} 160 -100 0 0 {name=l12 lab=SENSE}
+C {lab_pin.sym} 200 -70 0 1 {name=l13 lab=VSS}
+C {lab_pin.sym} 200 -100 0 1 {name=l14 lab=VSS}
+T {MN: wide nfet of the skewed threshold inverter, W x L = 2 um^2
+for trip matching (3 sigma well under 50 mV). Its width against
+the weak pull-up (MP, ML) puts the trip near 0.6 V; not wider,
+as its gate-drain capacitance kicks X below 0 V when SENSE
+falls at re-arm, and that costs re-arm time.} 320 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 -100 0 0 {name=MN L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 -130 0 1 {name=l15 lab=X}
+C {lab_pin.sym} 420 -100 0 0 {name=l16 lab=SENSE}
+C {lab_pin.sym} 460 -70 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} 460 -100 0 1 {name=l18 lab=VSS}
+T {MP: pfet of the threshold inverter, gate on SENSE,
+W=0.84 L=0.5: a small gate, so little of SENSE's rise
+is coupled into X.} 320 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 440 120 0 0 {name=MP L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 90 0 1 {name=l19 lab=P}
+C {lab_pin.sym} 420 120 0 0 {name=l20 lab=SENSE}
+C {lab_pin.sym} 460 150 0 1 {name=l21 lab=X}
+C {lab_pin.sym} 460 120 0 1 {name=l22 lab=VDD}
+T {ML: pull-up limiter, gate on VSS, W=0.84 L=0.5: the weak
+side of the skew. Detection speed is set by MN's own Vth
+(SENSE only reaches about 0.8 V in time at slow-cold), not by
+the trip, so the pull-up is made as strong as the trip allows
+(0.59-0.67 V): it recharges X, kicked below 0 V by MN's
+gate-drain capacitance when SENSE falls, within about 1 ns.} 320 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 440 340 0 0 {name=ML L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 310 0 1 {name=l23 lab=VDD}
+C {lab_pin.sym} 420 340 0 0 {name=l24 lab=VSS}
+C {lab_pin.sym} 460 370 0 1 {name=l25 lab=P}
+C {lab_pin.sym} 460 340 0 1 {name=l26 lab=VDD}
+T {MN1, MP1: first buffer, X -> Y; a small gate keeps
+X light; nfet a little strong so Y falls early at re-arm.} 600 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -100 0 0 {name=MN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 -130 0 1 {name=l27 lab=Y}
+C {lab_pin.sym} 700 -100 0 0 {name=l28 lab=X}
+C {lab_pin.sym} 740 -70 0 1 {name=l29 lab=VSS}
+C {lab_pin.sym} 740 -100 0 1 {name=l30 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 720 120 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 90 0 1 {name=l31 lab=VDD}
+C {lab_pin.sym} 700 120 0 0 {name=l32 lab=X}
+C {lab_pin.sym} 740 150 0 1 {name=l33 lab=Y}
+C {lab_pin.sym} 740 120 0 1 {name=l34 lab=VDD}
+T {MN2, MP2: output buffer Y -> DETB, drives the
+latch's set gate (about 8 fF) in one stage.} 880 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MN2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -130 0 1 {name=l35 lab=DETB}
+C {lab_pin.sym} 980 -100 0 0 {name=l36 lab=Y}
+C {lab_pin.sym} 1020 -70 0 1 {name=l37 lab=VSS}
+C {lab_pin.sym} 1020 -100 0 1 {name=l38 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 120 0 0 {name=MP2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 90 0 1 {name=l39 lab=VDD}
+C {lab_pin.sym} 980 120 0 0 {name=l40 lab=Y}
+C {lab_pin.sym} 1020 150 0 1 {name=l41 lab=DETB}
+C {lab_pin.sym} 1020 120 0 1 {name=l42 lab=VDD}
+C {ipin.sym} -600 -100 0 0 {name=p1 lab=ANODE}
+C {opin.sym} -600 -60 0 0 {name=p2 lab=SENSE}
+C {opin.sym} -600 -20 0 0 {name=p3 lab=DETB}
+C {iopin.sym} -600 20 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -600 60 0 0 {name=p5 lab=VSS}
