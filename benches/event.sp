@@ -16,7 +16,6 @@ event: whole front end with the SPAD and the hold-off timer (d_cosim, Icarus)
 .include $ROOT/benches/spad.sp
 .param vdd=1.8 vq=5.0
 .param vbd=20 vex=4
-.temp 27
 .option num_threads=1 method=gear
 
 .include $ROOT/benches/frontend_env.sp

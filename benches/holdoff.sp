@@ -17,7 +17,6 @@ holdoff: held time at hold-off codes 1, 8 and 15, four DOUT phases each
 .include $ROOT/benches/spad.sp
 .param vdd=1.8 vq=5.0
 .param vbd=20 vex=4
-.temp 27
 .option num_threads=1 method=gear
 
 .include $ROOT/benches/frontend_env.sp

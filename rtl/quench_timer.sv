@@ -12,7 +12,10 @@
 // rel rises (h - 1) rising edges after capture (h = holdoff, 0 acts as 1),
 // so DOUT-to-REL is 5h ns +- 2.5 ns at every det phase.
 
-`timescale 1ns / 1ps
+// 10 ps resolution: ngspice may reject an analog step after the timer has
+// advanced to an input event; d_cosim tolerates a step back of one tick, and
+// every step back seen in the benches was under 10 ps.
+`timescale 1ns / 10ps
 
 module quench_timer (
     input  logic       clk,
