@@ -62,7 +62,7 @@ def main():
     for m in misses:
         print(f"miss: {m}")
     for key in ("ok", "quench_ns", "reset_ns", "charge_pc", "energy_pj", "sense_peak_v",
-                "stress_v", "overlap_ns"):
+                "stress_v", "overlap_ns", "loop_ns"):
         if key in fig:
             print(f"{key} = {fig[key]:.6g}")
 

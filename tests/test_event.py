@@ -67,6 +67,8 @@ def test_known_figures():
     assert fig["energy_pj"] == pytest.approx(10.0, rel=0.01)
     assert fig["sense_peak_v"] == pytest.approx(1.0)
     assert fig["overlap_ns"] == 0
+    # GQ falls at onset + 0.5 ns (photon 1) and + 0.5 ns (photon 3), 0.1 ns edges
+    assert fig["loop_ns"] == pytest.approx(0.5 + 0.1 * 0.6 / 5.0, abs=0.01)
 
 
 @pytest.mark.parametrize("q1,q3", [(3.0, 1.5), (1.5, 3.0)])

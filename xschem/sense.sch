@@ -43,12 +43,13 @@ C {lab_pin.sym} 200 -130 0 1 {name=l11 lab=SENSE}
 C {lab_pin.sym} 160 -100 0 0 {name=l12 lab=SENSE}
 C {lab_pin.sym} 200 -70 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 200 -100 0 1 {name=l14 lab=VSS}
-T {MN: wide nfet of the skewed threshold inverter, W x L = 2 um^2
-for trip matching (3 sigma well under 50 mV). Its width against
-the weak pull-up (MP, ML) puts the trip near 0.6 V; not wider,
-as its gate-drain capacitance kicks X below 0 V when SENSE
-falls at re-arm, and that costs re-arm time.} 320 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 -100 0 0 {name=MN L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MN: nfet of the skewed threshold inverter, W=4 L=0.25, W x L = 1 um^2
+for trip matching (architecture budget; 3 sigma measured ~10 mV).
+L=0.25 rather than 0.5 halves its gate load on SENSE and doubles its
+pull, which gains about 0.1 ns of detection at 1.62 V, slow, -20 C;
+not wider, as its gate-drain capacitance kicks X below 0 V when
+SENSE falls at re-arm, and that costs re-arm time.} 320 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 -100 0 0 {name=MN L=0.25 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 -130 0 1 {name=l15 lab=X}
 C {lab_pin.sym} 420 -100 0 0 {name=l16 lab=SENSE}
 C {lab_pin.sym} 460 -70 0 1 {name=l17 lab=VSS}
@@ -72,26 +73,28 @@ C {lab_pin.sym} 460 310 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 420 340 0 0 {name=l24 lab=VSS}
 C {lab_pin.sym} 460 370 0 1 {name=l25 lab=P}
 C {lab_pin.sym} 460 340 0 1 {name=l26 lab=VDD}
-T {MN1, MP1: first buffer, X -> Y; a small gate keeps
-X light; nfet a little strong so Y falls early at re-arm.} 600 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -100 0 0 {name=MN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MN1, MP1: first buffer, X -> Y, skewed high (pfet W=2,
+nfet W=0.5): Y rises while X has fallen only to about 1.1 V,
+so detection does not wait for X's slow fall; re-arm has slack.} 600 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -100 0 0 {name=MN1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -130 0 1 {name=l27 lab=Y}
 C {lab_pin.sym} 700 -100 0 0 {name=l28 lab=X}
 C {lab_pin.sym} 740 -70 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 740 -100 0 1 {name=l30 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 720 120 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 120 0 0 {name=MP1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 90 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 700 120 0 0 {name=l32 lab=X}
 C {lab_pin.sym} 740 150 0 1 {name=l33 lab=Y}
 C {lab_pin.sym} 740 120 0 1 {name=l34 lab=VDD}
-T {MN2, MP2: output buffer Y -> DETB, drives the
-latch's set gate (about 8 fF) in one stage.} 880 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MN2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MN2, MP2: output buffer Y -> DETB, skewed for a fast
+DETB fall (nfet W=2, pfet W=1): drives the latch's set
+gate (about 8 fF) in one stage.} 880 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MN2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 1 {name=l35 lab=DETB}
 C {lab_pin.sym} 980 -100 0 0 {name=l36 lab=Y}
 C {lab_pin.sym} 1020 -70 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 1020 -100 0 1 {name=l38 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 120 0 0 {name=MP2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 120 0 0 {name=MP2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 90 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 980 120 0 0 {name=l40 lab=Y}
 C {lab_pin.sym} 1020 150 0 1 {name=l41 lab=DETB}

@@ -49,6 +49,8 @@ def analyse(w, vdd, vq, holdoff):
     dn_q = list(crossings(t, w["anode"], vq - QUENCH_BAND, "fall"))
     dn_r = list(crossings(t, w["anode"], RESET_LEVEL, "fall"))
     gr_dn = list(crossings(t, w["gr"], VTN_RSW, "fall"))
+    # QSW conducts once VQ - V(GQ) exceeds its threshold (loop delay, F8)
+    qsw_on = list(crossings(t, w["vq"] - w["gq"], VTP_QSW, "rise"))
 
     if len(on) != 3:
         misses.append(f"{len(on)} avalanche onsets, not 3")
@@ -76,6 +78,9 @@ def analyse(w, vdd, vq, holdoff):
                     misses.append("photon 2: anode not quenched within 4 ns of GR falling")
                 else:
                     p["quench_after_gr_ns"] = (tq - g) * 1e9
+        tl = first_after(qsw_on, t0, nxt)
+        if tl is not None and k != 1:
+            p["loop_ns"] = (tl - t0) * 1e9
         tq = first_after(up_q, t0, nxt)
         if tq is not None:
             p["quench_ns"] = (tq - t0) * 1e9
@@ -118,6 +123,8 @@ def analyse(w, vdd, vq, holdoff):
     measured = [p for k, p in enumerate(photons) if k in (0, 2)]
     if len(measured) == 2 and all("quench_ns" in p for p in measured):
         fig["quench_ns"] = max(p["quench_ns"] for p in measured)
+    if len(measured) == 2 and all("loop_ns" in p for p in measured):
+        fig["loop_ns"] = max(p["loop_ns"] for p in measured)
     rs = [p["reset_ns"] for p in photons if "reset_ns" in p]
     if len(photons) == 3 and len(rs) == 3:
         fig["reset_ns"] = max(rs)
