@@ -8,8 +8,12 @@ PYTHON   ?= python3
 CELLS := sense latch lshift qdrive rdrive decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test event clean
+.PHONY: all deps netlists rtl test event signoff logic flow plots clean
 all: netlists rtl
+
+# Python packages the benches' measurement code, the tests and the plots use
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 netlists: $(NETLISTS)
 
@@ -27,8 +31,26 @@ build/rtl/quench_timer.vvp: rtl/quench_timer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-test:
+# the README's two commands: the main bench at typical, and the tests
+event: deps all
+	signoff sim signoff/quench.toml event --corner tt --samples 0
+
+test: deps all
 	$(PYTHON) -m pytest -q tests
+
+# the whole sign-off (every bench, every corner, mismatch): minutes
+signoff: deps all
+	signoff run signoff/quench.toml
+
+logic: rtl
+	tb/run_logic.sh
+
+flow:
+	flow/run.sh
+
+# PNGs in docs/ from the event run at tt (run `make event` first)
+plots: deps
+	$(PYTHON) docs/plot_event.py build/signoff/quench.sim.event/spec/event/tt docs/event_tt.png
 
 clean:
 	rm -rf build
