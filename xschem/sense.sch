@@ -21,11 +21,13 @@ C {lab_pin.sym} -320 -130 0 1 {name=l1 lab=ANODE}
 C {lab_pin.sym} -360 -100 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} -320 -70 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} -320 -100 0 1 {name=l4 lab=VSS}
-T {MC cascode: 5 V nfet, gate VDD, W=10 in 5 fingers, L=0.5: near its
-threshold (SENSE about VDD - Vth) it must still charge SENSE at the anode's
-1.25 V/ns, which W=2 could not do at 1.62 V, slow, -20 C. Body tied to
-SENSE (isolated p-well in deep n-well): no body effect, so the clamp
-keeps its headroom there; the drain-to-p-well junction is the
+T {MC, MC2 cascode: two 5 V nfets in parallel (MC2 repeats MC; W=20 in one
+device fails the kit's BSIM check at slow, -20 C), each W=10 in 5 fingers,
+L=0.5, gate VDD. Near its threshold (SENSE about VDD - Vth) the pair must
+still charge SENSE at the anode's 1.25 V/ns: at 1.62 V, slow, -20 C the second
+device cuts the loop delay by 0.2 ns (sense peak at fast-hot 1.53 -> 1.63 V).
+Body tied to SENSE (isolated p-well in deep n-well): no body effect, so the
+clamp keeps its headroom there; the drain-to-p-well junction is the
 ANODE-to-SENSE coupling that bounds the sense peak.} -200 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -80 -100 0 0 {name=MC L=0.5 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -60 -130 0 1 {name=l5 lab=ANODE}
@@ -104,3 +106,8 @@ C {opin.sym} -600 -60 0 0 {name=p2 lab=SENSE}
 C {opin.sym} -600 -20 0 0 {name=p3 lab=DETB}
 C {iopin.sym} -600 20 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -600 60 0 0 {name=p5 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1620 500 0 0 {name=MC2 L=0.5 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1640 470 0 1 {name=lc5 lab=ANODE}
+C {lab_pin.sym} 1600 500 0 0 {name=lc6 lab=VDD}
+C {lab_pin.sym} 1640 530 0 1 {name=lc7 lab=SENSE}
+C {lab_pin.sym} 1640 500 0 1 {name=lc8 lab=SENSE}

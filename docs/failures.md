@@ -60,3 +60,67 @@ Figures are from the block's own bench (named) unless another run is named.
   seconds printed 0.0000.** sky130hd has no fan-out limit, and
   `sta::worst_slack_cmd` returns seconds. Fix: no fan-out count;
   `sta::worst_slack -max/-min`.
+
+## Sense (`sense`), bench `benches/thresh.sp`
+- **DETB overshoot and slow detection.** A single-stage inverter with a long
+  pfet (L = 10) on SENSE coupled its gate charge into DETB (0.47 V above
+  VDD); detection took 1.3 ns at tt and never happened at ss_cold. Fix: a
+  two-stage detector with a short pfet, a pull-up limiter and buffers.
+- **Clamp too low or undefined.** A bleed nfet with its gate on VDD drew
+  microamps and pulled the clamp to 0.70 V at ss_cold; a bleed pfet with its
+  gate on VSS drew only pA, leaving SENSE to leakage. Fix: a diode-connected
+  5 V nfet bleed (the clamp tracks the cascode's Vth).
+- **SENSE too slow at ss_cold.** A W = 2 cascode could not charge SENSE near
+  its threshold. Fix: W = 10 in 5 fingers; partly, see "Photon 2 at the slow
+  corners" below.
+- **The kit's 5 V nfet at L = 0.5 with 4 um or more a finger (or W = 20 in
+  10 fingers) stops ngspice at ss, -20 C (BSIM4: Pclm negative).** Kept at
+  2 um a finger.
+- **The kit's p-well to deep-n-well diode on SENSE collapsed the transient
+  time step** (35,000 points in 2 ns of the event bench; "IKR too small").
+  Removed from the schematic; that junction comes from extraction.
+- **Slow re-arm (3.1 ns at ss_cold).** The threshold nfet's gate-drain
+  capacitance kicked X to -0.37 V when SENSE fell. Fix: a narrower nfet and
+  a stronger limiter (1.0 ns).
+- **A re-arm boost (a pfet gated by SENSE and DETB) was discarded:** it
+  forms a three-inversion loop that raised the trip and could oscillate.
+
+## Latch (`latch`) and level shifters: 5 V stress at ff (event bench)
+- **5.60 V gate-drain on the level shifters' cross-coupled pfets at ff_cold
+  and ff_hot (limit 5.5), run R1.** The latch's falling output (QINB at
+  detection, QIN at release, likewise RINB/RIN) led its complement's rise;
+  its gate-drain kick drove the shifter's low node to -0.3 V while the other
+  node sat at VQ + 0.09 V. Attempts: (1) slower falls on QIN, RIN, RINB only:
+  5.60 V (the QINB kick remained); (2) QINB's pull-down weakened: 5.53 V,
+  loop delay +0.1 ns; (3) QIN made NAND(QB, FORCEB) with QINB = NOT QIN and
+  RINB = NOT RIN, so each rising output leads its complement's fall, with
+  weak pull-downs: 5.48-5.49 V, adopted; (4) falls slower still (L = 0.5):
+  5.44 V but 7 false DOUTs at ss_hot (the release edge outlasted the 5 ns
+  RESET) - reverted to (3). Margin at ff_cold is 10 mV (run R2).
+
+## Bench and measurement
+- **The stress figure found no 5 V device.** The netlist reader split the
+  kit symbols' quoted junction formulas into nodes. Fix: quoted and braced
+  values are dropped before the nodes are read (test with such a line).
+- **Every deck that set `.temp 27` voided its runs at the other corners.**
+  signoff sets the temperature. Fix: no `.temp` in sign-off decks.
+- **d_cosim printed "time reversal in Icarus Shim VPI" in the holdoff run,
+  voiding it.** ngspice rejected an analog step after the timer had advanced
+  to an input event 10 ps past the clock crossing (every step back seen was
+  under 10 ps, at 1 ps resolution). Fix: the timer's resolution is 10 ps, and
+  d_cosim tolerates a step back of one tick.
+
+## Photon 2 at the slow corners (function row at ss_cold and ss_hot)
+- **event.ok = 0 at ss_cold and ss_hot, run R1 and R2.** Photon 2, which
+  lands in RESET and is released when RSW lets go, gives DOUT 1.6-1.8 ns
+  after GR falls; the event.ok definition asks 1 ns. At 1.62 V SENSE reaches
+  only VDD - Vth(cascode), about 0.78 V, within a nanosecond, while the
+  threshold nfet's own Vth is about 0.65 V, so the detector has almost no
+  overdrive. Attempts: (1) threshold nfet L 0.5 -> 0.25, W 4 and 8: 0.05 to
+  0.1 ns gained, adopted at W = 4; (2) detector buffers skewed (first high,
+  second for a fast DETB fall): a further 0.05 ns at ss, adopted; photon 2's
+  margin at tt is 0.17 ns; (3) a second cascode in parallel: photon 2's DOUT
+  1.77 -> 1.50 ns after GR at ss_cold, loop delay 2.56 -> 2.36 ns, sense peak
+  at ff_hot 1.53 -> 1.63 V; adopted. Open (signoff/pending); the next levers
+  are less SENSE capacitance (the cascodes' own gate-source capacitance now
+  dominates) and a detector whose threshold device is not starved at 1.62 V.

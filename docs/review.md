@@ -20,13 +20,13 @@ the README's table of results; figures are from the schematic.
 
 ## Second review of the plan (cases R1-R5)
 
-Each case was checked by reading the plan, then by the shortest run that
-shows it.
+Each case held for the plan; the design review record ("second review of
+the plan") says how, and this table names each case's test or run.
 
-| # | case | what held for the plan | test or run | latest result |
-|---|---|---|---|---|
-| R1 | an unregistered REL, RCH or FORCE can glitch into the asynchronous latch | held: the plan decoded REL combinationally from the counter | REL, RCH and FORCE each come straight from a flip-flop (`rtl/quench_timer.sv`), decoded one cycle ahead; logic bench | fixed in the RTL; logic.failures = 0; a gate-level run with annotated delays is not built (signoff/pending: gatesim) |
-| R2 | the RSW one-shot has no recovery time | held: a plain RC accumulates over back-to-back RESETs | `rdrive` has a discharge switch across the one-shot capacitor; `benches/blocks/drivers_tb.sp`: three 20 ns RESETs 5 ns apart | fixed: recovery 0.8-1.3 ns, capacitor at most 0.2 mV at each RESET start, at five corners; successive code-3 RESETs with photons wait for `modes` (signoff/pending) |
-| R3 | the drawn top level is never checked | held: layout keys were planned for leaves only | none yet | not built: the top assembly with DRC and LVS, and the extracted rows on its netlist, are the rule of the layout item in signoff/pending |
-| R4 | VSS and VSSQ join through the substrate | held: the 5 V leaves had one ground port for sources and bodies | `lshift`, `qdrive`, `rdrive` have a body port VSUB, tied to VSS in `quench_fe`; VSSQ carries only sources and decap returns; every bench simulates it so | fixed in the schematics |
-| R5 | the count-loss model treats RESET as dead time | held: the planned formula n / (1 + n t_dead) | none yet | not built: the rule (an arrival in RESET is one detection at its end, in formula and Monte Carlo) is in the model item of signoff/pending |
+| # | case | test or run | latest result |
+|---|---|---|---|
+| R1 | an unregistered REL, RCH or FORCE can glitch into the asynchronous latch | REL, RCH and FORCE each come straight from a flip-flop (`rtl/quench_timer.sv`), decoded one cycle ahead; logic bench | fixed in the RTL; logic.failures = 0; a gate-level run with annotated delays is not built (signoff/pending: gatesim) |
+| R2 | the RSW one-shot has no recovery time | `rdrive` has a discharge switch across the one-shot capacitor; `benches/blocks/drivers_tb.sp`: three 20 ns RESETs 5 ns apart | fixed: recovery 0.8-1.3 ns, capacitor at most 0.2 mV at each RESET start, at five corners; successive code-3 RESETs with photons wait for `modes` (signoff/pending) |
+| R3 | the drawn top level is never checked | none yet | not built: the top assembly with DRC and LVS, and the extracted rows on its netlist, are the rule of the layout item in signoff/pending |
+| R4 | VSS and VSSQ join through the substrate | `lshift`, `qdrive`, `rdrive` have a body port VSUB, tied to VSS in `quench_fe`; VSSQ carries only sources and decap returns; every bench simulates it so | fixed in the schematics |
+| R5 | the count-loss model treats RESET as dead time | none yet | not built: the rule (an arrival in RESET is one detection at its end, in formula and Monte Carlo) is in the model item of signoff/pending |
