@@ -36,7 +36,7 @@ is not met or not built is listed in `signoff/pending` (CI prints it).
 
 | cell | file | what |
 |---|---|---|
-| sense | `xschem/sense.sch` | keeper, cascode, bleed, skewed threshold inverter, buffers |
+| sense | `xschem/sense.sch` | keeper, two cascodes in parallel, bleed, skewed threshold inverter, buffers |
 | latch | `xschem/latch.sch` | set/reset latch, QIN/QINB, RIN/RINB, DOUT |
 | lshift | `xschem/lshift.sch` | cascoded cross-coupled 1.8-to-5 V shifter (used twice) |
 | qdrive | `xschem/qdrive.sch` | interlocked first gate, taper, QSW (pfet_g5v0d10v5 W = 64) |
@@ -50,37 +50,44 @@ is not met or not built is listed in `signoff/pending` (CI prints it).
 All figures are from the **schematic** (kit models, junction areas from the
 schematics, estimated wire loads; no layout is drawn, so none is from an
 extracted layout and none from the model, which is not built). They come
-from run **R2**: `signoff run signoff/quench.toml` on 2026-12-22 on the
-sources of commit 6013650, corners tt (1.8 V, VQ 5.0 V, 27 C), ss_cold
+from run **R3**: `signoff run signoff/quench.toml` on 2026-12-22 on the
+sources of commit f98c59f, corners tt (1.8 V, VQ 5.0 V, 27 C), ss_cold
 (1.62, 4.75, -20 C), ss_hot (1.62, 4.75, 85 C), ff_cold (1.98, 5.25, -20 C),
 ff_hot (1.98, 5.25, 85 C), and 40 fixed-seed mismatch samples at tt.
+Earlier whole runs named in `docs/failures.md`: R1 (commit 1c9ac3e, first
+cut of every block) and R2 (commit 6013650, after the latch's edge ordering);
+all three ran `signoff run signoff/quench.toml` on this machine kind, 8 cores.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
 | function_typical (event.ok) | = 1 at tt | 1 | - | met |
-| function (event.ok) | = 1 | 1 | 0 (ss_cold, ss_hot) | **missed**: photon 2 DOUT 1.6-1.8 ns after GR falls (1 ns asked); pending |
-| quench time, headline | <= 3.0 ns tt | 2.12 ns | - | met |
-| quench time | <= 4.0 ns | 2.12 ns | 2.97 ns (ss_cold) | met |
-| reset time | <= 5.0 ns | 2.21 ns | 3.02 ns (ss_hot) | met |
-| sense peak | <= 1.95 V | 1.29 V | 1.53 V (ff_hot) | met |
+| function (event.ok) | = 1 | 1 | 0 (ss_cold) | **missed** at ss_cold: photon 2's DOUT 1.50 ns after GR falls (1 ns asked; 0.95 ns at ss_hot, 0.81 ns at tt); pending |
+| quench time, headline | <= 3.0 ns tt | 2.11 ns | - | met |
+| quench time | <= 4.0 ns | 2.11 ns | 2.77 ns (ss_cold) | met |
+| reset time | <= 5.0 ns | 2.22 ns | 3.03 ns (ss_hot) | met |
+| sense peak | <= 1.95 V | 1.41 V | 1.63 V (ff_hot) | met |
 | 5 V device stress | <= 5.5 V | 5.23 V | 5.49 V (ff_cold) | met (10 mV margin) |
-| energy per event | <= 100 pJ tt | 35.1 pJ | - | met |
-| trip margin | >= 0.15 V ss_cold | - | 0.387 V (ss_cold) | met |
+| energy per event | <= 100 pJ tt | 35.3 pJ | - | met |
+| trip margin | >= 0.15 V ss_cold | - | 0.408 V (ss_cold) | met |
 | threshold spread, 3 sigma | <= 0.15 V | 3 sigma = 11.7 mV | - | open: `tool:` row in pending (signoff judges mean +- 3 sigma) |
-| mismatch: function, quench, reset, sense peak, stress (40 samples) | as above | all 40 pass; worst 2.14 ns, 2.26 ns, 1.30 V, 5.24 V | - | met |
-| hold-off code 1 | 0-10 ns | 7.06 ns | 8.52 ns (ss_hot) | met |
-| hold-off code 8 | 35-45 ns | 42.07 ns | 43.52 ns (ss_hot) | met |
-| hold-off code 15 | 70-80 ns | 77.09 ns | 78.53 ns (ss_hot) | met |
+| mismatch: function, quench, reset, sense peak, stress (40 samples) | as above | all 40 pass; worst 2.13 ns, 2.25 ns, 1.41 V, 5.23 V | - | met |
+| hold-off code 1 | 0-10 ns | 7.07 ns | 8.21 ns (ss_cold) | met |
+| hold-off code 8 | 35-45 ns | 42.08 ns | 43.13 ns (ss_cold) | met |
+| hold-off code 15 | 70-80 ns | 77.10 ns | 78.15 ns (ss_cold) | met |
 | model charge error | <= 10 % | - | - | model not built; pending |
 | logic bench failures | 0 | 0 | - | met (Icarus) |
 | flow violations | 0 | 0 | - | met (stock ORFS, sky130hd) |
 | flow slack slow / fast | >= 0 | 0.277 / 0.197 ns | - | met (5 % derate, 200 MHz) |
-| stretch: charge per event | <= 3.0 pC | 2.70 pC | 3.45 pC (ss_cold) | printed, missed at ss |
-| stretch: jitter, an estimate from .noise | <= 10 ps | 0.82 ps | 2.64 ps (ss_cold) | printed |
-| own: loop delay (F8) | <= 1.75 ns | 1.64 ns | 2.56 ns (ss_cold) | printed, missed at ss |
+| stretch: charge per event | <= 3.0 pC | 2.69 pC | 3.32 pC (ss_cold) | printed, missed at ss |
+| stretch: jitter, an estimate from .noise | <= 10 ps | 0.75 ps | 1.93 ps (ss_cold) | printed |
+| own: loop delay (F8) | <= 1.75 ns | 1.63 ns | 2.36 ns (ss_cold) | printed, missed at ss |
 
 The project's own rows for the review findings (F1, F3, F5) are met at every
-corner; `docs/review.md` lists each finding and case with its test. The
+corner. Three planted faults ([[fault]] in `signoff/quench.toml`, patches in
+`tests/faults/`) are caught: the cascode's gate on VQ (sense peak 4.15 V at
+tt), QSW a tenth as wide (quench time 4.82 ns at tt), the hold-off counter
+off by one (logic bench). `docs/review.md` lists each finding and case with
+its test; `docs/failures.md` each design failure met; `docs/review.md` lists each finding and case with its test. The
 event bench's waveforms at tt (schematic, `make event` then `make plots`,
 drawn by `docs/plot_event.py`):
 

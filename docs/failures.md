@@ -111,7 +111,7 @@ Figures are from the block's own bench (named) unless another run is named.
   d_cosim tolerates a step back of one tick.
 
 ## Photon 2 at the slow corners (function row at ss_cold and ss_hot)
-- **event.ok = 0 at ss_cold and ss_hot, run R1 and R2.** Photon 2, which
+- **event.ok = 0 at ss_cold and ss_hot, run R1 and R2 .** Photon 2, which
   lands in RESET and is released when RSW lets go, gives DOUT 1.6-1.8 ns
   after GR falls; the event.ok definition asks 1 ns. At 1.62 V SENSE reaches
   only VDD - Vth(cascode), about 0.78 V, within a nanosecond, while the
@@ -121,6 +121,7 @@ Figures are from the block's own bench (named) unless another run is named.
   second for a fast DETB fall): a further 0.05 ns at ss, adopted; photon 2's
   margin at tt is 0.17 ns; (3) a second cascode in parallel: photon 2's DOUT
   1.77 -> 1.50 ns after GR at ss_cold, loop delay 2.56 -> 2.36 ns, sense peak
-  at ff_hot 1.53 -> 1.63 V; adopted. Open (signoff/pending); the next levers
+  at ff_hot 1.53 -> 1.63 V; adopted. After the three, run R3: ss_hot met
+  (0.95 ns), ss_cold 1.50 ns. Open (signoff/pending); the next levers
   are less SENSE capacitance (the cascodes' own gate-source capacitance now
   dominates) and a detector whose threshold device is not starved at 1.62 V.

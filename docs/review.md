@@ -2,21 +2,21 @@
 
 One line per finding of the design review of the architecture (F1-F8) and
 per case of the second review of the plan (R1-R5): the test or run that
-covers it and its latest result. "Run R" is the whole sign-off run named in
+covers it and its latest result. "Run R" is the whole sign-off run (R3) named in
 the README's table of results; figures are from the schematic.
 
 ## Design review (findings F1-F8)
 
 | # | finding | test or run | latest result |
 |---|---|---|---|
-| F1 | latch locks the quench on at release (det = REL = 1) | own row `review_f1_reset_wins` (thresh.dout_relhi_v: DOUT with REL high and DETB low, every corner); `event` passes three releases | met at every corner, run R; event.ok = 1 at tt, ff_cold, ff_hot |
-| F2 | photon during RESET not judged; stopped clock holds RSW | `event` photon 2 (DOUT within 1 ns of GR falling, quenched within 4 ns of it); RSW one-shot in `rdrive`, shown by `benches/blocks/drivers_tb.sp` (100 ns request ends after 57-65 ns; three RESETs 5 ns apart each get the full on-time); `modes` bench not built | photon 2 met at tt and ff; missed at ss_cold and ss_hot (DOUT 1.6-1.8 ns after GR falls; listed in signoff/pending); modes listed |
+| F1 | latch locks the quench on at release (det = REL = 1) | own row `review_f1_reset_wins` (thresh.dout_relhi_v: DOUT with REL high and DETB low, every corner); `event` passes three releases | met at every corner, run R; event.ok = 1 at tt, ss_hot, ff_cold, ff_hot |
+| F2 | photon during RESET not judged; stopped clock holds RSW | `event` photon 2 (DOUT within 1 ns of GR falling, quenched within 4 ns of it); RSW one-shot in `rdrive`, shown by `benches/blocks/drivers_tb.sp` (100 ns request ends after 57-65 ns; three RESETs 5 ns apart each get the full on-time); `modes` bench not built | photon 2 met at tt, ss_hot and ff; missed at ss_cold (DOUT 1.50 ns after GR falls; listed in signoff/pending); modes listed |
 | F3 | OFF is neither silent nor safe | own rows `review_f3_force_silent`, `review_f3_force_quench` (thresh); `event` counts DOUT over power-up and the gate change (exactly three); both supply orders in `modes` (not built) | met, run R; supply orders listed in signoff/pending |
 | F4 | hold-off code 1 cannot meet 0-10 ns | `holdoff` rows, codes 1, 8, 15, four DOUT phases, at every corner; logic bench `tb/quench_timer_tb.sv` (DOUT-to-REL 5h +- 2.5 ns at random phases) | met at every corner, run R; logic.failures = 0 |
 | F5 | sense headroom at ss_cold, sense peak at ff | `thresh` (trip_margin_v locked row at ss_cold; own row `review_f5_tracking` on track_v); `event` sense_peak_v at every corner | met, run R |
-| F6 | ringing and supply droop break the 5.5 V row | `event` stress_v over the whole run at every corner incl. ff_cold; decap in `decap` | met, run R (worst at ff_cold); on-chip VQ droop 0.12-0.21 V per quench (architecture budget 0.1 V, not a locked row) |
-| F7 | event.ok could pass a broken circuit | `event.ok` as the architecture defines it (`benches/measure/event.py`, pytest cases in `tests/test_event.py`); logic bench case reset code 0 with an event in RESET | met at tt; logic.failures = 0 |
-| F8 | charge misses its budget; photon 2 spoils the model row | own stretch row `review_f8_loop_delay` (event.loop_ns, printed); charge_stretch printed; the model compares photon 1 (model not built) | loop delay 1.5-1.6 ns tt/ff, 2.1-2.6 ns ss (budget 1.5/1.75); charge over 3.0 pC at ss; model listed |
+| F6 | ringing and supply droop break the 5.5 V row | `event` stress_v over the whole run at every corner incl. ff_cold; decap in `decap` | met, run R (5.49 V at ff_cold); on-chip VQ droop 0.12-0.21 V per quench (architecture budget 0.1 V, not a locked row) |
+| F7 | event.ok could pass a broken circuit | `event.ok` as the architecture defines it (`benches/measure/event.py`, pytest cases in `tests/test_event.py`); logic bench case reset code 0 with an event in RESET | event.ok = 1 at tt, ss_hot, ff_cold, ff_hot and all 40 mismatch samples, run R; logic.failures = 0 |
+| F8 | charge misses its budget; photon 2 spoils the model row | own stretch row `review_f8_loop_delay` (event.loop_ns, printed); charge_stretch printed; the model compares photon 1 (model not built) | loop delay 1.44-1.63 ns tt/ff, up to 2.36 ns ss (budget 1.5/1.75); charge up to 3.32 pC at ss (stretch 3.0); model listed |
 
 ## Second review of the plan (cases R1-R5)
 
