@@ -6,6 +6,11 @@ bond wire); dout, rel (at the latch's pins); gq, gr (switch gates); vq, vssq
 (the chip's side of the bond wires); sense; iav (avalanche branch current);
 ivdd, ivq (currents delivered by the VDD and VQ supplies, positive out of
 the supply). Thresholds below are the specification's or the architecture's.
+
+Not measured here: the VQ-to-VSSQ shoot-through current of the overlap
+definition (no switch current is saved by the deck); overlap is judged by the
+two switches' thresholds alone. The drivers' block bench measures the
+shoot-through (benches/blocks/drivers_tb.sp).
 """
 import numpy as np
 

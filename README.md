@@ -109,9 +109,11 @@ on the pending list).
 Other targets: `make signoff` (the whole sign-off, about 7 minutes on 8
 cores), `make logic`, `make flow`, `make plots`. `.ci/run` installs, builds,
 runs `make test`, runs `signoff run` on each configuration in `signoff/`,
-and prints `signoff/pending`; its wall time on 8 cores is given below.
+and prints `signoff/pending`.
 
-CI wall time: see the end of this file.
+CI wall time: 565 s (9.4 minutes) for the whole of `.ci/run` on a clean
+clone with an empty HOME, 8 cores, 2026-12-22 (sign-off SIGNOFF OPEN, the
+three planted faults caught); the aim is 30 minutes.
 
 ## Where things are
 
