@@ -35,6 +35,9 @@ Vh0 h0_a 0 0
 Vr1 r1_a 0 0
 Vr0 r0_a 0 0
 
+* every node, plus the two switches' drain currents for the shoot-through
+* of the overlap definition (F7)
+.save all @m.xdut.xqd.xmqsw.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xrd.xmrsw.msky130_fd_pr__nfet_g5v0d10v5[id]
 .tran 2p 140n 0 20p
 .control
 set num_threads=1

@@ -38,6 +38,8 @@ def main():
         "gq": wave("xdut.gq"), "gr": wave("xdut.gr"), "vq": wave("vqp"), "vssq": wave("vssqp"),
         "sense": wave("xdut.sense"), "iav": current("v.xspad.vav"),
         "ivdd": -current("vvdd"), "ivq": -current("vvq"),
+        "iqsw": current("@m.xdut.xqd.xmqsw.msky130_fd_pr__pfet_g5v0d10v5[id]"),
+        "irsw": current("@m.xdut.xrd.xmrsw.msky130_fd_pr__nfet_g5v0d10v5[id]"),
     }
     fig, photons, misses = event.analyse(w, vdd, vq, holdoff=2)
 
@@ -62,7 +64,7 @@ def main():
     for m in misses:
         print(f"miss: {m}")
     for key in ("ok", "quench_ns", "reset_ns", "charge_pc", "energy_pj", "sense_peak_v",
-                "stress_v", "overlap_ns", "loop_ns"):
+                "stress_v", "overlap_ns", "shoot_ua", "loop_ns"):
         if key in fig:
             print(f"{key} = {fig[key]:.6g}")
 

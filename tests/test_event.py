@@ -14,7 +14,7 @@ def pwl(points):
     return np.interp(T, np.array(ts) * NS, vs)
 
 
-def build(q1=2.0, q3=2.5, rst=1.0, photons=3, overlap=False, dout_extra=False):
+def build(q1=2.0, q3=2.5, rst=1.0, photons=3, overlap=False, dout_extra=False, shoot=False):
     """Three events: onsets 50, 64 (in photon 1's RESET), 105 ns.
     q1, q3: onset to anode at VQ (linear ramp); rst: anode fall time."""
     on = [50.0, 64.0, 105.0][:photons]
@@ -46,11 +46,19 @@ def build(q1=2.0, q3=2.5, rst=1.0, photons=3, overlap=False, dout_extra=False):
     for a, b in ((on[0], on[0] + 1.0), (64.0, gr_fall_2 + 0.5), (105.0, 106.0))[:photons]:
         iav[(T >= a * NS) & (T < b * NS)] = 2e-3
     ivq = np.where((T >= 50 * NS) & (T < 52 * NS), 1e-3, 0.0)
+    # switch currents: QSW charges the anode, RSW discharges it; with
+    # shoot=True both carry 0.5 mA at once for 1 ns at 90 ns
+    iqsw = np.where((T >= 50 * NS) & (T < 51 * NS), 10e-3, 1e-9)
+    irsw = np.where((T >= 62 * NS) & (T < 63 * NS), 10e-3, 1e-9)
+    if shoot:
+        both = (T >= 90 * NS) & (T < 91 * NS)
+        iqsw = np.where(both, 0.5e-3, iqsw)
+        irsw = np.where(both, -0.5e-3, irsw)
     return {
         "t": T, "anode": pwl(anode), "dout": pwl(dout), "rel": pwl(rel), "gr": pwl(gr),
         "gq": pwl(gq), "vq": np.full_like(T, VQ), "vssq": np.zeros_like(T),
         "sense": np.where(pwl(anode) > 1, 1.0, 0.0), "iav": iav,
-        "ivdd": np.zeros_like(T), "ivq": ivq,
+        "ivdd": np.zeros_like(T), "ivq": ivq, "iqsw": iqsw, "irsw": irsw,
     }
 
 
@@ -94,6 +102,14 @@ def test_extra_dout_and_overlap_fail_ok():
     assert fig["ok"] == 0 and any("DOUT rises" in m for m in misses)
     fig, _, misses = event.analyse(build(overlap=True), VDD, VQ, holdoff=2)
     assert fig["ok"] == 0 and fig["overlap_ns"] > 0.4
+
+
+def test_shoot_through_fails_ok():
+    fig, _, _ = event.analyse(build(), VDD, VQ, holdoff=2)
+    assert fig["shoot_ua"] == pytest.approx(0.001, abs=1e-6)
+    fig, _, misses = event.analyse(build(shoot=True), VDD, VQ, holdoff=2)
+    assert fig["shoot_ua"] == pytest.approx(500.0) and fig["ok"] == 0
+    assert any("shoot-through" in m for m in misses)
 
 
 def test_inverted_dout_fails_ok():

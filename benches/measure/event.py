@@ -6,11 +6,8 @@ bond wire); dout, rel (at the latch's pins); gq, gr (switch gates); vq, vssq
 (the chip's side of the bond wires); sense; iav (avalanche branch current);
 ivdd, ivq (currents delivered by the VDD and VQ supplies, positive out of
 the supply). Thresholds below are the specification's or the architecture's.
-
-Not measured here: the VQ-to-VSSQ shoot-through current of the overlap
-definition (no switch current is saved by the deck); overlap is judged by the
-two switches' thresholds alone. The drivers' block bench measures the
-shoot-through (benches/blocks/drivers_tb.sp).
+iqsw, irsw: the quench and reset switches' drain currents; the
+shoot-through from VQ to VSSQ is bounded by the smaller of the two.
 """
 import numpy as np
 
@@ -23,6 +20,7 @@ RESET_MAX = 5.0e-9     # reset-time limit
 HELD_TOL = 5.0e-9      # held time within 5 ns of 5h ns
 QUIET = 10.0e-9        # DOUT low and anode reset for 10 ns before photons 1, 3
 PHOTON2_DOUT = 1.0e-9  # photon 2: DOUT within 1 ns of GR falling
+SHOOT_MAX = 100e-6     # VQ-to-VSSQ shoot-through limit (F7)
 ONSET_CURRENT = 100e-6 # avalanche onset: branch current above I_latch
 # Overlap (F7) by each switch's own threshold. The smallest |Vth| that the
 # 5 V devices reach over the corners is taken, so the test is the stricter one.
@@ -124,6 +122,11 @@ def analyse(w, vdd, vq, holdoff):
     fig["overlap_ns"] = float(np.sum(np.diff(t)[both[:-1]])) * 1e9
     if fig["overlap_ns"] > 0:
         misses.append(f"switches overlap for {fig['overlap_ns']:.3g} ns")
+    # shoot-through: current through both switches at once
+    shoot = np.minimum(np.abs(w["iqsw"]), np.abs(w["irsw"]))[t > start]
+    fig["shoot_ua"] = float(np.max(shoot)) * 1e6 if shoot.size else 0.0
+    if fig["shoot_ua"] > SHOOT_MAX * 1e6:
+        misses.append(f"shoot-through {fig['shoot_ua']:.3g} uA above 100 uA")
 
     measured = [p for k, p in enumerate(photons) if k in (0, 2)]
     if len(measured) == 2 and all("quench_ns" in p for p in measured):

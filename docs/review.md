@@ -15,7 +15,7 @@ the README's table of results; figures are from the schematic.
 | F4 | hold-off code 1 cannot meet 0-10 ns | `holdoff` rows, codes 1, 8, 15, four DOUT phases, at every corner; logic bench `tb/quench_timer_tb.sv` (DOUT-to-REL 5h +- 2.5 ns at random phases) | met at every corner, run R; logic.failures = 0 |
 | F5 | sense headroom at ss_cold, sense peak at ff | `thresh` (trip_margin_v locked row at ss_cold; own row `review_f5_tracking` on track_v); `event` sense_peak_v at every corner | met, run R |
 | F6 | ringing and supply droop break the 5.5 V row | `event` stress_v over the whole run at every corner incl. ff_cold; decap in `decap` | met, run R (5.49 V at ff_cold); on-chip VQ droop 0.12-0.21 V per quench (architecture budget 0.1 V, not a locked row) |
-| F7 | event.ok could pass a broken circuit | `event.ok` as the architecture defines it (`benches/measure/event.py`, pytest cases in `tests/test_event.py`), except the shoot-through current, which the event bench does not save: overlap there is judged by the switches' thresholds, and `benches/blocks/drivers_tb.sp` measures the shoot-through (at most 0.02 uA at five corners); logic bench case reset code 0 with an event in RESET | event.ok = 1 at tt, ss_hot, ff_cold, ff_hot and all 40 mismatch samples, run R; logic.failures = 0 |
+| F7 | event.ok could pass a broken circuit | `event.ok` as the architecture defines it (`benches/measure/event.py`, pytest cases in `tests/test_event.py`): exact DOUT and REL counts, held times, quiet anode, overlap by each switch's threshold and shoot-through from the switches' drain currents (event.shoot_ua, 0.15 nA at tt); logic bench case reset code 0 with an event in RESET | event.ok = 1 at tt, ss_hot, ff_cold, ff_hot and all 40 mismatch samples, run R; logic.failures = 0 |
 | F8 | charge misses its budget; photon 2 spoils the model row | own stretch row `review_f8_loop_delay` (event.loop_ns, printed); charge_stretch printed; the model compares photon 1 (model not built) | loop delay 1.44-1.63 ns tt/ff, up to 2.36 ns ss (budget 1.5/1.75); charge up to 3.32 pC at ss (stretch 3.0); model listed |
 
 ## Second review of the plan (cases R1-R5)
