@@ -10,13 +10,12 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import event, netlist, raw  # noqa: E402
+from measure import deck, event, netlist, raw  # noqa: E402
 
 
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    vq = float(os.environ.get("SIGNOFF_VQ", "5.0"))
+    vdd, vq = deck.corner_supplies(run)
     data = raw.read_raw(os.path.join(run, "event.raw"))
 
     def wave(name):

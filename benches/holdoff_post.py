@@ -8,7 +8,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import holdoff, raw  # noqa: E402
+from measure import deck, holdoff, raw  # noqa: E402
 from measure.wave import crossings  # noqa: E402
 
 CODES = [1, 8, 15]
@@ -19,8 +19,7 @@ FALLING_AT = 2.5e-9
 
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    vq = float(os.environ.get("SIGNOFF_VQ", "5.0"))
+    vdd, vq = deck.corner_supplies(run)
     d = raw.read_raw(os.path.join(run, "holdoff.raw"))
     t = d["time"]
     held = holdoff.held_times(t, d["v(an)"] if "v(an)" in d else d["an"],
