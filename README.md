@@ -121,6 +121,7 @@ three planted faults caught); the aim is 30 minutes.
 `thresh`, `holdoff`, `jitter`), the bench environment, the SPAD bench model
 and the measurement code (`benches/measure/`); `benches/blocks/` block
 benches (drivers, timer through d_cosim); `rtl/`, `tb/`, `flow/` the timer,
-its bench and its flow; `tests/` pytest (`tests/cases/` inputs written here);
-`signoff/` the configuration, the locked limits' copy and the pending list;
-`docs/` review table, failures, plots.
+its bench and its flow; `tests/` pytest (`tests/cases/` inputs written here,
+`tests/faults/` the planted faults' patches); `signoff/` the configuration,
+the locked limits' copy and the pending list; `docs/` review table,
+failures, plots; `doc/` the design review record of the second review.
