@@ -19,18 +19,10 @@ def main():
     data = raw.read_raw(os.path.join(run, "event.raw"))
 
     def wave(name):
-        if name == "0":
-            return data["time"] * 0.0
-        for key in (name, f"v({name})"):
-            if key in data:
-                return data[key]
-        raise KeyError(f"node {name} not in event.raw")
+        return raw.node(data, name)
 
     def current(src):
-        for key in (f"i({src})", f"{src}#branch"):
-            if key in data:
-                return data[key]
-        raise KeyError(f"current of {src} not in event.raw")
+        return raw.current(data, src)
 
     w = {
         "t": data["time"], "anode": wave("an"), "dout": wave("dout"), "rel": wave("rel"),

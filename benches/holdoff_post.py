@@ -22,9 +22,8 @@ def main():
     vdd, vq = deck.corner_supplies(run)
     d = raw.read_raw(os.path.join(run, "holdoff.raw"))
     t = d["time"]
-    held = holdoff.held_times(t, d["v(an)"] if "v(an)" in d else d["an"],
-                              d["i(v.xspad.vav)"] if "i(v.xspad.vav)" in d else d["v.xspad.vav#branch"], vq)
-    dout = crossings(t, d["v(dout)"] if "v(dout)" in d else d["dout"], vdd / 2, "rise")
+    held = holdoff.held_times(t, raw.node(d, "an"), raw.current(d, "v.xspad.vav"), vq)
+    dout = crossings(t, raw.node(d, "dout"), vdd / 2, "rise")
     dist = holdoff.edge_distance(dout, PERIOD, FALLING_AT)
     for k, (t0, h) in enumerate(held, 1):
         if h is not None:

@@ -21,7 +21,7 @@ def main():
     run, out = sys.argv[1], sys.argv[2]
     d = raw.read_raw(os.path.join(run, "event.raw"))
     t = d["time"] * 1e9
-    v = lambda n: d[f"v({n})"]  # noqa: E731
+    v = lambda n: raw.node(d, n)  # noqa: E731
     fig, ax = plt.subplots(4, 1, figsize=(8, 7), sharex=True)
     ax[0].plot(t, v("an"), label="SPAD anode")
     ax[0].plot(t, v("xdut.sense"), label="SENSE")
@@ -33,7 +33,7 @@ def main():
     ax[2].plot(t, v("rel"), label="REL")
     ax[2].plot(t, v("force"), label="FORCE")
     ax[2].set_ylabel("V")
-    ax[3].plot(t, d["i(v.xspad.vav)"] * 1e3, label="avalanche current")
+    ax[3].plot(t, raw.current(d, "v.xspad.vav") * 1e3, label="avalanche current")
     ax[3].set_ylabel("mA")
     ax[3].set_xlabel("time (ns)")
     for a in ax:

@@ -54,3 +54,14 @@ def test_garbled_header_fails(tmp_path):
     bad.write_bytes(b"Title: x\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\nBinary:\n")
     with pytest.raises(raw.RawError):
         raw.read_raw(str(bad))
+
+
+def test_node_and_current_lookup(rc_run):
+    data = raw.read_raw(os.path.join(rc_run, "rc_step.raw"))
+    assert np.interp(2.0e-9, data["time"], raw.node(data, "out")) == pytest.approx(0.632, abs=0.01)
+    assert np.all(raw.node(data, "0") == 0)
+    assert np.min(raw.current(data, "v1")) == pytest.approx(-1e-3, rel=0.05)
+    with pytest.raises(raw.RawError):
+        raw.node(data, "nowhere")
+    with pytest.raises(raw.RawError):
+        raw.current(data, "vnone")

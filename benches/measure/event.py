@@ -5,9 +5,9 @@ Waveforms (dict of equal arrays): t; anode (the SPAD's anode, behind the
 bond wire); dout, rel (at the latch's pins); gq, gr (switch gates); vq, vssq
 (the chip's side of the bond wires); sense; iav (avalanche branch current);
 ivdd, ivq (currents delivered by the VDD and VQ supplies, positive out of
-the supply). Thresholds below are the specification's or the architecture's.
-iqsw, irsw: the quench and reset switches' drain currents; the
-shoot-through from VQ to VSSQ is bounded by the smaller of the two.
+the supply); iqsw, irsw (the quench and reset switches' drain currents: the
+shoot-through from VQ to VSSQ is bounded by the smaller of the two).
+Thresholds below are the specification's or the architecture's.
 """
 import numpy as np
 
@@ -26,6 +26,10 @@ ONSET_CURRENT = 100e-6 # avalanche onset: branch current above I_latch
 # 5 V devices reach over the corners is taken, so the test is the stricter one.
 VTP_QSW = 0.6
 VTN_RSW = 0.5
+# Photon 2 is timed from GR falling through RSW's threshold; there the
+# stricter reading is the highest threshold (GR crosses it earliest), an
+# upper bound over the corners.
+VTN_RSW_HIGH = 1.0
 
 
 def onsets(t, iav):
@@ -51,7 +55,7 @@ def analyse(w, vdd, vq, holdoff):
     up_q = list(crossings(t, w["anode"], vq - QUENCH_BAND, "rise"))
     dn_q = list(crossings(t, w["anode"], vq - QUENCH_BAND, "fall"))
     dn_r = list(crossings(t, w["anode"], RESET_LEVEL, "fall"))
-    gr_dn = list(crossings(t, w["gr"], VTN_RSW, "fall"))
+    gr_dn = list(crossings(t, w["gr"], VTN_RSW_HIGH, "fall"))
     # QSW conducts once VQ - V(GQ) exceeds its threshold (loop delay, F8)
     qsw_on = list(crossings(t, w["vq"] - w["gq"], VTP_QSW, "rise"))
 

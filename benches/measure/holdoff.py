@@ -4,10 +4,8 @@ whose held time lies farthest from 5h ns is the figure (architecture,
 "Benches": holdoff)."""
 import numpy as np
 
+from .event import ONSET_CURRENT, QUENCH_BAND
 from .wave import crossings, first_after
-
-QUENCH_BAND = 0.3
-ONSET_CURRENT = 100e-6
 
 
 def held_times(t, anode, iav, vq):

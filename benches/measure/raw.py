@@ -99,3 +99,22 @@ def _data(blob, pos, head, kind, path):
     out = {name: arr[:, k].copy() for k, name in enumerate(head["vars"])}
     out["_end"] = end
     return out
+
+
+def node(data, name):
+    """Voltage of node name ('0' is ground) as ngspice saves it: 'v(name)' for
+    nodes it was told to save, bare 'name' otherwise."""
+    if name == "0":
+        return data["time"] * 0.0
+    for key in (f"v({name})", name):
+        if key in data:
+            return data[key]
+    raise RawError(f"node {name} is not in the raw file")
+
+
+def current(data, src):
+    """Current through source or device src ('i(src)' or 'src#branch')."""
+    for key in (f"i({src})", f"{src}#branch"):
+        if key in data:
+            return data[key]
+    raise RawError(f"current of {src} is not in the raw file")

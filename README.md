@@ -61,7 +61,7 @@ all three ran `signoff run signoff/quench.toml` on this machine kind, 8 cores.
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
 | function_typical (event.ok) | = 1 at tt | 1 | - | met |
-| function (event.ok) | = 1 | 1 | 0 (ss_cold) | **missed** at ss_cold: photon 2's DOUT 1.50 ns after GR falls (1 ns asked; 0.95 ns at ss_hot, 0.81 ns at tt); pending |
+| function (event.ok) | = 1 | 1 | 0 (ss_cold) | **missed** at ss_cold: photon 2's DOUT 1.52 ns after GR falls through 1.0 V (1 ns asked; 0.97 ns at ss_hot, 0.83 ns at tt); pending |
 | quench time, headline | <= 3.0 ns tt | 2.11 ns | - | met |
 | quench time | <= 4.0 ns | 2.11 ns | 2.77 ns (ss_cold) | met |
 | reset time | <= 5.0 ns | 2.22 ns | 3.03 ns (ss_hot) | met |

@@ -122,6 +122,8 @@ Figures are from the block's own bench (named) unless another run is named.
   margin at tt is 0.17 ns; (3) a second cascode in parallel: photon 2's DOUT
   1.77 -> 1.50 ns after GR at ss_cold, loop delay 2.56 -> 2.36 ns, sense peak
   at ff_hot 1.53 -> 1.63 V; adopted. After the three, run R3: ss_hot met
-  (0.95 ns), ss_cold 1.50 ns. Open (signoff/pending); the next levers
+  (0.95 ns), ss_cold 1.50 ns, with GR timed through 0.5 V. GR is now timed
+  through 1.0 V, an upper bound of RSW's threshold and the stricter reading:
+  ss_hot 0.97 ns, ss_cold 1.52 ns. Open (signoff/pending); the next levers
   are less SENSE capacitance (the cascodes' own gate-source capacitance now
   dominates) and a detector whose threshold device is not starved at 1.62 V.

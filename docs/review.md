@@ -10,7 +10,7 @@ the README's table of results; figures are from the schematic.
 | # | finding | test or run | latest result |
 |---|---|---|---|
 | F1 | latch locks the quench on at release (det = REL = 1) | own row `review_f1_reset_wins` (thresh.dout_relhi_v: DOUT with REL high and DETB low, every corner); `event` passes three releases | met at every corner, run R; event.ok = 1 at tt, ss_hot, ff_cold, ff_hot |
-| F2 | photon during RESET not judged; stopped clock holds RSW | `event` photon 2 (DOUT within 1 ns of GR falling, quenched within 4 ns of it); RSW one-shot in `rdrive`, shown by `benches/blocks/drivers_tb.sp` (100 ns request ends after 57-65 ns; three RESETs 5 ns apart each get the full on-time); `modes` bench not built | photon 2 met at tt, ss_hot and ff; missed at ss_cold (DOUT 1.50 ns after GR falls; listed in signoff/pending); modes listed |
+| F2 | photon during RESET not judged; stopped clock holds RSW | `event` photon 2 (DOUT within 1 ns of GR falling, quenched within 4 ns of it); RSW one-shot in `rdrive`, shown by `benches/blocks/drivers_tb.sp` (100 ns request ends after 57-65 ns; three RESETs 5 ns apart each get the full on-time); `modes` bench not built | photon 2 met at tt, ss_hot and ff; missed at ss_cold (DOUT 1.52 ns after GR falls; listed in signoff/pending); modes listed |
 | F3 | OFF is neither silent nor safe | own rows `review_f3_force_silent`, `review_f3_force_quench` (thresh); `event` counts DOUT over power-up and the gate change (exactly three); both supply orders in `modes` (not built) | met, run R; supply orders listed in signoff/pending |
 | F4 | hold-off code 1 cannot meet 0-10 ns | `holdoff` rows, codes 1, 8, 15, four DOUT phases, at every corner; logic bench `tb/quench_timer_tb.sv` (DOUT-to-REL 5h +- 2.5 ns at random phases) | met at every corner, run R; logic.failures = 0 |
 | F5 | sense headroom at ss_cold, sense peak at ff | `thresh` (trip_margin_v locked row at ss_cold; own row `review_f5_tracking` on track_v); `event` sense_peak_v at every corner | met, run R |
