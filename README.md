@@ -111,7 +111,7 @@ cores), `make logic`, `make flow`, `make plots`. `.ci/run` installs, builds,
 runs `make test`, runs `signoff run` on each configuration in `signoff/`,
 and prints `signoff/pending`.
 
-CI wall time: 588 s (9.8 minutes) for the whole of `.ci/run` on a clean
+CI wall time: 609 s (10.2 minutes) for the whole of `.ci/run` on a clean
 clone with an empty HOME, 8 cores, 2026-12-22 (sign-off SIGNOFF OPEN, the
 three planted faults caught); the aim is 30 minutes.
 
