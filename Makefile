@@ -25,11 +25,31 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
 
-rtl: build/rtl/quench_timer.vvp
+rtl: build/rtl/quench_timer.vvp build/rtl/holdoff_top.vvp build/rtl/modes_top.vvp build/rtl/modes_order.vvp build/rtl/modes_spad.vvp
 
 build/rtl/quench_timer.vvp: rtl/quench_timer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the holdoff bench's timer, with its photon scheduler beside it
+build/rtl/holdoff_top.vvp: rtl/quench_timer.sv benches/stim/holdoff_top.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# the modes benches' timer, with their scenario beside it: every case
+# (modes), the power-up case alone (modes_order), three armed photons
+# (modes_spad)
+build/rtl/modes_top.vvp: rtl/quench_timer.sv benches/stim/modes_top.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -DFULL -o $@ $^
+
+build/rtl/modes_order.vvp: rtl/quench_timer.sv benches/stim/modes_top.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+build/rtl/modes_spad.vvp: rtl/quench_timer.sv benches/stim/modes_top.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -DSPAD_CASE -o $@ $^
 
 # the README's two commands: the main bench at typical, and the tests
 event: deps all

@@ -16,6 +16,8 @@ event: whole front end with the SPAD and the hold-off timer (d_cosim, Icarus)
 .include $ROOT/benches/spad.sp
 .param vdd=1.8 vq=5.0
 .param vbd=20 vex=4
+* VQ from 0 ns, VDD from 15 ns, rst_n at 24 ns, gate at 27 ns; 1 pF SPAD
+.param t_vq=0 t_vdd=15n t_rst=24n t_gate=27n cspad=1p
 .option num_threads=1 method=gear
 
 .include $ROOT/benches/frontend_env.sp
@@ -34,6 +36,10 @@ Vh1 h1_a 0 {vdd}
 Vh0 h0_a 0 0
 Vr1 r1_a 0 0
 Vr0 r0_a 0 0
+
+* the timer through d_cosim: inputs then outputs in the module's port order, vectors MSB first
+.model timer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/quench_timer.vvp"] delay=10p
+Atimer [clk rstn gate h3 h2 h1 h0 r1 r0 det] [rel_t rch_t force_t] timer
 
 * every node, plus the two switches' drain currents for the shoot-through
 * of the overlap definition (F7)

@@ -33,6 +33,13 @@ def main():
         "irsw": current("@m.xdut.xrd.xmrsw.msky130_fd_pr__nfet_g5v0d10v5[id]"),
     }
     fig, photons, misses = event.analyse(w, vdd, vq, holdoff=2)
+    # on-chip VDD - VSS ring at each photon and its highest value (G5)
+    pp, top = event.supply_ring(w["t"], wave("vddp") - wave("vssp"), event.onsets(w["t"], w["iav"]))
+    for k, p in enumerate(photons):
+        if k < len(pp):
+            p["vdd_pp_mv"] = pp[k] * 1e3
+    fig["vdd_ring_mv"] = max(pp) * 1e3
+    fig["vdd_max_v"] = top
 
     # every 5 V device of the run's netlist, flattened from the DUT instance
     text = ""
@@ -55,7 +62,7 @@ def main():
     for m in misses:
         print(f"miss: {m}")
     for key in ("ok", "quench_ns", "reset_ns", "charge_pc", "energy_pj", "sense_peak_v",
-                "stress_v", "overlap_ns", "shoot_ua", "loop_ns"):
+                "stress_v", "overlap_ns", "shoot_ua", "loop_ns", "vdd_ring_mv", "vdd_max_v"):
         if key in fig:
             print(f"{key} = {fig[key]:.6g}")
 

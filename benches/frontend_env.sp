@@ -1,17 +1,22 @@
 * Bench environment of the whole front end (architecture, "Benches"), shared
-* by the event and holdoff decks; each deck adds its photon source Vph
-* (node ph), its code pins (h3_a..h0_a, r1_a, r0_a) and its analysis.
+* by the event and holdoff decks; each deck adds its photon source (node
+* ph), its code pins (h3_a..h0_a, r1_a, r0_a), the timer's d_cosim instance
+* (digital inputs clk rstn gate h3..h0 r1 r0 det, outputs rel_t rch_t
+* force_t) and its analysis.
 * Supplies and the SPAD are behind bond wires (1 nH + 0.1 Ohm), the pad
 * carries 0.25 pF, logic reaches quench_fe through bridges with 100 ps
 * edges and 1 kOhm, DOUT reaches the timer through a bridge at VDD/2 loaded
 * with 20 fF, and the 200 MHz clock has 100 ps edges.
 
-* ---- supplies: VQ first (15 ns ramp: a faster one rings the bond wire
-* against the decap past the 5 V devices' rating), then VDD ----
-Vvq vq_s 0 pwl(0 0 15n {vq})
+* Each deck sets the supply, reset and gate times and the SPAD's
+* capacitance: .param t_vq, t_vdd (ramp starts), t_rst (rst_n rises),
+* t_gate (gate rises), cspad.
+* ---- supplies: VQ ramps over 15 ns (a faster edge rings the bond wire
+* against the decap past the 5 V devices' rating), VDD over 7 ns ----
+Vvq vq_s 0 pwl(0 0 {t_vq+1p} 0 {t_vq+15n} {vq})
 Lvq vq_s vq_b 1n
 Rvq vq_b vqp 0.1
-Vvdd vdd_s 0 pwl(0 0 15n 0 22n {vdd})
+Vvdd vdd_s 0 pwl(0 0 {t_vdd+1p} 0 {t_vdd+7n} {vdd})
 Lvdd vdd_s vdd_b 1n
 Rvdd vdd_b vddp 0.1
 Lvss vssp vss_b 1n
@@ -25,7 +30,7 @@ Rvssq vssq_b 0 0.1
 Vcath cath_s 0 {vbd + vex}
 Rcath cath_s cath 10
 Ccath cath 0 10n
-xspad cath an ph spad
+xspad cath an ph spad cj={cspad}
 * anode: bond wire to the pad (0.25 pF)
 Lan an an_b 1n
 Ran an_b anode 0.1
@@ -37,8 +42,8 @@ xdut anode vddp vqp vssp vssqp dout rel rch force quench_fe
 * ---- logic: 200 MHz clock, rst_n, gate; the timer through d_cosim ----
 * clock: rising 50 % points at 5 ns x k, falling at 5 ns x k + 2.5 ns
 Vclk clk_a 0 pulse(0 {vdd} 4.95n 100p 100p 2.4n 5n)
-Vrst rstn_a 0 pwl(0 0 24n 0 24.1n {vdd})
-Vgate gate_a 0 pwl(0 0 27n 0 27.1n {vdd})
+Vrst rstn_a 0 pwl(0 0 {t_rst} 0 {t_rst+0.1n} {vdd})
+Vgate gate_a 0 pwl(0 0 {t_gate} 0 {t_gate+0.1n} {vdd})
 Cdout dout vssp 20f
 .model a2d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 Aclk [clk_a] [clk] a2d
@@ -47,11 +52,13 @@ Agate [gate_a] [gate] a2d
 Ah [h3_a h2_a h1_a h0_a] [h3 h2 h1 h0] a2d
 Ar [r1_a r0_a] [r1 r0] a2d
 Adet [dout] [det] a2d
-* d_cosim: inputs then outputs in the module's port order, vectors MSB first
-.model timer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/quench_timer.vvp"] delay=10p
-Atimer [clk rstn gate h3 h2 h1 h0 r1 r0 det] [rel_t rch_t force_t] timer
-.model d2a dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+* the timer's outputs ride on the VDD supply (the logic shares the 1.8 V
+* rail), so an unpowered front end is not driven through its inputs
+.model d2a dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
 Aout [rel_t rch_t force_t] [rel_d rch_d force_d] d2a
-Rrel rel_d rel 1k
-Rrch rch_d rch 1k
-Rforce force_d force 1k
+Brel rel_v 0 V = V(rel_d) * V(vdd_s)
+Brch rch_v 0 V = V(rch_d) * V(vdd_s)
+Bforce force_v 0 V = V(force_d) * V(vdd_s)
+Rrel rel_v rel 1k
+Rrch rch_v rch 1k
+Rforce force_v force 1k

@@ -166,3 +166,32 @@ def test_netlist_garbled_fails():
         netlist.parse_subckts(".subckt a x y\nx1 x y b\n")
     with pytest.raises(netlist.NetlistError):
         netlist.flatten(netlist.parse_subckts(NET), "x", ["a"], "top")
+
+
+def test_supply_ring_known_answer():
+    """A 40 mV peak-to-peak ring after photon 1, 10 mV after photon 2, and a
+    2.05 V power-up overshoot: each window sees its own ring only."""
+    t = np.arange(0, 100e-9, 10e-12)
+    v = np.full_like(t, 1.8)
+    v[(t > 5e-9) & (t < 6e-9)] = 2.05
+    ring1 = (t > 30e-9) & (t < 40e-9)
+    v[ring1] += 0.02 * np.sin(2 * np.pi * 785e6 * t[ring1])
+    ring2 = (t > 62e-9) & (t < 70e-9)
+    v[ring2] += 0.005 * np.sin(2 * np.pi * 785e6 * t[ring2])
+    pp, top = event.supply_ring(t, v, [30e-9, 60e-9])
+    assert pp[0] == pytest.approx(0.040, abs=1e-3)
+    assert pp[1] == pytest.approx(0.010, abs=1e-3)
+    assert top == pytest.approx(2.05, abs=1e-6)
+    # unordered onsets give the same windows in time order
+    assert event.supply_ring(t, v, [60e-9, 30e-9])[0] == pp
+
+
+def test_supply_ring_needs_photons_inside_the_run():
+    t = np.arange(0, 10e-9, 10e-12)
+    v = np.full_like(t, 1.8)
+    with pytest.raises(ValueError):
+        event.supply_ring(t, v, [])
+    with pytest.raises(ValueError):
+        event.supply_ring(t, v, [0.5e-9])
+    with pytest.raises(ValueError):
+        event.supply_ring(t, v[:-1], [5e-9])

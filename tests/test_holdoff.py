@@ -49,3 +49,20 @@ def test_incomplete_group_fails():
 def test_edge_distance():
     d = holdoff.edge_distance(np.array([2.45e-9, 2.6e-9, 5.0e-9, 6.0e-9]), 5e-9, 2.5e-9)
     assert d == pytest.approx([0.05e-9, 0.1e-9, 2.5e-9, 1.5e-9])
+
+
+def test_edge_phase_signed():
+    """0.05 ns before an edge is -0.05, after it +0.05: a swapped sign fails."""
+    d = holdoff.edge_phase(np.array([2.45e-9, 2.55e-9, 5.0e-9, 6.0e-9, 8.75e-9]), 5e-9, 2.5e-9)
+    assert d == pytest.approx([-0.05e-9, 0.05e-9, 2.5e-9 - 5e-9, -1.5e-9, 1.25e-9])
+
+
+def test_placement_error():
+    aims = [-0.05e-9, 0.05e-9, 1.25e-9]
+    times = np.array([42.45e-9, 72.56e-9, 103.75e-9])
+    assert holdoff.placement_error(times, aims, 5e-9, 2.5e-9) == pytest.approx(0.01e-9)
+    # the two first photons swapped in phase: each is 0.1 ns off its aim
+    swapped = np.array([42.55e-9, 72.45e-9, 103.75e-9])
+    assert holdoff.placement_error(swapped, aims, 5e-9, 2.5e-9) == pytest.approx(0.1e-9)
+    with pytest.raises(ValueError):
+        holdoff.placement_error(times[:2], aims, 5e-9, 2.5e-9)

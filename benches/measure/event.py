@@ -169,3 +169,34 @@ def stress(w, devices, node_wave):
             if v > worst[0]:
                 worst = (v, name, pair)
     return worst
+
+
+RING_LEAD = 1.0e-9     # each photon's supply window opens 1 ns before onset
+
+
+def supply_ring(t, v, onset_times):
+    """On-chip supply ring (G5): peak-to-peak of v (VDD - VSS on the chip's
+    side of the bond wires) in each photon's window, from 1 ns before its
+    onset to 1 ns before the next onset (the last to the end of the run),
+    and the highest value of v over the whole run, power-up included.
+
+    Returns (list of peak-to-peak volts, highest volts). No onset, or an
+    onset outside the run, raises ValueError: a ring with no photon is not
+    a figure.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.shape != v.shape or t.size < 2:
+        raise ValueError("t and v must be equal arrays of two points or more")
+    ons = sorted(onset_times)
+    if not ons:
+        raise ValueError("no photon onset: no supply window to judge")
+    pp = []
+    for k, t0 in enumerate(ons):
+        lo = t0 - RING_LEAD
+        hi = ons[k + 1] - RING_LEAD if k + 1 < len(ons) else t[-1]
+        if lo < t[0] or hi > t[-1] or not lo < hi:
+            raise ValueError(f"photon window {lo:.3g}-{hi:.3g} s lies outside the run")
+        w = window(t, v, lo, hi)
+        pp.append(float(np.max(w) - np.min(w)))
+    return pp, float(np.max(v))

@@ -41,6 +41,25 @@ def worst_per_code(held, codes, per_code):
     return out
 
 
+def edge_phase(times, period, falling_at):
+    """Signed time of each of times from its nearest falling clock edge
+    (edges at falling_at + n * period): negative before the edge, positive
+    after it, within [-period / 2, period / 2)."""
+    ph = (np.asarray(times, float) - falling_at) % period
+    return np.where(ph >= period / 2, ph - period, ph)
+
+
+def placement_error(times, aims, period, falling_at):
+    """Largest distance of each DOUT time from its aimed phase to a falling
+    edge (aims: signed phases, one per time, in order). A count that does
+    not match the plan raises ValueError: the bench did not fire the photons
+    it claims."""
+    if len(times) != len(aims):
+        raise ValueError(f"{len(times)} DOUT rises for {len(aims)} aimed photons")
+    ph = (np.asarray(times, float) - falling_at - np.asarray(aims, float)) % period
+    return float(np.max(np.minimum(ph, period - ph)))
+
+
 def edge_distance(times, period, falling_at):
     """Distance of each time to the nearest falling clock edge (edges at
     falling_at + n * period)."""

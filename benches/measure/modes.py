@@ -1,0 +1,91 @@
+"""Figures of the modes benches (architecture, "Benches": modes): the run is
+split into cases by the scenario's case number, and each case is judged by
+the same rules: exactly the DOUT rises its photons should give, each
+quenched (anode within 0.3 V of VQ within 4 ns of its DOUT), no switch
+overlap and no shoot-through above 100 uA, the anode never outside the
+supplies by more than a junction's drop, and the case ending armed (anode
+below 0.25 V and REL low over its last 10 ns). Some cases add a rule:
+RESETs with a photon keep RSW on for the whole RESET (the one-shot restarts),
+and a stopped clock lets RSW go within the one-shot's bound.
+
+Waveforms (dict of equal arrays): t, anode, dout, rel, rch, gq, gr, vq,
+vssq, iav, iqsw, irsw, and case (the case number at each sample).
+"""
+import numpy as np
+
+from .event import QUENCH_BAND, QUIET, RESET_LEVEL, SHOOT_MAX, VTN_RSW, VTP_QSW
+from .wave import crossings, first_after, integral
+
+QUENCH_AFTER_DOUT = 4.0e-9   # anode within 0.3 V of VQ within 4 ns of DOUT
+JUNCTION = 0.8               # the anode may pass a rail by one forward junction
+RSW_ON = 1.0                 # GR above 1 V: RSW well on
+RESET_KEPT = 3.0e-9          # RSW may start or end within 3 ns of RCH's edges
+ONE_SHOT_MAX = 100e-9        # a stopped clock: RSW off within 100 ns of RCH rising
+
+
+def case_windows(t, case):
+    """{case number: (start, end)} from the case-number waveform; each case's
+    window runs from its first sample to the next case's first."""
+    t = np.asarray(t, float)
+    c = np.rint(np.asarray(case, float)).astype(int)
+    if t.shape != c.shape or t.size < 2:
+        raise ValueError("t and case must be equal arrays of two points or more")
+    out = {}
+    k = 0
+    while k < len(c):
+        j = k
+        while j < len(c) and c[j] == c[k]:
+            j += 1
+        if c[k] in out:
+            raise ValueError(f"case {c[k]} appears twice")
+        out[int(c[k])] = (t[k], t[j] if j < len(c) else t[-1])
+        k = j
+    return out
+
+
+def judge_case(w, lo, hi, vdd, vq, expect_dout, reset_photons=False, stopped_clock=False):
+    """(ok, charge_pc, misses) for the case that runs from lo to hi."""
+    t = w["t"]
+    sel = (t >= lo) & (t <= hi)
+    misses = []
+    dout = [x for x in crossings(t, w["dout"], vdd / 2, "rise") if lo <= x < hi]
+    if len(dout) != expect_dout:
+        misses.append(f"{len(dout)} DOUT rises, not {expect_dout}")
+    up = list(crossings(t, w["anode"], vq - QUENCH_BAND, "rise"))
+    for x in dout:
+        q = first_after(up, x - 2e-9, hi)
+        if q is None or q - x > QUENCH_AFTER_DOUT:
+            misses.append(f"DOUT at {x * 1e9:.2f} ns: anode not within 0.3 V of VQ within 4 ns")
+    both = ((w["vq"] - w["gq"]) > VTP_QSW) & ((w["gr"] - w["vssq"]) > VTN_RSW) & sel
+    if np.any(both):
+        misses.append("switches overlap")
+    shoot = np.minimum(np.abs(w["iqsw"]), np.abs(w["irsw"]))[sel]
+    if shoot.size and np.max(shoot) > SHOOT_MAX:
+        misses.append(f"shoot-through {np.max(shoot) * 1e6:.3g} uA above 100 uA")
+    an = w["anode"][sel]
+    if np.min(an) < -JUNCTION or np.any(an > w["vq"][sel] + JUNCTION):
+        misses.append("anode outside the supplies by more than a junction's drop")
+    tail = sel & (t >= hi - QUIET)
+    if np.max(w["anode"][tail]) >= RESET_LEVEL or np.max(w["rel"][tail]) >= vdd / 2:
+        misses.append("the case does not end armed")
+    rch_up = [x for x in crossings(t, w["rch"], vdd / 2, "rise") if lo <= x < hi]
+    rch_dn = list(crossings(t, w["rch"], vdd / 2, "fall"))
+    if reset_photons:
+        for a in rch_up:
+            b = first_after(rch_dn, a)
+            if b is None:
+                misses.append("a RESET never ends")
+                continue
+            inner = (t >= a + RESET_KEPT) & (t <= b - RESET_KEPT)
+            if np.any(inner) and np.min(w["gr"][inner] - w["vssq"][inner]) < RSW_ON:
+                misses.append(f"RSW let go inside the RESET at {a * 1e9:.2f} ns")
+    if stopped_clock:
+        long = [a for a in rch_up if (first_after(rch_dn, a) or t[-1]) - a > ONE_SHOT_MAX]
+        if not long:
+            misses.append("no RESET outlasted the one-shot: the clock did not stop")
+        for a in long:
+            g = np.interp(a + ONE_SHOT_MAX, t, w["gr"] - w["vssq"])
+            if g > VTN_RSW:
+                misses.append(f"RSW still on {ONE_SHOT_MAX * 1e9:g} ns into a stopped RESET")
+    charge = integral(t, w["iav"], lo, hi) * 1e12
+    return (0 if misses else 1), charge, misses
