@@ -7,177 +7,336 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {latch: set = det AND NOT REL (det = NOT DETB), REL dominant.
-The NOR latch Q = NOR(REL, NOR(set, Q)) reduces, with QB = NOT Q, to one
-complex gate Q = NOT(REL + DETB * QB) (MN1-MN3, MP1-MP3): a falling DETB lifts Q
-through two series pfets in one stage, and REL = 1 forces Q = 0 whatever DETB is.
-QB from an inverter on Q. QIN = Q OR FORCE = NAND(QB, FORCEB), QINB = NOT QIN.
-RIN = RCH buffered, RINB = NOT RIN. DOUT = Q buffered (inverter on QB).
-Each rising output leads its complement's fall, and falls are slow: the 5 V level
-shifters flip before a falling input kicks their low node (5 V stress at ff).} -600 -560 0 0 0.25 0.25 {}
-T {MN1: REL pulls Q low (reset); the
-only path while REL is high.} -600 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -520 -250 0 0 {name=MN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -500 -280 0 1 {name=l1 lab=Q}
-C {lab_pin.sym} -540 -250 0 0 {name=l2 lab=REL}
-C {lab_pin.sym} -500 -220 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} -500 -250 0 1 {name=l4 lab=VSS}
-T {MN2, MN3: hold Q low while armed
-(DETB high and QB high); not on the
-quench path, so minimum-ish size.} -380 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -250 0 0 {name=MN2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 -280 0 1 {name=l5 lab=Q}
-C {lab_pin.sym} -320 -250 0 0 {name=l6 lab=DETB}
-C {lab_pin.sym} -280 -220 0 1 {name=l7 lab=NQ}
-C {lab_pin.sym} -280 -250 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -100 0 0 {name=MN3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 -130 0 1 {name=l9 lab=NQ}
-C {lab_pin.sym} -320 -100 0 0 {name=l10 lab=QB}
-C {lab_pin.sym} -280 -70 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} -280 -100 0 1 {name=l12 lab=VSS}
-T {MP1, MP2: the set path, DETB falling lifts Q
-through these two in series: W=3 each, about
-twice the strength of one 1.5 um pfet.} -160 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -80 -250 0 0 {name=MP1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -60 -280 0 1 {name=l13 lab=VDD}
-C {lab_pin.sym} -100 -250 0 0 {name=l14 lab=REL}
-C {lab_pin.sym} -60 -220 0 1 {name=l15 lab=PQ}
-C {lab_pin.sym} -60 -250 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -80 -100 0 0 {name=MP2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -60 -130 0 1 {name=l17 lab=PQ}
-C {lab_pin.sym} -100 -100 0 0 {name=l18 lab=DETB}
-C {lab_pin.sym} -60 -70 0 1 {name=l19 lab=Q}
-C {lab_pin.sym} -60 -100 0 1 {name=l20 lab=VDD}
-T {MP3: holds Q high once set
-(QB low); not on the set path.} 60 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 140 -250 0 0 {name=MP3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 160 -280 0 1 {name=l21 lab=PQ}
-C {lab_pin.sym} 120 -250 0 0 {name=l22 lab=QB}
-C {lab_pin.sym} 160 -220 0 1 {name=l23 lab=Q}
-C {lab_pin.sym} 160 -250 0 1 {name=l24 lab=VDD}
+T {latch: set = det AND ARM AND NOT REL (det = NOT DETB), REL dominant (F1).
+Q = NOT(REL + QB * (DETB + ARMB)), QB = NOT Q. Pull-up: hold branch REL-QB (MP1, MP3) beside the
+set branch ENB-DETB (MPE, MP2), ENB = REL OR ARMB; pull-down MN1 (REL) beside MN3 (QB) under
+MN2 (DETB) || MNA (ARMB). A falling DETB still lifts Q through two series pfets in one stage.
+ARM flag (G2): ARMB = NOT(FORCEB * QB * (DETB + ARM)), ARM = NOT ARMB: armed by DETB high (a
+seen-clear SENSE), disarmed by Q (a detection) or FORCE (OFF, power-up defined). A DETB still low when
+REL falls (late re-arm) finds ARM low and sets nothing; arming waits for DETB high.
+Shifter inputs (G1), each pair made side by side, each fall gated by its complement's rise:
+QIN = NOT(QB * FORCEB * QINB) (= Q OR FORCE, F3), QINB = NOT((Q + FORCE) * QIN);
+RIN = NOT(RX * RINB) (RX = NOT RCH), RINB = NOT(RCH * RIN). On every edge of Q, FORCE and RCH the
+rising output leads and the falling one starts only once it is up (weak, slow pull-downs), so a
+shifter's falling input never kicks its low node while the other node sits at VQ (5 V stress at ff).
+DOUT = Q buffered (inverter on QB); FORCE acts after the latch (no DOUT).} -1500 -900 0 0 0.25 0.25 {}
+T {MN1 W=1: REL pulls Q low (reset, F1);
+the only pull-down path while REL is high.} -1500 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1420 -250 0 0 {name=MN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1400 -280 0 1 {name=l1 lab=Q}
+C {lab_pin.sym} -1440 -250 0 0 {name=l2 lab=REL}
+C {lab_pin.sym} -1400 -220 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} -1400 -250 0 1 {name=l4 lab=VSS}
+T {MN2 (DETB, W=1) || MNA (ARMB) over MN3 (QB, W=1):
+hold Q low while armed-and-clear or unarmed; off the
+quench path. DETB's device on top: it lets go of Q first
+at a set. MNA W=0.42: only holds an unarmed latch clear,
+and its drain is on the set node Q.} -1280 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 -250 0 0 {name=MN2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1180 -280 0 1 {name=l5 lab=Q}
+C {lab_pin.sym} -1220 -250 0 0 {name=l6 lab=DETB}
+C {lab_pin.sym} -1180 -220 0 1 {name=l7 lab=NQ}
+C {lab_pin.sym} -1180 -250 0 1 {name=l8 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 -250 0 0 {name=MNA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -980 -280 0 1 {name=l9 lab=Q}
+C {lab_pin.sym} -1020 -250 0 0 {name=l10 lab=ARMB}
+C {lab_pin.sym} -980 -220 0 1 {name=l11 lab=NQ}
+C {lab_pin.sym} -980 -250 0 1 {name=l12 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 -100 0 0 {name=MN3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1180 -130 0 1 {name=l13 lab=NQ}
+C {lab_pin.sym} -1220 -100 0 0 {name=l14 lab=QB}
+C {lab_pin.sym} -1180 -70 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} -1180 -100 0 1 {name=l16 lab=VSS}
+T {MPE, MP2 W=3: the set path, ENB (low when armed and REL low,
+settled long before a photon) then DETB falling lifts Q through
+these two in series, as before the ARM flag.} -860 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -780 -250 0 0 {name=MPE L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -760 -280 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} -800 -250 0 0 {name=l18 lab=ENB}
+C {lab_pin.sym} -760 -220 0 1 {name=l19 lab=PS}
+C {lab_pin.sym} -760 -250 0 1 {name=l20 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -780 -100 0 0 {name=MP2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -760 -130 0 1 {name=l21 lab=PS}
+C {lab_pin.sym} -800 -100 0 0 {name=l22 lab=DETB}
+C {lab_pin.sym} -760 -70 0 1 {name=l23 lab=Q}
+C {lab_pin.sym} -760 -100 0 1 {name=l24 lab=VDD}
+T {MP1, MP3 W=1: hold branch, Q high
+while REL low and QB low; not on the set path.} -560 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -480 -250 0 0 {name=MP1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -460 -280 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} -500 -250 0 0 {name=l26 lab=REL}
+C {lab_pin.sym} -460 -220 0 1 {name=l27 lab=PQ}
+C {lab_pin.sym} -460 -250 0 1 {name=l28 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -480 -100 0 0 {name=MP3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -460 -130 0 1 {name=l29 lab=PQ}
+C {lab_pin.sym} -500 -100 0 0 {name=l30 lab=QB}
+C {lab_pin.sym} -460 -70 0 1 {name=l31 lab=Q}
+C {lab_pin.sym} -460 -100 0 1 {name=l32 lab=VDD}
 T {MN4, MP4: QB = NOT Q; drives the latch feedback, the
-DOUT inverter and the QIN NAND, whose pull-up it turns on at
-detection: nfet W=2 for a fast QB fall.} 280 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 -100 0 0 {name=MN4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 -130 0 1 {name=l25 lab=QB}
-C {lab_pin.sym} 340 -100 0 0 {name=l26 lab=Q}
-C {lab_pin.sym} 380 -70 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 380 -100 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 360 -250 0 0 {name=MP4 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 -280 0 1 {name=l29 lab=VDD}
-C {lab_pin.sym} 340 -250 0 0 {name=l30 lab=Q}
-C {lab_pin.sym} 380 -220 0 1 {name=l31 lab=QB}
-C {lab_pin.sym} 380 -250 0 1 {name=l32 lab=VDD}
-T {MN5, MN6: series pull-down of QIN = NAND(QB, FORCEB) =
-Q OR FORCE (F3). Weak (W=0.6): QIN's fall at release is slow,
-so its gate-drain kick into the level shifter's low node is
-small (5 V stress at ff); the release path has slack.} -600 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -520 150 0 0 {name=MN5 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -500 120 0 1 {name=l33 lab=QIN}
-C {lab_pin.sym} -540 150 0 0 {name=l34 lab=QB}
-C {lab_pin.sym} -500 180 0 1 {name=l35 lab=NN}
-C {lab_pin.sym} -500 150 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -520 300 0 0 {name=MN6 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -500 270 0 1 {name=l37 lab=NN}
-C {lab_pin.sym} -540 300 0 0 {name=l38 lab=FORCEB}
-C {lab_pin.sym} -500 330 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} -500 300 0 1 {name=l40 lab=VSS}
-T {MP5 (gate QB, W=4): the quench edge, QIN rising into the level
-shifter's 5 V nfet gate (about 25 fF). MP6 (gate FORCEB, W=2): FORCE.} -380 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 150 0 0 {name=MP5 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 120 0 1 {name=l41 lab=VDD}
-C {lab_pin.sym} -320 150 0 0 {name=l42 lab=QB}
-C {lab_pin.sym} -280 180 0 1 {name=l43 lab=QIN}
-C {lab_pin.sym} -280 150 0 1 {name=l44 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -300 300 0 0 {name=MP6 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 270 0 1 {name=l45 lab=VDD}
-C {lab_pin.sym} -320 300 0 0 {name=l46 lab=FORCEB}
-C {lab_pin.sym} -280 330 0 1 {name=l47 lab=QIN}
-C {lab_pin.sym} -280 300 0 1 {name=l48 lab=VDD}
-T {MN7, MP7: QINB = NOT QIN, after QIN, so that at detection QIN
-rises before QINB falls: the shifter flips before QINB's falling
-edge kicks its low node below ground (5 V stress at ff). Pull-down
-weak (L=0.3, W=0.42) for a slow fall; pull-up W=3.} -160 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -80 300 0 0 {name=MN7 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -60 270 0 1 {name=l49 lab=QINB}
-C {lab_pin.sym} -100 300 0 0 {name=l50 lab=QIN}
-C {lab_pin.sym} -60 330 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} -60 300 0 1 {name=l52 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -80 150 0 0 {name=MP7 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -60 120 0 1 {name=l53 lab=VDD}
-C {lab_pin.sym} -100 150 0 0 {name=l54 lab=QIN}
-C {lab_pin.sym} -60 180 0 1 {name=l55 lab=QINB}
-C {lab_pin.sym} -60 150 0 1 {name=l56 lab=VDD}
+DOUT inverter and the QIN gate, whose pull-up it turns on at
+detection: nfet W=2 for a fast QB fall.} -300 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -220 -100 0 0 {name=MN4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -200 -130 0 1 {name=l33 lab=QB}
+C {lab_pin.sym} -240 -100 0 0 {name=l34 lab=Q}
+C {lab_pin.sym} -200 -70 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} -200 -100 0 1 {name=l36 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -220 -250 0 0 {name=MP4 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -200 -280 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} -240 -250 0 0 {name=l38 lab=Q}
+C {lab_pin.sym} -200 -220 0 1 {name=l39 lab=QB}
+C {lab_pin.sym} -200 -250 0 1 {name=l40 lab=VDD}
+T {ARM flag (G2), minimum devices (W=0.42; pfet
+W=0.42 too): off the quench path, its state settles
+during the hold and the RESET. Pull-down MNA1 (FORCEB),
+MNA2 (QB) over MNA3 (DETB) || MNA4 (ARM); pull-up MPA1
+(FORCEB) || MPA2 (QB) || MPA3 (DETB) - MPA4 (ARM).} -40 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 40 -250 0 0 {name=MNA1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 -280 0 1 {name=l41 lab=ARMB}
+C {lab_pin.sym} 20 -250 0 0 {name=l42 lab=FORCEB}
+C {lab_pin.sym} 60 -220 0 1 {name=l43 lab=A1}
+C {lab_pin.sym} 60 -250 0 1 {name=l44 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 40 -100 0 0 {name=MNA2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 -130 0 1 {name=l45 lab=A1}
+C {lab_pin.sym} 20 -100 0 0 {name=l46 lab=QB}
+C {lab_pin.sym} 60 -70 0 1 {name=l47 lab=A2}
+C {lab_pin.sym} 60 -100 0 1 {name=l48 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 40 50 0 0 {name=MNA3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 20 0 1 {name=l49 lab=A2}
+C {lab_pin.sym} 20 50 0 0 {name=l50 lab=DETB}
+C {lab_pin.sym} 60 80 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 60 50 0 1 {name=l52 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 240 50 0 0 {name=MNA4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 20 0 1 {name=l53 lab=A2}
+C {lab_pin.sym} 220 50 0 0 {name=l54 lab=ARM}
+C {lab_pin.sym} 260 80 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 260 50 0 1 {name=l56 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 240 -250 0 0 {name=MPA1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 -280 0 1 {name=l57 lab=VDD}
+C {lab_pin.sym} 220 -250 0 0 {name=l58 lab=FORCEB}
+C {lab_pin.sym} 260 -220 0 1 {name=l59 lab=ARMB}
+C {lab_pin.sym} 260 -250 0 1 {name=l60 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -250 0 0 {name=MPA2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 -280 0 1 {name=l61 lab=VDD}
+C {lab_pin.sym} 420 -250 0 0 {name=l62 lab=QB}
+C {lab_pin.sym} 460 -220 0 1 {name=l63 lab=ARMB}
+C {lab_pin.sym} 460 -250 0 1 {name=l64 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -250 0 0 {name=MPA3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 -280 0 1 {name=l65 lab=VDD}
+C {lab_pin.sym} 620 -250 0 0 {name=l66 lab=DETB}
+C {lab_pin.sym} 660 -220 0 1 {name=l67 lab=A3}
+C {lab_pin.sym} 660 -250 0 1 {name=l68 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -100 0 0 {name=MPA4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 -130 0 1 {name=l69 lab=A3}
+C {lab_pin.sym} 620 -100 0 0 {name=l70 lab=ARM}
+C {lab_pin.sym} 660 -70 0 1 {name=l71 lab=ARMB}
+C {lab_pin.sym} 660 -100 0 1 {name=l72 lab=VDD}
+T {MNI, MPI: ARM = NOT ARMB (flag feedback
+and the ENB gate), minimum sizes.} 800 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 -100 0 0 {name=MNI L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 -130 0 1 {name=l73 lab=ARM}
+C {lab_pin.sym} 860 -100 0 0 {name=l74 lab=ARMB}
+C {lab_pin.sym} 900 -70 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 900 -100 0 1 {name=l76 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -250 0 0 {name=MPI L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 -280 0 1 {name=l77 lab=VDD}
+C {lab_pin.sym} 860 -250 0 0 {name=l78 lab=ARMB}
+C {lab_pin.sym} 900 -220 0 1 {name=l79 lab=ARM}
+C {lab_pin.sym} 900 -250 0 1 {name=l80 lab=VDD}
+T {MNR, MPR: RELB = NOT REL; MNE1, MNE2
+(W=1) and MPE1, MPE2 (W=1): ENB = NAND(RELB, ARM)
+drives MPE's 3 um gate; REL's fall arms the set path
+within two small gates (a photon in RESET, F2).} 1040 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 -100 0 0 {name=MNR L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 -130 0 1 {name=l81 lab=RELB}
+C {lab_pin.sym} 1100 -100 0 0 {name=l82 lab=REL}
+C {lab_pin.sym} 1140 -70 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 1140 -100 0 1 {name=l84 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 -250 0 0 {name=MPR L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 -280 0 1 {name=l85 lab=VDD}
+C {lab_pin.sym} 1100 -250 0 0 {name=l86 lab=REL}
+C {lab_pin.sym} 1140 -220 0 1 {name=l87 lab=RELB}
+C {lab_pin.sym} 1140 -250 0 1 {name=l88 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 -100 0 0 {name=MNE1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1340 -130 0 1 {name=l89 lab=ENB}
+C {lab_pin.sym} 1300 -100 0 0 {name=l90 lab=RELB}
+C {lab_pin.sym} 1340 -70 0 1 {name=l91 lab=E1}
+C {lab_pin.sym} 1340 -100 0 1 {name=l92 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 50 0 0 {name=MNE2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1340 20 0 1 {name=l93 lab=E1}
+C {lab_pin.sym} 1300 50 0 0 {name=l94 lab=ARM}
+C {lab_pin.sym} 1340 80 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 1340 50 0 1 {name=l96 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 -250 0 0 {name=MPE1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1340 -280 0 1 {name=l97 lab=VDD}
+C {lab_pin.sym} 1300 -250 0 0 {name=l98 lab=RELB}
+C {lab_pin.sym} 1340 -220 0 1 {name=l99 lab=ENB}
+C {lab_pin.sym} 1340 -250 0 1 {name=l100 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -250 0 0 {name=MPE2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1540 -280 0 1 {name=l101 lab=VDD}
+C {lab_pin.sym} 1500 -250 0 0 {name=l102 lab=ARM}
+C {lab_pin.sym} 1540 -220 0 1 {name=l103 lab=ENB}
+C {lab_pin.sym} 1540 -250 0 1 {name=l104 lab=VDD}
+T {QIN = NOT(QB * FORCEB * QINB) = Q OR FORCE (F3). Pull-down MN5 (QB), MN6 (FORCEB),
+MNQ (QINB) in series, weak (W=0.6): QIN's fall is slow and starts only once QINB is up
+(G1); it is off the release path (QSW's drive follows QINB). Pull-up MP5 (QB, W=4): the
+quench edge into the shifter's 5 V nfet gate (about 25 fF); MP6 (FORCEB, W=2): FORCE;
+MPQ (QINB, W=0.42) only completes the gate.} -1500 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1420 500 0 0 {name=MN5 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1400 470 0 1 {name=l105 lab=QIN}
+C {lab_pin.sym} -1440 500 0 0 {name=l106 lab=QB}
+C {lab_pin.sym} -1400 530 0 1 {name=l107 lab=NN}
+C {lab_pin.sym} -1400 500 0 1 {name=l108 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -1420 650 0 0 {name=MN6 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1400 620 0 1 {name=l109 lab=NN}
+C {lab_pin.sym} -1440 650 0 0 {name=l110 lab=FORCEB}
+C {lab_pin.sym} -1400 680 0 1 {name=l111 lab=NN2}
+C {lab_pin.sym} -1400 650 0 1 {name=l112 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -1420 800 0 0 {name=MNQ L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1400 770 0 1 {name=l113 lab=NN2}
+C {lab_pin.sym} -1440 800 0 0 {name=l114 lab=QINB}
+C {lab_pin.sym} -1400 830 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} -1400 800 0 1 {name=l116 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -1200 400 0 0 {name=MP5 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1180 370 0 1 {name=l117 lab=VDD}
+C {lab_pin.sym} -1220 400 0 0 {name=l118 lab=QB}
+C {lab_pin.sym} -1180 430 0 1 {name=l119 lab=QIN}
+C {lab_pin.sym} -1180 400 0 1 {name=l120 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -1000 400 0 0 {name=MP6 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -980 370 0 1 {name=l121 lab=VDD}
+C {lab_pin.sym} -1020 400 0 0 {name=l122 lab=FORCEB}
+C {lab_pin.sym} -980 430 0 1 {name=l123 lab=QIN}
+C {lab_pin.sym} -980 400 0 1 {name=l124 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -800 400 0 0 {name=MPQ L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -780 370 0 1 {name=l125 lab=VDD}
+C {lab_pin.sym} -820 400 0 0 {name=l126 lab=QINB}
+C {lab_pin.sym} -780 430 0 1 {name=l127 lab=QIN}
+C {lab_pin.sym} -780 400 0 1 {name=l128 lab=VDD}
+T {QINB = NOT((Q + FORCE) * QIN). Pull-down MN7 (QIN; L=0.3, W=0.42, the weak slow fall)
+over MNQ1 (Q) || MNF1 (FORCE) (W=0.84): at detection QINB falls only once QIN is up.
+Pull-up MP7A (Q, W=1) - MP7B (FORCE, W=1.5): at release QINB rises straight from Q's
+fall, before QB and QIN move (small on Q: Q is on the quench path); MP7 (QIN, W=1.5)
+speeds the rest of the rise once QIN falls.} -620 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -540 500 0 0 {name=MN7 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -520 470 0 1 {name=l129 lab=QINB}
+C {lab_pin.sym} -560 500 0 0 {name=l130 lab=QIN}
+C {lab_pin.sym} -520 530 0 1 {name=l131 lab=NX}
+C {lab_pin.sym} -520 500 0 1 {name=l132 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -540 650 0 0 {name=MNQ1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -520 620 0 1 {name=l133 lab=NX}
+C {lab_pin.sym} -560 650 0 0 {name=l134 lab=Q}
+C {lab_pin.sym} -520 680 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} -520 650 0 1 {name=l136 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -340 650 0 0 {name=MNF1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -320 620 0 1 {name=l137 lab=NX}
+C {lab_pin.sym} -360 650 0 0 {name=l138 lab=FORCE}
+C {lab_pin.sym} -320 680 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} -320 650 0 1 {name=l140 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -140 400 0 0 {name=MP7B L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -120 370 0 1 {name=l141 lab=VDD}
+C {lab_pin.sym} -160 400 0 0 {name=l142 lab=FORCE}
+C {lab_pin.sym} -120 430 0 1 {name=l143 lab=PX}
+C {lab_pin.sym} -120 400 0 1 {name=l144 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -140 550 0 0 {name=MP7A L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -120 520 0 1 {name=l145 lab=PX}
+C {lab_pin.sym} -160 550 0 0 {name=l146 lab=Q}
+C {lab_pin.sym} -120 580 0 1 {name=l147 lab=QINB}
+C {lab_pin.sym} -120 550 0 1 {name=l148 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 60 400 0 0 {name=MP7 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 370 0 1 {name=l149 lab=VDD}
+C {lab_pin.sym} 40 400 0 0 {name=l150 lab=QIN}
+C {lab_pin.sym} 80 430 0 1 {name=l151 lab=QINB}
+C {lab_pin.sym} 80 400 0 1 {name=l152 lab=VDD}
 T {MN8, MP8: RX = NOT RCH; RCH comes
-through a 1 kOhm bridge, so a small input.} 60 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 140 300 0 0 {name=MN8 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 160 270 0 1 {name=l57 lab=RX}
-C {lab_pin.sym} 120 300 0 0 {name=l58 lab=RCH}
-C {lab_pin.sym} 160 330 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 160 300 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 140 150 0 0 {name=MP8 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 160 120 0 1 {name=l61 lab=VDD}
-C {lab_pin.sym} 120 150 0 0 {name=l62 lab=RCH}
-C {lab_pin.sym} 160 180 0 1 {name=l63 lab=RX}
-C {lab_pin.sym} 160 150 0 1 {name=l64 lab=VDD}
-T {MN9, MP9: RIN = NOT RX, drives about 25 fF;
-pull-down weak (L=0.3, W=0.42): slow fall.} 280 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 300 0 0 {name=MN9 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 270 0 1 {name=l65 lab=RIN}
-C {lab_pin.sym} 340 300 0 0 {name=l66 lab=RX}
-C {lab_pin.sym} 380 330 0 1 {name=l67 lab=VSS}
-C {lab_pin.sym} 380 300 0 1 {name=l68 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 360 150 0 0 {name=MP9 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 120 0 1 {name=l69 lab=VDD}
-C {lab_pin.sym} 340 150 0 0 {name=l70 lab=RX}
-C {lab_pin.sym} 380 180 0 1 {name=l71 lab=RIN}
-C {lab_pin.sym} 380 150 0 1 {name=l72 lab=VDD}
+through a 1 kOhm bridge, so a small input.} 240 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 500 0 0 {name=MN8 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 470 0 1 {name=l153 lab=RX}
+C {lab_pin.sym} 300 500 0 0 {name=l154 lab=RCH}
+C {lab_pin.sym} 340 530 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 340 500 0 1 {name=l156 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 320 400 0 0 {name=MP8 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 370 0 1 {name=l157 lab=VDD}
+C {lab_pin.sym} 300 400 0 0 {name=l158 lab=RCH}
+C {lab_pin.sym} 340 430 0 1 {name=l159 lab=RX}
+C {lab_pin.sym} 340 400 0 1 {name=l160 lab=VDD}
+T {RIN = NOT(RX * RINB), drives about 25 fF. Pull-up MP9 (RX, W=3),
+MPR2 (RINB, W=1.5); pull-down MN9 (RX; L=0.3, W=0.42: slow fall)
+over MNR2 (RINB, W=0.84): at RESET's end RIN falls only once RINB is up.} 500 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 580 500 0 0 {name=MN9 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 470 0 1 {name=l161 lab=RIN}
+C {lab_pin.sym} 560 500 0 0 {name=l162 lab=RX}
+C {lab_pin.sym} 600 530 0 1 {name=l163 lab=RN}
+C {lab_pin.sym} 600 500 0 1 {name=l164 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 580 650 0 0 {name=MNR2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 620 0 1 {name=l165 lab=RN}
+C {lab_pin.sym} 560 650 0 0 {name=l166 lab=RINB}
+C {lab_pin.sym} 600 680 0 1 {name=l167 lab=VSS}
+C {lab_pin.sym} 600 650 0 1 {name=l168 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 780 400 0 0 {name=MP9 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 370 0 1 {name=l169 lab=VDD}
+C {lab_pin.sym} 760 400 0 0 {name=l170 lab=RX}
+C {lab_pin.sym} 800 430 0 1 {name=l171 lab=RIN}
+C {lab_pin.sym} 800 400 0 1 {name=l172 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 980 400 0 0 {name=MPR2 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 370 0 1 {name=l173 lab=VDD}
+C {lab_pin.sym} 960 400 0 0 {name=l174 lab=RINB}
+C {lab_pin.sym} 1000 430 0 1 {name=l175 lab=RIN}
+C {lab_pin.sym} 1000 400 0 1 {name=l176 lab=VDD}
+T {RINB = NOT(RCH * RIN). Pull-up MP11 (RCH, W=3): at RESET's end
+RINB rises straight from RCH, before RX and RIN move; MPR3 (RIN, W=1.5).
+Pull-down MN11 (RIN; L=0.3, W=0.42: slow fall) over MNR4 (RCH, W=0.84):
+at RESET's start RINB falls only once RIN is up.} 1140 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 500 0 0 {name=MN11 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1240 470 0 1 {name=l177 lab=RINB}
+C {lab_pin.sym} 1200 500 0 0 {name=l178 lab=RIN}
+C {lab_pin.sym} 1240 530 0 1 {name=l179 lab=RM}
+C {lab_pin.sym} 1240 500 0 1 {name=l180 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 650 0 0 {name=MNR4 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1240 620 0 1 {name=l181 lab=RM}
+C {lab_pin.sym} 1200 650 0 0 {name=l182 lab=RCH}
+C {lab_pin.sym} 1240 680 0 1 {name=l183 lab=VSS}
+C {lab_pin.sym} 1240 650 0 1 {name=l184 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1420 400 0 0 {name=MP11 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1440 370 0 1 {name=l185 lab=VDD}
+C {lab_pin.sym} 1400 400 0 0 {name=l186 lab=RCH}
+C {lab_pin.sym} 1440 430 0 1 {name=l187 lab=RINB}
+C {lab_pin.sym} 1440 400 0 1 {name=l188 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1620 400 0 0 {name=MPR3 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1640 370 0 1 {name=l189 lab=VDD}
+C {lab_pin.sym} 1600 400 0 0 {name=l190 lab=RIN}
+C {lab_pin.sym} 1640 430 0 1 {name=l191 lab=RINB}
+C {lab_pin.sym} 1640 400 0 1 {name=l192 lab=VDD}
 T {MN10, MP10: DOUT = NOT QB = Q buffered;
-drives 20 fF and the timer's bridge.} 500 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 300 0 0 {name=MN10 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 600 270 0 1 {name=l73 lab=DOUT}
-C {lab_pin.sym} 560 300 0 0 {name=l74 lab=QB}
-C {lab_pin.sym} 600 330 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 600 300 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 580 150 0 0 {name=MP10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 600 120 0 1 {name=l77 lab=VDD}
-C {lab_pin.sym} 560 150 0 0 {name=l78 lab=QB}
-C {lab_pin.sym} 600 180 0 1 {name=l79 lab=DOUT}
-C {lab_pin.sym} 600 150 0 1 {name=l80 lab=VDD}
-C {ipin.sym} -800 -250 0 0 {name=p1 lab=DETB}
-C {ipin.sym} -800 -210 0 0 {name=p2 lab=REL}
-C {ipin.sym} -800 -170 0 0 {name=p3 lab=FORCE}
-C {ipin.sym} -800 -130 0 0 {name=p4 lab=RCH}
-C {opin.sym} -800 -90 0 0 {name=p5 lab=QIN}
-C {opin.sym} -800 -50 0 0 {name=p6 lab=QINB}
-C {opin.sym} -800 -10 0 0 {name=p7 lab=RIN}
-C {opin.sym} -800 30 0 0 {name=p8 lab=RINB}
-C {opin.sym} -800 70 0 0 {name=p9 lab=DOUT}
-C {iopin.sym} -800 110 0 0 {name=p10 lab=VDD}
-C {iopin.sym} -800 150 0 0 {name=p11 lab=VSS}
-T {MNF, MPF: FORCEB = NOT FORCE for the QIN gate; FORCE
-is off the quench path: minimum sizes.} -1300 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1220 300 0 0 {name=MNF L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -1200 270 0 1 {name=lf1 lab=FORCEB}
-C {lab_pin.sym} -1240 300 0 0 {name=lf2 lab=FORCE}
-C {lab_pin.sym} -1200 330 0 1 {name=lf3 lab=VSS}
-C {lab_pin.sym} -1200 300 0 1 {name=lf4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -1220 150 0 0 {name=MPF L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -1200 120 0 1 {name=lf5 lab=VDD}
-C {lab_pin.sym} -1240 150 0 0 {name=lf6 lab=FORCE}
-C {lab_pin.sym} -1200 180 0 1 {name=lf7 lab=FORCEB}
-C {lab_pin.sym} -1200 150 0 1 {name=lf8 lab=VDD}
-T {MN11, MP11: RINB = NOT RIN, after RIN, so that at the start of
-a RESET RIN rises before RINB falls: the level shifter's latch flips
-before the falling input's gate-drain kick reaches its low node.
-Pull-down weak (L=0.3, W=0.42): slow falls kick less.} -1500 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1420 300 0 0 {name=MN11 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -1400 270 0 1 {name=lr1 lab=RINB}
-C {lab_pin.sym} -1440 300 0 0 {name=lr2 lab=RIN}
-C {lab_pin.sym} -1400 330 0 1 {name=lr3 lab=VSS}
-C {lab_pin.sym} -1400 300 0 1 {name=lr4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -1420 150 0 0 {name=MP11 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -1400 120 0 1 {name=lr5 lab=VDD}
-C {lab_pin.sym} -1440 150 0 0 {name=lr6 lab=RIN}
-C {lab_pin.sym} -1400 180 0 1 {name=lr7 lab=RINB}
-C {lab_pin.sym} -1400 150 0 1 {name=lr8 lab=VDD}
+drives 20 fF and the timer's bridge.} 1780 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 500 0 0 {name=MN10 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 470 0 1 {name=l193 lab=DOUT}
+C {lab_pin.sym} 1840 500 0 0 {name=l194 lab=QB}
+C {lab_pin.sym} 1880 530 0 1 {name=l195 lab=VSS}
+C {lab_pin.sym} 1880 500 0 1 {name=l196 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 400 0 0 {name=MP10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 370 0 1 {name=l197 lab=VDD}
+C {lab_pin.sym} 1840 400 0 0 {name=l198 lab=QB}
+C {lab_pin.sym} 1880 430 0 1 {name=l199 lab=DOUT}
+C {lab_pin.sym} 1880 400 0 1 {name=l200 lab=VDD}
+T {MNF, MPF: FORCEB = NOT FORCE for the QIN and ARM
+gates; FORCE is off the quench path: minimum sizes.} 2040 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 500 0 0 {name=MNF L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2140 470 0 1 {name=l201 lab=FORCEB}
+C {lab_pin.sym} 2100 500 0 0 {name=l202 lab=FORCE}
+C {lab_pin.sym} 2140 530 0 1 {name=l203 lab=VSS}
+C {lab_pin.sym} 2140 500 0 1 {name=l204 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 400 0 0 {name=MPF L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2140 370 0 1 {name=l205 lab=VDD}
+C {lab_pin.sym} 2100 400 0 0 {name=l206 lab=FORCE}
+C {lab_pin.sym} 2140 430 0 1 {name=l207 lab=FORCEB}
+C {lab_pin.sym} 2140 400 0 1 {name=l208 lab=VDD}
+C {ipin.sym} -1800 -250 0 0 {name=p1 lab=DETB}
+C {ipin.sym} -1800 -210 0 0 {name=p2 lab=REL}
+C {ipin.sym} -1800 -170 0 0 {name=p3 lab=FORCE}
+C {ipin.sym} -1800 -130 0 0 {name=p4 lab=RCH}
+C {opin.sym} -1800 -90 0 0 {name=p5 lab=QIN}
+C {opin.sym} -1800 -50 0 0 {name=p6 lab=QINB}
+C {opin.sym} -1800 -10 0 0 {name=p7 lab=RIN}
+C {opin.sym} -1800 30 0 0 {name=p8 lab=RINB}
+C {opin.sym} -1800 70 0 0 {name=p9 lab=DOUT}
+C {iopin.sym} -1800 110 0 0 {name=p10 lab=VDD}
+C {iopin.sym} -1800 150 0 0 {name=p11 lab=VSS}
