@@ -24,7 +24,11 @@ PLANS = {
         2: dict(expect_dout=4, reset_photons=True),   # armed photon + one per RESET
         3: dict(expect_dout=2, stopped_clock=True),
     },
-    "modes_order": {0: dict(expect_dout=1)},
+    # VDD first: with VQ at 0 V nothing can quench the gap photon, and the
+    # anode rests on QSW's drain-to-well diode carrying the avalanche
+    # (~1.4 mA: 1.11 V above VQ at tt, 1.17 V at ss_cold); that clamp is the
+    # anode's defined state here (F3; the datasheet's order is VQ first)
+    "modes_order": {0: dict(expect_dout=1, rail_margin=1.5)},
     "modes_spad": {0: dict(expect_dout=3)},
 }
 

@@ -95,3 +95,12 @@ def test_stopped_clock():
 def test_case_that_does_not_end_armed_fails():
     ok, _, m = modes.judge_case(case_wave(douts=(20.0, 85.0)), 0, 100 * NS, VDD, VQ, expect_dout=2)
     assert ok == 0 and any("end armed" in x for x in m)
+
+
+def test_rail_margin():
+    w = case_wave()
+    w["anode"] = np.where((T > 5 * NS) & (T < 8 * NS), -1.0, w["anode"])
+    ok, _, m = modes.judge_case(w, 0, 100 * NS, VDD, VQ, expect_dout=2)
+    assert ok == 0 and any("outside the supplies" in x for x in m)
+    ok, _, m = modes.judge_case(w, 0, 100 * NS, VDD, VQ, expect_dout=2, rail_margin=1.5)
+    assert (ok, m) == (1, [])

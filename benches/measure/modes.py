@@ -17,7 +17,7 @@ from .event import QUENCH_BAND, QUIET, RESET_LEVEL, SHOOT_MAX, VTN_RSW, VTP_QSW
 from .wave import crossings, first_after, integral
 
 QUENCH_AFTER_DOUT = 4.0e-9   # anode within 0.3 V of VQ within 4 ns of DOUT
-JUNCTION = 0.8               # the anode may pass a rail by one forward junction
+JUNCTION = 0.8               # the anode may pass a rail by ringing and a junction
 RSW_ON = 1.0                 # GR above 1 V: RSW well on
 RESET_KEPT = 3.0e-9          # RSW may start or end within 3 ns of RCH's edges
 ONE_SHOT_MAX = 100e-9        # a stopped clock: RSW off within 100 ns of RCH rising
@@ -43,8 +43,10 @@ def case_windows(t, case):
     return out
 
 
-def judge_case(w, lo, hi, vdd, vq, expect_dout, reset_photons=False, stopped_clock=False):
-    """(ok, charge_pc, misses) for the case that runs from lo to hi."""
+def judge_case(w, lo, hi, vdd, vq, expect_dout, reset_photons=False, stopped_clock=False,
+               rail_margin=JUNCTION):
+    """(ok, charge_pc, misses) for the case that runs from lo to hi.
+    rail_margin: how far the anode may pass VQ or ground."""
     t = w["t"]
     sel = (t >= lo) & (t <= hi)
     misses = []
@@ -63,8 +65,8 @@ def judge_case(w, lo, hi, vdd, vq, expect_dout, reset_photons=False, stopped_clo
     if shoot.size and np.max(shoot) > SHOOT_MAX:
         misses.append(f"shoot-through {np.max(shoot) * 1e6:.3g} uA above 100 uA")
     an = w["anode"][sel]
-    if np.min(an) < -JUNCTION or np.any(an > w["vq"][sel] + JUNCTION):
-        misses.append("anode outside the supplies by more than a junction's drop")
+    if np.min(an) < -rail_margin or np.any(an > w["vq"][sel] + rail_margin):
+        misses.append(f"anode outside the supplies by more than {rail_margin:g} V")
     tail = sel & (t >= hi - QUIET)
     if np.max(w["anode"][tail]) >= RESET_LEVEL or np.max(w["rel"][tail]) >= vdd / 2:
         misses.append("the case does not end armed")

@@ -127,3 +127,80 @@ Figures are from the block's own bench (named) unless another run is named.
   ss_hot 0.97 ns, ss_cold 1.52 ns. Open (signoff/pending); the next levers
   are less SENSE capacitance (the cascodes' own gate-source capacitance now
   dominates) and a detector whose threshold device is not starved at 1.62 V.
+
+## Corners closed with margin (issue "Corners and mismatch closed with margin")
+
+### VDD decap (`decap`), event bench at ff_cold (G5)
+- **The undamped 22 pF MIM rang against the VDD and VSS bond wires**
+  (second review of the circuit, G5): 2.078 V at power-up, 117 mV
+  peak-to-peak before photon 1 and 69 mV at it. Attempts, each a copy of the
+  ff_cold run with the decap changed: (1) 22 pF behind 9.6 Ohm (Q ~ 1):
+  2.020 V at power-up, but 86 mV at each photon, since the anode's 3 V /
+  0.3 ns edge pushes ~6 mA through the pad and the 5 V bodies into VSS and
+  the resistor sits in that path; (2) 22 pF behind 4.8 Ohm: 68 mV;
+  (3) 43 pF (two MIMs) behind 4.8, 6.9 and 3.4 Ohm: 48.5 / 59.6 / 41.5 mV at
+  a photon, 2.033 / 2.027 / 2.038 V at power-up; (4) 65 pF behind 3.4 Ohm
+  and split RC snubbers (22 pF undamped + 22 pF at 6.8 Ohm; 22 pF at 2.4 +
+  22 pF at 13.6 Ohm): 33-44 mV at a photon, 2.038-2.049 V at power-up.
+  Adopted: 43 pF, cap_mim_m3_1 and cap_mim_m3_2 stacked in one footprint,
+  behind 3.4 Ohm (41.5 mV at a photon, budget 50). The power-up peak,
+  2.038 V at ff_cold against the architecture's 2.03 V, stays open: it
+  comes from the bench's 7 ns VDD ramp, whose current (C dV/dt ~ 12 mA) the
+  bond wires carry on when the ramp ends; more damping costs the per-photon
+  ring. Listed in signoff/pending with its figure.
+
+### 5 V stress at ff_cold after G1 (event bench)
+- **5.3986 V on rdrive's MNG (|Vgb|) at ff_cold, the architecture's budget
+  5.4 V, after the latch's G1 fix took the shifters' low nodes from
+  -0.235 V to -0.07 V.** The rest is supply bounce at photon 1's anode edge:
+  VQ and VSSQ move up together by ~0.1 V while VSS dips 0.07 V, and MNG's
+  gate sits at VQ over a body on VSS. Tried, each a copy of the ff_cold run:
+  VQ decap 73 -> 110 and 146 pF with 2-3 Ohm (5.389-5.394 V, VDD ring up to
+  54 mV: the vpp caps' shield sits on VSS); a 10-30 pF capacitor between
+  VSS and VSSQ (5.384 V, VDD ring 62-74 mV). Neither kept: the VQ decap
+  stays 73 pF behind 3.7 Ohm; on-chip VQ droops 0.045 V per quench at
+  ff_cold (budget 0.1 V).
+
+### Hold-off bench (G4)
+- **A deck cannot rerun the timer after `reset`:** a first transient
+  measuring the photon-to-DOUT delay, then `alterparam` and `reset`, left the
+  d_cosim instance with 0 of its 10 inputs ("mismatched XSPICE/co-simulator
+  input counts") and the timer dead in the second run. Fix: the photon
+  scheduler runs in Verilog beside the timer (benches/stim/holdoff_top.sv)
+  and takes the delay from a calibration photon of the same run.
+
+### Modes benches
+- **Photons fired 0.2 ns after RCH rose found the anode still at VQ** (the
+  SPAD below breakdown), so no avalanche in RESET was tried. Fix: fired 4 ns
+  into the RESET, after RSW has brought the anode down (slowest reset 3.0 ns).
+- **The reverse supply order raised DOUT at 4.8 ns** when VDD ramped from
+  0 ns: the timer's outputs stand at 0 until its first event (the clock edge
+  at 4.95 ns), so REL was low while the latch powered up. Bench fix: VDD
+  ramps from 10 ns, once the timer is in its reset state (REL high).
+
+### Latch (`latch`), G1 and G2, bench `benches/blocks/latch_tb.sp` and event
+- **G1: QINB = NOT QIN and RINB = NOT RIN let the shifters' falling input
+  lead at release and at RESET's end:** xlsq's low node kicked to -0.235 V,
+  5.4945 V on its cross-coupled pfet at ff_cold. Fix: QIN = NOT(QB FORCEB
+  QINB), QINB = NOT((Q + FORCE) QIN), RIN = NOT(RX RINB), RINB = NOT(RCH
+  RIN): each output's fall waits for its complement's rise. The rising input
+  now leads on all four edges (0.20-0.52 ns at ff_cold, 0.42-0.81 ns at
+  ss_hot); lowest shifter node -0.073 V; stress 5.415 -> 5.399 V at ff_cold
+  with the VDD decap of G5.
+- **G2: at reset code 0 a DETB still low when REL fell set the latch
+  falsely** (the old latch in latch_tb: DOUT 1.80 V). Fix: an arm flag set by
+  DETB high and cleared by Q or FORCE (clear wins) gates the set path, ENB =
+  NAND(RELB, ARM); a late re-arm only delays arming (DOUT at most 0.1 mV in
+  that case at tt, ss_hot, ff_cold).
+- **Loop delay +70 ps at ff_cold in the first cut:** the QINB fall, on the
+  quench path, had gained a series nfet. Fix: MN7 L 0.3 -> 0.15, W 0.42 ->
+  0.6; with the edge order guaranteed a faster fall no longer costs stress.
+- **Hold nfets with QB's nfet on top: qin_delay 1.062 ns at ss_cold.** Its
+  capacitance hung on Q until QB fell. Fix: DETB's nfet on top, the arm
+  nfet small.
+- **reset_ns 3.12 ns at ss_cold with QINB's early pull-up at W 0.84/1.5:**
+  QINB crept up and the shifter waited for QIN's fall. Fix: MP7B W = 4 on
+  the VDD side, MP7A W = 2 (2.25 ns).
+- **Open: thresh.qin_delay_ns 19 ps slower at ss_cold (1.022 -> 1.041 ns)**
+  through the set path's gating, though event.loop_ns is 25-30 ps shorter at
+  every corner measured.
