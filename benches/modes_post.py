@@ -61,6 +61,9 @@ def main(argv):
             print(f"miss: case {c}: {m}")
         print(f"case{c}_ok = {ok}")
         print(f"case{c}_charge_pc = {charge:.5g}")
+    # the re-arm's lead over REL's fall (G2), printed for every modes deck
+    lead = modes.rearm_margin(t, raw.node(d, "xdut.detb"), w["rel"], vdd)
+    print(f"rearm_lead_ns = {lead * 1e9:.4g}")
 
 
 if __name__ == "__main__":

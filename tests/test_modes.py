@@ -104,3 +104,16 @@ def test_rail_margin():
     assert ok == 0 and any("outside the supplies" in x for x in m)
     ok, _, m = modes.judge_case(w, 0, 100 * NS, VDD, VQ, expect_dout=2, rail_margin=1.5)
     assert (ok, m) == (1, [])
+
+
+def test_rearm_margin_sign_and_worst():
+    t = np.arange(0, 100e-9, 10e-12)
+    # REL high 10-20 ns and 50-60 ns; DETB back at 17 ns (3 ns early) and
+    # at 61 ns (1 ns late)
+    rel = np.where(((t > 10e-9) & (t < 20e-9)) | ((t > 50e-9) & (t < 60e-9)), VDD, 0.0)
+    detb = np.where(((t > 5e-9) & (t < 17e-9)) | ((t > 45e-9) & (t < 61e-9)), 0.0, VDD)
+    assert modes.rearm_margin(t, detb, rel, VDD) == pytest.approx(-1e-9, abs=0.02e-9)
+    early = np.where(((t > 5e-9) & (t < 17e-9)) | ((t > 45e-9) & (t < 55e-9)), 0.0, VDD)
+    assert modes.rearm_margin(t, early, rel, VDD) == pytest.approx(3e-9, abs=0.02e-9)
+    with pytest.raises(ValueError):
+        modes.rearm_margin(t, detb, np.zeros_like(t), VDD)

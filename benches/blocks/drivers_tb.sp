@@ -17,7 +17,7 @@ drivers_tb: lshift x2 + qdrive + rdrive + decap, quench / release / held reset /
 .include ../../build/xschem/rdrive.spice
 .include ../../build/xschem/decap.spice
 .param vdd=1.8 vq=5.0
-.temp 27
+* temperature: 27 C by default; signoff sets the corner's
 .option num_threads=1
 .option method=gear
 

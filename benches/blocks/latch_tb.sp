@@ -39,7 +39,7 @@ latch_tb: latch with both level shifters, power-up, arming (G2), F1, FORCE (F3),
 .include ../../build/xschem/latch.spice
 .include ../../build/xschem/lshift.spice
 .param vdd=1.8 vq=5.0
-.temp 27
+* temperature: 27 C by default; signoff sets the corner's
 .option num_threads=1
 
 * ---- supplies

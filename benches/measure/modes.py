@@ -91,3 +91,28 @@ def judge_case(w, lo, hi, vdd, vq, expect_dout, reset_photons=False, stopped_clo
                 misses.append(f"RSW still on {ONE_SHOT_MAX * 1e9:g} ns into a stopped RESET")
     charge = integral(t, w["iav"], lo, hi) * 1e12
     return (0 if misses else 1), charge, misses
+
+
+def rearm_margin(t, detb, rel, vdd):
+    """Smallest lead of DETB's return above VDD/2 over REL's following fall
+    below VDD/2, over every REL fall that has a DETB rise since the REL rise
+    before it (G2: the architecture asks 1.5 ns at reset code 0, or a latch
+    that a late re-arm cannot set). Negative: DETB came back after REL fell.
+    A run with no REL fall raises ValueError."""
+    half = vdd / 2
+    d_up = list(crossings(t, detb, half, "rise"))
+    r_up = list(crossings(t, rel, half, "rise"))
+    r_dn = list(crossings(t, rel, half, "fall"))
+    leads = []
+    for f in r_dn:
+        before = [u for u in r_up if u < f]
+        if not before:
+            continue                      # power-up: REL high from the start
+        start = before[-1]
+        ups = [u for u in d_up if u > start]
+        if not ups:
+            continue
+        leads.append(f - ups[0])
+    if not leads:
+        raise ValueError("no REL fall with a DETB return to judge")
+    return min(leads)
