@@ -8,7 +8,7 @@ PYTHON   ?= python3
 CELLS := sense latch lshift qdrive rdrive decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists rtl test event signoff logic flow plots clean
+.PHONY: all deps netlists rtl layout test event signoff logic flow plots clean
 all: netlists rtl
 
 # Python packages the benches' measurement code, the tests and the plots use
@@ -24,6 +24,17 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
+
+# layouts: one Magic Tcl script a cell (layout/CELL.tcl) writes build/layout/CELL.mag,
+# its generated device cells and CELL.gds; the script prints Magic's DRC count.
+LAYOUTS := qdrive rdrive
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(LAYOUTS:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1
+	@grep "magic DRC count" build/layout/$*.log || { cat build/layout/$*.log; echo "no layout for $*"; exit 1; }
 
 rtl: build/rtl/quench_timer.vvp
 

@@ -1,0 +1,59 @@
+qdrive_tb: qdrive alone, quench edge IN falling -> GQ falling, QSW loaded as in the front end
+* What it runs: one qdrive. IN (active low, from lshift_q.OUTB in the front end)
+* comes from a VQ-level source through 1 kOhm with 100 ps edges; GR (RSW's
+* gate) is held low through 1 kOhm, so the interlock lets QSW turn on. VQ is
+* fed through its bond wire (1 nH + 0.1 Ohm) with 100 pF on chip (the decap's
+* place). ANODE carries what it carries in the front end: an off RSW
+* (nfet_g5v0d10v5 W=24 nf=4, gate at 0), 0.1 pF for the sense cascode's
+* drain and wires, then the bond wire (1 nH + 0.1 Ohm) to the pad (0.25 pF)
+* and the SPAD (1 pF, 2 kOhm to its resting anode at 0 V).
+*   5 ns   IN falls (quench request): X rises, GQ falls, QSW pulls ANODE to VQ
+*   25 ns  IN rises (release): GQ rises, QSW lets go
+* Prints (this deck, ns):
+*   in_gq_on_ns   IN falling through VQ/2 -> GQ falling through VQ/2 (the row)
+*   in_gq_off_ns  IN rising through VQ/2 -> GQ rising through VQ/2
+*   anode_rise_ns IN falling through VQ/2 -> ANODE (chip side) at VQ - 0.3 V
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../build/xschem/qdrive.spice
+.param vdd=1.8 vq=5.0
+.option num_threads=1
+
+* supplies
+VQS vqx 0 {vq}
+LQ vqx vq1 1n
+RQ vq1 vq 0.1
+CQ vq 0 100p
+* inputs: IN high (idle) -> low at 5 ns -> high at 25 ns; GR held low
+VIN ins 0 pwl(0 {vq} 5n {vq} 5.1n 0 25n 0 25.1n {vq})
+RIN ins in 1k
+VGR grs 0 0
+RGR grs gr 1k
+
+XDUT in gr gq anode vq 0 0 qdrive
+
+* anode load as in the front end
+XRSW anode 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0
+CSN anode 0 0.1p
+LA anode a1 1n
+RA a1 apad 0.1
+CPAD apad 0 0.25p
+CSPAD apad 0 1p
+RSPAD apad 0 2k
+
+.save v(in) v(gq) v(anode) v(vq) v(gr)
+.control
+set num_threads=1
+tran 5p 40n
+let hq = vecmax(v(vq)) / 2
+let top = vecmax(v(vq)) - 0.3
+meas tran t_on trig v(in) val=$&hq fall=1 targ v(gq) val=$&hq fall=1
+meas tran t_off trig v(in) val=$&hq rise=1 targ v(gq) val=$&hq rise=1
+meas tran t_an trig v(in) val=$&hq fall=1 targ v(anode) val=$&top rise=1
+let in_gq_on_ns = t_on * 1e9
+let in_gq_off_ns = t_off * 1e9
+let anode_rise_ns = t_an * 1e9
+echo "in_gq_on_ns = $&in_gq_on_ns"
+echo "in_gq_off_ns = $&in_gq_off_ns"
+echo "anode_rise_ns = $&anode_rise_ns"
+.endc
+.end
