@@ -38,7 +38,9 @@ RFORCE FORCES FORCE 1k
 VRCH RCHS 0 0
 RRCH RCHS RCH 1k
 
-XS ANODE SENSE DETB VDD 0 sense
+* the deep n-well's tie (review G3) on the quench supply, as in quench_fe
+VQ VQ 0 {vq}
+XS ANODE SENSE DETB VDD 0 VQ sense
 XL DETB REL FORCE RCH QIN QINB RIN RINB DOUT VDD 0 latch
 CQIN QIN 0 20f
 CQINB QINB 0 20f

@@ -54,7 +54,7 @@ RFORCE FORCES FORCE 1k
 VRCH RCHS 0 pwl(0 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
 RRCH RCHS RCH 1k
 
-XS ANODE SENSE DETB VDD 0 sense
+XS ANODE SENSE DETB VDD 0 VQ sense
 XL DETB REL FORCE RCH QIN QINB RIN RINB DOUT VDD 0 latch
 * the latch's real loads: both level shifters (q and r), their outputs loaded
 * with 10 fF standing in for the drivers' first gates; DOUT 20 fF + bridge

@@ -13,7 +13,7 @@
 * beside the pad, drivers next to them): about 0.2 fF/um of metal 1-2
 * routing, to VSS; they go away once the top is drawn and extracted.
 .subckt quench_fe ANODE VDD VQ VSS VSSQ DOUT REL RCH FORCE
-xsense ANODE SENSE DETB VDD VSS sense
+xsense ANODE SENSE DETB VDD VSS VQ sense
 xlatch DETB REL FORCE RCH QIN QINB RIN RINB DOUT VDD VSS latch
 * level shifters: q carries the quench request, r the reset request
 xlsq QIN QINB QH QHB VDD VQ VSSQ VSS lshift

@@ -12,7 +12,8 @@ MC (5 V nfet, gate on VDD) passes the anode to SENSE while the anode is low and
 clamps SENSE near VDD - Vth once the anode rises to VQ, so the 1.8 V threshold
 inverter (MN, MP, limiter ML) never sees more than the clamp. Two inverters buffer
 its output X to DETB. DETB is high while armed and falls when the anode passes
-the detection threshold (0.59-0.67 V over the corners).} -460 -420 0 0 0.25 0.25 {}
+the detection threshold (0.53-0.54 V at ss_cold and ff_hot, thresh).
+The cascodes' deep-n-well p-well junction (CPW) and its tie (VQ): right.} -460 -420 0 0 0.25 0.25 {}
 T {MK keeper: long narrow 5 V nfet, gate VDD; 2-10 uA pins the
 armed anode at 0 V against SPAD leakage and costs little
 while the anode is held at VQ (drain rated 10.5 V).} -460 -250 0 0 0.2 0.2 {}
@@ -45,13 +46,17 @@ C {lab_pin.sym} 200 -130 0 1 {name=l11 lab=SENSE}
 C {lab_pin.sym} 160 -100 0 0 {name=l12 lab=SENSE}
 C {lab_pin.sym} 200 -70 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 200 -100 0 1 {name=l14 lab=VSS}
-T {MN: nfet of the skewed threshold inverter, W=4 L=0.25, W x L = 1 um^2
-for trip matching (architecture budget; 3 sigma measured ~10 mV).
-L=0.25 rather than 0.5 halves its gate load on SENSE and doubles its
-pull, which gains about 0.1 ns of detection at 1.62 V, slow, -20 C;
-not wider, as its gate-drain capacitance kicks X below 0 V when
-SENSE falls at re-arm, and that costs re-arm time.} 320 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 -100 0 0 {name=MN L=0.25 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MN: low-Vt nfet (nfet_01v8_lvt) of the skewed threshold inverter, W=4
+L=0.25, W x L = 1 um^2 for trip matching (architecture budget). Low Vt
+because at 1.62 V, slow, -20 C the cascode lets SENSE reach only about
+0.7 V while the anode ramps: a standard nfet there had ~0.1 V of overdrive
+and DETB fell 1.0 ns after the anode crossed its threshold; the low-Vt one
+gives 0.58 ns (loop delay 2.54 -> 2.03 ns with the G3 junction in), and
+the trip stays 0.53-0.54 V (>= 0.3 V noise floor at ff). L=0.25 halves
+its gate load on SENSE against L=0.5; not wider nor shorter (W=6.7
+L=0.15 gains 45 ps and costs 0.27 ns of re-arm: its gate-drain charge
+kicks X below 0 V when SENSE falls).} 320 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -100 0 0 {name=MN L=0.25 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 460 -130 0 1 {name=l15 lab=X}
 C {lab_pin.sym} 420 -100 0 0 {name=l16 lab=SENSE}
 C {lab_pin.sym} 460 -70 0 1 {name=l17 lab=VSS}
@@ -68,7 +73,7 @@ T {ML: pull-up limiter, gate on VSS, W=0.84 L=0.5: the weak
 side of the skew. Detection speed is set by MN's own Vth
 (SENSE only reaches about 0.8 V in time at slow-cold), not by
 the trip, so the pull-up is made as strong as the trip allows
-(0.59-0.67 V): it recharges X, kicked below 0 V by MN's
+(0.53-0.54 V): it recharges X, kicked below 0 V by MN's
 gate-drain capacitance when SENSE falls, within about 1 ns.} 320 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 440 340 0 0 {name=ML L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 310 0 1 {name=l23 lab=VDD}
@@ -106,8 +111,43 @@ C {opin.sym} -600 -60 0 0 {name=p2 lab=SENSE}
 C {opin.sym} -600 -20 0 0 {name=p3 lab=DETB}
 C {iopin.sym} -600 20 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -600 60 0 0 {name=p5 lab=VSS}
+C {iopin.sym} -600 100 0 0 {name=p6 lab=VQ}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1620 500 0 0 {name=MC2 L=0.5 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1640 470 0 1 {name=lc5 lab=ANODE}
 C {lab_pin.sym} 1600 500 0 0 {name=lc6 lab=VDD}
 C {lab_pin.sym} 1640 530 0 1 {name=lc7 lab=SENSE}
 C {lab_pin.sym} 1640 500 0 1 {name=lc8 lab=SENSE}
+T {CPW: SENSE's p-well to deep n-well junction (review G3). The cascodes
+MC and MC2 are drawn as one 10-finger device (2 um fingers, L=0.5) with
+its p-tap guard ring (the body tie, on SENSE): 9.89 x 4.58 um from the
+kit's Magic generator, plus 0.13 um p-tap to n-well spacing each side:
+p-well 10.15 x 4.84 um, A = 49.1 um^2, P = 30.0 um. The kit's
+diode_pw2dn here made the transient crawl (thresh at ss_cold 5.5 min,
+event over 6 min instead of 45 s), so this is its
+capacitance from the kit's own corner figures, at the bias where SENSE
+crosses the trip at the slowest corner: Vr = VQ - V(SENSE) = 4.75 - 0.60
+= 4.15 V. Area: cj = sw_pw_dnw_cj (3.824e-4 F/m^2 tt),
+(1 + 4.15/0.58758)^-0.33982 = 0.4920; perimeter: cjsw = 3.743e-10 F/m
+x sw_func_pw_dnw_cj, (1 + 4.15/0.5348)^-0.23357 = 0.6024.
+C = 49.1e-12 x 3.824e-4 x 0.4920 + 30.0e-6 x 3.743e-10 x 0.6024
+= 9.24 + 6.76 = 16.0 fF at tt (19.4 ss, 12.6 ff). Checked against the
+kit diode in .ac: 19.0 fF at ss, -20 C, 0.6 V / 4.75 V. At the lower
+biases of the clamp (Vr about 3.7 V at ff) the true value is ~4 % higher.} 1240 -420 0 0 0.2 0.2 {}
+C {capa.sym} 1300 -100 0 0 {name=CPW m=1 value="'49.1e-12*sw_pw_dnw_cj*0.4920 + 30.0e-6*3.743e-10*sw_func_pw_dnw_cj*0.6024'"}
+C {lab_pin.sym} 1300 -130 0 1 {name=ld1 lab=SENSE}
+C {lab_pin.sym} 1300 -70 0 1 {name=ld2 lab=VQ}
+T {Deep n-well tie on VQ, not VDD: the junction's reverse bias is then
+4.1-5.2 V instead of 1.0-1.9 V, so it adds 16 fF at tt (19.4 ss) where a VDD tie
+adds 21 fF (26 ss; bias factors 0.69 and 0.76 at 1.2 V). VQ
+droops 0.1-0.2 V only after the quench has begun, while SENSE is
+clamped; 16 fF of about 85 fF on SENSE moves it 20-40 mV, downward.
+VDD would carry its ring (50 mV budget) into SENSE the same way.
+CDN: the deep n-well (and its n-well ring) to substrate, on the tie:
+dnwell = p-well + 1.03 um a side, n-well ring 0.55 um outside it:
+13.31 x 8.00 um, A = 106.5 um^2, P = 42.6 um; diode_ps2dn's cj
+sw_dnw_sub_cj (7.743e-5 F/m^2 tt), mj 0.49, cjsw 8.1664e-10 F/m, mjsw
+0.20024, pb 0.5348, at Vr = 5 V: factors 0.3182 and 0.6263,
+C = 2.6 + 21.8 = 24.4 fF on VQ (against 70 pF of decap), none on SENSE.} 1240 40 0 0 0.2 0.2 {}
+C {capa.sym} 1300 240 0 0 {name=CDN m=1 value="'106.5e-12*sw_dnw_sub_cj*0.3182 + 42.6e-6*8.1664e-10*sw_func_dnw_sub_cj*0.6263'"}
+C {lab_pin.sym} 1300 210 0 1 {name=ld3 lab=VQ}
+C {lab_pin.sym} 1300 270 0 1 {name=ld4 lab=VSS}
