@@ -12,7 +12,7 @@ MC (5 V nfet, gate on VDD) passes the anode to SENSE while the anode is low and
 clamps SENSE near VDD - Vth once the anode rises to VQ, so the 1.8 V threshold
 inverter (MN, MP, limiter ML) never sees more than the clamp. Two inverters buffer
 its output X to DETB. DETB is high while armed and falls when the anode passes
-the detection threshold (0.53-0.54 V at ss_cold and ff_hot, thresh).
+the detection threshold (0.60 V ss_cold, 0.49 V ff_hot, thresh).
 The cascodes' deep-n-well p-well junction (CPW) and its tie (VQ): right.} -460 -420 0 0 0.25 0.25 {}
 T {MK keeper: long narrow 5 V nfet, gate VDD; 2-10 uA pins the
 armed anode at 0 V against SPAD leakage and costs little
@@ -46,36 +46,36 @@ C {lab_pin.sym} 200 -130 0 1 {name=l11 lab=SENSE}
 C {lab_pin.sym} 160 -100 0 0 {name=l12 lab=SENSE}
 C {lab_pin.sym} 200 -70 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 200 -100 0 1 {name=l14 lab=VSS}
-T {MN: low-Vt nfet (nfet_01v8_lvt) of the skewed threshold inverter, W=4
-L=0.25, W x L = 1 um^2 for trip matching (architecture budget). Low Vt
-because at 1.62 V, slow, -20 C the cascode lets SENSE reach only about
-0.7 V while the anode ramps: a standard nfet there had ~0.1 V of overdrive
-and DETB fell 1.0 ns after the anode crossed its threshold; the low-Vt one
-gives 0.58 ns (loop delay 2.54 -> 2.03 ns with the G3 junction in), and
-the trip stays 0.53-0.54 V (>= 0.3 V noise floor at ff). L=0.25 halves
-its gate load on SENSE against L=0.5; not wider nor shorter (W=6.7
-L=0.15 gains 45 ps and costs 0.27 ns of re-arm: its gate-drain charge
-kicks X below 0 V when SENSE falls).} 320 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -100 0 0 {name=MN L=0.25 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MN: low-Vt nfet (nfet_01v8_lvt) of the skewed threshold inverter,
+W=6.7 L=0.15, W x L = 1.0 um^2 for trip matching (architecture budget).
+Low Vt because at 1.62 V, slow, -20 C the cascode lets SENSE reach only
+about 0.7 V while the anode ramps: a standard nfet there had ~0.1 V of
+overdrive and DETB fell 1.0 ns after the anode crossed its threshold
+(loop delay 2.54 ns with the G3 junction in); the low-Vt one at W=4
+L=0.25 gave 2.03 ns. W=6.7 L=0.15: the same gate area with 1.7x the
+pull, 45 ps more (wider at L=0.25 gains nothing: its gate loads SENSE).} 320 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -100 0 0 {name=MN L=0.15 W=6.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 460 -130 0 1 {name=l15 lab=X}
 C {lab_pin.sym} 420 -100 0 0 {name=l16 lab=SENSE}
 C {lab_pin.sym} 460 -70 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 460 -100 0 1 {name=l18 lab=VSS}
 T {MP: pfet of the threshold inverter, gate on SENSE,
-W=0.84 L=0.5: a small gate, so little of SENSE's rise
-is coupled into X.} 320 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 120 0 0 {name=MP L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+W=0.84 L=0.15: short, so a third of the gate of L=0.5; its
+gate-drain charge kicked X 0.13 V above VDD as SENSE rose and
+below 0 V as SENSE fell; with L=0.15 re-arm at ss_cold is
+0.63 ns instead of 1.18 and detection 11 ps earlier.} 320 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 440 120 0 0 {name=MP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 90 0 1 {name=l19 lab=P}
 C {lab_pin.sym} 420 120 0 0 {name=l20 lab=SENSE}
 C {lab_pin.sym} 460 150 0 1 {name=l21 lab=X}
 C {lab_pin.sym} 460 120 0 1 {name=l22 lab=VDD}
-T {ML: pull-up limiter, gate on VSS, W=0.84 L=0.5: the weak
-side of the skew. Detection speed is set by MN's own Vth
-(SENSE only reaches about 0.8 V in time at slow-cold), not by
-the trip, so the pull-up is made as strong as the trip allows
-(0.53-0.54 V): it recharges X, kicked below 0 V by MN's
-gate-drain capacitance when SENSE falls, within about 1 ns.} 320 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 340 0 0 {name=ML L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {ML: pull-up limiter, gate on VSS, W=1.26 L=0.5: the weak
+side of the skew, it sets the DC trip (anode 0.60 V at ss_cold,
+0.49 V at ff_hot, thresh). Detection time does not depend on
+it (W=0.6-1.26 give the same DETB edge: MN's pull at SENSE
+~0.65 V dominates), so it is as strong as the trip allows: it
+recharges X after SENSE falls (re-arm 0.63 ns at ss_cold).} 320 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 440 340 0 0 {name=ML L=0.5 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 310 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 420 340 0 0 {name=l24 lab=VSS}
 C {lab_pin.sym} 460 370 0 1 {name=l25 lab=P}
