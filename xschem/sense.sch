@@ -29,7 +29,8 @@ still charge SENSE at the anode's 1.25 V/ns: at 1.62 V, slow, -20 C the second
 device cuts the loop delay by 0.2 ns (sense peak at fast-hot 1.53 -> 1.63 V).
 Body tied to SENSE (isolated p-well in deep n-well): no body effect, so the
 clamp keeps its headroom there; the drain-to-p-well junction is the
-ANODE-to-SENSE coupling that bounds the sense peak.} -200 -250 0 0 0.2 0.2 {}
+ANODE-to-SENSE coupling that bounds the sense peak; the p-well's
+junction to the deep n-well is CPW (right), the well tied to VQ.} -200 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -80 -100 0 0 {name=MC L=0.5 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -60 -130 0 1 {name=l5 lab=ANODE}
 C {lab_pin.sym} -100 -100 0 0 {name=l6 lab=VDD}
@@ -123,7 +124,9 @@ its p-tap guard ring (the body tie, on SENSE): 9.89 x 4.58 um from the
 kit's Magic generator, plus 0.13 um p-tap to n-well spacing each side:
 p-well 10.15 x 4.84 um, A = 49.1 um^2, P = 30.0 um. The kit's
 diode_pw2dn here made the transient crawl (thresh at ss_cold 5.5 min,
-event over 6 min instead of 45 s), so this is its
+event over 8 min instead of 45 s) and pulled the clamp 1.00 -> 0.79 V:
+its rs of 900e-12 Ohm leaves a ~1e12 S branch whose rounding gives
+7.6 uA of false current (.op of the diode alone), so this is its
 capacitance from the kit's own corner figures, at the bias where SENSE
 crosses the trip at the slowest corner: Vr = VQ - V(SENSE) = 4.75 - 0.60
 = 4.15 V. Area: cj = sw_pw_dnw_cj (3.824e-4 F/m^2 tt),
@@ -138,9 +141,10 @@ C {lab_pin.sym} 1300 -130 0 1 {name=ld1 lab=SENSE}
 C {lab_pin.sym} 1300 -70 0 1 {name=ld2 lab=VQ}
 T {Deep n-well tie on VQ, not VDD: the junction's reverse bias is then
 4.1-5.2 V instead of 1.0-1.9 V, so it adds 16 fF at tt (19.4 ss) where a VDD tie
-adds 21 fF (26 ss; bias factors 0.69 and 0.76 at 1.2 V). VQ
+adds 21 fF (27 ss; bias factors 0.69 and 0.76 at 1.2 V). VQ
 droops 0.1-0.2 V only after the quench has begun, while SENSE is
-clamped; 16 fF of about 85 fF on SENSE moves it 20-40 mV, downward.
+clamped; 16 fF of the 48 fF on SENSE (.ac at tt, anode at VQ)
+moves it at most 0.2 x 16/48 = 67 mV, and downward.
 VDD would carry its ring (50 mV budget) into SENSE the same way.
 CDN: the deep n-well (and its n-well ring) to substrate, on the tie:
 dnwell = p-well + 1.03 um a side, n-well ring 0.55 um outside it:
