@@ -7,22 +7,28 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {decap: VQ-VSSQ >= 70 pF, damped; VDD-VSS >= 20 pF (F6).
-VQ side: vpp caps, because the kit rates vpp caps to 5.5 V between plates and MIM caps only to 5.0 V,
-while VQ reaches 5.25 V plus ringing. The largest vpp cell (44.7 x 23.1 um, ~1.52 pF) keeps the count low:
-48 of them, ~73 pF. VDD side: one MIM cap (1.98 V max, within its 5.0 V), 2 fF/um2.} -500 -420 0 0 0.3 0.3 {}
+T {decap: VQ-VSSQ >= 70 pF, damped; VDD-VSS >= 20 pF, damped (F6, G5).
+VQ side: 5 V pfet MOS capacitors (pfet_g5v0d10v5, rated 5.5 V gate to channel, the same rating as every
+5 V device, and judged by the bench's stress figure with them), gate on VSSQ, channel and n-well on VQD:
+both plates in the VQ domain, so the supplies' common-mode bounce adds no stress. The kit's vpp cells
+(rated 5.5 V) were the first choice, but they fail the kit's own DRC inside the cell and Magic extracts no
+device from them, so no layout with them can pass DRC and LVS. VDD side: MIM caps (1.98 V max).} -500 -420 0 0 0.3 0.3 {}
 T {RD res_generic_po W=13 L=1, ~3.7 Ohm = sqrt(1 nH / 73 pF):
 the decap's series R equals the bond-wire tank's Z0, so the
 VQ pad wire + decap resonance is damped (Q ~ 1)} -460 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} -300 -100 0 0 {name=RD W=13 L=1 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} -300 -130 0 1 {name=l1 lab=VQ}
 C {lab_pin.sym} -300 -70 0 1 {name=l2 lab=VQD}
-T {CQ[47:0] vpp 44.7 x 23.1 um, 48 x 1.52 pF = 73 pF (each a
-separate device, mult=1), shield/body on the substrate (VSS)} -160 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/vpp_cap.sym} -100 -100 0 0 {name=CQ[47:0] model=cap_vpp_44p7x23p1_pol1m1m2m3m4m5_noshield spiceprefix=X mult=1}
-C {lab_pin.sym} -100 -130 0 1 {name=l3 lab=VQD}
-C {lab_pin.sym} -100 -70 0 1 {name=l4 lab=VSSQ}
-C {lab_pin.sym} -120 -90 0 0 {name=l5 lab=VSS}
+T {CQ[64:0] pfet_g5v0d10v5 W=100 L=4 nf=10 (10 um fingers), 65 x 1.12 pF = 73 pF
+at VQ = 5 V (cgg at tt, 1.12 pF each in inversion). L = 4: the channel's own RC
+(~320 Ohm x 112 fF a finger, ~36 ps) stays well below the quench's 0.5 ns edge,
+with 36 % less gate per area than L = 10 (0.22 ns); 650 fingers in parallel add
+~0.5 Ohm to RD. Each a separate device, not m=: one mismatch draw each.} -160 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -100 0 0 {name=CQ[64:0] L=4 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -80 -130 0 1 {name=l3 lab=VQD}
+C {lab_pin.sym} -120 -100 0 0 {name=l4 lab=VSSQ}
+C {lab_pin.sym} -80 -70 0 1 {name=l5 lab=VQD}
+C {lab_pin.sym} -80 -100 0 1 {name=l5b lab=VQD}
 T {CD, CD2: cap_mim_m3_1 (metal 3-4) and cap_mim_m3_2 (metal 4-5),
 each 104 x 104 um, stacked in one footprint: ~43 pF VDD-VSS (>= 20 pF).
 Two plates, not one: the anode's 3 V/0.3 ns edge pushes ~6 mA through
