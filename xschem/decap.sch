@@ -19,12 +19,11 @@ VQ pad wire + decap resonance is damped (Q ~ 1)} -460 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} -300 -100 0 0 {name=RD W=13 L=1 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} -300 -130 0 1 {name=l1 lab=VQ}
 C {lab_pin.sym} -300 -70 0 1 {name=l2 lab=VQD}
-T {CQ[64:0] pfet_g5v0d10v5 W=100 L=4 nf=10 (10 um fingers), 65 x 1.12 pF = 73 pF
-at VQ = 5 V (cgg at tt, 1.12 pF each in inversion). L = 4: the channel's own RC
-(~320 Ohm x 112 fF a finger, ~36 ps) stays well below the quench's 0.5 ns edge,
-with 36 % less gate per area than L = 10 (0.22 ns); 650 fingers in parallel add
-~0.5 Ohm to RD. Each a separate device, not m=: one mismatch draw each.} -160 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -100 0 0 {name=CQ[64:0] L=4 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {CQ[12:0] pfet_g5v0d10v5 W=1000 L=2 nf=100 (10 um fingers), 13 x 5.6 pF = 73 pF
+at VQ = 5 V (cgg in inversion). L = 2: the channel's own RC (~160 Ohm x 56 fF a
+finger, ~9 ps) stays far below the quench's 0.5 ns edge; 1300 fingers in
+parallel add ~0.1 Ohm to RD. Each a separate device, not m=.} -160 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -100 0 0 {name=CQ[12:0] L=2 W=1000 nf=100 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -80 -130 0 1 {name=l3 lab=VQD}
 C {lab_pin.sym} -120 -100 0 0 {name=l4 lab=VSSQ}
 C {lab_pin.sym} -80 -70 0 1 {name=l5 lab=VQD}
