@@ -9,7 +9,7 @@ CELLS := sense latch lshift qdrive rdrive decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all deps netlists rtl layout test event signoff logic flow plots clean
-all: netlists rtl
+all: netlists rtl layout
 
 # Python packages the benches' measurement code, the tests and the plots use
 deps:

@@ -204,3 +204,27 @@ Figures are from the block's own bench (named) unless another run is named.
 - **Open: thresh.qin_delay_ns 19 ps slower at ss_cold (1.022 -> 1.041 ns)**
   through the set path's gating, though event.loop_ns is 25-30 ps shorter at
   every corner measured.
+
+### Decap drawn (`decap`), and the MOS capacitors it needed
+- **The kit's vpp cells cannot pass the flow's DRC and LVS:** the
+  pol1m1m2m3m4m5_noshield cell fails li.1/li.3 inside itself in both
+  KLayout's and Magic's rules, and Magic's sky130 extraction gives no device
+  for any vpp cell, so no layout with one matches its schematic (found while
+  drawing rdrive, whose one-shot used one). Fix: the VQ decap is made of 5 V
+  pfet MOS capacitors (gate on VSSQ, channel and n-well on VQD: both plates
+  in the VQ domain, and the stress figure judges them); rdrive's one-shot
+  capacitor likewise (see rdrive).
+- **With MOS capacitors the event bench's time step collapsed** ("Timestep
+  too small ... trouble with node vq_b") at photon onsets, where the SPAD
+  model switches in 20 ps: 65 devices of W = 100 L = 4 at ff_cold; 13 of
+  W = 500 L = 4 at tt and ss_cold; 13 of W = 1000 L = 2 at ss_hot, ff_cold,
+  ff_hot; rshunt = 1e12 left two corners failing. Fix: trapezoidal
+  integration in the benches that carry the decap (all five corners run;
+  where gear also ran, figures agree within 0.2 ps and 0.1 mV).
+- **MIM units join only within a column:** the generator's 8 x 4 array came
+  out as eight capacitors in LVS. Fix: the columns joined on metal 4 (top
+  plates by stubs to a bus above, bottom plates through their pickup strips
+  to a bus below); a metal-3 strip along the array's edge broke capm.11 (1.34
+  um from a MIM to unrelated metal 3).
+- **via3 drawn 0.2 um failed via3.1:** Magic's via3 layer includes its
+  enclosure: drawn 0.32 um.

@@ -30,3 +30,18 @@ the plan") says how, and this table names each case's test or run.
 | R3 | the drawn top level is never checked | none yet | not built: the top assembly with DRC and LVS, and the extracted rows on its netlist, are the rule of the layout item in signoff/pending |
 | R4 | VSS and VSSQ join through the substrate | `lshift`, `qdrive`, `rdrive` have a body port VSUB, tied to VSS in `quench_fe`; VSSQ carries only sources and decap returns; every bench simulates it so | fixed in the schematics |
 | R5 | the count-loss model treats RESET as dead time | none yet | not built: the rule (an arrival in RESET is one detection at its end, in formula and Monte Carlo) is in the model item of signoff/pending |
+
+## Review of the first whole circuit (findings G1-G6)
+
+Figures are from the schematic, single runs of `signoff sim signoff/quench.toml
+BENCH --corner C --samples 0` made while the work was done; the whole sign-off
+run named in the README renews them.
+
+| # | finding | test or run | latest result |
+|---|---|---|---|
+| G1 | the shifters' falling input led on one edge of each | `latch`: QIN/QINB and RIN/RINB from the latch state, each fall gated by its complement's rise; `benches/blocks/latch_tb.sp` prints the lead of the rising input on all four edges (q_det, q_rel, r_start, r_end _lead_ns); `event` stress_v at every corner; 40 samples at ff_cold outside CI (README) | rising input leads by 0.20-0.81 ns on every edge at tt, ss_hot, ff_cold; lowest shifter node -0.07 V (was -0.235 V); stress_v 5.37 V at ff_cold with the MOS decap (budget 5.4) |
+| G2 | a late re-arm could set the latch falsely | `latch`: an arm flag (set by DETB high, cleared by Q or FORCE) gates the set path; `latch_tb` case g2 (DETB back 3 ns after REL falls: no DOUT); own row `modes_late_rearm` (bench `modes_spad`: 2 pF SPAD, reset code 0, three photons, exactly three DOUT rises); `modes` benches print rearm_lead_ns | latch_tb g2_dout_max_v 0.1 mV at tt, ss_hot, ff_cold; modes_late_rearm met at tt and ss_hot |
+| G3 | SENSE's p-well-to-deep-n-well junction left out | `sense`: CPW (the junction, from the kit's cj and cjsw at the planned 49.1 um^2 / 30 um well and its bias) and CDN on the tie; tie on VQ (least junction capacitance); detection speed regained with a low-Vt threshold nfet; `thresh` and `event` at every corner; the extracted SENSE capacitance against the estimate once sense is drawn | loop delay 2.36 -> 1.97 ns at ss_cold with the junction in (budget 1.75: open); sigma of vth_anode_v 4.5 mV over 8 samples at tt |
+| G4 | the hold-off bench never tried the longest hold | `holdoff`: a photon scheduler beside the timer (benches/stim/holdoff_top.sv) measures the corner's own photon-to-DOUT delay in the run and places DOUT 0.05 ns before and after a falling edge and at the quarter phases; own row `review_g4_phase_reached` (place_err_ns <= 0.02) | every DOUT within 5 ps of its aim; code 8 43.47 ns at ss_hot (the review's 43.49), all codes met at tt, ss_hot, ff_cold |
+| G5 | the VDD decap was undamped | `decap`: 43 pF of MIM behind 3.3 Ohm; `event` prints photonK_vdd_pp_mv, vdd_ring_mv and vdd_max_v at every corner; own rows `review_g5_vdd_ring` (<= 50 mV) and `review_g5_vdd_peak` (<= 2.03 V); `decap_tb` row vdd_ring | 13.6-22 mV at a photon (was 69-117); power-up peak 2.038 V at ff_cold, over the 2.03 V budget: open (signoff/pending) |
+| G6 | the usable excess bias is not stated | `make vex` (V_EX 1-4.5 V, every corner) with the datasheet | not built: listed in signoff/pending (the datasheet's issue) |
