@@ -3,9 +3,11 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rdrive.tcl
 # Writes build/layout/rdrive.mag (+ the generated device cells) and rdrive.gds.
 #
-# Floorplan (x to the right, um): the one-shot capacitor C1 (the kit's fixed
-# vpp cell, 44.7 x 23.1, upside down so that its C0 bar, VC, faces the
-# devices) along the bottom; above it R1 (res_high_po 0.35 x 62 as four 15.5 um
+# Floorplan (x to the right, um): the one-shot capacitor C1 (a 5 V nfet MOS
+# capacitor from the kit's generator, 10 fingers of 14 x 4, gate contacts on
+# top facing the VC strip, source/drain strips down to the bottom VSS rail,
+# its p+ ring on VSUB through a metal2 jumper to R1's ring) along the bottom;
+# above it R1 (res_high_po 0.35 x 62 as four 15.5 um
 # segments in series) at the left, then the transistors in columns, pfets in
 # one n-well row on top, nfets in a p+-ringed row below, gates facing a
 # routing channel between the rows (metal2 stubs down, metal3 lanes across).
@@ -13,7 +15,7 @@
 #   E: MPB/MNB (IN)       F: MPA/MNA (GQ)  G: MPG/MNG (Z)     H: RSW (GR)
 # RSW is the right-most device: the cell's right edge faces ANODE.
 # Rails: VQ (metal1, top), VSS (metal1, under the nfet row, and under C1 for
-# its C1 bar), VSUB on metal1 along the nfet rings' top side and R1's ring:
+# its source/drain strips), VSUB on metal1 along the nfet rings' top side and R1's ring:
 # VSUB is the only net that taps the substrate.
 # Every device keeps the schematic's W, L and nf.
 
@@ -132,13 +134,16 @@ proc vbar {x y1 y2 {layer m2}} {
 }
 
 # ---- vertical plan
-set capy 0.6         ;# C1 from capy to capy + 23.05
+set capy 0.6         ;# bottom VSS rail 0 - capy, under C1's source/drain strips
 set capx 1.5
-set capw 44.65
-set ycapt [expr $capy + 23.05]
-set yvss0 24.8       ;# VSS rail 24.8 - 25.6 (0.35 above the VC strip on C1)
-set yvss1 25.6
-set yNt 37.67        ;# nfet rings' top line (MNDIS, the tallest, ends 0.3 above the rail)
+set capw 44.65       ;# the cell's width (the device rows above set it)
+set yCt 16.62        ;# C1's ring top line (ring bottom line at 1.0)
+set yvc0 [expr $yCt + 0.5]   ;# VC strip (metal1) above C1's ring
+set yvc1 [expr $yvc0 + 0.8]
+set yvcm [expr $yvc0 + 0.55]
+set yvss0 [expr $yvc1 + 0.35] ;# VSS rail (0.35 above the VC strip)
+set yvss1 [expr $yvss0 + 0.8]
+set yNt [expr $yvss0 + 12.87] ;# nfet rings' top line (MNDIS, the tallest, ends 0.3 above the rail)
 set yPb [expr $yNt + 4.6]   ;# pfet rings' bottom line
 set yvq0 [expr $yPb + 5.67 + 0.45]
 set yvq1 [expr $yvq0 + 1.0]
@@ -174,6 +179,9 @@ set mnb  [mos MNB  n 2 2 0.5 $cE $yNt]
 set mna  [mos MNA  n 2 2 0.5 $cF $yNt]
 set mng  [mos MNG  n 2 8 0.5 $cG $yNt]
 set rsw  [mos MRSW n 4 6 0.5 $cH $yNt]
+# C1: the MOS capacitor, 10 fingers of W 14 L 4 (schematic W=140 nf=10)
+set cC1 [expr $capx + 22.12 + 0.1]
+set c1 [mos C1 n 10 14 4 $cC1 $yCt]
 
 # R1: four 15.5 um segments (series, 62 um), p+ guard ring with metal on its right side
 set yRb [dict get $mndis bot]
@@ -194,18 +202,16 @@ rect m1 [expr [lindex $rs 0]-0.125] [expr $rtop0+0.6] [expr [lindex $rs 1]+0.125
 rect m1 [expr [lindex $rs 1]-0.125] [expr $rbot0+0.6] [expr [lindex $rs 2]+0.125] [expr $rbot1-0.6]
 rect m1 [expr [lindex $rs 2]-0.125] [expr $rtop0+0.6] [expr [lindex $rs 3]+0.125] [expr $rtop1-0.6]
 
-# C1: the kit's vpp cell, upside down (C0 = VC on top, C1 = VSS at the bottom)
-box values [f $capx]um [f $capy]um [f $capx]um [f $capy]um
-getcell sky130_fd_pr__cap_vpp_44p7x23p1_pol1m1m2m3m4m5_noshield
-puts "rdrive: C1 placed at [box values]"
-upsidedown
-puts "rdrive: C1 flipped at [box values]"
-select clear
+# C1's ring (VSUB): metal2 jumper from its top metal1 to R1's ring (right side)
+set xj [expr $xRc + 2.045]
+v1 $xj $yCt h
+v1 $xj [expr $yRc - 10.0]
+vbar $xj $yCt [expr $yRc - 10.0]
 
 # ---- rails
 rect m1 0 $yvq0 $xr $yvq1
 rect m1 0 $yvss0 $xr $yvss1
-rect m1 0 0 $xr $capy           ;# VSS under C1, onto its C1 bar
+rect m1 0 0 $xr $capy           ;# VSS under C1, its source/drain strips come down to it
 rect m1 0 0 0.8 $yvss1          ;# joins the two
 set ym [expr ($yvq0+$yvq1)/2.0]
 strap $mprc {0} $ym
@@ -222,6 +228,7 @@ strap $mnos {1} $ys
 strap $mnc {0 2} $ys
 strap $mng {0 2} $ys
 strap $rsw {0 2 4} $ys
+strap $c1 {0 1 2 3 4 5 6 7 8 9 10} [expr $capy/2.0]
 # VSUB: nfet rings' top metal along the row, out to R1's ring (right side)
 rect m1 [expr $xRc+2.045-0.115] [expr $yNt-0.115] [expr $cH+[dict get $rsw hx]-0.025] [expr $yNt+0.115]
 
@@ -266,7 +273,6 @@ set yv [dict get $mndis yb]
 v1 $cB $yv
 v2 [expr $cB-0.25] $yv
 set xv [expr $cB-0.25]
-set yvc0 $ycapt; set yvc1 [expr $ycapt+0.8]; set yvcm [expr $ycapt+0.55]
 rect m1 [expr [lindex $rs 0]-0.3] $yvc0 [expr $xv+0.2] $yvc1
 v1 $xv $yvcm h
 v2 $xv $yvcm
@@ -277,6 +283,12 @@ set yrt [expr $yRc - 8.75]
 v1 [lindex $rs 0] $yrt
 v1 [lindex $rs 0] $yvcm h
 vbar [lindex $rs 0] $yvcm $yrt
+# C1's gate strap (VC) up across its ring onto the VC strip (metal2 stubs)
+set yg [gate $c1 {3.4 7.4}]
+foreach x {3.4 7.4} {
+    v1 $x $yvcm h
+    vbar $x $yg $yvcm
+}
 
 # ---- RT: R1's segment 3 to MPRC strip 1 (metal3)
 v1 [lindex $rs 3] $yrt
@@ -287,17 +299,19 @@ v2 [sx $mprc 1] $yq
 vbar [lindex $rs 3] $yrt $yq m3
 hbar [lindex $rs 3] [sx $mprc 1] $yq 0.33 m3
 
-# ---- OSOK: MPOS strip 0, MNOS strip 0 (jog at L4), column D's gates
+# ---- OSOK: MPOS strip 0, MNOS strip 0 (jog at L5), column D's gates.
+# On lane L5, not L4: beside IN's lane L3 (0.8 um) it took 0.88 fF from IN,
+# whose fall at a RESET's end kicked OSOK to -0.15 V (5.44 V on MPC at ff_cold).
 set xo1 [sx $mpos 0]; set xo2 [sx $mnos 0]
 set y1 [sdvia $mpos {0} 0.5]
 set y2 [expr [dict get $mnos yb]]
 v1 $xo2 $y2
-vbar $xo1 $L4 $y1
-hbar $xo1 $xo2 $L4
-vbar $xo2 $y2 $L4
-v2 $xo2 $L4
-v2 [expr $cD+0.55] $L4
-hbar $xo2 [expr $cD+0.55] $L4 0.33 m3
+vbar $xo1 $L5 $y1
+hbar $xo1 $xo2 $L5
+vbar $xo2 $y2 $L5
+v2 $xo2 $L5
+v2 [expr $cD+0.55] $L5
+hbar $xo2 [expr $cD+0.55] $L5 0.33 m3
 
 # ---- Z: MPC strip 1, MPB strip 0, MPA strip 1 (bar), MNA strip 1 (link), column G's gates
 set yz [sdvia $mpc {1} 0.5]
@@ -353,9 +367,9 @@ set n [drc listall count total]
 puts "rdrive: magic DRC count: $n"
 foreach {why boxes} [drc listall why] {puts "DRC: $why : [llength $boxes] : [lrange $boxes 0 2]"}
 puts "rdrive: bbox [box values]"
-# save this cell and its generated devices only (never the kit's vpp cell)
+# save this cell and its generated devices only (nothing of the kit's)
 foreach c [cellname list children rdrive] {
-    if {[string match *cap_vpp* $c]} continue
+    if {![string match sky130_fd_pr__*_g5v0d10v5_* $c] && ![string match sky130_fd_pr__res_high_po_* $c]} continue
     load $c
     save $c
 }

@@ -12,7 +12,7 @@ RSW (nfet_g5v0d10v5, ANODE -> VSS, body VSUB) is on only while IN is high AND GQ
 One-shot: INBO = NOT IN. While IN is low, MNDIS holds VC at 0 and MPRC is off (no DC current).
 When IN rises, VC charges from VQ through MPRC + R1 into C1; after ~RC ln(VQ/(VQ-Vinv)) the slow inverter
 MPOS/MNOS drops OSOK and GR falls: RSW on-time is bounded even if IN stays high (stopped clock, F2).
-When IN falls, MNDIS empties C1 in ~1 ns, so the next RESET gets the full on-time.} -700 -560 0 0 0.3 0.3 {}
+When IN falls, MNDIS empties C1 (a 5 V MOS capacitor) in ~1 ns, so the next RESET gets the full on-time.} -700 -560 0 0 0.3 0.3 {}
 T {MP0/MN0 W=4/2: IN -> INBO, drives
 MNDIS (20 um) and MPRC gates} -640 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -500 -50 0 0 {name=MP0 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -32,21 +32,26 @@ C {lab_pin.sym} -280 -230 0 1 {name=l9 lab=VQ}
 C {lab_pin.sym} -320 -200 0 0 {name=l10 lab=INBO}
 C {lab_pin.sym} -280 -170 0 1 {name=l11 lab=RT}
 C {lab_pin.sym} -280 -200 0 1 {name=l12 lab=VQ}
-T {R1 res_high_po 0.35 x 62 um, ~65 kOhm: with C1 sets
-the one-shot, 60 ns tt, 57-65 ns at the five corners,
-41 ns with R and C both low (ll, 5.25 V, -20 C): >= 30 ns} -260 -130 0 0 0.2 0.2 {}
+T {R1 res_high_po 0.35 x 62 um, ~65 kOhm: with C1 sets the one-shot,
+58 ns tt, 48 ns at ff_cold (R low, C1's threshold lowest), 70 ns at
+ss_hot (drivers_tb): >= 30 ns with 60 % margin, < 100 ns (stopped clock)} -260 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -280 -100 0 0 {name=R1 W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -280 -130 0 1 {name=l13 lab=RT}
 C {lab_pin.sym} -280 -70 0 1 {name=l14 lab=VC}
 C {lab_pin.sym} -300 -100 0 0 {name=l15 lab=VSUB}
-T {C1 vpp 44.7 x 23.1 um, ~1.5 pF: a vpp cap is rated
-for 5.5 V (MIM only 5.0 V) and VC reaches VQ} -260 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/vpp_cap.sym} -200 50 0 0 {name=C1 model=cap_vpp_44p7x23p1_pol1m1m2m3m4m5_noshield spiceprefix=X mult=1}
-C {lab_pin.sym} -200 20 0 1 {name=l16 lab=VC}
-C {lab_pin.sym} -200 80 0 1 {name=l17 lab=VSS}
-C {lab_pin.sym} -220 60 0 0 {name=l18 lab=VSUB}
-T {MNDIS W=20 (2 fingers; W=20 nf=4 and W=18 nf=3 hit a kit bin with Pclm < 0): empties C1 (~0.2 ns tau at ss)
-within 2 ns of IN falling} -140 200 0 0 0.2 0.2 {}
+T {C1 MOS cap nfet_g5v0d10v5 W=140 (10 x 14) L=4, gate on VC, S/D on VSS:
+~1.7 pF in inversion, rated for VC = VQ = 5.25 V (MIM only 5.0 V; the vpp
+cell fails DRC and extracts as no device). Below Vth it holds little, so the
+ramp waits there briefly: on-time ~0.45 RC from Vth to the inverter's trip.
+L=4 keeps the channel's own RC (~50 ps) far below MNDIS's; 14 um a finger
+sits inside one model bin (10-15 um)} -260 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 50 0 0 {name=C1 L=4 W=140 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -220 50 0 0 {name=l16 lab=VC}
+C {lab_pin.sym} -180 20 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} -180 80 0 1 {name=l18 lab=VSS}
+C {lab_pin.sym} -180 50 0 1 {name=l67 lab=VSUB}
+T {MNDIS W=20 (2 fingers; W=20 nf=4 and W=18 nf=3 hit a kit bin with Pclm < 0): empties C1
+(VC below 0.05 V 0.70-1.11 ns after RESET ends, five corners) so RESETs 5 ns apart each get the full on-time} -140 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -60 100 0 0 {name=MNDIS L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -40 70 0 1 {name=l19 lab=VC}
 C {lab_pin.sym} -80 100 0 0 {name=l20 lab=INBO}
