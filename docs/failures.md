@@ -228,3 +228,26 @@ Figures are from the block's own bench (named) unless another run is named.
   um from a MIM to unrelated metal 3).
 - **via3 drawn 0.2 um failed via3.1:** Magic's via3 layer includes its
   enclosure: drawn 0.32 um.
+
+### Reset driver drawn (`rdrive`)
+- **The vpp one-shot capacitor could not be signed off** (the kit cell fails
+  li.1/li.3 inside itself; Magic extracts no device from it). Fix: a 5 V
+  nfet MOS capacitor, W = 140 nf = 10 L = 4 (about 1.7 pF on), which DRCs
+  clean and matches in LVS. It holds little charge below threshold, so the
+  on-time is about 0.45 RC: 48-70 ns over the corners on the schematic,
+  53-75 ns extracted (>= 30 ns asked); recovery 0.70-1.11 ns.
+- **IN's lane coupled into OSOK:** 0.8 um apart, 0.88 fF; IN's fall at
+  RESET's end kicked OSOK to -0.15 V, 5.44 V on MPC at ff_cold (extracted
+  drivers bench). Partial fix: OSOK on its own lane (0.65 fF, 5.41 V at
+  ff_cold, 5.435 V at ff_hot on the extracted cell; schematic 5.389 /
+  5.379 V). Open against the 5.4 V budget (limit 5.5).
+- **nwell.2a/nwell.8 and hvi.5 errors:** narrow pfets' n-wells left gaps.
+  Fix: one n-well over the pfet row.
+- **Devices moved after rerunning the script:** `load CELL` read the last
+  run's .mag back and gencell kept existing instances. Fix: each script
+  deletes its own .mag first.
+- **A kit file under /opt was rewritten** by `writeall force` in the first
+  rdrive script (which placed the kit's vpp cell, a cell read from the kit's
+  library) and an `extract all` left an .ext file beside it; both were put
+  back by hand, with no pristine copy to compare byte for byte; the project
+  no longer places any kit cell, and the scripts save only their own cells.
