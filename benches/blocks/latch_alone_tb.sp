@@ -1,0 +1,149 @@
+latch_alone_tb: latch alone, its shifters as capacitive loads: power-up, arming (G2), F1, FORCE (F3), set path, edge order (G1)
+* Block bench of the drawn latch. Run: signoff sim signoff/latch.toml latch_alone_tb --corner tt
+* (the extracted layout; add --schematic for the schematic). Plain ngspice: make netlists &&
+* cd benches/blocks && ngspice -b latch_alone_tb.sp (tt, 27 C, schematic).
+* A copy of latch_tb.sp with the two level shifters replaced by the capacitance of their
+* inputs: each lshift input (IN, INB) takes 24.6 fF of charge per rising 1.8 V edge and 23.6 fF
+* per falling one (schematic lshift at tt, IN and INB complementary as the latch drives them,
+* outputs loaded with 10 fF): 24 fF a pin. So the latch's own layout is what is judged, and no
+* 5 V cell has to be drawn with it. The shifters' kick figures stay in latch_tb and the event bench.
+* The latch's inputs come through 1 kOhm with 100 ps edges (the timer's bridges; DETB
+* likewise, standing in for the sense inverter). Loads: 24 fF of shifter input plus 10 fF of wire
+* on QIN, QINB, RIN, RINB, 4 fF on DETB, 20 fF on DOUT. VDD ramps 1-3 ns (datasheet order).
+* Sequence (ns):
+*   0-10    power-up in OFF: REL and FORCE high (timer in reset), DETB low (anode at VQ)
+*   10      gate high: FORCE falls, RCH rises (RESET, REL still high); 11 DETB rises (clear)
+*   20      REL, RCH fall: armed
+*   30      case A: DETB falls (a detection): Q, QIN, DOUT rise
+*   45      REL, RCH rise (release) with DETB still low: case F1 (det = REL = 1 -> Q = 0)
+*   50      case G2: REL, RCH fall with DETB STILL LOW (late re-arm); 53 DETB rises
+*   65      case C: a clean DETB fall after the late re-arm sets the latch normally
+*   80      REL, RCH rise; 81 DETB rises; 90 REL, RCH fall: armed
+*   95-100  case D: FORCE pulse while armed: QIN rises, no DOUT; 105 DETB falls: sets
+*   115     REL, RCH rise; 116 DETB rises; 125 REL, RCH fall
+* Prints (name = number; times in ns between 50 % crossings, voltages in V):
+*   pu_dout_max_v   highest DOUT over power-up and OFF (0-10 ns): 0 = no false count
+*   pu_q_v, pu_arm_v  Q and the ARM flag at 9.5 ns (defined: both 0); pu_qin_v QIN then (VDD)
+*   arm_v           ARM at 19.5 ns, after DETB rose during the RESET (VDD = armed)
+*   a_qin_ns, a_dout_ns   DETB fall -> QIN rise, -> DOUT rise (case A)
+*   f1_q_v, f1_dout_v     Q and DOUT at 49 ns: REL high, DETB low (0 = reset wins)
+*   g2_detb_after_rel_ns  DETB's rise minus REL's fall (> 0: DETB still low at REL's fall)
+*   g2_q_max_v, g2_dout_max_v, g2_qin_max_v  highest Q, DOUT, QIN over 50-64.9 ns (0 = no set)
+*   g2_arm_v        ARM at 64.5 ns (VDD: armed by the late DETB rise)
+*   c_qin_ns, c_dout_ns   case C, as case A; c_dout_v DOUT at 75 ns (VDD)
+*   d_qin_v, d_dout_max_v  QIN at 99 ns (VDD) and the highest DOUT over 95-104.9 ns (0)
+*   d_dout_v        DOUT at 110 ns (VDD: set by the detection after FORCE)
+*   q_det_lead_ns   QINB fall minus QIN rise at detection (> 0: the rising input leads)
+*   q_rel_lead_ns   QIN fall minus QINB rise at release
+*   r_start_lead_ns RINB fall minus RIN rise at RESET's start (45 ns)
+*   r_end_lead_ns   RIN fall minus RINB rise at RESET's end (50 ns)
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../build/xschem/latch.spice
+.param vdd=1.8 vq=5.0
+* temperature: 27 C by default; signoff sets the corner's
+.option num_threads=1
+
+* ---- supplies
+VDD vdd 0 pwl(0 0 1n 0 3n {vdd})
+VREFD refd 0 {vdd}
+RREFD refd 0 1meg
+
+* ---- inputs through 1 kOhm, 100 ps edges (levels follow VDD's ramp)
+VREL rels 0 pwl(0 0 1n 0 3n {vdd} 20n {vdd} 20.1n 0 45n 0 45.1n {vdd} 50n {vdd} 50.1n 0
++ 80n 0 80.1n {vdd} 90n {vdd} 90.1n 0 115n 0 115.1n {vdd} 125n {vdd} 125.1n 0)
+VRCH rchs 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 45n 0 45.1n {vdd} 50n {vdd} 50.1n 0
++ 80n 0 80.1n {vdd} 90n {vdd} 90.1n 0 115n 0 115.1n {vdd} 125n {vdd} 125.1n 0)
+VFORCE forces 0 pwl(0 0 1n 0 3n {vdd} 10n {vdd} 10.1n 0 95n 0 95.1n {vdd} 100n {vdd} 100.1n 0)
+VDETB detbs 0 pwl(0 0 11n 0 11.1n {vdd} 30n {vdd} 30.1n 0 53n 0 53.1n {vdd} 65n {vdd} 65.1n 0
++ 81n 0 81.1n {vdd} 105n {vdd} 105.1n 0 116n 0 116.1n {vdd})
+RREL rels rel 1k
+RRCH rchs rch 1k
+RFORCE forces force 1k
+RDETB detbs detb 1k
+
+* ---- the latch and its loads
+XL detb rel force rch qin qinb rin rinb dout vdd 0 latch
+* lshift inputs: 24 fF each (see the header)
+CLSQ qin 0 24f
+CLSQB qinb 0 24f
+CLSR rin 0 24f
+CLSRB rinb 0 24f
+CWQ qin 0 10f
+CWQB qinb 0 10f
+CWR rin 0 10f
+CWRB rinb 0 10f
+CWD detb 0 4f
+CDOUT dout 0 20f
+
+.control
+set num_threads=1
+save v(detb) v(rel) v(rch) v(force) v(qin) v(qinb) v(rin) v(rinb) v(dout) v(lq) v(lqb) v(lr) v(lrb)
++ v(xl.q) v(xl.qb) v(xl.arm) v(xl.armb) v(xl.enb) v(refd)
+tran 2p 135n
+let hvv = v(refd)[0]/2
+set hv = "$&hvv"
+meas tran m_pu_dout max v(dout) from=0 to=10n
+meas tran m_pu_q find v(xl.q) at=9.5n
+meas tran m_pu_arm find v(xl.arm) at=9.5n
+meas tran m_pu_qin find v(qin) at=9.5n
+meas tran m_arm find v(xl.arm) at=19.5n
+meas tran ta_det when v(detb)=$hv fall=1 from=29n to=35n
+meas tran ta_qin when v(qin)=$hv rise=1 from=29n to=35n
+meas tran ta_dout when v(dout)=$hv rise=1 from=29n to=35n
+meas tran ta_qinb when v(qinb)=$hv fall=1 from=29n to=35n
+meas tran tr_qinb when v(qinb)=$hv rise=1 from=44n to=50n
+meas tran tr_qin when v(qin)=$hv fall=1 from=44n to=50n
+meas tran ts_rin when v(rin)=$hv rise=1 from=44n to=50n
+meas tran ts_rinb when v(rinb)=$hv fall=1 from=44n to=50n
+meas tran te_rinb when v(rinb)=$hv rise=1 from=49.5n to=55n
+meas tran te_rin when v(rin)=$hv fall=1 from=49.5n to=55n
+meas tran m_f1_q find v(xl.q) at=49n
+meas tran m_f1_dout find v(dout) at=49n
+meas tran tg_rel when v(rel)=$hv fall=1 from=49n to=52n
+meas tran tg_detb when v(detb)=$hv rise=1 from=52n to=55n
+meas tran m_g2_q max v(xl.q) from=50n to=64.9n
+meas tran m_g2_dout max v(dout) from=50n to=64.9n
+meas tran m_g2_qin max v(qin) from=50n to=64.9n
+meas tran m_g2_arm find v(xl.arm) at=64.5n
+meas tran tc_det when v(detb)=$hv fall=1 from=64n to=70n
+meas tran tc_qin when v(qin)=$hv rise=1 from=64n to=70n
+meas tran tc_dout when v(dout)=$hv rise=1 from=64n to=70n
+meas tran m_c_dout find v(dout) at=75n
+meas tran m_d_qin find v(qin) at=99n
+meas tran m_d_dout max v(dout) from=95n to=104.9n
+meas tran m_d_dout2 find v(dout) at=110n
+let a_qin_ns = (ta_qin - ta_det)*1e9
+let a_dout_ns = (ta_dout - ta_det)*1e9
+let c_qin_ns = (tc_qin - tc_det)*1e9
+let c_dout_ns = (tc_dout - tc_det)*1e9
+let g2_detb_after_rel_ns = (tg_detb - tg_rel)*1e9
+let q_det_lead_ns = (ta_qinb - ta_qin)*1e9
+let q_rel_lead_ns = (tr_qin - tr_qinb)*1e9
+let r_start_lead_ns = (ts_rinb - ts_rin)*1e9
+let r_end_lead_ns = (te_rin - te_rinb)*1e9
+echo "pu_dout_max_v = $&m_pu_dout"
+echo "pu_q_v = $&m_pu_q"
+echo "pu_arm_v = $&m_pu_arm"
+echo "pu_qin_v = $&m_pu_qin"
+echo "arm_v = $&m_arm"
+echo "a_qin_ns = $&a_qin_ns"
+echo "a_dout_ns = $&a_dout_ns"
+echo "f1_q_v = $&m_f1_q"
+echo "f1_dout_v = $&m_f1_dout"
+echo "g2_detb_after_rel_ns = $&g2_detb_after_rel_ns"
+echo "g2_q_max_v = $&m_g2_q"
+echo "g2_dout_max_v = $&m_g2_dout"
+echo "g2_qin_max_v = $&m_g2_qin"
+echo "g2_arm_v = $&m_g2_arm"
+echo "c_qin_ns = $&c_qin_ns"
+echo "c_dout_ns = $&c_dout_ns"
+echo "c_dout_v = $&m_c_dout"
+echo "d_qin_v = $&m_d_qin"
+echo "d_dout_max_v = $&m_d_dout"
+echo "d_dout_v = $&m_d_dout2"
+echo "q_det_lead_ns = $&q_det_lead_ns"
+echo "q_rel_lead_ns = $&q_rel_lead_ns"
+echo "r_start_lead_ns = $&r_start_lead_ns"
+echo "r_end_lead_ns = $&r_end_lead_ns"
+.endc
+.end

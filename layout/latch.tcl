@@ -1,0 +1,317 @@
+# latch: set/reset latch, arm flag, shifter-input gates, DOUT buffer
+# (xschem/latch.sch), 1.8 V devices only.
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/latch.tcl
+# Writes build/layout/latch.mag, its generated device cells (each saved by
+# name into build/layout, nothing else is written) and latch.gds.
+#
+# Floorplan, standard-cell like (x to the right, um):
+#   VDD rail (metal1) over an n-tap strip, top
+#   pfet row in one n-well: 26 columns, body bottoms aligned, gates down
+#   channel: 11 metal3 tracks (horizontal), metal2 stubs (vertical)
+#   nfet row: 26 columns, body tops aligned, gates up
+#   VSS rail (metal1) over a p+ tap strip, bottom (the only substrate tie)
+# Each column holds one pfet over one nfet; most columns have the same gate
+# net above and below, joined by one metal2 stub across the channel.
+# Columns, left (inputs DETB REL FORCE RCH enter here on metal3) to right
+# (outputs QIN QINB RIN RINB DOUT leave here on metal3):
+#   0 FORCEB inverter  1 RELB inverter  2-3 ENB NAND  4 ARM inverter
+#   5-8 ARM flag (its QB gate last)     9 DOUT
+#   10-13 Q stage      14 QB inverter   15-17 QINB gate   18-20 QIN gate
+#   21 RX inverter     22-23 RIN gate   24-25 RINB gate
+# The set path DETB -> Q -> QB -> QIN runs over columns 10 to 18 only, and
+# QIN's track is the short one to the output edge.
+# Wiring: series nodes between neighbours are metal1 jumpers across the gap
+# (the strips of adjacent columns that carry the same net); rails take their
+# strips on metal1; every other terminal reaches its net's metal3 track by a
+# metal2 stub (strips jog 0.55 um out of the device, gates straight from the
+# poly contact). The track of each net and the terminals that stub are
+# listed by hand below; the script only draws them and checks that no two
+# nets share a stub column or a track span.
+# Every device keeps the schematic's W, L and nf = 1.
+
+set out [file normalize build/layout]
+file mkdir $out
+cd $out
+# start from an empty cell: an old latch.mag would be loaded and added to
+file delete -force latch.mag
+drc off
+snap internal
+load latch
+units microns
+
+proc f {v} {return [format %.3f $v]}
+proc rect {layer x1 y1 x2 y2} {
+    box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
+    paint $layer
+}
+# via1, pads 0.26 x 0.32 (long side along y on both metals: strips side by side)
+proc v1s {x y} {
+    rect m1 [expr $x-0.13] [expr $y-0.16] [expr $x+0.13] [expr $y+0.16]
+    rect m2 [expr $x-0.13] [expr $y-0.16] [expr $x+0.13] [expr $y+0.16]
+    rect via1 [expr $x-0.13] [expr $y-0.13] [expr $x+0.13] [expr $y+0.13]
+}
+# via1 on a gate contact (long side along x)
+proc v1g {x y} {
+    rect m1 [expr $x-0.16] [expr $y-0.13] [expr $x+0.16] [expr $y+0.13]
+    rect m2 [expr $x-0.13] [expr $y-0.16] [expr $x+0.13] [expr $y+0.16]
+    rect via1 [expr $x-0.13] [expr $y-0.13] [expr $x+0.13] [expr $y+0.13]
+}
+proc v2 {x y} {
+    rect m2 [expr $x-0.185] [expr $y-0.185] [expr $x+0.185] [expr $y+0.185]
+    rect m3 [expr $x-0.165] [expr $y-0.165] [expr $x+0.165] [expr $y+0.165]
+    rect via2 [expr $x-0.14] [expr $y-0.14] [expr $x+0.14] [expr $y+0.14]
+}
+proc pin {name layer x1 y1 x2 y2 idx} {
+    box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
+    label $name c $layer
+    port make $idx
+}
+
+# ---- geometry
+set P 1.6            ;# column pitch
+set x0 1.5           ;# column 0 centre
+set ncol 26
+set xr [expr $x0 + ($ncol-1)*$P + 1.5]   ;# right edge
+set yNt 3.4          ;# nfet body tops
+set yPb 12.12        ;# pfet body bottoms
+set yT0 4.3          ;# lowest track
+set dT 0.68          ;# track pitch
+set ntr 11
+set yVDD [expr $yPb + 4.4]   ;# VDD rail bottom (tallest pfet W = 4)
+set ytop [expr $yVDD + 0.8]
+set so 0.55          ;# strip stub offset from the column centre
+set ygp [expr $yPb - 0.32]   ;# pfet gate contact centre
+set ygn [expr $yNt + 0.275]  ;# nfet gate contact centre
+set ysp [expr $yPb + 0.21]   ;# pfet strip via / jumper centre
+set ysn [expr $yNt - 0.21]   ;# nfet strip via / jumper centre
+
+# ---- devices: column {pfet W L left right gate  nfet W L left right gate}
+# (left and right are the strips' nets; source and drain are interchangeable)
+set cols {
+    {MPF  0.84 0.15 VDD  FORCEB FORCE MNF  0.42 0.15 VSS  FORCEB FORCE}
+    {MPR  0.84 0.15 VDD  RELB REL     MNR  0.42 0.15 VSS  RELB REL}
+    {MPE1 1    0.15 VDD  ENB  RELB    MNE1 1    0.15 ENB  E1   RELB}
+    {MPE2 1    0.15 ENB  VDD  ARM     MNE2 1    0.15 E1   VSS  ARM}
+    {MPI  0.84 0.15 VDD  ARM  ARMB    MNI  0.42 0.15 VSS  ARM  ARMB}
+    {MPA3 0.42 0.15 VDD  A3   DETB    MNA3 0.42 0.15 VSS  A2   DETB}
+    {MPA4 0.42 0.15 A3   ARMB ARM     MNA4 0.42 0.15 A2   VSS  ARM}
+    {MPA1 0.42 0.15 ARMB VDD  FORCEB  MNA1 0.42 0.15 ARMB A1   FORCEB}
+    {MPA2 0.42 0.15 VDD  ARMB QB      MNA2 0.42 0.15 A1   A2   QB}
+    {MP10 2    0.15 VDD  DOUT QB      MN10 1    0.15 VSS  DOUT QB}
+    {MP2  3    0.15 Q    PS   DETB    MN2  1    0.15 Q    NQ   DETB}
+    {MPE  4    0.15 PS   VDD  ENB     MNA  0.42 0.15 NQ   Q    ARMB}
+    {MP1  1    0.15 VDD  PQ   REL     MN1  1    0.15 Q    VSS  REL}
+    {MP3  1    0.15 PQ   Q    QB      MN3  1    0.15 VSS  NQ   QB}
+    {MP4  1.68 0.15 VDD  QB   Q       MN4  2    0.15 VSS  QB   Q}
+    {MP7A 2    0.15 QINB PX   Q       MNQ1 0.84 0.15 VSS  NX   Q}
+    {MP7B 4    0.15 PX   VDD  FORCE   MNF1 0.84 0.15 NX   VSS  FORCE}
+    {MP7  1.5  0.15 VDD  QINB QIN     MN7  0.6  0.15 NX   QINB QIN}
+    {MP5  4    0.15 QIN  VDD  QB      MN5  0.6  0.15 QIN  NN   QB}
+    {MP6  2    0.15 VDD  QIN  FORCEB  MN6  0.6  0.15 NN   NN2  FORCEB}
+    {MPQ  0.42 0.15 QIN  VDD  QINB    MNQ  0.6  0.15 NN2  VSS  QINB}
+    {MP8  3    0.15 VDD  RX   RCH     MN8  1.5  0.15 VSS  RX   RCH}
+    {MP9  3    0.15 RIN  VDD  RX      MN9  0.42 0.3  RIN  RN   RX}
+    {MPR2 1.5  0.15 VDD  RIN  RINB    MNR2 0.84 0.15 RN   VSS  RINB}
+    {MP11 3    0.15 RINB VDD  RCH     MNR4 0.84 0.15 VSS  RM   RCH}
+    {MPR3 1.5  0.15 VDD  RINB RIN     MN11 0.42 0.3  RM   RINB RIN}
+}
+
+# ---- stubs to the tracks: net track {column side rows ...}
+# side L/R = left/right strip, G = gate; rows p, n or pn (both, one stub
+# across the channel). Track order bottom (0) to top (10); where one column
+# has a pfet stub over an nfet stub of another net, the pfet's net has the
+# higher track (ARMB over A2 in column 8, ENB over ARMB in column 11, Q
+# over NQ in column 13).
+set nets {
+    RELB   0  {1 R pn  2 G pn}
+    A2     0  {6 L n  8 R n}
+    NQ     0  {11 L n  13 R n}
+    NX     0  {16 L n  17 L n}
+    RX     0  {21 R pn  22 G pn}
+    ARMB   1  {7 L pn  8 R p  4 G pn  11 G n}
+    QINB   1  {15 L p  17 R pn  20 G pn}
+    ENB    2  {2 L n  2 R p  11 G p}
+    QIN    2  {18 L pn  19 R p  17 G pn}
+    ARM    3  {4 R pn  3 G pn  6 G pn}
+    Q      3  {10 L pn  12 L n  13 R p  14 G pn  15 G pn}
+    RIN    3  {22 L pn  23 R p  25 G pn}
+    DETB   4  {5 G pn  10 G pn}
+    RINB   4  {24 L p  25 R pn  23 G pn}
+    REL    5  {1 G pn  12 G pn}
+    FORCE  6  {0 G pn  16 G pn}
+    RCH    7  {21 G pn  24 G pn}
+    FORCEB 8  {0 R pn  7 G pn  19 G pn}
+    DOUT   9  {9 R pn}
+    QB    10  {14 R pn  8 G pn  9 G pn  13 G pn  18 G pn}
+}
+set left_ports  {DETB REL FORCE RCH}
+set right_ports {QIN QINB RIN RINB DOUT}
+
+# ---- place the devices
+set pdev {}; set ndev {}
+for {set i 0} {$i < $ncol} {incr i} {
+    lassign [lindex $cols $i] pn pw pl pa pb pg nn nw nl na nb ng
+    set xc [expr $x0 + $i*$P]
+    # pfet: bounding box (its n-well) starts 0.5 below the body
+    box values [f [expr $xc-$pl/2.0-0.47]]um [f [expr $yPb-0.5]]um \
+        [f [expr $xc-$pl/2.0-0.47]]um [f [expr $yPb-0.5]]um
+    magic::gencell sky130::sky130_fd_pr__pfet_01v8 $pn w $pw l $pl nf 1 \
+        guard 0 topc 0 botc 1
+    # nfet: bounding box starts 0.13 below the body (poly end cap)
+    box values [f [expr $xc-$nl/2.0-0.29]]um [f [expr $yNt-$nw-0.13]]um \
+        [f [expr $xc-$nl/2.0-0.29]]um [f [expr $yNt-$nw-0.13]]um
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $nn w $nw l $nl nf 1 \
+        guard 0 topc 1 botc 0
+    lappend pdev [list $xc [expr $pl/2.0+0.145] $pw $pa $pb $pg]
+    lappend ndev [list $xc [expr $nl/2.0+0.145] $nw $na $nb $ng]
+}
+
+# ---- wells, taps, rails
+rect nwell 0 [expr $yPb-0.5] $xr [expr $ytop+0.2]
+rect m1 0 $yVDD $xr $ytop
+rect m1 0 0 $xr 0.8
+proc tap {kind y x1 x2} {
+    if {$kind == "n"} {set d nsd; set c nsc} else {set d psd; set c psc}
+    rect $d $x1 [expr $y-0.25] $x2 [expr $y+0.25]
+    rect $c [expr $x1+0.2] [expr $y-0.085] [expr $x2-0.2] [expr $y+0.085]
+    rect li [expr $x1+0.1] [expr $y-0.17] [expr $x2-0.1] [expr $y+0.17]
+    rect mcon [expr $x1+0.25] [expr $y-0.085] [expr $x2-0.25] [expr $y+0.085]
+}
+tap n [expr $yVDD+0.4] 0.4 [expr $xr-0.4]
+tap p 0.4 0.4 [expr $xr-0.4]
+
+# rails take their strips; neighbours' strips of one net are jumped on metal1
+for {set i 0} {$i < $ncol} {incr i} {
+    lassign [lindex $pdev $i] xc dx w a b
+    foreach net [list $a $b] x [list [expr $xc-$dx] [expr $xc+$dx]] {
+        if {$net == "VDD"} {rect m1 [expr $x-0.115] [expr $yPb+$w-0.1] [expr $x+0.115] [expr $yVDD+0.4]}
+    }
+    lassign [lindex $ndev $i] xc dx w a b
+    foreach net [list $a $b] x [list [expr $xc-$dx] [expr $xc+$dx]] {
+        if {$net == "VSS"} {rect m1 [expr $x-0.115] 0.4 [expr $x+0.115] [expr $yNt-$w+0.1]}
+    }
+    if {$i + 1 < $ncol} {
+        foreach row [list $pdev $ndev] y [list $ysp $ysn] {
+            lassign [lindex $row $i] xa dxa wa aa ba
+            lassign [lindex $row [expr $i+1]] xb dxb wb ab bb
+            if {$ba == $ab && $ba != "VDD" && $ba != "VSS"} {
+                rect m1 [expr $xa+$dxa-0.1] [expr $y-0.15] [expr $xb-$dxb+0.1] [expr $y+0.15]
+            }
+        }
+    }
+}
+
+# ---- stubs and tracks
+set segs {}     ;# metal2 verticals: x ylo yhi net (for the check below)
+set spans {}    ;# metal3: track x1 x2 net
+proc seg {x y1 y2 net} {
+    global segs
+    set lo [expr min($y1,$y2)]; set hi [expr max($y1,$y2)]
+    rect m2 [expr $x-0.08] $lo [expr $x+0.08] $hi
+    lappend segs [list $x $lo $hi $net]
+}
+foreach {net k stubs} $nets {
+    set yt [expr $yT0 + $k*$dT]
+    set xs {}
+    foreach {c side rows} $stubs {
+        set xc [expr $x0 + $c*$P]
+        if {$side == "G"} {
+            set x $xc
+            set ya [expr [string first p $rows] >= 0 ? $ygp : $yt]
+            set yb [expr [string first n $rows] >= 0 ? $ygn : $yt]
+            if {[string first p $rows] >= 0} {v1g $x $ygp}
+            if {[string first n $rows] >= 0} {v1g $x $ygn}
+            seg $x $yb $ya $net
+        } else {
+            set sg [expr {$side == "L" ? -1 : 1}]
+            set x [expr $xc + $sg*$so]
+            set ya $yt; set yb $yt
+            foreach r {p n} dev [list $pdev $ndev] yv [list $ysp $ysn] {
+                if {[string first $r $rows] < 0} continue
+                lassign [lindex $dev $c] dxc dx w a b
+                set xsd [expr $xc + $sg*$dx]
+                set want [expr {$side == "L" ? $a : $b}]
+                if {$want != $net} {error "latch.tcl: column $c $side $r is $want, not $net"}
+                v1s $xsd $yv
+                rect m2 [expr min($xsd,$x)-0.08] [expr $yv-0.16] [expr max($xsd,$x)+0.08] [expr $yv+0.16]
+                if {$r == "p"} {set ya $yv} else {set yb $yv}
+            }
+            seg $x $yb $ya $net
+        }
+        v2 $x $yt
+        lappend xs $x
+    }
+    set xa [tcl::mathfunc::min {*}$xs]; set xb [tcl::mathfunc::max {*}$xs]
+    if {[lsearch $left_ports $net] >= 0} {set xa 0.2}
+    if {[lsearch $right_ports $net] >= 0} {set xb [expr $xr-0.2]}
+    rect m3 [expr $xa-0.165] [expr $yt-0.15] [expr $xb+0.165] [expr $yt+0.15]
+    lappend spans [list $k $xa $xb $net]
+}
+# check the hand assignment: no two nets in one stub column, none on one
+# track within 0.7 um
+foreach s1 $segs {
+    foreach s2 $segs {
+        lassign $s1 xa la ha na; lassign $s2 xb lb hb nb
+        if {$na != $nb && abs($xa-$xb) < 0.45 && $la < $hb + 0.5 && $lb < $ha + 0.5} {
+            error "latch.tcl: metal2 stubs of $na and $nb collide at x = $xa"
+        }
+    }
+}
+foreach s1 $spans {
+    foreach s2 $spans {
+        lassign $s1 ka aa ba na; lassign $s2 kb ab bb nb
+        if {$na != $nb && $ka == $kb && $aa < $bb + 0.7 && $ab < $ba + 0.7} {
+            error "latch.tcl: tracks of $na and $nb overlap on track $ka"
+        }
+    }
+}
+
+# ---- ports, in the schematic's order, on metal3 at the track ends; rails on metal1
+set idx 1
+foreach net {DETB REL FORCE RCH QIN QINB RIN RINB DOUT} {
+    foreach s $spans {
+        lassign $s k xa xb n
+        if {$n != $net} continue
+        set yt [expr $yT0 + $k*$dT]
+        if {[lsearch $left_ports $net] >= 0} {
+            pin $net m3 0.035 [expr $yt-0.15] 0.535 [expr $yt+0.15] $idx
+        } else {
+            pin $net m3 [expr $xr-0.535] [expr $yt-0.15] [expr $xr-0.035] [expr $yt+0.15] $idx
+        }
+    }
+    incr idx
+}
+pin VDD m1 0 $yVDD 1.0 $ytop 10
+pin VSS m1 0 0 1.0 0.8 11
+# inner nets named on their tracks (extraction keeps the schematic's names)
+foreach s $spans {
+    lassign $s k xa xb n
+    if {[lsearch [concat $left_ports $right_ports] $n] >= 0} continue
+    set yt [expr $yT0 + $k*$dT]
+    box values [f [expr $xa-0.1]]um [f [expr $yt-0.1]]um [f [expr $xa+0.1]]um [f [expr $yt+0.1]]um
+    label $n c m3
+}
+
+# ---- check and write (only this cell and its own device cells, by name)
+select top cell
+drc style drc(full)
+drc on
+drc check
+drc catchup
+set n [drc listall count total]
+puts "latch: magic DRC count: $n"
+puts "latch: bbox [box values]"
+foreach c [cellname list children latch] {
+    set fp [cellname filepath $c]
+    if {$fp != "" && $fp != "default" && [file normalize $fp] != $out} {
+        puts "latch: $c is read from $fp: not written"
+        continue
+    }
+    load $c
+    save $out/$c
+}
+load latch
+save $out/latch
+gds write $out/latch
+quit -noprompt
