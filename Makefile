@@ -27,7 +27,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # layouts: one Magic Tcl script a cell (layout/CELL.tcl) writes build/layout/CELL.mag,
 # its generated device cells and CELL.gds; the script prints Magic's DRC count.
-LAYOUTS := qdrive rdrive lshift decap
+LAYOUTS := qdrive rdrive lshift decap latch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(LAYOUTS:%=build/layout/%.mag)
 

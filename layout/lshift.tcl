@@ -255,6 +255,14 @@ drc catchup
 set n [drc listall count total]
 puts "lshift: magic DRC count: $n"
 puts "lshift: bbox [box values]"
-writeall force
+# save only this script's own cells: the generated devices, then the cell
+foreach c [cellname list children lshift] {
+    if {[string match "sky130_fd_pr__*_*" $c]} {
+        load $c
+        save $c
+    }
+}
+load lshift
+save lshift
 gds write lshift
 quit -noprompt

@@ -226,6 +226,14 @@ set n [drc listall count total]
 puts "qdrive: magic DRC count: $n"
 set bb [box values]
 puts "qdrive: bbox $bb"
-writeall force
+# save only this script's own cells: the generated devices, then the cell
+foreach c [cellname list children qdrive] {
+    if {[string match "sky130_fd_pr__*_*" $c]} {
+        load $c
+        save $c
+    }
+}
+load qdrive
+save qdrive
 gds write qdrive
 quit -noprompt
