@@ -8,7 +8,7 @@ PYTHON   ?= python3
 CELLS := sense latch lshift qdrive rdrive decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists rtl layout test event signoff logic flow plots clean
+.PHONY: all deps netlists rtl layout test event signoff logic flow plots crossings clean
 all: netlists rtl layout
 
 # Python packages the benches' measurement code, the tests and the plots use
@@ -78,6 +78,15 @@ logic: rtl
 
 flow:
 	flow/run.sh
+
+# the crossings (outside CI): each block's shortest bench at the crossings of
+# the specification's ranges, then docs/crossings.md from that run
+CROSSINGS := x_ff_hot_low,x_ss_cold_high,x_ss_rc_low,x_ff_rc_high
+crossings: deps all
+	signoff sim benches/crossings/crossings.toml event thresh latch_tb drivers_tb \
+	  --corner $(CROSSINGS) --samples 0 -j 4 --out build/signoff/crossings
+	$(PYTHON) benches/crossings/table.py build/signoff/crossings docs/crossings.md \
+	  "make crossings, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)"
 
 # PNGs in docs/ from the event run at tt (run `make event` first)
 plots: deps
