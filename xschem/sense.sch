@@ -120,9 +120,10 @@ C {lab_pin.sym} 1640 530 0 1 {name=lc7 lab=SENSE}
 C {lab_pin.sym} 1640 500 0 1 {name=lc8 lab=SENSE}
 T {CPW: SENSE's p-well to deep n-well junction (review G3). The cascodes
 MC and MC2 are drawn as one 10-finger device (2 um fingers, L=0.5) with
-its p-tap guard ring (the body tie, on SENSE): 9.89 x 4.58 um from the
-kit's Magic generator, plus 0.13 um p-tap to n-well spacing each side:
-p-well 10.15 x 4.84 um, A = 49.1 um^2, P = 30.0 um. The kit's
+its p-tap guard ring (the body tie, on SENSE), gate contacts on one side:
+9.89 x 4.27 um from the kit's Magic generator (layout/sense.tcl), plus
+0.13 um p-tap to n-well spacing each side: drawn p-well 10.15 x 4.53 um,
+A = 45.98 um^2, P = 29.36 um. The kit's
 diode_pw2dn here made the transient crawl (thresh at ss_cold 5.5 min,
 event over 8 min instead of 45 s) and pulled the clamp 1.00 -> 0.79 V:
 its rs of 900e-12 Ohm leaves a ~1e12 S branch whose rounding gives
@@ -132,11 +133,11 @@ crosses the trip at the slowest corner: Vr = VQ - V(SENSE) = 4.75 - 0.60
 = 4.15 V. Area: cj = sw_pw_dnw_cj (3.824e-4 F/m^2 tt),
 (1 + 4.15/0.58758)^-0.33982 = 0.4920; perimeter: cjsw = 3.743e-10 F/m
 x sw_func_pw_dnw_cj, (1 + 4.15/0.5348)^-0.23357 = 0.6024.
-C = 49.1e-12 x 3.824e-4 x 0.4920 + 30.0e-6 x 3.743e-10 x 0.6024
-= 9.24 + 6.76 = 16.0 fF at tt (19.4 ss, 12.6 ff). Checked against the
+C = 45.98e-12 x 3.824e-4 x 0.4920 + 29.36e-6 x 3.743e-10 x 0.6024
+= 8.65 + 6.62 = 15.3 fF at tt (18.5 ss, 12.0 ff). Checked against the
 kit diode in .ac: 19.0 fF at ss, -20 C, 0.6 V / 4.75 V. At the lower
 biases of the clamp (Vr about 3.7 V at ff) the true value is ~4 % higher.} 1240 -420 0 0 0.2 0.2 {}
-C {capa.sym} 1300 -100 0 0 {name=CPW m=1 value="'49.1e-12*sw_pw_dnw_cj*0.4920 + 30.0e-6*3.743e-10*sw_func_pw_dnw_cj*0.6024'"}
+C {capa.sym} 1300 -100 0 0 {name=CPW m=1 value="'45.98e-12*sw_pw_dnw_cj*0.4920 + 29.36e-6*3.743e-10*sw_func_pw_dnw_cj*0.6024'"}
 C {lab_pin.sym} 1300 -130 0 1 {name=ld1 lab=SENSE}
 C {lab_pin.sym} 1300 -70 0 1 {name=ld2 lab=VQ}
 T {Deep n-well tie on VQ, not VDD: the junction's reverse bias is then
@@ -148,10 +149,10 @@ moves it at most 0.2 x 16/48 = 67 mV, and downward.
 VDD would carry its ring (50 mV budget) into SENSE the same way.
 CDN: the deep n-well (and its n-well ring) to substrate, on the tie:
 dnwell = p-well + 1.03 um a side, n-well ring 0.55 um outside it:
-13.31 x 8.00 um, A = 106.5 um^2, P = 42.6 um; diode_ps2dn's cj
+13.31 x 7.69 um as drawn, A = 102.35 um^2, P = 42.0 um; diode_ps2dn's cj
 sw_dnw_sub_cj (7.743e-5 F/m^2 tt), mj 0.49, cjsw 8.1664e-10 F/m, mjsw
 0.20024, pb 0.5348, at Vr = 5 V: factors 0.3182 and 0.6263,
-C = 2.6 + 21.8 = 24.4 fF on VQ (against 70 pF of decap), none on SENSE.} 1240 40 0 0 0.2 0.2 {}
-C {capa.sym} 1300 240 0 0 {name=CDN m=1 value="'106.5e-12*sw_dnw_sub_cj*0.3182 + 42.6e-6*8.1664e-10*sw_func_dnw_sub_cj*0.6263'"}
+C = 2.5 + 21.5 = 24.0 fF on VQ (against 70 pF of decap), none on SENSE.} 1240 40 0 0 0.2 0.2 {}
+C {capa.sym} 1300 240 0 0 {name=CDN m=1 value="'102.35e-12*sw_dnw_sub_cj*0.3182 + 42.0e-6*8.1664e-10*sw_func_dnw_sub_cj*0.6263'"}
 C {lab_pin.sym} 1300 210 0 1 {name=ld3 lab=VQ}
 C {lab_pin.sym} 1300 270 0 1 {name=ld4 lab=VSS}
