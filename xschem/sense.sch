@@ -141,11 +141,11 @@ C {capa.sym} 1300 -100 0 0 {name=CPW m=1 value="'45.98e-12*sw_pw_dnw_cj*0.4920 +
 C {lab_pin.sym} 1300 -130 0 1 {name=ld1 lab=SENSE}
 C {lab_pin.sym} 1300 -70 0 1 {name=ld2 lab=VQ}
 T {Deep n-well tie on VQ, not VDD: the junction's reverse bias is then
-4.1-5.2 V instead of 1.0-1.9 V, so it adds 16 fF at tt (19.4 ss) where a VDD tie
-adds 21 fF (27 ss; bias factors 0.69 and 0.76 at 1.2 V). VQ
+4.1-5.2 V instead of 1.0-1.9 V, so it adds 15.3 fF at tt (18.5 ss) as drawn where a VDD tie
+adds 20 fF (26 ss; bias factors 0.69 and 0.76 at 1.2 V). VQ
 droops 0.1-0.2 V only after the quench has begun, while SENSE is
-clamped; 16 fF of the 48 fF on SENSE (.ac at tt, anode at VQ)
-moves it at most 0.2 x 16/48 = 67 mV, and downward.
+clamped; 15 fF of the 48 fF on SENSE (.ac at tt, anode at VQ)
+moves it at most 0.2 x 15/48 = 63 mV, and downward.
 VDD would carry its ring (50 mV budget) into SENSE the same way.
 CDN: the deep n-well (and its n-well ring) to substrate, on the tie:
 dnwell = p-well + 1.03 um a side, n-well ring 0.55 um outside it:
