@@ -7,9 +7,10 @@
 # Floorplan (x to the right, um; the left edge faces the ANODE pad):
 #   5 V area, in a p+ ring (VSS):
 #     the cascodes MC + MC2, drawn as one 10-finger nfet_g5v0d10v5 (2 um
-#     fingers, L = 0.5), in their own p-well (body and p+ ring = SENSE) inside
-#     the kit's 5 V deep n-well with its n-well ring (tie = VQ); the p-well is
-#     the ring's hole, the device's p+ ring plus 0.13 um a side;
+#     fingers, L = 0.5), in their own p-well (body = SENSE, tied by a p+
+#     strip under the device) inside the kit's 5 V deep n-well with its
+#     n-well ring (tie = VQ); the p-well (the ring's hole) is as small as
+#     the 5 V spacing rules allow, since its junction is on SENSE;
 #     MB (bleed, bottom) and MK (keeper, top) right of it, each in a p+ ring.
 #   between: the 5 V p+ ring, then an n-well ring (VDD) round the 1.8 V area
 #     (4.5 um or more from the deep n-well, as the kit's rule asks).
@@ -120,10 +121,17 @@ proc strap {d i y} {
 }
 
 # ================= 5 V area =================
-# deep n-well block: p-well (the ring's hole) = the cascode's ring + 0.13 a side
-set mcnf 10; set mcw 2.0
-set pwx [expr $mcnf*0.79 + 2*0.67 + 0.65 + 0.26]   ;# 10.15
-set pwy [expr $mcw + 2*0.81 + 0.65 + 0.26]         ;# 4.53
+# deep n-well block. The cascode has no ring of its own: a p+ strip under it
+# is its body tie (SENSE), and the p-well (the n-well ring's hole) is the
+# device's diffusion plus 0.34 um (5 V n-diffusion to n-well) at the sides,
+# plus 0.5 um over its gate contacts' side, and the strip plus 0.13 um
+# (p+ tap to n-well) below. Diffusion to strip 0.51 um, as in the kit's ring.
+set mcnf 10; set mcw 2.0; set mcl 0.5
+set dxh [expr $mcnf*($mcl+0.29)/2.0 + 0.145]      ;# diffusion half width
+set tgap 0.51
+set pwx [expr 2*$dxh + 2*0.34]
+set pwb [expr $tgap + 0.29 + 0.13]
+set pwy [expr $pwb + $mcw + 0.5]
 set nx0 1.8; set ny0 1.8                           ;# n-well ring's outer corner
 set hx0 [expr $nx0 + 1.58]; set hy0 [expr $ny0 + 1.58]   ;# the hole's corner
 set dx0 [expr $hx0 - 1.03]; set dy0 [expr $hy0 - 1.03]   ;# deep n-well box
@@ -131,8 +139,29 @@ set dx1 [expr $hx0 + $pwx + 1.03]; set dy1 [expr $hy0 + $pwy + 1.03]
 set nx1 [expr $dx1 + 0.55]; set ny1 [expr $dy1 + 0.55]
 box values [f $dx0]um [f $dy0]um [f $dx1]um [f $dy1]um
 helper sky130::mvdeep_nwell_draw
-set xmc [expr $hx0 + $pwx/2.0]; set ymc [expr $hy0 + $pwy/2.0]
-set mc [mos5 MC $mcnf $mcw 0.5 $xmc [expr $ymc + $mcw/2.0 + 0.81]]
+rect pwell $hx0 $hy0 [expr $hx0+$pwx] [expr $hy0+$pwy]
+set xmc [expr $hx0 + $pwx/2.0]
+set ydb [expr $hy0 + $pwb]                         ;# diffusion bottom
+box values [f [expr $xmc-$dxh]]um [f [expr $ydb-0.13]]um [f [expr $xmc-$dxh]]um [f [expr $ydb-0.13]]um
+magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 MC w $mcw l $mcl nf $mcnf \
+    guard 0 topc 1 botc 0
+select cell MC
+set bbmc [box values]
+set want [list [f [expr $xmc-$dxh]] [f [expr $ydb-0.13]] [f [expr $xmc+$dxh]] [f [expr $ydb+$mcw+0.44]]]
+if {[lmap v $bbmc {f $v}] != $want} {puts "sense: MC placed at $bbmc, not $want"; quit -noprompt}
+set sxl {}; set gxl {}
+for {set i 0} {$i <= $mcnf} {incr i} {lappend sxl [expr $xmc + ($i - $mcnf/2.0)*($mcl+0.29)]}
+for {set j 0} {$j < $mcnf} {incr j} {lappend gxl [expr $xmc + ($j - $mcnf/2.0 + 0.5)*($mcl+0.29)]}
+set ytap [expr $ydb - $tgap - 0.145]               ;# the strip's centre line
+set mc [dict create sx $sxl yb [expr $ydb+$mcw/2.0] hw [expr $mcw/2.0] gx $gxl \
+            plo [expr $ydb+$mcw+0.16] phi [expr $ydb+$mcw+0.39] bot $ytap]
+# the body tie: p+ strip, contacts, li and metal1 along it
+set tx0 [expr $hx0+0.13]; set tx1 [expr $hx0+$pwx-0.13]
+rect mvpsd $tx0 [expr $ytap-0.145] $tx1 [expr $ytap+0.145]
+rect mvpsc [expr $tx0+0.3] [expr $ytap-0.085] [expr $tx1-0.3] [expr $ytap+0.085]
+rect li [expr $tx0+0.22] [expr $ytap-0.085] [expr $tx1-0.22] [expr $ytap+0.085]
+rect mcon [expr $tx0+0.3] [expr $ytap-0.085] [expr $tx1-0.3] [expr $ytap+0.085]
+rect m1 [expr $tx0+0.24] [expr $ytap-0.145] [expr $tx1-0.24] [expr $ytap+0.145]
 
 # MB (bleed) and MK (keeper): W = 0.42, L = 4, right of the deep n-well
 set xk [expr $nx1 + 1.5 + 4.29/2.0 + 0.67]
@@ -209,9 +238,9 @@ set ybmc [dict get $mc yb]
 foreach i {1 3 5 7 9} {v1 [sx $mc $i] $ybmc}
 rect m2 0 [expr $ybmc-0.3] [expr [sx $mc 9]+0.16] [expr $ybmc+0.3]
 rect m2 [sx $mc 9] [expr $ybmc-0.15] [expr [sx $mk 0]+0.16] [expr $ybmc+0.15]
-strap $mk 0 [expr $ybmc-0.16]
-v1 [sx $mk 0] $ybmc
-# SENSE: even strips (sources) down to the ring's bottom metal (body, p+ ring),
+v1 [sx $mk 0] [dict get $mk yb]
+rect m2 [expr [sx $mk 0]-0.15] $ybmc [expr [sx $mk 0]+0.15] [dict get $mk yb]
+# SENSE: even strips (sources) down to the body tie's metal,
 # metal2 along that side to MB, then to the 1.8 V area
 set ysn [dict get $mc bot]
 foreach i {0 2 4 6 8 10} {strap $mc $i $ysn}
@@ -225,7 +254,7 @@ set gb [lindex [dict get $mb gx] 0]
 rect m1 [expr $gb-1.9] [dict get $mb plo] [expr $gb+1.9] [expr [dict get $mb phi]+0.1]
 set vyb [expr ([dict get $mb plo]+[dict get $mb phi])/2.0+0.06]
 v1 $gb $vyb h
-rect m2 [expr $gb-0.15] $vyb [expr $gb+0.15] $ysn
+rect m2 [expr $gb-0.16] $vyb [expr $gb+0.16] $ysn
 # gates on VDD: MC's strap over its ten pads, MK's; metal2 up to the rail
 set gx [dict get $mc gx]
 rect m1 [expr [lindex $gx 0]-0.23] [dict get $mc plo] [expr [lindex $gx end]+0.23] [expr [dict get $mc phi]+0.1]
@@ -296,7 +325,7 @@ if {$n > 0} {
 select top cell
 set bb [box values]
 puts "sense: bbox $bb"
-puts "sense: p-well (hole of the deep n-well's ring) [f $pwx] x [f $pwy] um"
+puts "sense: p-well (hole of the deep n-well's ring) [f $pwx] x [f $pwy] um, A [f [expr $pwx*$pwy]] um2, P [f [expr 2*($pwx+$pwy)]] um"
 # save only this cell and its generated devices, each by name
 set kids [cellname list children sense]
 foreach c $kids {load $c; save $c}

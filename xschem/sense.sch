@@ -119,11 +119,12 @@ C {lab_pin.sym} 1600 500 0 0 {name=lc6 lab=VDD}
 C {lab_pin.sym} 1640 530 0 1 {name=lc7 lab=SENSE}
 C {lab_pin.sym} 1640 500 0 1 {name=lc8 lab=SENSE}
 T {CPW: SENSE's p-well to deep n-well junction (review G3). The cascodes
-MC and MC2 are drawn as one 10-finger device (2 um fingers, L=0.5) with
-its p-tap guard ring (the body tie, on SENSE), gate contacts on one side:
-9.89 x 4.27 um from the kit's Magic generator (layout/sense.tcl), plus
-0.13 um p-tap to n-well spacing each side: drawn p-well 10.15 x 4.53 um,
-A = 45.98 um^2, P = 29.36 um. The kit's
+MC and MC2 are drawn as one 10-finger device (2 um fingers, L=0.5,
+layout/sense.tcl) with no ring of its own: a p+ strip under it is the body
+tie (SENSE). Drawn p-well: the diffusion (8.19 x 2.0 um) plus 0.34 um
+(5 V n-diffusion to n-well) at the sides and 0.5 um over the gate contacts,
+the strip (0.51 um gap, 0.29 um) plus 0.13 um below: 8.87 x 3.43 um,
+A = 30.42 um^2, P = 24.60 um (the plan was 49.1 um^2, 30.0 um). The kit's
 diode_pw2dn here made the transient crawl (thresh at ss_cold 5.5 min,
 event over 8 min instead of 45 s) and pulled the clamp 1.00 -> 0.79 V:
 its rs of 900e-12 Ohm leaves a ~1e12 S branch whose rounding gives
@@ -133,26 +134,27 @@ crosses the trip at the slowest corner: Vr = VQ - V(SENSE) = 4.75 - 0.60
 = 4.15 V. Area: cj = sw_pw_dnw_cj (3.824e-4 F/m^2 tt),
 (1 + 4.15/0.58758)^-0.33982 = 0.4920; perimeter: cjsw = 3.743e-10 F/m
 x sw_func_pw_dnw_cj, (1 + 4.15/0.5348)^-0.23357 = 0.6024.
-C = 45.98e-12 x 3.824e-4 x 0.4920 + 29.36e-6 x 3.743e-10 x 0.6024
-= 8.65 + 6.62 = 15.3 fF at tt (18.5 ss, 12.0 ff). Checked against the
-kit diode in .ac: 19.0 fF at ss, -20 C, 0.6 V / 4.75 V. At the lower
+C = 30.42e-12 x 3.824e-4 x 0.4920 + 24.60e-6 x 3.743e-10 x 0.6024
+= 5.72 + 5.55 = 11.3 fF at tt (13.7 ss, 8.9 ff). The planned well's
+figure checked against the kit diode in .ac: 19.0 fF at ss, -20 C,
+0.6 V / 4.75 V. At the lower
 biases of the clamp (Vr about 3.7 V at ff) the true value is ~4 % higher.} 1240 -420 0 0 0.2 0.2 {}
-C {capa.sym} 1300 -100 0 0 {name=CPW m=1 value="'45.98e-12*sw_pw_dnw_cj*0.4920 + 29.36e-6*3.743e-10*sw_func_pw_dnw_cj*0.6024'"}
+C {capa.sym} 1300 -100 0 0 {name=CPW m=1 value="'30.42e-12*sw_pw_dnw_cj*0.4920 + 24.60e-6*3.743e-10*sw_func_pw_dnw_cj*0.6024'"}
 C {lab_pin.sym} 1300 -130 0 1 {name=ld1 lab=SENSE}
 C {lab_pin.sym} 1300 -70 0 1 {name=ld2 lab=VQ}
 T {Deep n-well tie on VQ, not VDD: the junction's reverse bias is then
-4.1-5.2 V instead of 1.0-1.9 V, so it adds 15.3 fF at tt (18.5 ss) as drawn where a VDD tie
-adds 20 fF (26 ss; bias factors 0.69 and 0.76 at 1.2 V). VQ
+4.1-5.2 V instead of 1.0-1.9 V, so it adds 11.3 fF at tt (13.7 ss) as drawn where a VDD tie
+adds 15 fF (19 ss; bias factors 0.69 and 0.76 at 1.2 V). VQ
 droops 0.1-0.2 V only after the quench has begun, while SENSE is
-clamped; 15 fF of the 48 fF on SENSE (.ac at tt, anode at VQ)
-moves it at most 0.2 x 15/48 = 63 mV, and downward.
+clamped; 11 fF of the 44 fF on SENSE (.ac at tt, anode at VQ)
+moves it at most 0.2 x 11/44 = 50 mV, and downward.
 VDD would carry its ring (50 mV budget) into SENSE the same way.
 CDN: the deep n-well (and its n-well ring) to substrate, on the tie:
 dnwell = p-well + 1.03 um a side, n-well ring 0.55 um outside it:
-13.31 x 7.69 um as drawn, A = 102.35 um^2, P = 42.0 um; diode_ps2dn's cj
+12.03 x 6.59 um as drawn, A = 79.28 um^2, P = 37.24 um; diode_ps2dn's cj
 sw_dnw_sub_cj (7.743e-5 F/m^2 tt), mj 0.49, cjsw 8.1664e-10 F/m, mjsw
 0.20024, pb 0.5348, at Vr = 5 V: factors 0.3182 and 0.6263,
-C = 2.5 + 21.5 = 24.0 fF on VQ (against 70 pF of decap), none on SENSE.} 1240 40 0 0 0.2 0.2 {}
-C {capa.sym} 1300 240 0 0 {name=CDN m=1 value="'102.35e-12*sw_dnw_sub_cj*0.3182 + 42.0e-6*8.1664e-10*sw_func_dnw_sub_cj*0.6263'"}
+C = 2.0 + 19.0 = 21.0 fF on VQ (against 70 pF of decap), none on SENSE.} 1240 40 0 0 0.2 0.2 {}
+C {capa.sym} 1300 240 0 0 {name=CDN m=1 value="'79.28e-12*sw_dnw_sub_cj*0.3182 + 37.24e-6*8.1664e-10*sw_func_dnw_sub_cj*0.6263'"}
 C {lab_pin.sym} 1300 210 0 1 {name=ld3 lab=VQ}
 C {lab_pin.sym} 1300 270 0 1 {name=ld4 lab=VSS}
