@@ -8,7 +8,7 @@ PYTHON   ?= python3
 CELLS := sense latch lshift qdrive rdrive decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists rtl layout test event signoff logic flow plots crossings clean
+.PHONY: all deps netlists rtl layout extracted test event signoff logic flow plots crossings clean
 all: netlists rtl layout
 
 # Python packages the benches' measurement code, the tests and the plots use
@@ -27,7 +27,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # layouts: one Magic Tcl script a cell (layout/CELL.tcl) writes build/layout/CELL.mag,
 # its generated device cells and CELL.gds; the script prints Magic's DRC count.
-LAYOUTS := qdrive rdrive lshift decap latch
+LAYOUTS := qdrive rdrive lshift decap latch sense
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(LAYOUTS:%=build/layout/%.mag)
 
@@ -35,6 +35,13 @@ build/layout/%.mag: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1
 	@grep "magic DRC count" build/layout/$*.log || { cat build/layout/$*.log; echo "no layout for $*"; exit 1; }
+
+# sense's ideal estimate capacitors (the well junctions Magic leaves out):
+# its LVS netlist without them, its extraction with them (layout/estimates.py)
+extracted: all
+	$(PYTHON) layout/estimates.py lvs sense
+	signoff extract signoff/sense.toml sense -D est=
+	$(PYTHON) layout/estimates.py extracted sense
 
 rtl: build/rtl/quench_timer.vvp build/rtl/holdoff_top.vvp build/rtl/modes_top.vvp build/rtl/modes_order.vvp build/rtl/modes_spad.vvp
 
@@ -70,7 +77,7 @@ test: deps all
 	$(PYTHON) -m pytest -q tests
 
 # the whole sign-off (every bench, every corner, mismatch): minutes
-signoff: deps all
+signoff: deps all extracted
 	signoff run signoff/quench.toml
 
 logic: rtl
