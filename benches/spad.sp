@@ -15,8 +15,18 @@ Cj CATH AN {cj}
 * avalanche branch: I = st * (V_CA - V_BD) / R_s above breakdown
 Bav CATH nav I = min(max(V(st), 0), 1) * max(V(CATH, AN) - {vbd}, 0) / {rs}
 Vav nav AN 0
-* state node: relaxes within tst towards 1 while set or held, else towards 0
+* state node: relaxes within tst towards 1 while set or held, else towards 0.
+* Set: a photon pulse while above breakdown; held: the branch current above
+* I_latch. Each condition is a smooth step (a tanh over 50 mV of the photon
+* pulse, 20 mV of bias, 10 % of I_latch), joined by a smooth OR: with hard
+* conditions the transient's time step collapsed at photon onsets once the
+* front end's decap was MOS capacitors (at the crossings as well).
+.func on(x, w) {0.5 * (1 + tanh(x / w))}
 Cst st 0 1p
 Rst st 0 1g
-Bst 0 st I = ( ((V(PH) > 0.5) && (V(CATH, AN) > {vbd})) || ((V(st) > 0.5) && ((V(CATH, AN) - {vbd}) / {rs} > {ilatch})) ? 1 - V(st) : -V(st) ) * 1p / {tst}
+Bst 0 st I = ( on(V(PH) - 0.5, 0.05) * on(V(CATH, AN) - {vbd}, 0.02)
++ + on(V(st) - 0.5, 0.05) * on((V(CATH, AN) - {vbd}) / {rs} - {ilatch}, 0.1 * {ilatch})
++ - on(V(PH) - 0.5, 0.05) * on(V(CATH, AN) - {vbd}, 0.02)
++   * on(V(st) - 0.5, 0.05) * on((V(CATH, AN) - {vbd}) / {rs} - {ilatch}, 0.1 * {ilatch})
++ - V(st) ) * 1p / {tst}
 .ends spad
