@@ -92,8 +92,9 @@ CROSSINGS := x_ff_hot_low,x_ss_cold_high,x_ss_rc_low,x_ff_rc_high
 crossings: deps all
 	signoff sim benches/crossings/crossings.toml event thresh latch_tb drivers_tb \
 	  --corner $(CROSSINGS) --samples 0 -j 4 --out build/signoff/crossings
-	$(PYTHON) benches/crossings/table.py build/signoff/crossings docs/crossings.md \
-	  "make crossings, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) benches/crossings/table.py docs/crossings.md \
+	  "make crossings, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)" \
+	  build/signoff/crossings
 
 # PNGs in docs/ from the event run at tt (run `make event` first)
 plots: deps

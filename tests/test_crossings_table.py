@@ -52,3 +52,14 @@ def test_garbled_value_fails(tmp_path):
     run, cfg = make(tmp_path, "lo,a,oops,V,s\n")
     with pytest.raises(SystemExit):
         table.load(run, cfg)
+
+
+def test_later_folder_wins(tmp_path):
+    a = tmp_path / "a"
+    b = tmp_path / "b"
+    a.mkdir()
+    b.mkdir()
+    run_a, cfg = make(a, "lo,a,0.5,V,s\nlo,b,1.5,V,s\nhi,a,2.5,,s\nhi,b,1.0,,s\n")
+    run_b, _ = make(b, "lo,b,0.7,V,s\n")
+    _, _, values = table.load([run_a, run_b], cfg)
+    assert values[("lo", "b")] == 0.7 and values[("lo", "a")] == 0.5
