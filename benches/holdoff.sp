@@ -24,9 +24,7 @@ holdoff: held time at hold-off codes 1, 8 and 15, five DOUT phases each
 .param vbd=20 vex=4
 * VQ from 0 ns, VDD from 15 ns, rst_n at 24 ns, gate at 27 ns; 1 pF SPAD
 .param t_vq=0 t_vdd=15n t_rst=24n t_gate=27n cspad=1p
-* trapezoidal integration: with the MOS decap, gear collapsed the time step at photon
-* onsets (the SPAD model switches in 20 ps) at three of the five corners
-.option num_threads=1 method=trap
+.option num_threads=1 method=gear
 
 .include $ROOT/benches/frontend_env.sp
 

@@ -24,9 +24,7 @@ modes: mode changes of the whole front end, VQ first with VQ alone for 1 us
 * VQ from 0 ns, VDD from 1000 ns, rst_n at 1010 ns, the gate pin at 1012 ns
 * (the scenario's own gate follows); 1 pF SPAD
 .param t_vq=0 t_vdd=1000n t_rst=1010n t_gate=1012n cspad=1p
-* trapezoidal integration: with the MOS decap, gear collapsed the time step at photon
-* onsets (the SPAD model switches in 20 ps) at three of the five corners
-.option num_threads=1 method=trap
+.option num_threads=1 method=gear
 
 .include $ROOT/benches/frontend_env.sp
 

@@ -20,9 +20,7 @@ modes_order: the reverse supply order, VDD first with VDD alone for 1 us
 * only from 1000 ns, rst_n at 1020 ns, the gate pin at 1022 ns
 * (the scenario's own gate follows); 1 pF SPAD
 .param t_vq=1000n t_vdd=10n t_rst=1020n t_gate=1022n cspad=1p
-* trapezoidal integration: with the MOS decap, gear collapsed the time step at photon
-* onsets (the SPAD model switches in 20 ps) at three of the five corners
-.option num_threads=1 method=trap
+.option num_threads=1 method=gear
 
 .include $ROOT/benches/frontend_env.sp
 

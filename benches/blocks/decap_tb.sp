@@ -13,7 +13,7 @@ decap_tb: the decap alone behind its bond wires, one quench's charge from VQ and
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/decap.spice
 .param vdd=1.8 vq=5.0
-.option num_threads=1 method=trap
+.option num_threads=1 method=gear
 
 Vvq vq_s 0 pwl(0 0 1n 0 11n {vq})
 Lvq vq_s vq_b 1n

@@ -19,9 +19,7 @@ drivers_tb: lshift x2 + qdrive + rdrive + decap, quench / release / held reset /
 .param vdd=1.8 vq=5.0
 * temperature: 27 C by default; signoff sets the corner's
 .option num_threads=1
-* trapezoidal integration: with the MOS decap, gear collapsed the time step at photon
-* onsets at three of the five corners
-.option method=trap
+.option method=gear
 
 * ---- supplies: VDD ideal; VQ and VSSQ through 1 nH + 0.1 Ohm bond wires; VQ ramps up over 10 ns
 * (the ramp end rings the bond wire against the decap: a bench artifact, so stress is taken from 15 ns on)
