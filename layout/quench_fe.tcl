@@ -348,15 +348,27 @@ rect m5 $xSe $yvdd1 $xte $yvdd2
 set yvd [expr ($yvdd1 + $yvdd2)/2.0]
 set yLv [expr $yL + 16.92]
 stackrow [expr $xL+3.0] $yLv 5 9.0 1 5
+# shifters' VDD: on their cascode gate strap (metal 1), 0.8 um off the
+# centre, clear of the VSUB stub (metal 2) that crosses the strap at x = 0
 foreach inst {xlsq xlsr} {
-    lassign [xy $inst 0 17.3] x y
-    stack $x $y 2 5
+    lassign [xy $inst 0.8 17.5] x y
+    stack $x $y 1 5
 }
 foreach dx {-0.8 0.8} {v4 [expr $tX(VDD)+$dx] $yvd}
+# sense's rails: VSS (metal 2 is clear over it) and VDD (clear of its
+# metal-2 drains and its VDD gate stubs at x 21, 26, 33 of its frame)
 if {$have_sense} {
-    set r [pport xsense VSS]
-    # sense rails: stacks along their right part (checked clear once drawn)
-    set r2 [pport xsense VDD]
+    foreach lx {5.0 15.0 25.0 33.0} {
+        lassign [xy xsense $lx 0.4] x y
+        stack $x $y 1 3
+        v3 $x $y
+        vw m4 $x $y $yvs 1.18
+        v4 $x $yvs
+    }
+    foreach lx {21.0 26.0 33.0} {
+        lassign [xy xsense $lx 13.8] x y
+        stack $x $y 1 5
+    }
 }
 # decap: VQ and VDD ports (metal 1, its left edge once mirrored)
 foreach net {VQ VDD} {
