@@ -27,7 +27,9 @@ build/xschem/%.spice: xschem/%.sch
 
 # layouts: one Magic Tcl script a cell (layout/CELL.tcl) writes build/layout/CELL.mag,
 # its generated device cells and CELL.gds; the script prints Magic's DRC count.
-LAYOUTS := qdrive rdrive lshift decap latch sense
+LAYOUTS := qdrive rdrive lshift decap latch sense quench_fe
+# the top places the leaves' drawn cells
+build/layout/quench_fe.mag: $(filter-out build/layout/quench_fe.mag,$(LAYOUTS:%=build/layout/%.mag))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(LAYOUTS:%=build/layout/%.mag)
 
@@ -36,9 +38,12 @@ build/layout/%.mag: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1
 	@grep "magic DRC count" build/layout/$*.log || { cat build/layout/$*.log; echo "no layout for $*"; exit 1; }
 
-# sense's ideal estimate capacitors (the well junctions Magic leaves out):
-# its LVS netlist without them, its extraction with them (layout/estimates.py)
+# LVS netlists without the ideal estimate capacitors (LVS refuses ideal
+# elements): the top's (layout/lvs_netlist.py: the leaves' netlists less
+# sense's well-junction estimates, the top less its wire loads) and sense's;
+# and sense's extraction with the junctions Magic leaves out (layout/estimates.py)
 extracted: all
+	$(PYTHON) layout/lvs_netlist.py
 	$(PYTHON) layout/estimates.py lvs sense
 	signoff extract signoff/sense.toml sense -D est=
 	$(PYTHON) layout/estimates.py extracted sense
