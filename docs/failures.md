@@ -214,13 +214,20 @@ Figures are from the block's own bench (named) unless another run is named.
   pfet MOS capacitors (gate on VSSQ, channel and n-well on VQD: both plates
   in the VQ domain, and the stress figure judges them); rdrive's one-shot
   capacitor likewise (see rdrive).
-- **With MOS capacitors the event bench's time step collapsed** ("Timestep
-  too small ... trouble with node vq_b") at photon onsets, where the SPAD
-  model switches in 20 ps: 65 devices of W = 100 L = 4 at ff_cold; 13 of
-  W = 500 L = 4 at tt and ss_cold; 13 of W = 1000 L = 2 at ss_hot, ff_cold,
-  ff_hot; rshunt = 1e12 left two corners failing. Fix: trapezoidal
-  integration in the benches that carry the decap (all five corners run;
-  where gear also ran, figures agree within 0.2 ps and 0.1 mV).
+- **With MOS capacitors the benches lost their time step** ("Timestep too
+  small", often "trouble with node vq_b", VQ's bond-wire node) at photon
+  onsets, where the SPAD model switched in 20 ps: 65 devices of W = 100
+  L = 4 at ff_cold; 13 of W = 500 L = 4 at tt and ss_cold; 13 of W = 1000
+  L = 2 at ss_hot, ff_cold, ff_hot. Attempts: rshunt = 1e12 (two corners
+  still failing); trapezoidal integration (the five corners ran, but the
+  crossings, holdoff at ss_cold and modes at tt then failed, modes with
+  "time reversal in Icarus Shim VPI"). Fix, in two parts: (1) the SPAD
+  model's set and hold conditions made smooth steps (benches/spad.sp), after
+  which every crossing ran; (2) the timer's d_cosim output delay 10 -> 100 ps:
+  every failure left came right after the log's "XSPICE time is behind
+  vtime", the analog solver stepping back behind the co-simulator, and with
+  100 ps none of those appear (holdoff at ss_cold, 1055 ns: 13 such steps
+  with 10 ps, none with 100 ps). The benches are back on gear.
 - **MIM units join only within a column:** the generator's 8 x 4 array came
   out as eight capacitors in LVS. Fix: the columns joined on metal 4 (top
   plates by stubs to a bus above, bottom plates through their pickup strips
@@ -251,3 +258,52 @@ Figures are from the block's own bench (named) unless another run is named.
   library) and an `extract all` left an .ext file beside it; both were put
   back by hand, with no pristine copy to compare byte for byte; the project
   no longer places any kit cell, and the scripts save only their own cells.
+
+### Sense drawn (`sense`)
+- **The kit's helpers drew nothing** (the deep n-well, the substrate tie):
+  with `units microns` they read the box as far too small. Fix: `units
+  internal` around them.
+- **LU.2 on ringless 1.8 V devices:** each subcell is checked alone. Fix:
+  flattened into the top cell.
+- **hvi.1 in KLayout:** the thick-oxide marker along the 5 V ring's top was
+  0.54 um wide. Fix: that side's p+ diffusion widened.
+- **signoff refused the extraction with expression-valued capacitors** (the
+  well junctions added back). Fix: each written as its typical value times
+  an expression multiplier, `m`, so ngspice still follows the corner.
+- **SENSE heavier when drawn with the kit's ringed cascode:** 64.3 fF,
+  det_ns 0.617 ns at ss_cold. Fix: a strip body tie shrank the p-well from
+  46.0 to 30.4 um^2: 57.2 fF (Magic's 46.0 fF plus the estimates), 0.589 ns
+  (schematic 0.469 ns; the cell's own budget 0.52 ns is missed, a stretch
+  row). Magic already counts 3.65 fF of the p-well over the deep n-well
+  (0.12 fF/um^2), which CPW counts again: about 6 % of SENSE, pessimistic.
+
+### Latch drawn (`latch`)
+- **Set path 0.297 ns at tt extracted (schematic 0.182 ns) in the first
+  floorplan:** QIN's track ran ~34 um to the output edge, QB's 22 um. Fix:
+  Q, QB, QINB and QIN side by side beside the output edge: 0.267 ns tt,
+  0.406 ns ss_cold, still over the architecture's 0.25 / 0.4 ns (stretch
+  rows): 12.5 fF of wire on QB, 9.6 on Q, 9.4 on QIN.
+- **114 metal-2 spacing errors at the strip vias:** a 0.26 um jog bar left a
+  0.03 um notch beside the 0.32 um via pad. Fix: the bar as tall as the pad.
+
+### Level shifter drawn (`lshift`)
+- **met1.2, MV diffusion to p-tap and to MV tap spacing** in the first cut.
+  Fixes: crossing bars 0.45 um off the gate straps, a 1.1 um channel, rings
+  0.6 um apart.
+- **Quench edge 0.472 ns at tt extracted, against the 0.45 ns budget**
+  (schematic 0.407 ns; stretch row): 0.060 ns of it on XA/XB's 5.2 fF of
+  wire. Shorter spines and straps gained 3 ps. Open.
+
+### Top drawn (`quench_fe`)
+- **VDD shorted to VSUB:** a via stack for the shifters' VDD landed on
+  lshift's metal-2 VSUB stub (its VDD label sits on metal 1 right under it);
+  LVS caught it. Fix: the stack on the cascode gate strap, 0.8 um aside.
+- **`port make` failed:** a helper proc named `port` hid Magic's command.
+  Fix: renamed.
+- **Via-3 pads too close on the latch's 0.68 um track pitch, notched
+  corners, an off-grid via2 (0.275 um):** fixed with elongated pads, squared
+  wire ends, centres on the 5 nm grid.
+- **Magic's DRC count of the top included 43 errors inside the latch's
+  ringless device cells** that the latch's taps resolve in context. Fix: the
+  script counts the top's own `drc listall why` boxes; signoff's DRC of the
+  flattened top (KLayout and Magic) is the check.
