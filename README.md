@@ -11,15 +11,20 @@ break-before-make. A SystemVerilog timer at 200 MHz counts hold-off and
 reset. Because the sense devices never see the anode swing, the excess bias
 is not capped by the 1.8 V rail: the anode swings to VQ (4.75-5.25 V).
 
-Status: every block is first-cut transistors and the whole front end works
-at typical with the timer acting through d_cosim; nothing is drawn yet. What
-is not met or not built is listed in `signoff/pending` (CI prints it).
+Status: every block is transistors, drawn in Magic Tcl and signed off on
+its own (DRC in KLayout and Magic, LVS, its own rows on its extraction), and
+the top `quench_fe` is drawn from them, DRC-clean and LVS-matched, with one
+row on its extraction. The specification's rows still run on the schematic
+of the leaves with estimated wire loads (the models configuration does not
+yet list the drawn top); corners and mismatch are closed on the schematic
+except photon 2's timing at ss_cold. What is not met or not built is listed
+in `signoff/pending` (CI prints it).
 
 ## Block diagram
 
 ```
  SPAD cathode = V_BD + V_EX (bench)        VQ (4.75-5.25 V)          VDD (1.62-1.98 V)
-        |                                   |  decap (73 pF vpp, damped; 22 pF MIM on VDD)
+        |                                   |  decap (73 pF MOS, damped; 43 pF MIM on VDD, damped)
       SPAD (bench model)              +-----+-------------------+
         | bond wire                   | qdrive: NOR(IN, GR),    |<- lshift q <- QIN = Q OR FORCE
  ANODE -+---------+-------------------| taper -> GQ -> pfet QSW |
@@ -27,89 +32,133 @@ is not met or not built is listed in `signoff/pending` (CI prints it).
         |         +-------------------| rdrive: NAND(IN, GQ,    |<- lshift r <- RIN = RCH
         |                             | one-shot) -> GR -> RSW  |
         |                             +-------------------------+
-   sense: keeper | cascode (gate VDD, body = SENSE, deep-n-well p-well) -> SENSE
-          SENSE: diode bleed + skewed inverter -> DETB
-   latch: Q = NOT(REL + DETB * QB) (set = det AND NOT REL, REL wins) -> DOUT
+   sense: keeper | cascode (gate VDD, body = SENSE, deep-n-well p-well tied to VQ) -> SENSE
+          SENSE: diode bleed + skewed low-Vt inverter -> DETB
+   latch: Q = NOT(REL + QB (DETB + ARMB)) (REL wins; set only after a seen-clear
+          SENSE, G2) -> DOUT; QIN/QINB, RIN/RINB each fall after the other rises (G1)
    timer (SystemVerilog, 200 MHz): DOUT -> sync (fall, rise) -> hold-off -> REL, RCH;
           gate low or rst_n -> FORCE and REL; every output straight from a flop
 ```
 
-| cell | file | what |
-|---|---|---|
-| sense | `xschem/sense.sch` | keeper, two cascodes in parallel, bleed, skewed threshold inverter, buffers |
-| latch | `xschem/latch.sch` | set/reset latch, QIN/QINB, RIN/RINB, DOUT |
-| lshift | `xschem/lshift.sch` | cascoded cross-coupled 1.8-to-5 V shifter (used twice) |
-| qdrive | `xschem/qdrive.sch` | interlocked first gate, taper, QSW (pfet_g5v0d10v5 W = 64) |
-| rdrive | `xschem/rdrive.sch` | interlocked first gate, RC one-shot with discharge switch, taper, RSW (nfet_g5v0d10v5 W = 24) |
-| decap | `xschem/decap.sch` | 48 vpp cells (73 pF) VQ-VSSQ behind 3.8 Ohm; 22 pF MIM VDD-VSS |
-| quench_fe | `spice/quench_fe.spice` | the top, hand-written, with estimated wire loads |
-| quench_timer | `rtl/quench_timer.sv` | synchroniser, hold-off and reset counters |
+| cell | schematic | layout | what | area (um^2, run L5) |
+|---|---|---|---|---|
+| sense | `xschem/sense.sch` | `layout/sense.tcl` | keeper, cascodes (one 10-finger device in a 30 um^2 deep-n-well p-well), bleed, skewed threshold inverter, buffers | 511 |
+| latch | `xschem/latch.sch` | `layout/latch.tcl` | set/reset latch with arm flag, QIN/QINB, RIN/RINB, DOUT | 753 |
+| lshift | `xschem/lshift.sch` | `layout/lshift.tcl` | cascoded cross-coupled 1.8-to-5 V shifter, pair mirrored (used twice) | 330 |
+| qdrive | `xschem/qdrive.sch` | `layout/qdrive.tcl` | interlocked first gate, taper, QSW (pfet_g5v0d10v5 W = 64) | 471 |
+| rdrive | `xschem/rdrive.sch` | `layout/rdrive.tcl` | interlocked first gate, RC one-shot (5 V MOS capacitor) with discharge switch, taper, RSW (nfet_g5v0d10v5 W = 24) | 1979 |
+| decap | `xschem/decap.sch` | `layout/decap.tcl` | 13 pfet MOS capacitors (73 pF) VQ-VSSQ behind 3.6 Ohm; 32 MIM units (43 pF) VDD-VSS behind 3.3 Ohm, over them | 55624 |
+| quench_fe | `spice/quench_fe.spice` | `layout/quench_fe.tcl` | the top: the leaves placed and wired by coordinates | 83669 |
+| quench_timer | `rtl/quench_timer.sv` | `flow/` (stock flow) | synchroniser, hold-off and reset counters | - |
 
 ## Results
 
-All figures are from the **schematic** (kit models, junction areas from the
-schematics, estimated wire loads; no layout is drawn, so none is from an
-extracted layout and none from the model, which is not built). They come
-from run **R3**: `signoff run signoff/quench.toml` on 2026-12-22 on the
-sources of commit f98c59f, corners tt (1.8 V, VQ 5.0 V, 27 C), ss_cold
-(1.62, 4.75, -20 C), ss_hot (1.62, 4.75, 85 C), ff_cold (1.98, 5.25, -20 C),
-ff_hot (1.98, 5.25, 85 C), and 40 fixed-seed mismatch samples at tt.
-Earlier whole runs named in `docs/failures.md`: R1 (commit 1c9ac3e, first
-cut of every block) and R2 (commit 6013650, after the latch's edge ordering);
-all three ran `signoff run signoff/quench.toml` on this machine kind, 8 cores.
+Runs named here, all on this machine kind (8 cores), 2026-12-23:
+- **R5**: `signoff run signoff/quench.toml` at commit 64b7668: five corners
+  (tt 1.8 V, VQ 5.0 V, 27 C; ss_cold 1.62, 4.75, -20 C; ss_hot 1.62, 4.75,
+  85 C; ff_cold 1.98, 5.25, -20 C; ff_hot 1.98, 5.25, 85 C) and 40 fixed-seed
+  mismatch samples at tt. Figures from the **schematic** (kit models,
+  junction areas from the schematics, sense's well junctions from the drawn
+  well, estimated wire loads). It ended SIGNOFF FAIL on three rows, each now
+  in `signoff/pending`, so CI's run ends SIGNOFF OPEN.
+- **L5**: `signoff run signoff/CELL.toml` for each drawn cell, same commit:
+  figures from the **extracted layout** (Magic, capacitance), at each cell's
+  corners.
+- **M5**: `signoff sim signoff/quench.toml event --corner ff_cold --samples 40`,
+  same commit, outside CI (schematic).
+- **X5**: `make crossings` (docs/crossings.md, which names its commit).
+Earlier whole runs R1-R3 are named in `docs/failures.md`.
 
-| row | limit | tt | worst (corner) | status |
+| row | limit | tt | worst (corner) | source, run | status |
+|---|---|---|---|---|---|
+| function_typical (event.ok) | = 1 at tt | 1 | - | schematic, R5 | met |
+| function (event.ok) | = 1 | 1 | 0 (ss_cold) | schematic, R5 | **missed** at ss_cold: photon 2's DOUT 1.10 ns after GR falls through 1.0 V (1 ns asked; 0.81 ns ss_hot, 0.68 ns tt); pending |
+| quench time, headline | <= 3.0 ns tt | 1.94 ns | - | schematic, R5 | met |
+| quench time | <= 4.0 ns | 1.94 ns | 2.40 ns (ss_hot) | schematic, R5 | met |
+| reset time | <= 5.0 ns | 1.91 ns | 2.55 ns (ss_hot) | schematic, R5 | met |
+| sense peak | <= 1.95 V | 1.28 V | 1.53 V (ff_hot) | schematic, R5 | met |
+| 5 V device stress | <= 5.5 V | 5.12 V | 5.37 V (ff_cold) | schematic, R5 | met (budget 5.4 met; 5.41-5.435 V in rdrive's extracted drivers bench: pending) |
+| energy per event | <= 100 pJ tt | 37.5 pJ | - | schematic, R5 | met |
+| trip margin | >= 0.15 V ss_cold | - | 0.404 V (ss_cold) | schematic, R5 | met |
+| threshold spread, one sigma over 40 samples | <= 25 mV | 4.8 mV | - | schematic, R5 | met |
+| mismatch: function, quench, reset, sense peak, stress (40 samples, tt) | as above | all 40 pass; worst 1.97 ns, 1.92 ns, 1.29 V, 5.13 V | - | schematic, R5 | met |
+| mismatch at ff_cold (40 samples, outside CI) | as above | - | 38 ran, all pass: worst stress 5.369 V, quench 1.66 ns, reset 1.55 ns, sense peak 1.40 V; 2 samples lost the solver's time step at 35.1 ns and gave no figure | schematic, M5 | recorded |
+| hold-off code 1 | 0-10 ns | - | 8.20 ns (ss_cold) | schematic, R5 | met |
+| hold-off code 8 | 35-45 ns | - | 43.20 ns (ss_cold) | schematic, R5 | met |
+| hold-off code 15 | 70-80 ns | - | 78.20 ns (ss_cold) | schematic, R5 | met |
+| model charge error | <= 10 % | - | - | - | model not built; pending |
+| logic bench failures | 0 | 0 | - | Icarus, R5 | met |
+| flow violations | 0 | 0 | - | stock ORFS sky130hd, R5 | met |
+| flow slack slow / fast | >= 0 | 0.277 / 0.197 ns | - | stock ORFS, R5 | met (5 % derate, 200 MHz) |
+| stretch: charge per event | <= 3.0 pC | 2.51 pC | 2.99 pC (ss_cold) | schematic, R5 | met (printed) |
+| stretch: jitter, an estimate from .noise | <= 10 ps | 0.30 ps | 0.76 ps (ss_cold) | schematic, R5 | met (printed) |
+| own: loop delay (F8) | <= 1.75 ns | 1.44 ns | 1.95 ns (ss_cold) | schematic, R5 | printed, missed at ss; pending |
+| own: VDD ring at a photon (G5) | <= 50 mV | 16.2 mV | 22.1 mV (ff_cold) | schematic, R5 | met |
+| own: VDD peak, power-up (G5) | <= 2.03 V | 1.853 V | 2.038 V (ff_cold) | schematic, R5 | **missed** by 8 mV; pending |
+| own: hold-off phases reached (G4) | <= 20 ps | - | 5.3 ps (ss_hot) | schematic, R5 | met |
+| own: modes (gate toggles, code-3 RESETs with photons, clock stopped, both supply orders, 2 pF SPAD at code 0) | ok = 1 | 1 | 1 at every corner | schematic, R5 | met |
+
+The drawn cells on their own (extracted layout, run L5; each also zero DRC
+errors in KLayout and Magic and an LVS match):
+
+| cell | own row | limit | tt | worst (corner) |
 |---|---|---|---|---|
-| function_typical (event.ok) | = 1 at tt | 1 | - | met |
-| function (event.ok) | = 1 | 1 | 0 (ss_cold) | **missed** at ss_cold: photon 2's DOUT 1.52 ns after GR falls through 1.0 V (1 ns asked; 0.97 ns at ss_hot, 0.83 ns at tt); pending |
-| quench time, headline | <= 3.0 ns tt | 2.11 ns | - | met |
-| quench time | <= 4.0 ns | 2.11 ns | 2.77 ns (ss_cold) | met |
-| reset time | <= 5.0 ns | 2.22 ns | 3.03 ns (ss_hot) | met |
-| sense peak | <= 1.95 V | 1.41 V | 1.63 V (ff_hot) | met |
-| 5 V device stress | <= 5.5 V | 5.23 V | 5.49 V (ff_cold) | met (10 mV margin) |
-| energy per event | <= 100 pJ tt | 35.3 pJ | - | met |
-| trip margin | >= 0.15 V ss_cold | - | 0.408 V (ss_cold) | met |
-| threshold spread, 3 sigma | <= 0.15 V | 3 sigma = 11.7 mV | - | open: `tool:` row in pending (signoff judges mean +- 3 sigma) |
-| mismatch: function, quench, reset, sense peak, stress (40 samples) | as above | all 40 pass; worst 2.13 ns, 2.25 ns, 1.41 V, 5.23 V | - | met |
-| hold-off code 1 | 0-10 ns | 7.07 ns | 8.21 ns (ss_cold) | met |
-| hold-off code 8 | 35-45 ns | 42.08 ns | 43.13 ns (ss_cold) | met |
-| hold-off code 15 | 70-80 ns | 77.10 ns | 78.15 ns (ss_cold) | met |
-| model charge error | <= 10 % | - | - | model not built; pending |
-| logic bench failures | 0 | 0 | - | met (Icarus) |
-| flow violations | 0 | 0 | - | met (stock ORFS, sky130hd) |
-| flow slack slow / fast | >= 0 | 0.277 / 0.197 ns | - | met (5 % derate, 200 MHz) |
-| stretch: charge per event | <= 3.0 pC | 2.69 pC | 3.32 pC (ss_cold) | printed, missed at ss |
-| stretch: jitter, an estimate from .noise | <= 10 ps | 0.75 ps | 1.93 ps (ss_cold) | printed |
-| own: loop delay (F8) | <= 1.75 ns | 1.63 ns | 2.36 ns (ss_cold) | printed, missed at ss |
+| sense | sense peak, anode ramped to VQ + 0.1 V | <= 1.75 V | 1.37 V | 1.62 V (ff_hot) |
+| sense | detection, anode 0.6 V -> DETB (stretch) | <= 0.52 ns | 0.20 ns | 0.59 ns (ss_cold): missed |
+| latch | late re-arm gives no DOUT (G2) | <= 0.1 V | 3.2 mV | 3.5 mV (ss_cold) |
+| latch | set path DETB -> QIN (stretch) | <= 0.25 tt / 0.4 ns | 0.267 ns | 0.406 ns (ss_cold): missed |
+| lshift | quench edge IN -> OUTB | <= 0.8 ns (0.45 tt, stretch) | 0.472 ns | 0.620 ns (ss_cold) |
+| qdrive | IN -> GQ | <= 0.5 ns | 0.305 ns | 0.305 ns (tt) |
+| rdrive | IN -> GR; RSW on-time with the request held | <= 0.5 ns; >= 30 ns | 0.248 ns; 63.3 ns | 0.305 ns (ss_hot); 53.2 ns (ff_cold) |
+| decap | VQ droop, one quench's 8.75 pC; VDD ring, the anode's kick | <= 0.1 V; <= 50 mV | 76 mV; 34 mV | 78 mV (ss_cold); 37 mV (ff_cold) |
+| quench_fe | quench time, one photon, the drawn top alone | <= 4.0 ns | 2.17 ns | 2.76 ns (ss_cold) |
 
-The project's own rows for the review findings (F1, F3, F5) are met at every
-corner. Three planted faults ([[fault]] in `signoff/quench.toml`, patches in
-`tests/faults/`) are caught: the cascode's gate on VQ (sense peak 4.15 V at
-tt), QSW a tenth as wide (quench time 4.82 ns at tt), the hold-off counter
-off by one (logic bench). `docs/review.md` lists each finding and case with
-its test; `docs/failures.md` each design failure met; `docs/review.md` lists each finding and case with its test. The
-event bench's waveforms at tt (schematic, `make event` then `make plots`,
-drawn by `docs/plot_event.py`):
+SENSE's capacitance (`.ac`, anode at VQ, tt): 43.5 fF on the schematic, of
+which 11.3 fF is the p-well-to-deep-n-well junction estimated from the drawn
+well (G3); Magic's extraction of the drawn sense gives 46.0 fF, and 57.2 fF
+with the junction estimates added, which Magic leaves out (it counts 3.65 fF
+of the well's area capacitance, which the estimate counts again). The
+extracted top does not carry the estimates yet (signoff/pending:
+extracted_top).
+
+Review findings: `docs/review.md` lists each (F1-F8, R1-R5, G1-G6) with its
+test and latest result; `docs/failures.md` each design failure met;
+`docs/crossings.md` the crossing runs. Four planted faults are caught: in
+`signoff/quench.toml` the cascode's gate on VQ (sense_peak), QSW a tenth as
+wide (quench_time), the hold-off counter off by one (logic bench); in
+`signoff/lshift.toml` one gate strap on the wrong net in lshift's layout
+(LVS).
+
+The event bench's waveforms at tt (schematic, `make event` then `make
+plots`, drawn by `docs/plot_event.py`), and the drawn top (KLayout, from
+`make layout`; the decap fills the right):
 
 ![event bench at tt](docs/event_tt.png)
+
+![the drawn top quench_fe](docs/quench_fe.png)
 
 ## Set-up and the two commands
 
 Needed tools (on this machine kind): ngspice 45 with d_cosim and Icarus
-(`ivlng`), Icarus Verilog 13, xschem, the sky130A kit under `$PDK_ROOT`,
+(`ivlng`), Icarus Verilog 13, xschem, Magic, Netgen, KLayout, the sky130A
+kit under `$PDK_ROOT`,
 Python 3 with pip, OpenROAD-flow-scripts (`$FLOW_HOME`) for the flow, and
 `signoff`, the project's sign-off command. Only a `signoff` verdict of
 SIGNOFF PASS is signed off; today it ends in SIGNOFF OPEN (every failure is
 on the pending list).
 
 - Main bench: `make event` (installs the Python packages, netlists the
-  schematics, compiles the timer, runs the event bench at tt; 40 s).
+  schematics, compiles the timer, draws the layouts, runs the event bench at
+  tt; about a minute).
 - Tests: `make test` (the same set-up, then pytest on the measurement code).
 
-Other targets: `make signoff` (the whole sign-off, about 7 minutes on 8
-cores), `make logic`, `make flow`, `make plots`. `.ci/run` installs, builds,
-runs `make test`, runs `signoff run` on each configuration in `signoff/`,
-and prints `signoff/pending`.
+Other targets: `make signoff` (the whole sign-off, about 10 minutes on 8
+cores), `make layout`, `make extracted` (the LVS netlists without the
+estimate capacitors, sense's extraction with its well junctions), `make
+crossings` (outside CI), `make logic`, `make flow`, `make plots`. `.ci/run`
+installs, builds, runs `make test`, runs `signoff run` on each configuration
+in `signoff/` (the front end's models configuration and one analog
+configuration per drawn cell and the top), and prints `signoff/pending`.
 
 CI wall time: 609 s (10.2 minutes) for the whole of `.ci/run` on a clean
 clone with an empty HOME, 8 cores, 2026-12-22 (sign-off SIGNOFF OPEN, the
@@ -117,10 +166,14 @@ three planted faults caught); the aim is 30 minutes.
 
 ## Where things are
 
-`xschem/` leaf cells; `spice/` the top; `benches/` sign-off decks (`event`,
-`thresh`, `holdoff`, `jitter`), the bench environment, the SPAD bench model
-and the measurement code (`benches/measure/`); `benches/blocks/` block
-benches (drivers, timer through d_cosim); `rtl/`, `tb/`, `flow/` the timer,
+`xschem/` leaf cells; `spice/` the top; `layout/` one Magic Tcl script a
+cell and the top, and the netlist scripts for LVS and the estimates;
+`benches/` sign-off decks (`event`, `thresh`, `holdoff`, `jitter`, `modes`,
+`modes_order`, `modes_spad`), the bench environment, the SPAD bench model,
+the timer's photon schedulers and scenarios (`benches/stim/`) and the
+measurement code (`benches/measure/`); `benches/blocks/` block benches (one
+per drawn cell, drivers, timer through d_cosim); `benches/crossings/` the
+crossings' configuration and table; `rtl/`, `tb/`, `flow/` the timer,
 its bench and its flow; `tests/` pytest (`tests/cases/` inputs written here,
 `tests/faults/` the planted faults' patches); `signoff/` the configuration,
 the locked limits' copy and the pending list; `docs/` review table,

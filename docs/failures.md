@@ -78,7 +78,9 @@ Figures are from the block's own bench (named) unless another run is named.
   2 um a finger.
 - **The kit's p-well to deep-n-well diode on SENSE collapsed the transient
   time step** (35,000 points in 2 ns of the event bench; "IKR too small").
-  Removed from the schematic; that junction comes from extraction.
+  Removed from the schematic then; since the review of the first circuit (G3)
+  the junction is in the schematic as a capacitor from the kit's cj and cjsw
+  at the drawn well (see "Corners closed with margin").
 - **Slow re-arm (3.1 ns at ss_cold).** The threshold nfet's gate-drain
   capacitance kicked X to -0.37 V when SENSE fell. Fix: a narrower nfet and
   a stronger limiter (1.0 ns).
