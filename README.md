@@ -66,7 +66,7 @@ Runs named here, all on this machine kind (8 cores), 2026-12-23:
   corners.
 - **M5**: `signoff sim signoff/quench.toml event --corner ff_cold --samples 40`,
   same commit, outside CI (schematic).
-- **X5**: `make crossings` (docs/crossings.md, which names its commit).
+- **X5**: `make crossings` at commit e1d1e1d, same circuits and benches (docs/crossings.md), outside CI: the crossings all met but photon 2's timing at x_ss_rc_low (slow devices, low R and C), the same miss as ss_cold.
 Earlier whole runs R1-R3 are named in `docs/failures.md`.
 
 | row | limit | tt | worst (corner) | source, run | status |
