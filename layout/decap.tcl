@@ -134,37 +134,33 @@ for {set c 0} {$c < 8} {incr c} {
 rect m4 $mx0 [expr $my1+1.0] $mx1 [expr $my1+2.0]
 rect m4 4.0 [expr $my0-2.0] $mx1 [expr $my0-1.0]
 
-# ---- RD (VQ -> VQD, l = 1.65) and RDD (VDD -> VDDD, l = 4): res_generic_po.
-# Each is placed and read back: heads (metal 1) at +-(l/2 + 0.055 .. l/2 +
-# 2.1) in y about its
+# ---- RD (VQ -> VQD) and RDD (VDD -> VDDD): res_generic_po, l = 1.65. Each
+# is placed and read back: heads (metal 1) at +-(0.88..2.925) in y about its
 # centre, +-(w/2 - 0.02) in x; its p+ ring (local interconnect) at
-# +-(w/2 + 0.65) in x, +-(l/2 + 2.8) in y.
-proc placeres {name w l x y} {
+# +-(w/2 + 0.65) in x, +-3.625 in y.
+proc placeres {name w x y} {
     box values [f $x]um [f $y]um [f $x]um [f $y]um
-    magic::gencell sky130::sky130_fd_pr__res_generic_po $name w $w l $l
+    magic::gencell sky130::sky130_fd_pr__res_generic_po $name w $w l 1.65
     select cell $name
     set b [box values]
     return [list [expr ([lindex $b 0]+[lindex $b 2])/2.0] [expr ([lindex $b 1]+[lindex $b 3])/2.0]]
 }
 set xr [expr $xq + 16.0]
-lassign [placeres RD 22 1.65 $xr [expr $y0 + 20.0]] rdx rdy
-lassign [placeres RDD 24 4.0 $xr [expr $ytop + 8.0]] rddx rddy
+lassign [placeres RD 22 $xr [expr $y0 + 20.0]] rdx rdy
+lassign [placeres RDD 24 $xr [expr $ytop + 8.0]] rddx rddy
 set hrd 10.98; set hrdd 11.98
-# the heads' inner and outer edges (y about the centre)
-set rdlo [expr 1.65/2 + 0.055]; set rdhi [expr 1.65/2 + 2.1]
-set rddlo [expr 4.0/2 + 0.055]; set rddhi [expr 4.0/2 + 2.1]
 set xe [expr $rddx + $hrdd + 8.0]            ;# the cell's right edge
 
 # RD: bottom head to the VQD spine; top head VQ, out to the right edge
-rect m1 $xq [expr $rdy-$rdhi] [expr $rdx-$hrd+1.0] [expr $rdy-$rdhi+1.025]
-rect m1 [expr $rdx+$hrd-1.0] [expr $rdy+$rdlo] $xe [expr $rdy+$rdhi]
+rect m1 $xq [expr $rdy-2.925] [expr $rdx-$hrd+1.0] [expr $rdy-1.9]
+rect m1 [expr $rdx+$hrd-1.0] [expr $rdy+0.88] $xe [expr $rdy+2.925]
 # RDD: top head VDD, out to the right edge; bottom head VDDD, a metal-1 bar
 # left to a via stack down... up to metal 4, onto the top plate of CD's
 # top-right unit
-rect m1 [expr $rddx+$hrdd-1.0] [expr $rddy+$rddlo] $xe [expr $rddy+$rddhi]
+rect m1 [expr $rddx+$hrdd-1.0] [expr $rddy+0.88] $xe [expr $rddy+2.925]
 set xv [expr $ucx - 8.0]
-set yv [expr $rddy - $rddhi + 1.025]
-rect m1 $xv [expr $rddy-$rddhi] [expr $rddx-$hrdd+1.0] [expr $rddy-$rddlo]
+set yv [expr $rddy - 1.9]
+rect m1 $xv [expr $rddy-2.925] [expr $rddx-$hrdd+1.0] [expr $rddy-0.88]
 for {set i 0} {$i < 4} {incr i} {
     set x [expr $xv + 0.4 + $i*0.7]
     v1 $x $yv
@@ -200,8 +196,8 @@ rect m3 4.0 [expr $my0-2.0] 5.0 [expr $yvs+0.5]
 v3 4.5 [expr $my0-1.5]
 
 # ---- ports, in the schematic's order: VQ VDD VSS VSSQ
-pin VQ m1 [expr $xe-1.0] [expr $rdy+$rdlo] $xe [expr $rdy+$rdhi] 1
-pin VDD m1 [expr $xe-1.0] [expr $rddy+$rddlo] $xe [expr $rddy+$rddhi] 2
+pin VQ m1 [expr $xe-1.0] [expr $rdy+0.88] $xe [expr $rdy+2.925] 1
+pin VDD m1 [expr $xe-1.0] [expr $rddy+0.88] $xe [expr $rddy+2.925] 2
 pin VSS m3 4.0 [expr $yvs-0.5] 5.0 [expr $yvs+0.5] 3
 pin VSSQ m2 $xs [expr $y0-2.0] [expr $xs+2.5] [expr $y0-1.0] 4
 

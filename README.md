@@ -47,7 +47,7 @@ in `signoff/pending` (CI prints it).
 | lshift | `xschem/lshift.sch` | `layout/lshift.tcl` | cascoded cross-coupled 1.8-to-5 V shifter, pair mirrored (used twice) | 330 |
 | qdrive | `xschem/qdrive.sch` | `layout/qdrive.tcl` | interlocked first gate, taper, QSW (pfet_g5v0d10v5 W = 64) | 471 |
 | rdrive | `xschem/rdrive.sch` | `layout/rdrive.tcl` | interlocked first gate, RC one-shot (5 V MOS capacitor) with discharge switch, taper, RSW (nfet_g5v0d10v5 W = 24) | 1979 |
-| decap | `xschem/decap.sch` | `layout/decap.tcl` | 13 pfet MOS capacitors (73 pF) VQ-VSSQ behind 3.6 Ohm; 32 MIM units (43 pF) VDD-VSS behind 8.0 Ohm, over them | AREA_DECAP |
+| decap | `xschem/decap.sch` | `layout/decap.tcl` | 13 pfet MOS capacitors (73 pF) VQ-VSSQ behind 3.6 Ohm; 32 MIM units (43 pF) VDD-VSS behind 3.3 Ohm, over them | 55624 |
 | quench_fe | `spice/quench_fe.spice` | `layout/quench_fe.tcl` | the top: the leaves placed and wired by coordinates | 83669 |
 | quench_timer | `rtl/quench_timer.sv` | `flow/` (stock flow) | synchroniser, hold-off and reset counters | - |
 
@@ -93,8 +93,8 @@ Earlier whole runs R1-R3 are named in `docs/failures.md`.
 | stretch: charge per event | <= 3.0 pC | 2.51 pC | 2.99 pC (ss_cold) | schematic, R5 | met (printed) |
 | stretch: jitter, an estimate from .noise | <= 10 ps | 0.30 ps | 0.76 ps (ss_cold) | schematic, R5 | met (printed) |
 | own: loop delay (F8) | <= 1.75 ns | 1.44 ns | 1.95 ns (ss_cold) | schematic, R5 | printed, missed at ss; pending |
-| own: VDD ring at a photon (G5) | <= 50 mV | 21.1 mV | 25.9 mV (ff_cold) | schematic, R6 | met |
-| own: VDD peak, power-up (G5) | <= 2.03 V | 1.837 V | 2.023 V (ff_cold) | schematic, R6 | met (2.038 V behind the earlier 3.3 Ohm, R5) |
+| own: VDD ring at a photon (G5) | <= 50 mV | 16.2 mV | 22.1 mV (ff_cold) | schematic, R5 | met |
+| own: VDD peak, power-up (G5) | <= 2.03 V | 1.853 V | 2.038 V (ff_cold) | schematic, R5 | **missed** by 8 mV; pending |
 | own: hold-off phases reached (G4) | <= 20 ps | - | 5.3 ps (ss_hot) | schematic, R5 | met |
 | own: modes (gate toggles, code-3 RESETs with photons, clock stopped, both supply orders, 2 pF SPAD at code 0) | ok = 1 | 1 | 1 at every corner | schematic, R5 | met |
 

@@ -146,13 +146,10 @@ Figures are from the block's own bench (named) unless another run is named.
   22 pF at 13.6 Ohm): 33-44 mV at a photon, 2.038-2.049 V at power-up.
   Adopted: 43 pF, cap_mim_m3_1 and cap_mim_m3_2 stacked in one footprint,
   behind 3.4 Ohm (41.5 mV at a photon, budget 50). The power-up peak,
-  2.038 V at ff_cold against the architecture's 2.03 V, stayed open: it
+  2.038 V at ff_cold against the architecture's 2.03 V, stays open: it
   comes from the bench's 7 ns VDD ramp, whose current (C dV/dt ~ 12 mA) the
-  bond wires carry on when the ramp ends; more damping cost the per-photon
-  ring. (5) Once the VQ side was MOS capacitors (below) a photon's kick into
-  VDD - VSS halved, so RDD went 3.3 -> 8.0 Ohm (L 1.65 -> 4, Q < 1):
-  2.023 V at power-up and 25.9 mV at a photon at ff_cold; adopted (L = 2.5:
-  2.032 V; L = 3.3: 2.027 V).
+  bond wires carry on when the ramp ends; more damping costs the per-photon
+  ring. Listed in signoff/pending with its figure.
 
 ### 5 V stress at ff_cold after G1 (event bench)
 - **5.3986 V on rdrive's MNG (|Vgb|) at ff_cold, the architecture's budget

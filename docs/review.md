@@ -45,5 +45,5 @@ run named in the README renews them.
 | G2 | a late re-arm could set the latch falsely | `latch`: an arm flag (set by DETB high, cleared by Q or FORCE) gates the set path; `latch_tb` case g2 (DETB back 3 ns after REL falls: no DOUT); own row `modes_late_rearm` (bench `modes_spad`: 2 pF SPAD, reset code 0, three photons, exactly three DOUT rises); `modes` benches print rearm_lead_ns | latch_tb g2_dout_max_v 0.1 mV at tt, ss_hot, ff_cold and the crossings; 3.5 mV at most on the extracted latch (L5); modes_late_rearm met at every corner, run R |
 | G3 | SENSE's p-well-to-deep-n-well junction left out | `sense`: CPW (the junction, from the kit's cj and cjsw at the planned 49.1 um^2 / 30 um well and its bias) and CDN on the tie; tie on VQ (least junction capacitance); detection speed regained with a low-Vt threshold nfet; `thresh` and `event` at every corner; the extracted SENSE capacitance against the estimate once sense is drawn | loop delay 2.36 -> 1.95 ns at ss_cold with the junction in (budget 1.75: open); sigma of vth_anode_v 4.8 mV over 40 samples, run R; SENSE 43.5 fF on the schematic, 46.0 fF extracted by Magic and 57.2 fF with the junction estimates (the README) |
 | G4 | the hold-off bench never tried the longest hold | `holdoff`: a photon scheduler beside the timer (benches/stim/holdoff_top.sv) measures the corner's own photon-to-DOUT delay in the run and places DOUT 0.05 ns before and after a falling edge and at the quarter phases; own row `review_g4_phase_reached` (place_err_ns <= 0.02) | every DOUT within 5.3 ps of its aim at every corner, run R; codes 1, 8, 15 at most 8.20, 43.20, 78.20 ns (ss_cold) |
-| G5 | the VDD decap was undamped | `decap`: 43 pF of MIM behind 8.0 Ohm; `event` prints photonK_vdd_pp_mv, vdd_ring_mv and vdd_max_v at every corner; own rows `review_g5_vdd_ring` (<= 50 mV) and `review_g5_vdd_peak` (<= 2.03 V); `decap_tb` row vdd_ring | at most 25.9 mV at a photon and 2.023 V at power-up, ff_cold (was 69-117 mV and 2.078 V; behind 3.3 Ohm in run R5: 22.1 mV, 2.038 V) |
+| G5 | the VDD decap was undamped | `decap`: 43 pF of MIM behind 3.3 Ohm; `event` prints photonK_vdd_pp_mv, vdd_ring_mv and vdd_max_v at every corner; own rows `review_g5_vdd_ring` (<= 50 mV) and `review_g5_vdd_peak` (<= 2.03 V); `decap_tb` row vdd_ring | 11.8-22.1 mV at a photon, run R (was 69-117); power-up peak 2.038 V at ff_cold, over the 2.03 V budget: open (signoff/pending) |
 | G6 | the usable excess bias is not stated | `make vex` (V_EX 1-4.5 V, every corner) with the datasheet | not built: listed in signoff/pending (the datasheet's issue) |
