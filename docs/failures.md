@@ -149,7 +149,12 @@ Figures are from the block's own bench (named) unless another run is named.
   2.038 V at ff_cold against the architecture's 2.03 V, stays open: it
   comes from the bench's 7 ns VDD ramp, whose current (C dV/dt ~ 12 mA) the
   bond wires carry on when the ramp ends; more damping costs the per-photon
-  ring. Listed in signoff/pending with its figure.
+  ring. (5) With the VQ side as MOS capacitors (below) a photon's kick into
+  VDD - VSS halved, so RDD 3.3 -> 8.0 Ohm (L 1.65 -> 4) was tried, drawn
+  and run whole: 2.023 V at power-up and 25.9 mV at a photon at ff_cold in
+  the event bench, but the decap's own bench (its 6 mA kick, with none of
+  the front end's own capacitance on VDD) rang 51.5 mV at ss_cold against
+  its 50 mV row; reverted. Listed in signoff/pending with its figure.
 
 ### 5 V stress at ff_cold after G1 (event bench)
 - **5.3986 V on rdrive's MNG (|Vgb|) at ff_cold, the architecture's budget
