@@ -54,25 +54,20 @@ build/rtl/quench_timer.vvp: rtl/quench_timer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# the holdoff bench's timer, with its photon scheduler beside it
-build/rtl/holdoff_top.vvp: rtl/quench_timer.sv benches/stim/holdoff_top.sv
+# the benches' timers, each rtl/quench_timer.sv with a bench module beside
+# it: the holdoff bench's photon scheduler, and the modes benches' scenario
+# built three ways (every case; the power-up case alone; three armed photons)
+STIM_holdoff_top := benches/stim/holdoff_top.sv
+STIM_modes_top   := benches/stim/modes_top.sv
+STIM_modes_order := benches/stim/modes_top.sv
+STIM_modes_spad  := benches/stim/modes_top.sv
+DEFS_modes_top   := -DFULL
+DEFS_modes_spad  := -DSPAD_CASE
+.SECONDEXPANSION:
+build/rtl/holdoff_top.vvp build/rtl/modes_top.vvp build/rtl/modes_order.vvp build/rtl/modes_spad.vvp: \
+  build/rtl/%.vvp: rtl/quench_timer.sv $$(STIM_$$*)
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
-
-# the modes benches' timer, with their scenario beside it: every case
-# (modes), the power-up case alone (modes_order), three armed photons
-# (modes_spad)
-build/rtl/modes_top.vvp: rtl/quench_timer.sv benches/stim/modes_top.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -DFULL -o $@ $^
-
-build/rtl/modes_order.vvp: rtl/quench_timer.sv benches/stim/modes_top.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
-
-build/rtl/modes_spad.vvp: rtl/quench_timer.sv benches/stim/modes_top.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -DSPAD_CASE -o $@ $^
+	iverilog -g2012 $(DEFS_$*) -o $@ $^
 
 # the README's two commands: the main bench at typical, and the tests
 event: deps all
