@@ -41,12 +41,17 @@ build/layout/%.mag: layout/%.tcl
 # LVS netlists without the ideal estimate capacitors (LVS refuses ideal
 # elements): the top's (layout/lvs_netlist.py: the leaves' netlists less
 # sense's well-junction estimates, the top less its wire loads) and sense's;
-# and sense's extraction with the junctions Magic leaves out (layout/estimates.py)
+# sense's extraction with the junctions Magic leaves out (layout/estimates.py);
+# and the drawn top's simulation netlist, which signoff/quench.toml simulates
+# (layout/top_netlist.py: signoff's extraction of the top, parallel fingers
+# merged, the switches named as the benches probe them, sense's estimates added)
 extracted: all
 	$(PYTHON) layout/lvs_netlist.py
 	$(PYTHON) layout/estimates.py lvs sense
 	signoff extract signoff/sense.toml sense -D est=
 	$(PYTHON) layout/estimates.py extracted sense
+	signoff extract signoff/quench_fe.toml quench_fe -D est=
+	$(PYTHON) layout/top_netlist.py
 
 rtl: build/rtl/quench_timer.vvp build/rtl/holdoff_top.vvp build/rtl/modes_top.vvp build/rtl/modes_order.vvp build/rtl/modes_spad.vvp
 
@@ -69,8 +74,9 @@ build/rtl/holdoff_top.vvp build/rtl/modes_top.vvp build/rtl/modes_order.vvp buil
 	@mkdir -p build/rtl
 	iverilog -g2012 $(DEFS_$*) -o $@ $^
 
-# the README's two commands: the main bench at typical, and the tests
-event: deps all
+# the README's two commands: the main bench at typical (on the drawn top's
+# extraction), and the tests
+event: deps extracted
 	signoff sim signoff/quench.toml event --corner tt --samples 0
 
 test: deps all
@@ -89,7 +95,7 @@ flow:
 # the crossings (outside CI): each block's shortest bench at the crossings of
 # the specification's ranges, then docs/crossings.md from that run
 CROSSINGS := x_ff_hot_low,x_ss_cold_high,x_ss_rc_low,x_ff_rc_high
-crossings: deps all
+crossings: deps extracted
 	signoff sim benches/crossings/crossings.toml event thresh latch_tb drivers_tb \
 	  --corner $(CROSSINGS) --samples 0 -j 4 --out build/signoff/crossings
 	$(PYTHON) benches/crossings/table.py docs/crossings.md \

@@ -46,7 +46,7 @@ Atimer [clk rstn gate h3 h2 h1 h0 r1 r0 det] [rel_t rch_t force_t] timer
 
 * every node, plus the two switches' drain currents for the shoot-through
 * of the overlap definition (F7)
-.save all @m.xdut.xqd.xmqsw.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xrd.xmrsw.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save all @m.xdut.xqsw.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xrsw.msky130_fd_pr__nfet_g5v0d10v5[id]
 .tran 2p 140n 0 20p
 .control
 set num_threads=1

@@ -29,8 +29,8 @@ def main():
         "gq": wave("xdut.gq"), "gr": wave("xdut.gr"), "vq": wave("vqp"), "vssq": wave("vssqp"),
         "sense": wave("xdut.sense"), "iav": current("v.xspad.vav"),
         "ivdd": -current("vvdd"), "ivq": -current("vvq"),
-        "iqsw": current("@m.xdut.xqd.xmqsw.msky130_fd_pr__pfet_g5v0d10v5[id]"),
-        "irsw": current("@m.xdut.xrd.xmrsw.msky130_fd_pr__nfet_g5v0d10v5[id]"),
+        "iqsw": current(event.QSW_ID),
+        "irsw": current(event.RSW_ID),
     }
     fig, photons, misses = event.analyse(w, vdd, vq, holdoff=2)
     # on-chip VDD - VSS ring at each photon and its highest value (G5)

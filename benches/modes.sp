@@ -51,7 +51,7 @@ Rcn1 cn1 0 1meg
 Rcn0 cn0 0 1meg
 
 .save v(an) v(ph) v(dout) v(rel) v(rch) v(cn1) v(cn0) v(vqp) v(vssqp) v(xdut.gq) v(xdut.gr) v(xdut.detb) i(v.xspad.vav)
-.save @m.xdut.xqd.xmqsw.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xrd.xmrsw.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save @m.xdut.xqsw.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xrsw.msky130_fd_pr__nfet_g5v0d10v5[id]
 .tran 5p 1900n 0 50p
 .control
 set num_threads=1

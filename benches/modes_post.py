@@ -13,7 +13,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import deck, modes, raw  # noqa: E402
+from measure import deck, event, modes, raw  # noqa: E402
 
 # for each deck, its cases: the DOUT rises their photons should give, and
 # the extra rules (benches/stim/modes_top.sv holds the same plan)
@@ -51,8 +51,8 @@ def main(argv):
         "rch": raw.node(d, "rch"), "gq": raw.node(d, "xdut.gq"), "gr": raw.node(d, "xdut.gr"),
         "vq": raw.node(d, "vqp"), "vssq": raw.node(d, "vssqp"),
         "iav": raw.current(d, "v.xspad.vav"),
-        "iqsw": raw.current(d, "@m.xdut.xqd.xmqsw.msky130_fd_pr__pfet_g5v0d10v5[id]"),
-        "irsw": raw.current(d, "@m.xdut.xrd.xmrsw.msky130_fd_pr__nfet_g5v0d10v5[id]"),
+        "iqsw": raw.current(d, event.QSW_ID),
+        "irsw": raw.current(d, event.RSW_ID),
     }
     for c in cases:
         lo, hi = wins[c]

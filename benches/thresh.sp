@@ -116,6 +116,10 @@ meas tran m_vrearm find v(anode) when v(detb)=$hv rise=1 from=240n to=440n
 let track_v = sense_max_fast - $trip
 let rearm_ns = (tup - tlow)*1e9
 let det_delay_ns = (tdet_fast - tcross)*1e9
+* DOUT's magnitudes: a low DOUT is judged against a lone max (a few nV
+* below ground must not read as better than 0)
+let dout_relhi_v = abs(m_dout_rel)
+let dout_force_v = abs(m_dout_force)
 let qin_delay_ns = (tqin_fast - tcross)*1e9
 let lsq_delay_ns = (tlqb_fast - tcross)*1e9
 echo "track_v = $&track_v"
@@ -129,8 +133,8 @@ echo "sense_peak_v = $&m_speak"
 echo "rearm_ns = $&rearm_ns"
 echo "dout_rel_v = $&m_dout"
 echo "dout_hold_v = $&m_dout_hold"
-echo "dout_relhi_v = $&m_dout_rel"
+echo "dout_relhi_v = $&dout_relhi_v"
 echo "qin_force_v = $&m_qin_force"
-echo "dout_force_v = $&m_dout_force"
+echo "dout_force_v = $&dout_force_v"
 .endc
 .end

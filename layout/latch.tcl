@@ -98,7 +98,7 @@ set cols {
     {MPA4 0.42 0.15 A3   ARMB ARM     MNA4 0.42 0.15 A2   VSS  ARM}
     {MPA1 0.42 0.15 ARMB VDD  FORCEB  MNA1 0.42 0.15 ARMB A1   FORCEB}
     {MPA2 0.42 0.15 VDD  ARMB QB      MNA2 0.42 0.15 A1   A2   QB}
-    {MP10 2    0.15 VDD  DOUT QB      MN10 1    0.15 VSS  DOUT QB}
+    {MP10 4    0.15 VDD  DOUT QB      MN10 2    0.15 VSS  DOUT QB}
     {MP2  3    0.15 Q    PS   DETB    MN2  1    0.15 Q    NQ   DETB}
     {MPE  4    0.15 PS   VDD  ENB     MNA  0.42 0.15 NQ   Q    ARMB}
     {MP1  1    0.15 VDD  PQ   REL     MN1  1    0.15 Q    VSS  REL}
@@ -122,7 +122,9 @@ set cols {
 # across the channel). Track order bottom (0) to top (10); where one column
 # has a pfet stub over an nfet stub of another net, the pfet's net has the
 # higher track (ARMB over A2 in column 8, ENB over ARMB in column 11, Q
-# over NQ in column 13).
+# over NQ in column 13). QB and DOUT swing in opposite senses at a
+# detection, so they are kept apart: QB between FORCEB and RCH, DOUT on the
+# top track beside RCH (both static then).
 set nets {
     RELB   0  {1 R pn  2 G pn}
     A2     0  {6 L n  8 R n}
@@ -140,10 +142,10 @@ set nets {
     RINB   4  {24 L p  25 R pn  23 G pn}
     REL    5  {1 G pn  12 G pn}
     FORCE  6  {0 G pn  16 G pn}
-    RCH    7  {21 G pn  24 G pn}
-    FORCEB 8  {0 R pn  7 G pn  19 G pn}
-    DOUT   9  {9 R pn}
-    QB    10  {14 R pn  8 G pn  9 G pn  13 G pn  18 G pn}
+    FORCEB 7  {0 R pn  7 G pn  19 G pn}
+    QB     8  {14 R pn  8 G pn  9 G pn  13 G pn  18 G pn}
+    RCH    9  {21 G pn  24 G pn}
+    DOUT  10  {9 R pn}
 }
 set left_ports  {DETB REL FORCE RCH}
 set right_ports {QIN QINB RIN RINB DOUT}

@@ -211,7 +211,7 @@ vw m4 $grx2 $gry2 $ygr 0.4
 stack $grx2 $gry2 2 4
 
 # ================= latch inputs and outputs =================
-set tk {QINB 1 QIN 2 RIN 3 RINB 4 DETB 4 REL 5 FORCE 6 RCH 7 DOUT 9}
+set tk {QINB 1 QIN 2 RIN 3 RINB 4 DETB 4 REL 5 FORCE 6 RCH 9 DOUT 10}
 foreach {n k} $tk {set yt($n) [expr $yL + 4.3 + 0.68*$k]}
 set xLr [expr $xL + 43.0]
 # shifter inputs: via1 on the gate strap, via2 up to metal 3
@@ -250,11 +250,14 @@ if {$have_sense} {
 }
 
 # ================= shifter outputs to the drivers =================
-# QHB: xlsq OUTB, down over xlsq, left along y = 69.4, down to qdrive's IN
-# (its metal-2 stub jogged 1 um away from qdrive's X riser on metal 3)
+# QHB: xlsq OUTB, down over xlsq, left along y = 70.4, down to qdrive's IN
+# (its metal-2 stub jogged 1 um away from qdrive's X riser on metal 3).
+# QHB and RH run 62 um side by side, 1.8 um apart (the channel's edges):
+# 0.4 um apart they coupled 6 fF, and QHB's fall at a quench pulled RH
+# 0.28 V below ground, 5.53 V across rdrive's input pfet (ff_hot, extracted)
 lassign [xy xlsq 5.58 18.64] qx qy
 stack $qx $qy 2 4
-set yqh 69.4
+set yqh 70.4
 vw m4 $qx $yqh $qy 0.4
 lassign [xy xqd 5.56 7.15] ix iy
 lassign [xy xqd 4.6 7.15] jx jy
@@ -262,10 +265,10 @@ hw m2 $ix $jx $iy 0.3
 stack $jx $jy 2 4
 hw m4 $jx $qx $yqh 0.4
 vw m4 $jx $iy $yqh 0.4
-# RH: xlsr OUT, down over xlsr, left along y = 68.6, down to rdrive's IN lane (L3)
+# RH: xlsr OUT, down over xlsr, left along y = 68.2, down to rdrive's IN lane (L3)
 lassign [xy xlsr -5.58 18.64] rx ry
 stack $rx $ry 2 4
-set yrh 68.6
+set yrh 68.2
 vw m4 $rx $yrh $ry 0.4
 lassign [xy xrd 18.3 32.91] ix iy
 v3 $ix $iy

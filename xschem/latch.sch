@@ -306,13 +306,15 @@ C {lab_pin.sym} 1600 400 0 0 {name=l190 lab=RIN}
 C {lab_pin.sym} 1640 430 0 1 {name=l191 lab=RINB}
 C {lab_pin.sym} 1640 400 0 1 {name=l192 lab=VDD}
 T {MN10, MP10: DOUT = NOT QB = Q buffered;
-drives 20 fF and the timer's bridge.} 1780 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 500 0 0 {name=MN10 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+drives 20 fF and the timer's bridge, plus ~11 fF of drawn wire:
+W 2 / 4 (was 1 / 2) took photon 2's DOUT at ss_hot from 1.034 to
+0.987 ns after GR on the extracted top.} 1780 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 500 0 0 {name=MN10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 470 0 1 {name=l193 lab=DOUT}
 C {lab_pin.sym} 1840 500 0 0 {name=l194 lab=QB}
 C {lab_pin.sym} 1880 530 0 1 {name=l195 lab=VSS}
 C {lab_pin.sym} 1880 500 0 1 {name=l196 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 400 0 0 {name=MP10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 400 0 0 {name=MP10 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 370 0 1 {name=l197 lab=VDD}
 C {lab_pin.sym} 1840 400 0 0 {name=l198 lab=QB}
 C {lab_pin.sym} 1880 430 0 1 {name=l199 lab=DOUT}

@@ -21,6 +21,11 @@ HELD_TOL = 5.0e-9      # held time within 5 ns of 5h ns
 QUIET = 10.0e-9        # DOUT low and anode reset for 10 ns before photons 1, 3
 PHOTON2_DOUT = 1.0e-9  # photon 2: DOUT within 1 ns of GR falling
 SHOOT_MAX = 100e-6     # VQ-to-VSSQ shoot-through limit (F7)
+# The switches' drain currents as the benches save them: the drawn top's
+# netlist names QSW's and RSW's merged fingers XQSW and XRSW
+# (layout/top_netlist.py); m is in [id]
+QSW_ID = "@m.xdut.xqsw.msky130_fd_pr__pfet_g5v0d10v5[id]"
+RSW_ID = "@m.xdut.xrsw.msky130_fd_pr__nfet_g5v0d10v5[id]"
 ONSET_CURRENT = 100e-6 # avalanche onset: branch current above I_latch
 # Overlap (F7) by each switch's own threshold. The smallest |Vth| that the
 # 5 V devices reach over the corners is taken, so the test is the stricter one.

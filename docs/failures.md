@@ -314,3 +314,42 @@ Figures are from the block's own bench (named) unless another run is named.
   ringless device cells** that the latch's taps resolve in context. Fix: the
   script counts the top's own `drc listall why` boxes; signoff's DRC of the
   flattened top (KLayout and Magic) is the check.
+
+### The specification's rows on the extracted top (`signoff/quench.toml`)
+- **Magic's extraction of the top simulated twenty times slower than the
+  schematic** (event at tt: 6 min 53 s against about 18 s): the decap's 13
+  MOS capacitors came out as 1300 fingers, each a BSIM4 instance. Fix:
+  `layout/top_netlist.py` merges parallel fingers (same model, gate, bulk,
+  W, L and drain/source pair) into one instance with m = mult = N, each net
+  keeping its junction sums: 1490 devices -> 144, about 50 s a run.
+- **The switches' drain currents had no name to probe:** Magic numbers
+  devices by their place, and the benches saved
+  `@m.xdut.xqd.xmqsw...[id]`, a schematic name. Fix: the same script names
+  QSW's and RSW's merged fingers XQSW and XRSW, found by their connections
+  (gate, drain and source nets), and the benches probe those names.
+- **5 V stress 5.527 V at ff_hot and 5.517 V at ff_cold on the extracted
+  top** (limit 5.5; schematic 5.37 V): the shifter outputs QHB and RH ran
+  62 um side by side 0.4 um apart on metal 4 (6.0 fF), and QHB's fall at
+  photon 2's quench pulled RH 0.28 V below ground, across rdrive's input
+  pfet. Fix: the two wires moved to the channel's edges, 1.8 um apart
+  (2.5 fF): 5.388 V at ff_hot, the worst now rdrive's OSOK node (the
+  coupling of its IN lane recorded above).
+- **Photon 2 missed its 1 ns at ss_hot as well on the extracted top**
+  (DOUT 1.034 ns after GR; schematic 0.806 ns): the drawn wire on SENSE
+  (14.8 fF, schematic estimate 2 fF), DETB (9.7 fF, estimate 4), the
+  latch's Q (9.8 fF) and QB (13.1 fF) and DOUT (9.9 fF, none estimated)
+  slowed every stage from SENSE to DOUT (at ss_cold: anode 0.6 V to DETB
+  +0.12 ns, DETB to Q +0.06, Q to QB +0.05, QB to DOUT +0.06). Fix: the
+  DOUT inverter doubled (W 2 / 4) and DOUT's track moved away from QB's
+  (anti-phase; 2.18 -> 0.89 fF): 0.984 ns at ss_hot, met with 16 ps to
+  spare. At ss_cold it is 1.40 ns (schematic 1.10): still open.
+- **On-chip VDD rings about twice as much at a photon on the extracted top**
+  (43 mV at ff_cold against 22 mV on the schematic; budget 50 mV): the
+  decap's MIM plates lie over the VQ MOS capacitors, and Magic finds their
+  VSS bottom plates coupled 4.0 pF to the VQ decap's node and 0.7 pF to
+  VSSQ, so each quench's VQ and VSSQ bounce reaches VSS. Not mended: within
+  budget; side by side, the two arrays would double the decap's area.
+- **The holdoff bench lost the solver's time step at ss_cold** (at 959.7 ns,
+  timestep 2.5e-23 s) on the extracted top before the latch change above;
+  after it the same corner ran. Not mended: the cause was not found; the
+  bench keeps gear integration and the timer's 100 ps output delay.
