@@ -95,12 +95,16 @@ flow:
 # the crossings (outside CI): each block's shortest bench at the crossings of
 # the specification's ranges, then docs/crossings.md from that run
 CROSSINGS := x_ff_hot_low,x_ss_cold_high,x_ss_rc_low,x_ff_rc_high
+# (signoff sim exits non-zero when a row is missed: the table is written all
+# the same, every row with a value at every corner, and the target then
+# exits with signoff's status)
 crossings: deps extracted
+	status=0; \
 	signoff sim benches/crossings/crossings.toml event thresh latch_tb drivers_tb \
-	  --corner $(CROSSINGS) --samples 0 -j 4 --out build/signoff/crossings
+	  --corner $(CROSSINGS) --samples 0 -j 4 --out build/signoff/crossings || status=$$?; \
 	$(PYTHON) benches/crossings/table.py docs/crossings.md \
 	  "make crossings, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)" \
-	  build/signoff/crossings
+	  build/signoff/crossings && exit $$status
 
 # PNGs in docs/ from the event run at tt (run `make event` first)
 plots: deps

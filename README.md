@@ -13,12 +13,13 @@ is not capped by the 1.8 V rail: the anode swings to VQ (4.75-5.25 V).
 
 Status: every block is transistors, drawn in Magic Tcl and signed off on
 its own (DRC in KLayout and Magic, LVS, its own rows on its extraction), and
-the top `quench_fe` is drawn from them, DRC-clean and LVS-matched, with one
-row on its extraction. The specification's rows still run on the schematic
-of the leaves with estimated wire loads (the models configuration does not
-yet list the drawn top); corners and mismatch are closed on the schematic
-except photon 2's timing at ss_cold. What is not met or not built is listed
-in `signoff/pending` (CI prints it).
+the top `quench_fe` is drawn from them, DRC-clean and LVS-matched. The
+specification's rows run on the drawn top's extraction at every corner and
+over 40 mismatch samples (thresh and jitter on the drawn sense, latch and
+lshift); all are met but photon 2's timing at ss_cold. The Python model,
+the timer's gate-level run, the excess-bias sweep and the datasheet are not
+built yet. What is not met or not built is listed in `signoff/pending` (CI
+prints it).
 
 ## Block diagram
 
@@ -54,83 +55,96 @@ in `signoff/pending` (CI prints it).
 ## Results
 
 Runs named here, all on this machine kind (8 cores), 2026-12-23:
-- **R5**: `signoff run signoff/quench.toml` at commit 64b7668: five corners
-  (tt 1.8 V, VQ 5.0 V, 27 C; ss_cold 1.62, 4.75, -20 C; ss_hot 1.62, 4.75,
-  85 C; ff_cold 1.98, 5.25, -20 C; ff_hot 1.98, 5.25, 85 C) and 40 fixed-seed
-  mismatch samples at tt. Figures from the **schematic** (kit models,
-  junction areas from the schematics, sense's well junctions from the drawn
-  well, estimated wire loads). It ended SIGNOFF FAIL on three rows, each now
+- **R7**: `signoff run signoff/quench.toml --only spec` on the working tree
+  that became commit 002a8a5 (same circuits and benches): five corners (tt
+  1.8 V, VQ 5.0 V, 27 C; ss_cold 1.62, 4.75, -20 C; ss_hot 1.62, 4.75,
+  85 C; ff_cold 1.98, 5.25, -20 C; ff_hot 1.98, 5.25, 85 C) and 40
+  fixed-seed mismatch samples at tt. Figures from the **extracted layout**:
+  the event, holdoff and modes benches simulate the drawn top `quench_fe`
+  as Magic extracts it (capacitance; parallel fingers merged and sense's
+  well junctions added by `layout/top_netlist.py`), thresh and jitter
+  the drawn sense, latch and lshift. It ended with three rows failed, each
   in `signoff/pending`, so CI's run ends SIGNOFF OPEN.
-- **L5**: `signoff run signoff/CELL.toml` for each drawn cell, same commit:
-  figures from the **extracted layout** (Magic, capacitance), at each cell's
-  corners.
-- **M5**: `signoff sim signoff/quench.toml event --corner ff_cold --samples 40`,
-  same commit, outside CI (schematic).
-- **X5**: `make crossings` at commit e1d1e1d, same circuits and benches (docs/crossings.md), outside CI: the crossings all met but photon 2's timing at x_ss_rc_low (slow devices, low R and C), the same miss as ss_cold.
+- **R5**: the same on the **schematic** (kit models, junction areas from the
+  schematics, sense's well junctions from the drawn well, estimated wire
+  loads), commit 64b7668; its figures stand in brackets below.
+- **L5**, **L6**: `signoff run signoff/CELL.toml` for each drawn cell,
+  figures from the **extracted layout** at each cell's corners: L5 at commit
+  64b7668, L6 (latch and the top, redrawn since) on the working tree of
+  002a8a5.
+- **M5**: `signoff sim signoff/quench.toml event --corner ff_cold --samples 40`
+  at commit 64b7668, outside CI (schematic).
+- **X6**: `make crossings` (docs/crossings.md, which names its commit),
+  outside CI, on the extracted top and cells.
 Earlier whole runs R1-R3 are named in `docs/failures.md`.
 
 | row | limit | tt | worst (corner) | source, run | status |
 |---|---|---|---|---|---|
-| function_typical (event.ok) | = 1 at tt | 1 | - | schematic, R5 | met |
-| function (event.ok) | = 1 | 1 | 0 (ss_cold) | schematic, R5 | **missed** at ss_cold: photon 2's DOUT 1.10 ns after GR falls through 1.0 V (1 ns asked; 0.81 ns ss_hot, 0.68 ns tt); pending |
-| quench time, headline | <= 3.0 ns tt | 1.94 ns | - | schematic, R5 | met |
-| quench time | <= 4.0 ns | 1.94 ns | 2.40 ns (ss_hot) | schematic, R5 | met |
-| reset time | <= 5.0 ns | 1.91 ns | 2.55 ns (ss_hot) | schematic, R5 | met |
-| sense peak | <= 1.95 V | 1.28 V | 1.53 V (ff_hot) | schematic, R5 | met |
-| 5 V device stress | <= 5.5 V | 5.12 V | 5.37 V (ff_cold) | schematic, R5 | met (budget 5.4 met; 5.41-5.435 V in rdrive's extracted drivers bench: pending) |
-| energy per event | <= 100 pJ tt | 37.5 pJ | - | schematic, R5 | met |
-| trip margin | >= 0.15 V ss_cold | - | 0.404 V (ss_cold) | schematic, R5 | met |
-| threshold spread, one sigma over 40 samples | <= 25 mV | 4.8 mV | - | schematic, R5 | met |
-| mismatch: function, quench, reset, sense peak, stress (40 samples, tt) | as above | all 40 pass; worst 1.97 ns, 1.92 ns, 1.29 V, 5.13 V | - | schematic, R5 | met |
+| function_typical (event.ok) | = 1 at tt | 1 | - | extracted top, R7 | met |
+| function (event.ok) | = 1 | 1 | 0 (ss_cold) | extracted top, R7 | **missed** at ss_cold: photon 2's DOUT 1.34 ns after GR falls through 1.0 V (1 ns asked; 0.98 ns ss_hot, 0.79 ns tt) [schematic 1.10 ns]; pending |
+| quench time, headline | <= 3.0 ns tt | 2.17 ns | - | extracted top, R7 | met [1.94] |
+| quench time | <= 4.0 ns | 2.17 ns | 2.81 ns (ss_cold) | extracted top, R7 | met [2.40] |
+| reset time | <= 5.0 ns | 2.09 ns | 2.89 ns (ss_hot) | extracted top, R7 | met [2.55] |
+| sense peak | <= 1.95 V | 1.40 V | 1.66 V (ff_hot) | extracted top, R7 | met [1.53] |
+| 5 V device stress | <= 5.5 V | 5.14 V | 5.39 V (ff_cold) | extracted top, R7 | met, budget 5.4 V met [5.37] |
+| energy per event | <= 100 pJ tt | 40.1 pJ | - | extracted top, R7 | met [37.5] |
+| trip margin | >= 0.15 V ss_cold | - | 0.399 V (ss_cold) | extracted sense, latch, lshift, R7 | met [0.404] |
+| threshold spread, one sigma over 40 samples | <= 25 mV | 4.6 mV | - | extracted sense, latch, lshift, R7 | met [4.8] |
+| mismatch: function, quench, reset, sense peak, stress (40 samples, tt) | as above | all 40 pass; worst 2.19 ns, 2.10 ns, 1.40 V, 5.14 V | - | extracted top, R7 | met |
 | mismatch at ff_cold (40 samples, outside CI) | as above | - | 38 ran, all pass: worst stress 5.369 V, quench 1.66 ns, reset 1.55 ns, sense peak 1.40 V; 2 samples lost the solver's time step at 35.1 ns and gave no figure | schematic, M5 | recorded |
-| hold-off code 1 | 0-10 ns | - | 8.20 ns (ss_cold) | schematic, R5 | met |
-| hold-off code 8 | 35-45 ns | - | 43.20 ns (ss_cold) | schematic, R5 | met |
-| hold-off code 15 | 70-80 ns | - | 78.20 ns (ss_cold) | schematic, R5 | met |
+| hold-off code 1 | 0-10 ns | 7.95 ns | 8.33 ns (ss_cold) | extracted top, R7 | met [8.20] |
+| hold-off code 8 | 35-45 ns | 42.96 ns | 43.34 ns (ss_cold) | extracted top, R7 | met [43.20] |
+| hold-off code 15 | 70-80 ns | 77.96 ns | 78.34 ns (ss_cold) | extracted top, R7 | met [78.20] |
 | model charge error | <= 10 % | - | - | - | model not built; pending |
-| logic bench failures | 0 | 0 | - | Icarus, R5 | met |
-| flow violations | 0 | 0 | - | stock ORFS sky130hd, R5 | met |
-| flow slack slow / fast | >= 0 | 0.277 / 0.197 ns | - | stock ORFS, R5 | met (5 % derate, 200 MHz) |
-| stretch: charge per event | <= 3.0 pC | 2.51 pC | 2.99 pC (ss_cold) | schematic, R5 | met (printed) |
-| stretch: jitter, an estimate from .noise | <= 10 ps | 0.30 ps | 0.76 ps (ss_cold) | schematic, R5 | met (printed) |
-| own: loop delay (F8) | <= 1.75 ns | 1.44 ns | 1.95 ns (ss_cold) | schematic, R5 | printed, missed at ss; pending |
-| own: VDD ring at a photon (G5) | <= 50 mV | 16.2 mV | 22.1 mV (ff_cold) | schematic, R5 | met |
-| own: VDD peak, power-up (G5) | <= 2.03 V | 1.853 V | 2.038 V (ff_cold) | schematic, R5 | **missed** by 8 mV; pending |
-| own: hold-off phases reached (G4) | <= 20 ps | - | 5.3 ps (ss_hot) | schematic, R5 | met |
-| own: modes (gate toggles, code-3 RESETs with photons, clock stopped, both supply orders, 2 pF SPAD at code 0) | ok = 1 | 1 | 1 at every corner | schematic, R5 | met |
+| logic bench failures | 0 | 0 | - | Icarus, R7 | met |
+| flow violations | 0 | 0 | - | stock ORFS sky130hd, R7 | met |
+| flow slack slow / fast | >= 0 | 0.277 / 0.197 ns | - | stock ORFS, R7 | met (5 % derate, 200 MHz) |
+| stretch: charge per event | <= 3.0 pC | 2.78 pC | 3.37 pC (ss_cold) | extracted top, R7 | missed (printed, gates nothing) [2.99] |
+| stretch: jitter, an estimate from .noise | <= 10 ps | 0.26 ps | 0.74 ps (ss_cold) | extracted sense and latch, R7 | met (printed) |
+| own: loop delay (F8) | <= 1.75 ns | 1.70 ns | 2.40 ns (ss_cold) | extracted top, R7 | printed, missed (budget 1.5 ns at tt too); pending [1.44, 1.95] |
+| own: VDD ring at a photon (G5) | <= 50 mV | 32.8 mV | 43.2 mV (ff_cold) | extracted top, R7 | met [16.2, 22.1] |
+| own: VDD peak, power-up (G5) | <= 2.03 V | 1.854 V | 2.040 V (ff_cold) | extracted top, R7 | **missed** by 10 mV; pending [2.038] |
+| own: hold-off phases reached (G4) | <= 20 ps | 5.2 ps | 6.6 ps (ss_cold) | extracted top, R7 | met |
+| own: F1, F3, F5 (thresh) | see docs/review.md | met | met at every corner | extracted sense, latch, lshift, R7 | met |
+| own: modes (gate toggles, code-3 RESETs with photons, clock stopped, both supply orders, 2 pF SPAD at code 0) | ok = 1 | 1 | 1 at every corner | extracted top, R7 | met |
 
-The drawn cells on their own (extracted layout, run L5; each also zero DRC
-errors in KLayout and Magic and an LVS match):
+The drawn cells on their own (extracted layout, run L5; latch and the top
+run L6; each also zero DRC errors in KLayout and Magic and an LVS match):
 
 | cell | own row | limit | tt | worst (corner) |
 |---|---|---|---|---|
 | sense | sense peak, anode ramped to VQ + 0.1 V | <= 1.75 V | 1.37 V | 1.62 V (ff_hot) |
 | sense | detection, anode 0.6 V -> DETB (stretch) | <= 0.52 ns | 0.20 ns | 0.59 ns (ss_cold): missed |
-| latch | late re-arm gives no DOUT (G2) | <= 0.1 V | 3.2 mV | 3.5 mV (ss_cold) |
-| latch | set path DETB -> QIN (stretch) | <= 0.25 tt / 0.4 ns | 0.267 ns | 0.406 ns (ss_cold): missed |
+| latch | late re-arm gives no DOUT (G2) | <= 0.1 V | 1.0 mV | 1.0 mV (tt) |
+| latch | set path DETB -> QIN (stretch) | <= 0.25 tt / 0.4 ns | 0.276 ns | 0.416 ns (ss_cold): missed |
 | lshift | quench edge IN -> OUTB | <= 0.8 ns (0.45 tt, stretch) | 0.472 ns | 0.620 ns (ss_cold) |
 | qdrive | IN -> GQ | <= 0.5 ns | 0.305 ns | 0.305 ns (tt) |
 | rdrive | IN -> GR; RSW on-time with the request held | <= 0.5 ns; >= 30 ns | 0.248 ns; 63.3 ns | 0.305 ns (ss_hot); 53.2 ns (ff_cold) |
 | decap | VQ droop, one quench's 8.75 pC; VDD ring, the anode's kick | <= 0.1 V; <= 50 mV | 76 mV; 34 mV | 78 mV (ss_cold); 37 mV (ff_cold) |
-| quench_fe | quench time, one photon, the drawn top alone | <= 4.0 ns | 2.17 ns | 2.76 ns (ss_cold) |
+| quench_fe | quench time, one photon, the drawn top alone | <= 4.0 ns | 2.18 ns | 2.82 ns (ss_cold) |
 
 SENSE's capacitance (`.ac`, anode at VQ, tt): 43.5 fF on the schematic, of
 which 11.3 fF is the p-well-to-deep-n-well junction estimated from the drawn
 well (G3); Magic's extraction of the drawn sense gives 46.0 fF, and 57.2 fF
-with the junction estimates added, which Magic leaves out (it counts 3.65 fF
-of the well's area capacitance, which the estimate counts again). The
-extracted top does not carry the estimates yet (signoff/pending:
-extracted_top).
+with the junction estimates added (run L5). Magic leaves the junction out
+but counts the p-well's area over the deep n-well at 0.12 fF/um^2, 3.65 fF,
+which the estimate counts again: the estimate is kept, about 6 % of SENSE
+on the slow side. In the extracted top SENSE carries 14.8 fF of Magic's
+wire and well capacitance (sense alone: 14.4 fF), plus the estimate's
+11.3 fF (`make extracted` at commit 002a8a5, summed from
+build/extracted/quench_fe_sim.spice).
 
 Review findings: `docs/review.md` lists each (F1-F8, R1-R5, G1-G6) with its
 test and latest result; `docs/failures.md` each design failure met;
 `docs/crossings.md` the crossing runs. Four planted faults are caught: in
-`signoff/quench.toml` the cascode's gate on VQ (sense_peak), QSW a tenth as
-wide (quench_time), the hold-off counter off by one (logic bench); in
-`signoff/lshift.toml` one gate strap on the wrong net in lshift's layout
-(LVS).
+`signoff/quench.toml` the cascode's gate on VQ (sense_peak) and QSW a tenth
+as wide (quench_time), each patched into a leaf's schematic and layout
+alike and simulated on the copy's extracted top, and the hold-off counter
+off by one (logic bench); in `signoff/lshift.toml` one gate strap on the
+wrong net in lshift's layout (LVS).
 
-The event bench's waveforms at tt (schematic, `make event` then `make
-plots`, drawn by `docs/plot_event.py`), and the drawn top (KLayout, from
+The event bench's waveforms at tt (extracted top, `make event` then `make
+plots` at commit 002a8a5's circuits, drawn by `docs/plot_event.py`), and the drawn top (KLayout, from
 `make layout`; the decap fills the right):
 
 ![event bench at tt](docs/event_tt.png)
@@ -148,13 +162,16 @@ SIGNOFF PASS is signed off; today it ends in SIGNOFF OPEN (every failure is
 on the pending list).
 
 - Main bench: `make event` (installs the Python packages, netlists the
-  schematics, compiles the timer, draws the layouts, runs the event bench at
-  tt; about a minute).
+  schematics, compiles the timer, draws the layouts, extracts the top and
+  runs the event bench on it at tt; about two minutes).
 - Tests: `make test` (the same set-up, then pytest on the measurement code).
 
-Other targets: `make signoff` (the whole sign-off, about 10 minutes on 8
+Other targets: `make signoff` (the whole sign-off, about 15 minutes on 8
 cores), `make layout`, `make extracted` (the LVS netlists without the
-estimate capacitors, sense's extraction with its well junctions), `make
+estimate capacitors, sense's extraction with its well junctions, and the
+drawn top's simulation netlist: signoff's extraction with parallel fingers
+merged, the two switches named for the benches' probes and sense's
+junction estimates added, `layout/top_netlist.py`), `make
 crossings` (outside CI), `make logic`, `make flow`, `make plots`. `.ci/run`
 installs, builds, runs `make test`, runs `signoff run` on each configuration
 in `signoff/` (the front end's models configuration and one analog

@@ -353,3 +353,10 @@ Figures are from the block's own bench (named) unless another run is named.
   timestep 2.5e-23 s) on the extracted top before the latch change above;
   after it the same corner ran. Not mended: the cause was not found; the
   bench keeps gear integration and the timer's 100 ps output delay.
+- **DOUT rose to 0.20 V during power-up at the crossings** (latch_tb's
+  2 ns VDD ramp, the drawn latch; row 0.1 V; 0.098 V on its schematic):
+  Q and QB stay near VDD/2 until REL resets the latch at about 0.8 V of
+  VDD, and the doubled DOUT inverter passes more of that. A wider QB
+  pull-up (MP4 W 1.68 -> 3) gave 0.189 V; an nfet wider than 2 um does not
+  fit the latch's row. Open (signoff/pending: crossing_power_up_silent); no
+  count at any corner in event or the modes benches.
