@@ -74,8 +74,11 @@ Runs named here, all on this machine kind (8 cores), 2026-12-23:
   002a8a5.
 - **M5**: `signoff sim signoff/quench.toml event --corner ff_cold --samples 40`
   at commit 64b7668, outside CI (schematic).
-- **X6**: `make crossings` (docs/crossings.md, which names its commit),
-  outside CI, on the extracted top and cells.
+- **X6**: `make crossings` at commit 002a8a5 (docs/crossings.md), outside
+  CI, on the extracted top and cells: 51 of 56 figures met; photon 2's
+  timing at x_ss_rc_low (the ss_cold miss) and the latch's power-up DOUT
+  glitch, 0.18-0.20 V against the row's 0.1 V at all four (no count;
+  signoff/pending: crossing_power_up_silent).
 Earlier whole runs R1-R3 are named in `docs/failures.md`.
 
 | row | limit | tt | worst (corner) | source, run | status |

@@ -3,22 +3,23 @@
 One line per finding of the design review of the architecture (F1-F8), per
 case of the second review of the plan (R1-R5) and per finding of the review
 of the first whole circuit (G1-G6): the test or run that covers it and its
-latest result. "Run R" is the whole sign-off run R5 named in the README's
-table of results (commit 64b7668); figures are from the schematic unless a
-row says extracted.
+latest result. "Run R" is the whole sign-off run R7 named in the README's
+table of results (commit 002a8a5): its figures are from the drawn top's
+extraction (thresh's and jitter's from the drawn sense, latch and lshift);
+a figure marked schematic is from run R5 (commit 64b7668).
 
 ## Design review (findings F1-F8)
 
 | # | finding | test or run | latest result |
 |---|---|---|---|
 | F1 | latch locks the quench on at release (det = REL = 1) | own row `review_f1_reset_wins` (thresh.dout_relhi_v: DOUT with REL high and DETB low, every corner); `event` passes three releases | met at every corner, run R; event.ok = 1 at tt, ss_hot, ff_cold, ff_hot |
-| F2 | photon during RESET not judged; stopped clock holds RSW | `event` photon 2 (DOUT within 1 ns of GR falling, quenched within 4 ns of it); RSW one-shot in `rdrive`, shown by `benches/blocks/drivers_tb.sp` (100 ns request ends after 57-65 ns; three RESETs 5 ns apart each get the full on-time); `modes` bench not built | photon 2 met at tt, ss_hot and ff; missed at ss_cold (DOUT 1.10 ns after GR falls; signoff/pending); own rows modes_reset3_photons and modes_clock_stopped met at every corner, run R (RSW let go within 100 ns of a stopped clock; drawn rdrive's on-time 53-75 ns extracted) |
+| F2 | photon during RESET not judged; stopped clock holds RSW | `event` photon 2 (DOUT within 1 ns of GR falling, quenched within 4 ns of it); RSW one-shot in `rdrive`, shown by `benches/blocks/drivers_tb.sp` (100 ns request ends after 57-65 ns; three RESETs 5 ns apart each get the full on-time); `modes` bench not built | photon 2 met at tt, ss_hot (0.98 ns) and ff; missed at ss_cold (DOUT 1.34 ns after GR falls, 1.10 ns on the schematic; signoff/pending); own rows modes_reset3_photons and modes_clock_stopped met at every corner, run R (RSW let go within 100 ns of a stopped clock; drawn rdrive's on-time 53-75 ns extracted) |
 | F3 | OFF is neither silent nor safe | own rows `review_f3_force_silent`, `review_f3_force_quench` (thresh); `event` counts DOUT over power-up and the gate change (exactly three); both supply orders in `modes` (not built) | met, run R; both supply orders: own rows modes_power_up_vq_first and modes_power_up_vdd_first met at every corner, run R |
 | F4 | hold-off code 1 cannot meet 0-10 ns | `holdoff` rows, codes 1, 8, 15, four DOUT phases, at every corner; logic bench `tb/quench_timer_tb.sv` (DOUT-to-REL 5h +- 2.5 ns at random phases) | met at every corner, run R; logic.failures = 0 |
 | F5 | sense headroom at ss_cold, sense peak at ff | `thresh` (trip_margin_v locked row at ss_cold; own row `review_f5_tracking` on track_v); `event` sense_peak_v at every corner | met, run R |
-| F6 | ringing and supply droop break the 5.5 V row | `event` stress_v over the whole run at every corner incl. ff_cold; decap in `decap` | met, run R (5.37 V at ff_cold, budget 5.4; 5.41-5.435 V in rdrive's extracted drivers bench: signoff/pending); decap's own row: on-chip VQ droop 74-78 mV for a quench's charge on the extracted decap (budget 0.1 V) |
-| F7 | event.ok could pass a broken circuit | `event.ok` as the architecture defines it (`benches/measure/event.py`, pytest cases in `tests/test_event.py`): exact DOUT and REL counts, held times, quiet anode, overlap by each switch's threshold and shoot-through from the switches' drain currents (event.shoot_ua, 0.15 nA at tt); logic bench case reset code 0 with an event in RESET | event.ok = 1 at tt, ss_hot, ff_cold, ff_hot and all 40 mismatch samples at tt, run R; 38 of 40 at ff_cold (M5; two gave no figure); logic.failures = 0 |
-| F8 | charge misses its budget; photon 2 spoils the model row | own stretch row `review_f8_loop_delay` (event.loop_ns, printed); charge_stretch printed; the model compares photon 1 (model not built) | loop delay 1.20-1.44 ns tt/ff, up to 1.95 ns ss (budget 1.5/1.75: signoff/pending); charge up to 2.99 pC at ss_cold (stretch 3.0, met); model listed |
+| F6 | ringing and supply droop break the 5.5 V row | `event` stress_v over the whole run at every corner incl. ff_cold; decap in `decap` | met, run R (5.39 V at ff_cold, budget 5.4; 5.37 V on the schematic; rdrive's own drivers bench, with its own input edges, gives 5.41-5.435 V at ff on the extracted rdrive, within the 5.5 V limit); decap's own row: on-chip VQ droop 74-78 mV for a quench's charge on the extracted decap (budget 0.1 V) |
+| F7 | event.ok could pass a broken circuit | `event.ok` as the architecture defines it (`benches/measure/event.py`, pytest cases in `tests/test_event.py`): exact DOUT and REL counts, held times, quiet anode, overlap by each switch's threshold and shoot-through from the switches' drain currents (event.shoot_ua, 0.15 nA at tt); logic bench case reset code 0 with an event in RESET | event.ok = 1 at tt, ss_hot, ff_cold, ff_hot and all 40 mismatch samples at tt, run R; shoot-through at most 0.03 uA, from XQSW's and XRSW's drain currents; 38 of 40 at ff_cold (M5, schematic; two gave no figure); logic.failures = 0 |
+| F8 | charge misses its budget; photon 2 spoils the model row | own stretch row `review_f8_loop_delay` (event.loop_ns, printed); charge_stretch printed; the model compares photon 1 (model not built) | loop delay 1.39-1.70 ns tt/ff, up to 2.40 ns ss on the extracted top (1.44 / 1.95 ns on the schematic; budget 1.5/1.75: signoff/pending); charge up to 3.37 pC at ss_cold (stretch 3.0: missed, printed; 2.99 pC on the schematic); model listed |
 
 ## Second review of the plan (cases R1-R5)
 
@@ -29,21 +30,20 @@ the plan") says how, and this table names each case's test or run.
 |---|---|---|---|
 | R1 | an unregistered REL, RCH or FORCE can glitch into the asynchronous latch | REL, RCH and FORCE each come straight from a flip-flop (`rtl/quench_timer.sv`), decoded one cycle ahead; logic bench | fixed in the RTL; logic.failures = 0; a gate-level run with annotated delays is not built (signoff/pending: gatesim) |
 | R2 | the RSW one-shot has no recovery time | `rdrive` has a discharge switch across the one-shot capacitor; `benches/blocks/drivers_tb.sp`: three 20 ns RESETs 5 ns apart | fixed: recovery 0.8-1.3 ns, capacitor at most 0.2 mV at each RESET start, at five corners; successive code-3 RESETs with photons wait for `modes` (signoff/pending) |
-| R3 | the drawn top level is never checked | `layout/quench_fe.tcl` draws the top from the drawn leaves; `signoff/quench_fe.toml`: DRC (KLayout, Magic), LVS against `spice/quench_fe.spice` less its wire loads (`layout/lvs_netlist.py`), own row quench_time_top on its extraction | drawn, DRC-clean, LVS-matched; quench 2.17 ns tt, 2.76 ns ss_cold extracted (run L5); the specification's extracted rows do not run on it yet (signoff/pending: extracted_top) |
+| R3 | the drawn top level is never checked | `layout/quench_fe.tcl` draws the top from the drawn leaves; `signoff/quench_fe.toml`: DRC (KLayout, Magic), LVS against `spice/quench_fe.spice` less its wire loads (`layout/lvs_netlist.py`), own row quench_time_top on its extraction | drawn, DRC-clean, LVS-matched; quench 2.18 ns tt, 2.82 ns ss_cold extracted (run L6); the specification's rows run on its extraction (signoff/quench.toml lists quench_fe with its layout; layout/top_netlist.py), run R |
 | R4 | VSS and VSSQ join through the substrate | `lshift`, `qdrive`, `rdrive` have a body port VSUB, tied to VSS in `quench_fe`; VSSQ carries only sources and decap returns; every bench simulates it so | fixed in the schematics |
 | R5 | the count-loss model treats RESET as dead time | none yet | not built: the rule (an arrival in RESET is one detection at its end, in formula and Monte Carlo) is in the model item of signoff/pending |
 
 ## Review of the first whole circuit (findings G1-G6)
 
-Figures are from the schematic, single runs of `signoff sim signoff/quench.toml
-BENCH --corner C --samples 0` made while the work was done; the whole sign-off
-run named in the README renews them.
+Figures are from run R (the extracted top) unless marked schematic or
+named otherwise.
 
 | # | finding | test or run | latest result |
 |---|---|---|---|
-| G1 | the shifters' falling input led on one edge of each | `latch`: QIN/QINB and RIN/RINB from the latch state, each fall gated by its complement's rise; `benches/blocks/latch_tb.sp` prints the lead of the rising input on all four edges (q_det, q_rel, r_start, r_end _lead_ns); `event` stress_v at every corner; 40 samples at ff_cold outside CI (README) | rising input leads by 0.20-0.81 ns on every edge at tt, ss_hot, ff_cold and 0.30-0.71 ns at the crossings; lowest shifter node -0.07 V (was -0.235 V); stress_v 5.37 V at ff_cold, run R, and at most 5.369 V over 38 samples at ff_cold (M5) |
-| G2 | a late re-arm could set the latch falsely | `latch`: an arm flag (set by DETB high, cleared by Q or FORCE) gates the set path; `latch_tb` case g2 (DETB back 3 ns after REL falls: no DOUT); own row `modes_late_rearm` (bench `modes_spad`: 2 pF SPAD, reset code 0, three photons, exactly three DOUT rises); `modes` benches print rearm_lead_ns | latch_tb g2_dout_max_v 0.1 mV at tt, ss_hot, ff_cold and the crossings; 3.5 mV at most on the extracted latch (L5); modes_late_rearm met at every corner, run R |
-| G3 | SENSE's p-well-to-deep-n-well junction left out | `sense`: CPW (the junction, from the kit's cj and cjsw at the planned 49.1 um^2 / 30 um well and its bias) and CDN on the tie; tie on VQ (least junction capacitance); detection speed regained with a low-Vt threshold nfet; `thresh` and `event` at every corner; the extracted SENSE capacitance against the estimate once sense is drawn | loop delay 2.36 -> 1.95 ns at ss_cold with the junction in (budget 1.75: open); sigma of vth_anode_v 4.8 mV over 40 samples, run R; SENSE 43.5 fF on the schematic, 46.0 fF extracted by Magic and 57.2 fF with the junction estimates (the README) |
-| G4 | the hold-off bench never tried the longest hold | `holdoff`: a photon scheduler beside the timer (benches/stim/holdoff_top.sv) measures the corner's own photon-to-DOUT delay in the run and places DOUT 0.05 ns before and after a falling edge and at the quarter phases; own row `review_g4_phase_reached` (place_err_ns <= 0.02) | every DOUT within 5.3 ps of its aim at every corner, run R; codes 1, 8, 15 at most 8.20, 43.20, 78.20 ns (ss_cold) |
-| G5 | the VDD decap was undamped | `decap`: 43 pF of MIM behind 3.3 Ohm; `event` prints photonK_vdd_pp_mv, vdd_ring_mv and vdd_max_v at every corner; own rows `review_g5_vdd_ring` (<= 50 mV) and `review_g5_vdd_peak` (<= 2.03 V); `decap_tb` row vdd_ring | 11.8-22.1 mV at a photon, run R (was 69-117); power-up peak 2.038 V at ff_cold, over the 2.03 V budget: open (signoff/pending) |
+| G1 | the shifters' falling input led on one edge of each | `latch`: QIN/QINB and RIN/RINB from the latch state, each fall gated by its complement's rise; `benches/blocks/latch_tb.sp` prints the lead of the rising input on all four edges (q_det, q_rel, r_start, r_end _lead_ns); `event` stress_v at every corner; 40 samples at ff_cold outside CI (README) | rising input leads by 0.20-0.81 ns on every edge at tt, ss_hot, ff_cold (schematic) and 0.37-0.91 ns at the crossings (extracted latch, run X6); lowest shifter node -0.07 V (was -0.235 V); stress_v 5.39 V at ff_cold, run R (5.37 V on the schematic), and at most 5.369 V over 38 samples at ff_cold (M5) |
+| G2 | a late re-arm could set the latch falsely | `latch`: an arm flag (set by DETB high, cleared by Q or FORCE) gates the set path; `latch_tb` case g2 (DETB back 3 ns after REL falls: no DOUT); own row `modes_late_rearm` (bench `modes_spad`: 2 pF SPAD, reset code 0, three photons, exactly three DOUT rises); `modes` benches print rearm_lead_ns | latch_tb g2_dout_max_v 0.1 mV at tt, ss_hot, ff_cold (schematic) and at most 1.1 mV at the crossings (extracted latch, run X6); 1.0 mV at most on the extracted latch (L6); modes_late_rearm met at every corner, run R |
+| G3 | SENSE's p-well-to-deep-n-well junction left out | `sense`: CPW (the junction, from the kit's cj and cjsw at the planned 49.1 um^2 / 30 um well and its bias) and CDN on the tie; tie on VQ (least junction capacitance); detection speed regained with a low-Vt threshold nfet; `thresh` and `event` at every corner; the extracted SENSE capacitance against the estimate once sense is drawn | loop delay 2.36 -> 1.95 ns at ss_cold on the schematic with the junction in, 2.40 ns on the extracted top (budget 1.75: open); sigma of vth_anode_v 4.6 mV over 40 samples, run R; SENSE 43.5 fF on the schematic, 46.0 fF extracted by Magic and 57.2 fF with the junction estimates (the README) |
+| G4 | the hold-off bench never tried the longest hold | `holdoff`: a photon scheduler beside the timer (benches/stim/holdoff_top.sv) measures the corner's own photon-to-DOUT delay in the run and places DOUT 0.05 ns before and after a falling edge and at the quarter phases; own row `review_g4_phase_reached` (place_err_ns <= 0.02) | every DOUT within 6.6 ps of its aim at every corner, run R; codes 1, 8, 15 at most 8.33, 43.34, 78.34 ns (ss_cold) |
+| G5 | the VDD decap was undamped | `decap`: 43 pF of MIM behind 3.3 Ohm; `event` prints photonK_vdd_pp_mv, vdd_ring_mv and vdd_max_v at every corner; own rows `review_g5_vdd_ring` (<= 50 mV) and `review_g5_vdd_peak` (<= 2.03 V); `decap_tb` row vdd_ring | 26.1-43.2 mV at a photon on the extracted top, run R (11.8-22.1 mV on the schematic; was 69-117: the MIM plates over the VQ capacitors couple the 5 V returns into VSS); power-up peak 2.040 V at ff_cold, over the 2.03 V budget: open (signoff/pending) |
 | G6 | the usable excess bias is not stated | `make vex` (V_EX 1-4.5 V, every corner) with the datasheet | not built: listed in signoff/pending (the datasheet's issue) |
