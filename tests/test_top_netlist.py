@@ -70,30 +70,18 @@ def test_sense_estimates_land_on_the_tops_nets(tmp_path):
     assert lines.index(caps[1]) < lines.index(".ends")
 
 
-def test_a_missing_switch_fails(tmp_path):
+@pytest.mark.parametrize("old, new, message", [
+    ("X4 VSSQ gr ANODE", "X4 VSSQ gq ANODE", "XRSW: 0 device groups"),      # no RSW
+    ("X6 ANODE VDD sense sense", "X6 ANODE VDD sense", "3 terminals"),      # a garbled MOS
+    ("w=6 l=0.5", "w=6 l=0.5 m=4", "multiplier"),                           # merged already
+])
+def test_a_bad_extraction_fails(tmp_path, old, new, message):
     root = project(tmp_path)
     path = os.path.join(root, "build", "extracted", "quench_fe.spice")
-    text = open(path).read().replace("X4 VSSQ gr ANODE", "X4 VSSQ gq ANODE")
-    open(path, "w").write(text)
-    with pytest.raises(top.TopError, match="XRSW: 0 device groups"):
-        top.build(root)
-
-
-def test_garbled_device_fails(tmp_path):
-    root = project(tmp_path)
-    path = os.path.join(root, "build", "extracted", "quench_fe.spice")
-    text = open(path).read().replace("X6 ANODE VDD sense sense", "X6 ANODE VDD sense")
-    open(path, "w").write(text)
-    with pytest.raises(top.TopError, match="3 terminals"):
-        top.build(root)
-
-
-def test_a_multiplier_already_there_fails(tmp_path):
-    root = project(tmp_path)
-    path = os.path.join(root, "build", "extracted", "quench_fe.spice")
-    text = open(path).read().replace("w=6 l=0.5", "w=6 l=0.5 m=4")
-    open(path, "w").write(text)
-    with pytest.raises(top.TopError, match="multiplier"):
+    text = open(path).read()
+    assert old in text
+    open(path, "w").write(text.replace(old, new))
+    with pytest.raises(top.TopError, match=message):
         top.build(root)
 
 

@@ -191,7 +191,8 @@ commit 5505dc7, same circuits. The aim is 30 minutes.
 ## Where things are
 
 `xschem/` leaf cells; `spice/` the top; `layout/` one Magic Tcl script a
-cell and the top, and the netlist scripts for LVS and the estimates;
+cell and the top, and the netlist scripts for LVS, the estimates and the
+drawn top's simulation netlist;
 `benches/` sign-off decks (`event`, `thresh`, `holdoff`, `jitter`, `modes`,
 `modes_order`, `modes_spad`), the bench environment, the SPAD bench model,
 the timer's photon schedulers and scenarios (`benches/stim/`) and the
