@@ -180,13 +180,11 @@ installs, builds, runs `make test`, runs `signoff run` on each configuration
 in `signoff/` (the front end's models configuration and one analog
 configuration per drawn cell and the top), and prints `signoff/pending`.
 
-CI wall time: 782 s (13 minutes) for the whole of `.ci/run` on a clean
-clone with an empty HOME, 8 cores, 2026-12-23, commit 9420c2d (the front
-end's sign-off SIGNOFF OPEN with its figures equal to run R5's, each drawn
-cell and the top SIGNOFF PASS, four planted faults caught; the top's
-configuration there was disturbed by a leftover run of an earlier CI in the
-same folder and was rerun alone in that clone: SIGNOFF PASS); 831 s at
-commit 5505dc7, same circuits. The aim is 30 minutes.
+CI wall time: 1010 s (17 minutes) for the whole of `.ci/run` on a clean
+clone with an empty HOME, 8 cores, 2026-12-23, commit df208d3 (the front
+end's sign-off SIGNOFF OPEN on the extracted top with its figures equal to
+run R7's, digit for digit; each drawn cell and the top SIGNOFF PASS; four
+planted faults caught). The aim is 30 minutes.
 
 ## Where things are
 
