@@ -1,11 +1,15 @@
 #!/bin/sh
 # Stock ORFS flow for rtl/quench_timer.sv on sky130hd, then STA of the
 # routed design at the slow and the fast corner (one corner loaded at a
-# time, 5 % derate from flow/constraint.sdc, extracted SPEF). Run from the
+# time, 5 % derate from flow/constraint.sdc, extracted SPEF); the slow
+# STA also writes the routed design's SDF, and the logic bench then runs on
+# the routed netlist with those delays (tb/run_gatesim.sh). Run from the
 # project root. Prints:
 #   violations = N      route DRC + antenna nets + KLayout DRC + max slew/cap
 #   slack_slow_ns = X   worst of setup and hold slack, ss 100 C 1.60 V
 #   slack_fast_ns = Y   worst of setup and hold slack, ff -40 C 1.95 V
+#   gatesim_failures = Z  the logic bench's failures on the routed netlist
+#                         with SDF delays at ss 100 C 1.60 V (Icarus)
 # Exits non-zero (and prints no figure) if any step fails.
 set -u
 : "${FLOW_HOME:?FLOW_HOME is not set}"
@@ -26,18 +30,33 @@ if ! $mk drc >"$work/drc.log" 2>&1; then
     tail -30 "$work/drc.log" >&2; echo "flow: KLayout DRC failed" >&2; exit 1
 fi
 
+sdf=$work/sdf/quench_timer_ss_100C_1v60.sdf
+mkdir -p "$work/sdf"
 for c in slow fast; do
-    if [ $c = slow ]; then lib=$libdir/sky130_fd_sc_hd__ss_100C_1v60.lib
-    else lib=$libdir/sky130_fd_sc_hd__ff_n40C_1v95.lib; fi
-    RESULTS=$res LIB=$lib CORNER=$c openroad -exit -no_init -no_splash flow/sta.tcl \
-        >"$work/sta_$c.log" 2>&1
+    if [ $c = slow ]; then lib=$libdir/sky130_fd_sc_hd__ss_100C_1v60.lib; sdf_c=$sdf
+    else lib=$libdir/sky130_fd_sc_hd__ff_n40C_1v95.lib; sdf_c=; fi
+    RESULTS=$res LIB=$lib CORNER=$c SDF=$sdf_c \
+        openroad -exit -no_init -no_splash flow/sta.tcl >"$work/sta_$c.log" 2>&1
     grep -q "^sta $c " "$work/sta_$c.log" || {
         tail -20 "$work/sta_$c.log" >&2; echo "flow: STA failed at $c" >&2; exit 1; }
 done
+grep -q "^sdf slow " "$work/sta_slow.log" && [ -s "$sdf" ] || {
+    tail -20 "$work/sta_slow.log" >&2; echo "flow: no SDF written" >&2; exit 1; }
 
-python3 - "$logs" "$rep" "$work" <<'PY'
+# gate-level run of the logic bench on the routed netlist (its lines in
+# $work/gatesim.log)
+GATESIM_RESULTS=$res GATESIM_SDF=$sdf GATESIM_BUILD=$work/gatesim \
+    tb/run_gatesim.sh >"$work/gatesim.out" 2>"$work/gatesim.log"
+gs_rc=$?
+gs=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$work/gatesim.out")
+if [ "$gs_rc" -ne 0 ] || [ -z "$gs" ]; then
+    tail -20 "$work/gatesim.log" >&2; echo "flow: gate-level run failed" >&2; exit 1
+fi
+grep '^ran: \|^gate-level: slowest' "$work/gatesim.log" >&2
+
+python3 - "$logs" "$rep" "$work" "$gs" <<'PY'
 import json, re, sys
-logs, rep, work = sys.argv[1:4]
+logs, rep, work, gatesim = sys.argv[1:5]
 route = json.load(open(f"{logs}/5_2_route.json"))
 drc_route = int(route["detailedroute__route__drc_errors"])
 antenna = int(route.get("detailedroute__antenna__violating__nets", 0))
@@ -53,4 +72,5 @@ print(f"route drc {drc_route}, antenna nets {antenna}, klayout drc {drc_kl}, drv
 print(f"violations = {drc_route + antenna + drc_kl + drv}")
 print(f"slack_slow_ns = {slack['slow']:.3f}")
 print(f"slack_fast_ns = {slack['fast']:.3f}")
+print(f"gatesim_failures = {int(gatesim)}")
 PY

@@ -16,6 +16,28 @@
 // det is made by a latch model (lmode = 1: a photon sets it, REL clears it,
 // a photon in RESET fires once REL falls, one in OFF is lost) or driven
 // directly (lmode = 0).
+//
+// Gate-level mode (-DGATESIM, tb/run_gatesim.sh): the DUT is the routed
+// netlist with SDF delays, annotated from +sdf=FILE. The bench reads no
+// inner signal in either mode. What changes, and only under GATESIM:
+//  - gate, holdoff, reset and rst_n's release reach the DUT T_IN after a
+//    rising edge, the input delay flow/constraint.sdc times (rst_n's
+//    fall stays asynchronous); the reference reads the same retimed copies;
+//  - outputs are compared T_VALID after a rising edge (period - clock
+//    uncertainty - output delay of flow/constraint.sdc) and just before the
+//    next, and T_RST after rst_n fell; no compare within T_RST of its fall;
+//  - an output may change only within T_VALID of a rising edge or T_RST of
+//    rst_n's fall, at most once in that window (glitch-free), and never to
+//    X or Z after the first reset;
+//  - det moves no closer than T_DET to a falling edge: the routed
+//    synchroniser samples det at the falling edge plus its clock latency
+//    minus det's input delay, inside a setup/hold aperture (a few tenths of
+//    a ns at ss), which the reference does not model (nor metastability);
+//  - DOUT-to-REL is judged from the det rise to the rising edge that
+//    launches REL (5h +- 2.5 ns, as in RTL); the pin-to-pin figure, with
+//    the gates' delays, is printed beside it.
+// The RTL run (tb/run_logic.sh, no define) is what it was: the macros below
+// expand to the bench's own signals and constants.
 
 `timescale 1ns / 1ps
 
@@ -28,9 +50,46 @@ module quench_timer_tb;
   logic [1:0] rcode;
   wire        rel, rch, frc;
 
+`ifdef GATESIM
+  // Timing of the gate-level mode, ns (see the header).
+  localparam real T_IN    = 1.0;   // input delay, 0.2 x 5 ns (flow/constraint.sdc)
+  localparam real T_VALID = 3.9;   // 5 - 0.1 uncertainty - 1.0 output delay
+  localparam real T_RST   = 2.4;   // rst_n fall to OFF: input buffer, reset arc, output buffer (~1.8 at ss)
+  localparam real T_DET   = 1.0;   // det guard band around falling edges
+  localparam real T_RST0  = 0.05;  // first rst_n fall, so that OFF is checked before the first clock
+  // The DUT's synchronous inputs, retimed to T_IN after each rising edge.
+  logic       gl_rst_n, gl_gate;
+  logic [3:0] gl_holdoff;
+  logic [1:0] gl_rcode;
+  always @(negedge rst_n) gl_rst_n = 1'b0;            // asynchronous assert
+  always @(posedge clk) begin
+    #(T_IN);
+    gl_gate = gate; gl_holdoff = holdoff; gl_rcode = rcode;
+    if (rst_n !== 1'b0) gl_rst_n = rst_n;             // synchronous release
+  end
+  `define D_RST_N   gl_rst_n
+  `define D_GATE    gl_gate
+  `define D_HOLDOFF gl_holdoff
+  `define D_RCODE   gl_rcode
+`else
+  localparam real T_RST0 = 1.0;
+  `define D_RST_N   rst_n
+  `define D_GATE    gate
+  `define D_HOLDOFF holdoff
+  `define D_RCODE   rcode
+`endif
+
   quench_timer dut (
-      .clk(clk), .rst_n(rst_n), .gate(gate), .holdoff(holdoff), .reset(rcode),
+      .clk(clk), .rst_n(`D_RST_N), .gate(`D_GATE), .holdoff(`D_HOLDOFF), .reset(`D_RCODE),
       .det(det), .rel(rel), .rch(rch), .\force (frc));
+
+`ifdef GATESIM
+  string sdf_file;
+  initial begin
+    if (!$value$plusargs("sdf=%s", sdf_file)) $fatal(1, "gate-level mode needs +sdf=FILE: no verdict");
+    $sdf_annotate(sdf_file, dut);
+  end
+`endif
 
   // 200 MHz: falling edges at 5k ns, rising edges at 5k + 2.5 ns.
   always #2.5 clk = ~clk;
@@ -40,6 +99,10 @@ module quench_timer_tb;
   int  compares = 0, captures = 0, delay_checks = 0;
   int  seed = 12345, seed0;
   real dmin[16], dmax[16];   // DOUT-to-REL range seen per effective code
+`ifdef GATESIM
+  real pmin[16], pmax[16];   // the same, pin to pin (gate-level, printed only)
+  real edge_out_max = 0.0, rst_out_max = 0.0;  // slowest output seen after an edge, after rst_n fell
+`endif
 
   task automatic fail(input string msg);
     failures++;
@@ -70,7 +133,7 @@ module quench_timer_tb;
   real t_pos = -1.0, t_rstfall = -1.0;
   always @(negedge clk) begin tf2 = tf1; tf1 = $realtime; end
   always @(posedge clk) t_pos = $realtime;
-  always @(negedge rst_n) t_rstfall = $realtime;
+  always @(negedge `D_RST_N) t_rstfall = $realtime;
 
   // ---------------- reference model ----------------
   localparam int M_OFF = 0, M_RESET = 1, M_ARMED = 2, M_HOLD = 3;
@@ -86,15 +149,15 @@ module quench_timer_tb;
   endtask
 
   task automatic ref_reset_from(input longint k);  // RESET from edge k
-    m = M_RESET; end_n = k + rcode + 1; e_rel = 1'b1; e_rch = 1'b1; e_frc = 1'b0;
+    m = M_RESET; end_n = k + `D_RCODE + 1; e_rel = 1'b1; e_rch = 1'b1; e_frc = 1'b0;
   endtask
 
-  always @(negedge rst_n) ref_off();
+  always @(negedge `D_RST_N) ref_off();
 
   always @(posedge clk) begin
     n++;
-    if (rst_n !== 1'b1) ref_off();
-    else if (gate !== 1'b1) ref_off();
+    if (`D_RST_N !== 1'b1) ref_off();
+    else if (`D_GATE !== 1'b1) ref_off();
     else if (m == M_OFF) ref_reset_from(n);
     else if (m == M_RESET) begin
       if (n == end_n) begin m = M_ARMED; e_rel = 1'b0; e_rch = 1'b0; end
@@ -102,7 +165,7 @@ module quench_timer_tb;
       // synchronised det rose: high at the last falling edge, low at the one before
       if (det_at(tf1) === 1'b1 && det_at(tf2) === 1'b0) begin
         captures++;
-        cap_h = (holdoff == 0) ? 1 : holdoff;
+        cap_h = (`D_HOLDOFF == 0) ? 1 : `D_HOLDOFF;
         end_n = n + cap_h - 1;         // REL rises (h - 1) edges after capture
         cap_td = -1.0;
         for (int i = dlog_t.size() - 1; i >= 1; i--)
@@ -127,6 +190,42 @@ module quench_timer_tb;
                      rel, rch, frc, e_rel, e_rch, e_frc));
   endtask
 
+`ifdef GATESIM
+  function automatic bit in_reset_settle();
+    in_reset_settle = (t_rstfall >= 0.0 && $realtime - t_rstfall < T_RST);
+  endfunction
+  always @(posedge clk) begin
+    #(T_VALID);
+    if (!in_reset_settle()) compare("valid time after a rising edge");
+    #(4.9 - T_VALID);
+    if (!in_reset_settle()) compare("end of the cycle");
+  end
+  always @(negedge `D_RST_N) #(T_RST) compare("after rst_n fell");
+
+  // Glitch-free: each output moves at most once within T_VALID of a rising
+  // edge or T_RST of rst_n's fall, and nowhere else; no X or Z once reset.
+  int nchg[3];
+  always @(posedge clk) nchg = '{0, 0, 0};
+  always @(negedge `D_RST_N) nchg = '{0, 0, 0};
+  task automatic out_moved(input int k, input logic v);
+    real since_edge, since_rst;
+    since_edge = (t_pos >= 0.0) ? $realtime - t_pos : 1e9;
+    since_rst  = (t_rstfall >= 0.0) ? $realtime - t_rstfall : 1e9;
+    if (t_rstfall >= 0.0 && since_rst >= T_RST && (v === 1'bx || v === 1'bz))
+      fail($sformatf("output %0d went to %b after reset", k, v));
+    if (since_rst <= T_RST && since_rst < since_edge) begin
+      if (since_rst > rst_out_max) rst_out_max = since_rst;
+    end else if (since_edge <= T_VALID) begin
+      if (since_edge > edge_out_max) edge_out_max = since_edge;
+    end else
+      fail($sformatf("output %0d changed %0.3f ns after a rising edge, outside its valid window", k, since_edge));
+    nchg[k]++;
+    if (nchg[k] == 2) fail($sformatf("output %0d glitched: moved twice in one window", k));
+  endtask
+  always @(rel) out_moved(0, rel);
+  always @(rch) out_moved(1, rch);
+  always @(frc) out_moved(2, frc);
+`else
   always @(posedge clk) #0.1 compare("after a rising edge");
   always @(negedge clk) compare("mid-cycle");
   always @(negedge rst_n) #0.1 compare("after rst_n fell");
@@ -135,6 +234,7 @@ module quench_timer_tb;
   always @(rel or rch or frc)
     if ($realtime != t_pos && $realtime != t_rstfall && $realtime > 0.0)
       fail("an output changed off a rising clock edge");
+`endif
 
   // DOUT-to-REL: a rising REL that ends a HOLD (force low) is 5h +- 2.5 ns
   // after the det rise behind its capture.
@@ -142,9 +242,16 @@ module quench_timer_tb;
     real t_rel;
     t_rel = $realtime;
     #0.01;   // let force and the reference settle
-    if (frc === 1'b0 && m == M_RESET && e_rel === 1'b1 && cap_td >= 0.0 && end_n == n + rcode + 1) begin
+    if (frc === 1'b0 && m == M_RESET && e_rel === 1'b1 && cap_td >= 0.0 && end_n == n + `D_RCODE + 1) begin
       real d;
+`ifdef GATESIM
+      // judged from the rising edge that launched REL; pin to pin printed
+      d = t_pos - cap_td;
+      if (t_rel - cap_td < pmin[cap_h]) pmin[cap_h] = t_rel - cap_td;
+      if (t_rel - cap_td > pmax[cap_h]) pmax[cap_h] = t_rel - cap_td;
+`else
       d = t_rel - cap_td;
+`endif
       delay_checks++;
       if (d < dmin[cap_h]) dmin[cap_h] = d;
       if (d > dmax[cap_h]) dmax[cap_h] = d;
@@ -161,6 +268,16 @@ module quench_timer_tb;
   bit lmode = 1'b1;   // 1: latch model drives det
   bit pend = 1'b0;    // photon in RESET waiting for REL to fall
 
+`ifdef GATESIM
+  // Keep det transitions at least T_DET off a falling clock edge (5k ns).
+  function automatic real off_edge(input real t);
+    real ph;
+    ph = t - 5.0 * $floor(t / 5.0);
+    if (ph < T_DET) off_edge = t + (T_DET - ph) + 0.007;
+    else if (ph > 5.0 - T_DET) off_edge = t + (5.0 - ph) + T_DET + 0.007;
+    else off_edge = t;
+  endfunction
+`else
   // Keep det transitions at least 3 ps off a falling clock edge (5k ns).
   function automatic real off_edge(input real t);
     real ph;
@@ -168,6 +285,7 @@ module quench_timer_tb;
     if (ph < 0.003 || ph > 4.997) off_edge = t + 0.007;
     else off_edge = t;
   endfunction
+`endif
 
   task automatic det_set_at(input real t, input logic v);
     fork
@@ -242,11 +360,19 @@ module quench_timer_tb;
     void'($value$plusargs("seed=%d", seed));
     seed0 = seed;
     for (int i = 0; i < 16; i++) begin dmin[i] = 1e9; dmax[i] = -1e9; end
+`ifdef GATESIM
+    for (int i = 0; i < 16; i++) begin pmin[i] = 1e9; pmax[i] = -1e9; end
+`endif
 
     // ---- reset test: every input unknown, rst_n low from 1 ns ----
+    // (gate-level: from T_RST0, checked T_RST later, before the first edge)
     rst_n = 1'bx; gate = 1'bx; holdoff = 4'bx; rcode = 2'bx; det = 1'bx;
-    #1 rst_n = 1'b0;
+    #(T_RST0) rst_n = 1'b0;
+`ifdef GATESIM
+    #(T_RST);
+`else
     #0.5;
+`endif
     if ((^{rel, rch, frc}) === 1'bx || {rel, rch, frc} !== 3'b101)
       fail($sformatf("reset: outputs %b%b%b before any clock, expected 101", rel, rch, frc));
     cycles(4);                      // clock runs, inputs still X
@@ -364,6 +490,12 @@ module quench_timer_tb;
     // ---- summary ----
     for (int c = 1; c < 16; c++) if (dmin[c] < 1e8)
       $display("all: code %0d DOUT-to-REL %0.3f .. %0.3f ns", c, dmin[c], dmax[c]);
+`ifdef GATESIM
+    for (int c = 1; c < 16; c++) if (pmin[c] < 1e8)
+      $display("gate-level: code %0d DOUT-to-REL pin to pin %0.3f .. %0.3f ns", c, pmin[c], pmax[c]);
+    $display("gate-level: slowest output %0.3f ns after a rising edge (window %0.1f), %0.3f ns after rst_n fell (window %0.1f)",
+             edge_out_max, T_VALID, rst_out_max, T_RST);
+`endif
     $display("ran: %0d compares, %0d captures, %0d DOUT-to-REL checks, seed %0d",
              compares, captures, delay_checks, seed0);
     // Ran enough to judge? (delay checks need the DUT to agree, so they
