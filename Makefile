@@ -8,7 +8,7 @@ PYTHON   ?= python3
 CELLS := sense latch lshift qdrive rdrive decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists rtl layout extracted test event signoff logic flow plots crossings clean
+.PHONY: all deps netlists rtl layout extracted test event signoff logic flow gatesim plots crossings clean
 all: netlists rtl layout
 
 # Python packages the benches' measurement code, the tests and the plots use
@@ -91,6 +91,11 @@ logic: rtl
 
 flow:
 	flow/run.sh
+
+# the logic bench alone on the routed netlist with its SDF (both from the
+# last `make flow`, which runs it too and prints gatesim_failures)
+gatesim:
+	GATESIM_BUILD=build/gatesim tb/run_gatesim.sh
 
 # the crossings (outside CI): each block's shortest bench at the crossings of
 # the specification's ranges, then docs/crossings.md from that run
