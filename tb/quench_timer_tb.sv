@@ -54,9 +54,9 @@ module quench_timer_tb;
   // Timing of the gate-level mode, ns (see the header).
   localparam real T_IN    = 1.0;   // input delay, 0.2 x 5 ns (flow/constraint.sdc)
   localparam real T_VALID = 3.9;   // 5 - 0.1 uncertainty - 1.0 output delay
-  localparam real T_RST   = 2.4;   // rst_n fall to OFF: input buffer, reset arc, output buffer (~1.8 at ss)
+  localparam real T_RST   = 3.9;   // rst_n fall to OFF (input buffer, reset arc, output buffer): the
+                                   // same valid time; STA times no path from rst_n to an output
   localparam real T_DET   = 1.0;   // det guard band around falling edges
-  localparam real T_RST0  = 0.05;  // first rst_n fall, so that OFF is checked before the first clock
   // The DUT's synchronous inputs, retimed to T_IN after each rising edge.
   logic       gl_rst_n, gl_gate;
   logic [3:0] gl_holdoff;
@@ -72,7 +72,6 @@ module quench_timer_tb;
   `define D_HOLDOFF gl_holdoff
   `define D_RCODE   gl_rcode
 `else
-  localparam real T_RST0 = 1.0;
   `define D_RST_N   rst_n
   `define D_GATE    gate
   `define D_HOLDOFF holdoff
@@ -92,7 +91,13 @@ module quench_timer_tb;
 `endif
 
   // 200 MHz: falling edges at 5k ns, rising edges at 5k + 2.5 ns.
+`ifdef GATESIM
+  // one period later (the phases kept), so that the reset test's check,
+  // T_RST after rst_n falls at 1 ns, still comes before the first edge
+  initial begin #5.0; forever #2.5 clk = ~clk; end
+`else
   always #2.5 clk = ~clk;
+`endif
 
   // ---------------- bookkeeping ----------------
   int  failures = 0;
@@ -217,7 +222,9 @@ module quench_timer_tb;
       if (since_rst > rst_out_max) rst_out_max = since_rst;
     end else if (since_edge <= T_VALID) begin
       if (since_edge > edge_out_max) edge_out_max = since_edge;
-    end else
+    end else if (t_pos < 0.0)
+      fail($sformatf("output %0d changed before the first rising edge, outside the reset window", k));
+    else
       fail($sformatf("output %0d changed %0.3f ns after a rising edge, outside its valid window", k, since_edge));
     nchg[k]++;
     if (nchg[k] == 2) fail($sformatf("output %0d glitched: moved twice in one window", k));
@@ -365,9 +372,9 @@ module quench_timer_tb;
 `endif
 
     // ---- reset test: every input unknown, rst_n low from 1 ns ----
-    // (gate-level: from T_RST0, checked T_RST later, before the first edge)
+    // (gate-level: checked T_RST later, before the first edge)
     rst_n = 1'bx; gate = 1'bx; holdoff = 4'bx; rcode = 2'bx; det = 1'bx;
-    #(T_RST0) rst_n = 1'b0;
+    #1 rst_n = 1'b0;
 `ifdef GATESIM
     #(T_RST);
 `else
