@@ -207,11 +207,16 @@ module quench_timer_tb;
   end
   always @(negedge `D_RST_N) #(T_RST) compare("after rst_n fell");
 
-  // Glitch-free: each output moves at most once within T_VALID of a rising
-  // edge or T_RST of rst_n's fall, and nowhere else; no X or Z once reset.
-  int nchg[3];
-  always @(posedge clk) nchg = '{0, 0, 0};
-  always @(negedge `D_RST_N) nchg = '{0, 0, 0};
+  // Glitch-free: each output moves at most once for each cause, a rising
+  // edge (within T_VALID) or rst_n's fall (within T_RST), and nowhere else;
+  // no X or Z once reset. rst_n falling while an edge's moves are still on
+  // their way may move an output twice (as in RTL: at the edge, then at
+  // the fall).
+  int nchg[3], allow = 1;
+  always @(posedge clk) begin nchg = '{0, 0, 0}; allow = 1; end
+  always @(negedge `D_RST_N)
+    if (t_pos >= 0.0 && $realtime - t_pos < T_VALID) allow = allow + 1;
+    else begin nchg = '{0, 0, 0}; allow = 1; end
   task automatic out_moved(input int k, input logic v);
     real since_edge, since_rst;
     since_edge = (t_pos >= 0.0) ? $realtime - t_pos : 1e9;
@@ -227,7 +232,7 @@ module quench_timer_tb;
     else
       fail($sformatf("output %0d changed %0.3f ns after a rising edge, outside its valid window", k, since_edge));
     nchg[k]++;
-    if (nchg[k] == 2) fail($sformatf("output %0d glitched: moved twice in one window", k));
+    if (nchg[k] == allow + 1) fail($sformatf("output %0d glitched: moved %0d times for %0d cause(s)", k, nchg[k], allow));
   endtask
   always @(rel) out_moved(0, rel);
   always @(rch) out_moved(1, rch);
