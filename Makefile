@@ -8,7 +8,7 @@ PYTHON   ?= python3
 CELLS := sense latch lshift qdrive rdrive decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists rtl layout extracted test event signoff logic flow plots crossings clean
+.PHONY: all deps netlists rtl layout extracted test event signoff logic flow plots crossings vex datasheet clean
 all: netlists rtl layout
 
 # Python packages the benches' measurement code, the tests and the plots use
@@ -105,6 +105,23 @@ crossings: deps extracted
 	$(PYTHON) benches/crossings/table.py docs/crossings.md \
 	  "make crossings, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)" \
 	  build/signoff/crossings && exit $$status
+
+# the excess-bias sweep (second review of the circuit, G6; outside CI): the
+# event bench over V_EX at every corner on the drawn top's extraction, then
+# docs/vex.md and docs/vex.png with the usable range (benches/vex/table.py).
+# Like crossings: the table is written when a row misses (a bias at which
+# the circuit fails is a result), then the target exits with signoff's
+# status; a run that crashed or printed no figure fails the table.
+VEX_VALUES := 1,2,3,4,4.5
+VEX_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+vex: deps extracted
+	status=0; \
+	signoff sim signoff/quench.toml event --corner $(VEX_CORNERS) --at vex=$(VEX_VALUES) \
+	  --samples 0 -j 2 --out build/signoff/vex || status=$$?; \
+	run="make vex, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)"; \
+	echo "$$run" >build/signoff/vex/run_name.txt; \
+	$(PYTHON) benches/vex/table.py docs/vex.md docs/vex.png "$$run" build/signoff/vex \
+	  --vex $(VEX_VALUES) --corners $(VEX_CORNERS) && exit $$status
 
 # PNGs in docs/ from the event run at tt (run `make event` first)
 plots: deps

@@ -1,0 +1,11 @@
+event: test case of benches/vex/table.py (written for the tests)
+.param vdd=1.62
+.param vq=4.75
+.param vex=1.0
+.include cells.spice
+.param vbd=20 vex=4
+Vcath cath_s 0 {vbd + vex}
+.end
+.param vdd=1.62
+.param vq=4.75
+.param vex=1.0

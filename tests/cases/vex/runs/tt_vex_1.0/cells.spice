@@ -1,0 +1,3 @@
+* The cells of bench event
+* quench_fe, extracted by the project
+* quench_fe
