@@ -146,3 +146,14 @@ def test_ok_zero_without_a_reason_fails(run):
         (run / "spec" / "values.csv").read_text().replace("function,tt vex=2.0,1.0", "function,tt vex=2.0,0.0"))
     with pytest.raises(SystemExit, match="no miss"):
         table.load(str(run), VEX, CORNERS)
+
+
+def test_no_usable_value_names_the_corner(run):
+    """At 1 V alone every corner fails: the text says so, with each corner's
+    own passing values."""
+    rows = table.locked_rows(LIMITS)
+    res = table.load(str(run), [1.0, 4.0], CORNERS)
+    good, text = table.usable(res, rows, table.judge(res, rows), [1.0, 4.0], CORNERS)
+    assert good == []
+    assert "ss_cold fails at every V_EX; at 4 V: ss_cold: device_stress" in text
+    assert "- tt: 4 V pass" in text and "- ss_cold: no swept value passes" in text

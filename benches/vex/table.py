@@ -226,17 +226,41 @@ def margin(results, rows, vex):
 
 
 def usable(results, rows, verdicts, vexes, corners):
-    """(list of usable V_EX, text of the range and what limits each end)."""
+    """(list of usable V_EX, text of the range, what limits each end, and
+    the values each corner passes on its own)."""
     good = [v for v in vexes if all(not verdicts[(c, v)] for c in corners)]
-    if not good:
-        return good, "none of the swept values: at every V_EX a corner fails (see the table)"
 
-    def why(v):
+    def why(v, only=None):
         items = []
         for c in corners:
-            for f in verdicts[(c, v)]:
-                items.append(f"{c}: {f}")
+            if only and c != only:
+                continue
+            fails = list(verdicts[(c, v)])
+            if fails and results[(c, v)]["misses"]:
+                fails.append("event.ok = 0 because " + "; ".join(results[(c, v)]["misses"]))
+            if fails:
+                items.append(f"{c}: " + "; ".join(fails))
         return "; ".join(items)
+
+    per_corner = []
+    for c in corners:
+        ok = [v for v in vexes if not verdicts[(c, v)]]
+        per_corner.append(f"- {c}: " + (", ".join(fmt_vex(v) for v in ok) + " V pass" if ok
+                                        else "no swept value passes"))
+    tail = "\n\nEach corner on its own (every locked limit at that corner):\n" + "\n".join(per_corner)
+    if not good:
+        first = {}
+        for v in vexes:
+            for c in corners:
+                if verdicts[(c, v)]:
+                    first.setdefault(c, []).append(v)
+        always = [c for c in corners if len(first.get(c, [])) == len(vexes)]
+        text = "None of the swept values: at every V_EX at least one corner fails."
+        if always:
+            top = max(vexes)
+            text += (" " + ", ".join(always) + " fail" + ("s" if len(always) == 1 else "")
+                     + f" at every V_EX; at {fmt_vex(top)} V: {why(top, always[0])}.")
+        return good, text + tail
 
     lo, hi = min(good), max(good)
     inside = [v for v in vexes if lo <= v <= hi]
@@ -261,7 +285,7 @@ def usable(results, rows, verdicts, vexes, corners):
     else:
         text += (f"\n- Upper end: the highest value swept ({fmt_vex(hi)} V); none higher was run. "
                  f"Closest to its limit there: {margin(results, rows, hi)}.")
-    return good, text
+    return good, text + tail
 
 
 def headroom(results, vex):
