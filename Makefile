@@ -123,6 +123,23 @@ vex: deps extracted
 	$(PYTHON) benches/vex/table.py docs/vex.md docs/vex.png "$$run" build/signoff/vex \
 	  --vex $(VEX_VALUES) --corners $(VEX_CORNERS) && exit $$status
 
+# docs/datasheet.md from the run folders (docs/datasheet.py): a whole
+# sign-off run's spec/ (SPEC_RUN, named by SPEC_RUN_NAME), the sweep of
+# make vex, and the drawn cells' sign-off reports (their areas). A missing
+# sweep or report is said in the datasheet; a garbled one fails.
+SPEC_RUN ?= build/signoff/quench
+SPEC_RUN_NAME ?= signoff run signoff/quench.toml in $(SPEC_RUN)
+VEX_RUN ?= build/signoff/vex
+REPORT_DIR ?= build/signoff
+REPORT_CELLS ?= quench_fe sense latch lshift qdrive rdrive decap
+REPORT_RUN_NAME ?= signoff run signoff/CELL.toml in $(REPORT_DIR)
+datasheet: deps
+	$(PYTHON) docs/datasheet.py docs/datasheet.md \
+	  --name "make datasheet, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)" \
+	  --spec-run $(SPEC_RUN) --spec-run-name "$(SPEC_RUN_NAME)" --vex-run $(VEX_RUN) \
+	  --report-run-name "$(REPORT_RUN_NAME)" \
+	  $(foreach c,$(REPORT_CELLS),$(if $(wildcard $(REPORT_DIR)/$(c)/report.json),--report $(REPORT_DIR)/$(c)/report.json))
+
 # PNGs in docs/ from the event run at tt (run `make event` first)
 plots: deps
 	$(PYTHON) docs/plot_event.py build/signoff/quench.sim.event/spec/event/tt docs/event_tt.png

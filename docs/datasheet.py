@@ -1,0 +1,559 @@
+#!/usr/bin/env python3
+"""Generator of docs/datasheet.md: every figure in the datasheet is read
+from a run, none is typed in.
+
+  python3 docs/datasheet.py OUT.md --name "make datasheet, DATE, commit C" \
+      --spec-run DIR --spec-run-name "R7: ..." [--vex-run DIR] \
+      [--report CELL_REPORT.json ...] [--root .]
+
+--spec-run is a sign-off run's out folder (spec/values.csv, spec/table.md,
+its bench folders spec/BENCH/CORNER/ and report.json); --vex-run the out
+folder of `make vex` (benches/vex/table.py reads it; run_name.txt names
+it); --report a drawn cell's sign-off report.json (its CELL.area_um2).
+The project's own files are read from --root: signoff/quench.limits.toml
+and signoff/quench.toml (rows and corners), spice/quench_fe.spice (pins),
+benches/ (the ramps and SPAD of the benches), docs/*.png (the curves).
+
+Where an input is missing the datasheet says so in plain words (no sweep:
+no usable range stated; no model: no linearity curve). A garbled input (a
+values.csv or table.md that cannot be read, a row of the configuration
+missing from the table, a report that is not JSON with figures) stops the
+generator with a non-zero exit before anything is written.
+"""
+import argparse
+import csv
+import json
+import os
+import re
+import sys
+import tomllib
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+
+
+class DatasheetError(SystemExit):
+    pass
+
+
+# ---------------------------------------------------------------- inputs
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as f:
+            return tomllib.load(f)
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise DatasheetError(f"datasheet: cannot read {path}: {e}")
+
+
+def config_rows(root):
+    """Rows of the sign-off configuration in its order: the locked table's,
+    then the project's own: [{name, figure, about, min, max, unit, stretch, samples, locked}]."""
+    locked = read_toml(os.path.join(root, "signoff", "quench.limits.toml"))
+    own = read_toml(os.path.join(root, "signoff", "quench.toml"))
+    rows = []
+    for src, is_locked in ((locked, True), (own, False)):
+        for r in src.get("spec", []):
+            rows.append(dict(r, locked=is_locked))
+    if not rows or not locked.get("corner"):
+        raise DatasheetError("datasheet: the configuration has no rows or no corners")
+    return rows, locked["corner"]
+
+
+def read_values(spec_run):
+    """{row: [(where, value, unit, netlist)]} of spec/values.csv."""
+    path = os.path.join(spec_run, "spec", "values.csv")
+    try:
+        f = open(path, newline="")
+    except OSError as e:
+        raise DatasheetError(f"datasheet: cannot read {path}: {e}")
+    with f:
+        rd = csv.DictReader(f)
+        need = {"row", "where", "value", "unit", "netlist"}
+        if rd.fieldnames is None or not need <= set(rd.fieldnames):
+            raise DatasheetError(f"datasheet: {path} lacks the columns {sorted(need)}")
+        out = {}
+        for n, r in enumerate(rd, 2):
+            try:
+                v = float(r["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"datasheet: {path}:{n}: unparsed value {r['value']!r}")
+            if r["netlist"] not in ("configured", "schematic", "layout"):
+                raise DatasheetError(f"datasheet: {path}:{n}: unknown netlist {r['netlist']!r}")
+            out.setdefault(r["row"], []).append((r["where"], v, r["unit"], r["netlist"]))
+    if not out:
+        raise DatasheetError(f"datasheet: {path} has no value")
+    return out
+
+
+TABLE_HEAD = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+
+
+def read_table(spec_run, rows):
+    """{row name: {limit, worst, unit, where, status}} from spec/table.md,
+    whose first column is a row's about text, or its name where it has none."""
+    path = os.path.join(spec_run, "spec", "table.md")
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as e:
+        raise DatasheetError(f"datasheet: cannot read {path}: {e}")
+    if not lines or lines[0].strip() != TABLE_HEAD:
+        raise DatasheetError(f"datasheet: {path} does not start with signoff's table header")
+    by_label = {}
+    for r in rows:
+        by_label.setdefault(r.get("about", r["name"]), []).append(r["name"])
+    out = {}
+    for n, line in enumerate(lines[2:], 3):
+        if not line.strip():
+            continue
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise DatasheetError(f"datasheet: {path}:{n}: {len(cells)} columns, not 8")
+        names = [x for x in by_label.get(cells[0], []) if x not in out]
+        if not names:
+            raise DatasheetError(f"datasheet: {path}:{n}: row {cells[0][:60]!r} is not in the configuration")
+        out[names[0]] = dict(zip(("limit", "worst", "unit", "where", "least", "greatest", "status"),
+                                 cells[1:]))
+    missing = [r["name"] for r in rows if r["name"] not in out]
+    if missing:
+        raise DatasheetError(f"datasheet: {path} lacks the rows {missing}")
+    return out
+
+
+def read_report(path):
+    """(cell, area_um2) of a drawn cell's sign-off report.json."""
+    try:
+        rep = json.load(open(path))
+    except (OSError, json.JSONDecodeError) as e:
+        raise DatasheetError(f"datasheet: cannot read {path}: {e}")
+    figs = rep.get("figures") if isinstance(rep, dict) else None
+    if not isinstance(figs, dict):
+        raise DatasheetError(f"datasheet: {path} has no figures")
+    areas = [(k[: -len(".area_um2")], v) for k, v in figs.items() if k.endswith(".area_um2")]
+    if len(areas) != 1 or not isinstance(areas[0][1], (int, float)):
+        raise DatasheetError(f"datasheet: {path}: not one CELL.area_um2 figure")
+    return areas[0][0], float(areas[0][1]), rep.get("verdict", "?")
+
+
+# the drawn cells whose areas the datasheet lists (architecture, "Blocks and ports")
+CELLS = ["quench_fe", "sense", "latch", "lshift", "qdrive", "rdrive", "decap"]
+
+FIG = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)$")
+
+
+def bench_figures(spec_run, bench, corner):
+    """Figures 'name = number' of one bench run (run.log and post.log), or
+    None where the run folder is absent."""
+    folder = os.path.join(spec_run, "spec", bench, corner)
+    if not os.path.isdir(folder):
+        return None
+    figs = {}
+    for name in ("run.log", "post.log"):
+        p = os.path.join(folder, name)
+        if os.path.exists(p):
+            for line in open(p, errors="replace"):
+                m = FIG.match(line.strip())
+                if m:
+                    figs[m.group(1)] = float(m.group(2))
+    return figs
+
+
+def pins(root):
+    """[(pin, text)] from spice/quench_fe.spice: the .subckt line's order and
+    the header's descriptions (a pin name, then its words after two spaces)."""
+    path = os.path.join(root, "spice", "quench_fe.spice")
+    try:
+        text = open(path).read()
+    except OSError as e:
+        raise DatasheetError(f"datasheet: cannot read {path}: {e}")
+    head, ports = [], None
+    for line in text.splitlines():
+        if line.lower().startswith(".subckt quench_fe"):
+            ports = line.split()[2:]
+            break
+        if line.startswith("*"):
+            head.append(line[1:])
+    if not ports:
+        raise DatasheetError(f"datasheet: {path} has no .subckt quench_fe")
+    desc = {}
+    for line in head:
+        parts = [p for p in re.split(r"\s{2,}", line.strip()) if p]
+        i = 0
+        while i + 1 < len(parts):
+            names = parts[i].split()
+            if names and all(n in ports for n in names):
+                for n in names:
+                    desc.setdefault(n, parts[i + 1])
+                i += 2
+            else:
+                i += 1
+    return [(p, desc.get(p)) for p in ports]
+
+
+def deck_param(path, name):
+    """A .param's text in a bench deck ('1000n'), or None."""
+    try:
+        text = open(path).read()
+    except OSError:
+        return None
+    m = None
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            mm = re.search(r"(?:^|\s)%s=(\S+)" % re.escape(name), line)
+            if mm:
+                m = mm.group(1)
+    return m
+
+
+def ramp(root, source):
+    """The ramp time of a supply in benches/frontend_env.sp ('15n'), from
+    its pwl(0 0 {t+1p} 0 {t+RAMP} {level})."""
+    path = os.path.join(root, "benches", "frontend_env.sp")
+    try:
+        text = open(path).read()
+    except OSError:
+        return None
+    m = re.search(r"^%s\s.*pwl\(0 0 \{\w+\+1p\} 0 \{\w+\+(\w+)\}" % re.escape(source), text, re.M)
+    return m.group(1) if m else None
+
+
+# ---------------------------------------------------------------- text
+
+def source_of(row, netlists, cfg_lib):
+    bench = row.get("figure", "").split(".", 1)[0]
+    if bench == "logic":
+        return "RTL, Icarus"
+    if bench == "flow":
+        return "routed netlist, stock OpenROAD flow"
+    if bench == "model":
+        return "model against the extracted top"
+    if not netlists:
+        return "-"
+    if netlists == {"schematic"}:
+        return "schematic"
+    if netlists <= {"configured", "layout"} and cfg_lib.get("layout") and cfg_lib.get("parasitics"):
+        return "extracted layout"
+    if netlists <= {"configured"}:
+        return "schematic"
+    return "mixed: " + ", ".join(sorted(netlists))
+
+
+def fnum(v):
+    return f"{v:.4g}"
+
+
+def row_value(values, name, corner="tt"):
+    for where, v, unit, _ in values.get(name, []):
+        if where == corner:
+            return v, unit
+    return None, ""
+
+
+def worst_text(values, table, name):
+    t = table[name]
+    if not values.get(name):
+        return "not measured"
+    return f"{t['worst']} {t['unit']}".strip() + f" ({t['where']})"
+
+
+def image(a, name, what, missing):
+    path = os.path.join(a.root, "docs", name)
+    if os.path.isfile(path):
+        rel = os.path.relpath(path, os.path.dirname(os.path.abspath(a.out)))
+        return [f"![{what}]({rel})", ""]
+    return [f"- {what}: {missing}.", ""]
+
+
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def spice_value(text, unit):
+    """'15n', 's' -> '15 ns'; '2k', 'Ohm' -> '2 kOhm'; '0' -> '0 s'; None ->
+    'not stated'."""
+    if text is None:
+        return "not stated"
+    m = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text.strip())
+    if not m:
+        return f"{text} (unparsed)"
+    num, pre = m.groups()
+    return f"{float(num):g} {pre}{unit}"
+
+
+def worst_over(xs, digits=3):
+    """xs: [(value or None, corner)] -> 'value (corner)' of the largest, and
+    the corners where it was not measured."""
+    have = [x for x in xs if x[0] is not None]
+    miss = [c for x, c in xs if x is None]
+    s = f"{max(have)[0]:.{digits}f} ({max(have)[1]})" if have else "-"
+    return s + (f"; not measured at {', '.join(miss)}" if miss else "")
+
+
+def build(a):
+    rows, corners = config_rows(a.root)
+    values = read_values(a.spec_run)
+    table = read_table(a.spec_run, rows)
+    own = read_toml(os.path.join(a.root, "signoff", "quench.toml"))
+    lib = own.get("library", {})
+    reports = [read_report(p) + (p,) for p in a.report]
+    verdict = "?"
+    rep_path = os.path.join(a.spec_run, "report.json")
+    if os.path.exists(rep_path):
+        try:
+            verdict = json.load(open(rep_path)).get("verdict", "?")
+        except (OSError, json.JSONDecodeError) as e:
+            raise DatasheetError(f"datasheet: cannot read {rep_path}: {e}")
+    run = a.spec_run_name
+
+    vdds = [c["vdd"] for c in corners]
+    vqs = [c["params"]["vq"] for c in corners]
+    temps = [c["temp"] for c in corners]
+    L = []
+    L += ["# ophis-quench: datasheet", "",
+          f"Generated by `docs/datasheet.py` ({a.name}); do not edit by hand. Figures",
+          f"are read from the sign-off run {run}"
+          + (", the excess-bias sweep of make vex" if a.vex_run else "")
+          + " and the drawn cells' sign-off reports; each says whether it comes from",
+          "the model, the schematic or an extracted layout.", ""]
+
+    # ---- what the IP is
+    hq, _ = row_value(values, "quench_time_headline")
+    en, _ = row_value(values, "energy")
+    L += ["## What the IP is", "",
+          "An active quenching front end for an external single-photon avalanche",
+          "diode (SPAD) in SKY130, anode side, for a time-resolved single-photon",
+          "sensor chip. A protected sense stage (a 5 V cascode with its gate on the",
+          "1.8 V rail, feeding a skewed threshold inverter) sees the anode rise, an",
+          "SR latch fires with no clock, and through 1.8-to-5 V level shifters and",
+          "tapered 5 V drivers a pfet pulls the anode to the quench supply VQ; after",
+          "the hold-off that a 200 MHz SystemVerilog timer counts, an nfet resets",
+          "the anode to ground, break-before-make. The sense devices never see the",
+          "anode swing, so the excess bias is not capped by the 1.8 V rail.", ""]
+    if hq is not None:
+        L.append(f"- Quench time at typical, 4 V excess bias: {fnum(hq)} ns "
+                 f"(extracted layout, run {run}); worst corner {worst_text(values, table, 'quench_time')}.")
+    else:
+        L.append("- Quench time at typical: not measured in the given run.")
+    if en is not None:
+        L.append(f"- Energy per event at typical: {fnum(en)} pJ (extracted layout, run {run}).")
+    L.append(f"- Sign-off verdict of run {run}: {verdict}"
+             + (" (a partial run: `--only` left checks out)" if verdict == "PARTIAL" else "") + ".")
+    L += ["", "Block diagram: see the README.", ""]
+
+    # ---- pins
+    L += ["## Pins and their levels", "",
+          "Operating range (the locked table's corners): VDD "
+          f"{min(vdds):g} to {max(vdds):g} V, VQ {min(vqs):g} to {max(vqs):g} V, "
+          f"{min(temps):g} to {max(temps):g} C.", "",
+          "| pin | what (spice/quench_fe.spice) | level |", "|---|---|---|"]
+    level = {
+        "ANODE": f"0 V armed; VQ while quenched (up to {max(vqs):g} V)",
+        "VDD": f"{min(vdds):g} to {max(vdds):g} V",
+        "VQ": f"{min(vqs):g} to {max(vqs):g} V",
+        "VSS": "0 V", "VSSQ": "0 V (its own pad)",
+        "DOUT": "output, 0 / VDD", "REL": "input, 0 / VDD", "RCH": "input, 0 / VDD",
+        "FORCE": "input, 0 / VDD",
+    }
+    for p, d in pins(a.root):
+        L.append(f"| {p} | {d or 'no description in the header'} | {level.get(p, 'not stated')} |")
+    L.append("")
+    th = [(c["name"], bench_figures(a.spec_run, "thresh", c["name"])) for c in corners]
+    th = [(c, f["vth_anode_v"]) for c, f in th if f and "vth_anode_v" in f]
+    if th:
+        L.append("Anode detection threshold (thresh bench, extracted sense, latch and lshift, run "
+                 f"{run}): " + ", ".join(f"{v:.3f} V ({c})" for c, v in th) + ".")
+    else:
+        L.append("Anode detection threshold: no thresh run in the given folder.")
+    L.append("")
+
+    # ---- sequence
+    L += ["## Sequence and timing", "",
+          "| state | quench switch | reset switch | REL | FORCE | ANODE | left by |",
+          "|---|---|---|---|---|---|---|",
+          "| OFF (rst_n low or gate low) | on | off | 1 | 1 | VQ | gate high: FORCE falls, one RESET |",
+          "| ARMED | off | off | 0 | 0 | 0 V | avalanche: the latch sets with no clock, DOUT rises |",
+          "| QUENCH/HOLD | on | off | 0 | 0 | VQ | hold-off code h: REL and RCH rise (h - 1) cycles after capture |",
+          "| RESET | off | on | 1 | 0 | to 0 V | reset code r: REL and RCH fall (r + 1) cycles later |",
+          ""]
+    for name, what in (("quench_time", "quench time (avalanche onset to anode within 0.3 V of VQ)"),
+                       ("reset_time", "reset time (REL's rise to anode below 0.25 V)"),
+                       ("holdoff_code1", "held time at hold-off code 1"),
+                       ("holdoff_code8", "held time at hold-off code 8"),
+                       ("holdoff_code15", "held time at hold-off code 15")):
+        v, u = row_value(values, name)
+        if v is None:
+            L.append(f"- {what}: not measured in the given run.")
+        else:
+            L.append(f"- {what}: {fnum(v)} {u} at tt, worst {worst_text(values, table, name)}; "
+                     f"{source_of(next(r for r in rows if r['name'] == name), {x[3] for x in values[name]}, lib)}, run {run}.")
+    L += ["", "Timing diagram: the event bench at tt (three photons: armed; during",
+          "RESET; armed), drawn from its waveforms by `docs/plot_event.py`:", ""]
+    L += image(a, "event_tt.png", "event bench at tt", "not drawn (make plots)")
+
+    # ---- power-up
+    tvq = ramp(a.root, "Vvq")
+    tvdd = ramp(a.root, "Vvdd")
+    L += ["## Power-up order and supply edges", "",
+          "Order: VQ first, then VDD, then the SPAD bias. While VQ is up and VDD is",
+          "not, the quench switch holds the anode at VQ; with VDD first an",
+          "avalanche cannot be quenched (VQ = 0).", ""]
+    for name, bench, what in (("modes_power_up_vq_first", "modes.sp", "VQ first"),
+                              ("modes_power_up_vdd_first", "modes_order.sp", "VDD first (the reverse order)")):
+        vals = values.get(name, [])
+        t_vq = deck_param(os.path.join(a.root, "benches", bench), "t_vq")
+        t_vdd = deck_param(os.path.join(a.root, "benches", bench), "t_vdd")
+        gap = (f" (benches/{bench}: VQ's ramp starts at {spice_value(t_vq, 's')}, VDD's at "
+               f"{spice_value(t_vdd, 's')})") if t_vq and t_vdd else ""
+        if vals:
+            ok = all(v == 1 for _, v, _, _ in vals)
+            L.append(f"- {what}{gap}: ok = {'1' if ok else '0'} at "
+                     + ", ".join(w for w, _, _, _ in vals)
+                     + f" ({source_of(next(r for r in rows if r['name'] == name), {x[3] for x in vals}, lib)}, run {run}).")
+        else:
+            L.append(f"- {what}: not run in the given run.")
+    L.append("")
+    if tvq:
+        L.append(f"Supply edges used by every bench (benches/frontend_env.sp): VQ ramps from 0 to "
+                 f"its corner value in {spice_value(tvq, 's')}"
+                 + (f", VDD in {spice_value(tvdd, 's')}" if tvdd else "") + ". "
+                 "No bench measured the slowest VQ edge the IP needs, nor the fastest it "
+                 f"stands: only the {spice_value(tvq, 's')} ramp is shown to work (the bench's note: a faster "
+                 "edge rings the bond wire against the decap past the 5 V devices' rating).")
+    else:
+        L.append("Supply edges: the benches' VQ ramp could not be read from benches/frontend_env.sp; "
+                 "no bench measured the slowest VQ edge.")
+    L.append("")
+
+    # ---- excess bias and SPAD
+    L += ["## Excess bias and SPAD", ""]
+    cj = deck_param(os.path.join(a.root, "benches", "spad.sp"), "cj")
+    rs = deck_param(os.path.join(a.root, "benches", "spad.sp"), "rs")
+    vbd = deck_param(os.path.join(a.root, "benches", "event.sp"), "vbd")
+    L.append(f"The benches' SPAD (benches/spad.sp): C_j = {spice_value(cj, 'F')}, R_s = "
+             f"{spice_value(rs, 'Ohm')}, V_BD = {spice_value(vbd, 'V')} (benches/event.sp).")
+    if a.vex_run:
+        vex_table = vex_module()
+        vexes, vcorners = vex_values(a.vex_run, [c["name"] for c in corners])
+        res = vex_table.load(a.vex_run, vexes, vcorners)
+        vrows = vex_table.locked_rows(os.path.join(a.root, "signoff", "quench.limits.toml"))
+        good, text = vex_table.usable(res, vrows, vex_table.judge(res, vrows), vexes, vcorners)
+        name_p = os.path.join(a.vex_run, "run_name.txt")
+        vname = open(name_p).read().strip() if os.path.exists(name_p) else "run not named"
+        kinds = " and ".join(sorted({r["netlist"] for r in res.values()}))
+        L += ["", f"Usable excess bias ({kinds}, {vname}; every corner gives event.ok = 1",
+              "and every locked limit holds): " + text, ""]
+        L += ["| V_EX (V) | worst quench_ns | worst charge_pc | corners with event.ok = 1 |",
+              "|---|---|---|---|"]
+        for v in vexes:
+            q = [(res[(c, v)]["figs"].get("quench_ns"), c) for c in vcorners]
+            ch = [(res[(c, v)]["figs"].get("charge_pc"), c) for c in vcorners]
+            okc = [c for c in vcorners if res[(c, v)]["figs"]["ok"] == 1]
+            L.append(f"| {v:g} | {worst_over(q)} | {worst_over(ch)} | {', '.join(okc) or 'none'} |")
+        L.append("")
+        L += image(a, "vex.png", "quench time and charge against V_EX", "not drawn (make vex)")
+    else:
+        L += ["", "Usable excess bias: not stated; the excess-bias sweep (make vex) was not given.", ""]
+    vals = values.get("modes_late_rearm", [])
+    cs = deck_param(os.path.join(a.root, "benches", "modes_spad.sp"), "cspad")
+    if vals:
+        L.append(f"A larger SPAD: the modes_spad bench ({spice_value(cs, 'F')} SPAD, reset code 0, three armed photons) "
+                 "gives ok = " + ", ".join(f"{v:g} ({w})" for w, v, _, _ in vals)
+                 + f" (extracted layout, run {run}); no larger SPAD was run.")
+    else:
+        L.append("A larger SPAD: the modes_spad bench is not in the given run.")
+    L.append("")
+
+    # ---- every row
+    L += ["## Results: every row", "",
+          f"From run {run}: spec/values.csv and spec/table.md. Worst over the corners",
+          "(or the mismatch samples); \"tt\" is the typical corner's value.", "",
+          "| row | limit | tt | worst (where) | source | status |", "|---|---|---|---|---|---|"]
+    for r in rows:
+        t = table[r["name"]]
+        v, u = row_value(values, r["name"])
+        tt = f"{fnum(v)} {u}".strip() if v is not None else "-"
+        kind = "" if r["locked"] else " (own row)"
+        L.append(f"| {r['name']}{kind} | {t['limit']} {r.get('unit', '')} | {tt} | "
+                 f"{worst_text(values, table, r['name'])} | "
+                 f"{source_of(r, {x[3] for x in values.get(r['name'], [])}, lib)} | {t['status']} |")
+    L.append("")
+
+    # ---- area
+    L += ["## Area", ""]
+    if reports:
+        L += ["| cell | area (um^2) | source | report verdict |", "|---|---|---|---|"]
+        for cellname, area, ver, path in reports:
+            L.append(f"| {cellname} | {area:.0f} | drawn layout, {a.report_run_name} | {ver} |")
+        given = {c for c, _, _, _ in reports}
+        L.append("")
+        L.append("The top's area holds its cells'. " + (
+            "No report given for: " + ", ".join(c for c in CELLS if c not in given) + "."
+            if any(c not in given for c in CELLS) else "Every cell's report given."))
+        if "quench_fe" not in given:
+            L.append("")
+            L.append("The top's report was not given: the IP's area is not stated.")
+    else:
+        L.append("No cell report given: the area is not stated.")
+    L.append("")
+
+    # ---- curves
+    L += ["## Curves", ""]
+    L += image(a, "quench_fe.png", "the drawn top quench_fe", "no picture of the drawn top (make layout)")
+    L += image(a, "linearity.png", "count-rate linearity (model)", "model not built: no linearity curve")
+    L += image(a, "jitter.png", "jitter histogram (model)", "model not built: no jitter histogram")
+    return "\n".join(L).rstrip() + "\n"
+
+
+def vex_module():
+    """benches/vex/table.py of this project (the sweep's reader and judge)."""
+    proj = os.path.dirname(HERE)
+    for p in (os.path.join(proj, "benches", "vex"), os.path.join(proj, "benches")):
+        if p not in sys.path:
+            sys.path.insert(0, p)
+    import table
+    return table
+
+
+def vex_values(vex_run, order):
+    """The V_EX values and corners a sweep ran, from its run folders' names;
+    corners in the configuration's order."""
+    base = os.path.join(vex_run, "spec", "event")
+    try:
+        names = sorted(os.listdir(base))
+    except OSError as e:
+        raise DatasheetError(f"datasheet: cannot read the sweep {base}: {e}")
+    vexes, corners = set(), []
+    for n in names:
+        m = re.fullmatch(r"(\w+?)_vex_([0-9.]+)", n)
+        if not m:
+            raise DatasheetError(f"datasheet: {base}/{n} is not a CORNER_vex_V run")
+        vexes.add(float(m.group(2)))
+        if m.group(1) not in corners:
+            corners.append(m.group(1))
+    if not vexes:
+        raise DatasheetError(f"datasheet: the sweep {base} has no run")
+    corners.sort(key=lambda c: (order.index(c) if c in order else len(order), c))
+    return sorted(vexes), corners
+
+
+def main(argv):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("out")
+    ap.add_argument("--name", required=True, help="how the datasheet was made: command, date, commit")
+    ap.add_argument("--spec-run", required=True)
+    ap.add_argument("--spec-run-name", required=True)
+    ap.add_argument("--vex-run")
+    ap.add_argument("--report", action="append", default=[])
+    ap.add_argument("--report-run-name", default="the drawn cell's sign-off",
+                    help="the runs that wrote the reports")
+    ap.add_argument("--root", default=os.path.dirname(HERE))
+    a = ap.parse_args(argv)
+    if a.vex_run and not os.path.isdir(a.vex_run):
+        print(f"datasheet: no sweep at {a.vex_run}: the usable excess bias is not stated")
+        a.vex_run = None
+    text = build(a)
+    with open(a.out, "w") as f:
+        f.write(text)
+    print(f"datasheet: wrote {a.out}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
