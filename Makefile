@@ -133,11 +133,13 @@ VEX_RUN ?= build/signoff/vex
 REPORT_DIR ?= build/signoff
 REPORT_CELLS ?= quench_fe sense latch lshift qdrive rdrive decap
 REPORT_RUN_NAME ?= signoff run signoff/CELL.toml in $(REPORT_DIR)
+# what each named run was, one --run-about "NAME: command, commit, date" each
+RUN_ABOUT ?=
 datasheet: deps
 	$(PYTHON) docs/datasheet.py docs/datasheet.md \
 	  --name "make datasheet, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)" \
 	  --spec-run $(SPEC_RUN) --spec-run-name "$(SPEC_RUN_NAME)" --vex-run $(VEX_RUN) \
-	  --report-run-name "$(REPORT_RUN_NAME)" \
+	  --report-run-name "$(REPORT_RUN_NAME)" $(RUN_ABOUT) \
 	  $(foreach c,$(REPORT_CELLS),$(if $(wildcard $(REPORT_DIR)/$(c)/report.json),--report $(REPORT_DIR)/$(c)/report.json))
 
 # PNGs in docs/ from the event run at tt (run `make event` first)

@@ -313,6 +313,8 @@ def build(a):
           + (", the excess-bias sweep of make vex" if a.vex_run else "")
           + " and the drawn cells' sign-off reports; each says whether it comes from",
           "the model, the schematic or an extracted layout.", ""]
+    if a.run_about:
+        L += ["Runs named here:"] + [f"- {x}" for x in a.run_about] + [""]
 
     # ---- what the IP is
     hq, _ = row_value(values, "quench_time_headline")
@@ -542,6 +544,8 @@ def main(argv):
     ap.add_argument("--spec-run-name", required=True)
     ap.add_argument("--vex-run")
     ap.add_argument("--report", action="append", default=[])
+    ap.add_argument("--run-about", action="append", default=[],
+                    help="what a named run was: 'R7: signoff run ... at commit ...'")
     ap.add_argument("--report-run-name", default="the drawn cell's sign-off",
                     help="the runs that wrote the reports")
     ap.add_argument("--root", default=os.path.dirname(HERE))

@@ -162,3 +162,8 @@ def test_nothing_written_on_error(tree):
     with pytest.raises(SystemExit):
         gen(tree)
     assert not out.exists()
+
+
+def test_runs_named_once(tree):
+    text = gen(tree, extra=["--run-about", "RT: signoff run x, commit abc, 2026-01-01"])
+    assert "Runs named here:\n- RT: signoff run x, commit abc, 2026-01-01" in text
