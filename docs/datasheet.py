@@ -505,13 +505,17 @@ def build(a):
 
 
 def vex_module():
-    """benches/vex/table.py of this project (the sweep's reader and judge)."""
-    proj = os.path.dirname(HERE)
-    for p in (os.path.join(proj, "benches", "vex"), os.path.join(proj, "benches")):
-        if p not in sys.path:
-            sys.path.insert(0, p)
-    import table
-    return table
+    """benches/vex/table.py of this project (the sweep's reader and judge),
+    loaded by path under its own name (benches/crossings has a table.py too)."""
+    import importlib.util
+    if "vex_table" in sys.modules:
+        return sys.modules["vex_table"]
+    path = os.path.join(os.path.dirname(HERE), "benches", "vex", "table.py")
+    spec = importlib.util.spec_from_file_location("vex_table", path)
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules["vex_table"] = mod
+    spec.loader.exec_module(mod)
+    return mod
 
 
 def vex_values(vex_run, order):

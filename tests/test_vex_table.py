@@ -8,8 +8,11 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches", "vex"))
-import table  # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "docs"))
+import datasheet  # noqa: E402
+
+# loaded by path under its own name: benches/crossings has a table.py too
+table = datasheet.vex_module()
 
 CASES = os.path.join(ROOT, "tests", "cases", "vex")
 LIMITS = os.path.join(ROOT, "signoff", "quench.limits.toml")
