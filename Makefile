@@ -8,7 +8,7 @@ PYTHON   ?= python3
 CELLS := sense latch lshift qdrive rdrive decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists rtl layout extracted test event signoff logic flow gatesim plots crossings clean
+.PHONY: all deps netlists rtl layout extracted test event signoff logic flow gatesim plots crossings vex datasheet clean
 all: netlists rtl layout
 
 # Python packages the benches' measurement code, the tests and the plots use
@@ -110,6 +110,42 @@ crossings: deps extracted
 	$(PYTHON) benches/crossings/table.py docs/crossings.md \
 	  "make crossings, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)" \
 	  build/signoff/crossings && exit $$status
+
+# the excess-bias sweep (second review of the circuit, G6; outside CI): the
+# event bench over V_EX at every corner on the drawn top's extraction, then
+# docs/vex.md and docs/vex.png with the usable range (benches/vex/table.py).
+# Like crossings: the table is written when a row misses (a bias at which
+# the circuit fails is a result), then the target exits with signoff's
+# status; a run that crashed or printed no figure fails the table.
+VEX_VALUES := 1,2,3,4,4.5
+VEX_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+vex: deps extracted
+	status=0; \
+	signoff sim signoff/quench.toml event --corner $(VEX_CORNERS) --at vex=$(VEX_VALUES) \
+	  --samples 0 -j 2 --out build/signoff/vex || status=$$?; \
+	run="make vex, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)"; \
+	echo "$$run" >build/signoff/vex/run_name.txt; \
+	$(PYTHON) benches/vex/table.py docs/vex.md docs/vex.png "$$run" build/signoff/vex \
+	  --vex $(VEX_VALUES) --corners $(VEX_CORNERS) && exit $$status
+
+# docs/datasheet.md from the run folders (docs/datasheet.py): a whole
+# sign-off run's spec/ (SPEC_RUN, named by SPEC_RUN_NAME), the sweep of
+# make vex, and the drawn cells' sign-off reports (their areas). A missing
+# sweep or report is said in the datasheet; a garbled one fails.
+SPEC_RUN ?= build/signoff/quench
+SPEC_RUN_NAME ?= signoff run signoff/quench.toml in $(SPEC_RUN)
+VEX_RUN ?= build/signoff/vex
+REPORT_DIR ?= build/signoff
+REPORT_CELLS ?= quench_fe sense latch lshift qdrive rdrive decap
+REPORT_RUN_NAME ?= signoff run signoff/CELL.toml in $(REPORT_DIR)
+# what each named run was, one --run-about "NAME: command, commit, date" each
+RUN_ABOUT ?=
+datasheet: deps
+	$(PYTHON) docs/datasheet.py docs/datasheet.md \
+	  --name "make datasheet, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)" \
+	  --spec-run $(SPEC_RUN) --spec-run-name "$(SPEC_RUN_NAME)" --vex-run $(VEX_RUN) \
+	  --report-run-name "$(REPORT_RUN_NAME)" $(RUN_ABOUT) \
+	  $(foreach c,$(REPORT_CELLS),$(if $(wildcard $(REPORT_DIR)/$(c)/report.json),--report $(REPORT_DIR)/$(c)/report.json))
 
 # PNGs in docs/ from the event run at tt (run `make event` first)
 plots: deps
