@@ -26,6 +26,7 @@ def tree(tmp_path):
     signoff lay them."""
     root = tmp_path / "root"
     shutil.copytree(os.path.join(CASE, "root"), root)
+    (root / "docs").mkdir(exist_ok=True)    # git keeps no empty folder
     run = tmp_path / "run"
     (run / "spec").mkdir(parents=True)
     for name in ("values.csv", "table.md"):
