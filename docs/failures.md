@@ -360,3 +360,29 @@ Figures are from the block's own bench (named) unless another run is named.
   pull-up (MP4 W 1.68 -> 3) gave 0.189 V; an nfet wider than 2 um does not
   fit the latch's row. Open (signoff/pending: crossing_power_up_silent); no
   count at any corner in event or the modes benches.
+
+### The timer's gate-level run (issue "The model, the rest of the logic and the datasheet")
+- **The SDF carried zero reset-to-output delays:** OpenSTA leaves the flops'
+  asynchronous set/reset arcs out of timing by default. Fix:
+  `sta_preset_clear_arcs_enabled` on for the SDF only (0.48-0.82 ns at ss).
+- **The kit's whole cell library does not elaborate in Icarus** (one cell's
+  timing view names a pin it does not have). Fix: the bench elaborated from
+  its top (`-s quench_timer_tb`).
+- **The gate-level bench's first reset window (2.4 ns) was too tight**
+  (2.235 ns measured, 2.326 ns on another placement). Fix: the constraint's
+  3.9 ns valid time, the clock started one period later.
+- **A false glitch at one seed:** rst_n fell 0.89 ns after an edge whose
+  output changes were still on their way. Fix: one change per cause.
+- **The hold-off rows hold only with an ideal timer.** The routed timer adds
+  about 2.2 ns from DOUT to REL at ss; the holdoff bench with that delay
+  gives 10.43, 45.44, 80.44 ns at ss_cold (limits 10, 45, 80). Open
+  (signoff/pending: holdoff_timer_delay).
+
+### Excess-bias sweep (`make vex`)
+- **No swept V_EX passes at every corner:** photon 2's DOUT comes more than
+  1 ns after GR falls at ss_cold at every V_EX, and at tt and ss_hot at 2
+  and 3 V (a lower V_EX recharges the anode more slowly, so detection is
+  later); at 1 V photons 1 and 3 are not quenched within 4 ns at tt and
+  ss_hot. The cause is the open ss_cold miss's; nothing was changed.
+- **The vex table's module shadowed the crossings' table** (both named
+  `table`) when pytest ran the whole suite. Fix: loaded by path.
