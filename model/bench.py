@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+"""The `model` command bench (architecture, "Benches"): block runs of the
+drawn top at the corner fit the model's parameters; one photon from the
+armed state on the transistors is the reference; the model's own event
+(model/equations.py) is compared with it.
+
+Run by signoff once per corner (`signoff help spec`, "Scripts"): it starts
+in the project's root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_VQ set, writes its decks into
+SIGNOFF_DIR (from model/decks/), runs ngspice on each (one thread), and
+prints `name = number` lines. Also writes SIGNOFF_DIR/model_fit.json (the
+fitted parameters and the figures), which `make linearity` and
+`make jitter` read. A failed simulation, measure or fit exits non-zero and
+prints no figure.
+
+Decks: trip.sp (DC: V_trip), qsw.sp (DC: QSW's I-V, the extracted device
+copied), blocks.sp (transient: C_a, delays, gate edge, reset time, R_on),
+photon.sp (transient: photon 1 with the SPAD bench model).
+"""
+import json
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+from measure import deck as deckmod, event as eventmod, raw  # noqa: E402
+from model import equations as eq, fit, spice  # noqa: E402
+
+DECKS = os.path.join(ROOT, "model", "decks")
+# times of the block deck (model/decks/blocks.sp), seconds
+PROBE_ON, PROBE_OFF, RELEASE, HELD_FROM, HELD_TO = 40e-9, 46e-9, 49e-9, 56.0e-9, 56.9e-9
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise fit.FitError(f"{name} is not set: run under signoff (signoff sim ... model)")
+    return v
+
+
+def bench_constants():
+    """The SPAD bench model's parameters (benches/spad.sp) and the event
+    bench's excess bias (benches/event.sp), read from those files."""
+    spad = spice.subckt_params(open(os.path.join(ROOT, "benches", "spad.sp")).read(), "spad")
+    ev = open(os.path.join(ROOT, "benches", "event.sp")).read()
+    return {"c_j_f": spad["cj"], "r_s_ohm": spad["rs"], "v_bd_v": spad["vbd"],
+            "i_latch_a": spad["ilatch"], "v_ex_v": deckmod.param(ev, "vex")}
+
+
+def write_decks(folder, fields):
+    for name in ("trip", "qsw", "blocks", "photon"):
+        text = open(os.path.join(DECKS, name + ".sp")).read()
+        for key, val in fields.items():
+            text = text.replace(key, val)
+        if re.search(r"@[A-Z]+@", text):
+            raise fit.FitError(f"{name}.sp: a field is left unfilled")
+        with open(os.path.join(folder, name + ".sp"), "w") as f:
+            f.write(text)
+    # ngspice reads .spiceinit from the folder it runs in
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+
+
+def fit_parameters(folder, k, vdd, vq):
+    """Every model parameter from the block runs' raw files in folder."""
+    p = dict(k)
+    p["vq_v"], p["vdd_v"] = vq, vdd
+    p["v_tp_v"] = eventmod.VTP_QSW
+    d = raw.read_raw(os.path.join(folder, "trip.raw"))
+    p["v_trip_v"] = fit.trip_v(raw.node(d, "anode"), raw.node(d, "xdut.detb"), vdd)
+
+    d = raw.read_raw(os.path.join(folder, "qsw.raw"))
+    v_sd, v_sg, i = fit.switch_table(raw.node(d, "qd"), raw.node(d, "qg"),
+                                     raw.current(d, "vqd"), vq)
+    p["switch"] = eq.SwitchIV(v_sd, v_sg, i)
+
+    b = raw.read_raw(os.path.join(folder, "blocks.raw"))
+    t = b["time"]
+    an, anode = raw.node(b, "an"), raw.node(b, "anode")
+    v_sg_w = raw.node(b, "vqp") - raw.node(b, "xdut.gq")
+    t_on_abs = fit._first(fit.crossings(t, v_sg_w, p["v_tp_v"], "rise"), PROBE_ON, PROBE_OFF,
+                          "QSW onset")
+    # the passive rise: from the probe's step to 0.1 ns before QSW conducts
+    tau = fit.passive_tau_s(t, an, PROBE_ON + 25e-12, p["v_ex_v"], t_on_abs - 0.1e-9)
+    p["tau_s"] = tau
+    p["c_a_f"] = tau / p["r_s_ohm"]
+    (p["t_trip_probe_s"], p["t_dout_delay_s"], p["t_loop_s"],
+     p["t_edge_s"]) = fit.delays_s(t, anode, raw.node(b, "dout"), v_sg_w, PROBE_ON + 25e-12,
+                                   p["v_trip_v"], vdd, vq, p["v_tp_v"], PROBE_OFF)
+    p["t_reset_s"] = fit.reset_s(t, raw.node(b, "rel"), anode, RELEASE, vdd,
+                                 eventmod.RESET_LEVEL, HELD_FROM)
+    p["r_on_ohm"] = fit.held_on_resistance_ohm(t, an, anode, raw.node(b, "vx"), p["r_s_ohm"],
+                                               HELD_FROM, HELD_TO)
+    return p
+
+
+def reference(folder, k, vq):
+    """Photon 1 on the transistors: (charge C, quench time s from onset)."""
+    d = raw.read_raw(os.path.join(folder, "photon.raw"))
+    t, iav = d["time"], raw.current(d, "v.xspad.vav")
+    t0 = fit.onset_s(t, iav, k["i_latch_a"])
+    q = fit.avalanche_charge_c(t, iav, t0, t[-1])
+    tq = fit._first(fit.crossings(t, raw.node(d, "anode"), vq - eventmod.QUENCH_BAND, "rise"),
+                    t0, what="anode within 0.3 V of VQ")
+    return q, tq - t0
+
+
+def figures(p, q_spice, tq_spice):
+    ev = eq.event(p)
+    if ev["quench_s"] is None:
+        raise fit.FitError("the model's anode never comes within 0.3 V of VQ")
+    q_model = ev["charge_c"]
+    t_dout = ev["t_det_s"] + p["t_dout_delay_s"]
+    fig = {
+        "charge_err_pct": abs(q_model - q_spice) / q_spice * 100.0,
+        "model_charge_pc": q_model * 1e12,
+        "spice_charge_pc": q_spice * 1e12,
+        "quench_ns": ev["quench_s"] * 1e9,
+        "spice_quench_ns": tq_spice * 1e9,
+        "det_ns": ev["t_det_s"] * 1e9,
+        "loop_ns": ev["t_on_s"] * 1e9,
+        "dout_ns": t_dout * 1e9,
+        "ca_pf": p["c_a_f"] * 1e12,
+        "tau_ns": p["tau_s"] * 1e9,
+        "vtrip_v": p["v_trip_v"],
+        "loop_delay_ns": p["t_loop_s"] * 1e9,
+        "gate_edge_ns": p["t_edge_s"] * 1e9,
+        "reset_ns": p["t_reset_s"] * 1e9,
+        "ron_ohm": p["r_on_ohm"],
+        "qsw_ron_ohm": p["switch"].on_resistance_ohm(),
+        "held_ma": eq.held_current_a(p["v_ex_v"], p["r_s_ohm"], p["r_on_ohm"]) * 1e3,
+        "slope_v_per_ns": eq.passive_slope_v_per_s(p["v_trip_v"], p["v_ex_v"], p["tau_s"]) * 1e-9,
+    }
+    # dead time at the event bench's codes (hold-off 2, reset 0), and at
+    # hold-off codes 1, 8, 15 with reset code 0
+    for name, h in (("dead_ns", 2), ("dead_h1_ns", 1), ("dead_h8_ns", 8), ("dead_h15_ns", 15)):
+        fig[name] = eq.dead_time_s(t_dout, eq.holdoff_s(h), eq.reset_window_s(0, p["t_reset_s"])) * 1e9
+    fig["max_count_mcps"] = 1e3 / fig["dead_h1_ns"]
+    return fig, ev
+
+
+def main():
+    try:
+        folder = env("SIGNOFF_DIR")
+        header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+        corner = env("SIGNOFF_CORNER")
+        vdd, vq = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_VQ"))
+        k = bench_constants()
+        nodes, model, params = spice.device_line(open(netlist).read(), "XQSW")
+        if "pfet_g5v0d10v5" not in model:
+            raise fit.FitError(f"XQSW is a {model}, not the 5 V pfet")
+        fields = {"@HEADER@": header, "@NETLIST@": netlist,
+                  "@ENV@": os.path.join(DECKS, "env.sp"),
+                  "@SPAD@": os.path.join(ROOT, "benches", "spad.sp"),
+                  "@VEX@": repr(k["v_ex_v"]), "@RS@": repr(k["r_s_ohm"]),
+                  "@CJ@": repr(k["c_j_f"]), "@VBD@": repr(k["v_bd_v"]),
+                  "@VQ@": repr(vq), "@VDD@": repr(vdd),
+                  "@QSW@": f"XQSWC qd qg qs qs {model} {params}"}
+        write_decks(folder, fields)
+        for name in ("trip", "qsw", "blocks", "photon"):
+            spice.run_ngspice(os.path.join(folder, name + ".sp"), folder)
+        p = fit_parameters(folder, k, vdd, vq)
+        q_spice, tq_spice = reference(folder, k, vq)
+        fig, ev = figures(p, q_spice, tq_spice)
+    except (fit.FitError, spice.SpiceError, raw.RawError, deckmod.DeckError,
+            ValueError, OSError, KeyError) as e:
+        print(f"model bench failed: {e}", file=sys.stderr)
+        sys.exit(1)
+    sw = p.pop("switch")
+    out = {"corner": corner, "params": p, "figures": fig,
+           "switch": {"v_sd_v": sw.v_sd.tolist(), "v_sg_v": sw.v_sg.tolist(), "i_a": sw.i.tolist()},
+           "model_wave": {"t_s": ev["t_s"][::10].tolist(), "v_a_v": ev["v_a_v"][::10].tolist()}}
+    with open(os.path.join(folder, "model_fit.json"), "w") as f:
+        json.dump(out, f, indent=1)
+    for key, val in fig.items():
+        print(f"{key} = {val:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,118 @@
+"""The model's parameters from the block runs of the drawn top (model/decks):
+each function reads waveforms already taken from a raw file and returns
+one parameter, or raises FitError when its input lacks what it needs (a
+missing edge, a window with no samples, a garbled table): a fit never
+falls back on a default.
+"""
+import numpy as np
+
+from measure.wave import crossings, first_after, integral, window
+
+
+class FitError(Exception):
+    pass
+
+
+def _first(times, t0, t1=np.inf, what="edge"):
+    x = first_after(list(times), t0, t1)
+    if x is None:
+        raise FitError(f"no {what} between {t0 * 1e9:.3g} and {t1 * 1e9:.3g} ns")
+    return x
+
+
+def passive_tau_s(t, v_an, t0_s, v_ex_v, t1_s):
+    """Time constant R_s C_a of the passive rise V = V_EX (1 - exp(-(t - t0)/tau)),
+    fitted by least squares of -ln(1 - V / V_EX) = (t - t0) / tau over
+    (t0, t1) where V lies between 2 % and 90 % of V_EX. Fewer than 10 such
+    samples, or a rise that is not exponential, raise FitError."""
+    t = np.asarray(t, float)
+    v = np.asarray(v_an, float)
+    sel = (t > t0_s) & (t < t1_s) & (v > 0.02 * v_ex_v) & (v < 0.9 * v_ex_v)
+    if np.count_nonzero(sel) < 10:
+        raise FitError(f"passive rise: {np.count_nonzero(sel)} samples in the window")
+    x = t[sel] - t0_s
+    y = -np.log(1.0 - v[sel] / v_ex_v)
+    slope, icpt = np.polyfit(x, y, 1)
+    if slope <= 0:
+        raise FitError("passive rise: the anode does not rise")
+    resid = y - (slope * x + icpt)
+    if np.max(np.abs(resid)) > 0.05 * np.max(y):
+        raise FitError("passive rise: not an exponential approach to V_EX")
+    return 1.0 / slope
+
+
+def trip_v(v_anode, v_detb, vdd_v):
+    """Detection threshold: the anode voltage of a DC sweep where DETB
+    first falls through VDD/2."""
+    x = crossings(v_anode, v_detb, vdd_v / 2, "fall")
+    if not len(x):
+        raise FitError("DC sweep: DETB never falls through VDD/2")
+    return float(x[0])
+
+
+def delays_s(t, v_anode, v_dout, v_sg, t0_s, v_trip_v, vdd_v, vq_v, v_tp_v, t1_s):
+    """From the passive probe starting at t0: the anode crosses V_trip at
+    t_trip; returns (t_trip - t0, DOUT delay t_trip -> DOUT at VDD/2, loop
+    delay t_trip -> QSW conducting (V_SG = |V_tp|), gate edge: the time V_SG
+    would take from |V_tp| to VQ at the rate it rises from |V_tp| to 0.9 VQ)."""
+    t_trip = _first(crossings(t, v_anode, v_trip_v, "rise"), t0_s, t1_s, "anode at V_trip")
+    t_dout = _first(crossings(t, v_dout, vdd_v / 2, "rise"), t_trip, t1_s, "DOUT rise")
+    t_on = _first(crossings(t, v_sg, v_tp_v, "rise"), t_trip, t1_s, "QSW onset")
+    t_90 = _first(crossings(t, v_sg, 0.9 * vq_v, "rise"), t_on, t1_s, "QSW's gate at 0.9 VQ")
+    edge = (t_90 - t_on) * (vq_v - v_tp_v) / (0.9 * vq_v - v_tp_v)
+    return t_trip - t0_s, t_dout - t_trip, t_on - t_trip, edge
+
+
+def reset_s(t, v_rel, v_anode, t0_s, vdd_v, level_v, t1_s):
+    """Reset time: REL rising through VDD/2 (release) after t0 -> the anode
+    below level_v."""
+    t_rel = _first(crossings(t, v_rel, vdd_v / 2, "rise"), t0_s, t1_s, "release (REL rise)")
+    t_low = _first(crossings(t, v_anode, level_v, "fall"), t_rel, t1_s, "anode reset")
+    return t_low - t_rel
+
+
+def held_on_resistance_ohm(t, v_an, v_anode, v_x, r_s_ohm, t0_s, t1_s):
+    """RSW's on-resistance at the held avalanche's current: the mean of
+    V(anode) / I over (t0, t1), I = (V_x - V(an)) / R_s the probe's current.
+    An anode not held (I below 0.1 mA) raises FitError."""
+    va = window(t, v_anode, t0_s, t1_s)
+    i = (window(t, v_x, t0_s, t1_s) - window(t, v_an, t0_s, t1_s)) / r_s_ohm
+    if np.min(i) < 1e-4:
+        raise FitError("held avalanche: the probe's current is below 0.1 mA")
+    if np.ptp(va) > 0.05 * np.mean(va) + 1e-3:
+        raise FitError("held avalanche: the anode is not settled")
+    return float(np.mean(va / i))
+
+
+def switch_table(v_d, v_g, i_d, vq_v):
+    """QSW's DC sweep (drain inner, gate outer) as a grid: returns
+    (V_SD ascending, V_SG ascending, I[V_SD, V_SG]). A sweep whose length
+    is not a full grid raises FitError."""
+    v_d = np.asarray(v_d, float)
+    v_g = np.asarray(v_g, float)
+    i_d = np.asarray(i_d, float)
+    starts = np.nonzero(np.diff(v_d) < 0)[0] + 1
+    n_in = starts[0] if starts.size else v_d.size
+    if n_in < 2 or v_d.size % n_in:
+        raise FitError(f"I-V sweep of {v_d.size} points is no grid of {n_in}")
+    n_out = v_d.size // n_in
+    vd = v_d.reshape(n_out, n_in)
+    vg = v_g.reshape(n_out, n_in)
+    if not (np.allclose(vd, vd[0]) and np.allclose(vg, vg[:, :1])):
+        raise FitError("I-V sweep is not a regular grid")
+    i = i_d.reshape(n_out, n_in).T                 # [drain, gate]
+    v_sd = vq_v - vd[0]
+    v_sg = vq_v - vg[:, 0]
+    a, b = np.argsort(v_sd), np.argsort(v_sg)
+    return v_sd[a], v_sg[b], i[np.ix_(a, b)]
+
+
+def avalanche_charge_c(t, i_av, onset_s, t1_s):
+    """Charge of one avalanche: the branch current's integral from 0.2 ns
+    before onset to t1 (as the event bench measures it)."""
+    return integral(t, i_av, max(onset_s - 0.2e-9, t[0]), t1_s)
+
+
+def onset_s(t, i_av, i_latch_a, t0_s=0.0):
+    """Avalanche onset: the branch current rising through I_latch."""
+    return _first(crossings(t, i_av, i_latch_a, "rise"), t0_s, what="avalanche onset")
