@@ -8,7 +8,7 @@ PYTHON   ?= python3
 CELLS := sense latch lshift qdrive rdrive decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists rtl layout extracted test event signoff logic flow plots crossings clean
+.PHONY: all deps netlists rtl layout extracted test event signoff logic flow plots crossings linearity jitter clean
 all: netlists rtl layout
 
 # Python packages the benches' measurement code, the tests and the plots use
@@ -109,6 +109,24 @@ crossings: deps extracted
 # PNGs in docs/ from the event run at tt (run `make event` first)
 plots: deps
 	$(PYTHON) docs/plot_event.py build/signoff/quench.sim.event/spec/event/tt docs/event_tt.png
+
+# the model's records (outside CI): the model bench at tt fits the model's
+# parameters on the drawn top's extraction (model/bench.py, its fit in
+# model_fit.json); linearity draws counts against Poisson arrival rate at
+# hold-off codes 1, 8, 15 (formula and seeded Monte Carlo), jitter the
+# detection-time histogram from the jitter bench's .noise estimate and the
+# fitted anode slope. Each writes a PNG and a table in docs/ naming its run.
+MODEL_TT := build/signoff/model_tt
+MODEL_FIT := $(MODEL_TT)/spec/model/tt/model_fit.json
+JITTER_TT := build/signoff/jitter_tt
+linearity: deps extracted
+	signoff sim signoff/quench.toml model --corner tt --samples 0 --out $(MODEL_TT)
+	$(PYTHON) model/linearity.py $(MODEL_FIT) docs/linearity.png docs/linearity.md
+
+jitter: deps extracted
+	signoff sim signoff/quench.toml model --corner tt --samples 0 --out $(MODEL_TT)
+	signoff sim signoff/quench.toml jitter --corner tt --samples 0 --out $(JITTER_TT)
+	$(PYTHON) model/jitter.py $(MODEL_FIT) $(JITTER_TT)/spec/values.csv docs/jitter.png docs/jitter.md
 
 clean:
 	rm -rf build

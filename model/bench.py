@@ -17,6 +17,7 @@ Decks: trip.sp (DC: V_trip), qsw.sp (DC: QSW's I-V, the extracted device
 copied), blocks.sp (transient: C_a, delays, gate edge, reset time, R_on),
 photon.sp (transient: photon 1 with the SPAD bench model).
 """
+import datetime
 import json
 import os
 import re
@@ -27,7 +28,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from measure import deck as deckmod, event as eventmod, raw  # noqa: E402
-from model import equations as eq, fit, spice  # noqa: E402
+from model import equations as eq, fit, runinfo, spice  # noqa: E402
 
 DECKS = os.path.join(ROOT, "model", "decks")
 # times of the block deck (model/decks/blocks.sp), seconds
@@ -170,7 +171,8 @@ def main():
         print(f"model bench failed: {e}", file=sys.stderr)
         sys.exit(1)
     sw = p.pop("switch")
-    out = {"corner": corner, "params": p, "figures": fig,
+    day = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+    out = {"corner": corner, "run": {"date": day, "commit": runinfo.commit(ROOT)}, "params": p, "figures": fig,
            "switch": {"v_sd_v": sw.v_sd.tolist(), "v_sg_v": sw.v_sg.tolist(), "i_a": sw.i.tolist()},
            "model_wave": {"t_s": ev["t_s"][::10].tolist(), "v_a_v": ev["v_a_v"][::10].tolist()}}
     with open(os.path.join(folder, "model_fit.json"), "w") as f:
