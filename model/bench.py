@@ -116,7 +116,7 @@ def figures(p, q_spice, tq_spice):
     q_model = ev["charge_c"]
     t_dout = ev["t_det_s"] + p["t_dout_delay_s"]
     fig = {
-        "charge_err_pct": abs(q_model - q_spice) / q_spice * 100.0,
+        "charge_err_pct": eq.charge_error_pct(q_model, q_spice),
         "model_charge_pc": q_model * 1e12,
         "spice_charge_pc": q_spice * 1e12,
         "quench_ns": ev["quench_s"] * 1e9,

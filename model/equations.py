@@ -27,7 +27,6 @@ Jitter (an estimate from .noise): sigma_t = sigma_v / (dV_a/dt at V_trip).
 """
 import numpy as np
 from scipy.integrate import solve_ivp
-from scipy.interpolate import RegularGridInterpolator
 
 QUENCH_BAND_V = 0.3     # quenched: anode within 0.3 V of VQ (specification)
 CLOCK_PERIOD_S = 5e-9   # the timer's 200 MHz clock
@@ -72,7 +71,7 @@ def held_charge_c(v_ex_v, r_s_ohm, r_on_ohm, t_rest_s):
 
 class SwitchIV:
     """QSW's drain current I(V_SD, V_SG) from a DC sweep (table on a grid),
-    linearly interpolated; zero at V_SD <= 0 (the switch only sources into
+    bilinearly interpolated; zero at V_SD <= 0 (the switch only sources into
     the anode while the anode is below VQ)."""
 
     def __init__(self, v_sd_v, v_sg_v, i_a):
@@ -85,14 +84,20 @@ class SwitchIV:
         if np.any(np.diff(v_sd_v) <= 0) or np.any(np.diff(v_sg_v) <= 0):
             raise ValueError("the I-V grid must rise along both axes")
         self.v_sd, self.v_sg, self.i = v_sd_v, v_sg_v, i_a
-        self._f = RegularGridInterpolator((v_sd_v, v_sg_v), i_a, bounds_error=False,
-                                          fill_value=None)
 
     def current_a(self, v_sd_v, v_sg_v):
-        v_sd = np.clip(v_sd_v, self.v_sd[0], self.v_sd[-1])
-        v_sg = np.clip(v_sg_v, self.v_sg[0], self.v_sg[-1])
-        i = float(self._f([[v_sd, v_sg]])[0])
-        return i if v_sd_v > 0 else 0.0
+        """Bilinear in the table, held at its edges; 0 at V_SD <= 0."""
+        if v_sd_v <= 0:
+            return 0.0
+        x = min(max(v_sd_v, self.v_sd[0]), self.v_sd[-1])
+        y = min(max(v_sg_v, self.v_sg[0]), self.v_sg[-1])
+        i = min(max(int(np.searchsorted(self.v_sd, x)) - 1, 0), self.v_sd.size - 2)
+        j = min(max(int(np.searchsorted(self.v_sg, y)) - 1, 0), self.v_sg.size - 2)
+        u = (x - self.v_sd[i]) / (self.v_sd[i + 1] - self.v_sd[i])
+        w = (y - self.v_sg[j]) / (self.v_sg[j + 1] - self.v_sg[j])
+        c = self.i
+        return float((1 - u) * (1 - w) * c[i, j] + u * (1 - w) * c[i + 1, j]
+                     + (1 - u) * w * c[i, j + 1] + u * w * c[i + 1, j + 1])
 
     def on_resistance_ohm(self, v_sd_v=0.1):
         """R_on = V_SD / I at the full gate drive, small V_SD."""
@@ -193,6 +198,14 @@ def mean_interval_s(rate_hz, t_dead_s, t_sensitive_s):
 def count_rate_hz(rate_hz, t_dead_s, t_sensitive_s):
     """Counts per second: 1 / mean interval."""
     return 1.0 / mean_interval_s(rate_hz, t_dead_s, t_sensitive_s)
+
+
+def charge_error_pct(q_model_c, q_ref_c):
+    """|Q_model - Q_ref| / Q_ref in percent (a magnitude: the model above or
+    below the transistors counts alike). A reference charge <= 0 raises."""
+    if not q_ref_c > 0:
+        raise ValueError("the reference charge must be positive")
+    return abs(q_model_c - q_ref_c) / q_ref_c * 100.0
 
 
 def jitter_rms_s(sigma_v_v, slope_v_per_s):
