@@ -113,15 +113,18 @@ plots: deps
 # the model's records (outside CI): the model bench at tt fits the model's
 # parameters on the drawn top's extraction (model/bench.py, its fit in
 # model_fit.json); linearity draws counts against Poisson arrival rate at
-# hold-off codes 1, 8, 15 (formula and seeded Monte Carlo), jitter the
+# hold-off codes 1, 8, 15 (formula and seeded Monte Carlo) with three
+# transistor points at code 1 (model/poisson.py: the extracted top and the
+# timer under seeded Poisson photons, about ten minutes), jitter the
 # detection-time histogram from the jitter bench's .noise estimate and the
 # fitted anode slope. Each writes a PNG and a table in docs/ naming its run.
 MODEL_TT := build/signoff/model_tt
 MODEL_FIT := $(MODEL_TT)/spec/model/tt/model_fit.json
 JITTER_TT := build/signoff/jitter_tt
-linearity: deps extracted
+linearity: deps extracted rtl
 	signoff sim signoff/quench.toml model --corner tt --samples 0 --out $(MODEL_TT)
-	$(PYTHON) model/linearity.py $(MODEL_FIT) docs/linearity.png docs/linearity.md
+	$(PYTHON) model/poisson.py $(MODEL_TT)/spec/model/tt build/model_poisson.json
+	$(PYTHON) model/linearity.py $(MODEL_FIT) docs/linearity.png docs/linearity.md build/model_poisson.json
 
 jitter: deps extracted
 	signoff sim signoff/quench.toml model --corner tt --samples 0 --out $(MODEL_TT)

@@ -52,7 +52,12 @@ def bench_constants():
 
 
 def write_decks(folder, fields):
+    """The four decks into folder, their fields filled; a raw file left by an
+    earlier run there is removed first (no stale figure)."""
     for name in ("trip", "qsw", "blocks", "photon"):
+        stale = os.path.join(folder, name + ".raw")
+        if os.path.exists(stale):
+            os.remove(stale)
         text = open(os.path.join(DECKS, name + ".sp")).read()
         for key, val in fields.items():
             text = text.replace(key, val)

@@ -4,9 +4,11 @@ rate, 0.1 to 300 Mcps, at hold-off codes 1, 8 and 15 (reset code 0), from
 the model's formula and its seeded Monte Carlo, with the dead time from the
 model bench's fit at tt.
 
-  python3 model/linearity.py FIT_JSON OUT_PNG OUT_MD
-Writes a PNG and a Markdown table, each naming its run. A missing or
-garbled fit file exits non-zero and writes nothing.
+  python3 model/linearity.py FIT_JSON OUT_PNG OUT_MD [POINTS_JSON]
+Writes a PNG and a Markdown table, each naming its run. POINTS_JSON, from
+model/poisson.py, adds the transistor points (extracted top at tt, the
+timer through d_cosim), marked as such. A missing or garbled input exits
+non-zero and writes nothing.
 """
 import os
 import sys
@@ -35,6 +37,24 @@ def dead_times(p):
     return {h: (eq.dead_time_s(t_dout, eq.holdoff_s(h), t_rst), t_rst) for h in CODES}
 
 
+def load_points(path):
+    """Transistor points written by model/poisson.py; a missing file or a
+    point without its counts raises FitFileError."""
+    import json
+    try:
+        with open(path) as f:
+            d = json.load(f)
+        for q in d["points"]:
+            for key in ("rate_hz", "arrivals", "window_s", "spice_counts", "model_counts"):
+                float(q[key])
+        d["holdoff_code"], d["run"]
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        raise runinfo.FitFileError(f"transistor points {path}: {e}") from e
+    if not d["points"]:
+        raise runinfo.FitFileError(f"transistor points {path}: none")
+    return d
+
+
 def curves(p):
     """Formula and Monte Carlo counts (Hz) at each code."""
     out = {}
@@ -47,11 +67,12 @@ def curves(p):
 
 
 def main():
-    if len(sys.argv) != 4:
+    if len(sys.argv) not in (4, 5):
         raise SystemExit(__doc__)
-    fit_path, png, md = sys.argv[1:]
+    fit_path, png, md = sys.argv[1:4]
     try:
         data = runinfo.load_fit(fit_path, "tt")
+        pts = load_points(sys.argv[4]) if len(sys.argv) == 5 else None
     except runinfo.FitFileError as e:
         raise SystemExit(f"linearity: {e}")
     res = curves(data["params"])
@@ -67,6 +88,11 @@ def main():
         line, = ax.loglog(RATES_HZ / 1e6, f / 1e6, label=f"code {h}: formula, t_dead {td * 1e9:.1f} ns")
         ax.loglog(MC_RATES_HZ / 1e6, m / 1e6, "o", color=line.get_color(), mfc="none",
                   label=f"code {h}: Monte Carlo")
+    if pts:
+        x = [q["rate_hz"] / 1e6 for q in pts["points"]]
+        y = [q["spice_counts"] / q["window_s"] / 1e6 for q in pts["points"]]
+        ax.loglog(x, y, "k*", ms=9, label=f"code {pts['holdoff_code']}: transistors "
+                  "(extracted top, tt, timer)")
     ax.set_xlabel("photon arrival rate (Mcps)")
     ax.set_ylabel("counts (Mcps)")
     ax.set_title("Count rate, model (fit at tt, reset code 0)", fontsize=10)
@@ -83,7 +109,9 @@ def main():
         "Every figure here comes from the **model**: the mean interval between counts",
         "t_dead + exp(-n t_RESET) / n (an arrival in RESET is counted once at RESET's",
         f"end), and a seeded Poisson Monte Carlo of the same rule ({MC_ARRIVALS} arrivals a",
-        f"point, seeds {MC_SEED} up). No transistor-level point is included.",
+        f"point, seeds {MC_SEED} up)"
+        + (", except the rows marked **transistors** below." if pts else
+           ". No transistor-level point is included."),
         "",
         "| hold-off code | t_dead (ns) | RESET (ns) | counts at 1 Mcps | at 10 Mcps | at 100 Mcps | at 300 Mcps | peak counts (Mcps) |",
         "|---|---|---|---|---|---|---|---|",
@@ -100,6 +128,20 @@ def main():
         for h, (td, ts, f, m) in res.items():
             row += [f"{eq.count_rate_hz(n, td, ts) / 1e6:.4g}", f"{m[k] / 1e6:.4g}"]
         lines.append("| " + " | ".join(row) + " |")
+    if pts:
+        lines += ["", f"Transistor points (**transistors**: the drawn top's extraction at tt, the SPAD",
+                  "bench model, the timer through d_cosim; seeded Poisson photons over the window),",
+                  f"made by {pts['run']}. Each counts DOUT rises and sets them against the model's",
+                  "rule applied to the very same arrivals (the hold-off's clock phase, +-2.5 ns,",
+                  "is taken at its mean in the model):", "",
+                  "| arrival rate (Mcps) | arrivals | window (ns) | DOUT, transistors | counts, model's rule | counts (Mcps), transistors | formula (Mcps) |",
+                  "|---|---|---|---|---|---|---|"]
+        for q in pts["points"]:
+            td, ts = dead_times(data["params"])[pts["holdoff_code"]]
+            lines.append(f"| {q['rate_hz'] / 1e6:g} | {q['arrivals']} | {q['window_s'] * 1e9:g} | "
+                         f"{q['spice_counts']} | {q['model_counts']} | "
+                         f"{q['spice_counts'] / q['window_s'] / 1e6:.4g} | "
+                         f"{eq.count_rate_hz(q['rate_hz'], td, ts) / 1e6:.4g} |")
     with open(md, "w") as f:
         f.write("\n".join(lines) + "\n")
     print(f"linearity: wrote {png} and {md}")

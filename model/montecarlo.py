@@ -11,33 +11,34 @@ The run is bounded by a count of arrivals, never by time.
 import numpy as np
 
 
+def count_times(arrivals_s, t_dead_s, t_sensitive_s):
+    """Times of the counts that the rule makes of sorted arrival times."""
+    t = np.asarray(arrivals_s, float)
+    if not 0 <= t_sensitive_s <= t_dead_s:
+        raise ValueError("t_sensitive must lie within t_dead")
+    if t.size == 0:
+        return np.array([])
+    if np.any(np.diff(t) < 0):
+        raise ValueError("arrival times must be sorted")
+    counts = [t[0]]                     # the first arrival finds the pixel armed
+    while True:
+        end = counts[-1] + t_dead_s     # re-armed
+        rst = end - t_sensitive_s       # RESET begins
+        k = np.searchsorted(t, rst, side="left")    # first arrival at or after RESET
+        if k >= t.size:
+            break
+        counts.append(end if t[k] < end else t[k])  # in RESET: counted at its end
+    return np.asarray(counts)
+
+
 def simulate(rate_hz, t_dead_s, t_sensitive_s, arrivals=200_000, seed=1):
     """Returns (counts, elapsed s, mean interval between counts s) for
     `arrivals` Poisson arrivals at rate_hz, from a seeded generator."""
     if rate_hz <= 0 or arrivals < 2:
         raise ValueError("rate must be positive and arrivals at least 2")
-    if not 0 <= t_sensitive_s <= t_dead_s:
-        raise ValueError("t_sensitive must lie within t_dead")
     rng = np.random.default_rng(seed)
     t = np.cumsum(rng.exponential(1.0 / rate_hz, arrivals))
-    counts = []
-    k = 0
-    start = t[0]                       # time of the current count
-    counts.append(start)
-    n = t.size
-    while True:
-        end = start + t_dead_s          # re-armed
-        rst = end - t_sensitive_s       # RESET begins
-        k = np.searchsorted(t, rst, side="left")        # first arrival at or after RESET
-        if k >= n:
-            break
-        if t[k] < end:                  # an arrival in RESET: one count at RESET's end
-            start = end
-        else:                           # the next arrival while armed
-            start = t[k]
-        if start > t[-1]:
-            break
-        counts.append(start)
-    counts = np.asarray(counts)
-    elapsed = counts[-1] - counts[0]
-    return counts.size, elapsed, elapsed / (counts.size - 1)
+    c = count_times(t, t_dead_s, t_sensitive_s)
+    c = c[c <= t[-1]]
+    elapsed = c[-1] - c[0]
+    return c.size, elapsed, elapsed / (c.size - 1)

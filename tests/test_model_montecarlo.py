@@ -2,6 +2,7 @@
 import os
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -37,3 +38,17 @@ def test_bad_arguments_fail():
         mc.simulate(1e7, TS, TD)            # swapped: sensitive longer than dead
     with pytest.raises(ValueError):
         mc.simulate(-1.0, TD, TS)
+
+
+def test_count_times_known_sequence():
+    # t_dead 16 ns, RESET its last 5 ns: 0 counted; 1 lost (hold-off);
+    # 12 in RESET -> counted at 16; 14 in the same RESET, absorbed;
+    # 30 in the next RESET (27-32) -> counted at 32; 50 armed -> counted
+    ns = 1e-9
+    c = mc.count_times(np.array([0, 1, 12, 14, 30, 50]) * ns, 16 * ns, 5 * ns)
+    assert c == pytest.approx(np.array([0, 16, 32, 50]) * ns)
+    # no RESET rule: 12 and 14 lost, 30 counted at 30, 50 counted
+    c0 = mc.count_times(np.array([0, 1, 12, 14, 30, 50]) * ns, 16 * ns, 0.0)
+    assert c0 == pytest.approx(np.array([0, 30, 50]) * ns)
+    with pytest.raises(ValueError):
+        mc.count_times(np.array([3, 1]) * ns, 16 * ns, 5 * ns)     # not sorted
