@@ -129,7 +129,7 @@ linearity: deps extracted rtl
 jitter: deps extracted
 	signoff sim signoff/quench.toml model --corner tt --samples 0 --out $(MODEL_TT)
 	signoff sim signoff/quench.toml jitter --corner tt --samples 0 --out $(JITTER_TT)
-	$(PYTHON) model/jitter.py $(MODEL_FIT) $(JITTER_TT)/spec/values.csv docs/jitter.png docs/jitter.md
+	$(PYTHON) model/jitter.py $(MODEL_FIT) $(JITTER_TT) docs/jitter.png docs/jitter.md
 
 clean:
 	rm -rf build
