@@ -95,7 +95,8 @@ def main():
                   "(extracted top, tt, timer)")
     ax.set_xlabel("photon arrival rate (Mcps)")
     ax.set_ylabel("counts (Mcps)")
-    ax.set_title("Count rate, model (fit at tt, reset code 0)", fontsize=10)
+    ax.set_title("Count rate: model (fit at tt, reset code 0)"
+                 + (", transistor points (stars)" if pts else ""), fontsize=10)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7)
     fig.text(0.01, 0.005, f"{COMMAND}, {made.split(', ', 1)[1]}", fontsize=6)
