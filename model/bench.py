@@ -87,7 +87,7 @@ def fit_parameters(folder, k, vdd, vq):
     t = b["time"]
     an, anode = raw.node(b, "an"), raw.node(b, "anode")
     v_sg_w = raw.node(b, "vqp") - raw.node(b, "xdut.gq")
-    t_on_abs = fit._first(fit.crossings(t, v_sg_w, p["v_tp_v"], "rise"), PROBE_ON, PROBE_OFF,
+    t_on_abs = fit.first_edge(fit.crossings(t, v_sg_w, p["v_tp_v"], "rise"), PROBE_ON, PROBE_OFF,
                           "QSW onset")
     # the passive rise: from the probe's step to 0.1 ns before QSW conducts
     tau = fit.passive_tau_s(t, an, PROBE_ON + 25e-12, p["v_ex_v"], t_on_abs - 0.1e-9)
@@ -109,7 +109,7 @@ def reference(folder, k, vq):
     t, iav = d["time"], raw.current(d, "v.xspad.vav")
     t0 = fit.onset_s(t, iav, k["i_latch_a"])
     q = fit.avalanche_charge_c(t, iav, t0, t[-1])
-    tq = fit._first(fit.crossings(t, raw.node(d, "anode"), vq - eventmod.QUENCH_BAND, "rise"),
+    tq = fit.first_edge(fit.crossings(t, raw.node(d, "anode"), vq - eventmod.QUENCH_BAND, "rise"),
                     t0, what="anode within 0.3 V of VQ")
     return q, tq - t0
 

@@ -13,7 +13,7 @@ class FitError(Exception):
     pass
 
 
-def _first(times, t0, t1=np.inf, what="edge"):
+def first_edge(times, t0, t1=np.inf, what="edge"):
     x = first_after(list(times), t0, t1)
     if x is None:
         raise FitError(f"no {what} between {t0 * 1e9:.3g} and {t1 * 1e9:.3g} ns")
@@ -55,10 +55,10 @@ def delays_s(t, v_anode, v_dout, v_sg, t0_s, v_trip_v, vdd_v, vq_v, v_tp_v, t1_s
     t_trip; returns (t_trip - t0, DOUT delay t_trip -> DOUT at VDD/2, loop
     delay t_trip -> QSW conducting (V_SG = |V_tp|), gate edge: the time V_SG
     would take from |V_tp| to VQ at the rate it rises from |V_tp| to 0.9 VQ)."""
-    t_trip = _first(crossings(t, v_anode, v_trip_v, "rise"), t0_s, t1_s, "anode at V_trip")
-    t_dout = _first(crossings(t, v_dout, vdd_v / 2, "rise"), t_trip, t1_s, "DOUT rise")
-    t_on = _first(crossings(t, v_sg, v_tp_v, "rise"), t_trip, t1_s, "QSW onset")
-    t_90 = _first(crossings(t, v_sg, 0.9 * vq_v, "rise"), t_on, t1_s, "QSW's gate at 0.9 VQ")
+    t_trip = first_edge(crossings(t, v_anode, v_trip_v, "rise"), t0_s, t1_s, "anode at V_trip")
+    t_dout = first_edge(crossings(t, v_dout, vdd_v / 2, "rise"), t_trip, t1_s, "DOUT rise")
+    t_on = first_edge(crossings(t, v_sg, v_tp_v, "rise"), t_trip, t1_s, "QSW onset")
+    t_90 = first_edge(crossings(t, v_sg, 0.9 * vq_v, "rise"), t_on, t1_s, "QSW's gate at 0.9 VQ")
     edge = (t_90 - t_on) * (vq_v - v_tp_v) / (0.9 * vq_v - v_tp_v)
     return t_trip - t0_s, t_dout - t_trip, t_on - t_trip, edge
 
@@ -66,8 +66,8 @@ def delays_s(t, v_anode, v_dout, v_sg, t0_s, v_trip_v, vdd_v, vq_v, v_tp_v, t1_s
 def reset_s(t, v_rel, v_anode, t0_s, vdd_v, level_v, t1_s):
     """Reset time: REL rising through VDD/2 (release) after t0 -> the anode
     below level_v."""
-    t_rel = _first(crossings(t, v_rel, vdd_v / 2, "rise"), t0_s, t1_s, "release (REL rise)")
-    t_low = _first(crossings(t, v_anode, level_v, "fall"), t_rel, t1_s, "anode reset")
+    t_rel = first_edge(crossings(t, v_rel, vdd_v / 2, "rise"), t0_s, t1_s, "release (REL rise)")
+    t_low = first_edge(crossings(t, v_anode, level_v, "fall"), t_rel, t1_s, "anode reset")
     return t_low - t_rel
 
 
@@ -115,4 +115,4 @@ def avalanche_charge_c(t, i_av, onset_s, t1_s):
 
 def onset_s(t, i_av, i_latch_a, t0_s=0.0):
     """Avalanche onset: the branch current rising through I_latch."""
-    return _first(crossings(t, i_av, i_latch_a, "rise"), t0_s, what="avalanche onset")
+    return first_edge(crossings(t, i_av, i_latch_a, "rise"), t0_s, what="avalanche onset")
