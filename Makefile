@@ -119,10 +119,11 @@ crossings: deps extracted
 # status; a run that crashed or printed no figure fails the table.
 VEX_VALUES := 1,2,3,4,4.5
 VEX_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+VEX_JOBS ?= 2
 vex: deps extracted
 	status=0; \
 	signoff sim signoff/quench.toml event --corner $(VEX_CORNERS) --at vex=$(VEX_VALUES) \
-	  --samples 0 -j 2 --out build/signoff/vex || status=$$?; \
+	  --samples 0 -j $(VEX_JOBS) --out build/signoff/vex || status=$$?; \
 	run="make vex, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)"; \
 	echo "$$run" >build/signoff/vex/run_name.txt; \
 	$(PYTHON) benches/vex/table.py docs/vex.md docs/vex.png "$$run" build/signoff/vex \

@@ -3,8 +3,8 @@
 One line per finding of the design review of the architecture (F1-F8), per
 case of the second review of the plan (R1-R5) and per finding of the review
 of the first whole circuit (G1-G6): the test or run that covers it and its
-latest result. "Run R" is the whole sign-off run R7 named in the README's
-table of results (commit 002a8a5): its figures are from the drawn top's
+latest result. "Run R" is the whole sign-off run R8 named in the README's
+table of results: its figures are from the drawn top's
 extraction (thresh's and jitter's from the drawn sense, latch and lshift);
 a figure marked schematic is from run R5 (commit 64b7668).
 
@@ -19,7 +19,7 @@ a figure marked schematic is from run R5 (commit 64b7668).
 | F5 | sense headroom at ss_cold, sense peak at ff | `thresh` (trip_margin_v locked row at ss_cold; own row `review_f5_tracking` on track_v); `event` sense_peak_v at every corner | met, run R |
 | F6 | ringing and supply droop break the 5.5 V row | `event` stress_v over the whole run at every corner incl. ff_cold; decap in `decap` | met, run R (5.39 V at ff_cold, budget 5.4; 5.37 V on the schematic; rdrive's own drivers bench, with its own input edges, gives 5.41-5.435 V at ff on the extracted rdrive, within the 5.5 V limit); decap's own row: on-chip VQ droop 74-78 mV for a quench's charge on the extracted decap (budget 0.1 V) |
 | F7 | event.ok could pass a broken circuit | `event.ok` as the architecture defines it (`benches/measure/event.py`, pytest cases in `tests/test_event.py`): exact DOUT and REL counts, held times, quiet anode, overlap by each switch's threshold and shoot-through from the switches' drain currents (event.shoot_ua, 0.15 nA at tt); logic bench case reset code 0 with an event in RESET | event.ok = 1 at tt, ss_hot, ff_cold, ff_hot and all 40 mismatch samples at tt, run R; shoot-through at most 0.03 uA, from XQSW's and XRSW's drain currents; 38 of 40 at ff_cold (M5, schematic; two gave no figure); logic.failures = 0 |
-| F8 | charge misses its budget; photon 2 spoils the model row | own stretch row `review_f8_loop_delay` (event.loop_ns, printed); charge_stretch printed; the model compares photon 1 (model not built) | loop delay 1.39-1.70 ns tt/ff, up to 2.40 ns ss on the extracted top (1.44 / 1.95 ns on the schematic; budget 1.5/1.75: signoff/pending); charge up to 3.37 pC at ss_cold (stretch 3.0: missed, printed; 2.99 pC on the schematic); model listed |
+| F8 | charge misses its budget; photon 2 spoils the model row | own stretch row `review_f8_loop_delay` (event.loop_ns, printed); charge_stretch printed; the model compares photon 1 only (`model` bench, locked row model_charge at tt) | loop delay 1.39-1.70 ns tt/ff, up to 2.40 ns ss on the extracted top (1.44 / 1.95 ns on the schematic; budget 1.5/1.75: signoff/pending); charge up to 3.37 pC at ss_cold (stretch 3.0: missed, printed; 2.99 pC on the schematic); model_charge 2.50 % at tt (model 2.71 pC against 2.78 pC on the transistors), run R |
 
 ## Second review of the plan (cases R1-R5)
 
@@ -28,11 +28,11 @@ the plan") says how, and this table names each case's test or run.
 
 | # | case | test or run | latest result |
 |---|---|---|---|
-| R1 | an unregistered REL, RCH or FORCE can glitch into the asynchronous latch | REL, RCH and FORCE each come straight from a flip-flop (`rtl/quench_timer.sv`), decoded one cycle ahead; logic bench | fixed in the RTL; logic.failures = 0; a gate-level run with annotated delays is not built (signoff/pending: gatesim) |
+| R1 | an unregistered REL, RCH or FORCE can glitch into the asynchronous latch | REL, RCH and FORCE each come straight from a flip-flop (`rtl/quench_timer.sv`), decoded one cycle ahead; logic bench; the gate-level run (`flow/run.sh` then `tb/run_gatesim.sh`: the routed netlist with OpenSTA's SDF at ss 100 C 1.60 V in Icarus, the same bench in a gate-level mode, no X or Z after reset, one change per cause), own row `gatesim_bench` | logic.failures = 0; gatesim_failures = 0, run R (6381 with the hold-off counter off by one, by hand); its finding: the routed timer adds about 2.2 ns from DOUT to REL at ss, which the holdoff bench leaves out (signoff/pending: holdoff_timer_delay) |
 | R2 | the RSW one-shot has no recovery time | `rdrive` has a discharge switch across the one-shot capacitor; `benches/blocks/drivers_tb.sp`: three 20 ns RESETs 5 ns apart | fixed: recovery 0.8-1.3 ns, capacitor at most 0.2 mV at each RESET start, at five corners; successive code-3 RESETs with photons wait for `modes` (signoff/pending) |
 | R3 | the drawn top level is never checked | `layout/quench_fe.tcl` draws the top from the drawn leaves; `signoff/quench_fe.toml`: DRC (KLayout, Magic), LVS against `spice/quench_fe.spice` less its wire loads (`layout/lvs_netlist.py`), own row quench_time_top on its extraction | drawn, DRC-clean, LVS-matched; quench 2.18 ns tt, 2.82 ns ss_cold extracted (run L6); the specification's rows run on its extraction (signoff/quench.toml lists quench_fe with its layout; layout/top_netlist.py), run R |
 | R4 | VSS and VSSQ join through the substrate | `lshift`, `qdrive`, `rdrive` have a body port VSUB, tied to VSS in `quench_fe`; VSSQ carries only sources and decap returns; every bench simulates it so | fixed in the schematics |
-| R5 | the count-loss model treats RESET as dead time | none yet | not built: the rule (an arrival in RESET is one detection at its end, in formula and Monte Carlo) is in the model item of signoff/pending |
+| R5 | the count-loss model treats RESET as dead time | `model/`: an arrival in RESET is one detection at RESET's end, in the formula (mean interval t_dead + exp(-n t_sensitive) / n) and in the seeded Poisson Monte Carlo (`model/montecarlo.py`); pytest compares them at three rates; `make linearity` | formula and Monte Carlo within about 0.5 % from 0.1 to 300 Mcps at codes 1, 8, 15; three transistor points at code 1 (extracted top, tt) count 11, 20, 35 against the rule's 11, 20, 36 on the same arrivals (docs/linearity.md) |
 
 ## Review of the first whole circuit (findings G1-G6)
 
@@ -46,4 +46,4 @@ named otherwise.
 | G3 | SENSE's p-well-to-deep-n-well junction left out | `sense`: CPW (the junction, from the kit's cj and cjsw at the planned 49.1 um^2 / 30 um well and its bias) and CDN on the tie; tie on VQ (least junction capacitance); detection speed regained with a low-Vt threshold nfet; `thresh` and `event` at every corner; the extracted SENSE capacitance against the estimate once sense is drawn | loop delay 2.36 -> 1.95 ns at ss_cold on the schematic with the junction in, 2.40 ns on the extracted top (budget 1.75: open); sigma of vth_anode_v 4.6 mV over 40 samples, run R; SENSE 43.5 fF on the schematic, 46.0 fF extracted by Magic and 57.2 fF with the junction estimates (the README) |
 | G4 | the hold-off bench never tried the longest hold | `holdoff`: a photon scheduler beside the timer (benches/stim/holdoff_top.sv) measures the corner's own photon-to-DOUT delay in the run and places DOUT 0.05 ns before and after a falling edge and at the quarter phases; own row `review_g4_phase_reached` (place_err_ns <= 0.02) | every DOUT within 6.6 ps of its aim at every corner, run R; codes 1, 8, 15 at most 8.33, 43.34, 78.34 ns (ss_cold) |
 | G5 | the VDD decap was undamped | `decap`: 43 pF of MIM behind 3.3 Ohm; `event` prints photonK_vdd_pp_mv, vdd_ring_mv and vdd_max_v at every corner; own rows `review_g5_vdd_ring` (<= 50 mV) and `review_g5_vdd_peak` (<= 2.03 V); `decap_tb` row vdd_ring | 26.1-43.2 mV at a photon on the extracted top, run R (11.8-22.1 mV on the schematic; was 69-117: the MIM plates over the VQ capacitors couple the 5 V returns into VSS); power-up peak 2.040 V at ff_cold, over the 2.03 V budget: open (signoff/pending) |
-| G6 | the usable excess bias is not stated | `make vex` (V_EX 1-4.5 V, every corner) with the datasheet | not built: listed in signoff/pending (the datasheet's issue) |
+| G6 | the usable excess bias is not stated | `make vex` (the event bench over V_EX 1, 2, 3, 4, 4.5 V at every corner on the extracted top; `benches/vex/table.py`), the datasheet | no swept V_EX passes at every corner: ss_cold misses photon 2's 1 ns at every V_EX, tt and ss_hot pass at 4 and 4.5 V, ff at 3 to 4.5 V (docs/vex.md; signoff/pending: vex_range) |
