@@ -16,10 +16,14 @@ its own (DRC in KLayout and Magic, LVS, its own rows on its extraction), and
 the top `quench_fe` is drawn from them, DRC-clean and LVS-matched. The
 specification's rows run on the drawn top's extraction at every corner and
 over 40 mismatch samples (thresh and jitter on the drawn sense, latch and
-lshift); all are met but photon 2's timing at ss_cold. The Python model,
-the timer's gate-level run, the excess-bias sweep and the datasheet are not
-built yet. What is not met or not built is listed in `signoff/pending` (CI
-prints it).
+lshift); all are met but photon 2's timing at ss_cold. The Python model
+(`model/`) is within 2.5 % of the transistors' avalanche charge; the
+routed timer passes its bench at gate level with annotated delays; the
+excess-bias sweep and the generated datasheet (`docs/datasheet.md`) are
+built. The gate-level run also showed that the hold-off rows hold only
+with an ideal timer (about 2.2 ns of routed delay at ss is left out of the
+holdoff bench). What is not met or not built is listed in
+`signoff/pending` (CI prints it).
 
 ## Block diagram
 
@@ -55,16 +59,19 @@ prints it).
 ## Results
 
 Runs named here, all on this machine kind (8 cores), 2026-12-23:
-- **R7**: `signoff run signoff/quench.toml --only spec` on the working tree
-  that became commit 002a8a5 (same circuits and benches): five corners (tt
-  1.8 V, VQ 5.0 V, 27 C; ss_cold 1.62, 4.75, -20 C; ss_hot 1.62, 4.75,
-  85 C; ff_cold 1.98, 5.25, -20 C; ff_hot 1.98, 5.25, 85 C) and 40
-  fixed-seed mismatch samples at tt. Figures from the **extracted layout**:
-  the event, holdoff and modes benches simulate the drawn top `quench_fe`
-  as Magic extracts it (capacitance; parallel fingers merged and sense's
-  well junctions added by `layout/top_netlist.py`), thresh and jitter
-  the drawn sense, latch and lshift. It ended with three rows failed, each
-  in `signoff/pending`, so CI's run ends SIGNOFF OPEN.
+- **R8**: `signoff run signoff/quench.toml --only spec` at commit 7a8c0c9:
+  five corners (tt 1.8 V, VQ 5.0 V, 27 C; ss_cold 1.62, 4.75, -20 C;
+  ss_hot 1.62, 4.75, 85 C; ff_cold 1.98, 5.25, -20 C; ff_hot 1.98, 5.25,
+  85 C) and 40 fixed-seed mismatch samples at tt. Figures from the
+  **extracted layout**: the event, holdoff and modes benches simulate the
+  drawn top `quench_fe` as Magic extracts it (capacitance; parallel fingers
+  merged and sense's well junctions added by `layout/top_netlist.py`),
+  thresh and jitter the drawn sense, latch and lshift; the model bench's
+  figures are the **model**'s, fitted on block runs of the extracted top at
+  each corner. Every figure of the rows it shares with run R7 (the working
+  tree of commit 002a8a5, before the model and the gate-level run) is equal
+  to R7's digit for digit. Two rows fail (function at ss_cold, the VDD
+  peak), each in `signoff/pending`, so CI's run ends SIGNOFF OPEN.
 - **R5**: the same on the **schematic** (kit models, junction areas from the
   schematics, sense's well junctions from the drawn well, estimated wire
   loads), commit 64b7668; its figures stand in brackets below.
@@ -83,33 +90,35 @@ Earlier whole runs R1-R3 are named in `docs/failures.md`.
 
 | row | limit | tt | worst (corner) | source, run | status |
 |---|---|---|---|---|---|
-| function_typical (event.ok) | = 1 at tt | 1 | - | extracted top, R7 | met |
-| function (event.ok) | = 1 | 1 | 0 (ss_cold) | extracted top, R7 | **missed** at ss_cold: photon 2's DOUT 1.34 ns after GR falls through 1.0 V (1 ns asked; 0.98 ns ss_hot, 0.79 ns tt) [schematic 1.10 ns]; pending |
-| quench time, headline | <= 3.0 ns tt | 2.17 ns | - | extracted top, R7 | met [1.94] |
-| quench time | <= 4.0 ns | 2.17 ns | 2.81 ns (ss_cold) | extracted top, R7 | met [2.40] |
-| reset time | <= 5.0 ns | 2.09 ns | 2.89 ns (ss_hot) | extracted top, R7 | met [2.55] |
-| sense peak | <= 1.95 V | 1.40 V | 1.66 V (ff_hot) | extracted top, R7 | met [1.53] |
-| 5 V device stress | <= 5.5 V | 5.14 V | 5.39 V (ff_cold) | extracted top, R7 | met, budget 5.4 V met [5.37] |
-| energy per event | <= 100 pJ tt | 40.1 pJ | - | extracted top, R7 | met [37.5] |
-| trip margin | >= 0.15 V ss_cold | - | 0.399 V (ss_cold) | extracted sense, latch, lshift, R7 | met [0.404] |
-| threshold spread, one sigma over 40 samples | <= 25 mV | 4.6 mV | - | extracted sense, latch, lshift, R7 | met [4.8] |
-| mismatch: function, quench, reset, sense peak, stress (40 samples, tt) | as above | all 40 pass; worst 2.19 ns, 2.10 ns, 1.40 V, 5.14 V | - | extracted top, R7 | met |
+| function_typical (event.ok) | = 1 at tt | 1 | - | extracted top, R8 | met |
+| function (event.ok) | = 1 | 1 | 0 (ss_cold) | extracted top, R8 | **missed** at ss_cold: photon 2's DOUT 1.34 ns after GR falls through 1.0 V (1 ns asked; 0.98 ns ss_hot, 0.79 ns tt) [schematic 1.10 ns]; pending |
+| quench time, headline | <= 3.0 ns tt | 2.17 ns | - | extracted top, R8 | met [1.94] |
+| quench time | <= 4.0 ns | 2.17 ns | 2.81 ns (ss_cold) | extracted top, R8 | met [2.40] |
+| reset time | <= 5.0 ns | 2.09 ns | 2.89 ns (ss_hot) | extracted top, R8 | met [2.55] |
+| sense peak | <= 1.95 V | 1.40 V | 1.66 V (ff_hot) | extracted top, R8 | met [1.53] |
+| 5 V device stress | <= 5.5 V | 5.14 V | 5.39 V (ff_cold) | extracted top, R8 | met, budget 5.4 V met [5.37] |
+| energy per event | <= 100 pJ tt | 40.1 pJ | - | extracted top, R8 | met [37.5] |
+| trip margin | >= 0.15 V ss_cold | - | 0.399 V (ss_cold) | extracted sense, latch, lshift, R8 | met [0.404] |
+| threshold spread, one sigma over 40 samples | <= 25 mV | 4.6 mV | - | extracted sense, latch, lshift, R8 | met [4.8] |
+| mismatch: function, quench, reset, sense peak, stress (40 samples, tt) | as above | all 40 pass; worst 2.19 ns, 2.10 ns, 1.40 V, 5.14 V | - | extracted top, R8 | met |
 | mismatch at ff_cold (40 samples, outside CI) | as above | - | 38 ran, all pass: worst stress 5.369 V, quench 1.66 ns, reset 1.55 ns, sense peak 1.40 V; 2 samples lost the solver's time step at 35.1 ns and gave no figure | schematic, M5 | recorded |
-| hold-off code 1 | 0-10 ns | 7.95 ns | 8.33 ns (ss_cold) | extracted top, R7 | met [8.20] |
-| hold-off code 8 | 35-45 ns | 42.96 ns | 43.34 ns (ss_cold) | extracted top, R7 | met [43.20] |
-| hold-off code 15 | 70-80 ns | 77.96 ns | 78.34 ns (ss_cold) | extracted top, R7 | met [78.20] |
-| model charge error | <= 10 % | - | - | - | model not built; pending |
-| logic bench failures | 0 | 0 | - | Icarus, R7 | met |
-| flow violations | 0 | 0 | - | stock ORFS sky130hd, R7 | met |
-| flow slack slow / fast | >= 0 | 0.277 / 0.197 ns | - | stock ORFS, R7 | met (5 % derate, 200 MHz) |
-| stretch: charge per event | <= 3.0 pC | 2.78 pC | 3.37 pC (ss_cold) | extracted top, R7 | missed (printed, gates nothing) [2.99] |
-| stretch: jitter, an estimate from .noise | <= 10 ps | 0.26 ps | 0.74 ps (ss_cold) | extracted sense and latch, R7 | met (printed) |
-| own: loop delay (F8) | <= 1.75 ns | 1.70 ns | 2.40 ns (ss_cold) | extracted top, R7 | printed, missed (budget 1.5 ns at tt too); pending [1.44, 1.95] |
-| own: VDD ring at a photon (G5) | <= 50 mV | 32.8 mV | 43.2 mV (ff_cold) | extracted top, R7 | met [16.2, 22.1] |
-| own: VDD peak, power-up (G5) | <= 2.03 V | 1.854 V | 2.040 V (ff_cold) | extracted top, R7 | **missed** by 10 mV; pending [2.038] |
-| own: hold-off phases reached (G4) | <= 20 ps | 5.2 ps | 6.6 ps (ss_cold) | extracted top, R7 | met |
-| own: F1, F3, F5 (thresh) | see docs/review.md | met | met at every corner | extracted sense, latch, lshift, R7 | met |
-| own: modes (gate toggles, code-3 RESETs with photons, clock stopped, both supply orders, 2 pF SPAD at code 0) | ok = 1 | 1 | 1 at every corner | extracted top, R7 | met |
+| hold-off code 1 | 0-10 ns | 7.95 ns | 8.33 ns (ss_cold) | extracted top, R8 | met [8.20] on the bench's RTL timer; 10.43 ns with the routed timer's 2.2 ns at ss: pending |
+| hold-off code 8 | 35-45 ns | 42.96 ns | 43.34 ns (ss_cold) | extracted top, R8 | met [43.20] on the RTL timer; 45.44 ns with the routed delay: pending |
+| hold-off code 15 | 70-80 ns | 77.96 ns | 78.34 ns (ss_cold) | extracted top, R8 | met [78.20] on the RTL timer; 80.44 ns with the routed delay: pending |
+| model charge error (photon 1, model against the transistors) | <= 10 % at tt | 2.50 % | - | model against the extracted top, R8 | met (model 2.71 pC, transistors 2.78 pC) |
+| logic bench failures | 0 | 0 | - | Icarus, R8 | met |
+| flow violations | 0 | 0 | - | stock ORFS sky130hd, R8 | met |
+| flow slack slow / fast | >= 0 | 0.277 / 0.197 ns | - | stock ORFS, R8 | met (5 % derate, 200 MHz) |
+| stretch: charge per event | <= 3.0 pC | 2.78 pC | 3.37 pC (ss_cold) | extracted top, R8 | missed (printed, gates nothing) [2.99] |
+| stretch: jitter, an estimate from .noise | <= 10 ps | 0.26 ps | 0.74 ps (ss_cold) | extracted sense and latch, R8 | met (printed) |
+| own: loop delay (F8) | <= 1.75 ns | 1.70 ns | 2.40 ns (ss_cold) | extracted top, R8 | printed, missed (budget 1.5 ns at tt too); pending [1.44, 1.95] |
+| own: VDD ring at a photon (G5) | <= 50 mV | 32.8 mV | 43.2 mV (ff_cold) | extracted top, R8 | met [16.2, 22.1] |
+| own: VDD peak, power-up (G5) | <= 2.03 V | 1.854 V | 2.040 V (ff_cold) | extracted top, R8 | **missed** by 10 mV; pending [2.038] |
+| own: hold-off phases reached (G4) | <= 20 ps | 5.2 ps | 6.6 ps (ss_cold) | extracted top, R8 | met |
+| own: F1, F3, F5 (thresh) | see docs/review.md | met | met at every corner | extracted sense, latch, lshift, R8 | met |
+| own: modes (gate toggles, code-3 RESETs with photons, clock stopped, both supply orders, 2 pF SPAD at code 0) | ok = 1 | 1 | 1 at every corner | extracted top, R8 | met |
+| own: the model's quench time | <= 4.0 ns | 2.13 ns | 2.75 ns (ss_cold) | model, R8 | met (transistors 2.17 / 2.81 ns) |
+| own: gate-level run of the routed timer (SDF at ss 100 C 1.60 V) | 0 failures | 0 | - | routed netlist in Icarus, R8 | met |
 
 The drawn cells on their own (extracted layout, run L5; latch and the top
 run L6; each also zero DRC errors in KLayout and Magic and an LVS match):
@@ -136,6 +145,28 @@ on the slow side. In the extracted top SENSE carries 14.8 fF of Magic's
 wire and well capacitance (sense alone: 14.4 fF), plus the estimate's
 11.3 fF (`make extracted` at commit 002a8a5, summed from
 build/extracted/quench_fe_sim.spice).
+
+The model, the sweep and the datasheet:
+- `model/` reads like its equations (passive rise, detection at the trip,
+  loop delay, active rise through QSW's fitted I-V, avalanche charge, the
+  held avalanche of an arrival in RESET, dead time, count loss with an
+  arrival in RESET counted once at RESET's end, jitter from `.noise`). Its
+  `model` bench fits it on block runs of the extracted top at each corner.
+  The fault that makes QSW a tenth as wide moves the model's quench time
+  to 4.66 ns (by hand at tt; in CI as the fault qsw_tenth_model).
+- `make linearity` (docs/linearity.md, .png): counts against arrival rate
+  from 0.1 to 300 Mcps at hold-off codes 1, 8, 15. The formula and a seeded
+  Monte Carlo agree within about 0.5 %, and three transistor points at code
+  1 count as the model's rule does on the same arrivals (model).
+- `make jitter` (docs/jitter.md, .png): 0.29 ps rms at V_EX = 4 V, an
+  estimate from `.noise` on the extracted sense and latch. The SPAD's own
+  jitter is not included.
+- `make vex` (docs/vex.md, .png; extracted top): no swept excess bias
+  passes at every corner, since ss_cold misses photon 2's 1 ns at every
+  V_EX. tt and ss_hot pass at 4 and 4.5 V, ff at 3 to 4.5 V
+  (signoff/pending: vex_range).
+- `make datasheet` writes `docs/datasheet.md` from a whole sign-off run, the
+  sweep and the cells' reports; no figure in it is typed in by hand.
 
 Review findings: `docs/review.md` lists each (F1-F8, R1-R5, G1-G6) with its
 test and latest result; `docs/failures.md` each design failure met;
@@ -175,7 +206,10 @@ estimate capacitors, sense's extraction with its well junctions, and the
 drawn top's simulation netlist: signoff's extraction with parallel fingers
 merged, the two switches named for the benches' probes and sense's
 junction estimates added, `layout/top_netlist.py`), `make
-crossings` (outside CI), `make logic`, `make flow`, `make plots`. `.ci/run`
+crossings` (outside CI), `make logic`, `make flow` (the stock flow, STA, and the timer's
+gate-level run with its SDF), `make gatesim` (that run alone, after the
+flow), `make vex`, `make linearity`, `make jitter` (outside CI),
+`make datasheet`, `make plots`. `.ci/run`
 installs, builds, runs `make test`, runs `signoff run` on each configuration
 in `signoff/` (the front end's models configuration and one analog
 configuration per drawn cell and the top), and prints `signoff/pending`.
@@ -196,8 +230,11 @@ drawn top's simulation netlist;
 the timer's photon schedulers and scenarios (`benches/stim/`) and the
 measurement code (`benches/measure/`); `benches/blocks/` block benches (one
 per drawn cell, drivers, timer through d_cosim); `benches/crossings/` the
-crossings' configuration and table; `rtl/`, `tb/`, `flow/` the timer,
-its bench and its flow; `tests/` pytest (`tests/cases/` inputs written here,
+crossings' configuration and table; `benches/vex/` the sweep's table;
+`model/` the Python model, its bench's decks and its scripts (linearity,
+jitter, transistor points); `rtl/`, `tb/`, `flow/` the timer, its bench
+(RTL and gate level) and its flow; `tests/` pytest (`tests/cases/` inputs written here,
 `tests/faults/` the planted faults' patches); `signoff/` the configuration,
-the locked limits' copy and the pending list; `docs/` review table,
-failures, plots; `doc/` the design review record of the second review.
+the locked limits' copy and the pending list; `docs/` the datasheet and
+its generator, review table, failures, crossings, sweep, linearity,
+jitter, plots; `doc/` the design review record of the second review.
