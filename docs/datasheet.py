@@ -496,12 +496,39 @@ def build(a):
         L.append("No cell report given: the area is not stated.")
     L.append("")
 
+    # ---- open items: the project's list of what is not met or not built
+    L += ["## Open items", ""]
+    L += open_items(a.root)
+    L.append("")
+
     # ---- curves
     L += ["## Curves", ""]
     L += image(a, "quench_fe.png", "the drawn top quench_fe", "no picture of the drawn top (make layout)")
     L += image(a, "linearity.png", "count-rate linearity (model)", "model not built: no linearity curve")
     L += image(a, "jitter.png", "jitter histogram (model)", "model not built: no jitter histogram")
     return "\n".join(L).rstrip() + "\n"
+
+
+def open_items(root):
+    """signoff/pending as a list: each row's key and its reason, as the
+    project keeps them (figures, runs, attempts). No list is said in words;
+    a row with no reason fails."""
+    path = os.path.join(root, "signoff", "pending")
+    if not os.path.exists(path):
+        return ["No pending list (signoff/pending): the open items are not stated."]
+    out = ["From signoff/pending, which CI prints: every row of the specification not",
+           "met, and every part not built or open, with its best figure and run.", ""]
+    for n, line in enumerate(open(path).read().splitlines(), 1):
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        key, _, reason = s.partition(" ")
+        if not reason.strip():
+            raise DatasheetError(f"datasheet: {path}:{n}: row {key} has no reason")
+        out.append(f"- **{key}**: {reason.strip()}")
+    if len(out) == 3:
+        out = ["signoff/pending lists no open item."]
+    return out
 
 
 def vex_module():

@@ -168,3 +168,19 @@ def test_nothing_written_on_error(tree):
 def test_runs_named_once(tree):
     text = gen(tree, extra=["--run-about", "RT: signoff run x, commit abc, 2026-01-01"])
     assert "Runs named here:\n- RT: signoff run x, commit abc, 2026-01-01" in text
+
+
+def test_open_items_listed(tree):
+    text = gen(tree)
+    assert "## Open items" in text
+    assert "- **quench:spec:function**: event.ok = 0 at ss_cold (a case's reason)." in text
+    assert "- **holdoff_timer_delay**: the routed timer's delay left out (a case's reason)." in text
+    assert "a pending list written for the tests" not in text
+
+
+def test_open_item_without_reason_fails(tree):
+    root = tree[0]
+    with open(root / "signoff" / "pending", "a") as f:
+        f.write("lonely_key\n")
+    with pytest.raises(SystemExit, match="lonely_key has no reason"):
+        gen(tree)
