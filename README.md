@@ -166,16 +166,18 @@ The model, the sweep and the datasheet:
   V_EX. tt and ss_hot pass at 4 and 4.5 V, ff at 3 to 4.5 V
   (signoff/pending: vex_range).
 - `make datasheet` writes `docs/datasheet.md` from a whole sign-off run, the
-  sweep and the cells' reports; no figure in it is typed in by hand.
+  sweep and the cells' reports; no figure in it is typed in by hand (today's
+  from CI's run R9, below, and make vex at a6e1852).
 
 Review findings: `docs/review.md` lists each (F1-F8, R1-R5, G1-G6) with its
 test and latest result; `docs/failures.md` each design failure met;
-`docs/crossings.md` the crossing runs. Four planted faults are caught: in
+`docs/crossings.md` the crossing runs. Five planted faults are caught: in
 `signoff/quench.toml` the cascode's gate on VQ (sense_peak) and QSW a tenth
-as wide (quench_time), each patched into a leaf's schematic and layout
-alike and simulated on the copy's extracted top, and the hold-off counter
-off by one (logic bench); in `signoff/lshift.toml` one gate strap on the
-wrong net in lshift's layout (LVS).
+as wide (quench_time, and again against the model's own quench row), each
+patched into a leaf's schematic and layout alike and simulated on the
+copy's extracted top, and the hold-off counter off by one (logic bench);
+in `signoff/lshift.toml` one gate strap on the wrong net in lshift's
+layout (LVS).
 
 The event bench's waveforms at tt (extracted top, `make event` then `make
 plots` at commit 002a8a5's circuits, drawn by `docs/plot_event.py`), and the drawn top (KLayout, from
@@ -214,11 +216,12 @@ installs, builds, runs `make test`, runs `signoff run` on each configuration
 in `signoff/` (the front end's models configuration and one analog
 configuration per drawn cell and the top), and prints `signoff/pending`.
 
-CI wall time: 1010 s (17 minutes) for the whole of `.ci/run` on a clean
-clone with an empty HOME, 8 cores, 2026-12-23, commit df208d3 (the front
-end's sign-off SIGNOFF OPEN on the extracted top with its figures equal to
-run R7's, digit for digit; each drawn cell and the top SIGNOFF PASS; four
-planted faults caught). The aim is 30 minutes.
+CI wall time: 934 s (16 minutes) for the whole of `.ci/run` on a clean
+clone with an empty HOME, 8 cores, 2026-12-23, commit edd742c (run R9:
+the front end's sign-off SIGNOFF OPEN on the extracted top, every figure
+equal to run R8's; each drawn cell and the top SIGNOFF PASS; five planted
+faults caught: four in the front end's configuration, one in lshift's).
+`docs/datasheet.md` was generated from that run. The aim is 30 minutes.
 
 ## Where things are
 
