@@ -10,10 +10,12 @@ value at every corner, or this exits non-zero and writes nothing.
 With several run folders (a bench rerun on its own), a later folder's value
 of a row at a corner replaces an earlier one's.
 """
-import csv
 import os
 import sys
 import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from measure import values as values_csv  # noqa: E402
 
 CONFIG = os.path.join(os.path.dirname(os.path.abspath(__file__)), "crossings.toml")
 
@@ -37,19 +39,9 @@ def load(run_folders, config=CONFIG):
 
 def _values(path):
     try:
-        with open(path, newline="") as f:
-            rd = csv.DictReader(f)
-            if rd.fieldnames is None or not {"row", "where", "value"} <= set(rd.fieldnames):
-                raise SystemExit(f"table: {path} has no row, where, value columns")
-            values = {}
-            for r in rd:
-                try:
-                    values[(r["row"], r["where"])] = float(r["value"])
-                except ValueError:
-                    raise SystemExit(f"table: {path}: unparsed value {r['value']!r} of {r['row']}")
-    except OSError as e:
-        raise SystemExit(f"table: cannot read {path}: {e}")
-    return values
+        return values_csv.read_values(path)
+    except values_csv.ValuesError as e:
+        raise SystemExit(f"table: {e}")
 
 
 def verdict(row, v):

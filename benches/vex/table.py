@@ -26,7 +26,6 @@ stretch rows are printed and gate nothing). A row is judged at every V_EX,
 the headline row too (the stricter reading).
 """
 import argparse
-import csv
 import math
 import os
 import re
@@ -36,7 +35,7 @@ import tomllib
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.dirname(HERE))
-from measure import deck  # noqa: E402
+from measure import deck, values  # noqa: E402
 
 # the figures of the table, in its column order (event_post.py's names)
 COLUMNS = ["ok", "quench_ns", "reset_ns", "charge_pc", "sense_peak_v", "stress_v"]
@@ -110,21 +109,10 @@ def netlist_of(folder):
 
 def read_values(run):
     """{(row, where): value} of the run's spec/values.csv."""
-    path = os.path.join(run, "spec", "values.csv")
     try:
-        with open(path, newline="") as f:
-            rd = csv.DictReader(f)
-            if rd.fieldnames is None or not {"row", "where", "value"} <= set(rd.fieldnames):
-                raise VexError(f"vex: {path} has no row, where, value columns")
-            out = {}
-            for r in rd:
-                try:
-                    out[(r["row"], r["where"])] = float(r["value"])
-                except (TypeError, ValueError):
-                    raise VexError(f"vex: {path}: unparsed value {r['value']!r} of {r['row']}")
-            return out
-    except OSError as e:
-        raise VexError(f"vex: cannot read {path}: {e}")
+        return values.read_values(os.path.join(run, "spec", "values.csv"))
+    except values.ValuesError as e:
+        raise VexError(f"vex: {e}")
 
 
 def load(run, vexes, corners):
