@@ -115,6 +115,17 @@ def with_caps(extracted, cell, caps, params):
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(meg|[tgkmunpfa])?[a-z]*", re.I)
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+MANTISSA = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?", re.I)
+
+
+def number(text):
+    """A SPICE number as Magic and xschem write it: '3.8077k' -> 3807.7,
+    '2e-15' -> 2e-15; anything else raises EstimateError."""
+    s = text.strip()
+    m = NUMBER.fullmatch(s)
+    if not m:
+        raise EstimateError(f"not a SPICE number: {text!r}")
+    return float(MANTISSA.match(s).group(0)) * SCALE.get((m.group(1) or "").lower(), 1.0)
 
 
 def kit_typical(pdk_root=None):

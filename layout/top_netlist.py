@@ -50,16 +50,6 @@ class TopError(Exception):
     pass
 
 
-def _num(text):
-    """A number as Magic writes it (1.45, 3.8077k, 2e-15)."""
-    low = text.lower()
-    for suffix, scale in (("meg", 1e6), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9),
-                          ("p", 1e-12), ("f", 1e-15)):
-        if low.endswith(suffix):
-            return float(low[: -len(suffix)]) * scale
-    return float(low)
-
-
 def parse_device(line):
     """An X line of a kit MOS -> (name, [d, g, s, b], model, OrderedDict of params),
     or None for any other line."""
@@ -112,8 +102,8 @@ def merge(lines):
         grp["count"] += 1
         for net, a, p in ((d, "ad", "pd"), (s, "as", "ps")):
             net = net.lower()
-            grp["area"][net] = grp["area"].get(net, 0.0) + _num(params.get(a, "0"))
-            grp["perim"][net] = grp["perim"].get(net, 0.0) + _num(params.get(p, "0"))
+            grp["area"][net] = grp["area"].get(net, 0.0) + estimates.number(params.get(a, "0"))
+            grp["perim"][net] = grp["perim"].get(net, 0.0) + estimates.number(params.get(p, "0"))
     out, merged = [], []
     for kind, item in order:
         if kind == "line":

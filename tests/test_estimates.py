@@ -71,3 +71,12 @@ def test_missing_files_fail(tmp_path, monkeypatch):
 def test_garbled_netlist_fails():
     with pytest.raises(est.EstimateError, match="no .subckt"):
         est.split_caps("CJ A B 1f\n", "est_cell")
+
+
+def test_number_known_answers_and_garbage():
+    assert est.number("3.8077k") == pytest.approx(3807.7)
+    assert est.number("2e-15") == pytest.approx(2e-15)
+    assert est.number("1meg") == pytest.approx(1e6)
+    assert est.number("0.29") == pytest.approx(0.29)
+    with pytest.raises(est.EstimateError, match="not a SPICE number"):
+        est.number("{cj}")
