@@ -53,7 +53,7 @@ extracted: all
 	signoff extract signoff/quench_fe.toml quench_fe -D est=
 	$(PYTHON) layout/top_netlist.py
 
-rtl: build/rtl/quench_timer.vvp build/rtl/holdoff_top.vvp build/rtl/modes_top.vvp build/rtl/modes_order.vvp build/rtl/modes_spad.vvp
+rtl: build/rtl/quench_timer.vvp build/rtl/holdoff_top.vvp build/rtl/modes_top.vvp build/rtl/modes_order.vvp build/rtl/modes_spad.vvp build/rtl/timer_delay.spice
 
 build/rtl/quench_timer.vvp: rtl/quench_timer.sv
 	@mkdir -p build/rtl
@@ -73,6 +73,17 @@ build/rtl/holdoff_top.vvp build/rtl/modes_top.vvp build/rtl/modes_order.vvp buil
   build/rtl/%.vvp: rtl/quench_timer.sv $$(STIM_$$*)
 	@mkdir -p build/rtl
 	iverilog -g2012 $(DEFS_$*) -o $@ $^
+
+# the routed timer's delays at the corners' supplies, which the front end's
+# benches give d_cosim's outputs (benches/frontend_env.sp): the stock flow on
+# the timer, its STA and SDFs, the gate-level runs (flow/run.sh, about 80 s;
+# its figures in build/rtl/flow.out)
+TIMER_SRC := rtl/quench_timer.sv flow/config.mk flow/constraint.sdc flow/run.sh flow/sta.tcl \
+  flow/timer_delays.sh flow/timer_delays.py tb/timer_delay_tb.sv tb/run_gatesim.sh tb/quench_timer_tb.sv
+build/rtl/timer_delay.spice: $(TIMER_SRC)
+	@mkdir -p build/rtl
+	flow/run.sh >build/rtl/flow.out
+	cp build/flow/timer_delay.spice $@
 
 # the README's two commands: the main bench at typical (on the drawn top's
 # extraction), and the tests

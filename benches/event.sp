@@ -38,10 +38,10 @@ Vr1 r1_a 0 0
 Vr0 r0_a 0 0
 
 * the timer through d_cosim: inputs then outputs in the module's port order, vectors MSB first
-* delay = 100 ps, the timer flops' clock-to-output: with 10 ps the analog
-* solver often stepped back behind the co-simulator ("XSPICE time is behind
-* vtime") and at times lost its time step there
-.model timer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/quench_timer.vvp"] delay=100p
+* delay = the routed timer's delay at this supply (benches/frontend_env.sp;
+* 0.4 to 1.2 ns; with 10 ps the analog solver often stepped back behind the
+* co-simulator, "XSPICE time is behind vtime")
+.model timer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/quench_timer.vvp"] delay={timer_delay}
 Atimer [clk rstn gate h3 h2 h1 h0 r1 r0 det] [rel_t rch_t force_t] timer
 
 * every node, plus the two switches' drain currents for the shoot-through

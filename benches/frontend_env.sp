@@ -40,6 +40,11 @@ Cpad anode vssp 0.25p
 xdut anode vddp vqp vssp vssqp dout rel rch force quench_fe
 
 * ---- logic: 200 MHz clock, rst_n, gate; the timer through d_cosim ----
+* The timer's RTL runs in d_cosim; the routed timer's own delays (clock
+* tree, input buffers, clock-to-output, wires) at the corner's supply come
+* in as d_cosim's output delay {timer_delay}, the latest case of DOUT to
+* REL (flow/timer_delays.py, from the flow's SDFs; build it: make rtl)
+.include $ROOT/build/rtl/timer_delay.spice
 * clock: rising 50 % points at 5 ns x k, falling at 5 ns x k + 2.5 ns
 Vclk clk_a 0 pulse(0 {vdd} 4.95n 100p 100p 2.4n 5n)
 Vrst rstn_a 0 pwl(0 0 {t_rst} 0 {t_rst+0.1n} {vdd})

@@ -34,10 +34,10 @@ Vr0 r0_a 0 0
 * the timer and the scenario through d_cosim (inputs, then outputs, in the
 * module's port order); photon pulses 0 / 1 V with 50 ps edges; case_no as
 * two 0 / 1 V nodes for the post script
-* delay = 100 ps, the timer flops' clock-to-output: with 10 ps the analog
-* solver often stepped back behind the co-simulator ("XSPICE time is behind
-* vtime") and at times lost its time step there
-.model timer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/modes_spad.vvp"] delay=100p
+* delay = the routed timer's delay at this supply (benches/frontend_env.sp;
+* 0.4 to 1.2 ns; with 10 ps the analog solver often stepped back behind the
+* co-simulator, "XSPICE time is behind vtime")
+.model timer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/modes_spad.vvp"] delay={timer_delay}
 Atimer [clk rstn gate h3 h2 h1 h0 r1 r0 det] [rel_t rch_t force_t ph_t cn1_t cn0_t] timer
 .model d2ph dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=50p t_fall=50p
 Aph [ph_t cn1_t cn0_t] [ph cn1 cn0] d2ph

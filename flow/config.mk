@@ -21,5 +21,14 @@ export DIE_AREA  = 0 0 80 80
 export CORE_AREA = 10 10 70 70
 export PLACE_DENSITY = 0.5
 
+# Input ports buffered by a plain buffer, outputs not at all: by default
+# the flow's buffer_ports put the delay cell sky130_fd_sc_hd__clkdlybuf4s15
+# on every port, about 0.5 ns each at ss on det and on rel, rch and force,
+# all of it in DOUT-to-REL and so in every held time. The output flops drive
+# the ports straight (0.02 pF, flow/constraint.sdc). (With no input buffers,
+# Icarus cannot annotate the wires from the holdoff bus straight to
+# several cells.)
+export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_2
+
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05

@@ -30,18 +30,26 @@ if ! $mk drc >"$work/drc.log" 2>&1; then
     tail -30 "$work/drc.log" >&2; echo "flow: KLayout DRC failed" >&2; exit 1
 fi
 
-sdf=$work/sdf/quench_timer_ss_100C_1v60.sdf
-mkdir -p "$work/sdf"
-for c in slow fast; do
-    if [ $c = slow ]; then lib=$libdir/sky130_fd_sc_hd__ss_100C_1v60.lib; sdf_c=$sdf
-    else lib=$libdir/sky130_fd_sc_hd__ff_n40C_1v95.lib; sdf_c=; fi
-    RESULTS=$res LIB=$lib CORNER=$c SDF=$sdf_c \
+# STA with the checks at the slow and fast corners; SDFs at those and at the
+# libraries of the front end's other corners (tt 25 C 1.80 V; ss -40 C
+# 1.60 V; ff 100 C 1.95 V), for the benches' timer delays
+sdfdir=$work/sdf
+sdf=$sdfdir/quench_timer_ss_100C_1v60.sdf
+mkdir -p "$sdfdir"
+for c in slow fast tt ss_n40C_1v60 ff_100C_1v95; do
+    case $c in
+        slow) libname=ss_100C_1v60 ;;
+        fast) libname=ff_n40C_1v95 ;;
+        tt)   libname=tt_025C_1v80 ;;
+        *)    libname=$c ;;
+    esac
+    lib=$libdir/sky130_fd_sc_hd__$libname.lib
+    RESULTS=$res LIB=$lib CORNER=$c SDF=$sdfdir/quench_timer_$libname.sdf \
         openroad -exit -no_init -no_splash flow/sta.tcl >"$work/sta_$c.log" 2>&1
-    grep -q "^sta $c " "$work/sta_$c.log" || {
-        tail -20 "$work/sta_$c.log" >&2; echo "flow: STA failed at $c" >&2; exit 1; }
+    grep -q "^sta $c " "$work/sta_$c.log" && grep -q "^sdf $c " "$work/sta_$c.log" &&
+        [ -s "$sdfdir/quench_timer_$libname.sdf" ] || {
+        tail -20 "$work/sta_$c.log" >&2; echo "flow: STA or SDF failed at $c" >&2; exit 1; }
 done
-grep -q "^sdf slow " "$work/sta_slow.log" && [ -s "$sdf" ] || {
-    tail -20 "$work/sta_slow.log" >&2; echo "flow: no SDF written" >&2; exit 1; }
 
 # gate-level run of the logic bench on the routed netlist (its lines in
 # $work/gatesim.log)
@@ -53,6 +61,14 @@ if [ "$gs_rc" -ne 0 ] || [ -z "$gs" ]; then
     tail -20 "$work/gatesim.log" >&2; echo "flow: gate-level run failed" >&2; exit 1
 fi
 grep '^ran: \|^gate-level: slowest' "$work/gatesim.log" >&2
+
+# the routed timer's delays for the front end's benches ($work/timer_delay.spice)
+set -- 
+for libname in tt_025C_1v80 ss_n40C_1v60 ss_100C_1v60 ff_n40C_1v95 ff_100C_1v95; do
+    set -- "$@" "$libname=$sdfdir/quench_timer_$libname.sdf"
+done
+flow/timer_delays.sh "$work" "$work/gatesim/quench_timer_gl.v" "$@" || {
+    echo "flow: timer delays failed" >&2; exit 1; }
 
 python3 - "$logs" "$rep" "$work" "$gs" <<'PY'
 import json, re, sys

@@ -1,7 +1,10 @@
 // quench_timer: hold-off and reset timer of the ophis-quench front end.
 // 200 MHz clock. det is DOUT of the analog latch (asynchronous).
-// Every output is a flip-flop output (glitch-free); every flop has an
-// asynchronous active-low reset to OFF.
+// Every output is a flip-flop output (glitch-free), rel through one
+// inverter: it is held as rel_n in a flop that resets to 0, since a
+// reset-type flop reaches its output sooner than a set-type one, and
+// DOUT-to-REL is in every held time. Every flop has an asynchronous
+// active-low reset to OFF.
 //
 // States: OFF    force=1 rel=1 rch=0  (rst_n low or gate low)
 //         RESET  force=0 rel=1 rch=1  (reset code + 1 cycles)
@@ -36,6 +39,9 @@ module quench_timer (
   logic       det_f;    // synchroniser flop 1, falling edge
   logic       det_r;    // synchroniser flop 2, rising edge
   logic       rise;     // synchronised det rises at this rising edge
+  logic       rel_n;    // rel, inverted (see the header)
+
+  assign rel = ~rel_n;
 
   // Synchroniser: half a cycle to settle in flop 1, then flop 2.
   always_ff @(negedge clk or negedge rst_n)
@@ -56,14 +62,14 @@ module quench_timer (
       state <= OFF;
       cnt   <= 4'd0;
       \force  <= 1'b1;
-      rel   <= 1'b1;
+      rel_n <= 1'b0;
       rch   <= 1'b0;
     end else if (!gate) begin
       // Gate low in any state: OFF on this edge, any RESET ends.
       state <= OFF;
       cnt   <= 4'd0;
       \force  <= 1'b1;
-      rel   <= 1'b1;
+      rel_n <= 1'b0;
       rch   <= 1'b0;
     end else begin
       case (state)
@@ -76,7 +82,7 @@ module quench_timer (
         RESET: begin
           if (cnt == 4'd0) begin     // (reset + 1) cycles done: re-arm
             state <= ARMED;
-            rel   <= 1'b0;
+            rel_n <= 1'b1;
             rch   <= 1'b0;
           end else begin
             cnt <= cnt - 4'd1;
@@ -89,7 +95,7 @@ module quench_timer (
           if (rise) begin            // capture edge
             if (holdoff <= 4'd1) begin
               state <= RESET;        // code 0 or 1: rel rises at capture
-              rel   <= 1'b1;
+              rel_n <= 1'b0;
               rch   <= 1'b1;
             end else begin
               state <= HOLD;         // h - 2 more edges, then rel rises
@@ -100,7 +106,7 @@ module quench_timer (
           if (cnt == 4'd0) begin     // (h - 1)th edge after capture
             state <= RESET;
             cnt   <= {2'b00, reset};
-            rel   <= 1'b1;
+            rel_n <= 1'b0;
             rch   <= 1'b1;
           end else begin
             cnt <= cnt - 4'd1;

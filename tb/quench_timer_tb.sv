@@ -54,7 +54,7 @@ module quench_timer_tb;
   // Timing of the gate-level mode, ns (see the header).
   localparam real T_IN    = 1.0;   // input delay, 0.2 x 5 ns (flow/constraint.sdc)
   localparam real T_VALID = 3.9;   // 5 - 0.1 uncertainty - 1.0 output delay
-  localparam real T_RST   = 3.9;   // rst_n fall to OFF (input buffer, reset arc, output buffer): the
+  localparam real T_RST   = 3.9;   // rst_n fall to OFF (input buffer, reset arc): the
                                    // same valid time; STA times no path from rst_n to an output
   localparam real T_DET   = 1.0;   // det guard band around falling edges
   // The DUT's synchronous inputs, retimed to T_IN after each rising edge.

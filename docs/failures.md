@@ -352,7 +352,8 @@ Figures are from the block's own bench (named) unless another run is named.
 - **The holdoff bench lost the solver's time step at ss_cold** (at 959.7 ns,
   timestep 2.5e-23 s) on the extracted top before the latch change above;
   after it the same corner ran. Not mended: the cause was not found; the
-  bench keeps gear integration and the timer's 100 ps output delay.
+  bench keeps gear integration and the timer's 100 ps output delay (now
+  the routed timer's own, 0.4-1.2 ns: below).
 - **DOUT rose to 0.20 V during power-up at the crossings** (latch_tb's
   2 ns VDD ramp, the drawn latch; row 0.1 V; 0.098 V on its schematic):
   Q and QB stay near VDD/2 until REL resets the latch at about 0.8 V of
@@ -373,10 +374,27 @@ Figures are from the block's own bench (named) unless another run is named.
   3.9 ns valid time, the clock started one period later.
 - **A false glitch at one seed:** rst_n fell 0.89 ns after an edge whose
   output changes were still on their way. Fix: one change per cause.
-- **The hold-off rows hold only with an ideal timer.** The routed timer adds
-  about 2.2 ns from DOUT to REL at ss; the holdoff bench with that delay
-  gives 10.43, 45.44, 80.44 ns at ss_cold (limits 10, 45, 80). Open
-  (signoff/pending: holdoff_timer_delay).
+- **The hold-off rows held only with an ideal timer.** The benches ran the
+  timer's RTL through d_cosim with a 100 ps output delay; the gate-level
+  run showed the routed timer later from DOUT to REL. With 2.2 ns added the
+  holdoff bench gave 10.43, 45.44, 80.44 ns at ss_cold (limits 10, 45, 80).
+  Cause: the flow's port buffering put the delay cell
+  sky130_fd_sc_hd__clkdlybuf4s15 on det and on every output (about 0.5 ns
+  each at ss), and REL came from a set-type flop (sky130_fd_sc_hd__dfstp_1,
+  1.36 ns clock-to-output at ss -40 C 1.60 V). Fix, in three parts:
+  (1) the benches now take the routed timer's own delay at the corner's
+  supply as d_cosim's output delay: `tb/timer_delay_tb.sv` sweeps det over
+  1000 phases of the sampling edge on the RTL and on the routed netlist
+  with each library's SDF, and `flow/timer_delays.py` (tested) takes the
+  latest DOUT-to-REL over the RTL's plus the sampling flop's setup time;
+  (2) input ports buffered by a plain sky130_fd_sc_hd__buf_2, outputs not
+  at all (with no input buffers Icarus could not annotate the wires from
+  the holdoff bus to several cells); (3) REL held inverted in a reset-type
+  flop, out through one inverter. The delay at ss -40 C 1.60 V went 2.2 ->
+  1.73 ns with (2) alone -> 1.23 ns with (3); asking the outputs to be
+  valid 1.6 ns after the clock (an output delay of 3.3 ns) gave 1.14 ns but
+  a negative slow slack (-0.26 ns, FORCE's set-type flop), and was not kept.
+  The holdoff bench at ss_cold with the routed delay: 9.46, 44.47, 79.47 ns.
 
 ### Excess-bias sweep (`make vex`)
 - **No swept V_EX passes at every corner:** photon 2's DOUT comes more than

@@ -28,7 +28,7 @@ the plan") says how, and this table names each case's test or run.
 
 | # | case | test or run | latest result |
 |---|---|---|---|
-| R1 | an unregistered REL, RCH or FORCE can glitch into the asynchronous latch | REL, RCH and FORCE each come straight from a flip-flop (`rtl/quench_timer.sv`), decoded one cycle ahead; logic bench; the gate-level run (`flow/run.sh` then `tb/run_gatesim.sh`: the routed netlist with OpenSTA's SDF at ss 100 C 1.60 V in Icarus, the same bench in a gate-level mode, no X or Z after reset, one change per cause), own row `gatesim_bench` | logic.failures = 0; gatesim_failures = 0, run R (6381 with the hold-off counter off by one, by hand); its finding: the routed timer adds about 2.2 ns from DOUT to REL at ss, which the holdoff bench leaves out (signoff/pending: holdoff_timer_delay) |
+| R1 | an unregistered REL, RCH or FORCE can glitch into the asynchronous latch | REL, RCH and FORCE each come straight from a flip-flop (`rtl/quench_timer.sv`; REL through one inverter, held inverted in a reset-type flop for speed), decoded one cycle ahead; logic bench; the gate-level run (`flow/run.sh` then `tb/run_gatesim.sh`: the routed netlist with OpenSTA's SDF at ss 100 C 1.60 V in Icarus, the same bench in a gate-level mode, no X or Z after reset, one change per cause), own row `gatesim_bench` | logic.failures = 0; gatesim_failures = 0, run R (6381 with the hold-off counter off by one, by hand); its finding (the routed timer added about 2.2 ns from DOUT to REL at ss, which the holdoff bench left out) mended: the flow's delay cells on the ports gone, REL faster, and every front-end bench takes the routed timer's own delay at its supply (`flow/timer_delays.py`, 0.44-1.23 ns) |
 | R2 | the RSW one-shot has no recovery time | `rdrive` has a discharge switch across the one-shot capacitor; `benches/blocks/drivers_tb.sp`: three 20 ns RESETs 5 ns apart | fixed: recovery 0.8-1.3 ns, capacitor at most 0.2 mV at each RESET start, at five corners; successive code-3 RESETs with photons wait for `modes` (signoff/pending) |
 | R3 | the drawn top level is never checked | `layout/quench_fe.tcl` draws the top from the drawn leaves; `signoff/quench_fe.toml`: DRC (KLayout, Magic), LVS against `spice/quench_fe.spice` less its wire loads (`layout/lvs_netlist.py`), own row quench_time_top on its extraction | drawn, DRC-clean, LVS-matched; quench 2.18 ns tt, 2.82 ns ss_cold extracted (run L6); the specification's rows run on its extraction (signoff/quench.toml lists quench_fe with its layout; layout/top_netlist.py), run R |
 | R4 | VSS and VSSQ join through the substrate | `lshift`, `qdrive`, `rdrive` have a body port VSUB, tied to VSS in `quench_fe`; VSSQ carries only sources and decap returns; every bench simulates it so | fixed in the schematics |
