@@ -72,13 +72,19 @@ _FATAL = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|simulation\(s\) a
                     re.IGNORECASE)
 
 
+PROJECT_ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
 def run_ngspice(deck, folder, timeout_s=600):
     """Run `ngspice -b DECK` in FOLDER (one thread). Returns the log text.
     A non-zero exit, a time-out, or a log line that reports an error raises
     SpiceError naming the deck."""
     log = os.path.join(folder, os.path.splitext(os.path.basename(deck))[0] + ".log")
     try:
-        proc = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
+        # $ROOT in an .include is the project's root, as signoff sets it in
+        # the benches (benches/frontend_env.sp includes the timer's delay so)
+        env = dict(os.environ, ROOT=PROJECT_ROOT)
+        proc = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, env=env,
                               capture_output=True, text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired as e:
         raise SpiceError(f"{deck}: ngspice timed out after {timeout_s} s") from e
