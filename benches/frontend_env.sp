@@ -10,10 +10,12 @@
 
 * Each deck sets the supply, reset and gate times and the SPAD's
 * capacitance: .param t_vq, t_vdd (ramp starts), t_rst (rst_n rises),
-* t_gate (gate rises), cspad.
-* ---- supplies: VQ ramps over 15 ns (a faster edge rings the bond wire
-* against the decap past the 5 V devices' rating), VDD over 7 ns ----
-Vvq vq_s 0 pwl(0 0 {t_vq+1p} 0 {t_vq+15n} {vq})
+* t_gate (gate rises), cspad. A deck may set vq_ramp after this include
+* (the last .param wins), as benches/modes_vq_slow.sp does for a slow edge.
+* ---- supplies: VQ ramps over vq_ramp, 15 ns (a faster edge rings the bond
+* wire against the decap past the 5 V devices' rating), VDD over 7 ns ----
+.param vq_ramp=15n
+Vvq vq_s 0 pwl(0 0 {t_vq+1p} 0 {t_vq+vq_ramp} {vq})
 Lvq vq_s vq_b 1n
 Rvq vq_b vqp 0.1
 Vvdd vdd_s 0 pwl(0 0 {t_vdd+1p} 0 {t_vdd+7n} {vdd})

@@ -5,15 +5,18 @@ held) and caseN_charge_pc (avalanche charge over the case), with a 'miss:'
 line for each rule broken.
 
   python3 benches/modes_post.py DECK [RUN_FOLDER]
-DECK is modes, modes_order or modes_spad (its plan below); the run folder is
-SIGNOFF_DIR unless given. A case planned but not found in the run, or found
-but not planned, exits non-zero with no figure.
+DECK is modes, modes_order, modes_spad or modes_vq_slow (its plan below);
+the run folder is SIGNOFF_DIR unless given. A case planned but not found in
+the run, or found but not planned, exits non-zero with no figure. For
+modes_vq_slow it also prints vq_rise_ns (the on-chip VQ's 10-90 % rise) and
+stress_v (the largest |Vgs|, |Vgd|, |Vgb| of the drawn top's 5 V devices over
+the whole run, power-up included), from the run's netlist.
 """
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import deck, event, modes, raw  # noqa: E402
+from measure import deck, event, modes, netlist, raw  # noqa: E402
 
 # for each deck, its cases: the DOUT rises their photons should give, and
 # the extra rules (benches/stim/modes_top.sv holds the same plan)
@@ -30,7 +33,28 @@ PLANS = {
     # anode's defined state here (F3; the datasheet's order is VQ first)
     "modes_order": {0: dict(expect_dout=1, rail_margin=1.5)},
     "modes_spad": {0: dict(expect_dout=3)},
+    # the datasheet's order with VQ over 1 us (10-90 %: 0.8 us), then VDD,
+    # rst_n, gate and three armed photons (the modes_spad scenario, 1 pF)
+    "modes_vq_slow": {0: dict(expect_dout=3, quiet_before_photon=True, vq_rise_min=0.7e-6)},
 }
+# decks that also print the VQ edge and the 5 V stress over the run (they
+# save the nets of the drawn top's 5 V devices)
+EDGE_AND_STRESS = {"modes_vq_slow"}
+
+
+def stress_of_run(run, wave):
+    """(volts, device, pair): the largest |Vgs|, |Vgd|, |Vgb| over the run of
+    every 5 V device below the run's single xdut instance."""
+    text = ""
+    for name in ("cells.spice", "run.sp"):
+        p = os.path.join(run, name)
+        if os.path.exists(p):
+            text += open(p).read() + "\n"
+    top = [ln.split() for ln in text.lower().splitlines() if ln.startswith("xdut ")]
+    if len(top) != 1:
+        raise SystemExit("modes_post: the run's deck has no single xdut instance")
+    devs = netlist.devices_of(text, "xdut", top[0][1:-1], top[0][-1], "g5v0d10v5")
+    return event.stress({}, devs, wave) + (len(devs),)
 
 
 def main(argv):
@@ -49,7 +73,7 @@ def main(argv):
     w = {
         "t": t, "anode": raw.node(d, "an"), "dout": raw.node(d, "dout"), "rel": raw.node(d, "rel"),
         "rch": raw.node(d, "rch"), "gq": raw.node(d, "xdut.gq"), "gr": raw.node(d, "xdut.gr"),
-        "vq": raw.node(d, "vqp"), "vssq": raw.node(d, "vssqp"),
+        "vq": raw.node(d, "vqp"), "vssq": raw.node(d, "vssqp"), "ph": raw.node(d, "ph"),
         "iav": raw.current(d, "v.xspad.vav"),
         "iqsw": raw.current(d, event.QSW_ID),
         "irsw": raw.current(d, event.RSW_ID),
@@ -61,6 +85,11 @@ def main(argv):
             print(f"miss: case {c}: {m}")
         print(f"case{c}_ok = {ok}")
         print(f"case{c}_charge_pc = {charge:.5g}")
+    if argv[0] in EDGE_AND_STRESS:
+        print(f"vq_rise_ns = {modes.rise_time(t, w['vq'], vq) * 1e9:.5g}")
+        volts, dev, pair, n = stress_of_run(run, lambda name: raw.node(d, name))
+        print(f"note: {n} 5 V devices judged for stress; worst {dev} |V{pair}|")
+        print(f"stress_v = {volts:.6g}")
     # the re-arm's lead over REL's fall (G2), printed for every modes deck
     lead = modes.rearm_margin(t, raw.node(d, "xdut.detb"), w["rel"], vdd)
     print(f"rearm_lead_ns = {lead * 1e9:.4g}")

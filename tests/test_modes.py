@@ -1,8 +1,11 @@
 """Known-answer tests of the modes figures on synthetic waveforms."""
+import os
+
 import numpy as np
 import pytest
 
-from measure import modes
+import modes_post
+from measure import modes, raw
 
 VDD, VQ = 1.8, 5.0
 NS = 1e-9
@@ -30,8 +33,10 @@ def case_wave(douts=(20.0, 50.0), quench=2.0, stop=False, rsw_drop=False, shoot=
     for lst in (anode, dout, rel, rch, gr):
         lst.append((200, lst[-1][1]))
     iav = np.zeros_like(T)
+    ph = np.zeros_like(T)
     for x in douts:
         iav[(T >= (x - 1) * NS) & (T < (x + 1) * NS)] = 2e-3
+        ph[(T >= (x - 2) * NS) & (T < (x - 1.5) * NS)] = 1.0
     iq = np.full_like(T, 1e-9)
     ir = np.full_like(T, 1e-9)
     if shoot:
@@ -40,7 +45,7 @@ def case_wave(douts=(20.0, 50.0), quench=2.0, stop=False, rsw_drop=False, shoot=
     return {
         "t": T, "anode": pwl(anode), "dout": pwl(dout), "rel": pwl(rel), "rch": pwl(rch),
         "gr": pwl(gr), "gq": np.full_like(T, VQ), "vq": np.full_like(T, VQ),
-        "vssq": np.zeros_like(T), "iav": iav, "iqsw": iq, "irsw": ir,
+        "vssq": np.zeros_like(T), "iav": iav, "iqsw": iq, "irsw": ir, "ph": ph,
         "case": np.where(T < 100 * NS, 0.0, 1.0),
     }
 
@@ -117,3 +122,90 @@ def test_rearm_margin_sign_and_worst():
     assert modes.rearm_margin(t, early, rel, VDD) == pytest.approx(3e-9, abs=0.02e-9)
     with pytest.raises(ValueError):
         modes.rearm_margin(t, detb, np.zeros_like(t), VDD)
+
+
+# ---- the slow VQ edge (modes_vq_slow) ----
+
+def test_rise_time_known_answers():
+    t = np.arange(0, 2e-6, 1e-9)
+    slow = np.clip(t / 1e-6, 0, 1) * VQ                  # 0 -> VQ over 1 us
+    assert modes.rise_time(t, slow, VQ) == pytest.approx(0.8e-6, rel=1e-3)
+    fast = np.clip((t - 100e-9) / 15e-9, 0, 1) * VQ      # over 15 ns, from 100 ns
+    assert modes.rise_time(t, fast, VQ) == pytest.approx(12e-9, rel=1e-2)
+    # 10-50 % of the slow ramp is half of 10-90 %
+    assert modes.rise_time(t, slow, VQ, 0.1, 0.5) == pytest.approx(0.4e-6, rel=1e-3)
+
+
+def test_rise_time_missing_or_bad_fails():
+    t = np.arange(0, 1e-6, 1e-9)
+    with pytest.raises(ValueError):
+        modes.rise_time(t, np.full_like(t, 0.2), VQ)           # never rises
+    with pytest.raises(ValueError):
+        modes.rise_time(t, 0.85 * VQ * t / t[-1], VQ)          # stops short of 90 %
+    with pytest.raises(ValueError):
+        modes.rise_time(t, VQ * t / t[-1], -VQ)                # no positive level
+    with pytest.raises(ValueError):
+        modes.rise_time(t[:5], np.zeros(3), VQ)                # garbled arrays
+
+
+def slow_vq(w, ramp_ns, start_ns=0.0):
+    w["vq"] = np.clip((T - start_ns * NS) / (ramp_ns * NS), 0, 1) * VQ
+    return w
+
+
+def test_quiet_before_photon():
+    w = case_wave(douts=(120.0, 150.0))
+    w["case"] = np.zeros_like(T)
+    ok, _, m = modes.judge_case(w, 0, T[-1], VDD, VQ, expect_dout=2, quiet_before_photon=True)
+    assert (ok, m) == (1, [])
+    # a DOUT during the ramp, before the first photon (and the count still 2)
+    w2 = case_wave(douts=(40.0, 150.0))
+    w2["case"] = np.zeros_like(T)
+    w2["ph"] = np.where((T >= 148 * NS) & (T < 148.5 * NS), 1.0, 0.0)
+    ok, _, m = modes.judge_case(w2, 0, T[-1], VDD, VQ, expect_dout=2, quiet_before_photon=True)
+    assert ok == 0 and any("1 DOUT rise(s) before the first photon, the first at 40.05 ns" in x for x in m)
+    # no photon at all cannot pass
+    w["ph"] = np.zeros_like(T)
+    ok, _, m = modes.judge_case(w, 0, T[-1], VDD, VQ, expect_dout=2, quiet_before_photon=True)
+    assert ok == 0 and any("no photon" in x for x in m)
+
+
+def test_vq_rise_min_both_ways():
+    # the anode, held at VQ by the synthetic photons, is judged against a
+    # constant VQ after 100 ns; the edge itself comes before
+    w = slow_vq(case_wave(douts=(120.0, 150.0)), ramp_ns=80.0)     # 10-90 %: 64 ns
+    w["case"] = np.zeros_like(T)
+    ok, _, m = modes.judge_case(w, 0, T[-1], VDD, VQ, expect_dout=2, vq_rise_min=60e-9)
+    assert (ok, m) == (1, [])
+    ok, _, m = modes.judge_case(w, 0, T[-1], VDD, VQ, expect_dout=2, vq_rise_min=70e-9)
+    assert ok == 0 and any("VQ rose in 64 ns" in x for x in m)
+    # a VQ that never reaches 90 % of the corner's value gives no figure: a miss
+    w["vq"] = np.full_like(T, 0.5 * VQ)
+    ok, _, m = modes.judge_case(w, 0, T[-1], VDD, VQ, expect_dout=2, vq_rise_min=60e-9)
+    assert ok == 0 and any("not measured" in x for x in m)
+
+
+# ---- modes_post's stress figure and its failures (tests/cases/modes_vq_slow) ----
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "modes_vq_slow")
+
+
+def test_post_stress_worst_both_orders():
+    z = np.zeros(3)
+    # XM1 sees 5.3 V gate to bulk; XM2 5.1 V gate to source; XM3 (1.8 V) 6 V, not judged
+    a = {"anode": z, "vqp": np.array([0, 5.1, 5.0]), "0": z,
+         "g1": np.array([0, 5.3, 0]), "g2": np.array([0, 0.0, 5.0])}
+    v, dev, pair, n = modes_post.stress_of_run(os.path.join(CASES, "run"), a.__getitem__)
+    assert (v, dev, pair, n) == (pytest.approx(5.3), "xdut.xm1", "gs", 2)
+    b = dict(a, **{"g1": np.array([0, 4.0, 0]), "vqp": np.array([0, 5.4, 5.0])})
+    v, dev, pair, n = modes_post.stress_of_run(os.path.join(CASES, "run"), b.__getitem__)
+    assert (v, dev, pair) == (pytest.approx(5.4), "xdut.xm2", "gs")
+
+
+def test_post_fails_without_dut_raw_or_known_deck():
+    with pytest.raises(SystemExit):
+        modes_post.stress_of_run(os.path.join(CASES, "no_dut"), lambda name: np.zeros(3))
+    with pytest.raises(raw.RawError):
+        modes_post.main(["modes_vq_slow", os.path.join(CASES, "run")])   # no modes.raw
+    with pytest.raises(SystemExit):
+        modes_post.main(["modes_vq_fast", os.path.join(CASES, "run")])

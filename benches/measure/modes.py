@@ -6,10 +6,13 @@ overlap and no shoot-through above 100 uA, the anode never outside the
 supplies by more than a junction's drop, and the case ending armed (anode
 below 0.25 V and REL low over its last 10 ns). Some cases add a rule:
 RESETs with a photon keep RSW on for the whole RESET (the one-shot restarts),
-and a stopped clock lets RSW go within the one-shot's bound.
+and a stopped clock lets RSW go within the one-shot's bound; a slow VQ
+edge before the photons (modes_vq_slow) gives no DOUT before the first
+photon, and the edge must be as slow as planned.
 
 Waveforms (dict of equal arrays): t, anode, dout, rel, rch, gq, gr, vq,
-vssq, iav, iqsw, irsw, and case (the case number at each sample).
+vssq, iav, iqsw, irsw, ph (the photon pulse), and case (the case number at
+each sample).
 """
 import numpy as np
 
@@ -21,6 +24,23 @@ JUNCTION = 0.8               # the anode may pass a rail by ringing and a juncti
 RSW_ON = 1.0                 # GR above 1 V: RSW well on
 RESET_KEPT = 3.0e-9          # RSW may start or end within 3 ns of RCH's edges
 ONE_SHOT_MAX = 100e-9        # a stopped clock: RSW off within 100 ns of RCH rising
+PHOTON_LEVEL = 0.5           # the photon pulse (0 / 1 V) is high above 0.5 V
+
+
+def rise_time(t, v, level, lo=0.1, hi=0.9):
+    """Rise time of v from lo x level to hi x level: from its first rise
+    through lo x level to its first rise through hi x level after that.
+    level must be positive; a v that never makes both crossings raises
+    ValueError (no figure)."""
+    if not level > 0 or not 0 <= lo < hi <= 1:
+        raise ValueError("rise_time needs level > 0 and 0 <= lo < hi <= 1")
+    a = crossings(t, v, lo * level, "rise")
+    if not a.size:
+        raise ValueError(f"the waveform never rises through {lo * level:.4g}")
+    b = first_after(crossings(t, v, hi * level, "rise"), a[0])
+    if b is None:
+        raise ValueError(f"the waveform never rises through {hi * level:.4g} after {lo * level:.4g}")
+    return b - a[0]
 
 
 def case_windows(t, case):
@@ -44,9 +64,13 @@ def case_windows(t, case):
 
 
 def judge_case(w, lo, hi, vdd, vq, expect_dout, reset_photons=False, stopped_clock=False,
-               rail_margin=JUNCTION):
+               rail_margin=JUNCTION, quiet_before_photon=False, vq_rise_min=None):
     """(ok, charge_pc, misses) for the case that runs from lo to hi.
-    rail_margin: how far the anode may pass VQ or ground."""
+    rail_margin: how far the anode may pass VQ or ground.
+    quiet_before_photon: no DOUT rise before the case's first photon (the
+    supplies' ramps come before it); needs w["ph"].
+    vq_rise_min: the on-chip VQ's 10-90 % rise (to the corner's vq) within
+    the case takes at least this long (s): the slow edge was simulated."""
     t = w["t"]
     sel = (t >= lo) & (t <= hi)
     misses = []
@@ -89,6 +113,24 @@ def judge_case(w, lo, hi, vdd, vq, expect_dout, reset_photons=False, stopped_clo
             g = np.interp(a + ONE_SHOT_MAX, t, w["gr"] - w["vssq"])
             if g > VTN_RSW:
                 misses.append(f"RSW still on {ONE_SHOT_MAX * 1e9:g} ns into a stopped RESET")
+    if quiet_before_photon:
+        ph = [x for x in crossings(t, w["ph"], PHOTON_LEVEL, "rise") if lo <= x < hi]
+        if not ph:
+            misses.append("no photon in the case")
+        else:
+            early = [x for x in dout if x < ph[0]]
+            if early:
+                misses.append(f"{len(early)} DOUT rise(s) before the first photon, the first at "
+                              f"{early[0] * 1e9:.2f} ns")
+    if vq_rise_min is not None:
+        try:
+            rise = rise_time(t[sel], w["vq"][sel], vq)
+        except ValueError as e:
+            misses.append(f"VQ's edge not measured: {e}")
+        else:
+            if rise < vq_rise_min:
+                misses.append(f"VQ rose in {rise * 1e9:.4g} ns (10-90 %), faster than "
+                              f"{vq_rise_min * 1e9:g} ns")
     charge = integral(t, w["iav"], lo, hi) * 1e12
     return (0 if misses else 1), charge, misses
 
