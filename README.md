@@ -20,9 +20,9 @@ lshift); all are met but photon 2's timing at ss_cold. The Python model
 (`model/`) is within 2.5 % of the transistors' avalanche charge; the
 routed timer passes its bench at gate level with annotated delays; the
 excess-bias sweep and the generated datasheet (`docs/datasheet.md`) are
-built. The gate-level run also showed that the hold-off rows hold only
-with an ideal timer (about 2.2 ns of routed delay at ss is left out of the
-holdoff bench). What is not met or not built is listed in
+built. Every front-end bench gives the timer the routed netlist's own
+delay at its corner's supply (`flow/timer_delays.py`, from the flow's
+SDFs). What is not met or not built is listed in
 `signoff/pending` (CI prints it).
 
 ## Block diagram
@@ -42,7 +42,8 @@ holdoff bench). What is not met or not built is listed in
    latch: Q = NOT(REL + QB (DETB + ARMB)) (REL wins; set only after a seen-clear
           SENSE, G2) -> DOUT; QIN/QINB, RIN/RINB each fall after the other rises (G1)
    timer (SystemVerilog, 200 MHz): DOUT -> sync (fall, rise) -> hold-off -> REL, RCH;
-          gate low or rst_n -> FORCE and REL; every output straight from a flop
+          gate low or rst_n -> FORCE and REL; every output from a flop (REL
+          through one inverter)
 ```
 
 | cell | schematic | layout | what | area (um^2, run L5) |
