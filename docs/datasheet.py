@@ -206,14 +206,20 @@ def deck_param(path, name):
 
 def ramp(root, source):
     """The ramp time of a supply in benches/frontend_env.sp ('15n'), from
-    its pwl(0 0 {t+1p} 0 {t+RAMP} {level})."""
+    its pwl(0 0 {t+1p} 0 {t+RAMP} {level}); RAMP a number or a .param of
+    that file (its default, which a deck may override)."""
     path = os.path.join(root, "benches", "frontend_env.sp")
     try:
         text = open(path).read()
     except OSError:
         return None
     m = re.search(r"^%s\s.*pwl\(0 0 \{\w+\+1p\} 0 \{\w+\+(\w+)\}" % re.escape(source), text, re.M)
-    return m.group(1) if m else None
+    if not m:
+        return None
+    if re.match(r"^[\d.]", m.group(1)):
+        return m.group(1)
+    # a parameter of the file ('vq_ramp'): its default there
+    return deck_param(path, m.group(1))
 
 
 # ---------------------------------------------------------------- text
@@ -398,6 +404,7 @@ def build(a):
           "not, the quench switch holds the anode at VQ; with VDD first an",
           "avalanche cannot be quenched (VQ = 0).", ""]
     for name, bench, what in (("modes_power_up_vq_first", "modes.sp", "VQ first"),
+                              ("modes_power_up_vq_slow", "modes_vq_slow.sp", "VQ first, slow VQ edge"),
                               ("modes_power_up_vdd_first", "modes_order.sp", "VDD first (the reverse order)")):
         vals = values.get(name, [])
         t_vq = deck_param(os.path.join(a.root, "benches", bench), "t_vq")
@@ -412,16 +419,29 @@ def build(a):
         else:
             L.append(f"- {what}: not run in the given run.")
     L.append("")
+    slow = deck_param(os.path.join(a.root, "benches", "modes_vq_slow.sp"), "vq_ramp")
+    slow_vals = values.get("modes_power_up_vq_slow", [])
     if tvq:
-        L.append(f"Supply edges used by every bench (benches/frontend_env.sp): VQ ramps from 0 to "
-                 f"its corner value in {spice_value(tvq, 's')}"
-                 + (f", VDD in {spice_value(tvdd, 's')}" if tvdd else "") + ". "
-                 "No bench measured the slowest VQ edge the IP needs, nor the fastest it "
-                 f"stands: only the {spice_value(tvq, 's')} ramp is shown to work (the bench's note: a faster "
-                 "edge rings the bond wire against the decap past the 5 V devices' rating).")
+        L.append(f"Supply edges (benches/frontend_env.sp): every bench ramps VQ from 0 to its "
+                 f"corner value in {spice_value(tvq, 's')}"
+                 + (f" and VDD in {spice_value(tvdd, 's')}" if tvdd else "")
+                 + " (a faster VQ edge rings the bond wire against the decap past the 5 V devices' rating)"
+                 + (f"; modes_vq_slow ramps VQ in {spice_value(slow, 's')}" if slow else "") + ".")
     else:
-        L.append("Supply edges: the benches' VQ ramp could not be read from benches/frontend_env.sp; "
-                 "no bench measured the slowest VQ edge.")
+        L.append("Supply edges: the benches' VQ ramp could not be read from benches/frontend_env.sp.")
+    if slow and slow_vals and all(v == 1 for _, v, _, _ in slow_vals):
+        L.append(f"Slowest VQ edge: none is needed in the order above. The {spice_value(slow, 's')} edge passes "
+                 "at every corner of the given run; while VQ rises alone the state is set by its "
+                 "capacitances, and edges of up to 5 us were seen to pass through the same states "
+                 "(slower ones were not simulated; in the DC limit the quench switch holds the anode "
+                 "at VQ from about 0.6 V). While VQ stands alone, before VDD, the 5 V side is "
+                 "undriven: each level shifter half-latches and its output buffer draws about "
+                 "0.3 mA from VQ (open in signoff/pending: vq_alone_current), and the quench switch "
+                 "may be off until VQ reaches 2.75-3.58 V. Raise VDD soon after VQ, and the SPAD "
+                 "bias last.")
+    else:
+        L.append("Slowest VQ edge: the slow-edge case (modes_vq_slow) did not pass at every corner "
+                 "of the given run, or was not run; no slowest edge is stated.")
     L.append("")
 
     # ---- excess bias and SPAD

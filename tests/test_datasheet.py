@@ -79,8 +79,9 @@ def test_figures_in_place(tree):
     assert "| modes_power_up_vq_first (own row) | at least 1  | 1 | 1 (tt) | schematic | met |" in text
     assert "Energy per event at typical: 40.5 pJ" in text
     assert "0.574 V (tt), 0.603 V (ss_cold)" in text
-    # power-up from the benches: VQ 15 ns, VDD 7 ns, no slowest edge measured
-    assert "in 15 ns, VDD in 7 ns. No bench measured the slowest VQ edge" in text
+    # power-up from the benches: VQ 15 ns, VDD 7 ns; no slow-edge case in this run
+    assert "ramps VQ from 0 to its corner value in 15 ns and VDD in 7 ns" in text
+    assert "did not pass at every corner of the given run, or was not run; no slowest edge is stated" in text
     assert "VQ's ramp starts at 0 s, VDD's at 1000 ns" in text
     assert "C_j = 1 pF, R_s = 2 kOhm, V_BD = 20 V" in text
     # the sweep judged by the case's limits (no stress row): 2 to 4 V
@@ -184,3 +185,16 @@ def test_open_item_without_reason_fails(tree):
         f.write("lonely_key\n")
     with pytest.raises(SystemExit, match="lonely_key has no reason"):
         gen(tree)
+
+
+@pytest.mark.parametrize("line, want", [
+    ("Vvq vq_s 0 pwl(0 0 {t_vq+1p} 0 {t_vq+15n} {vq})", "15n"),
+    (".param vq_ramp=20n\nVvq vq_s 0 pwl(0 0 {t_vq+1p} 0 {t_vq+vq_ramp} {vq})", "20n"),
+    ("Vvq vq_s 0 pwl(0 0 {t_vq+1p} 0 {t_vq+nothere} {vq})", None),
+    ("Vvq vq_s 0 dc 5", None),
+])
+def test_ramp_number_or_parameter(tmp_path, line, want):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "frontend_env.sp").write_text("* env\n" + line + "\n")
+    assert datasheet.ramp(str(tmp_path), "Vvq") == want
+    assert datasheet.ramp(str(tmp_path / "absent"), "Vvq") is None

@@ -404,3 +404,35 @@ Figures are from the block's own bench (named) unless another run is named.
   ss_hot. The cause is the open ss_cold miss's; nothing was changed.
 - **The vex table's module shadowed the crossings' table** (both named
   `table`) when pytest ran the whole suite. Fix: loaded by path.
+
+### Slow VQ edge (bench `modes_vq_slow`, run V1)
+Run V1: `signoff sim signoff/quench.toml modes_vq_slow --samples 0 -j 2` at
+commit cc300a2, five corners, extracted top: VQ over 1 us with VDD down,
+then VDD, rst_n, gate and three armed photons. case0_ok = 1 at every
+corner; stress over the run 5.39 V (ff_cold, RSW at the photons, as in
+event). Looks outside sign-off (copies of V1's decks run with ngspice, not
+committed): VDD first with the 1 us edge at tt, ss_cold, ff_cold; the
+datasheet's order with 15 ns and 5 us edges at tt; a DC sweep of VQ.
+- **While VQ stands alone the 5 V side is undriven** (found, no row
+  fails): with VDD = 0 the shifters' inputs and cascode gates are at 0 V;
+  near VQ = 1.4 V each shifter half-latches (XA at VQ, XB left at 0.36 VQ
+  by its capacitances), XB's buffer has both devices on and draws about
+  0.3 mA from VQ for as long as VQ is alone (316 uA at tt), and QSW stays
+  off up to VQ = 2.75 V (ff_hot) to 3.58 V (ss_cold), then takes the anode
+  to VQ with a 3.5-5.5 mA peak. Cause: nothing defines the shifters' state
+  without VDD. Not mended (a pull-down on each shifter's XB while VDD is
+  absent would define it); open in signoff/pending: vq_alone_current.
+- **What holds during the edge:** with VDD up and the timer in OFF
+  (FORCE, REL high) every node is tied to VQ or ground by a conducting
+  device, so the state is a function of VQ alone and a slower edge passes
+  through the same states (below VQ of about 1.2 V the keeper holds the
+  anode at 0.03-0.18 V, above it QSW holds it at VQ; GR stays below
+  0.29 V). With VDD down the states are set by capacitance ratios: the
+  1 us and 5 us edges pass through the same ones at tt (QSW on at 3.21 and
+  3.18 V); edges of about 100 us and slower, where leakage takes over,
+  were not simulated. In every case RSW stays off, DOUT cannot rise, and
+  VDD's 7 ns ramp with rst_n low puts both shifters into OFF.
+- **The datasheet's generator read the VQ ramp as a literal** `{t_vq+15n}`
+  and could not read it once the ramp became a parameter. Fix: it reads
+  the parameter's default, and states the slow edge from the row
+  modes_power_up_vq_slow.
