@@ -157,8 +157,13 @@ The model, the sweep and the datasheet:
   to 4.66 ns (by hand at tt; in CI as the fault qsw_tenth_model).
 - `make linearity` (docs/linearity.md, .png): counts against arrival rate
   from 0.1 to 300 Mcps at hold-off codes 1, 8, 15. The formula and a seeded
-  Monte Carlo agree within about 0.5 %, and three transistor points at code
-  1 count as the model's rule does on the same arrivals (model).
+  Monte Carlo agree within about 0.5 % (model). Three transistor points at
+  code 1 count 10, 17 and 27 against the rule's 11, 20 and 36 on the same
+  arrivals at 30, 100 and 300 Mcps: below the model at high rates since the
+  benches take the routed timer's delay (signoff/pending:
+  linearity_high_rate).
+- The three records were last made from a clean clone at commit b0ce3e0
+  (2026-12-23), each naming its run in its file.
 - `make jitter` (docs/jitter.md, .png): 0.29 ps rms at V_EX = 4 V, an
   estimate from `.noise` on the extracted sense and latch. The SPAD's own
   jitter is not included.

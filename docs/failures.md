@@ -436,3 +436,21 @@ datasheet's order with 15 ns and 5 us edges at tt; a DC sweep of VQ.
   and could not read it once the ramp became a parameter. Fix: it reads
   the parameter's default, and states the slow edge from the row
   modes_power_up_vq_slow.
+
+### Records from a clean clone (make linearity, make jitter, make vex at b0ce3e0)
+- **The transistor points of make linearity fell below the model's rule
+  once the benches took the routed timer's delay** (docs/linearity.md, at
+  code 1 on the same seeded arrivals: 10 against 11 at 30 Mcps, 17 against
+  20 at 100 Mcps, 27 against 36 at 300 Mcps; with the timer's former 100 ps
+  output delay, commit 1384a7e: 11/11, 20/20, 35/36). The model's hold-off
+  is 5h ns, the clock phase taken at its mean, with no timer delay. Cause
+  not established: the waveforms of these runs were not read. A likely one:
+  at high rates most counts come from arrivals in RESET, whose DOUT comes
+  at a fixed phase after REL falls (a rising edge plus the timer's delay,
+  0.63 ns at tt, plus release and detection), not at a random one; if that
+  phase lands just past the synchroniser's falling edge, each such count
+  waits one more cycle. Open (signoff/pending: linearity_high_rate).
+- make jitter: 0.289 ps rms (an estimate), as before. make vex: as before
+  (no V_EX passes at every corner; ss_cold misses photon 2 at every V_EX;
+  at 1 V ss_cold's first run lost a photon and printed no charge or loop
+  figure).
