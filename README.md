@@ -60,6 +60,8 @@ SDFs). What is not met or not built is listed in
 ## Results
 
 Runs named here, all on this machine kind (8 cores), 2026-12-23:
+- **R10**: `.ci/run` on a clean clone at commit 73f76c9 (below); the rows
+  marked R10 in the table are its figures.
 - **R8**: `signoff run signoff/quench.toml --only spec` at commit 7a8c0c9:
   five corners (tt 1.8 V, VQ 5.0 V, 27 C; ss_cold 1.62, 4.75, -20 C;
   ss_hot 1.62, 4.75, 85 C; ff_cold 1.98, 5.25, -20 C; ff_hot 1.98, 5.25,
@@ -98,14 +100,14 @@ Earlier whole runs R1-R3 are named in `docs/failures.md`.
 | reset time | <= 5.0 ns | 2.09 ns | 2.89 ns (ss_hot) | extracted top, R8 | met [2.55] |
 | sense peak | <= 1.95 V | 1.40 V | 1.66 V (ff_hot) | extracted top, R8 | met [1.53] |
 | 5 V device stress | <= 5.5 V | 5.14 V | 5.39 V (ff_cold) | extracted top, R8 | met, budget 5.4 V met [5.37] |
-| energy per event | <= 100 pJ tt | 40.1 pJ | - | extracted top, R8 | met [37.5] |
+| energy per event | <= 100 pJ tt | 44.1 pJ | - | extracted top, R10 | met [37.5]; 40.1 pJ in R8, before the benches took the routed timer's delay |
 | trip margin | >= 0.15 V ss_cold | - | 0.399 V (ss_cold) | extracted sense, latch, lshift, R8 | met [0.404] |
 | threshold spread, one sigma over 40 samples | <= 25 mV | 4.6 mV | - | extracted sense, latch, lshift, R8 | met [4.8] |
 | mismatch: function, quench, reset, sense peak, stress (40 samples, tt) | as above | all 40 pass; worst 2.19 ns, 2.10 ns, 1.40 V, 5.14 V | - | extracted top, R8 | met |
 | mismatch at ff_cold (40 samples, outside CI) | as above | - | 38 ran, all pass: worst stress 5.369 V, quench 1.66 ns, reset 1.55 ns, sense peak 1.40 V; 2 samples lost the solver's time step at 35.1 ns and gave no figure | schematic, M5 | recorded |
-| hold-off code 1 | 0-10 ns | 7.95 ns | 8.33 ns (ss_cold) | extracted top, R8 | met [8.20] on the bench's RTL timer; 10.43 ns with the routed timer's 2.2 ns at ss: pending |
-| hold-off code 8 | 35-45 ns | 42.96 ns | 43.34 ns (ss_cold) | extracted top, R8 | met [43.20] on the RTL timer; 45.44 ns with the routed delay: pending |
-| hold-off code 15 | 70-80 ns | 77.96 ns | 78.34 ns (ss_cold) | extracted top, R8 | met [78.20] on the RTL timer; 80.44 ns with the routed delay: pending |
+| hold-off code 1 | 0-10 ns | 8.49 ns | 9.46 ns (ss_cold) | extracted top, R10 | met, with the routed timer's own delay at each supply (1.23 ns at 1.62 V) [8.20, RTL timer] |
+| hold-off code 8 | 35-45 ns | 43.50 ns | 44.47 ns (ss_cold) | extracted top, R10 | met, routed timer's delay [43.20, RTL timer] |
+| hold-off code 15 | 70-80 ns | 78.50 ns | 79.47 ns (ss_cold) | extracted top, R10 | met, routed timer's delay [78.20, RTL timer] |
 | model charge error (photon 1, model against the transistors) | <= 10 % at tt | 2.50 % | - | model against the extracted top, R8 | met (model 2.71 pC, transistors 2.78 pC) |
 | logic bench failures | 0 | 0 | - | Icarus, R8 | met |
 | flow violations | 0 | 0 | - | stock ORFS sky130hd, R8 | met |
@@ -119,7 +121,8 @@ Earlier whole runs R1-R3 are named in `docs/failures.md`.
 | own: F1, F3, F5 (thresh) | see docs/review.md | met | met at every corner | extracted sense, latch, lshift, R8 | met |
 | own: modes (gate toggles, code-3 RESETs with photons, clock stopped, both supply orders, 2 pF SPAD at code 0) | ok = 1 | 1 | 1 at every corner | extracted top, R8 | met |
 | own: the model's quench time | <= 4.0 ns | 2.13 ns | 2.75 ns (ss_cold) | model, R8 | met (transistors 2.17 / 2.81 ns) |
-| own: gate-level run of the routed timer (SDF at ss 100 C 1.60 V) | 0 failures | 0 | - | routed netlist in Icarus, R8 | met |
+| own: gate-level run of the routed timer (SDF at ss 100 C 1.60 V) | 0 failures | 0 | - | routed netlist in Icarus, R10 | met |
+| own: slow VQ edge (1 us, VQ first, then VDD, three photons) | ok = 1 | 1 | 1 at every corner | extracted top, R10 | met |
 
 The drawn cells on their own (extracted layout, run L5; latch and the top
 run L6; each also zero DRC errors in KLayout and Magic and an LVS match):
@@ -222,11 +225,15 @@ installs, builds, runs `make test`, runs `signoff run` on each configuration
 in `signoff/` (the front end's models configuration and one analog
 configuration per drawn cell and the top), and prints `signoff/pending`.
 
-CI wall time: 934 s (16 minutes) for the whole of `.ci/run` on a clean
-clone with an empty HOME, 8 cores, 2026-12-23, commit edd742c (run R9:
-the front end's sign-off SIGNOFF OPEN on the extracted top, every figure
-equal to run R8's; each drawn cell and the top SIGNOFF PASS; five planted
-faults caught: four in the front end's configuration, one in lshift's).
+CI wall time: 1011 s (17 minutes) for the whole of `.ci/run` on a clean
+clone with an empty HOME, 8 cores, 2026-12-23, commit 73f76c9 (run R10:
+the front end's sign-off SIGNOFF OPEN on the extracted top, 37 of 39 rows
+met, the two misses the pending function at ss_cold and VDD peak; each
+drawn cell and the top SIGNOFF PASS; five planted faults caught: four in
+the front end's configuration, one in lshift's). The other figures in the
+table above, from run R8, were not changed by R10's commits except where
+a row names R10 (the hold-off codes and the energy moved with the timer's
+delay in the benches).
 `docs/datasheet.md` was generated from that run. The aim is 30 minutes.
 
 ## Where things are
