@@ -97,7 +97,7 @@ Earlier whole runs R1-R3 are named in `docs/failures.md`.
 | function (event.ok) | = 1 | 1 | 0 (ss_cold) | extracted top, R8 | **missed** at ss_cold: photon 2's DOUT 1.34 ns after GR falls through 1.0 V (1 ns asked; 0.98 ns ss_hot, 0.79 ns tt) [schematic 1.10 ns]; pending |
 | quench time, headline | <= 3.0 ns tt | 2.17 ns | - | extracted top, R8 | met [1.94] |
 | quench time | <= 4.0 ns | 2.17 ns | 2.81 ns (ss_cold) | extracted top, R8 | met [2.40] |
-| reset time | <= 5.0 ns | 2.09 ns | 2.89 ns (ss_hot) | extracted top, R8 | met [2.55] |
+| reset time | <= 5.0 ns | 2.09 ns | 3.02 ns (ss_hot) | extracted top, R10 | met [2.55]; 2.89 ns in R8 |
 | sense peak | <= 1.95 V | 1.40 V | 1.66 V (ff_hot) | extracted top, R8 | met [1.53] |
 | 5 V device stress | <= 5.5 V | 5.14 V | 5.39 V (ff_cold) | extracted top, R8 | met, budget 5.4 V met [5.37] |
 | energy per event | <= 100 pJ tt | 44.1 pJ | - | extracted top, R10 | met [37.5]; 40.1 pJ in R8, before the benches took the routed timer's delay |
@@ -230,10 +230,12 @@ clone with an empty HOME, 8 cores, 2026-12-23, commit 73f76c9 (run R10:
 the front end's sign-off SIGNOFF OPEN on the extracted top, 37 of 39 rows
 met, the two misses the pending function at ss_cold and VDD peak; each
 drawn cell and the top SIGNOFF PASS; five planted faults caught: four in
-the front end's configuration, one in lshift's). The other figures in the
-table above, from run R8, were not changed by R10's commits except where
-a row names R10 (the hold-off codes and the energy moved with the timer's
-delay in the benches).
+the front end's configuration, one in lshift's). Rows marked R10 in the
+table moved with the timer's delay in the benches (hold-off codes, energy,
+ss_hot's reset time 2.89 -> 3.02 ns). Of the rows still marked R8, quench
+time, sense peak, stress, trip margin, charge, loop delay, VDD ring and
+peak and the model's quench time were compared with R10 and agree to the
+digits shown; the mismatch and thresh-only rows were not compared.
 `docs/datasheet.md` was generated from that run. The aim is 30 minutes.
 
 ## Where things are
