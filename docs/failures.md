@@ -454,3 +454,118 @@ datasheet's order with 15 ns and 5 us edges at tt; a DC sweep of VQ.
   (no V_EX passes at every corner; ss_cold misses photon 2 at every V_EX;
   at 1 V ss_cold's first run lost a photon and printed no charge or loop
   figure).
+
+### Photon 2 at ss_cold: where the time goes, and the sense's levers (analysis)
+Branch h-sense, commit cac8475: not merged. Its variant V1 (MN2 low-Vt,
+W 2 -> 3) gives 1.327 ns at ss_cold and 0.970 ns at ss_hot, but it has not
+been through a whole CI run. The main line keeps 1.34 ns (run R10).
+
+All figures are from the **extracted top** (`make extracted`, then
+`signoff sim signoff/quench.toml event --corner C --samples 0`) unless marked
+**scratch**. Base: commit 0a1132a. Date: 2026-12-23. Photon 2 is timed from GR
+falling through 1.0 V.
+
+#### Where the 1.34 ns goes (ss_cold, base)
+
+| stage | ss_cold | ss_hot | tt |
+|---|---|---|---|
+| GR 1.0 V -> anode starts rising (20 mV above its held 0.135 V) | -0.01 | -0.02 | - |
+| anode start -> anode at the trip (0.603 V ss_cold, 0.5 V ss_hot) | 0.36 | 0.25 | - |
+| trip -> X at VDD/2 (threshold inverter) | 0.39 | 0.28 | - |
+| X -> Y (first buffer) | 0.17 | 0.08 | - |
+| Y -> DETB at VDD/2 | 0.06 | 0.05 | - |
+| DETB -> Q (latch) | 0.14 | 0.12 | - |
+| Q -> QB (latch) | 0.11 | 0.11 | - |
+| QB -> DOUT at VDD/2 (latch) | 0.12 | 0.11 | - |
+| GR -> DOUT | **1.340** | 0.984 | 0.79 |
+
+- The floor of the anode's climb is the avalanche current,
+  (V_EX - V_anode) / 2 kOhm = 1.93 mA at the held 0.135 V, into the anode's
+  capacitance. That capacitance is 1.38 pF, taken from photon 1's passive rise
+  (1.30 V/ns at 1.83 mA). Its time constant is 2 kOhm x 1.38 pF = 2.76 ns, so
+  the climb from 0.135 V to 0.603 V takes 2.76 ns x ln(3.865 / 3.397) = 0.356 ns.
+  That is the 0.35-0.36 ns measured: the anode is already at its floor.
+- SENSE falls behind the anode above about 0.5 V. When the anode passes the trip,
+  SENSE is at 0.53 V; it is 0.69 V at 0.70 ns and 0.73 V at 1.0 ns, while the
+  anode is then at 1.0 V and 1.3 V. At 1.62 V and -20 C the cascode's Vth is
+  0.95 V (ngspice `show`, SENSE 0.65 V), so SENSE stops near
+  1.62 - 0.95 = 0.67 V. The threshold nfet MN (low-Vt, W 6.7, L 0.15) has a Vth
+  of 0.67 V there as well. It sinks 13 uA at 0.65 V, 41 uA at 0.70 V and
+  100 uA at 0.75 V (DC). X needs about 50-100 uA to fall within 0.1-0.2 ns, and
+  the cascode delivers 4 uA at SENSE = 0.75 V. The two thresholds add up to the
+  supply (0.95 + 0.67 = 1.62 V). This is the starvation.
+- **Scratch bound:** a copy of the extracted top with SENSE made an ideal
+  follower of the anode (SENSE = min(V(ANODE), 1.0 V)). Everything else is as
+  extracted. This gives GR -> DOUT = **0.955 ns** at ss_cold: trip -> DETB
+  0.25 ns, plus the latch's 0.374 ns. So even a perfect cascode leaves only
+  45 ps of margin. A real cascode has to give back 0.34 of its 0.38 ns lag, and
+  that cannot be done with Vth(cascode) + Vth(MN) equal to VDD.
+
+#### Levers studied on a scratch copy of the extracted top (photon 2 alone)
+
+The scratch bench is a 13 ns deck. It uses the extracted top's netlist, the
+SPAD and the bond wires, with RESET forced and REL/RCH released at 9 ns. It is
+not committed. It reproduces 1.336 ns (event: 1.340) at ss_cold and 0.982 ns
+(0.984) at ss_hot. Devices were edited in the netlist; the parasitics were not
+redrawn. All times are GR -> DOUT at ss_cold.
+
+- **Lower threshold (ML weaker):** ML at L 0.5 -> 1 -> 2 moves the DC anode
+  threshold only from 0.603 to 0.595 to 0.583 V. ML at W 0.42 and L 2 moves it
+  to 0.561 V. Photon 2 stays at 1.336-1.338 ns: X's fall is limited by MN's
+  current, not by the pull-up it fights. The DC threshold and the dynamic
+  detection point are separate. A lower dynamic point needs a stronger MN at the
+  same SENSE, and MN is already at the kit's best current per gate capacitance
+  at 0.68 V (low-Vt, L 0.15, W >= 6.7; a swept W and L table).
+- **MN:** W 10: 1.330 ns. W 4: 1.405 ns. L 0.25: 1.362 ns.
+- **SENSE capacitance:** without CPW: 1.277 ns. Without SENSE's wire to VDD,
+  VQ and VSS: 1.289 ns. MB at L 2: 1.332 ns.
+- **Cascode wider:** W 30: 1.242 ns. W 40 with CPW scaled to the well: 1.245 ns.
+  W 60 with CPW scaled: 1.231 ns. Narrow 0.42 um fingers (1.8x the current per
+  um at ss_cold from the narrow-width Vth): 1.21-1.25 ns. But W 32 takes the
+  sense peak at ff_hot from 1.66 to 1.87 V, because the ANODE-to-SENSE junction
+  grows with W. That breaks the cell's own row (1.75 V) long before 1.0 ns.
+- **Buffers:** MP1 W 3: 1.327 ns. MN2 low-Vt: 1.325 ns. MP1 as a low-Vt pfet
+  (L 0.35): 1.298 ns at ss_cold but 0.995 ns at ss_hot (worse, too close to the
+  1 ns limit there). One stage instead of three (MN driving DETB): trip -> DETB
+  0.47 ns, but DETB -> Q 0.29 ns, 1.346 ns in all.
+- **MN's body forward-biased** (an ideal source, which would need an isolated
+  p-well and a bias): 0.3 V: 1.192 ns. 0.6 V: 1.052 ns.
+- **Best combination:** cascode W 60, MN W 10, MP1 W 3, MN2 low-Vt:
+  1.154 ns without the well's growth, with the sense peak broken.
+
+No change within the sense cell reaches 1.0 ns at ss_cold.
+
+#### Variant kept
+
+**V1: MN2 nfet_01v8 W 2 -> nfet_01v8_lvt W 3** (xschem/sense.sch,
+layout/sense.tcl; the outline and pins are unchanged).
+- Event, photon 2 GR -> DOUT: ss_cold 1.340 -> **1.327 ns** (still missed),
+  ss_hot 0.984 -> **0.970 ns** (margin 16 -> 30 ps), tt 0.784 ns, ff_cold
+  0.649 ns, ff_hot 0.597 ns.
+- Whole event bench at five corners (`--out build/h`): ok = 1 at every corner
+  except ss_cold.
+  - Quench: 2.165 ns tt; 2.798 ns worst (ss_cold).
+  - Reset: 2.888 ns worst (ss_hot).
+  - Sense peak: 1.659 V worst (ff_hot).
+  - Stress: 5.391 V worst (ff_cold).
+  - Loop: 2.391 ns at ss_cold (was 2.404).
+  - vdd_peak: 2.0396 V at ff_cold, the open G5 item, unchanged.
+- Thresh at five corners.
+  - vth_anode_v: tt 0.573 V, ss_cold 0.602 V, ss_hot 0.565 V, ff_cold 0.541 V,
+    ff_hot 0.491 V. Every corner is above 0.25 V and above the held anode
+    (0.135 V at ss_cold, 0.186 V at ss_hot, 0.161 V at ff_hot).
+  - trip_margin_v: 0.400 V at ss_cold.
+  - rearm_ns at ss_cold: 0.889 -> 0.920 ns (scratch: the same extraction with
+    MN2 put back). Y's fall now drives a wider gate.
+- Threshold spread: thresh at tt with 40 samples: sigma 3.6 mV (at most 25).
+- `signoff run signoff/sense.toml`: SIGNOFF PASS. DRC and LVS clean. Sense
+  peak 1.618 V at ff_hot (at most 1.75). detect_delay 0.582 ns at ss_cold
+  (stretch, 0.52; was 0.589).
+- modes_spad (the G2 case: a 2 pF SPAD at reset code 0) at ss_cold and ss_hot:
+  case0_ok = 1 at both. rearm_lead_ns is 1.111 ns at ss_cold and 0.815 ns at
+  ss_hot. This figure is printed only; no row gates it.
+
+#### Not run
+
+- holdoff and the other modes benches were not run on V1.
+- Neither were model, jitter, the crossings, or the 40 samples at ff_cold.
