@@ -42,15 +42,10 @@ def main():
     fig["vdd_max_v"] = top
 
     # every 5 V device of the run's netlist, flattened from the DUT instance
-    text = ""
-    for name in ("cells.spice", "run.sp"):
-        p = os.path.join(run, name)
-        if os.path.exists(p):
-            text += open(p).read() + "\n"
-    top = [ln.split() for ln in text.lower().splitlines() if ln.startswith("xdut ")]
-    if len(top) != 1:
-        raise SystemExit("event_post: the run's deck has no single xdut instance")
-    devs = netlist.devices_of(text, "xdut", top[0][1:-1], top[0][-1], "g5v0d10v5")
+    try:
+        devs = netlist.run_devices(run)
+    except ValueError as e:
+        raise SystemExit(f"event_post: {e}")
     volts, dev, pair = event.stress(w, devs, wave)
     fig["stress_v"] = volts
 

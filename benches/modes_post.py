@@ -45,15 +45,10 @@ EDGE_AND_STRESS = {"modes_vq_slow"}
 def stress_of_run(run, wave):
     """(volts, device, pair): the largest |Vgs|, |Vgd|, |Vgb| over the run of
     every 5 V device below the run's single xdut instance."""
-    text = ""
-    for name in ("cells.spice", "run.sp"):
-        p = os.path.join(run, name)
-        if os.path.exists(p):
-            text += open(p).read() + "\n"
-    top = [ln.split() for ln in text.lower().splitlines() if ln.startswith("xdut ")]
-    if len(top) != 1:
-        raise SystemExit("modes_post: the run's deck has no single xdut instance")
-    devs = netlist.devices_of(text, "xdut", top[0][1:-1], top[0][-1], "g5v0d10v5")
+    try:
+        devs = netlist.run_devices(run)
+    except ValueError as e:
+        raise SystemExit(f"modes_post: {e}")
     return event.stress({}, devs, wave) + (len(devs),)
 
 

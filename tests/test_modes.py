@@ -209,3 +209,14 @@ def test_post_fails_without_dut_raw_or_known_deck():
         modes_post.main(["modes_vq_slow", os.path.join(CASES, "run")])   # no modes.raw
     with pytest.raises(SystemExit):
         modes_post.main(["modes_vq_fast", os.path.join(CASES, "run")])
+
+
+def test_run_devices_shared_reader():
+    """benches/measure/netlist.run_devices, which event_post and modes_post
+    both use: the 5 V devices under xdut, and a folder without one fails."""
+    from measure import netlist
+    run = os.path.join(CASES, "run")
+    devs = netlist.run_devices(run)
+    assert len(devs) > 0
+    with pytest.raises(ValueError):
+        netlist.run_devices(os.path.join(CASES, "no_dut"))

@@ -6,6 +6,7 @@ Only the forms that xschem and the project's hand-written subcircuits use are
 read: .subckt/.ends, X instances, '+' continuations, '*' comments. A line
 that cannot be read inside a subcircuit raises NetlistError.
 """
+import os
 import re
 
 
@@ -89,3 +90,18 @@ def flatten(subs, top_inst, top_nodes, target):
 def devices_of(text, top_inst, top_nodes, target, kind):
     """Devices whose model name contains kind (e.g. 'g5v0d10v5')."""
     return [d for d in flatten(parse_subckts(text), top_inst, top_nodes, target) if kind in d[1]]
+
+
+def run_devices(run, kind="g5v0d10v5"):
+    """Every `kind` device below the single xdut instance of a signoff run
+    folder (its cells.spice and run.sp read together). A folder with no
+    single xdut instance raises ValueError."""
+    text = ""
+    for name in ("cells.spice", "run.sp"):
+        p = os.path.join(run, name)
+        if os.path.exists(p):
+            text += open(p).read() + "\n"
+    top = [ln.split() for ln in text.lower().splitlines() if ln.startswith("xdut ")]
+    if len(top) != 1:
+        raise ValueError(f"{run}: the run's deck has no single xdut instance")
+    return devices_of(text, "xdut", top[0][1:-1], top[0][-1], kind)
