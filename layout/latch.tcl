@@ -7,19 +7,20 @@
 #
 # Floorplan, standard-cell like (x to the right, um):
 #   VDD rail (metal1) over an n-tap strip, top
-#   pfet row in one n-well: 26 columns, body bottoms aligned, gates down
-#   channel: 11 metal3 tracks (horizontal), metal2 stubs (vertical)
-#   nfet row: 26 columns, body tops aligned, gates up
+#   pfet row in one n-well: 31 columns, body bottoms aligned, gates down
+#   channel: 12 metal3 tracks (horizontal), metal2 stubs (vertical)
+#   nfet row: 31 columns, body tops aligned, gates up
 #   VSS rail (metal1) over a p+ tap strip, bottom (the only substrate tie)
 # Each column holds one pfet over one nfet; most columns have the same gate
 # net above and below, joined by one metal2 stub across the channel.
 # Columns, left (inputs DETB REL FORCE RCH enter here on metal3) to right
 # (outputs QIN QINB RIN RINB DOUT leave here on metal3):
 #   0 FORCEB inverter  1 RELB inverter  2-3 ENB NAND  4 ARM inverter
-#   5-8 ARM flag (its QB gate last)     9 DOUT
-#   10-13 Q stage      14 QB inverter   15-17 QINB gate   18-20 QIN gate
-#   21 RX inverter     22-23 RIN gate   24-25 RINB gate
-# The set path DETB -> Q -> QB -> QIN runs over columns 10 to 18 only, and
+#   5-10 ARM flag (its RELB and RX arm term in 7-8, its QB gate last)
+#   11-14 DOUT gate (QB, the set term DETB and ENB, QB)
+#   15-18 Q stage      19 QB inverter   20-22 QINB gate   23-25 QIN gate
+#   26 RX inverter     27-28 RIN gate   29-30 RINB gate
+# The set path DETB -> Q -> QB -> QIN runs over columns 15 to 23 only, and
 # QIN's track is the short one to the output edge.
 # Wiring: series nodes between neighbours are metal1 jumpers across the gap
 # (the strips of adjacent columns that carry the same net); rails take their
@@ -71,13 +72,13 @@ proc pin {name layer x1 y1 x2 y2 idx} {
 # ---- geometry
 set P 1.6            ;# column pitch
 set x0 1.5           ;# column 0 centre
-set ncol 26
+set ncol 31
 set xr [expr $x0 + ($ncol-1)*$P + 1.5]   ;# right edge
 set yNt 3.4          ;# nfet body tops
-set yPb 12.12        ;# pfet body bottoms
+set yPb 12.80        ;# pfet body bottoms (over 12 tracks)
 set yT0 4.3          ;# lowest track
 set dT 0.68          ;# track pitch
-set ntr 11
+set ntr 12
 set yVDD [expr $yPb + 4.4]   ;# VDD rail bottom (tallest pfet W = 4)
 set ytop [expr $yVDD + 0.8]
 set so 0.55          ;# strip stub offset from the column centre
@@ -95,10 +96,15 @@ set cols {
     {MPE2 1    0.15 ENB  VDD  ARM     MNE2 1    0.15 E1   VSS  ARM}
     {MPI  0.84 0.15 VDD  ARM  ARMB    MNI  0.42 0.15 VSS  ARM  ARMB}
     {MPA3 0.42 0.15 VDD  A3   DETB    MNA3 0.42 0.15 VSS  A2   DETB}
-    {MPA4 0.42 0.15 A3   ARMB ARM     MNA4 0.42 0.15 A2   VSS  ARM}
+    {MPA4 0.42 0.15 A3   A4   ARM     MNA4 0.42 0.15 A2   VSS  ARM}
+    {MPA5 0.42 0.15 A4   ARMB RELB    MNA5 0.42 0.15 A2   A5   RELB}
+    {MPA6 0.42 0.15 ARMB A4   RX      MNA6 0.42 0.15 A5   VSS  RX}
     {MPA1 0.42 0.15 ARMB VDD  FORCEB  MNA1 0.42 0.15 ARMB A1   FORCEB}
     {MPA2 0.42 0.15 VDD  ARMB QB      MNA2 0.42 0.15 A1   A2   QB}
-    {MP10 4    0.15 VDD  DOUT QB      MN10 2    0.15 VSS  DOUT QB}
+    {MP10 2    0.15 VDD  DOUT QB      MN10 2    0.15 DOUT N1   QB}
+    {MPD2 3    0.15 DOUT PD   DETB    MND2 1    0.15 N1   VSS  DETB}
+    {MPD1 3    0.15 PD   VDD  ENB     MND1 2    0.15 VSS  N2   ENB}
+    {MP10B 2   0.15 VDD  DOUT QB      MN10B 2   0.15 N2   DOUT QB}
     {MP2  3    0.15 Q    PS   DETB    MN2  1    0.15 Q    NQ   DETB}
     {MPE  4    0.15 PS   VDD  ENB     MNA  0.42 0.15 NQ   Q    ARMB}
     {MP1  1    0.15 VDD  PQ   REL     MN1  1    0.15 Q    VSS  REL}
@@ -121,31 +127,34 @@ set cols {
 # side L/R = left/right strip, G = gate; rows p, n or pn (both, one stub
 # across the channel). Track order bottom (0) to top (10); where one column
 # has a pfet stub over an nfet stub of another net, the pfet's net has the
-# higher track (ARMB over A2 in column 8, ENB over ARMB in column 11, Q
-# over NQ in column 13). QB and DOUT swing in opposite senses at a
-# detection, so they are kept apart: QB between FORCEB and RCH, DOUT on the
-# top track beside RCH (both static then).
+# higher track (ARMB over A2 in column 10, ENB over ARMB in column 16, Q
+# over NQ in column 18). QB and DOUT swing in opposite senses at a
+# detection, so they are kept apart: QB between FORCEB and RCH, DOUT on
+# track 10 beside RCH (both static then). RX reaches the arm term in
+# column 8 on its own top track 11; RELB shares track 10 with DOUT (spans
+# apart) and A4 track 8 with QB.
 set nets {
-    RELB   0  {1 R pn  2 G pn}
-    A2     0  {6 L n  8 R n}
-    NQ     0  {11 L n  13 R n}
-    NX     0  {16 L n  17 L n}
-    RX     0  {21 R pn  22 G pn}
-    ARMB   1  {7 L pn  8 R p  4 G pn  11 G n}
-    QINB   1  {15 L p  17 R pn  20 G pn}
-    ENB    2  {2 L n  2 R p  11 G p}
-    QIN    2  {18 L pn  19 R p  17 G pn}
+    A2     0  {6 L n  7 L n  10 R n}
+    NQ     0  {16 L n  18 R n}
+    NX     0  {21 L n  22 L n}
+    ARMB   1  {8 L p  9 L pn  10 R p  4 G pn  16 G n}
+    QINB   1  {20 L p  22 R pn  25 G pn}
+    ENB    2  {2 L n  2 R p  16 G p  13 G pn}
+    QIN    2  {23 L pn  24 R p  22 G pn}
     ARM    3  {4 R pn  3 G pn  6 G pn}
-    Q      3  {10 L pn  12 L n  13 R p  14 G pn  15 G pn}
-    RIN    3  {22 L pn  23 R p  25 G pn}
-    DETB   4  {5 G pn  10 G pn}
-    RINB   4  {24 L p  25 R pn  23 G pn}
-    REL    5  {1 G pn  12 G pn}
-    FORCE  6  {0 G pn  16 G pn}
-    FORCEB 7  {0 R pn  7 G pn  19 G pn}
-    QB     8  {14 R pn  8 G pn  9 G pn  13 G pn  18 G pn}
-    RCH    9  {21 G pn  24 G pn}
-    DOUT  10  {9 R pn}
+    Q      3  {15 L pn  17 L n  18 R p  19 G pn  20 G pn}
+    RIN    3  {27 L pn  28 R p  30 G pn}
+    DETB   4  {5 G pn  15 G pn  12 G pn}
+    RINB   4  {29 L p  30 R pn  28 G pn}
+    REL    5  {1 G pn  17 G pn}
+    FORCE  6  {0 G pn  21 G pn}
+    FORCEB 7  {0 R pn  9 G pn  24 G pn}
+    QB     8  {19 R pn  10 G pn  11 G pn  14 G pn  18 G pn  23 G pn}
+    A4     8  {6 R p  8 R p}
+    RCH    9  {26 G pn  29 G pn}
+    DOUT  10  {11 R p  11 L n  14 R pn}
+    RELB  10  {1 R pn  2 G pn  7 G pn}
+    RX    11  {8 G pn  26 R pn  27 G pn}
 }
 set left_ports  {DETB REL FORCE RCH}
 set right_ports {QIN QINB RIN RINB DOUT}

@@ -162,9 +162,14 @@ if {$have_sense} {
     lassign [box values] a b c d
     set wSe [expr $c-$a]; set hSe [expr $d-$b]
 }
-set ySe [expr $yL + 17.52 - $hSe]  ;# sense top aligned with the latch top
+# the latch's size from its drawn cell
+load latch -silent
+select top cell
+lassign [box values] a b c d
+set wL [expr $c-$a]; set hL [expr $d-$b]
+set ySe [expr $yL + $hL - $hSe]  ;# sense top aligned with the latch top
 set xL [expr $xSe + $wSe + 4.0]
-set xQ0 [expr $xL + 43.0 + 3.0]
+set xQ0 [expr $xL + $wL + 3.0]
 set xR0 [expr $xQ0 + 13.7 + 3.0]
 set xt [expr $xR0 + 13.7 + 2.0]     ;# trunks: VSS, VSSQ, VQ, VDD, 2.8 wide, 4 pitch
 set tw 2.8
@@ -213,7 +218,7 @@ stack $grx2 $gry2 2 4
 # ================= latch inputs and outputs =================
 set tk {QINB 1 QIN 2 RIN 3 RINB 4 DETB 4 REL 5 FORCE 6 RCH 9 DOUT 10}
 foreach {n k} $tk {set yt($n) [expr $yL + 4.3 + 0.68*$k]}
-set xLr [expr $xL + 43.0]
+set xLr [expr $xL + $wL]
 # shifter inputs: via1 on the gate strap, via2 up to metal 3
 foreach {inst pn net} {xlsq INB QINB xlsq IN QIN xlsr IN RIN xlsr INB RINB} {
     set lx [expr {$pn == "IN" ? -3.2 : 3.2}]
@@ -346,10 +351,10 @@ vw m4 $xvs $yvs $yvsub 0.5
 v4 $xvs $yvs
 lassign [xy xlsq 0 16.3] a b
 set yvdd1 [expr $b + 0.2]
-set yvdd2 [expr $yL + 17.52 - 0.2]
+set yvdd2 [expr $yL + $hL - 0.2]
 rect m5 $xSe $yvdd1 $xte $yvdd2
 set yvd [expr ($yvdd1 + $yvdd2)/2.0]
-set yLv [expr $yL + 16.92]
+set yLv [expr $yL + $hL - 0.6]
 stackrow [expr $xL+3.0] $yLv 5 9.0 1 5
 # shifters' VDD: on their cascode gate strap (metal 1), 0.8 um off the
 # centre, clear of the VSUB stub (metal 2) that crosses the strap at x = 0

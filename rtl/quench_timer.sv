@@ -8,12 +8,23 @@
 //
 // States: OFF    force=1 rel=1 rch=0  (rst_n low or gate low)
 //         RESET  force=0 rel=1 rch=1  (reset code + 1 cycles)
-//         ARMED  force=0 rel=0 rch=0  (waits for a synchronised det rise)
+//         ARMED  force=0 rel=0 rch=0  (waits for a synchronised det rise);
+//                its first cycle is RESET's tail: rel=0 rch=1
 //         HOLD   force=0 rel=0 rch=0  (h - 1 cycles after the capture edge)
+// RESET's tail (lock-up rule, third review of the front end, H6): rch, the
+// reset switch's request, falls one cycle after rel. The latch may set from
+// rel's fall if SENSE was seen clear during RESET, and arms unconditionally
+// once rel and rch are both low, so an avalanche that holds the anode above
+// the trip through the reset switch is counted and quenched when rch falls,
+// while an anode that is only slow to reset gets one more cycle of the
+// switch (a late re-arm never counts, G2). A capture in the tail (rch still
+// high) always passes through HOLD for at least one cycle with rch low, so
+// that the quench switch turns on before rel rises again.
 // det: first synchroniser flop on the falling edge, second on the rising
 // edge; capture = the rising edge at which the second flop goes 0 -> 1.
 // rel rises (h - 1) rising edges after capture (h = holdoff, 0 acts as 1),
-// so DOUT-to-REL is 5h ns +- 2.5 ns at every det phase.
+// so DOUT-to-REL is 5h ns +- 2.5 ns at every det phase; a capture in
+// RESET's tail waits at least one edge (h = 2 at code 0 and 1).
 
 // 10 ps resolution: ngspice may reject an analog step after the timer has
 // advanced to an input event; d_cosim tolerates a step back of one tick, and
@@ -80,10 +91,9 @@ module quench_timer (
           rch   <= 1'b1;
         end
         RESET: begin
-          if (cnt == 4'd0) begin     // (reset + 1) cycles done: re-arm
-            state <= ARMED;
+          if (cnt == 4'd0) begin     // (reset + 1) cycles done: re-arm,
+            state <= ARMED;          // rch held for the tail cycle
             rel_n <= 1'b1;
-            rch   <= 1'b0;
           end else begin
             cnt <= cnt - 4'd1;
           end
@@ -91,14 +101,17 @@ module quench_timer (
         ARMED: begin
           // cnt is loaded at every armed edge, capture or not, so only
           // state, rel and rch hang on the half-cycle path from det_f.
-          cnt <= (holdoff <= 4'd1) ? {2'b00, reset} : holdoff - 4'd2;
+          // A capture in the tail (rch high) at code 0 or 1 holds one
+          // cycle (cnt 0) before rel rises.
+          cnt <= (holdoff >= 4'd2) ? holdoff - 4'd2 : (rch ? 4'd0 : {2'b00, reset});
+          rch <= 1'b0;               // the tail ends at the first armed edge
           if (rise) begin            // capture edge
-            if (holdoff <= 4'd1) begin
+            if (holdoff <= 4'd1 && !rch) begin
               state <= RESET;        // code 0 or 1: rel rises at capture
               rel_n <= 1'b0;
               rch   <= 1'b1;
             end else begin
-              state <= HOLD;         // h - 2 more edges, then rel rises
+              state <= HOLD;         // h - 2 more edges (one in the tail), then rel rises
             end
           end
         end

@@ -14,8 +14,8 @@
 //  - directed REL counts (reset code 0 with a photon in RESET, F7; a det
 //    level at ARMED start is no event; gate toggles).
 // det is made by a latch model (lmode = 1: a photon sets it, REL clears it,
-// a photon in RESET fires once REL falls, one in OFF is lost) or driven
-// directly (lmode = 0).
+// a photon in RESET or its tail fires once RCH falls, one in OFF is lost)
+// or driven directly (lmode = 0).
 //
 // Gate-level mode (-DGATESIM, tb/run_gatesim.sh): the DUT is the routed
 // netlist with SDF delays, annotated from +sdf=FILE. The bench reads no
@@ -165,13 +165,20 @@ module quench_timer_tb;
     else if (`D_GATE !== 1'b1) ref_off();
     else if (m == M_OFF) ref_reset_from(n);
     else if (m == M_RESET) begin
-      if (n == end_n) begin m = M_ARMED; e_rel = 1'b0; e_rch = 1'b0; end
+      // REL falls; RCH stays high for one more cycle (RESET's tail)
+      if (n == end_n) begin m = M_ARMED; e_rel = 1'b0; end
     end else if (m == M_ARMED) begin
+      logic tail;
+      tail = e_rch;                    // this edge ends RESET's tail
+      e_rch = 1'b0;
       // synchronised det rose: high at the last falling edge, low at the one before
       if (det_at(tf1) === 1'b1 && det_at(tf2) === 1'b0) begin
         captures++;
         cap_h = (`D_HOLDOFF == 0) ? 1 : `D_HOLDOFF;
-        end_n = n + cap_h - 1;         // REL rises (h - 1) edges after capture
+        // REL rises (h - 1) edges after capture; a capture in the tail
+        // holds at least one edge (RCH low, the quench switch on)
+        if (tail && cap_h < 2) cap_h = 2;
+        end_n = n + cap_h - 1;
         cap_td = -1.0;
         for (int i = dlog_t.size() - 1; i >= 1; i--)
           if (dlog_t[i] < tf1 && dlog_v[i] === 1'b1 && dlog_v[i-1] === 1'b0) begin
@@ -308,17 +315,20 @@ module quench_timer_tb;
     join_none
   endtask
 
-  // A photon at this moment (latch model).
+  // A photon at this moment (latch model). The reset switch holds the anode
+  // down while RCH is high (RESET and its tail): a photon then fires once
+  // RCH falls.
   task automatic photon();
     if (!lmode) return;
     if (frc !== 1'b0) return;                  // OFF: lost
-    if (rel === 1'b1) pend = 1'b1;             // RESET: fires once REL falls
+    if (rel === 1'b1 || rch === 1'b1) pend = 1'b1;
     else if (det === 1'b0) det_set_at($realtime + 0.3, 1'b1);
   endtask
 
-  always @(negedge rel) if (lmode && pend) begin
+  always @(negedge rch) if (lmode && pend) begin
     pend = 1'b0;
-    det_set_at($realtime + 0.4, 1'b1);
+    #0.05;                                     // gate low at this edge: OFF, lost
+    if (frc === 1'b0 && rel === 1'b0) det_set_at($realtime + 0.35, 1'b1);
   end
   always @(posedge rel) if (lmode) det_set_at($realtime + 0.3, 1'b0);  // REL clears the latch
   always @(posedge frc) pend = 1'b0;                                    // QSW quenches it
@@ -412,7 +422,7 @@ module quench_timer_tb;
     for (int c = 0; c < 16; c++) if (c != 0 && dmin[c] < 1e8)
       $display("directed: code %0d DOUT-to-REL %0.3f .. %0.3f ns", c, dmin[c], dmax[c]);
 
-    // ---- F7: reset code 0, a photon in RESET fires once REL falls ----
+    // ---- F7: reset code 0, a photon in RESET fires once RCH falls ----
     wait_idle();
     #0.5 holdoff = 4'd2; rcode = 2'd0;
     cycles(2);

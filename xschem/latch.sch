@@ -11,15 +11,20 @@ T {latch: set = det AND ARM AND NOT REL (det = NOT DETB), REL dominant (F1).
 Q = NOT(REL + QB * (DETB + ARMB)), QB = NOT Q. Pull-up: hold branch REL-QB (MP1, MP3) beside the
 set branch ENB-DETB (MPE, MP2), ENB = REL OR ARMB; pull-down MN1 (REL) beside MN3 (QB) under
 MN2 (DETB) || MNA (ARMB). A falling DETB still lifts Q through two series pfets in one stage.
-ARM flag (G2): ARMB = NOT(FORCEB * QB * (DETB + ARM)), ARM = NOT ARMB: armed by DETB high (a
-seen-clear SENSE), disarmed by Q (a detection) or FORCE (OFF, power-up defined). A DETB still low when
-REL falls (late re-arm) finds ARM low and sets nothing; arming waits for DETB high.
+ARM flag (G2, H6): ARMB = NOT(FORCEB * QB * (DETB + ARM + RELB * RX)), ARM = NOT ARMB: armed by
+DETB high (a seen-clear SENSE) or once REL and RCH are both low, disarmed by Q (a detection) or FORCE
+(OFF, power-up defined). The timer holds RCH (the reset switch) one cycle past REL's fall. A DETB still
+low when REL falls (late re-arm) finds ARM low and sets nothing: the reset switch gets one more cycle
+and arming waits for DETB high. An anode still above the trip when RCH falls is an avalanche held
+through the reset switch (a SPAD of low series resistance, H6): the flag arms, the latch sets, counts
+and quenches, so no state leaves both switches off with the anode held up.
 Shifter inputs (G1), each pair made side by side, each fall gated by its complement's rise:
 QIN = NOT(QB * FORCEB * QINB) (= Q OR FORCE, F3), QINB = NOT((Q + FORCE) * QIN);
 RIN = NOT(RX * RINB) (RX = NOT RCH), RINB = NOT(RCH * RIN). On every edge of Q, FORCE and RCH the
 rising output leads and the falling one starts only once it is up (weak, slow pull-downs), so a
 shifter's falling input never kicks its low node while the other node sits at VQ (5 V stress at ff).
-DOUT = Q buffered (inverter on QB); FORCE acts after the latch (no DOUT).} -1500 -900 0 0 0.25 0.25 {}
+DOUT = NOT(QB * (DETB + ENB)): Q buffered, and straight from the set term (DETB low while armed
+and REL low) so that DOUT does not wait for Q and QB; FORCE acts after the latch (no DOUT).} -1500 -900 0 0 0.25 0.25 {}
 T {MN1 W=1: REL pulls Q low (reset, F1);
 the only pull-down path while REL is high.} -1500 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1420 -250 0 0 {name=MN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -85,11 +90,12 @@ C {lab_pin.sym} -200 -280 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} -240 -250 0 0 {name=l38 lab=Q}
 C {lab_pin.sym} -200 -220 0 1 {name=l39 lab=QB}
 C {lab_pin.sym} -200 -250 0 1 {name=l40 lab=VDD}
-T {ARM flag (G2), minimum devices (W=0.42; pfet
+T {ARM flag (G2, H6), minimum devices (W=0.42; pfet
 W=0.42 too): off the quench path, its state settles
 during the hold and the RESET. Pull-down MNA1 (FORCEB),
-MNA2 (QB) over MNA3 (DETB) || MNA4 (ARM); pull-up MPA1
-(FORCEB) || MPA2 (QB) || MPA3 (DETB) - MPA4 (ARM).} -40 -380 0 0 0.2 0.2 {}
+MNA2 (QB) over MNA3 (DETB) || MNA4 (ARM) || MNA5 (RELB) -
+MNA6 (RX); pull-up MPA1 (FORCEB) || MPA2 (QB) || MPA3
+(DETB) - MPA4 (ARM) - (MPA5 (RELB) || MPA6 (RX)).} -40 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 40 -250 0 0 {name=MNA1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 -280 0 1 {name=l41 lab=ARMB}
 C {lab_pin.sym} 20 -250 0 0 {name=l42 lab=FORCEB}
@@ -128,7 +134,7 @@ C {lab_pin.sym} 660 -250 0 1 {name=l68 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -100 0 0 {name=MPA4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 -130 0 1 {name=l69 lab=A3}
 C {lab_pin.sym} 620 -100 0 0 {name=l70 lab=ARM}
-C {lab_pin.sym} 660 -70 0 1 {name=l71 lab=ARMB}
+C {lab_pin.sym} 660 -70 0 1 {name=l71 lab=A4}
 C {lab_pin.sym} 660 -100 0 1 {name=l72 lab=VDD}
 T {MNI, MPI: ARM = NOT ARMB (flag feedback
 and the ENB gate), minimum sizes.} 800 -380 0 0 0.2 0.2 {}
@@ -305,16 +311,19 @@ C {lab_pin.sym} 1640 370 0 1 {name=l189 lab=VDD}
 C {lab_pin.sym} 1600 400 0 0 {name=l190 lab=RIN}
 C {lab_pin.sym} 1640 430 0 1 {name=l191 lab=RINB}
 C {lab_pin.sym} 1640 400 0 1 {name=l192 lab=VDD}
-T {MN10, MP10: DOUT = NOT QB = Q buffered;
-drives 20 fF and the timer's bridge, plus ~11 fF of drawn wire:
-W 2 / 4 (was 1 / 2) took photon 2's DOUT at ss_hot from 1.034 to
-0.987 ns after GR on the extracted top.} 1780 200 0 0 0.2 0.2 {}
+T {MN10, MP10, MN10B, MP10B: DOUT = NOT(QB * (DETB + ENB)), Q
+buffered; drives 20 fF and the timer's bridge, plus ~11 fF of drawn
+wire: pfets 2 x W=2 (one W=4 before; W 2 / 4, was 1 / 2, took photon
+2's DOUT at ss_hot from 1.034 to 0.987 ns after GR on the extracted
+top). Pull-down as two branches, MN10 (QB) over MND2 (DETB) and MN10B
+(QB) over MND1 (ENB), W=2 each but MND2 W=1: the fall at release goes
+through ENB (REL); drawn as four columns with no shared node.} 1780 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1860 500 0 0 {name=MN10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 470 0 1 {name=l193 lab=DOUT}
 C {lab_pin.sym} 1840 500 0 0 {name=l194 lab=QB}
-C {lab_pin.sym} 1880 530 0 1 {name=l195 lab=VSS}
+C {lab_pin.sym} 1880 530 0 1 {name=l195 lab=N1}
 C {lab_pin.sym} 1880 500 0 1 {name=l196 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 400 0 0 {name=MP10 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 400 0 0 {name=MP10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 370 0 1 {name=l197 lab=VDD}
 C {lab_pin.sym} 1840 400 0 0 {name=l198 lab=QB}
 C {lab_pin.sym} 1880 430 0 1 {name=l199 lab=DOUT}
@@ -331,6 +340,64 @@ C {lab_pin.sym} 2140 370 0 1 {name=l205 lab=VDD}
 C {lab_pin.sym} 2100 400 0 0 {name=l206 lab=FORCE}
 C {lab_pin.sym} 2140 430 0 1 {name=l207 lab=FORCEB}
 C {lab_pin.sym} 2140 400 0 1 {name=l208 lab=VDD}
+T {MNA5, MNA6, MPA5, MPA6 (W=0.42): the arm term of RELB
+and RX (REL and RCH both low: RESET and its tail over),
+beside DETB's seen-clear term (H6).} 40 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 40 750 0 0 {name=MNA5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 720 0 1 {name=l209 lab=A2}
+C {lab_pin.sym} 20 750 0 0 {name=l210 lab=RELB}
+C {lab_pin.sym} 60 780 0 1 {name=l211 lab=A5}
+C {lab_pin.sym} 60 750 0 1 {name=l212 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 40 900 0 0 {name=MNA6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 870 0 1 {name=l213 lab=A5}
+C {lab_pin.sym} 20 900 0 0 {name=l214 lab=RX}
+C {lab_pin.sym} 60 930 0 1 {name=l215 lab=VSS}
+C {lab_pin.sym} 60 900 0 1 {name=l216 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 240 750 0 0 {name=MPA5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 720 0 1 {name=l217 lab=A4}
+C {lab_pin.sym} 220 750 0 0 {name=l218 lab=RELB}
+C {lab_pin.sym} 260 780 0 1 {name=l219 lab=ARMB}
+C {lab_pin.sym} 260 750 0 1 {name=l220 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 440 750 0 0 {name=MPA6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 720 0 1 {name=l221 lab=A4}
+C {lab_pin.sym} 420 750 0 0 {name=l222 lab=RX}
+C {lab_pin.sym} 460 780 0 1 {name=l223 lab=ARMB}
+C {lab_pin.sym} 460 750 0 1 {name=l224 lab=VDD}
+T {MPD1 (ENB, W=3) - MPD2 (DETB, W=3): DOUT's set term,
+ENB settled low (armed, REL low) long before a photon, so
+PD sits at VDD and DETB's fall lifts DOUT at once, two
+stages before QB falls; DETB's device next to DOUT.
+MND2 (DETB, W=1) holds DOUT low while armed and clear.} 1780 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 750 0 0 {name=MPD1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 720 0 1 {name=l225 lab=VDD}
+C {lab_pin.sym} 1840 750 0 0 {name=l226 lab=ENB}
+C {lab_pin.sym} 1880 780 0 1 {name=l227 lab=PD}
+C {lab_pin.sym} 1880 750 0 1 {name=l228 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 900 0 0 {name=MPD2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 870 0 1 {name=l229 lab=PD}
+C {lab_pin.sym} 1840 900 0 0 {name=l230 lab=DETB}
+C {lab_pin.sym} 1880 930 0 1 {name=l231 lab=DOUT}
+C {lab_pin.sym} 1880 900 0 1 {name=l232 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 750 0 0 {name=MND1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2140 720 0 1 {name=l233 lab=N2}
+C {lab_pin.sym} 2100 750 0 0 {name=l234 lab=ENB}
+C {lab_pin.sym} 2140 780 0 1 {name=l235 lab=VSS}
+C {lab_pin.sym} 2140 750 0 1 {name=l236 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 900 0 0 {name=MND2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2140 870 0 1 {name=l237 lab=N1}
+C {lab_pin.sym} 2100 900 0 0 {name=l238 lab=DETB}
+C {lab_pin.sym} 2140 930 0 1 {name=l239 lab=VSS}
+C {lab_pin.sym} 2140 900 0 1 {name=l240 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 750 0 0 {name=MN10B L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2400 720 0 1 {name=l300 lab=DOUT}
+C {lab_pin.sym} 2360 750 0 0 {name=l301 lab=QB}
+C {lab_pin.sym} 2400 780 0 1 {name=l302 lab=N2}
+C {lab_pin.sym} 2400 750 0 1 {name=l303 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2380 900 0 0 {name=MP10B L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2400 870 0 1 {name=l304 lab=VDD}
+C {lab_pin.sym} 2360 900 0 0 {name=l305 lab=QB}
+C {lab_pin.sym} 2400 930 0 1 {name=l306 lab=DOUT}
+C {lab_pin.sym} 2400 900 0 1 {name=l307 lab=VDD}
 C {ipin.sym} -1800 -250 0 0 {name=p1 lab=DETB}
 C {ipin.sym} -1800 -210 0 0 {name=p2 lab=REL}
 C {ipin.sym} -1800 -170 0 0 {name=p3 lab=FORCE}

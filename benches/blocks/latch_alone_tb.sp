@@ -12,15 +12,20 @@ latch_alone_tb: latch alone, its shifters as capacitive loads: power-up, arming 
 * on QIN, QINB, RIN, RINB, 4 fF on DETB, 20 fF on DOUT. VDD ramps 1-3 ns (datasheet order).
 * Sequence (ns):
 *   0-10    power-up in OFF: REL and FORCE high (timer in reset), DETB low (anode at VQ)
+* RCH falls one cycle (5 ns) after REL, as the timer makes it (RESET's tail, H6).
 *   10      gate high: FORCE falls, RCH rises (RESET, REL still high); 11 DETB rises (clear)
-*   20      REL, RCH fall: armed
+*   20      REL falls: armed; 25 RCH falls
 *   30      case A: DETB falls (a detection): Q, QIN, DOUT rise
 *   45      REL, RCH rise (release) with DETB still low: case F1 (det = REL = 1 -> Q = 0)
-*   50      case G2: REL, RCH fall with DETB STILL LOW (late re-arm); 53 DETB rises
+*   50      case G2: REL falls with DETB STILL LOW (late re-arm); 53 DETB rises; 55 RCH falls
 *   65      case C: a clean DETB fall after the late re-arm sets the latch normally
-*   80      REL, RCH rise; 81 DETB rises; 90 REL, RCH fall: armed
-*   95-100  case D: FORCE pulse while armed: QIN rises, no DOUT; 105 DETB falls: sets
-*   115     REL, RCH rise; 116 DETB rises; 125 REL, RCH fall
+*   80      REL, RCH rise; 81 DETB rises; 90 REL falls: armed; 93 RCH falls
+*   97-102  case D: FORCE pulse while armed: QIN rises, no DOUT; 107 DETB falls: sets
+*   115     REL, RCH rise; 116 DETB rises; 125 REL falls; 130 RCH falls
+*   135     DETB falls: sets; 140 REL, RCH rise (release) with DETB held low
+*   150     case H6: REL falls with DETB still low (an avalanche held through the reset
+*           switch): no set; 155 RCH falls with DETB low: the latch arms, sets, DOUT rises
+*   165     REL, RCH rise; 168 DETB rises
 * Prints (name = number; times in ns between 50 % crossings, voltages in V):
 *   pu_dout_max_v   highest DOUT over power-up and OFF (0-10 ns): 0 = no false count
 *   pu_q_v, pu_arm_v  Q and the ARM flag at 9.5 ns (defined: both 0); pu_qin_v QIN then (VDD)
@@ -30,13 +35,16 @@ latch_alone_tb: latch alone, its shifters as capacitive loads: power-up, arming 
 *   g2_detb_after_rel_ns  DETB's rise minus REL's fall (> 0: DETB still low at REL's fall)
 *   g2_q_max_v, g2_dout_max_v, g2_qin_max_v  highest Q, DOUT, QIN over 50-64.9 ns (0 = no set)
 *   g2_arm_v        ARM at 64.5 ns (VDD: armed by the late DETB rise)
+*   h6_dout_max_v   highest DOUT over 142-154.9 ns (0: no set while RCH is high)
+*   h6_dout_ns      RCH's fall at 155 ns -> DOUT rise (the count of an avalanche held in RESET)
+*   h6_dout_v       DOUT at 162 ns (VDD)
 *   c_qin_ns, c_dout_ns   case C, as case A; c_dout_v DOUT at 75 ns (VDD)
-*   d_qin_v, d_dout_max_v  QIN at 99 ns (VDD) and the highest DOUT over 95-104.9 ns (0)
-*   d_dout_v        DOUT at 110 ns (VDD: set by the detection after FORCE)
+*   d_qin_v, d_dout_max_v  QIN at 101 ns (VDD) and the highest DOUT over 97-106.9 ns (0)
+*   d_dout_v        DOUT at 112 ns (VDD: set by the detection after FORCE)
 *   q_det_lead_ns   QINB fall minus QIN rise at detection (> 0: the rising input leads)
 *   q_rel_lead_ns   QIN fall minus QINB rise at release
 *   r_start_lead_ns RINB fall minus RIN rise at RESET's start (45 ns)
-*   r_end_lead_ns   RIN fall minus RINB rise at RESET's end (50 ns)
+*   r_end_lead_ns   RIN fall minus RINB rise at RESET's end (RCH's fall, 55 ns)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/latch.spice
 .param vdd=1.8 vq=5.0
@@ -50,12 +58,14 @@ RREFD refd 0 1meg
 
 * ---- inputs through 1 kOhm, 100 ps edges (levels follow VDD's ramp)
 VREL rels 0 pwl(0 0 1n 0 3n {vdd} 20n {vdd} 20.1n 0 45n 0 45.1n {vdd} 50n {vdd} 50.1n 0
-+ 80n 0 80.1n {vdd} 90n {vdd} 90.1n 0 115n 0 115.1n {vdd} 125n {vdd} 125.1n 0)
-VRCH rchs 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 45n 0 45.1n {vdd} 50n {vdd} 50.1n 0
-+ 80n 0 80.1n {vdd} 90n {vdd} 90.1n 0 115n 0 115.1n {vdd} 125n {vdd} 125.1n 0)
-VFORCE forces 0 pwl(0 0 1n 0 3n {vdd} 10n {vdd} 10.1n 0 95n 0 95.1n {vdd} 100n {vdd} 100.1n 0)
++ 80n 0 80.1n {vdd} 90n {vdd} 90.1n 0 115n 0 115.1n {vdd} 125n {vdd} 125.1n 0
++ 140n 0 140.1n {vdd} 150n {vdd} 150.1n 0 165n 0 165.1n {vdd})
+VRCH rchs 0 pwl(0 0 10n 0 10.1n {vdd} 25n {vdd} 25.1n 0 45n 0 45.1n {vdd} 55n {vdd} 55.1n 0
++ 80n 0 80.1n {vdd} 93n {vdd} 93.1n 0 115n 0 115.1n {vdd} 130n {vdd} 130.1n 0
++ 140n 0 140.1n {vdd} 155n {vdd} 155.1n 0 165n 0 165.1n {vdd})
+VFORCE forces 0 pwl(0 0 1n 0 3n {vdd} 10n {vdd} 10.1n 0 97n 0 97.1n {vdd} 102n {vdd} 102.1n 0)
 VDETB detbs 0 pwl(0 0 11n 0 11.1n {vdd} 30n {vdd} 30.1n 0 53n 0 53.1n {vdd} 65n {vdd} 65.1n 0
-+ 81n 0 81.1n {vdd} 105n {vdd} 105.1n 0 116n 0 116.1n {vdd})
++ 81n 0 81.1n {vdd} 107n {vdd} 107.1n 0 116n 0 116.1n {vdd} 135n {vdd} 135.1n 0 168n 0 168.1n {vdd})
 RREL rels rel 1k
 RRCH rchs rch 1k
 RFORCE forces force 1k
@@ -79,7 +89,7 @@ CDOUT dout 0 20f
 set num_threads=1
 save v(detb) v(rel) v(rch) v(force) v(qin) v(qinb) v(rin) v(rinb) v(dout) v(lq) v(lqb) v(lr) v(lrb)
 + v(xl.q) v(xl.qb) v(xl.arm) v(xl.armb) v(xl.enb) v(refd)
-tran 2p 135n
+tran 2p 175n
 let hvv = v(refd)[0]/2
 set hv = "$&hvv"
 meas tran m_pu_dout max v(dout) from=0 to=10n
@@ -95,8 +105,8 @@ meas tran tr_qinb when v(qinb)=$hv rise=1 from=44n to=50n
 meas tran tr_qin when v(qin)=$hv fall=1 from=44n to=50n
 meas tran ts_rin when v(rin)=$hv rise=1 from=44n to=50n
 meas tran ts_rinb when v(rinb)=$hv fall=1 from=44n to=50n
-meas tran te_rinb when v(rinb)=$hv rise=1 from=49.5n to=55n
-meas tran te_rin when v(rin)=$hv fall=1 from=49.5n to=55n
+meas tran te_rinb when v(rinb)=$hv rise=1 from=54.5n to=60n
+meas tran te_rin when v(rin)=$hv fall=1 from=54.5n to=60n
 meas tran m_f1_q find v(xl.q) at=49n
 meas tran m_f1_dout find v(dout) at=49n
 meas tran tg_rel when v(rel)=$hv fall=1 from=49n to=52n
@@ -109,9 +119,13 @@ meas tran tc_det when v(detb)=$hv fall=1 from=64n to=70n
 meas tran tc_qin when v(qin)=$hv rise=1 from=64n to=70n
 meas tran tc_dout when v(dout)=$hv rise=1 from=64n to=70n
 meas tran m_c_dout find v(dout) at=75n
-meas tran m_d_qin find v(qin) at=99n
-meas tran m_d_dout max v(dout) from=95n to=104.9n
-meas tran m_d_dout2 find v(dout) at=110n
+meas tran m_d_qin find v(qin) at=101n
+meas tran m_d_dout max v(dout) from=97n to=106.9n
+meas tran m_d_dout2 find v(dout) at=112n
+meas tran m_h6_dout max v(dout) from=142n to=154.9n
+meas tran th_rch when v(rch)=$hv fall=1 from=154n to=157n
+meas tran th_dout when v(dout)=$hv rise=1 from=154n to=160n
+meas tran m_h6_dout2 find v(dout) at=162n
 let a_qin_ns = (ta_qin - ta_det)*1e9
 let a_dout_ns = (ta_dout - ta_det)*1e9
 let c_qin_ns = (tc_qin - tc_det)*1e9
@@ -121,6 +135,7 @@ let q_det_lead_ns = (ta_qinb - ta_qin)*1e9
 let q_rel_lead_ns = (tr_qin - tr_qinb)*1e9
 let r_start_lead_ns = (ts_rinb - ts_rin)*1e9
 let r_end_lead_ns = (te_rin - te_rinb)*1e9
+let h6_dout_ns = (th_dout - th_rch)*1e9
 echo "pu_dout_max_v = $&m_pu_dout"
 echo "pu_q_v = $&m_pu_q"
 echo "pu_arm_v = $&m_pu_arm"
@@ -141,6 +156,9 @@ echo "c_dout_v = $&m_c_dout"
 echo "d_qin_v = $&m_d_qin"
 echo "d_dout_max_v = $&m_d_dout"
 echo "d_dout_v = $&m_d_dout2"
+echo "h6_dout_max_v = $&m_h6_dout"
+echo "h6_dout_ns = $&h6_dout_ns"
+echo "h6_dout_v = $&m_h6_dout2"
 echo "q_det_lead_ns = $&q_det_lead_ns"
 echo "q_rel_lead_ns = $&q_rel_lead_ns"
 echo "r_start_lead_ns = $&r_start_lead_ns"
