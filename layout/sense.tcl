@@ -12,7 +12,9 @@
 #     n-well ring (tie = VQ); the p-well (the ring's hole) is as small as
 #     the 5 V spacing rules allow, since its junction is on SENSE;
 #     MB (bleed, bottom) and MK (keeper, top) right of it, each in a p+ ring.
-#   between: the 5 V p+ ring, then an n-well ring (VDD) round the 1.8 V area
+#   between: the 5 V p+ ring, a lane left free for the top's own rings
+#     (layout/quench_fe.tcl draws its p+ ring and n-well ring round the whole
+#     1.8 V area through it), then an n-well ring (VDD) round the 1.8 V area
 #     (4.5 um or more from the deep n-well, as the kit's rule asks).
 #   1.8 V area: an nfet row in a p+ ring (VSS) under a pfet row in one n-well
 #     (joined to the n-well ring), columns A: ML, B: MP over MN (SENSE),
@@ -178,7 +180,14 @@ helper sky130::mvsubconn_guard_draw
 rect mvpsd 0.455 [expr $r5y1-0.145] [expr $r5x1+0.145] [expr $r5y1+0.3]
 
 # ================= 1.8 V area =================
-set x0 [expr $r5x1 + 1.8]       ;# n-well ring's left centre line
+# the lane for the top's rings, centre lines: its p+ ring 1.3 um right of the
+# 5 V ring (clear of the 0.58 um thick-oxide marker round the 5 V tap by
+# 0.3 um), its n-well ring 1.0 um further (1.0 um of n-well, 0.13 um from the
+# p+ tap, 0.7 um from the thick-oxide marker); this area's n-well ring 1.27 um
+# (n-well spacing) from that n-well, plus 0.03 um
+set xrp [expr $r5x1 + 1.3]
+set xrn [expr $xrp + 1.0]
+set x0 [expr $xrn + 0.5 + 1.3 + 0.5]   ;# n-well ring's left centre line
 set xA [expr $x0 + 2.3]; set xB [expr $xA + 2.0]; set xC [expr $xB + 2.0]; set xD [expr $xC + 2.0]
 set x1 [expr $xD + 2.6]         ;# n-well ring's right centre line
 set pr0 [expr $x0 + 1.3]; set pr1 [expr $x1 - 1.3]; set pry0 1.7
@@ -302,6 +311,9 @@ rect m2 [sx $mn2 1] [expr $yv-0.15] $xr [expr $yv+0.15]
 set yP [expr $yDp + 1.26 + 0.35]
 strap $ml 1 [expr $yP+0.115]; strap $mp 0 [expr $yP+0.115]
 rect m1 [expr [sx $ml 1]-0.115] [expr $yP-0.115] [expr [sx $mp 0]+0.115] [expr $yP+0.115]
+
+# the lane's centre lines (x in this cell's frame), read by the top
+property top_ring_x "[f $xrp] [f $xrn]"
 
 # ================= ports, in the schematic's order =================
 pin ANODE m2 0 [expr $ybmc-0.3] 0.5 [expr $ybmc+0.3] 1
