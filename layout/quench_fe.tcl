@@ -6,7 +6,9 @@
 #
 # Floorplan (x to the right, um; the ANODE pad is to the left):
 #
-#   BUS | sense  ch | latch  g | xlsq g xlsr | trunks | decap (mirrored)
+#                  +- n-well ring (VDD) in p+ ring (VSS) -+
+#   BUS | sense 5 V | sense 1.8 V  ch  latch                 | xlsq g xlsr | trunks | decap (mirrored)
+#                  +--------------------------------------+
 #   BUS | qdrive (mirrored)  -> shifter outputs come down on metal 4
 #   BUS | rdrive (mirrored)
 #
@@ -33,7 +35,20 @@
 #   on on metal 2) are picked up on that side too, away from the MIM plates.
 # Guard rings: every leaf rings its own 5 V and 1.8 V areas (5 V devices in
 # their own p+ / n+ rings, the latch and sense rows in tap strips and rings),
-# so the top draws no ring of its own.
+# and the top separates the two domains: a continuous n-well ring (n+ taps,
+# VDD) and, 1 um outside it, a continuous p+ ring (VSS) round the whole
+# 1.8 V area (sense's 1.8 V part, the channel and the latch), between it and
+# every 5 V leaf (lshift, qdrive, rdrive, sense's 5 V part, decap). Their
+# left sides run through the lane that sense leaves between its 5 V ring and
+# its 1.8 V area (the property top_ring_x of sense's cell); their right
+# sides between the latch and xlsq. Each ring is li with contacts all round
+# and metal 1 over it, cut only where a leaf's metal-1 rail of the other
+# supply crosses it (sense's VDD rail the p+ ring, its VSS rail the n-well
+# ring); metal-1 straps tie the n-well ring to the latch's and sense's VDD
+# rails, metal-2 jumpers the p+ ring to their VSS rails. Every signal and
+# supply into the 1.8 V area crosses the rings on metal 2 to 5. The latch's
+# and sense's sizes are read from their cells, so a wider latch moves the
+# rings' right sides, the shifters, the trunks and the decap to the right.
 # Wires never pass over a leaf on a metal that leaf uses near the place: via
 # stacks go down to a port only where the window around it is clear (checked
 # against each leaf's GDS when the coordinates below were chosen).
@@ -155,22 +170,49 @@ set yQ 45.36                 ;# qdrive bottom: 2.5 um channel over rdrive (42.86
 set yS 70.86                 ;# shifters' bottom: 3 um over qdrive (67.86)
 set yL [expr $yS + 5.3]      ;# latch bottom: its output tracks just above the shifters' inputs
 set xSe 7.0                  ;# sense left edge (3 um gap for its VQ tie)
-set wSe 36.6; set hSe 14.2   ;# sense, until it is drawn
+set wSe 39.4; set hSe 14.2   ;# sense, until it is drawn
 if {$have_sense} {
     load sense -silent
     select top cell
     lassign [box values] a b c d
     set wSe [expr $c-$a]; set hSe [expr $d-$b]
 }
-set ySe [expr $yL + 17.52 - $hSe]  ;# sense top aligned with the latch top
+# the latch's size from its drawn cell (it grows by columns to the right:
+# the shifters, trunks and decap follow)
+load latch -silent
+select top cell
+lassign [box values] a b c d
+set wL [expr $c-$a]; set hL [expr $d-$b]
+set ySe [expr $yL + $hL - $hSe]    ;# sense top aligned with the latch top
 set xL [expr $xSe + $wSe + 4.0]
-set xQ0 [expr $xL + 43.0 + 3.0]
+set xLr [expr $xL + $wL]           ;# the latch's right edge
+# 4.6 um from the latch to xlsq: the rings' right sides (below) and 2 um
+# from their n-well to xlsq's 5 V n-well (nwell.8)
+set xQ0 [expr $xLr + 4.6]
 set xR0 [expr $xQ0 + 13.7 + 3.0]
 set xt [expr $xR0 + 13.7 + 2.0]     ;# trunks: VSS, VSSQ, VQ, VDD, 2.8 wide, 4 pitch
 set tw 2.8
 foreach n {VSS VSSQ VQ VDD} k {0 1 2 3} {set tX($n) [expr $xt + 1.4 + 4.0*$k]}
 set xD [expr $xt + 18.0]             ;# decap left edge
-set ytop [expr $yS + 24.11 + 2.0]    ;# top edge: signal ports
+# the rings round the 1.8 V area (centre lines): the n-well ring (VDD)
+# inside, the p+ ring (VSS) 1.0 um outside it. Their left sides run through
+# the lane that sense leaves between its 5 V ring and its 1.8 V area (its
+# property top_ring_x); the n-well ring's n-well (1.0 um wide) keeps 1.3 um
+# from the latch's and sense's n-wells (nwell.2a) and 0.35 um from the
+# latch's bottom tap strip.
+set xrn1 [expr $xL - 5.0]; set xrp1 [expr $xL - 6.0]  ;# (no drawn sense: in the channel)
+if {$have_sense} {
+    set fh [open sense.mag]; set txt [read $fh]; close $fh
+    if {![regexp {string top_ring_x ([0-9.]+) ([0-9.]+)} $txt -> lp ln]} {
+        error "quench_fe.tcl: sense.mag gives no top_ring_x"
+    }
+    set xrp1 [expr $xSe + $lp]; set xrn1 [expr $xSe + $ln]
+}
+set xrn2 [expr $xLr + 1.8]; set xrp2 [expr $xrn2 + 1.0]
+set yrn1 [expr min($yL - 0.2, $ySe - 1.3) - 0.5]; set yrp1 [expr $yrn1 - 1.0]
+set yrn2 [expr max($yL + $hL, $ySe + $hSe) + 1.3 + 0.5]; set yrp2 [expr $yrn2 + 1.0]
+# top edge: signal ports, over the shifters and the rings
+set ytop [expr max($yS + 24.11 + 2.0, $yrp2 + 1.0)]
 
 place rdrive xrd h $xb1 0
 place qdrive xqd h $xb1 $yQ
@@ -180,6 +222,88 @@ place latch xlatch "" $xL $yL
 place decap xdc h $xD 0
 if {$have_sense} {place sense xsense "" $xSe $ySe}
 load quench_fe
+
+# ================= guard rings round the 1.8 V area =================
+# (the kit's ring helpers read the box in internal units)
+proc helper {cmd args} {
+    units internal
+    $cmd {*}$args
+    units microns
+}
+# metal 1 (0.29 um) with li-to-metal-1 contacts along one side of a ring
+# (x1 y1 to x2 y2, centre line, horizontal or vertical), left out over the
+# spans in gaps (intervals along the side), where a leaf's metal-1 rail of
+# the other net crosses; contacts stop 0.4 um short of every end
+proc rside {x1 y1 x2 y2 gaps} {
+    set h [expr {$y1 == $y2}]
+    if {$h} {set a [expr min($x1,$x2)]; set b [expr max($x1,$x2)]; set c $y1} \
+    else {set a [expr min($y1,$y2)]; set b [expr max($y1,$y2)]; set c $x1}
+    set pieces {}; set p [expr $a - 0.145]
+    foreach gp [lsort -real -index 0 $gaps] {
+        lassign $gp g1 g2
+        if {$g1 > $p} {lappend pieces [list $p $g1]}
+        set p [expr max($p, $g2)]
+    }
+    if {$b + 0.145 > $p} {lappend pieces [list $p [expr $b + 0.145]]}
+    foreach pc $pieces {
+        lassign $pc u v
+        if {$h} {rect m1 $u [expr $c-0.145] $v [expr $c+0.145]} \
+        else {rect m1 [expr $c-0.145] $u [expr $c+0.145] $v}
+        if {$v - $u < 1.2} continue
+        if {$h} {rect mcon [expr $u+0.4] [expr $c-0.085] [expr $v-0.4] [expr $c+0.085]} \
+        else {rect mcon [expr $c-0.085] [expr $u+0.4] [expr $c+0.085] [expr $v-0.4]}
+    }
+}
+# the gaps: sense's VDD rail crosses the p+ ring's left side, its VSS rail
+# the n-well ring's (each rail's span plus 0.3 um: metal-1 spacing)
+set gp {}; set gn {}
+if {$have_sense} {
+    set r [pport xsense VDD]
+    set gp [list [list [expr [lindex $r 1]-0.3] [expr [lindex $r 3]+0.3]]]
+    set r [pport xsense VSS]
+    set gn [list [list [expr [lindex $r 1]-0.3] [expr [lindex $r 3]+0.3]]]
+}
+# n-well ring (VDD): its n-well, 1.0 um wide on the centre lines, n+ taps
+foreach {a b c d} [list $xrn1 $yrn1 $xrn1 $yrn2  $xrn2 $yrn1 $xrn2 $yrn2 \
+                        $xrn1 $yrn1 $xrn2 $yrn1  $xrn1 $yrn2 $xrn2 $yrn2] {
+    rect nwell [expr $a-0.5] [expr $b-0.5] [expr $c+0.5] [expr $d+0.5]
+}
+box values [f $xrn1]um [f $yrn1]um [f $xrn2]um [f $yrn2]um
+helper sky130::guard_ring_draw nsc nsd
+rside $xrn1 $yrn1 $xrn1 $yrn2 $gn
+rside $xrn2 $yrn1 $xrn2 $yrn2 {}
+rside $xrn1 $yrn1 $xrn2 $yrn1 {}
+rside $xrn1 $yrn2 $xrn2 $yrn2 {}
+# p+ ring (VSS), 1.0 um outside it
+box values [f $xrp1]um [f $yrp1]um [f $xrp2]um [f $yrp2]um
+helper sky130::subconn_guard_draw
+rside $xrp1 $yrp1 $xrp1 $yrp2 $gp
+rside $xrp2 $yrp1 $xrp2 $yrp2 {}
+rside $xrp1 $yrp1 $xrp2 $yrp1 {}
+rside $xrp1 $yrp2 $xrp2 $yrp2 {}
+# ties: besides the rails crossing in sense's lane (VSS joins the p+ ring's
+# metal 1 there, VDD the n-well ring's), metal-1 straps from the latch's
+# and sense's VDD rails up to the n-well ring's top side, and metal-2
+# jumpers from their VSS rails down over the n-well ring to the p+ ring's
+# bottom side, every 9 um along the latch (at its supply stacks below)
+set r [pport xlatch VDD]; set yl1 [lindex $r 3]
+set r [pport xlatch VSS]; set yl0 [cy $r]
+set tiex {}
+for {set x [expr $xL + 3.0]} {$x < $xLr - 1.0} {set x [expr $x + 9.0]} {lappend tiex $x}
+if {$have_sense} {
+    lappend tiex [lindex [xy xsense [expr $wSe-10.36] 0] 0] [lindex [xy xsense [expr $wSe-2.36] 0] 0]
+}
+foreach x $tiex {
+    if {$x > $xL} {
+        set yv1 $yl1; set yg0 $yl0
+    } else {
+        set yv1 [lindex [pport xsense VDD] 3]; set yg0 [cy [pport xsense VSS]]
+    }
+    rect m1 [expr $x-0.2] [expr $yv1-0.3] [expr $x+0.2] $yrn2
+    v1 $x $yg0
+    vw m2 $x $yg0 $yrp1 0.3
+    v1 $x $yrp1
+}
 
 # ================= ANODE =================
 set ytopbus [expr $have_sense ? $ySe + $hSe : $yQ + 22.5]
@@ -213,7 +337,6 @@ stack $grx2 $gry2 2 4
 # ================= latch inputs and outputs =================
 set tk {QINB 1 QIN 2 RIN 3 RINB 4 DETB 4 REL 5 FORCE 6 RCH 9 DOUT 10}
 foreach {n k} $tk {set yt($n) [expr $yL + 4.3 + 0.68*$k]}
-set xLr [expr $xL + 43.0]
 # shifter inputs: via1 on the gate strap, via2 up to metal 3
 foreach {inst pn net} {xlsq INB QINB xlsq IN QIN xlsr IN RIN xlsr INB RINB} {
     set lx [expr {$pn == "IN" ? -3.2 : 3.2}]
@@ -346,10 +469,10 @@ vw m4 $xvs $yvs $yvsub 0.5
 v4 $xvs $yvs
 lassign [xy xlsq 0 16.3] a b
 set yvdd1 [expr $b + 0.2]
-set yvdd2 [expr $yL + 17.52 - 0.2]
+set yvdd2 [expr $yL + $hL - 0.2]
 rect m5 $xSe $yvdd1 $xte $yvdd2
 set yvd [expr ($yvdd1 + $yvdd2)/2.0]
-set yLv [expr $yL + 16.92]
+set yLv [expr $yL + $hL - 0.6]           ;# the latch's VDD rail, 0.6 um under its top
 stackrow [expr $xL+3.0] $yLv 5 9.0 1 5
 # shifters' VDD: on their cascode gate strap (metal 1), 0.8 um off the
 # centre, clear of the VSUB stub (metal 2) that crosses the strap at x = 0
@@ -361,14 +484,16 @@ foreach dx {-0.8 0.8} {v4 [expr $tX(VDD)+$dx] $yvd}
 # sense's rails: VSS (metal 2 is clear over it) and VDD (clear of its
 # metal-2 drains and its VDD gate stubs at x 21, 26, 33 of its frame)
 if {$have_sense} {
-    foreach lx {5.0 15.0 25.0 33.0} {
+    # (x in sense's frame: two on its 5 V part, two on its 1.8 V part, which
+    # is drawn against its right edge)
+    foreach lx [list 5.0 15.0 [expr $wSe-10.36] [expr $wSe-2.36]] {
         lassign [xy xsense $lx 0.4] x y
         stack $x $y 1 3
         v3 $x $y
         vw m4 $x $y $yvs 1.18
         v4 $x $yvs
     }
-    foreach lx {21.0 26.0 33.0} {
+    foreach lx [list 21.0 [expr $wSe-9.36] [expr $wSe-2.36]] {
         lassign [xy xsense $lx 13.8] x y
         stack $x $y 1 5
     }
