@@ -8,7 +8,7 @@ PYTHON   ?= python3
 CELLS := sense latch lshift qdrive rdrive decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists rtl layout extracted test event signoff logic flow gatesim plots crossings vex datasheet linearity jitter clean
+.PHONY: all deps netlists rtl layout layout-png extracted test event signoff logic flow gatesim plots crossings vex datasheet linearity jitter clean
 all: netlists rtl layout
 
 # Python packages the benches' measurement code, the tests and the plots use
@@ -37,6 +37,12 @@ build/layout/%.mag: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1
 	@grep "magic DRC count" build/layout/$*.log || { cat build/layout/$*.log; echo "no layout for $*"; exit 1; }
+
+# docs/quench_fe.png, the drawn top and its guard rings, with KLayout's
+# Python module (docs/quench_fe_png.py)
+PYTHON_EXE ?= python3
+layout-png: build/layout/quench_fe.mag
+	$(PYTHON_EXE) docs/quench_fe_png.py build/layout/quench_fe.gds docs/quench_fe.png
 
 # LVS netlists without the ideal estimate capacitors (LVS refuses ideal
 # elements): the top's (layout/lvs_netlist.py: the leaves' netlists less
