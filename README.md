@@ -54,7 +54,7 @@ SDFs). What is not met or not built is listed in
 | qdrive | `xschem/qdrive.sch` | `layout/qdrive.tcl` | interlocked first gate, taper, QSW (pfet_g5v0d10v5 W = 64) | 471 |
 | rdrive | `xschem/rdrive.sch` | `layout/rdrive.tcl` | interlocked first gate, RC one-shot (5 V MOS capacitor) with discharge switch, taper, RSW (nfet_g5v0d10v5 W = 24) | 1979 |
 | decap | `xschem/decap.sch` | `layout/decap.tcl` | 13 pfet MOS capacitors (73 pF) VQ-VSSQ behind 3.6 Ohm; 32 MIM units (43 pF) VDD-VSS behind 3.3 Ohm, over them | 55624 |
-| quench_fe | `spice/quench_fe.spice` | `layout/quench_fe.tcl` | the top: the leaves placed and wired by coordinates | 83669 |
+| quench_fe | `spice/quench_fe.spice` | `layout/quench_fe.tcl` | the top: the leaves placed and wired by coordinates, an n-well ring (VDD) inside a p+ ring (VSS) round the 1.8 V area (H4) | 83669 |
 | quench_timer | `rtl/quench_timer.sv` | `flow/` (stock flow) | synchroniser, hold-off and reset counters | - |
 
 ## Results
@@ -189,8 +189,9 @@ in `signoff/lshift.toml` one gate strap on the wrong net in lshift's
 layout (LVS).
 
 The event bench's waveforms at tt (extracted top, `make event` then `make
-plots` at commit 002a8a5's circuits, drawn by `docs/plot_event.py`), and the drawn top (KLayout, from
-`make layout`; the decap fills the right):
+plots` at commit 002a8a5's circuits, drawn by `docs/plot_event.py`), and the drawn top (KLayout, `make layout` then `make
+layout-png`, drawn by `docs/quench_fe_png.py`; above the whole top, the
+decap filling the right; below the 1.8 V area in its guard rings):
 
 ![event bench at tt](docs/event_tt.png)
 

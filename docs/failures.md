@@ -314,6 +314,16 @@ Figures are from the block's own bench (named) unless another run is named.
   ringless device cells** that the latch's taps resolve in context. Fix: the
   script counts the top's own `drc listall why` boxes; signoff's DRC of the
   flattened top (KLayout and Magic) is the check.
+- **No guard ring between the 5 V and 1.8 V areas at the top (review H4):**
+  the top relied on each leaf's own rings; the latch had tap strips top and
+  bottom only and stood 3 um from xlsq's n-well on VQ. Fix: a continuous
+  n-well ring (VDD) inside a p+ ring (VSS) round sense's 1.8 V part and the
+  latch; sense leaves a lane for their left sides (its 1.8 V part 2.8 um
+  further right: 509 -> 551 um^2), the latch stands 4.6 um from xlsq (2 um
+  of it nwell.8's HV-to-LV n-well spacing), and the top reads the latch's
+  size from its cell. Extracted top, event: loop delay 1.704 -> 1.708 ns at
+  tt, 1.386 -> 1.389 ns at ff_cold (the longer wires to the shifters);
+  stress, sense peak and VDD ring within 4 mV.
 
 ### The specification's rows on the extracted top (`signoff/quench.toml`)
 - **Magic's extraction of the top simulated twenty times slower than the
