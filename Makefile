@@ -8,7 +8,7 @@ PYTHON   ?= python3
 CELLS := sense latch lshift qdrive rdrive decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists rtl layout extracted test event signoff logic flow gatesim plots crossings vex datasheet linearity jitter clean
+.PHONY: all deps netlists rtl layout extracted test event signoff logic flow gatesim plots crossings vex lockup datasheet linearity jitter clean
 all: netlists rtl layout
 
 # Python packages the benches' measurement code, the tests and the plots use
@@ -53,23 +53,26 @@ extracted: all
 	signoff extract signoff/quench_fe.toml quench_fe -D est=
 	$(PYTHON) layout/top_netlist.py
 
-rtl: build/rtl/quench_timer.vvp build/rtl/holdoff_top.vvp build/rtl/modes_top.vvp build/rtl/modes_order.vvp build/rtl/modes_spad.vvp build/rtl/timer_delay.spice
+rtl: build/rtl/quench_timer.vvp build/rtl/holdoff_top.vvp build/rtl/modes_top.vvp build/rtl/modes_order.vvp build/rtl/modes_spad.vvp build/rtl/lockup_top.vvp build/rtl/timer_delay.spice
 
 build/rtl/quench_timer.vvp: rtl/quench_timer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
 # the benches' timers, each rtl/quench_timer.sv with a bench module beside
-# it: the holdoff bench's photon scheduler, and the modes benches' scenario
+# it: the holdoff bench's photon scheduler, the modes benches' scenario
 # built three ways (every case; the power-up case alone; three armed photons)
+# and the lock-up bench's scenario (photons across RESET, H6)
 STIM_holdoff_top := benches/stim/holdoff_top.sv
 STIM_modes_top   := benches/stim/modes_top.sv
 STIM_modes_order := benches/stim/modes_top.sv
 STIM_modes_spad  := benches/stim/modes_top.sv
+STIM_lockup_top  := benches/stim/lockup_top.sv
 DEFS_modes_top   := -DFULL
 DEFS_modes_spad  := -DSPAD_CASE
 .SECONDEXPANSION:
-build/rtl/holdoff_top.vvp build/rtl/modes_top.vvp build/rtl/modes_order.vvp build/rtl/modes_spad.vvp: \
+build/rtl/holdoff_top.vvp build/rtl/modes_top.vvp build/rtl/modes_order.vvp build/rtl/modes_spad.vvp \
+  build/rtl/lockup_top.vvp: \
   build/rtl/%.vvp: rtl/quench_timer.sv $$(STIM_$$*)
 	@mkdir -p build/rtl
 	iverilog -g2012 $(DEFS_$*) -o $@ $^
@@ -139,6 +142,32 @@ vex: deps extracted
 	echo "$$run" >build/signoff/vex/run_name.txt; \
 	$(PYTHON) benches/vex/table.py docs/vex.md docs/vex.png "$$run" build/signoff/vex \
 	  --vex $(VEX_VALUES) --corners $(VEX_CORNERS) && exit $$status
+
+# the lock-up sweep (design review of the drawn front end, H6; outside CI):
+# the lockup bench, whose every run holds the photon times across RESET at
+# reset codes 0 and 3, swept one group at a time about its own SPAD (500
+# Ohm, 1 pF + 3 pF board, V_EX 4 V): series resistance; SPAD capacitance
+# with and without board; excess bias; at each corner. 70 runs at the
+# defaults, about 3.5 minutes each at tt on one thread: some 2 hours at
+# -j 2. Like vex: the table is written when a case fails (a result), then
+# the target exits with signoff's status; a run that crashed or printed no
+# figure fails the table. Trim with LOCKUP_CORNERS and the value lists.
+LOCKUP_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+LOCKUP_RS := 200,500,1000,2000,5000
+LOCKUP_CSPAD := 1e-13,1e-12,3e-12
+LOCKUP_CBOARD := 0,3e-12
+LOCKUP_VEX := 2,3,4.5
+LOCKUP_JOBS ?= 2
+LOCKUP_SIM = signoff sim signoff/quench.toml lockup --corner $(LOCKUP_CORNERS) --samples 0 -j $(LOCKUP_JOBS)
+lockup: deps extracted
+	status=0; \
+	$(LOCKUP_SIM) --at rspad=$(LOCKUP_RS) --out build/signoff/lockup_rs || status=$$?; \
+	$(LOCKUP_SIM) --at cspad=$(LOCKUP_CSPAD) --at cboard=$(LOCKUP_CBOARD) --out build/signoff/lockup_c || status=$$?; \
+	$(LOCKUP_SIM) --at vex=$(LOCKUP_VEX) --out build/signoff/lockup_vex || status=$$?; \
+	run="make lockup, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)"; \
+	$(PYTHON) benches/lockup/table.py docs/lockup.md docs/lockup.png "$$run" --corners $(LOCKUP_CORNERS) \
+	  "series resistance=build/signoff/lockup_rs" "SPAD and board=build/signoff/lockup_c" \
+	  "excess bias=build/signoff/lockup_vex" && exit $$status
 
 # docs/datasheet.md from the run folders (docs/datasheet.py): a whole
 # sign-off run's spec/ (SPEC_RUN, named by SPEC_RUN_NAME), the sweep of

@@ -11,7 +11,8 @@
 * Each deck sets the supply, reset and gate times and the SPAD's
 * capacitance: .param t_vq, t_vdd (ramp starts), t_rst (rst_n rises),
 * t_gate (gate rises), cspad. A deck may set vq_ramp after this include
-* (the last .param wins), as benches/modes_vq_slow.sp does for a slow edge.
+* (the last .param wins), as benches/modes_vq_slow.sp does for a slow edge,
+* and rspad, the SPAD's series resistance, as benches/lockup.sp does.
 * ---- supplies: VQ ramps over vq_ramp, 15 ns (a faster edge rings the bond
 * wire against the decap past the 5 V devices' rating), VDD over 7 ns ----
 .param vq_ramp=15n
@@ -29,10 +30,12 @@ Rvssq vssq_b 0 0.1
 * ---- the SPAD: cathode at V_BD + V_EX through 10 Ohm with 10 nF ----
 * The bias stands from t = 0 (the 10 Ohm x 10 nF filter takes 100 ns to
 * follow a ramp); no photon arrives before the front end is armed.
+* rspad: the bench SPAD's own 2 kOhm unless a deck sets it
+.param rspad=2k
 Vcath cath_s 0 {vbd + vex}
 Rcath cath_s cath 10
 Ccath cath 0 10n
-xspad cath an ph spad cj={cspad}
+xspad cath an ph spad cj={cspad} rs={rspad}
 * anode: bond wire to the pad (0.25 pF)
 Lan an an_b 1n
 Ran an_b anode 0.1
