@@ -89,6 +89,9 @@ Runs named here, all on this machine kind (8 cores), 2026-12-23:
   timing at x_ss_rc_low (the ss_cold miss) and the latch's power-up DOUT
   glitch, 0.18-0.20 V against the row's 0.1 V at all four (no count;
   signoff/pending: crossing_power_up_silent).
+- **K1**: `signoff sim signoff/quench.toml lockup --corner tt --samples 0`
+  on the working tree of branch h12-lockup (circuit of commit f365af2),
+  outside CI, extracted top: the lock-up bench (H6) at tt only.
 Earlier whole runs R1-R3 are named in `docs/failures.md`.
 
 | row | limit | tt | worst (corner) | source, run | status |
@@ -123,6 +126,7 @@ Earlier whole runs R1-R3 are named in `docs/failures.md`.
 | own: the model's quench time | <= 4.0 ns | 2.13 ns | 2.75 ns (ss_cold) | model, R8 | met (transistors 2.17 / 2.81 ns) |
 | own: gate-level run of the routed timer (SDF at ss 100 C 1.60 V) | 0 failures | 0 | - | routed netlist in Icarus, R10 | met |
 | own: slow VQ edge (1 us, VQ first, then VDD, three photons) | ok = 1 | 1 | 1 at every corner | extracted top, R10 | met |
+| own: lock-up (H6): 500 Ohm SPAD, 1 pF + 3 pF board, V_EX 4 V, photons across RESET at reset codes 0 and 3 | code0_ok, code3_ok = 1; both switches off with the anode up <= 4.0 ns | 0, 0; 59.9 ns | tt only | extracted top, K1 | **missed**: photons 1.45-2.66 ns after REL's rise lock the pixel up (22 DOUT rises for 32 photons); pending |
 
 The drawn cells on their own (extracted layout, run L5; latch and the top
 run L6; each also zero DRC errors in KLayout and Magic and an LVS match):
@@ -219,7 +223,8 @@ merged, the two switches named for the benches' probes and sense's
 junction estimates added, `layout/top_netlist.py`), `make
 crossings` (outside CI), `make logic`, `make flow` (the stock flow, STA, and the timer's
 gate-level run with its SDF), `make gatesim` (that run alone, after the
-flow), `make vex`, `make linearity`, `make jitter` (outside CI),
+flow), `make vex`, `make lockup` (the lock-up sweep, docs/lockup.md),
+`make linearity`, `make jitter` (outside CI),
 `make datasheet`, `make plots`. `.ci/run`
 installs, builds, runs `make test`, runs `signoff run` on each configuration
 in `signoff/` (the front end's models configuration and one analog
@@ -244,7 +249,7 @@ digits shown; the mismatch and thresh-only rows were not compared.
 cell and the top, and the netlist scripts for LVS, the estimates and the
 drawn top's simulation netlist;
 `benches/` sign-off decks (`event`, `thresh`, `holdoff`, `jitter`, `modes`,
-`modes_order`, `modes_spad`), the bench environment, the SPAD bench model,
+`modes_order`, `modes_spad`, `modes_vq_slow`, `lockup`), the bench environment, the SPAD bench model,
 the timer's photon schedulers and scenarios (`benches/stim/`) and the
 measurement code (`benches/measure/`); `benches/blocks/` block benches (one
 per drawn cell, drivers, timer through d_cosim); `benches/crossings/` the

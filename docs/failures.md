@@ -112,6 +112,35 @@ Figures are from the block's own bench (named) unless another run is named.
   under 10 ps, at 1 ps resolution). Fix: the timer's resolution is 10 ps, and
   d_cosim tolerates a step back of one tick.
 
+## Lock-up after a photon early in RESET (H6), bench `benches/lockup.sp`
+- **The pixel locks up at tt with a SPAD of 500 Ohm (1 pF + 3 pF board,
+  V_EX 4 V).** `signoff sim signoff/quench.toml lockup --corner tt` at
+  commit f365af2's circuit: lockup.ok = 0, code0_ok = 0, code3_ok = 0,
+  dead_ns 59.9 ns (limit 4), 22 DOUT rises for 32 photons. The cases that
+  lock are the photons 1.45 ns and 2.65 ns after REL's rise at reset codes 0
+  and 3, and 2.44 ns (the middle of a code-0 RESET); the photons at 4.2 ns
+  (code 0), 10 ns (code 3), just before REL falls and at REL's fall are
+  counted once. Code 0, photon at 2.65 ns: RSW holds the anode at 0.58 V
+  with 6.8 mA, just above the 0.574 V trip, so DETB stays low and the arm
+  flag (G2) never sets; when GR falls the anode rises unswitched to 3.94 V,
+  where the avalanche falls under the latching current and stops; the SPAD
+  is left about 0.06 V above breakdown, both switches off, no DOUT, and the
+  next armed photon gives no DOUT. The pixel stays so until the scenario's
+  gate release (60 ns later; without it, until the gate toggles). Cause:
+  the latch arms only after SENSE is seen clear, and nothing counts or
+  quenches an anode still up when RESET ends. Fix: the lead's (RCH held one
+  cycle past REL, the latch armed once REL and RCH are both low, an anode
+  still up then counted and quenched); open (signoff/pending).
+- **The scenario crashed vvp under d_cosim** (an assertion in
+  of_JOIN_DETACH), from bounded waits built with fork, join_any and disable
+  fork in automatic tasks. Fix: no fork; each wait's bound is a nonblocking
+  update scheduled ahead with the wait's own number.
+- **Each case's first photon fell in the case before it.** The scenario set
+  the case number and fired in the same instant, and both reach the analog
+  side through d_cosim's delay at once, so the post script counted the
+  photon in the earlier case (two photons in the reference, none armed).
+  Fix: 1 ns between a case's number and its first photon.
+
 ## Photon 2 at the slow corners (function row at ss_cold and ss_hot)
 - **event.ok = 0 at ss_cold and ss_hot, run R1 and R2 .** Photon 2, which
   lands in RESET and is released when RSW lets go, gives DOUT 1.6-1.8 ns
