@@ -7,9 +7,9 @@
 #
 # Floorplan, standard-cell like (x to the right, um):
 #   VDD rail (metal1) over an n-tap strip, top
-#   pfet row in one n-well: 31 columns, body bottoms aligned, gates down
+#   pfet row in one n-well: 32 columns, body bottoms aligned, gates down
 #   channel: 12 metal3 tracks (horizontal), metal2 stubs (vertical)
-#   nfet row: 31 columns, body tops aligned, gates up
+#   nfet row: 32 columns, body tops aligned, gates up
 #   VSS rail (metal1) over a p+ tap strip, bottom (the only substrate tie)
 # Each column holds one pfet over one nfet; most columns have the same gate
 # net above and below, joined by one metal2 stub across the channel.
@@ -18,9 +18,10 @@
 #   0 FORCEB inverter  1 RELB inverter  2-3 ENB NAND  4 ARM inverter
 #   5-10 ARM flag (its RELB and RX arm term in 7-8, its QB gate last)
 #   11-14 DOUT gate (QB, the set term DETB and ENB, QB)
-#   15-18 Q stage      19 QB inverter   20-22 QINB gate   23-25 QIN gate
-#   26 RX inverter     27-28 RIN gate   29-30 RINB gate
-# The set path DETB -> Q -> QB -> QIN runs over columns 15 to 23 only, and
+#   15 DOUT's FORCE pull-down (its pfet: half of the FORCEB inverter's)
+#   16-19 Q stage      20 QB inverter   21-23 QINB gate   24-26 QIN gate
+#   27 RX inverter     28-29 RIN gate   30-31 RINB gate
+# The set path DETB -> Q -> QB -> QIN runs over columns 16 to 24 only, and
 # QIN's track is the short one to the output edge.
 # Wiring: series nodes between neighbours are metal1 jumpers across the gap
 # (the strips of adjacent columns that carry the same net); rails take their
@@ -72,7 +73,7 @@ proc pin {name layer x1 y1 x2 y2 idx} {
 # ---- geometry
 set P 1.6            ;# column pitch
 set x0 1.5           ;# column 0 centre
-set ncol 31
+set ncol 32
 set xr [expr $x0 + ($ncol-1)*$P + 1.5]   ;# right edge
 set yNt 3.4          ;# nfet body tops
 set yPb 12.80        ;# pfet body bottoms (over 12 tracks)
@@ -90,7 +91,7 @@ set ysn [expr $yNt - 0.21]   ;# nfet strip via / jumper centre
 # ---- devices: column {pfet W L left right gate  nfet W L left right gate}
 # (left and right are the strips' nets; source and drain are interchangeable)
 set cols {
-    {MPF  0.84 0.15 VDD  FORCEB FORCE MNF  0.42 0.15 VSS  FORCEB FORCE}
+    {MPF  0.42 0.15 VDD  FORCEB FORCE MNF  0.42 0.15 VSS  FORCEB FORCE}
     {MPR  0.84 0.15 VDD  RELB REL     MNR  0.42 0.15 VSS  RELB REL}
     {MPE1 1    0.15 VDD  ENB  RELB    MNE1 1    0.15 ENB  E1   RELB}
     {MPE2 1    0.15 ENB  VDD  ARM     MNE2 1    0.15 E1   VSS  ARM}
@@ -105,6 +106,7 @@ set cols {
     {MPD2 3    0.15 DOUT PD   DETB    MND2 1    0.15 N1   VSS  DETB}
     {MPD1 3    0.15 PD   VDD  ENB     MND1 2    0.15 VSS  N2   ENB}
     {MP10B 2   0.15 VDD  DOUT QB      MN10B 2   0.15 N2   DOUT QB}
+    {MPF2 0.42 0.15 VDD  FORCEB FORCE MNF2 1    0.15 DOUT VSS  FORCE}
     {MP2  3    0.15 Q    PS   DETB    MN2  1    0.15 Q    NQ   DETB}
     {MPE  4    0.15 PS   VDD  ENB     MNA  0.42 0.15 NQ   Q    ARMB}
     {MP1  1    0.15 VDD  PQ   REL     MN1  1    0.15 Q    VSS  REL}
@@ -127,34 +129,34 @@ set cols {
 # side L/R = left/right strip, G = gate; rows p, n or pn (both, one stub
 # across the channel). Track order bottom (0) to top (10); where one column
 # has a pfet stub over an nfet stub of another net, the pfet's net has the
-# higher track (ARMB over A2 in column 10, ENB over ARMB in column 16, Q
-# over NQ in column 18). QB and DOUT swing in opposite senses at a
+# higher track (ARMB over A2 in column 10, ENB over ARMB in column 17, Q
+# over NQ in column 19). QB and DOUT swing in opposite senses at a
 # detection, so they are kept apart: QB between FORCEB and RCH, DOUT on
 # track 10 beside RCH (both static then). RX reaches the arm term in
 # column 8 on its own top track 11; RELB shares track 10 with DOUT (spans
 # apart) and A4 track 8 with QB.
 set nets {
     A2     0  {6 L n  7 L n  10 R n}
-    NQ     0  {16 L n  18 R n}
-    NX     0  {21 L n  22 L n}
-    ARMB   1  {8 L p  9 L pn  10 R p  4 G pn  16 G n}
-    QINB   1  {20 L p  22 R pn  25 G pn}
-    ENB    2  {2 L n  2 R p  16 G p  13 G pn}
-    QIN    2  {23 L pn  24 R p  22 G pn}
+    NQ     0  {17 L n  19 R n}
+    NX     0  {22 L n  23 L n}
+    ARMB   1  {8 L p  9 L pn  10 R p  4 G pn  17 G n}
+    QINB   1  {21 L p  23 R pn  26 G pn}
+    ENB    2  {2 L n  2 R p  17 G p  13 G pn}
+    QIN    2  {24 L pn  25 R p  23 G pn}
     ARM    3  {4 R pn  3 G pn  6 G pn}
-    Q      3  {15 L pn  17 L n  18 R p  19 G pn  20 G pn}
-    RIN    3  {27 L pn  28 R p  30 G pn}
-    DETB   4  {5 G pn  15 G pn  12 G pn}
-    RINB   4  {29 L p  30 R pn  28 G pn}
-    REL    5  {1 G pn  17 G pn}
-    FORCE  6  {0 G pn  21 G pn}
-    FORCEB 7  {0 R pn  9 G pn  24 G pn}
-    QB     8  {19 R pn  10 G pn  11 G pn  14 G pn  18 G pn  23 G pn}
+    Q      3  {16 L pn  18 L n  19 R p  20 G pn  21 G pn}
+    RIN    3  {28 L pn  29 R p  31 G pn}
+    DETB   4  {5 G pn  16 G pn  12 G pn}
+    RINB   4  {30 L p  31 R pn  29 G pn}
+    REL    5  {1 G pn  18 G pn}
+    FORCE  6  {0 G pn  22 G pn  15 G pn}
+    FORCEB 7  {0 R pn  9 G pn  25 G pn  15 R p}
+    QB     8  {20 R pn  10 G pn  11 G pn  14 G pn  19 G pn  24 G pn}
     A4     8  {6 R p  8 R p}
-    RCH    9  {26 G pn  29 G pn}
+    RCH    9  {27 G pn  30 G pn}
     DOUT  10  {11 R p  11 L n  14 R pn}
     RELB  10  {1 R pn  2 G pn  7 G pn}
-    RX    11  {8 G pn  26 R pn  27 G pn}
+    RX    11  {8 G pn  27 R pn  28 G pn}
 }
 set left_ports  {DETB REL FORCE RCH}
 set right_ports {QIN QINB RIN RINB DOUT}

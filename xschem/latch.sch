@@ -24,7 +24,8 @@ RIN = NOT(RX * RINB) (RX = NOT RCH), RINB = NOT(RCH * RIN). On every edge of Q, 
 rising output leads and the falling one starts only once it is up (weak, slow pull-downs), so a
 shifter's falling input never kicks its low node while the other node sits at VQ (5 V stress at ff).
 DOUT = NOT(QB * (DETB + ENB)): Q buffered, and straight from the set term (DETB low while armed
-and REL low) so that DOUT does not wait for Q and QB; FORCE acts after the latch (no DOUT).} -1500 -900 0 0 0.25 0.25 {}
+and REL low) so that DOUT does not wait for Q and QB; FORCE acts after the latch (no DOUT) and
+holds DOUT low (MNF2).} -1500 -900 0 0 0.25 0.25 {}
 T {MN1 W=1: REL pulls Q low (reset, F1);
 the only pull-down path while REL is high.} -1500 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1420 -250 0 0 {name=MN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -328,14 +329,15 @@ C {lab_pin.sym} 1880 370 0 1 {name=l197 lab=VDD}
 C {lab_pin.sym} 1840 400 0 0 {name=l198 lab=QB}
 C {lab_pin.sym} 1880 430 0 1 {name=l199 lab=DOUT}
 C {lab_pin.sym} 1880 400 0 1 {name=l200 lab=VDD}
-T {MNF, MPF: FORCEB = NOT FORCE for the QIN and ARM
-gates; FORCE is off the quench path: minimum sizes.} 2040 200 0 0 0.2 0.2 {}
+T {MNF, MPF || MPF2: FORCEB = NOT FORCE for the QIN and ARM
+gates; FORCE is off the quench path: minimum sizes (the pfet
+drawn as two halves, W=0.42 each, one beside MNF2).} 2040 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2120 500 0 0 {name=MNF L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2140 470 0 1 {name=l201 lab=FORCEB}
 C {lab_pin.sym} 2100 500 0 0 {name=l202 lab=FORCE}
 C {lab_pin.sym} 2140 530 0 1 {name=l203 lab=VSS}
 C {lab_pin.sym} 2140 500 0 1 {name=l204 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2120 400 0 0 {name=MPF L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 400 0 0 {name=MPF L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2140 370 0 1 {name=l205 lab=VDD}
 C {lab_pin.sym} 2100 400 0 0 {name=l206 lab=FORCE}
 C {lab_pin.sym} 2140 430 0 1 {name=l207 lab=FORCEB}
@@ -398,6 +400,21 @@ C {lab_pin.sym} 2400 870 0 1 {name=l304 lab=VDD}
 C {lab_pin.sym} 2360 900 0 0 {name=l305 lab=QB}
 C {lab_pin.sym} 2400 930 0 1 {name=l306 lab=DOUT}
 C {lab_pin.sym} 2400 900 0 1 {name=l307 lab=VDD}
+T {MNF2 (FORCE, W=1): holds DOUT low in OFF and through
+power-up, where REL and FORCE rise with VDD while Q, QB and
+ENB sit near VDD/2 (DOUT 0.35 -> 0.16 V at tt on the drawn
+latch, 2 ns VDD ramp); in OFF the latch is clear, so it
+fights nothing but a latch being cleared by REL.} 2040 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 1050 0 0 {name=MNF2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2140 1020 0 1 {name=l320 lab=DOUT}
+C {lab_pin.sym} 2100 1050 0 0 {name=l321 lab=FORCE}
+C {lab_pin.sym} 2140 1080 0 1 {name=l322 lab=VSS}
+C {lab_pin.sym} 2140 1050 0 1 {name=l323 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2380 1050 0 0 {name=MPF2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2400 1020 0 1 {name=l324 lab=VDD}
+C {lab_pin.sym} 2360 1050 0 0 {name=l325 lab=FORCE}
+C {lab_pin.sym} 2400 1080 0 1 {name=l326 lab=FORCEB}
+C {lab_pin.sym} 2400 1050 0 1 {name=l327 lab=VDD}
 C {ipin.sym} -1800 -250 0 0 {name=p1 lab=DETB}
 C {ipin.sym} -1800 -210 0 0 {name=p2 lab=REL}
 C {ipin.sym} -1800 -170 0 0 {name=p3 lab=FORCE}
