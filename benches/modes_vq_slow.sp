@@ -63,7 +63,7 @@ Rcn0 cn0 0 1meg
 * script fails if one it needs is not here)
 .save v(xdut.qh) v(xdut.qhb) v(xdut.qin) v(xdut.qinb) v(xdut.rh) v(xdut.rhb) v(xdut.rin) v(xdut.rinb)
 .save v(xdut.xdc_vqd) v(xdut.xlsq_na) v(xdut.xlsq_nb) v(xdut.xlsq_xa) v(xdut.xlsq_xb)
-.save v(xdut.xlsr_na) v(xdut.xlsr_nb) v(xdut.xlsr_xa) v(xdut.xlsr_xb) v(xdut.xqd_x) v(xdut.xqd_y)
+.save v(xdut.xlsr_na) v(xdut.xlsr_nb) v(xdut.xlsr_xa) v(xdut.xlsr_xb) v(xdut.xqd_x) v(xdut.xqd_na)
 .save v(xdut.xrd_inbo) v(xdut.xrd_n1) v(xdut.xrd_n2) v(xdut.xrd_osok) v(xdut.xrd_rt) v(xdut.xrd_vc) v(xdut.xrd_z)
 .tran 5p 1180n 0 50p
 .control

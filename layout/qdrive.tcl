@@ -7,8 +7,13 @@
 # their n-tap rings aligned), nfets in a p+-ringed row below (ring tops
 # aligned), a routing channel between the rows where the gates face each
 # other. QSW is the right-most device: the cell's right edge faces ANODE.
-#   col 1: MP1 (GR) over MN2 (GR)   col 2: MP2 (IN) over MN1 (IN)
-#   col 3: MP3 (X)  over MN3 (X)    col 4: QSW (GQ), ANODE strap at the edge
+#   col a: MPA (IN)  over MNA (IN)    col b: MPB (GRB) over MNB (GRB)
+#   col 1: MPG (GR)  over MNG (GR)    col 2: MPX (NA)  over MNX (NA)
+#   col 3: MP3 (X)   over MN3 (X)     col 4: QSW (GQ), ANODE strap at the edge
+# Columns a and b (the NAND) lie left of x = 0: the top places this cell
+# mirrored by its right edge and reads GR, GQ and the rails at fixed points
+# of this frame (GR's stub at x 1.95, GQ's bar at x 13.45, the rails from
+# x = 0), so the cell grows on its left side only and keeps those points.
 # Rails: VQ on metal1 along the top (pfet sources and n-well rings), VSS on
 # metal1 along the bottom (nfet sources), VSUB on metal1 along the nfet rings'
 # top side: VSUB is the only net that taps the substrate.
@@ -118,68 +123,112 @@ proc sdvia {d idx dy} {
 proc sx {d i} {return [lindex [dict get $d sx] $i]}
 
 # ---- placement
+set ca -4.325; set cb -0.715
 set c1 2.5; set c2 6.11; set c3 9.72; set c4 15.70
+set xl -6.6          ;# left edge (the NAND's columns)
 set yNt 5.9          ;# nfet rings' top line
 set yPb 9.3          ;# pfet rings' bottom line
 set yVQ 21.5         ;# VQ rail bottom (above MP3's ring, the tallest)
 
-# pfets: MP1 W=6 nf=2 (GR), MP2 W=6 nf=2 (IN), MP3 W=20 nf=2 (X), QSW W=64 nf=8 (GQ)
-set mp1 [mos MP1 p 2 3 $c1 $yPb]
-set mp2 [mos MP2 p 2 3 $c2 $yPb]
+# pfets: MPA W=2 (IN), MPB W=1 (GRB), MPG W=1 (GR), MPX W=8 nf=2 (NA),
+# MP3 W=20 nf=2 (X), QSW W=64 nf=8 (GQ)
+set mpa [mos MPA p 1 2 $ca $yPb]
+set mpb [mos MPB p 1 1 $cb $yPb]
+set mpg [mos MPG p 1 1 $c1 $yPb]
+set mpx [mos MPX p 2 4 $c2 $yPb]
 set mp3 [mos MP3 p 2 10 $c3 $yPb]
 set qsw [mos MQSW p 8 8 $c4 $yPb]
-# nfets: MN2 W=3 (GR), MN1 W=1.5 (IN), MN3 W=6 nf=2 (X)
-set mn2 [mos MN2 n 1 3 $c1 $yNt]
-set mn1 [mos MN1 n 1 1.5 $c2 $yNt]
+# nfets: MNA W=4 nf=2 (IN), MNB W=4 nf=2 (GRB), MNG W=2 (GR), MNX W=2 (NA),
+# MN3 W=6 nf=2 (X)
+set mna [mos MNA n 2 2 $ca $yNt]
+set mnb [mos MNB n 2 2 $cb $yNt]
+set mng [mos MNG n 1 2 $c1 $yNt]
+set mnx [mos MNX n 1 2 $c2 $yNt]
 set mn3 [mos MN3 n 2 3 $c3 $yNt]
 
 set xr [expr $c4 + [dict get $qsw hx] + 1.4]   ;# right edge
+# one n-well under the small pfets: their own wells (nf = 1) stand 0.13-0.53 um
+# apart, under the 5 V well's 2.0 um spacing; filled from MPA's well to MPX's
+rect nwell [expr $ca-[dict get $mpa hx]-0.475] [expr $yPb-0.475] \
+    [expr $c2+[dict get $mpx hx]+0.475] [expr [dict get $mpa top]+0.475]
 
 # ---- rails
-rect m1 0 $yVQ $xr [expr $yVQ+1.0]
-rect m1 0 0 $xr 0.8
-# VQ: pfet source strips (outer ones) up to the rail; MP2's ring by a stub
-strap $mp1 {0 2} [expr $yVQ+0.5]
+rect m1 $xl $yVQ $xr [expr $yVQ+1.0]
+rect m1 $xl 0 $xr 0.8
+# VQ: pfet source strips up to the rail (each crosses its own ring's top)
+strap $mpa {0} [expr $yVQ+0.5]
+strap $mpb {1} [expr $yVQ+0.5]
+strap $mpg {0} [expr $yVQ+0.5]
+strap $mpx {0 2} [expr $yVQ+0.5]
 strap $mp3 {0 2} [expr $yVQ+0.5]
 strap $qsw {0 2 4 6 8} [expr $yVQ+0.5]
-rect m1 [expr $c2-0.5] [dict get $mp2 top] [expr $c2+0.5] [expr $yVQ+0.5]
-# VSS: nfet sources down to the rail
-strap $mn2 {1} 0.4
-strap $mn1 {1} 0.4
+# VSS: nfet sources down to the rail (MNA's sources are N1)
+strap $mnb {0 2} 0.4
+strap $mng {0} 0.4
+strap $mnx {0} 0.4
 strap $mn3 {0 2} 0.4
 # VSUB: the nfet rings' top metal joined along the row
-rect m1 0 [expr $yNt-0.115] [expr $c3+[dict get $mn3 hx]-0.025] [expr $yNt+0.115]
+rect m1 $xl [expr $yNt-0.115] [expr $c3+[dict get $mn3 hx]-0.025] [expr $yNt+0.115]
 
 # ---- gates: straps and stubs across the channel (metal2)
 set gvx -0.55
-set ysp [gate $mp1 [expr $c1+$gvx]]
-set ysn [gate $mn2 [expr $c1+$gvx] [expr $c1+$gvx-0.16]]
-rect m2 [expr $c1+$gvx-0.15] $ysn [expr $c1+$gvx+0.15] $ysp             ;# GR
-gate $mp2 [expr $c2+$gvx]
-gate $mn1 [expr $c2+$gvx] [expr $c2+$gvx-0.16]
-rect m2 [expr $c2+$gvx-0.15] $ysn [expr $c2+$gvx+0.15] $ysp             ;# IN
-gate $mp3 [expr $c3+$gvx]
-gate $mn3 [expr $c3+$gvx]
-rect m2 [expr $c3+$gvx-0.15] $ysn [expr $c3+$gvx+0.15] $ysp             ;# X
+foreach {p n c} [list $mpa $mna $ca $mpb $mnb $cb $mpg $mng $c1 $mpx $mnx $c2 $mp3 $mn3 $c3] {
+    set ysp [gate $p [expr $c+$gvx] [expr $c+$gvx-0.16]]
+    set ysn [gate $n [expr $c+$gvx] [expr $c+$gvx-0.16]]
+    rect m2 [expr $c+$gvx-0.15] $ysn [expr $c+$gvx+0.15] $ysp
+}
 set qg {}
 foreach x [dict get $qsw gx] {lappend qg $x}
 gate $qsw $qg
 
-# ---- Y: MP1 drain (strip 1) to MP2 outer strips, metal2 bar in the bodies
-set dyY 0.7
-sdvia $mp1 {1} $dyY
-sdvia $mp2 {0 2} $dyY
-set yY [expr [dict get $mp1 yb]+$dyY]
-rect m2 [sx $mp1 1] [expr $yY-0.15] [sx $mp2 2] [expr $yY+0.15]
+# ---- GRB: MPG and MNG drains (strip 1), metal-3 riser at x = strip 1,
+# then metal 3 along y = 8.5 to column b's gate stub (clear of the top's
+# GR via stack at x 1.95, y 7.15)
+set xg [sx $mpg 1]
+sdvia $mpg {1} 0
+v2 $xg [dict get $mpg yb]
+sdvia $mng {1} 0
+v2 $xg [dict get $mng yb]
+rect m3 [expr $xg-0.165] [dict get $mng yb] [expr $xg+0.165] [dict get $mpg yb]
+set yGB 8.5
+v2 $xg $yGB
+v2 [expr $cb+$gvx] $yGB
+rect m3 [expr $cb+$gvx] [expr $yGB-0.15] $xg [expr $yGB+0.15]
 
-# ---- X: MP2 strip 1, MN2 strip 0, MN1 strip 0, and the column-3 gate stub
-set yXp [expr [dict get $mp2 yb]-0.7]
-sdvia $mp2 {1} -0.7
+# ---- NA: MPA strip 1 and MPB strip 0 by a metal-2 bar in the pfet bodies,
+# MNA's middle strip; metal-3 riser at MPA's strip 1; metal 1 along the
+# channel (y = 7.0) to column 2's gate stub
+set xn [sx $mpa 1]
+set yNp [dict get $mpb yb]
+v1 $xn $yNp
+v1 [sx $mpb 0] $yNp
+rect m2 $xn [expr $yNp-0.15] [sx $mpb 0] [expr $yNp+0.15]
+v2 $xn $yNp
+set yNn [expr [dict get $mna yb]-0.5]
+v1 $ca $yNn
+rect m2 $ca [expr $yNn-0.15] $xn [expr $yNn+0.15]
+v2 $xn $yNn
+rect m3 [expr $xn-0.165] $yNn [expr $xn+0.165] $yNp
+set yNc 7.0
+v2 $xn $yNc
+v1 $xn $yNc h
+rect m1 $xn [expr $yNc-0.15] [expr $c2+$gvx] [expr $yNc+0.15]
+v1 [expr $c2+$gvx] $yNc h
+
+# ---- N1: MNA's outer strips and MNB's middle strip, metal 2 in the bodies
+set y1 [expr [dict get $mna yb]+0.5]
+v1 [sx $mna 0] $y1
+v1 [sx $mna 2] $y1
+v1 [sx $mnb 1] $y1
+rect m2 [sx $mna 0] [expr $y1-0.15] [sx $mnb 1] [expr $y1+0.15]
+
+# ---- X: MPX strip 1, MNX strip 1 (metal3 at x = c2), column 3's gate stub
+set yXp [expr [dict get $mpx yb]-0.7]
+sdvia $mpx {1} -0.7
 v2 $c2 $yXp
-set yXn [expr $yNt-0.965-0.5]
-v1 [sx $mn2 0] $yXn
-v1 [sx $mn1 0] $yXn
-rect m2 [sx $mn2 0] [expr $yXn-0.15] $c2 [expr $yXn+0.15]
+set yXn [expr [dict get $mnx yb]+0.5]
+v1 [sx $mnx 1] $yXn
+rect m2 $c2 [expr $yXn-0.15] [sx $mnx 1] [expr $yXn+0.15]
 v2 $c2 $yXn
 rect m3 [expr $c2-0.165] $yXn [expr $c2+0.165] $yXp
 set yXc 7.6
@@ -208,13 +257,13 @@ set yqb [dict get $qsw yb]
 rect m2 $xa0 [expr $yqb-2.85] $xr [expr $yqb+2.85]
 
 # ---- ports, in the schematic's order: IN GR GQ ANODE VQ VSS VSUB
-pin IN m2 [expr $c2+$gvx-0.15] 7.0 [expr $c2+$gvx+0.15] 7.3 1
+pin IN m2 [expr $ca+$gvx-0.15] 7.0 [expr $ca+$gvx+0.15] 7.3 1
 pin GR m2 [expr $c1+$gvx-0.15] 7.0 [expr $c1+$gvx+0.15] 7.3 2
 pin GQ m2 [expr $c4-2.5] [expr $ysp-0.15] [expr $c4-2.0] [expr $ysp+0.15] 3
 pin ANODE m2 $xa0 [expr $yqb-1.0] $xr [expr $yqb+1.0] 4
-pin VQ m1 0 $yVQ 1.0 [expr $yVQ+1.0] 5
-pin VSS m1 0 0 1.0 0.8 6
-pin VSUB m1 0 [expr $yNt-0.115] 0.6 [expr $yNt+0.115] 7
+pin VQ m1 $xl $yVQ [expr $xl+1.0] [expr $yVQ+1.0] 5
+pin VSS m1 $xl 0 [expr $xl+1.0] 0.8 6
+pin VSUB m1 $xl [expr $yNt-0.115] [expr $xl+0.6] [expr $yNt+0.115] 7
 
 # ---- check and write
 select top cell

@@ -19,8 +19,9 @@
 # - the two shifters right of the latch: its QIN/QINB/RIN/RINB tracks (metal 3)
 #   run on over the shifters (which use metal 1-2 only) and drop to their
 #   inputs; xlsq is mirrored so that each lower track ends first (no crossing).
-#   The outputs QHB (xlsq) and RH (xlsr) go up to metal 4, down over the
-#   shifters and left along the channel above qdrive to the drivers' IN.
+#   The outputs QH (xlsq) and RH (xlsr) go up to metal 4, down over the
+#   shifters and left, QH along the channel above qdrive, RH lower, right
+#   of qdrive, to the drivers' IN.
 # - GQ and GR between qdrive and rdrive on metal 4 over the cells, GQ crossing
 #   GR on metal 3 in the channel between the two drivers.
 # - supplies: vertical metal-4 trunks VSS VSSQ VQ VDD between the circuit and
@@ -250,25 +251,26 @@ if {$have_sense} {
 }
 
 # ================= shifter outputs to the drivers =================
-# QHB: xlsq OUTB, down over xlsq, left along y = 70.4, down to qdrive's IN
-# (its metal-2 stub jogged 1 um away from qdrive's X riser on metal 3).
-# QHB and RH run 62 um side by side, 1.8 um apart (the channel's edges):
-# 0.4 um apart they coupled 6 fF, and QHB's fall at a quench pulled RH
-# 0.28 V below ground, 5.53 V across rdrive's input pfet (ff_hot, extracted)
-lassign [xy xlsq 5.58 18.64] qx qy
+# QH: xlsq OUT (the shifter's fast edge), down over xlsq, left along
+# y = 70.4, down to qdrive's IN stub (its NAND column, left of the cell's
+# old edge, 1.7 um clear of RH's riser).
+# RH: xlsr OUT, down over xlsr, left along y = 66.6 (right of qdrive, over
+# nothing), down to rdrive's IN lane (L3). The horizontals run 73 um side
+# by side 3.4 um apart, the risers 14 um side by side 1.7 um apart: QH-RH
+# 2.6 fF extracted (QHB-RH was 2.5 fF at 1.8 um over 62 um). 0.4 um apart a
+# shifter output coupled 6 fF into RH, and QHB's fall at a quench pulled RH
+# 0.28 V below ground, 5.53 V across rdrive's input pfet (ff_hot, extracted).
+lassign [xy xlsq -5.58 18.64] qx qy
 stack $qx $qy 2 4
 set yqh 70.4
 vw m4 $qx $yqh $qy 0.4
-lassign [xy xqd 5.56 7.15] ix iy
-lassign [xy xqd 4.6 7.15] jx jy
-hw m2 $ix $jx $iy 0.3
-stack $jx $jy 2 4
-hw m4 $jx $qx $yqh 0.4
-vw m4 $jx $iy $yqh 0.4
-# RH: xlsr OUT, down over xlsr, left along y = 68.2, down to rdrive's IN lane (L3)
+lassign [xy xqd -4.875 7.15] ix iy
+stack $ix $iy 2 4
+hw m4 $ix $qx $yqh 0.4
+vw m4 $ix $iy $yqh 0.4
 lassign [xy xlsr -5.58 18.64] rx ry
 stack $rx $ry 2 4
-set yrh 68.2
+set yrh 66.6
 vw m4 $rx $yrh $ry 0.4
 lassign [xy xrd 18.3 32.91] ix iy
 v3 $ix $iy

@@ -18,9 +18,10 @@ xlatch DETB REL FORCE RCH QIN QINB RIN RINB DOUT VDD VSS latch
 * level shifters: q carries the quench request, r the reset request
 xlsq QIN QINB QH QHB VDD VQ VSSQ VSS lshift
 xlsr RIN RINB RH RHB VDD VQ VSSQ VSS lshift
-* qdrive takes the active-low quench request (QHB), rdrive the active-high
-* reset request (RH); each first gate also takes the other switch's gate
-xqd QHB GR GQ ANODE VQ VSSQ VSS qdrive
+* qdrive and rdrive take the active-high requests QH and RH (each shifter's
+* OUT, its fast edge on the request); each first gate also takes the other
+* switch's gate. QHB and RHB are left unloaded.
+xqd QH GR GQ ANODE VQ VSSQ VSS qdrive
 xrd RH GQ GR ANODE VQ VSSQ VSS rdrive
 xdc VQ VDD VSS VSSQ decap
 * estimated wire loads
@@ -35,7 +36,7 @@ cw_qinb QINB VSS 10f
 cw_rin RIN VSS 10f
 cw_rinb RINB VSS 10f
 * level shifters to the drivers' first gates (~30 um)
-cw_qhb QHB VSS 6f
+cw_qh QH VSS 6f
 cw_rh RH VSS 6f
 * switch gates: along the multi-finger switches and across to the other
 * driver's first gate (~100 um)

@@ -53,7 +53,7 @@ Xr2p rin rinb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd
 * ---- the blocks (leaf VSS = VSSQ, VSUB = substrate = bench ground)
 Xlq qin qinb lqo lqob vdd vq vssq 0 lshift
 Xlr rin rinb lro lrob vdd vq vssq 0 lshift
-Xqd lqob gr gq anode vq vssq 0 qdrive
+Xqd lqo gr gq anode vq vssq 0 qdrive
 Xrd lro gq gr anode vq vssq 0 rdrive
 Xdc vq vdd 0 vssq decap
 
@@ -62,7 +62,7 @@ Xdc vq vdd 0 vssq decap
 * (on an ideal VQ copy; read 10 ns after the enable edges, well inside the one-shot)
 Vqi vqi 0 pwl(0 0 1n 0 11n {vq})
 Vqen qen 0 pwl(0 0 15n 0 15.1n {vq})
-Vqin qinx 0 pwl(0 0 1n 0 11n {vq} 15n {vq} 15.1n 0)
+Vqin qinx 0 pwl(0 0 15n 0 15.1n {vq})
 Xqr qinx 0 gqx aq vqi 0 0 qdrive
 Vaq aq vqi -0.1
 Xrr qen vqi grx ar vqi 0 0 rdrive
@@ -77,7 +77,7 @@ Cpad apad 0 0.25p
 Rbleed apad 0 10Meg
 
 .save v(vdd) v(vqx) v(vq) v(vssq) v(qin) v(rin) v(qinb) v(rinb) v(lqo) v(lqob) v(lro) v(lrob) v(gq) v(gr) v(anode) v(apad)
-+ i(Vaq) i(Var) v(xqd.x) v(xqd.y) v(xrd.z) v(xrd.vc) v(xrd.osok) v(xrd.inbo) v(xrd.rt) v(xrd.n1) v(xrd.n2) i(Vq)
++ i(Vaq) i(Var) v(xqd.x) v(xqd.na) v(xqd.grb) v(xqd.n1) v(xrd.z) v(xrd.vc) v(xrd.osok) v(xrd.inbo) v(xrd.rt) v(xrd.n1) v(xrd.n2) i(Vq)
 + @m.xqd.xmqsw.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xrd.xmrsw.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xqd.xmqsw.msky130_fd_pr__pfet_g5v0d10v5[vth] @m.xrd.xmrsw.msky130_fd_pr__nfet_g5v0d10v5[vth]
 
@@ -90,14 +90,15 @@ Rbleed apad 0 10Meg
 .meas tran lsr_outb_f trig v(rin) val={vdd/2} rise=1 td=15n targ v(lrob) val={vq/2} fall=1 td=15n
 .meas tran lsr_out_f trig v(rin) val={vdd/2} fall=1 td=15n targ v(lro) val={vq/2} fall=1 td=15n
 .meas tran lsr_outb_r trig v(rin) val={vdd/2} fall=1 td=15n targ v(lrob) val={vq/2} rise=1 td=15n
-* ---- qdrive: IN (lshift_q.OUTB, VQ/2) -> GQ (VQ/2): quench edge (GQ falls) and release edge (GQ rises)
-.meas tran qd_in_gq_on trig v(lqob) val={vq/2} fall=1 td=15n targ v(gq) val={vq/2} fall=1 td=15n
-.meas tran qd_in_gq_off trig v(lqob) val={vq/2} rise=1 td=15n targ v(gq) val={vq/2} rise=1 td=15n
+* ---- qdrive: IN (lshift_q.OUT, VQ/2) -> GQ (VQ/2): quench edge (GQ falls) and release edge (GQ rises)
+.meas tran qd_in_gq_on trig v(lqo) val={vq/2} rise=1 td=15n targ v(gq) val={vq/2} fall=1 td=15n
+.meas tran qd_in_gq_off trig v(lqo) val={vq/2} fall=1 td=15n targ v(gq) val={vq/2} rise=1 td=15n
 * ---- rdrive: IN (lshift_r.OUT, VQ/2) -> GR (VQ/2): release edge (waits for GQ), and IN falling -> GR falling
 .meas tran rd_in_gr_on trig v(lro) val={vq/2} rise=1 td=15n targ v(gr) val={vq/2} rise=1 td=15n
 .meas tran rd_in_gr_off trig v(lro) val={vq/2} fall=2 td=15n targ v(gr) val={vq/2} fall=2 td=15n
 * ---- whole paths from the 1.8 V requests
 .meas tran qin_to_gq trig v(qin) val={vdd/2} rise=1 td=15n targ v(gq) val={vq/2} fall=1 td=15n
+.meas tran qin_to_gq_off trig v(qin) val={vdd/2} fall=1 td=15n targ v(gq) val={vq/2} rise=1 td=15n
 .meas tran rin_to_gr trig v(rin) val={vdd/2} rise=1 td=15n targ v(gr) val={vq/2} rise=1 td=15n
 * ---- anode rise 10 % -> VQ - 0.3 V and fall VQ - 0.25 V -> 0.25 V (chip side); reset from RIN
 .meas tran anode_rise trig v(anode) val={0.1*vq} rise=1 td=15n targ v(anode) val={vq-0.3} rise=1 td=15n
@@ -154,10 +155,10 @@ let m11 = vecmax(abs(v(lqob) - v(vq)) * win)
 let m12 = vecmax(abs(v(lrob) - v(vq)) * win)
 let m13 = vecmax(abs(v(lqob) - v(vssq)) * win)
 let m14 = vecmax(abs(v(lqob)) * win)
-let m15 = vecmax(abs(v(lqob) - v(xqd.x)) * win)
-let m16 = vecmax(abs(v(lqob) - v(xqd.y)) * win)
-let m17 = vecmax(abs(v(gr) - v(xqd.y)) * win)
-let m18 = vecmax(abs(v(gr) - v(xqd.x)) * win)
+let m15 = vecmax(abs(v(lqo) - v(xqd.na)) * win)
+let m16 = vecmax(abs(v(lqo) - v(xqd.n1)) * win)
+let m17 = vecmax(abs(v(gr) - v(xqd.grb)) * win)
+let m18 = vecmax(abs(v(xqd.grb) - v(xqd.na)) * win)
 let m19 = vecmax(abs(v(xqd.x) - v(vq)) * win)
 let m20 = vecmax(abs(v(xqd.x) - v(gq)) * win)
 let m21 = vecmax(abs(v(xqd.x) - v(vssq)) * win)
@@ -198,7 +199,15 @@ let m55 = vecmax(abs(v(qinb) - v(lqo)) * win)
 let m56 = vecmax(abs(v(rin) - v(lrob)) * win)
 let m57 = vecmax(abs(v(rinb) - v(lro)) * win)
 let m58 = vecmax(abs(v(lro) - v(vq)) * win)
-let allm = vector(58)
+let m59 = vecmax(abs(v(xqd.grb) - v(vq)) * win)
+let m60 = vecmax(abs(v(xqd.grb) - v(xqd.n1)) * win)
+let m61 = vecmax(abs(v(xqd.grb) - v(vssq)) * win)
+let m62 = vecmax(abs(v(xqd.grb)) * win)
+let m63 = vecmax(abs(v(xqd.na) - v(xqd.x)) * win)
+let m64 = vecmax(abs(v(xqd.na) - v(vq)) * win)
+let m65 = vecmax(abs(v(xqd.na) - v(vssq)) * win)
+let m66 = vecmax(abs(v(xqd.na)) * win)
+let allm = vector(66)
 let allm[0] = m1
 let allm[1] = m2
 let allm[2] = m3
@@ -257,6 +266,14 @@ let allm[54] = m55
 let allm[55] = m56
 let allm[56] = m57
 let allm[57] = m58
+let allm[58] = m59
+let allm[59] = m60
+let allm[60] = m61
+let allm[61] = m62
+let allm[62] = m63
+let allm[63] = m64
+let allm[64] = m65
+let allm[65] = m66
 let stress_v = vecmax(allm)
 * worst lshift delay over both instances and both edges (control-side copies of the lsq_/lsr_ measures)
 let hd = vecmax(v(vdd)) / 2

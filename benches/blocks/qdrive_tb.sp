@@ -1,5 +1,5 @@
-qdrive_tb: qdrive alone, quench edge IN falling -> GQ falling, QSW loaded as in the front end
-* What it runs: one qdrive. IN (active low, from lshift_q.OUTB in the front end)
+qdrive_tb: qdrive alone, quench edge IN rising -> GQ falling, QSW loaded as in the front end
+* What it runs: one qdrive. IN (active high, from lshift_q.OUT = QH in the front end)
 * comes from a VQ-level source through 1 kOhm with 100 ps edges; GR (RSW's
 * gate) is held low through 1 kOhm, so the interlock lets QSW turn on. VQ is
 * fed through its bond wire (1 nH + 0.1 Ohm) with 100 pF on chip (the decap's
@@ -7,12 +7,12 @@ qdrive_tb: qdrive alone, quench edge IN falling -> GQ falling, QSW loaded as in 
 * (nfet_g5v0d10v5 W=24 nf=4, gate at 0), 0.1 pF for the sense cascode's
 * drain and wires, then the bond wire (1 nH + 0.1 Ohm) to the pad (0.25 pF)
 * and the SPAD (1 pF, 2 kOhm to its resting anode at 0 V).
-*   5 ns   IN falls (quench request): X rises, GQ falls, QSW pulls ANODE to VQ
-*   25 ns  IN rises (release): GQ rises, QSW lets go
+*   5 ns   IN rises (quench request): NA falls, X rises, GQ falls, QSW pulls ANODE to VQ
+*   25 ns  IN falls (release): GQ rises, QSW lets go
 * Prints (this deck, ns):
-*   in_gq_on_ns   IN falling through VQ/2 -> GQ falling through VQ/2 (the row)
-*   in_gq_off_ns  IN rising through VQ/2 -> GQ rising through VQ/2
-*   anode_rise_ns IN falling through VQ/2 -> ANODE (chip side) at VQ - 0.3 V
+*   in_gq_on_ns   IN rising through VQ/2 -> GQ falling through VQ/2 (the row)
+*   in_gq_off_ns  IN falling through VQ/2 -> GQ rising through VQ/2
+*   anode_rise_ns IN rising through VQ/2 -> ANODE (chip side) at VQ - 0.3 V
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/qdrive.spice
 .param vdd=1.8 vq=5.0
@@ -23,8 +23,8 @@ VQS vqx 0 {vq}
 LQ vqx vq1 1n
 RQ vq1 vq 0.1
 CQ vq 0 100p
-* inputs: IN high (idle) -> low at 5 ns -> high at 25 ns; GR held low
-VIN ins 0 pwl(0 {vq} 5n {vq} 5.1n 0 25n 0 25.1n {vq})
+* inputs: IN low (idle) -> high at 5 ns -> low at 25 ns; GR held low
+VIN ins 0 pwl(0 0 5n 0 5.1n {vq} 25n {vq} 25.1n 0)
 RIN ins in 1k
 VGR grs 0 0
 RGR grs gr 1k
@@ -46,9 +46,9 @@ set num_threads=1
 tran 5p 40n
 let hq = vecmax(v(vq)) / 2
 let top = vecmax(v(vq)) - 0.3
-meas tran t_on trig v(in) val=$&hq fall=1 targ v(gq) val=$&hq fall=1
-meas tran t_off trig v(in) val=$&hq rise=1 targ v(gq) val=$&hq rise=1
-meas tran t_an trig v(in) val=$&hq fall=1 targ v(anode) val=$&top rise=1
+meas tran t_on trig v(in) val=$&hq rise=1 targ v(gq) val=$&hq fall=1
+meas tran t_off trig v(in) val=$&hq fall=1 targ v(gq) val=$&hq rise=1
+meas tran t_an trig v(in) val=$&hq rise=1 targ v(anode) val=$&top rise=1
 let in_gq_on_ns = t_on * 1e9
 let in_gq_off_ns = t_off * 1e9
 let anode_rise_ns = t_an * 1e9

@@ -569,3 +569,40 @@ layout/sense.tcl; the outline and pins are unchanged).
 
 - holdoff and the other modes benches were not run on V1.
 - Neither were model, jitter, the crossings, or the 40 samples at ff_cold.
+
+### Quench driver on the shifter's fast edge (H3; `qdrive`, event on the extracted top)
+Runs in the worktree's build/runs: `before_C` at f365af2 and `after_C` with
+this change, `signoff sim signoff/quench.toml event --corner C --samples 0`,
+C = tt, ss_cold, ss_hot, ff_cold, ff_hot; candidates compared on copies of
+`drivers_tb` (schematic, 15 fF on the shifter output that drives qdrive).
+- **Two candidates, QIN -> GQ on drivers_tb:** (a) a 5 V inverter on QH
+  in front of the NOR: 0.615 ns tt, 0.787 ns ss_cold (QHB as today: 0.741,
+  0.897); (b) NAND(QH, NOT GR) -> inverter -> GQ inverter: 0.540 ns tt,
+  0.720 ns ss_cold, the release 0.03-0.04 ns faster than (a). Kept: (b),
+  the NAND's nfets in series on the quench edge instead of the NOR's pfets.
+- **The interlock with GR's inverter at W = 1/1 let QSW on at GR = 2.0 V**
+  (DC, IN high, tt; the NOR: 2.29 V). Fix: MNG W = 2, GRB rises only below
+  GR = 1.66 V (tt; 1.71 V ff_cold, 1.85 V fs_cold).
+- **Seven pfets' and nfets' rings did not fit the cell's old width**, and
+  the top reads GR, GQ and the rails at fixed points of qdrive's frame. Fix:
+  the NAND's two columns left of x = 0 (the top places the cell by its right
+  edge, so it grows away from ANODE, 6.6 um, short of RH's riser).
+- **The small pfets' wells (nf = 1) stood 0.13-0.53 um apart** (Magic
+  DRC: nwell.2a, nwell.8, hvi.5). Fix: one n-well under them.
+- **Power-up, VDD after VQ (event, ff_cold): stress_v 5.390 -> 5.405 V**
+  (limit 5.5, met; the 5.4 V budget missed by 5 mV). With VDD absent QH is
+  low (XA at VQ), so QSW now stays off while VQ stands alone (before: QHB
+  near 0.4 V held QSW on from VQ of about 3 V); when VDD comes and OFF sets
+  QIN, QSW takes the anode from 0.41 V to VQ at full VQ: VQ - VSS rings to
+  5.404 V at 20.5 ns (rdrive's MNDIS |Vgb|, INBO at VQ). Over the photons
+  the worst is 5.392 V (before 5.388 V). Not mended.
+- **drivers_tb's anode_rise no longer measures** (its trigger, 10 % of VQ
+  rising after 15 ns, is never crossed): the bench ramps VQ in 10 ns with
+  VDD up, the NAND's output (pulled up by MPA, W = 2) lags the ramp, MPX
+  conducts, GQ trails VQ (0.71 V at VQ = 2.0 V, tt; before 1.22 V) and QSW
+  leaves the bench's floating anode at 0.60 V (before 0.09 V). MPA W = 4
+  gives 0.36 V (quench +26 ps, release -47 ps), W = 6 0.26 V; a wider MNX
+  does not help. Not mended.
+- **Reset time grew 0.26-0.35 ns** (2.09 -> 2.36 ns tt, 3.02 -> 3.27 ns
+  ss_hot; limit 5.0): QH falls only once XA is pulled up through the
+  shifter's cross-coupled pfet, the slow edge now sits in the release.
