@@ -7,9 +7,9 @@
 #
 # Floorplan, standard-cell like (x to the right, um):
 #   VDD rail (metal1) over an n-tap strip, top
-#   pfet row in one n-well: 34 columns, body bottoms aligned, gates down
+#   pfet row in one n-well: 32 columns, body bottoms aligned, gates down
 #   channel: 12 metal3 tracks (horizontal), metal2 stubs (vertical)
-#   nfet row: 34 columns, body tops aligned, gates up
+#   nfet row: 32 columns, body tops aligned, gates up
 #   VSS rail (metal1) over a p+ tap strip, bottom (the only substrate tie)
 # Each column holds one pfet over one nfet; most columns have the same gate
 # net above and below, joined by one metal2 stub across the channel.
@@ -20,7 +20,7 @@
 #   11-14 DOUT gate (QB, the set term DETB and ENB, QB)
 #   15 DOUT's FORCE pull-down (its pfet: half of the FORCEB inverter's)
 #   16-19 Q stage      20 QB inverter   21-23 QINB gate   24-26 QIN gate
-#   27-28 RX NAND (RCH, QINB)   29-30 RIN gate   31-33 RINB gate
+#   27 RX inverter     28-29 RIN gate   30-31 RINB gate
 # The set path DETB -> Q -> QB -> QIN runs over columns 16 to 24 only, and
 # QIN's track is the short one to the output edge.
 # Wiring: series nodes between neighbours are metal1 jumpers across the gap
@@ -73,7 +73,7 @@ proc pin {name layer x1 y1 x2 y2 idx} {
 # ---- geometry
 set P 1.6            ;# column pitch
 set x0 1.5           ;# column 0 centre
-set ncol 34
+set ncol 32
 set xr [expr $x0 + ($ncol-1)*$P + 1.5]   ;# right edge
 set yNt 3.4          ;# nfet body tops
 set yPb 12.80        ;# pfet body bottoms (over 12 tracks)
@@ -118,12 +118,10 @@ set cols {
     {MP5  4    0.15 QIN  VDD  QB      MN5  0.6  0.15 QIN  NN   QB}
     {MP6  2    0.15 VDD  QIN  FORCEB  MN6  0.6  0.15 NN   NN2  FORCEB}
     {MPQ  0.42 0.15 QIN  VDD  QINB    MNQ  0.6  0.15 NN2  VSS  QINB}
-    {MP8B 1    0.15 VDD  RX   QINB    MN8B 2    0.15 VSS  N8   QINB}
-    {MP8  3    0.15 RX   VDD  RCH     MN8  2    0.15 N8   RX   RCH}
+    {MP8  3    0.15 VDD  RX   RCH     MN8  1.5  0.15 VSS  RX   RCH}
     {MP9  3    0.15 RIN  VDD  RX      MN9  0.42 0.3  RIN  RN   RX}
     {MPR2 1.5  0.15 VDD  RIN  RINB    MNR2 0.84 0.15 RN   VSS  RINB}
-    {MPQ3 1.5  0.15 VDD  RINB QINB    MNQ3 0.84 0.15 VSS  RQ   QINB}
-    {MP11 3    0.15 RINB VDD  RCH     MNR4 0.84 0.15 RQ   RM   RCH}
+    {MP11 3    0.15 RINB VDD  RCH     MNR4 0.84 0.15 VSS  RM   RCH}
     {MPR3 1.5  0.15 VDD  RINB RIN     MN11 0.42 0.3  RM   RINB RIN}
 }
 
@@ -142,23 +140,23 @@ set nets {
     NQ     0  {17 L n  19 R n}
     NX     0  {22 L n  23 L n}
     ARMB   1  {8 L p  9 L pn  10 R p  4 G pn  17 G n}
-    QINB   1  {21 L p  23 R pn  26 G pn  27 G pn  31 G pn}
+    QINB   1  {21 L p  23 R pn  26 G pn}
     ENB    2  {2 L n  2 R p  17 G p  13 G pn}
     QIN    2  {24 L pn  25 R p  23 G pn}
     ARM    3  {4 R pn  3 G pn  6 G pn}
     Q      3  {16 L pn  18 L n  19 R p  20 G pn  21 G pn}
-    RIN    3  {29 L pn  30 R p  33 G pn}
+    RIN    3  {28 L pn  29 R p  31 G pn}
     DETB   4  {5 G pn  16 G pn  12 G pn}
-    RINB   4  {32 L p  33 R pn  30 G pn}
+    RINB   4  {30 L p  31 R pn  29 G pn}
     REL    5  {1 G pn  18 G pn}
     FORCE  6  {0 G pn  22 G pn  15 G pn}
     FORCEB 7  {0 R pn  9 G pn  25 G pn  15 R p}
     QB     8  {20 R pn  10 G pn  11 G pn  14 G pn  19 G pn  24 G pn}
     A4     8  {6 R p  8 R p}
-    RCH    9  {28 G pn  32 G pn}
+    RCH    9  {27 G pn  30 G pn}
     DOUT  10  {11 R p  11 L n  14 R pn}
     RELB  10  {1 R pn  2 G pn  7 G pn}
-    RX    11  {8 G pn  27 R p  28 R n  29 G pn}
+    RX    11  {8 G pn  27 R pn  28 G pn}
 }
 set left_ports  {DETB REL FORCE RCH}
 set right_ports {QIN QINB RIN RINB DOUT}

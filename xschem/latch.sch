@@ -20,8 +20,7 @@ through the reset switch (a SPAD of low series resistance, H6): the flag arms, t
 and quenches, so no state leaves both switches off with the anode held up.
 Shifter inputs (G1), each pair made side by side, each fall gated by its complement's rise:
 QIN = NOT(QB * FORCEB * QINB) (= Q OR FORCE, F3), QINB = NOT((Q + FORCE) * QIN);
-RIN = NOT(RX * RINB) (RX = NAND(RCH, QINB)), RINB = NOT(RCH * QINB * RIN): the reset request
-is RCH while no quench is asked (a detection in RESET's tail ends it, H6). On every edge of Q, FORCE and RCH the
+RIN = NOT(RX * RINB) (RX = NOT RCH), RINB = NOT(RCH * RIN). On every edge of Q, FORCE and RCH the
 rising output leads and the falling one starts only once it is up (weak, slow pull-downs), so a
 shifter's falling input never kicks its low node while the other node sits at VQ (5 V stress at ff).
 DOUT = NOT(QB * (DETB + ENB)): Q buffered, and straight from the set term (DETB low while armed
@@ -254,17 +253,12 @@ C {lab_pin.sym} 80 370 0 1 {name=l149 lab=VDD}
 C {lab_pin.sym} 40 400 0 0 {name=l150 lab=QIN}
 C {lab_pin.sym} 80 430 0 1 {name=l151 lab=QINB}
 C {lab_pin.sym} 80 400 0 1 {name=l152 lab=VDD}
-T {MN8, MP8, MN8B, MP8B: RX = NAND(RCH, QINB): RCH comes
-through a 1 kOhm bridge, so a small input (MP8 W=3, MN8
-W=2 over MN8B W=2: the series pair as fast as one W=1);
-a detection in RESET's tail (Q high, REL low, RCH still
-high) drops the reset request as soon as QINB falls, so
-QSW need not wait for RCH's fall (H6; MP8B W=1). QINB,
-not QB: QB's fall is on the quench path.} 240 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 500 0 0 {name=MN8 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MN8, MP8: RX = NOT RCH; RCH comes
+through a 1 kOhm bridge, so a small input.} 240 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 500 0 0 {name=MN8 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 470 0 1 {name=l153 lab=RX}
 C {lab_pin.sym} 300 500 0 0 {name=l154 lab=RCH}
-C {lab_pin.sym} 340 530 0 1 {name=l155 lab=N8}
+C {lab_pin.sym} 340 530 0 1 {name=l155 lab=VSS}
 C {lab_pin.sym} 340 500 0 1 {name=l156 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 320 400 0 0 {name=MP8 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 370 0 1 {name=l157 lab=VDD}
@@ -294,11 +288,10 @@ C {lab_pin.sym} 1000 370 0 1 {name=l173 lab=VDD}
 C {lab_pin.sym} 960 400 0 0 {name=l174 lab=RINB}
 C {lab_pin.sym} 1000 430 0 1 {name=l175 lab=RIN}
 C {lab_pin.sym} 1000 400 0 1 {name=l176 lab=VDD}
-T {RINB = NOT(RCH * QINB * RIN). Pull-up MP11 (RCH, W=3): at RESET's end
-RINB rises straight from RCH, before RX and RIN move; MPQ3 (QINB, W=1.5):
-likewise at a detection in the tail; MPR3 (RIN, W=1.5). Pull-down MN11
-(RIN; L=0.3, W=0.42: slow fall) over MNR4 (RCH, W=0.84) over MNQ3 (QINB,
-W=0.84): at RESET's start RINB falls only once RIN is up.} 1140 200 0 0 0.2 0.2 {}
+T {RINB = NOT(RCH * RIN). Pull-up MP11 (RCH, W=3): at RESET's end
+RINB rises straight from RCH, before RX and RIN move; MPR3 (RIN, W=1.5).
+Pull-down MN11 (RIN; L=0.3, W=0.42: slow fall) over MNR4 (RCH, W=0.84):
+at RESET's start RINB falls only once RIN is up.} 1140 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 500 0 0 {name=MN11 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1240 470 0 1 {name=l177 lab=RINB}
 C {lab_pin.sym} 1200 500 0 0 {name=l178 lab=RIN}
@@ -307,7 +300,7 @@ C {lab_pin.sym} 1240 500 0 1 {name=l180 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 650 0 0 {name=MNR4 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1240 620 0 1 {name=l181 lab=RM}
 C {lab_pin.sym} 1200 650 0 0 {name=l182 lab=RCH}
-C {lab_pin.sym} 1240 680 0 1 {name=l183 lab=RQ}
+C {lab_pin.sym} 1240 680 0 1 {name=l183 lab=VSS}
 C {lab_pin.sym} 1240 650 0 1 {name=l184 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1420 400 0 0 {name=MP11 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1440 370 0 1 {name=l185 lab=VDD}
@@ -422,26 +415,6 @@ C {lab_pin.sym} 2400 1020 0 1 {name=l324 lab=VDD}
 C {lab_pin.sym} 2360 1050 0 0 {name=l325 lab=FORCE}
 C {lab_pin.sym} 2400 1080 0 1 {name=l326 lab=FORCEB}
 C {lab_pin.sym} 2400 1050 0 1 {name=l327 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3320 2150 0 0 {name=MN8B L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3340 2120 0 1 {name=l340 lab=N8}
-C {lab_pin.sym} 3300 2150 0 0 {name=l341 lab=QINB}
-C {lab_pin.sym} 3340 2180 0 1 {name=l342 lab=VSS}
-C {lab_pin.sym} 3340 2150 0 1 {name=l343 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 1900 0 0 {name=MP8B L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3120 1870 0 1 {name=l344 lab=VDD}
-C {lab_pin.sym} 3080 1900 0 0 {name=l345 lab=QINB}
-C {lab_pin.sym} 3120 1930 0 1 {name=l346 lab=RX}
-C {lab_pin.sym} 3120 1900 0 1 {name=l347 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4220 2300 0 0 {name=MNQ3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4240 2270 0 1 {name=l348 lab=RQ}
-C {lab_pin.sym} 4200 2300 0 0 {name=l349 lab=QINB}
-C {lab_pin.sym} 4240 2330 0 1 {name=l350 lab=VSS}
-C {lab_pin.sym} 4240 2300 0 1 {name=l351 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4620 2050 0 0 {name=MPQ3 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4640 2020 0 1 {name=l352 lab=VDD}
-C {lab_pin.sym} 4600 2050 0 0 {name=l353 lab=QINB}
-C {lab_pin.sym} 4640 2080 0 1 {name=l354 lab=RINB}
-C {lab_pin.sym} 4640 2050 0 1 {name=l355 lab=VDD}
 C {ipin.sym} -1800 -250 0 0 {name=p1 lab=DETB}
 C {ipin.sym} -1800 -210 0 0 {name=p2 lab=REL}
 C {ipin.sym} -1800 -170 0 0 {name=p3 lab=FORCE}
