@@ -7,21 +7,21 @@
 #
 # Floorplan, standard-cell like (x to the right, um):
 #   VDD rail (metal1) over an n-tap strip, top
-#   pfet row in one n-well: 32 columns, body bottoms aligned, gates down
+#   pfet row in one n-well: 33 columns, body bottoms aligned, gates down
 #   channel: 12 metal3 tracks (horizontal), metal2 stubs (vertical)
-#   nfet row: 32 columns, body tops aligned, gates up
+#   nfet row: 33 columns, body tops aligned, gates up
 #   VSS rail (metal1) over a p+ tap strip, bottom (the only substrate tie)
 # Each column holds one pfet over one nfet; most columns have the same gate
 # net above and below, joined by one metal2 stub across the channel.
 # Columns, left (inputs DETB REL FORCE RCH enter here on metal3) to right
 # (outputs QIN QINB RIN RINB DOUT leave here on metal3):
-#   0 FORCEB inverter  1 RELB inverter  2-3 ENB NAND  4 ARM inverter
-#   5-10 ARM flag (its RELB and RX arm term in 7-8, its QB gate last)
-#   11-14 DOUT gate (QB, the set term DETB and ENB, QB)
-#   15 DOUT's FORCE pull-down (its pfet: half of the FORCEB inverter's)
-#   16-19 Q stage      20 QB inverter   21-23 QINB gate   24-26 QIN gate
-#   27 RX inverter     28-29 RIN gate   30-31 RINB gate
-# The set path DETB -> Q -> QB -> QIN runs over columns 16 to 24 only, and
+#   0 FORCEB inverter  1 RELB inverter  2-4 ENB NAND3 (RELB, ARM, RX)
+#   5 ARM inverter     6-11 ARM flag (its RELB and RX arm term in 8-9,
+#   its QB gate last)  12-15 DOUT gate (QB, the set term DETB and ENB, QB)
+#   16 DOUT's FORCE pull-down (its pfet: half of the FORCEB inverter's)
+#   17-20 Q stage      21 QB inverter   22-24 QINB gate   25-27 QIN gate
+#   28 RX inverter     29-30 RIN gate   31-32 RINB gate
+# The set path DETB -> Q -> QB -> QIN runs over columns 17 to 25 only, and
 # QIN's track is the short one to the output edge.
 # Wiring: series nodes between neighbours are metal1 jumpers across the gap
 # (the strips of adjacent columns that carry the same net); rails take their
@@ -73,7 +73,7 @@ proc pin {name layer x1 y1 x2 y2 idx} {
 # ---- geometry
 set P 1.6            ;# column pitch
 set x0 1.5           ;# column 0 centre
-set ncol 32
+set ncol 33
 set xr [expr $x0 + ($ncol-1)*$P + 1.5]   ;# right edge
 set yNt 3.4          ;# nfet body tops
 set yPb 12.80        ;# pfet body bottoms (over 12 tracks)
@@ -94,7 +94,8 @@ set cols {
     {MPF  0.42 0.15 VDD  FORCEB FORCE MNF  0.42 0.15 VSS  FORCEB FORCE}
     {MPR  0.84 0.15 VDD  RELB REL     MNR  0.42 0.15 VSS  RELB REL}
     {MPE1 1    0.15 VDD  ENB  RELB    MNE1 1    0.15 ENB  E1   RELB}
-    {MPE2 1    0.15 ENB  VDD  ARM     MNE2 1    0.15 E1   VSS  ARM}
+    {MPE2 1    0.15 ENB  VDD  ARM     MNE2 1    0.15 E1   E2   ARM}
+    {MPE3 1    0.15 VDD  ENB  RX      MNE3 1    0.15 E2   VSS  RX}
     {MPI  0.84 0.15 VDD  ARM  ARMB    MNI  0.42 0.15 VSS  ARM  ARMB}
     {MPA3 0.42 0.15 VDD  A3   DETB    MNA3 0.42 0.15 VSS  A2   DETB}
     {MPA4 0.42 0.15 A3   A4   ARM     MNA4 0.42 0.15 A2   VSS  ARM}
@@ -108,7 +109,7 @@ set cols {
     {MP10B 2   0.15 VDD  DOUT QB      MN10B 2   0.15 N2   DOUT QB}
     {MPF2 0.42 0.15 VDD  FORCEB FORCE MNF2 1    0.15 DOUT VSS  FORCE}
     {MP2  3    0.15 Q    PS   DETB    MN2  1    0.15 Q    NQ   DETB}
-    {MPE  4    0.15 PS   VDD  ENB     MNA  0.42 0.15 NQ   Q    ARMB}
+    {MPE  4    0.15 PS   VDD  ENB     MNA  0.42 0.15 NQ   Q    ENB}
     {MP1  1    0.15 VDD  PQ   REL     MN1  1    0.15 Q    VSS  REL}
     {MP3  1    0.15 PQ   Q    QB      MN3  1    0.15 VSS  NQ   QB}
     {MP4  1.68 0.15 VDD  QB   Q       MN4  2    0.15 VSS  QB   Q}
@@ -129,34 +130,34 @@ set cols {
 # side L/R = left/right strip, G = gate; rows p, n or pn (both, one stub
 # across the channel). Track order bottom (0) to top (10); where one column
 # has a pfet stub over an nfet stub of another net, the pfet's net has the
-# higher track (ARMB over A2 in column 10, ENB over ARMB in column 17, Q
-# over NQ in column 19). QB and DOUT swing in opposite senses at a
+# higher track (ARMB over A2 in column 11, Q
+# over NQ in column 20). QB and DOUT swing in opposite senses at a
 # detection, so they are kept apart: QB between FORCEB and RCH, DOUT on
-# track 10 beside RCH (both static then). RX reaches the arm term in
-# column 8 on its own top track 11; RELB shares track 10 with DOUT (spans
+# track 10 beside RCH (both static then). RX reaches the ENB NAND and
+# the arm term in columns 4 and 9 on its own top track 11; RELB shares track 10 with DOUT (spans
 # apart) and A4 track 8 with QB.
 set nets {
-    A2     0  {6 L n  7 L n  10 R n}
-    NQ     0  {17 L n  19 R n}
-    NX     0  {22 L n  23 L n}
-    ARMB   1  {8 L p  9 L pn  10 R p  4 G pn  17 G n}
-    QINB   1  {21 L p  23 R pn  26 G pn}
-    ENB    2  {2 L n  2 R p  17 G p  13 G pn}
-    QIN    2  {24 L pn  25 R p  23 G pn}
-    ARM    3  {4 R pn  3 G pn  6 G pn}
-    Q      3  {16 L pn  18 L n  19 R p  20 G pn  21 G pn}
-    RIN    3  {28 L pn  29 R p  31 G pn}
-    DETB   4  {5 G pn  16 G pn  12 G pn}
-    RINB   4  {30 L p  31 R pn  29 G pn}
-    REL    5  {1 G pn  18 G pn}
-    FORCE  6  {0 G pn  22 G pn  15 G pn}
-    FORCEB 7  {0 R pn  9 G pn  25 G pn  15 R p}
-    QB     8  {20 R pn  10 G pn  11 G pn  14 G pn  19 G pn  24 G pn}
-    A4     8  {6 R p  8 R p}
-    RCH    9  {27 G pn  30 G pn}
-    DOUT  10  {11 R p  11 L n  14 R pn}
-    RELB  10  {1 R pn  2 G pn  7 G pn}
-    RX    11  {8 G pn  27 R pn  28 G pn}
+    A2     0  {7 L n  8 L n  11 R n}
+    NQ     0  {18 L n  20 R n}
+    NX     0  {23 L n  24 L n}
+    ARMB   1  {9 L p  10 L pn  11 R p  5 G pn}
+    QINB   1  {22 L p  24 R pn  27 G pn}
+    ENB    2  {2 L n  2 R p  18 G pn  14 G pn  4 R p}
+    QIN    2  {25 L pn  26 R p  24 G pn}
+    ARM    3  {5 R pn  3 G pn  7 G pn}
+    Q      3  {17 L pn  19 L n  20 R p  21 G pn  22 G pn}
+    RIN    3  {29 L pn  30 R p  32 G pn}
+    DETB   4  {6 G pn  17 G pn  13 G pn}
+    RINB   4  {31 L p  32 R pn  30 G pn}
+    REL    5  {1 G pn  19 G pn}
+    FORCE  6  {0 G pn  23 G pn  16 G pn}
+    FORCEB 7  {0 R pn  10 G pn  26 G pn  16 R p}
+    QB     8  {21 R pn  11 G pn  12 G pn  15 G pn  20 G pn  25 G pn}
+    A4     8  {7 R p  9 R p}
+    RCH    9  {28 G pn  31 G pn}
+    DOUT  10  {12 R p  12 L n  15 R pn}
+    RELB  10  {1 R pn  2 G pn  8 G pn}
+    RX    11  {9 G pn  28 R pn  29 G pn  4 G pn}
 }
 set left_ports  {DETB REL FORCE RCH}
 set right_ports {QIN QINB RIN RINB DOUT}

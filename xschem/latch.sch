@@ -7,10 +7,11 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {latch: set = det AND ARM AND NOT REL (det = NOT DETB), REL dominant (F1).
-Q = NOT(REL + QB * (DETB + ARMB)), QB = NOT Q. Pull-up: hold branch REL-QB (MP1, MP3) beside the
-set branch ENB-DETB (MPE, MP2), ENB = REL OR ARMB; pull-down MN1 (REL) beside MN3 (QB) under
-MN2 (DETB) || MNA (ARMB). A falling DETB still lifts Q through two series pfets in one stage.
+T {latch: set = det AND ARM AND NOT REL AND NOT RCH (det = NOT DETB), REL dominant (F1).
+Q = NOT(REL + QB * (DETB + ENB)), ENB = NAND(RELB, ARM, RX) = REL OR ARMB OR RCH, QB = NOT Q.
+Pull-up: hold branch REL-QB (MP1, MP3) beside the set branch ENB-DETB (MPE, MP2); pull-down MN1
+(REL) beside MN3 (QB) under MN2 (DETB) || MNA (ENB). A falling DETB still lifts Q through two
+series pfets in one stage. No set while RCH is high: RSW may still be on (RESET's tail, H6).
 ARM flag (G2, H6): ARMB = NOT(FORCEB * QB * (DETB + ARM + RELB * RX)), ARM = NOT ARMB: armed by
 DETB high (a seen-clear SENSE) or once REL and RCH are both low, disarmed by Q (a detection) or FORCE
 (OFF, power-up defined). The timer holds RCH (the reset switch) one cycle past REL's fall. A DETB still
@@ -33,11 +34,12 @@ C {lab_pin.sym} -1400 -280 0 1 {name=l1 lab=Q}
 C {lab_pin.sym} -1440 -250 0 0 {name=l2 lab=REL}
 C {lab_pin.sym} -1400 -220 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} -1400 -250 0 1 {name=l4 lab=VSS}
-T {MN2 (DETB, W=1) || MNA (ARMB) over MN3 (QB, W=1):
-hold Q low while armed-and-clear or unarmed; off the
+T {MN2 (DETB, W=1) || MNA (ENB) over MN3 (QB, W=1):
+hold Q low while armed-and-clear or not enabled; off the
 quench path. DETB's device on top: it lets go of Q first
-at a set. MNA W=0.42: only holds an unarmed latch clear,
-and its drain is on the set node Q.} -1280 -380 0 0 0.2 0.2 {}
+at a set. MNA W=0.42: only holds a latch clear that may
+not set (unarmed, or RSW still requested: RX low), and
+its drain is on the set node Q.} -1280 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1200 -250 0 0 {name=MN2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1180 -280 0 1 {name=l5 lab=Q}
 C {lab_pin.sym} -1220 -250 0 0 {name=l6 lab=DETB}
@@ -45,7 +47,7 @@ C {lab_pin.sym} -1180 -220 0 1 {name=l7 lab=NQ}
 C {lab_pin.sym} -1180 -250 0 1 {name=l8 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 -250 0 0 {name=MNA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -980 -280 0 1 {name=l9 lab=Q}
-C {lab_pin.sym} -1020 -250 0 0 {name=l10 lab=ARMB}
+C {lab_pin.sym} -1020 -250 0 0 {name=l10 lab=ENB}
 C {lab_pin.sym} -980 -220 0 1 {name=l11 lab=NQ}
 C {lab_pin.sym} -980 -250 0 1 {name=l12 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -1200 -100 0 0 {name=MN3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -149,10 +151,13 @@ C {lab_pin.sym} 900 -280 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} 860 -250 0 0 {name=l78 lab=ARMB}
 C {lab_pin.sym} 900 -220 0 1 {name=l79 lab=ARM}
 C {lab_pin.sym} 900 -250 0 1 {name=l80 lab=VDD}
-T {MNR, MPR: RELB = NOT REL; MNE1, MNE2
-(W=1) and MPE1, MPE2 (W=1): ENB = NAND(RELB, ARM)
-drives MPE's 3 um gate; REL's fall arms the set path
-within two small gates (a photon in RESET, F2).} 1040 -380 0 0 0.2 0.2 {}
+T {MNR, MPR: RELB = NOT REL; MNE1, MNE2, MNE3
+(W=1) and MPE1, MPE2, MPE3 (W=1): ENB = NAND(RELB,
+ARM, RX) drives MPE's 3 um gate and DOUT's set term;
+RCH's fall (REL already low) arms the set path within
+two small gates (a photon in RESET, F2). RX in it (H6):
+the latch never sets while RSW may still be on, so a
+count is always followed by QSW within the interlock.} 1040 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 -100 0 0 {name=MNR L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 -130 0 1 {name=l81 lab=RELB}
 C {lab_pin.sym} 1100 -100 0 0 {name=l82 lab=REL}
@@ -171,7 +176,7 @@ C {lab_pin.sym} 1340 -100 0 1 {name=l92 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 50 0 0 {name=MNE2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 20 0 1 {name=l93 lab=E1}
 C {lab_pin.sym} 1300 50 0 0 {name=l94 lab=ARM}
-C {lab_pin.sym} 1340 80 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 1340 80 0 1 {name=l95 lab=E2}
 C {lab_pin.sym} 1340 50 0 1 {name=l96 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 -250 0 0 {name=MPE1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 -280 0 1 {name=l97 lab=VDD}
@@ -415,6 +420,16 @@ C {lab_pin.sym} 2400 1020 0 1 {name=l324 lab=VDD}
 C {lab_pin.sym} 2360 1050 0 0 {name=l325 lab=FORCE}
 C {lab_pin.sym} 2400 1080 0 1 {name=l326 lab=FORCEB}
 C {lab_pin.sym} 2400 1050 0 1 {name=l327 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4320 1550 0 0 {name=MNE3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4340 1520 0 1 {name=l360 lab=E2}
+C {lab_pin.sym} 4300 1550 0 0 {name=l361 lab=RX}
+C {lab_pin.sym} 4340 1580 0 1 {name=l362 lab=VSS}
+C {lab_pin.sym} 4340 1550 0 1 {name=l363 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4320 1400 0 0 {name=MPE3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4340 1370 0 1 {name=l364 lab=VDD}
+C {lab_pin.sym} 4300 1400 0 0 {name=l365 lab=RX}
+C {lab_pin.sym} 4340 1430 0 1 {name=l366 lab=ENB}
+C {lab_pin.sym} 4340 1400 0 1 {name=l367 lab=VDD}
 C {ipin.sym} -1800 -250 0 0 {name=p1 lab=DETB}
 C {ipin.sym} -1800 -210 0 0 {name=p2 lab=REL}
 C {ipin.sym} -1800 -170 0 0 {name=p3 lab=FORCE}
