@@ -128,9 +128,66 @@ Figures are from the block's own bench (named) unless another run is named.
   next armed photon gives no DOUT. The pixel stays so until the scenario's
   gate release (60 ns later; without it, until the gate toggles). Cause:
   the latch arms only after SENSE is seen clear, and nothing counts or
-  quenches an anode still up when RESET ends. Fix: the lead's (RCH held one
-  cycle past REL, the latch armed once REL and RCH are both low, an anode
-  still up then counted and quenched); open (signoff/pending).
+  quenches an anode still up when RESET ends.
+- **The rule (RESET's tail).** The timer holds RCH, the reset switch's
+  request, one clock cycle past REL's fall. The latch may set from REL's
+  fall if SENSE was seen clear during RESET (G2's arm flag), and its arm
+  flag also sets once REL and RCH are both low (ARMB = NOT(FORCEB * QB *
+  (DETB + ARM + RELB * RX))). An anode only slow to reset gets one more
+  cycle of RSW and arms when it clears (a late re-arm still never counts);
+  an anode still above the trip when RCH falls can only be an avalanche
+  held through RSW, and is counted and quenched. A capture in the tail
+  holds at least one cycle with RCH low, so QSW turns on before REL rises
+  again (otherwise, at code 0 or 1, RSW would hold the avalanche into the
+  next RESET and count it once a RESET). The bound is the clock's: the same
+  at every corner, where a one-shot or an RC in the latch would spread with
+  the process; it needs no 5 V-to-1.8 V signal from rdrive. Logic bench:
+  failures = 0; the RTL of before fails it (4594 failures), and so does the
+  tail without its one-cycle hold at code 0 and 1 (74).
+- **First cut: the count at RCH's fall passed at ss_cold but not at tt**
+  (lockup at tt: code0 `before`, code3 `middle` and `before` missed, "DOUT:
+  anode not within 0.3 V of VQ within 4 ns"). At tt the held anode (0.58 V)
+  sits at the trip, DETB flickers high once, the flag arms, and the latch
+  sets at REL's fall, five nanoseconds before RCH lets RSW go: QSW waited
+  for the interlock. Fix: a detection ends the tail's reset request (RX =
+  NAND(RCH, QINB), RINB = NOT(RCH * QINB * RIN), G1's edge order kept);
+  QINB rather than QB, whose fall is on the quench path (QB took the latch's
+  set path at ss_cold from 0.438 to 0.470 ns, QINB 0.443 ns).
+- **Result (extracted top, `signoff sim signoff/quench.toml lockup`):**
+  lockup.ok = 1 at tt and ss_cold, every case counted once and re-armed;
+  the longest time with both switches off and the anode up 1.08 ns (tt)
+  and 1.83 ns (ss_cold) against 4 ns (59.9 ns before). The latch alone
+  (`latch_alone_tb`, own rows tail_no_count and tail_count): no set while
+  RCH is high (2.5 mV), DOUT 0.71-1.63 ns after RCH's fall (ff_cold,
+  ss_cold; 2 ns row), the arm flag's four series nfets at minimum width
+  being most of it. Cost: every RESET keeps RSW one cycle longer (dead
+  time + 5 ns), and an arrival in RESET holds its avalanche through RSW a
+  cycle longer (photon 2's charge at tt 8.3 -> 17.9 pC; not a row: the
+  charge rows judge armed photons).
+
+## DOUT from the set term (review part 4), and DOUT at power-up
+- **DOUT = NOT(QB * (DETB + ENB))**: DOUT rises from DETB's fall while the
+  latch is armed and REL is low (ENB low), two stages before QB falls; ENB
+  rather than the review's ARMB, since with ARMB a photon held above the
+  trip during RESET would raise DOUT while REL holds the latch clear, and
+  the timer, which ignores RESET, would then see no rising edge. Photon 2's
+  DOUT after GR: ss_cold 1.339 -> 1.319 ns, ss_hot 0.984 -> 0.944 ns, tt
+  0.794 -> 0.776 ns (extracted top; the review's copy gave 1.230 ns at
+  ss_cold). The set term loads DETB (W 3 + 1) and the pull-down, as two
+  branches, QB: the latch's set path at ss_cold 0.416 -> 0.443 ns (stretch
+  row, printed). Smaller set-term devices (W 2 / 0.42) gave back photon 2
+  (1.344 ns) and no loop delay (1.506 against 1.509 ns at tt): not kept.
+- **The set term took DOUT at power-up from about 0.2 V to 0.35 V**
+  (latch_alone_tb at tt, drawn latch, 2 ns VDD ramp; the own crossing row
+  is 0.1 V): REL and FORCE follow VDD up, while QB lags (0.81 V at VDD =
+  1.26 V) and ENB and the set term's pfets sit near VDD/2. Fix: MNF2, an
+  nfet on FORCE holding DOUT low in OFF: 0.16-0.18 V on the drawn latch (tt,
+  ss_cold, ff_cold). Attempts on a scratch copy of the schematic at tt
+  (before MNF2: 0.192 V): MNF2 W 1 / 2 / 3: 0.112 / 0.109 / 0.109 V; as a
+  low-Vt nfet W 1 / 2: 0.100 / 0.101 V. Below VDD = 0.7 V the nfet is off and
+  DOUT follows about 15 % of VDD through its drains' coupling to the n-well
+  on VDD during the bench's 2 ns ramp, so the 0.1 V bound is not reached
+  (signoff/pending: crossing_power_up_silent).
 - **The scenario crashed vvp under d_cosim** (an assertion in
   of_JOIN_DETACH), from bounded waits built with fork, join_any and disable
   fork in automatic tasks. Fix: no fork; each wait's bound is a nonblocking

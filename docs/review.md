@@ -47,3 +47,18 @@ named otherwise.
 | G4 | the hold-off bench never tried the longest hold | `holdoff`: a photon scheduler beside the timer (benches/stim/holdoff_top.sv) measures the corner's own photon-to-DOUT delay in the run and places DOUT 0.05 ns before and after a falling edge and at the quarter phases; own row `review_g4_phase_reached` (place_err_ns <= 0.02) | every DOUT within 6.6 ps of its aim at every corner, run R; codes 1, 8, 15 at most 8.33, 43.34, 78.34 ns (ss_cold) |
 | G5 | the VDD decap was undamped | `decap`: 43 pF of MIM behind 3.3 Ohm; `event` prints photonK_vdd_pp_mv, vdd_ring_mv and vdd_max_v at every corner; own rows `review_g5_vdd_ring` (<= 50 mV) and `review_g5_vdd_peak` (<= 2.03 V); `decap_tb` row vdd_ring | 26.1-43.2 mV at a photon on the extracted top, run R (11.8-22.1 mV on the schematic; was 69-117: the MIM plates over the VQ capacitors couple the 5 V returns into VSS); power-up peak 2.040 V at ff_cold, over the 2.03 V budget: open (signoff/pending) |
 | G6 | the usable excess bias is not stated | `make vex` (the event bench over V_EX 1, 2, 3, 4, 4.5 V at every corner on the extracted top; `benches/vex/table.py`), the datasheet | no swept V_EX passes at every corner: ss_cold misses photon 2's 1 ns at every V_EX, tt and ss_hot pass at 4 and 4.5 V, ff at 3 to 4.5 V (docs/vex.md; signoff/pending: vex_range) |
+
+## Review of the drawn and extracted front end (findings H1-H6)
+
+Figures are from the extracted top (`signoff sim signoff/quench.toml
+BENCH --corner C`, runs of this issue named in `docs/failures.md`) unless
+marked otherwise.
+
+| # | finding | test or run | latest result |
+|---|---|---|---|
+| H1 | the threshold inverter's nfet is nfet_01v8_lvt where the specification names nfet_01v8, stated nowhere | next issue ("The model, the documents and the release"): a recorded run of a copy with MN as nfet_01v8, the deviation stated in the README and the datasheet | not done in this issue |
+| H2 | the model's count rate misses a clock-phase wait after an arrival in RESET | next issue: the model's delay from RESET's end to capture, `make linearity` | not done in this issue; RESET's tail (H6) adds a cycle that the model must take too (signoff/pending: linearity_high_rate) |
+| H3 | the quench path waited for the shifter's slow edge | `qdrive` takes QH through NAND(QH, NOT GR) -> inverter -> GQ inverter (interlock against GR kept, stricter: QSW may turn on only below GR = 1.66 V at tt); `event` at every corner (loop_ns, charge_pc, quench_ns, stress_v, overlap); `drivers_tb`; `signoff/qdrive.toml` | loop delay 1.704 -> 1.470 ns at tt, 2.404 -> 2.212 ns at ss_cold; charge 3.37 -> 3.20 pC at ss_cold; overlap 0 at every corner (helper's run on the qdrive branch; with the latch's changes of H6 loop 1.509 ns at tt, 2.268 ns at ss_cold); budgets 1.5 / 1.75 ns and the 3.0 pC stretch still missed at the slow corners (signoff/pending) |
+| H4 | no guard ring between the 5 V and 1.8 V areas at the top | `layout/quench_fe.tcl`: a continuous n-well ring (VDD) inside a continuous p+ ring (VSS) round sense's 1.8 V part and the latch; `signoff/quench_fe.toml` DRC and LVS; `docs/quench_fe.png` (drawn by `docs/quench_fe_png.py`) | SIGNOFF PASS (DRC in KLayout and Magic, LVS); event figures within 4 mV and 5 ps of before |
+| H5 | the trip margin is judged against the DC clamp, not the dynamic headroom | next issue: an own printed figure (SENSE 1 ns after the anode passes VDD, against the trip) | not done in this issue |
+| H6 | a photon early in RESET could lock the pixel up | RESET's tail: the timer holds RCH one cycle past REL; the latch arms once REL and RCH are both low and never sets while RCH is high, so an anode still above the trip when RCH falls is counted and quenched (`rtl/quench_timer.sv`, `xschem/latch.sch`); logic bench; `latch_alone_tb` rows tail_no_count and tail_count; bench `lockup` (500 Ohm SPAD, 1 pF + 3 pF board, V_EX 4 V, photons across RESET and its tail at reset codes 0 and 3) with own rows lockup_code0, lockup_code3, lockup_dead_time at every corner; `make lockup` sweep outside CI | lockup ok at all five corners (before: 22 DOUTs for 32 photons at tt, the pixel dead for 60 ns); longest time with both switches off and the anode up 0.79-1.82 ns (limit 4 ns; 59.9 ns before); modes_late_rearm (G2) met; the sweep: signoff/pending (lockup_sweep) until run |
