@@ -31,7 +31,7 @@ SDFs). What is not met or not built is listed in
  SPAD cathode = V_BD + V_EX (bench)        VQ (4.75-5.25 V)          VDD (1.62-1.98 V)
         |                                   |  decap (73 pF MOS, damped; 43 pF MIM on VDD, damped)
       SPAD (bench model)              +-----+-------------------+
-        | bond wire                   | qdrive: NOR(IN, GR),    |<- lshift q <- QIN = Q OR FORCE
+        | bond wire                   | qdrive: NAND(IN, NOT GR)|<- lshift q (fast edge QH) <- QIN = Q OR FORCE
  ANODE -+---------+-------------------| taper -> GQ -> pfet QSW |
         |         |                   +-------------------------+
         |         +-------------------| rdrive: NAND(IN, GQ,    |<- lshift r <- RIN = RCH
@@ -39,11 +39,14 @@ SDFs). What is not met or not built is listed in
         |                             +-------------------------+
    sense: keeper | cascode (gate VDD, body = SENSE, deep-n-well p-well tied to VQ) -> SENSE
           SENSE: diode bleed + skewed low-Vt inverter -> DETB
-   latch: Q = NOT(REL + QB (DETB + ARMB)) (REL wins; set only after a seen-clear
-          SENSE, G2) -> DOUT; QIN/QINB, RIN/RINB each fall after the other rises (G1)
-   timer (SystemVerilog, 200 MHz): DOUT -> sync (fall, rise) -> hold-off -> REL, RCH;
-          gate low or rst_n -> FORCE and REL; every output from a flop (REL
-          through one inverter)
+   latch (inside an n-well ring on VDD and a p+ ring on VSS, with sense's 1.8 V part):
+          Q = NOT(REL + QB (DETB + ENB)), ENB = REL OR ARMB OR RCH (REL wins; no set
+          while RCH is high; set only after a seen-clear SENSE, G2, or once REL and
+          RCH are both low, H6) -> DOUT = NOT(QB (DETB + ENB)); QIN/QINB, RIN/RINB each
+          fall after the other rises (G1)
+   timer (SystemVerilog, 200 MHz): DOUT -> sync (fall, rise) -> hold-off -> REL, RCH
+          (RCH falls one cycle after REL: RESET's tail, H6); gate low or rst_n ->
+          FORCE and REL; every output from a flop (REL through one inverter)
 ```
 
 | cell | schematic | layout | what | area (um^2, run L5) |
