@@ -15,10 +15,16 @@
 # other half's pfet gate through the same shapes: a metal1 gate strap of
 # 2.4 um, a metal1 stub of 0.45 um (XA's up, XB's down, so the two metal2
 # crossing bars sit 0.45 um either side of the gate straps) and a metal2 bar
-# of 2.46 um. The output buffers (MPB1/MNB1 on XA, MPB2/MNB2 on XB) sit at
-# mirrored places and are reached by mirrored metal2 taps; their gate
-# straps are at the same heights whatever their widths, so both latch nodes
-# carry the same wire and 3 um of buffer gate.
+# of 2.46 um. The output buffers (MPB1/MNB1 on XA, MPB2/MNB2 on XB, alike)
+# sit at mirrored places and are reached by mirrored metal2 taps, so both
+# latch nodes carry the same buffer wire and 3 um of buffer gate.
+# MX, the power-up pull-down (drain XB, gate XA), is the one device off the
+# mirror: it sits under MNB2 in the XB column, its drain a short metal2 jog
+# from XB's buffer tap, its gate reached by XA's buffer tap carried down the
+# XA column, across the bottom and up beside MN2 (metal2), so that XB (the
+# quench edge's node) keeps a short wire and XA (the reset edge, which has
+# margin) carries the long one. MNB2's source strap jogs round MX to the
+# VSS rail along the cell's right edge.
 # VSUB is the nfets' ring (p+ substrate tap) and the only net that taps the
 # substrate; VSS (the nfet sources) is a separate rail.
 # Every device keeps the schematic's W and nf.
@@ -56,8 +62,8 @@ proc pin {name layer x1 y1 x2 y2 idx} {
 # kind n: gate contacts above the body, ybase = the ring's top centre line.
 # Returns: strip x list, body centre y, gate x list, gate pad y range,
 # ring half width, ring top and bottom lines.
-proc mos {name kind nf w xc ybase} {
-    set p 0.79
+proc mos {name kind nf w xc ybase {l 0.5}} {
+    set p [expr $l + 0.29]
     set hx [expr $nf*$p/2.0 + 0.67]
     if {$kind == "p"} {
         set hr [expr $w/2.0 + 0.835]
@@ -77,7 +83,7 @@ proc mos {name kind nf w xc ybase} {
         set opts [list topc 1 botc 0]
     }
     box values [f [expr $xc-$hx]]um [f [expr $yc-$hr]]um [f [expr $xc-$hx]]um [f [expr $yc-$hr]]um
-    magic::gencell $dev $name w $w l 0.5 nf $nf guard 1 \
+    magic::gencell $dev $name w $w l $l nf $nf guard 1 \
         {*}$opts viagt 100 viagb 0 viagl 0 viagr 0
     set sx {}
     for {set i 0} {$i <= $nf} {incr i} {lappend sx [expr $xc + ($i - $nf/2.0)*$p]}
@@ -141,12 +147,15 @@ set mc2 [mos MC2 n 2 6 $s $yCt]
 # cross-coupled loads, drain strip (the inner one) on the column line
 set mp1 [mos MP1 p 1 1.5 [expr -$s-0.395] $yPb]
 set mp2 [mos MP2 p 1 1.5 [expr $s+0.395] $yPb]
-# buffers: XA -> OUT (MPB1 W=2, MNB1 W=1), XB -> OUTB (MPB2 W=1, MNB2 W=2);
+# buffers, alike: XA -> OUT (MPB1 W=2, MNB1 W=1), XB -> OUTB (MPB2 W=2, MNB2 W=1);
 # drain on the outer strip, source on the inner one
 set mpb1 [mos MPB1 p 1 2 -$xb $yPb]
 set mnb1 [mos MNB1 n 1 1 -$xb $yCt]
-set mpb2 [mos MPB2 p 1 1 $xb $yPb]
-set mnb2 [mos MNB2 n 1 2 $xb $yCt]
+set mpb2 [mos MPB2 p 1 2 $xb $yPb]
+set mnb2 [mos MNB2 n 1 1 $xb $yCt]
+# MX (W=0.42, L=0.5) under MNB2, its ring's top side on MNB2's ring's bottom
+# side; source on the inner strip (under MNB2's), drain on the outer one
+set mx [mos MX n 1 0.42 $xb [dict get $mnb2 bot]]
 
 # one n-well over the pfet row (all VQ)
 rect nwell [expr -$xr+0.1] [expr $yPb-0.475] [expr $xr-0.1] [expr $yPb+3.67+0.475]
@@ -163,7 +172,14 @@ strap $mpb2 {0} [expr $yVQ+0.4]
 strap $mn1 {0 2} 0.4
 strap $mn2 {0 2} 0.4
 strap $mnb1 {1} 0.4
-strap $mnb2 {0} 0.4
+# MNB2's source: down to a jog just under its body, right round MX and
+# down the cell's right edge (x = xj) to the rail; MX's source straight down
+set yj [expr [dict get $mnb2 yb] - 0.77]   ;# 0.14 from MX ring's top metal and MNB2's drain strip
+set xj [expr $xr - 0.35]
+strap $mnb2 {0} [expr $yj-0.115]
+rect m1 [expr [sx $mnb2 0]-0.115] [expr $yj-0.115] [expr $xj+0.115] [expr $yj+0.115]
+rect m1 [expr $xj-0.115] 0.4 [expr $xj+0.115] [expr $yj+0.115]
+strap $mx {0} 0.4
 # VSUB: the nfet rings' top metal, along the MC row and along the MN row,
 # joined at x = 0 on metal2
 rect m1 [expr -$xb-1.065] [expr $yCt-0.115] [expr $xb+1.065] [expr $yCt+0.115]
@@ -233,7 +249,25 @@ foreach mp [list $mpb1 $mpb2] mn [list $mnb1 $mnb2] sg {-1 1} {
     sdvia $mn $io 0
     set xo [sx $mp $io]
     rect m2 [expr $xo-0.15] [dict get $mn yb] [expr $xo+0.15] [dict get $mp yb]
+    set ytap($sg) $yn
 }
+# ---- MX: XB from its buffer tap (x = xb - 0.55) down beside MNB2, a jog
+# right at yj2 and down the outer strip's line to the drain via; XA from its
+# buffer tap (x = -xb + 0.55) down the XA column to yA, across the bottom
+# and up at xA beside MN2 to MX's gate strap, extended left to it
+set xgB [expr $xb - 0.55]; set xgA [expr -$xb + 0.55]
+set yj2 [expr $yj - 0.05]
+set xdm [sx $mx 1]
+rect m2 [expr $xgB-0.15] [expr $yj2-0.15] [expr $xgB+0.15] $ytap(1)
+rect m2 [expr $xgB-0.15] [expr $yj2-0.15] [expr $xdm+0.15] [expr $yj2+0.15]
+sdvia $mx 1 0
+rect m2 [expr $xdm-0.15] [dict get $mx yb] [expr $xdm+0.15] [expr $yj2+0.15]
+set yA 1.1
+set xA [expr $s + 1.94]
+set vyx [lindex [gate $mx $xA [expr $xA-0.16]] 2]
+rect m2 [expr $xgA-0.15] [expr $yA-0.15] [expr $xgA+0.15] $ytap(-1)
+rect m2 [expr $xgA-0.15] [expr $yA-0.15] [expr $xA+0.15] [expr $yA+0.15]
+rect m2 [expr $xA-0.15] [expr $yA-0.15] [expr $xA+0.15] $vyx
 
 # ---- ports, in the schematic's order: IN INB OUT OUTB VDD VQ VSS VSUB
 set xo1 [sx $mpb1 0]; set xo2 [sx $mpb2 1]
