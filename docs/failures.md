@@ -112,6 +112,35 @@ Figures are from the block's own bench (named) unless another run is named.
   under 10 ps, at 1 ps resolution). Fix: the timer's resolution is 10 ps, and
   d_cosim tolerates a step back of one tick.
 
+## Lock-up after a photon early in RESET (H6), bench `benches/lockup.sp`
+- **The pixel locks up at tt with a SPAD of 500 Ohm (1 pF + 3 pF board,
+  V_EX 4 V).** `signoff sim signoff/quench.toml lockup --corner tt` at
+  commit f365af2's circuit: lockup.ok = 0, code0_ok = 0, code3_ok = 0,
+  dead_ns 59.9 ns (limit 4), 22 DOUT rises for 32 photons. The cases that
+  lock are the photons 1.45 ns and 2.65 ns after REL's rise at reset codes 0
+  and 3, and 2.44 ns (the middle of a code-0 RESET); the photons at 4.2 ns
+  (code 0), 10 ns (code 3), just before REL falls and at REL's fall are
+  counted once. Code 0, photon at 2.65 ns: RSW holds the anode at 0.58 V
+  with 6.8 mA, just above the 0.574 V trip, so DETB stays low and the arm
+  flag (G2) never sets; when GR falls the anode rises unswitched to 3.94 V,
+  where the avalanche falls under the latching current and stops; the SPAD
+  is left about 0.06 V above breakdown, both switches off, no DOUT, and the
+  next armed photon gives no DOUT. The pixel stays so until the scenario's
+  gate release (60 ns later; without it, until the gate toggles). Cause:
+  the latch arms only after SENSE is seen clear, and nothing counts or
+  quenches an anode still up when RESET ends. Fix: the lead's (RCH held one
+  cycle past REL, the latch armed once REL and RCH are both low, an anode
+  still up then counted and quenched); open (signoff/pending).
+- **The scenario crashed vvp under d_cosim** (an assertion in
+  of_JOIN_DETACH), from bounded waits built with fork, join_any and disable
+  fork in automatic tasks. Fix: no fork; each wait's bound is a nonblocking
+  update scheduled ahead with the wait's own number.
+- **Each case's first photon fell in the case before it.** The scenario set
+  the case number and fired in the same instant, and both reach the analog
+  side through d_cosim's delay at once, so the post script counted the
+  photon in the earlier case (two photons in the reference, none armed).
+  Fix: 1 ns between a case's number and its first photon.
+
 ## Photon 2 at the slow corners (function row at ss_cold and ss_hot)
 - **event.ok = 0 at ss_cold and ss_hot, run R1 and R2 .** Photon 2, which
   lands in RESET and is released when RSW lets go, gives DOUT 1.6-1.8 ns
@@ -579,3 +608,40 @@ layout/sense.tcl; the outline and pins are unchanged).
 
 - holdoff and the other modes benches were not run on V1.
 - Neither were model, jitter, the crossings, or the 40 samples at ff_cold.
+
+### Quench driver on the shifter's fast edge (H3; `qdrive`, event on the extracted top)
+Runs in the worktree's build/runs: `before_C` at f365af2 and `after_C` with
+this change, `signoff sim signoff/quench.toml event --corner C --samples 0`,
+C = tt, ss_cold, ss_hot, ff_cold, ff_hot; candidates compared on copies of
+`drivers_tb` (schematic, 15 fF on the shifter output that drives qdrive).
+- **Two candidates, QIN -> GQ on drivers_tb:** (a) a 5 V inverter on QH
+  in front of the NOR: 0.615 ns tt, 0.787 ns ss_cold (QHB as today: 0.741,
+  0.897); (b) NAND(QH, NOT GR) -> inverter -> GQ inverter: 0.540 ns tt,
+  0.720 ns ss_cold, the release 0.03-0.04 ns faster than (a). Kept: (b),
+  the NAND's nfets in series on the quench edge instead of the NOR's pfets.
+- **The interlock with GR's inverter at W = 1/1 let QSW on at GR = 2.0 V**
+  (DC, IN high, tt; the NOR: 2.29 V). Fix: MNG W = 2, GRB rises only below
+  GR = 1.66 V (tt; 1.71 V ff_cold, 1.85 V fs_cold).
+- **Seven pfets' and nfets' rings did not fit the cell's old width**, and
+  the top reads GR, GQ and the rails at fixed points of qdrive's frame. Fix:
+  the NAND's two columns left of x = 0 (the top places the cell by its right
+  edge, so it grows away from ANODE, 6.6 um, short of RH's riser).
+- **The small pfets' wells (nf = 1) stood 0.13-0.53 um apart** (Magic
+  DRC: nwell.2a, nwell.8, hvi.5). Fix: one n-well under them.
+- **Power-up, VDD after VQ (event, ff_cold): stress_v 5.390 -> 5.405 V**
+  (limit 5.5, met; the 5.4 V budget missed by 5 mV). With VDD absent QH is
+  low (XA at VQ), so QSW now stays off while VQ stands alone (before: QHB
+  near 0.4 V held QSW on from VQ of about 3 V); when VDD comes and OFF sets
+  QIN, QSW takes the anode from 0.41 V to VQ at full VQ: VQ - VSS rings to
+  5.404 V at 20.5 ns (rdrive's MNDIS |Vgb|, INBO at VQ). Over the photons
+  the worst is 5.392 V (before 5.388 V). Not mended.
+- **drivers_tb's anode_rise no longer measures** (its trigger, 10 % of VQ
+  rising after 15 ns, is never crossed): the bench ramps VQ in 10 ns with
+  VDD up, the NAND's output (pulled up by MPA, W = 2) lags the ramp, MPX
+  conducts, GQ trails VQ (0.71 V at VQ = 2.0 V, tt; before 1.22 V) and QSW
+  leaves the bench's floating anode at 0.60 V (before 0.09 V). MPA W = 4
+  gives 0.36 V (quench +26 ps, release -47 ps), W = 6 0.26 V; a wider MNX
+  does not help. Not mended.
+- **Reset time grew 0.26-0.35 ns** (2.09 -> 2.36 ns tt, 3.02 -> 3.27 ns
+  ss_hot; limit 5.0): QH falls only once XA is pulled up through the
+  shifter's cross-coupled pfet, the slow edge now sits in the release.
