@@ -20,7 +20,10 @@
 #   leave on metal 3 to via stacks and go up on metal 4 to the top edge.
 # - the two shifters right of the latch: its QIN/QINB/RIN/RINB tracks (metal 3)
 #   run on over the shifters (which use metal 1-2 only) and drop to their
-#   inputs; xlsq is mirrored so that each lower track ends first (no crossing).
+#   inputs, each lower track ending first (no crossing): xlsq is connected
+#   swapped (IN = QINB, INB = QIN, OUTB = QH; lshift's power-up state is then
+#   QSW on) and placed unmirrored, like xlsr, so that QINB, the lowest track,
+#   drops to its left input.
 #   The outputs QH (xlsq) and RH (xlsr) go up to metal 4, down over the
 #   shifters and left, QH along the channel above qdrive, RH lower, right
 #   of qdrive, to the drivers' IN.
@@ -217,7 +220,7 @@ set ytop [expr max($yS + 24.11 + 2.0, $yrp2 + 1.0)]
 
 place rdrive xrd h $xb1 0
 place qdrive xqd h $xb1 $yQ
-place lshift xlsq h $xQ0 $yS
+place lshift xlsq "" $xQ0 $yS
 place lshift xlsr "" $xR0 $yS
 place latch xlatch "" $xL $yL
 place decap xdc h $xD 0
@@ -339,7 +342,7 @@ stack $grx2 $gry2 2 4
 set tk {QINB 1 QIN 2 RIN 3 RINB 4 DETB 4 REL 5 FORCE 6 RCH 9 DOUT 10}
 foreach {n k} $tk {set yt($n) [expr $yL + 4.3 + 0.68*$k]}
 # shifter inputs: via1 on the gate strap, via2 up to metal 3
-foreach {inst pn net} {xlsq INB QINB xlsq IN QIN xlsr IN RIN xlsr INB RINB} {
+foreach {inst pn net} {xlsq IN QINB xlsq INB QIN xlsr IN RIN xlsr INB RINB} {
     set lx [expr {$pn == "IN" ? -3.2 : 3.2}]
     lassign [xy $inst $lx 9.28] x y
     stack $x $y 1 3
@@ -374,7 +377,8 @@ if {$have_sense} {
 }
 
 # ================= shifter outputs to the drivers =================
-# QH: xlsq OUT (the shifter's fast edge), down over xlsq, left along
+# QH: xlsq OUTB (the shifter's fast edge: xlsq is connected swapped), at
+# the same place as OUT of the mirrored cell before; down over xlsq, left along
 # y = 70.4, down to qdrive's IN stub (its NAND column, left of the cell's
 # old edge, 1.7 um clear of RH's riser).
 # RH: xlsr OUT, down over xlsr, left along y = 66.6 (right of qdrive, over
@@ -383,7 +387,7 @@ if {$have_sense} {
 # 2.6 fF extracted (QHB-RH was 2.5 fF at 1.8 um over 62 um). 0.4 um apart a
 # shifter output coupled 6 fF into RH, and QHB's fall at a quench pulled RH
 # 0.28 V below ground, 5.53 V across rdrive's input pfet (ff_hot, extracted).
-lassign [xy xlsq -5.58 18.64] qx qy
+lassign [xy xlsq 5.58 18.64] qx qy
 stack $qx $qy 2 4
 set yqh 70.4
 vw m4 $qx $yqh $qy 0.4
@@ -443,7 +447,7 @@ foreach {net ly1 ly2} {VQ 23.31 24.11 VSSQ 0 0.8} {
     lassign [xy xlsq 0 $ly1] x y1; lassign [xy xlsq 0 $ly2] x y2
     feed1 $net [expr $xQ0+6.0] $y1 $y2
 }
-lassign [xy xlsq -5.9 18.025] a y1
+lassign [xy xlsq 5.9 18.025] a y1
 lassign [xy xlsr -5.9 18.255] b y2
 rect m1 $a $y1 $b $y2
 set xvs [expr $xQ0 + 13.7 + 1.5]

@@ -15,11 +15,14 @@
 .subckt quench_fe ANODE VDD VQ VSS VSSQ DOUT REL RCH FORCE
 xsense ANODE SENSE DETB VDD VSS VQ sense
 xlatch DETB REL FORCE RCH QIN QINB RIN RINB DOUT VDD VSS latch
-* level shifters: q carries the quench request, r the reset request
-xlsq QIN QINB QH QHB VDD VQ VSSQ VSS lshift
+* level shifters: q carries the quench request, r the reset request. lshift
+* comes up OUT low, OUTB high while VDD is absent (its pull-down MX), so xlsq
+* is connected swapped (IN = QINB, INB = QIN, OUT = QHB, OUTB = QH): with VQ
+* alone QH is high and QSW holds the anode at VQ, RH is low and RSW is off
+xlsq QINB QIN QHB QH VDD VQ VSSQ VSS lshift
 xlsr RIN RINB RH RHB VDD VQ VSSQ VSS lshift
-* qdrive and rdrive take the active-high requests QH and RH (each shifter's
-* OUT, its fast edge on the request); each first gate also takes the other
+* qdrive and rdrive take the active-high requests QH and RH (xlsq's OUTB and
+* xlsr's OUT, each the fast edge on the request); each first gate also takes the other
 * switch's gate. QHB and RHB are left unloaded.
 xqd QH GR GQ ANODE VQ VSSQ VSS qdrive
 xrd RH GQ GR ANODE VQ VSSQ VSS rdrive
