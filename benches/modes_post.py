@@ -10,7 +10,12 @@ the run folder is SIGNOFF_DIR unless given. A case planned but not found in
 the run, or found but not planned, exits non-zero with no figure. For
 modes_vq_slow it also prints vq_rise_ns (the on-chip VQ's 10-90 % rise) and
 stress_v (the largest |Vgs|, |Vgd|, |Vgb| of the drawn top's 5 V devices over
-the whole run, power-up included), from the run's netlist.
+the whole run, power-up included), from the run's netlist; and, over the
+stretch in which VQ stands alone (from 50 ns after VQ's ramp ends to the
+start of VDD's ramp, read from the deck's t_vq, vq_ramp and t_vdd),
+vq_alone_ua (the largest |current| of VQ's supply source Vvq, uA),
+vq_alone_anode_v (the pad's lowest level) and vq_alone_anode_below_vq_v (its
+largest distance below the on-chip VQ).
 """
 import os
 import sys
@@ -40,6 +45,11 @@ PLANS = {
 # decks that also print the VQ edge and the 5 V stress over the run (they
 # save the nets of the drawn top's 5 V devices)
 EDGE_AND_STRESS = {"modes_vq_slow"}
+# decks with a stretch in which VQ stands alone after its edge (the deck's
+# .param t_vq, vq_ramp, t_vdd): VQ's current and the anode's level there,
+# from ALONE_SETTLE after VQ's ramp ends to VDD's ramp start
+VQ_ALONE = {"modes_vq_slow"}
+ALONE_SETTLE = 50e-9
 
 
 def stress_of_run(run, wave):
@@ -50,6 +60,22 @@ def stress_of_run(run, wave):
     except ValueError as e:
         raise SystemExit(f"modes_post: {e}")
     return event.stress({}, devs, wave) + (len(devs),)
+
+
+def alone_window(run):
+    """(lo, hi) in s: VQ standing alone in the run's deck, from ALONE_SETTLE
+    after VQ's ramp ends (t_vq + vq_ramp) to the start of VDD's ramp (t_vdd).
+    A deck without those parameters, or with no such stretch, exits non-zero."""
+    try:
+        text = open(os.path.join(run, "run.sp")).read()
+        t_vq, ramp, t_vdd = (deck.param(text, n, scaled=True) for n in ("t_vq", "vq_ramp", "t_vdd"))
+    except (OSError, deck.DeckError) as e:
+        raise SystemExit(f"modes_post: no VQ-alone window: {e}")
+    lo, hi = t_vq + ramp + ALONE_SETTLE, t_vdd
+    if not lo < hi:
+        raise SystemExit(f"modes_post: VDD's ramp ({hi * 1e9:.4g} ns) starts before VQ has "
+                         f"settled ({lo * 1e9:.4g} ns): no VQ-alone window")
+    return lo, hi
 
 
 def main(argv):
@@ -80,6 +106,18 @@ def main(argv):
             print(f"miss: case {c}: {m}")
         print(f"case{c}_ok = {ok}")
         print(f"case{c}_charge_pc = {charge:.5g}")
+    if argv[0] in VQ_ALONE:
+        lo, hi = alone_window(run)
+        try:
+            amps, low, below = modes.vq_alone(t, raw.current(d, "vvq"), raw.node(d, "anode"),
+                                              w["vq"], lo, hi)
+        except ValueError as e:
+            raise SystemExit(f"modes_post: VQ alone: {e}")
+        print(f"note: VQ alone from {lo * 1e9:.5g} to {hi * 1e9:.5g} ns (VQ's ramp end + "
+              f"{ALONE_SETTLE * 1e9:g} ns to VDD's ramp start)")
+        print(f"vq_alone_ua = {amps * 1e6:.5g}")
+        print(f"vq_alone_anode_v = {low:.5g}")
+        print(f"vq_alone_anode_below_vq_v = {below:.5g}")
     if argv[0] in EDGE_AND_STRESS:
         print(f"vq_rise_ns = {modes.rise_time(t, w['vq'], vq) * 1e9:.5g}")
         volts, dev, pair, n = stress_of_run(run, lambda name: raw.node(d, name))

@@ -3,7 +3,8 @@ modes_vq_slow: the datasheet's power-up order with VQ rising over 1 us
 * As modes_order, in the datasheet's order (VQ first, then VDD, then rst_n
 * and the gate): VQ rises from 0 to its corner value over 1 us (vq_ramp,
 * set after the include; every other bench keeps frontend_env.sp's 15 ns),
-* with VDD and the timer's outputs at 0 V all the while; then VDD over 7 ns,
+* with VDD and the timer's outputs at 0 V all the while; VQ then stands
+* alone for 100 ns (1000-1100 ns); then VDD over 7 ns,
 * rst_n, the gate, and the scenario built for SPAD_CASE (modes_spad.vvp,
 * used here with the bench's 1 pF SPAD): three armed photons at hold-off
 * code 2, reset code 0, each after the last one's RESET, and no photon
@@ -12,7 +13,13 @@ modes_vq_slow: the datasheet's power-up order with VQ rising over 1 us
 * shoot-through; the anode within 0.8 V of the rails; armed at the end; the
 * on-chip VQ's 10-90 % rise at least 0.7 us), case0_charge_pc, vq_rise_ns
 * and stress_v (the largest |Vgs|, |Vgd|, |Vgb| of the 5 V devices over
-* the whole run).
+* the whole run); and, while VQ stands alone, from 50 ns after its ramp
+* ends to the start of VDD's ramp (1050-1100 ns, from t_vq, vq_ramp and
+* t_vdd below), vq_alone_ua (the largest |current| drawn from VQ's supply
+* source Vvq, uA), vq_alone_anode_v (the anode pad's lowest level) and
+* vq_alone_anode_below_vq_v (its largest distance below the on-chip VQ):
+* the shifters define their state without VDD (QSW on, RSW off), so the
+* anode is held at VQ and no buffer draws current.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/sense.spice
 .include ../build/xschem/latch.spice
@@ -24,10 +31,10 @@ modes_vq_slow: the datasheet's power-up order with VQ rising over 1 us
 .include $ROOT/benches/spad.sp
 .param vdd=1.8 vq=5.0
 .param vbd=20 vex=4
-* VQ from 0 ns to 1000 ns, VDD from 1000 ns (up at 1007 ns), rst_n at
-* 1009 ns, the gate pin at 1012 ns (the scenario's own gate follows 5 ns
-* after rst_n); 1 pF SPAD
-.param t_vq=0 t_vdd=1000n t_rst=1009n t_gate=1012n cspad=1p
+* VQ from 0 ns to 1000 ns, alone until 1100 ns, VDD from 1100 ns (up at
+* 1107 ns), rst_n at 1109 ns, the gate pin at 1112 ns (the scenario's own
+* gate follows 5 ns after rst_n); 1 pF SPAD
+.param t_vq=0 t_vdd=1100n t_rst=1109n t_gate=1112n cspad=1p
 .option num_threads=1 method=gear
 
 .include $ROOT/benches/frontend_env.sp
@@ -63,9 +70,9 @@ Rcn0 cn0 0 1meg
 * script fails if one it needs is not here)
 .save v(xdut.qh) v(xdut.qhb) v(xdut.qin) v(xdut.qinb) v(xdut.rh) v(xdut.rhb) v(xdut.rin) v(xdut.rinb)
 .save v(xdut.xdc_vqd) v(xdut.xlsq_na) v(xdut.xlsq_nb) v(xdut.xlsq_xa) v(xdut.xlsq_xb)
-.save v(xdut.xlsr_na) v(xdut.xlsr_nb) v(xdut.xlsr_xa) v(xdut.xlsr_xb) v(xdut.xqd_x) v(xdut.xqd_na)
+.save v(xdut.xlsr_na) v(xdut.xlsr_nb) v(xdut.xlsr_xa) v(xdut.xlsr_xb) v(xdut.xqd_x) v(xdut.xqd_na) v(xdut.xqd_grb) v(xdut.xqd_n1)
 .save v(xdut.xrd_inbo) v(xdut.xrd_n1) v(xdut.xrd_n2) v(xdut.xrd_osok) v(xdut.xrd_rt) v(xdut.xrd_vc) v(xdut.xrd_z)
-.tran 5p 1180n 0 50p
+.tran 5p 1280n 0 50p
 .control
 set num_threads=1
 run

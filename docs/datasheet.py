@@ -421,6 +421,7 @@ def build(a):
     L.append("")
     slow = deck_param(os.path.join(a.root, "benches", "modes_vq_slow.sp"), "vq_ramp")
     slow_vals = values.get("modes_power_up_vq_slow", [])
+    alone = values.get("modes_vq_alone_current", [])
     if tvq:
         L.append(f"Supply edges (benches/frontend_env.sp): every bench ramps VQ from 0 to its "
                  f"corner value in {spice_value(tvq, 's')}"
@@ -434,11 +435,12 @@ def build(a):
                  "at every corner of the given run; while VQ rises alone the state is set by its "
                  "capacitances, and edges of up to 5 us were seen to pass through the same states "
                  "(slower ones were not simulated; in the DC limit the quench switch holds the anode "
-                 "at VQ from about 0.6 V). While VQ stands alone, before VDD, the 5 V side is "
-                 "undriven: each level shifter half-latches and its output buffer draws about "
-                 "0.3 mA from VQ (open in signoff/pending: vq_alone_current), and the quench switch "
-                 "may be off until VQ reaches 2.75-3.58 V. Raise VDD soon after VQ, and the SPAD "
-                 "bias last.")
+                 "at VQ from about 0.6 V). While VQ stands alone, before VDD, the level shifters "
+                 "come up in OFF (their power-up pull-down): the quench switch holds the anode at VQ "
+                 "and the reset switch is off"
+                 + (f"; VQ then draws at most {fnum(max(v for _, v, _, _ in alone))} uA "
+                    "(row modes_vq_alone_current, every corner of the given run)" if alone else "")
+                 + ". Raise VDD soon after VQ, and the SPAD bias last.")
     else:
         L.append("Slowest VQ edge: the slow-edge case (modes_vq_slow) did not pass at every corner "
                  "of the given run, or was not run; no slowest edge is stated.")

@@ -19,12 +19,15 @@
 # sit at mirrored places and are reached by mirrored metal2 taps, so both
 # latch nodes carry the same buffer wire and 3 um of buffer gate.
 # MX, the power-up pull-down (drain XB, gate XA), is the one device off the
-# mirror: it sits under MNB2 in the XB column, its drain a short metal2 jog
-# from XB's buffer tap, its gate reached by XA's buffer tap carried down the
-# XA column, across the bottom and up beside MN2 (metal2), so that XB (the
-# quench edge's node) keeps a short wire and XA (the reset edge, which has
-# margin) carries the long one. MNB2's source strap jogs round MX to the
-# VSS rail along the cell's right edge.
+# mirror: it sits under MNB1 in the XA column, its gate on XA's buffer tap
+# carried on down; its drain is reached by XB's buffer tap carried down the
+# XB column, across the bottom and up beside MN1 (metal2). That wire (about
+# 4 fF to ground) is left on XB on purpose: while VQ rises alone the two
+# pfets charge XA and XB together and the lighter node wins, so XB must be
+# the heavier one for MX to find XA high (on the first drawing, with the
+# long wire on XA, the latch came up the wrong way, XA half-way, with
+# 0.34 mA from VQ). MNB1's source strap jogs round MX to the VSS rail along
+# the cell's left edge.
 # VSUB is the nfets' ring (p+ substrate tap) and the only net that taps the
 # substrate; VSS (the nfet sources) is a separate rail.
 # Every device keeps the schematic's W and nf.
@@ -153,9 +156,9 @@ set mpb1 [mos MPB1 p 1 2 -$xb $yPb]
 set mnb1 [mos MNB1 n 1 1 -$xb $yCt]
 set mpb2 [mos MPB2 p 1 2 $xb $yPb]
 set mnb2 [mos MNB2 n 1 1 $xb $yCt]
-# MX (W=0.42, L=0.5) under MNB2, its ring's top side on MNB2's ring's bottom
-# side; source on the inner strip (under MNB2's), drain on the outer one
-set mx [mos MX n 1 0.42 $xb [dict get $mnb2 bot]]
+# MX (W=0.42, L=0.5) under MNB1, its ring's top side on MNB1's ring's bottom
+# side; drain on the inner strip, source on the outer one
+set mx [mos MX n 1 0.42 -$xb [dict get $mnb1 bot]]
 
 # one n-well over the pfet row (all VQ)
 rect nwell [expr -$xr+0.1] [expr $yPb-0.475] [expr $xr-0.1] [expr $yPb+3.67+0.475]
@@ -171,15 +174,16 @@ strap $mpb2 {0} [expr $yVQ+0.4]
 # VSS: MN sources (outer strips) and buffer nfet sources (inner strips)
 strap $mn1 {0 2} 0.4
 strap $mn2 {0 2} 0.4
-strap $mnb1 {1} 0.4
-# MNB2's source: down to a jog just under its body, right round MX and
-# down the cell's right edge (x = xj) to the rail; MX's source straight down
-set yj [expr [dict get $mnb2 yb] - 0.77]   ;# 0.14 from MX ring's top metal and MNB2's drain strip
+# MNB1's source: down to a jog just under its body, left round MX and
+# down the cell's left edge (x = -xj) to the rail; MX's source (outer
+# strip) straight down
+set yj [expr [dict get $mnb1 yb] - 0.77]   ;# 0.14 from MX ring's top metal and MNB1's drain strip
 set xj [expr $xr - 0.35]
-strap $mnb2 {0} [expr $yj-0.115]
-rect m1 [expr [sx $mnb2 0]-0.115] [expr $yj-0.115] [expr $xj+0.115] [expr $yj+0.115]
-rect m1 [expr $xj-0.115] 0.4 [expr $xj+0.115] [expr $yj+0.115]
+strap $mnb1 {1} [expr $yj-0.115]
+rect m1 [expr -$xj-0.115] [expr $yj-0.115] [expr [sx $mnb1 1]+0.115] [expr $yj+0.115]
+rect m1 [expr -$xj-0.115] 0.4 [expr -$xj+0.115] [expr $yj+0.115]
 strap $mx {0} 0.4
+strap $mnb2 {0} 0.4
 # VSUB: the nfet rings' top metal, along the MC row and along the MN row,
 # joined at x = 0 on metal2
 rect m1 [expr -$xb-1.065] [expr $yCt-0.115] [expr $xb+1.065] [expr $yCt+0.115]
@@ -251,23 +255,22 @@ foreach mp [list $mpb1 $mpb2] mn [list $mnb1 $mnb2] sg {-1 1} {
     rect m2 [expr $xo-0.15] [dict get $mn yb] [expr $xo+0.15] [dict get $mp yb]
     set ytap($sg) $yn
 }
-# ---- MX: XB from its buffer tap (x = xb - 0.55) down beside MNB2, a jog
-# right at yj2 and down the outer strip's line to the drain via; XA from its
-# buffer tap (x = -xb + 0.55) down the XA column to yA, across the bottom
-# and up at xA beside MN2 to MX's gate strap, extended left to it
+# ---- MX: XA from its buffer tap (x = -xb + 0.55) on down to MX's gate
+# strap, extended right to it; XB from its buffer tap (x = xb - 0.55) down
+# the XB column to yA, across the bottom and up at xB beside MN1 to a jog
+# onto MX's drain (the inner strip) at its body
 set xgB [expr $xb - 0.55]; set xgA [expr -$xb + 0.55]
-set yj2 [expr $yj - 0.05]
-set xdm [sx $mx 1]
-rect m2 [expr $xgB-0.15] [expr $yj2-0.15] [expr $xgB+0.15] $ytap(1)
-rect m2 [expr $xgB-0.15] [expr $yj2-0.15] [expr $xdm+0.15] [expr $yj2+0.15]
-sdvia $mx 1 0
-rect m2 [expr $xdm-0.15] [dict get $mx yb] [expr $xdm+0.15] [expr $yj2+0.15]
+set vyx [lindex [gate $mx $xgA {} [expr $xgA+0.16]] 2]
+rect m2 [expr $xgA-0.15] $vyx [expr $xgA+0.15] $ytap(-1)
 set yA 1.1
-set xA [expr $s + 1.94]
-set vyx [lindex [gate $mx $xA [expr $xA-0.16]] 2]
-rect m2 [expr $xgA-0.15] [expr $yA-0.15] [expr $xgA+0.15] $ytap(-1)
-rect m2 [expr $xgA-0.15] [expr $yA-0.15] [expr $xA+0.15] [expr $yA+0.15]
-rect m2 [expr $xA-0.15] [expr $yA-0.15] [expr $xA+0.15] $vyx
+set xB [expr -$s - 1.94]
+set xdm [sx $mx 1]
+sdvia $mx 1 0
+set ydm [dict get $mx yb]
+rect m2 [expr $xgB-0.15] [expr $yA-0.15] [expr $xgB+0.15] $ytap(1)
+rect m2 [expr $xB-0.15] [expr $yA-0.15] [expr $xgB+0.15] [expr $yA+0.15]
+rect m2 [expr $xB-0.15] [expr $yA-0.15] [expr $xB+0.15] [expr $ydm+0.15]
+rect m2 [expr $xdm-0.15] [expr $ydm-0.15] [expr $xB+0.15] [expr $ydm+0.15]
 
 # ---- ports, in the schematic's order: IN INB OUT OUTB VDD VQ VSS VSUB
 set xo1 [sx $mpb1 0]; set xo2 [sx $mpb2 1]

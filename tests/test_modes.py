@@ -220,3 +220,68 @@ def test_run_devices_shared_reader():
     assert len(devs) > 0
     with pytest.raises(ValueError):
         netlist.run_devices(os.path.join(CASES, "no_dut"))
+
+
+# ---- VQ standing alone (modes_vq_slow's vq_alone figures) ----
+
+def alone_wave():
+    """VQ up at 5 V, the anode held 20 mV under it, 3 uA drawn from VQ's
+    source (negative: the source delivers) over 1.05-1.10 us, with a 0.4 mA
+    ramp-charging current before 1.0 us and 2 mA after VDD comes at 1.10 us."""
+    t = np.arange(0, 1.2e-6, 50e-12)
+    i = np.where(t < 1.0e-6, -0.4e-3, -3e-6)
+    i = np.where(t > 1.1e-6, -2e-3, i)
+    vq = np.full_like(t, VQ)
+    return t, i, vq - 0.02, vq
+
+
+def test_vq_alone_known_answer():
+    t, i, an, vq = alone_wave()
+    amps, low, below = modes.vq_alone(t, i, an, vq, 1.05e-6, 1.10e-6)
+    assert amps == pytest.approx(3e-6, rel=1e-6)          # a factor of 2 either way fails
+    assert low == pytest.approx(VQ - 0.02, abs=1e-9)
+    assert below == pytest.approx(0.02, abs=1e-9)
+    # the same figure whatever the sign convention of the source's current
+    assert modes.vq_alone(t, -i, an, vq, 1.05e-6, 1.10e-6)[0] == pytest.approx(3e-6, rel=1e-6)
+
+
+def test_vq_alone_worst_both_orders():
+    t, i, an, vq = alone_wave()
+    early = i.copy()
+    early[(t > 1.06e-6) & (t < 1.061e-6)] = -7e-6         # the larger at the window's start
+    late = i.copy()
+    late[(t > 1.09e-6) & (t < 1.091e-6)] = -7e-6          # ... or at its end
+    for cur in (early, late):
+        assert modes.vq_alone(t, cur, an, vq, 1.05e-6, 1.10e-6)[0] == pytest.approx(7e-6, rel=1e-6)
+    # the anode's lowest level and its largest drop below VQ, a dip early or late
+    for a, b in ((1.06e-6, 1.061e-6), (1.09e-6, 1.091e-6)):
+        dip = np.where((t > a) & (t < b), 1.0, an)
+        low, below = modes.vq_alone(t, i, dip, vq, 1.05e-6, 1.10e-6)[1:]
+        assert (low, below) == (pytest.approx(1.0), pytest.approx(VQ - 1.0))
+
+
+def test_vq_alone_missing_or_garbled_fails():
+    t, i, an, vq = alone_wave()
+    with pytest.raises(ValueError):
+        modes.vq_alone(t, i[:-1], an, vq, 1.05e-6, 1.10e-6)         # unequal arrays
+    with pytest.raises(ValueError):
+        modes.vq_alone(t, i, an, vq, 1.10e-6, 1.05e-6)              # empty window
+    with pytest.raises(ValueError):
+        modes.vq_alone(t, i, an, vq, 2.0e-6, 2.1e-6)                # outside the run
+    bad = i.copy()
+    bad[(t > 1.07e-6) & (t < 1.071e-6)] = np.nan
+    with pytest.raises(ValueError):
+        modes.vq_alone(t, bad, an, vq, 1.05e-6, 1.10e-6)            # not finite
+
+
+def test_alone_window_from_deck(tmp_path):
+    (tmp_path / "run.sp").write_text(".param t_vq=0 t_vdd=1100n t_rst=1109n\n"
+                                     ".param vq_ramp=15n\n.param vq_ramp=1u\n")
+    lo, hi = modes_post.alone_window(str(tmp_path))
+    assert (lo, hi) == (pytest.approx(1.05e-6), pytest.approx(1.1e-6))
+    # VDD before VQ has settled: no window; a deck without the parameters fails
+    (tmp_path / "run.sp").write_text(".param t_vq=0 t_vdd=1000n vq_ramp=1u\n")
+    with pytest.raises(SystemExit):
+        modes_post.alone_window(str(tmp_path))
+    with pytest.raises(SystemExit):
+        modes_post.alone_window(os.path.join(CASES, "no_dut"))

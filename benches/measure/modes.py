@@ -43,6 +43,27 @@ def rise_time(t, v, level, lo=0.1, hi=0.9):
     return b - a[0]
 
 
+def vq_alone(t, i_vq, anode, vq, lo, hi):
+    """Figures of the window lo..hi (s) in which VQ stands alone, its edge
+    settled and VDD still down: (the largest |current| drawn from VQ's
+    supply (A), the anode's lowest level (V), the anode's largest distance
+    below the on-chip VQ (V, negative when it sits above)). t, i_vq, anode,
+    vq are equal arrays; a window with fewer than two samples, lo >= hi, or
+    a value that is not finite in it raises ValueError (no figure)."""
+    t, i_vq, anode, vq = (np.asarray(x, float) for x in (t, i_vq, anode, vq))
+    if not (t.ndim == 1 and t.shape == i_vq.shape == anode.shape == vq.shape):
+        raise ValueError("t, i_vq, anode and vq must be equal one-dimensional arrays")
+    if not lo < hi:
+        raise ValueError(f"the window {lo:.4g} .. {hi:.4g} s is empty")
+    sel = (t >= lo) & (t <= hi)
+    if np.count_nonzero(sel) < 2:
+        raise ValueError(f"fewer than two samples between {lo:.4g} and {hi:.4g} s")
+    i, a, v = i_vq[sel], anode[sel], vq[sel]
+    if not (np.all(np.isfinite(i)) and np.all(np.isfinite(a)) and np.all(np.isfinite(v))):
+        raise ValueError("a value in the window is not finite")
+    return float(np.max(np.abs(i))), float(np.min(a)), float(np.max(v - a))
+
+
 def case_windows(t, case):
     """{case number: (start, end)} from the case-number waveform; each case's
     window runs from its first sample to the next case's first."""
