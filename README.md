@@ -50,7 +50,7 @@ SDFs). What is not met or not built is listed in
 |---|---|---|---|---|
 | sense | `xschem/sense.sch` | `layout/sense.tcl` | keeper, cascodes (one 10-finger device in a 30 um^2 deep-n-well p-well), bleed, skewed threshold inverter, buffers | 511 |
 | latch | `xschem/latch.sch` | `layout/latch.tcl` | set/reset latch with arm flag, QIN/QINB, RIN/RINB, DOUT | 753 |
-| lshift | `xschem/lshift.sch` | `layout/lshift.tcl` | cascoded cross-coupled 1.8-to-5 V shifter, pair mirrored (used twice) | 330 |
+| lshift | `xschem/lshift.sch` | `layout/lshift.tcl` | cascoded cross-coupled 1.8-to-5 V shifter, pair mirrored, a power-up pull-down that brings it up OUT low while VDD is absent (used twice, xlsq connected swapped) | 330 |
 | qdrive | `xschem/qdrive.sch` | `layout/qdrive.tcl` | interlocked first gate, taper, QSW (pfet_g5v0d10v5 W = 64) | 471 |
 | rdrive | `xschem/rdrive.sch` | `layout/rdrive.tcl` | interlocked first gate, RC one-shot (5 V MOS capacitor) with discharge switch, taper, RSW (nfet_g5v0d10v5 W = 24) | 1979 |
 | decap | `xschem/decap.sch` | `layout/decap.tcl` | 13 pfet MOS capacitors (73 pF) VQ-VSSQ behind 3.6 Ohm; 32 MIM units (43 pF) VDD-VSS behind 3.3 Ohm, over them | 55624 |
@@ -92,6 +92,10 @@ Runs named here, all on this machine kind (8 cores), 2026-12-23:
 - **K1**: `signoff sim signoff/quench.toml lockup --corner tt --samples 0`
   on the working tree of branch h12-lockup (circuit of commit f365af2),
   outside CI, extracted top: the lock-up bench (H6) at tt only.
+- **V2**: `signoff sim signoff/quench.toml modes_vq_slow --corner C
+  --samples 0` at commit cb6e761 (branch h12-vqalone), the five corners,
+  **extracted top**; before it, the same deck on a copy of main at 920e6b3.
+  **L7**: `signoff run signoff/lshift.toml` at cb6e761 (extracted lshift).
 Earlier whole runs R1-R3 are named in `docs/failures.md`.
 
 | row | limit | tt | worst (corner) | source, run | status |
@@ -126,10 +130,11 @@ Earlier whole runs R1-R3 are named in `docs/failures.md`.
 | own: the model's quench time | <= 4.0 ns | 2.13 ns | 2.75 ns (ss_cold) | model, R8 | met (transistors 2.17 / 2.81 ns) |
 | own: gate-level run of the routed timer (SDF at ss 100 C 1.60 V) | 0 failures | 0 | - | routed netlist in Icarus, R10 | met |
 | own: slow VQ edge (1 us, VQ first, then VDD, three photons) | ok = 1 | 1 | 1 at every corner | extracted top, R10 | met |
+| own: VQ's current while VQ stands alone (1050-1100 ns of modes_vq_slow, VDD down) | <= 10 uA | 0.017 uA | 0.023 uA (ss_hot) | extracted top, V2 | met; the anode held at VQ by QSW at every corner (before the shifters' pull-down: 320 uA tt, 423 uA ff_cold, anode 0.18-0.45 V) |
 | own: lock-up (H6): 500 Ohm SPAD, 1 pF + 3 pF board, V_EX 4 V, photons across RESET at reset codes 0 and 3 | code0_ok, code3_ok = 1; both switches off with the anode up <= 4.0 ns | 0, 0; 59.9 ns | tt only | extracted top, K1 | **missed**: photons 1.45-2.66 ns after REL's rise lock the pixel up (22 DOUT rises for 32 photons); pending |
 
 The drawn cells on their own (extracted layout, run L5; latch and the top
-run L6; each also zero DRC errors in KLayout and Magic and an LVS match):
+run L6; lshift run L7; each also zero DRC errors in KLayout and Magic and an LVS match):
 
 | cell | own row | limit | tt | worst (corner) |
 |---|---|---|---|---|
@@ -137,7 +142,7 @@ run L6; each also zero DRC errors in KLayout and Magic and an LVS match):
 | sense | detection, anode 0.6 V -> DETB (stretch) | <= 0.52 ns | 0.20 ns | 0.59 ns (ss_cold): missed |
 | latch | late re-arm gives no DOUT (G2) | <= 0.1 V | 1.0 mV | 1.0 mV (tt) |
 | latch | set path DETB -> QIN (stretch) | <= 0.25 tt / 0.4 ns | 0.276 ns | 0.416 ns (ss_cold): missed |
-| lshift | quench edge IN -> OUTB | <= 0.8 ns (0.45 tt, stretch) | 0.472 ns | 0.620 ns (ss_cold) |
+| lshift | quench edge INB -> OUTB rising (run L7; xlsq connected swapped) | <= 0.8 ns (0.45 tt, stretch) | 0.338 ns | 0.560 ns (ss_cold) |
 | qdrive | IN -> GQ | <= 0.5 ns | 0.305 ns | 0.305 ns (tt) |
 | rdrive | IN -> GR; RSW on-time with the request held | <= 0.5 ns; >= 30 ns | 0.248 ns; 63.3 ns | 0.305 ns (ss_hot); 53.2 ns (ff_cold) |
 | decap | VQ droop, one quench's 8.75 pC; VDD ring, the anode's kick | <= 0.1 V; <= 50 mV | 76 mV; 34 mV | 78 mV (ss_cold); 37 mV (ff_cold) |

@@ -645,3 +645,53 @@ C = tt, ss_cold, ss_hot, ff_cold, ff_hot; candidates compared on copies of
 - **Reset time grew 0.26-0.35 ns** (2.09 -> 2.36 ns tt, 3.02 -> 3.27 ns
   ss_hot; limit 5.0): QH falls only once XA is pulled up through the
   shifter's cross-coupled pfet, the slow edge now sits in the release.
+
+### VQ's current while VQ stands alone (lshift's power-up pull-down; part 5 of "The review's circuit and layout repairs")
+Runs, all on the extracted top, `signoff sim signoff/quench.toml BENCH
+--corner C --samples 0`, 2026-12-23: **before** on a copy of main at
+920e6b3 (qdrive on QH merged) with this branch's modes_vq_slow deck and
+post script; **after** on this branch. The cell alone on a scratch deck
+(schematic, VQ 0 -> corner over 1 us or 15 ns, VDD = IN = INB = 0, outputs
+20 fF) for the first cut and the race.
+- **The shifters drew 236-423 uA from VQ while VQ stood alone** (main at
+  920e6b3, window 1050-1100 ns of modes_vq_slow, five corners, 423 uA at
+  ff_cold; the anode at 0.18-0.45 V, QSW off). Cause: with VDD = 0 nothing pulls XA or XB down;
+  each latch half-latched, a latch node left between the rails with both
+  devices of its buffer on. Fix: MX (nfet_g5v0d10v5 W = 0.42, L = 0.5,
+  drain XB, gate XA, source VSS): the latch comes up XA high, XB low, no
+  static current once switched. The cell then comes up OUT low, OUTB high,
+  which is RSW off for xlsr and, with xlsq connected swapped (IN = QINB,
+  INB = QIN, OUTB = QH), QSW on. After: 0.013-0.023 uA, the anode at VQ
+  (row modes_vq_alone_current, at most 10 uA).
+- **First drawing: the latch still came up the wrong way on the extracted
+  top** (0.34 mA at tt, XA at 1.74 V, XB at 4.73 V, MX half on against
+  MP2). Cause: while VQ rises alone both pfets charge XA and XB together
+  and the lighter node wins; MX's gate was reached by a 28 um metal2 wire
+  on XA (XA 3.9 fF more to ground than XB). On the cell alone 2 fF more on
+  XA already flipped it; with 4 fF more on XB it held up to 3-4 fF more on
+  XA (tt, ss_cold, ff_hot). Fix: MX moved under MNB1 (XA's column), so the
+  long wire is on XB's drain side (extracted: XB 11.1 fF of wire and
+  coupling, XA 6.3 fF). Cost: the loop 0.04 ns slower (event loop_ns
+  1.507 -> 1.550 ns tt, 1.209 -> 1.236 ns ff_cold; quench 1.950 -> 1.991 ns
+  tt). The margin is a capacitance ratio: mismatch samples and edges
+  slower than 1 us (where leakage decides; MX's own leakage pulls XB down)
+  were not simulated.
+- **One cell, two uses:** the buffers were skewed for QHB's fall and RH's
+  rise (MPB1/MNB1 2/1, MPB2/MNB2 1/2); with QH from OUTB both are now 2/1.
+  lshift_tb (extracted cell) times the quench edge as INB -> OUTB rising:
+  0.338 ns tt, 0.560 ns ss_cold, 0.236 ns ff_cold (the old IN -> OUTB fall:
+  0.472, 0.620, 0.394 ns); RH's rise 0.358, 0.555, 0.263 ns (0.353, 0.539,
+  0.260 before).
+- **xlsq mirrored would cross its input tracks** once swapped (QINB, the
+  lowest metal-3 track, must drop to the left input). Fix: xlsq placed
+  unmirrored like xlsr; QH (OUTB) then sits where the mirrored cell's OUT
+  was, so its metal-4 wire is unchanged.
+- **modes_vq_slow had no stretch with VQ settled and VDD down** (VDD's ramp
+  started as VQ's ended, at 1000 ns), and on main its stress figure could
+  not be made: the qdrive merge left its nets GRB and N1 out of the deck's
+  saves. Fix: VDD from 1100 ns, the window 1050-1100 ns read from the
+  deck's t_vq, vq_ramp and t_vdd (benches/measure/deck.py now reads SPICE
+  suffixes), both nets saved.
+- Also: event stress at ff_cold 5.404 -> 5.393 V (main -> after): VQ's
+  alone state now holds QSW on, so VDD's arrival no longer swings the anode
+  from 0.4 V to VQ at full VQ.
