@@ -752,3 +752,15 @@ post script; **after** on this branch. The cell alone on a scratch deck
 - Also: event stress at ff_cold 5.404 -> 5.393 V (main -> after): VQ's
   alone state now holds QSW on, so VDD's arrival no longer swings the anode
   from 0.4 V to VQ at full VQ.
+
+### Hold-off margin after the repairs (holdoff at ss_hot, extracted top)
+- **Code 1 held 9.879 ns at ss_hot against 10 ns** (codes 8 and 15: 44.882
+  and 79.883 ns against 45 and 80; run `signoff sim signoff/quench.toml
+  holdoff event --corner ss_hot,ss_cold` on main after the shifter's
+  power-up pull-down; 9.46 ns worst, at ss_cold, in run R10). Met, with
+  0.12 ns left. Cause: the release now waits for the shifter's slow edge
+  (QH falls only once XB is pulled up through the cross-coupled pfet, H3's
+  price, reset time 3.02 -> 3.42 ns at ss_hot), and the held time counts
+  the anode until RSW pulls it off VQ. Not mended; a release that takes the
+  shifter's fast complementary edge would need qdrive to take both QH and
+  QHB as a set-reset pair, not tried.
