@@ -23,14 +23,12 @@ or a line it cannot parse (the run crashed or printed no figure).
 import argparse
 import math
 import os
-import re
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(HERE))
-from measure import deck, lockup  # noqa: E402
+from measure import deck, lockup, postlog  # noqa: E402
 
-FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eEinfa]+)$")
 PARAMS = ["rspad", "cspad", "cboard", "vex"]
 CASES = [lockup.case_name(c) for c in sorted(lockup.PLAN)]
 # the bench's own SPAD (benches/lockup.sp): the plot's line against R_s
@@ -44,31 +42,7 @@ class LockupError(SystemExit):
 def parse_post(path):
     """(figures, misses, notes) of one run's post.log; ok and every case's
     _ok and _dead_ns must be there."""
-    try:
-        text = open(path).read()
-    except OSError as e:
-        raise LockupError(f"lockup: cannot read {path}: {e} (the run crashed?)")
-    figs, misses, notes = {}, [], []
-    for n, line in enumerate(text.splitlines(), 1):
-        s = line.strip()
-        if not s:
-            continue
-        if s.startswith("miss: "):
-            misses.append(s[6:])
-            continue
-        if s.startswith("note: "):
-            notes.append(s[6:])
-            continue
-        m = FIGURE_LINE.match(s)
-        if not m:
-            raise LockupError(f"lockup: {path}:{n}: unparsed line {s!r}")
-        try:
-            val = float(m.group(2))
-        except ValueError:
-            raise LockupError(f"lockup: {path}:{n}: unparsed value {m.group(2)!r}")
-        if not math.isfinite(val):
-            raise LockupError(f"lockup: {path}:{n}: {m.group(1)} is {val}")
-        figs[m.group(1)] = val
+    figs, misses, notes = postlog.read(path, "lockup", LockupError)
     need = ["ok", "dead_ns"] + [f"{c}_{k}" for c in CASES for k in ("ok", "dead_ns")]
     lost = [k for k in need if k not in figs]
     if lost:

@@ -26,20 +26,17 @@ stretch rows are printed and gate nothing). A row is judged at every V_EX,
 the headline row too (the stricter reading).
 """
 import argparse
-import math
 import os
-import re
 import sys
 import tomllib
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.dirname(HERE))
-from measure import deck, values  # noqa: E402
+from measure import deck, postlog, values  # noqa: E402
 
 # the figures of the table, in its column order (event_post.py's names)
 COLUMNS = ["ok", "quench_ns", "reset_ns", "charge_pc", "sense_peak_v", "stress_v"]
-FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eEinfa]+)$")
 
 
 class VexError(SystemExit):
@@ -53,31 +50,7 @@ def fmt_vex(v):
 def parse_post(path):
     """(figures, misses, notes) from one run's post.log. Every line must be
     a figure, a 'miss:' or a 'note:'; event.ok must be there."""
-    try:
-        text = open(path).read()
-    except OSError as e:
-        raise VexError(f"vex: cannot read {path}: {e} (the run crashed?)")
-    figs, misses, notes = {}, [], []
-    for n, line in enumerate(text.splitlines(), 1):
-        s = line.strip()
-        if not s:
-            continue
-        if s.startswith("miss: "):
-            misses.append(s[6:])
-            continue
-        if s.startswith("note: "):
-            notes.append(s[6:])
-            continue
-        m = FIGURE_LINE.match(s)
-        if not m:
-            raise VexError(f"vex: {path}:{n}: unparsed line {s!r}")
-        try:
-            val = float(m.group(2))
-        except ValueError:
-            raise VexError(f"vex: {path}:{n}: unparsed value {m.group(2)!r}")
-        if not math.isfinite(val):
-            raise VexError(f"vex: {path}:{n}: {m.group(1)} is {val}")
-        figs[m.group(1)] = val
+    figs, misses, notes = postlog.read(path, "vex", VexError)
     if "ok" not in figs:
         raise VexError(f"vex: {path}: no event.ok printed (the run crashed or printed no figure)")
     if figs["ok"] not in (0.0, 1.0):
