@@ -25,8 +25,8 @@ vssq, iav, iqsw, irsw, ph, case.
 """
 import numpy as np
 
-from .event import ONSET_CURRENT, QUENCH_BAND, QUIET, RESET_LEVEL, SHOOT_MAX, VTN_RSW, VTP_QSW
-from .modes import JUNCTION, PHOTON_LEVEL, QUENCH_AFTER_DOUT
+from .event import ONSET_CURRENT, QUIET, RESET_LEVEL
+from .modes import JUNCTION, PHOTON_LEVEL, switch_misses
 from .wave import crossings, first_after, window
 
 # the anode stands up: above the architecture's trip budget (anode 0 ->
@@ -134,22 +134,8 @@ def judge_case(w, lo, hi, vdd, vq, kinds):
         n = len([x for x in dout if o <= x < bounds[k + 1]])
         if n != 1:
             misses.append(f"avalanche at {o * 1e9:.2f} ns: {n} DOUT rises, not 1")
-    # each DOUT quenched
-    up = list(crossings(t, w["anode"], vq - QUENCH_BAND, "rise"))
-    for x in dout:
-        q = first_after(up, x - 2e-9, hi)
-        if q is None or q - x > QUENCH_AFTER_DOUT:
-            misses.append(f"DOUT at {x * 1e9:.2f} ns: anode not within 0.3 V of VQ within 4 ns")
-    # overlap, shoot-through, rails (the modes benches' rules)
-    both = ((w["vq"] - w["gq"]) > VTP_QSW) & ((w["gr"] - w["vssq"]) > VTN_RSW) & sel
-    if np.any(both):
-        misses.append("switches overlap")
-    shoot = np.minimum(np.abs(w["iqsw"]), np.abs(w["irsw"]))[sel]
-    if shoot.size and np.max(shoot) > SHOOT_MAX:
-        misses.append(f"shoot-through {np.max(shoot) * 1e6:.3g} uA above 100 uA")
-    an = w["anode"][sel]
-    if an.size and (np.min(an) < -JUNCTION or np.any(an > w["vq"][sel] + JUNCTION)):
-        misses.append(f"anode outside the supplies by more than {JUNCTION:g} V")
+    # each DOUT quenched; overlap, shoot-through, rails (the modes benches' rules)
+    misses += switch_misses(w, sel, dout, hi, vq, JUNCTION)
     # the lock-up: both switches off with the anode up
     dead = dead_intervals(t, w["anode"], w["gq"], w["gr"], w["vq"], w["vssq"], lo, hi)
     worst = max(dead, key=lambda ab: ab[1] - ab[0]) if dead else None

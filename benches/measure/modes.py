@@ -84,6 +84,31 @@ def case_windows(t, case):
     return out
 
 
+def switch_misses(w, sel, dout, hi, vq, rail_margin):
+    """The switches' rules of the modes benches over the samples sel: each
+    DOUT rise in dout followed by the anode within 0.3 V of VQ within 4 ns
+    (before hi), no overlap by each switch's threshold, no shoot-through
+    above 100 uA, the anode within rail_margin of the supplies. Returns the
+    misses, as sentences."""
+    t = w["t"]
+    misses = []
+    up = list(crossings(t, w["anode"], vq - QUENCH_BAND, "rise"))
+    for x in dout:
+        q = first_after(up, x - 2e-9, hi)
+        if q is None or q - x > QUENCH_AFTER_DOUT:
+            misses.append(f"DOUT at {x * 1e9:.2f} ns: anode not within 0.3 V of VQ within 4 ns")
+    both = ((w["vq"] - w["gq"]) > VTP_QSW) & ((w["gr"] - w["vssq"]) > VTN_RSW) & sel
+    if np.any(both):
+        misses.append("switches overlap")
+    shoot = np.minimum(np.abs(w["iqsw"]), np.abs(w["irsw"]))[sel]
+    if shoot.size and np.max(shoot) > SHOOT_MAX:
+        misses.append(f"shoot-through {np.max(shoot) * 1e6:.3g} uA above 100 uA")
+    an = w["anode"][sel]
+    if an.size and (np.min(an) < -rail_margin or np.any(an > w["vq"][sel] + rail_margin)):
+        misses.append(f"anode outside the supplies by more than {rail_margin:g} V")
+    return misses
+
+
 def judge_case(w, lo, hi, vdd, vq, expect_dout, reset_photons=False, stopped_clock=False,
                rail_margin=JUNCTION, quiet_before_photon=False, vq_rise_min=None):
     """(ok, charge_pc, misses) for the case that runs from lo to hi.
@@ -98,20 +123,7 @@ def judge_case(w, lo, hi, vdd, vq, expect_dout, reset_photons=False, stopped_clo
     dout = [x for x in crossings(t, w["dout"], vdd / 2, "rise") if lo <= x < hi]
     if len(dout) != expect_dout:
         misses.append(f"{len(dout)} DOUT rises, not {expect_dout}")
-    up = list(crossings(t, w["anode"], vq - QUENCH_BAND, "rise"))
-    for x in dout:
-        q = first_after(up, x - 2e-9, hi)
-        if q is None or q - x > QUENCH_AFTER_DOUT:
-            misses.append(f"DOUT at {x * 1e9:.2f} ns: anode not within 0.3 V of VQ within 4 ns")
-    both = ((w["vq"] - w["gq"]) > VTP_QSW) & ((w["gr"] - w["vssq"]) > VTN_RSW) & sel
-    if np.any(both):
-        misses.append("switches overlap")
-    shoot = np.minimum(np.abs(w["iqsw"]), np.abs(w["irsw"]))[sel]
-    if shoot.size and np.max(shoot) > SHOOT_MAX:
-        misses.append(f"shoot-through {np.max(shoot) * 1e6:.3g} uA above 100 uA")
-    an = w["anode"][sel]
-    if np.min(an) < -rail_margin or np.any(an > w["vq"][sel] + rail_margin):
-        misses.append(f"anode outside the supplies by more than {rail_margin:g} V")
+    misses += switch_misses(w, sel, dout, hi, vq, rail_margin)
     tail = sel & (t >= hi - QUIET)
     if np.max(w["anode"][tail]) >= RESET_LEVEL or np.max(w["rel"][tail]) >= vdd / 2:
         misses.append("the case does not end armed")
