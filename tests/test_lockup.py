@@ -278,3 +278,36 @@ def test_post_fails_on_missing_or_garbled_raw(tmp_path, monkeypatch):
     os.remove(tmp_path / "run.sp")
     with pytest.raises(SystemExit, match="lockup_post"):
         lockup_post.main([str(tmp_path)])
+
+
+def test_blip_that_never_latched_is_a_note():
+    """A reset photon whose branch current passes I_latch for 30 ps only (its
+    tail meets the diode's rise through breakdown) is no avalanche: a note,
+    no miss; held for 0.5 ns without a DOUT it is an avalanche, and a miss."""
+    def case(hold_ns):
+        p = Pixel()
+        p.armed_event(20)
+        p.ph[(T >= 33 * NS) & (T < 33.5 * NS)] = 1.0
+        p.iav[(T >= 33.4 * NS) & (T < (33.4 + hold_ns) * NS)] = 124e-6
+        p.armed_event(100)
+        return p.waves([150, 160])
+    ok, f, misses, notes = lockup.judge_case(case(0.03), 0, 150 * NS, VDD, VQ,
+                                             ["armed", "reset", "armed"])
+    assert misses == [] and ok == 1 and f["avalanches"] == 2
+    assert any("fell back within 0.2 ns" in n and "33.4" in n for n in notes)
+    ok, f, misses, notes = lockup.judge_case(case(0.5), 0, 150 * NS, VDD, VQ,
+                                             ["armed", "reset", "armed"])
+    assert ok == 0 and f["avalanches"] == 3
+    assert any(m.startswith("avalanche at 33.4") and "0 DOUT rises" in m for m in misses)
+
+
+def test_held_onsets_in_both_orders():
+    """A held avalanche and a blip, whichever comes first."""
+    for first, second in ((2.0, 0.03), (0.03, 2.0)):
+        iav = np.zeros_like(T)
+        iav[(T >= 10 * NS) & (T < (10 + first) * NS)] = 1e-3
+        iav[(T >= 50 * NS) & (T < (50 + second) * NS)] = 1e-3
+        held, blips = lockup.held_onsets(T, iav, 0, 100 * NS)
+        long_at, short_at = (10, 50) if first > second else (50, 10)
+        assert [round(x / NS) for x in held] == [long_at]
+        assert [round(x / NS) for x in blips] == [short_at]

@@ -12,7 +12,10 @@ internals:
 - each avalanche in the case gives exactly one DOUT rise before the next
   avalanche (or the case's end), and no DOUT rises before the first one; a
   photon in RESET that starts no avalanche (the anode still above V_EX) is
-  a note, not a miss, and must give no DOUT;
+  a note, not a miss, and must give no DOUT; an avalanche is a branch
+  current above I_latch held for LATCH_MIN: one that dies sooner never
+  latched (a photon's tail meeting the diode's rise through breakdown as
+  RSW pulls the anode down) and is a note too;
 - each DOUT is followed by the anode within 0.3 V of VQ within 4 ns (quenched);
 - no switch overlap, no shoot-through above 100 uA, the anode within 0.8 V
   of the rails (the modes benches' rules);
@@ -42,6 +45,23 @@ SWITCH_ON = 1.0
 DEAD_MAX = 4.0e-9
 # an avalanche belongs to a photon if it starts within this of the pulse's rise
 ONSET_WINDOW = (-0.2e-9, 1.0e-9)
+# an avalanche holds its branch current above I_latch at least this long;
+# the bench SPAD's state settles in 20 ps, a held avalanche lasts until a
+# switch quenches it (1.5 ns or more), a blip that never latched 20-30 ps
+LATCH_MIN = 0.2e-9
+
+
+def held_onsets(t, iav, lo, hi):
+    """(held, blips): the rises of the branch current through I_latch in
+    [lo, hi) that stay above it for LATCH_MIN (or to the run's end), and
+    those that fall back sooner."""
+    rises = [x for x in crossings(t, iav, ONSET_CURRENT, "rise") if lo <= x < hi]
+    falls = list(crossings(t, iav, ONSET_CURRENT, "fall"))
+    held, blips = [], []
+    for x in rises:
+        f = first_after(falls, x)
+        (held if f is None or f - x >= LATCH_MIN else blips).append(x)
+    return held, blips
 
 # the scenario's plan: case number -> (code, point, photons), each photon
 # "armed" or "reset"; case 12 marks the scenario's end
@@ -95,7 +115,10 @@ def judge_case(w, lo, hi, vdd, vq, kinds):
     half = vdd / 2
     sel = (t >= lo) & (t <= hi)
     ph = [x for x in crossings(t, w["ph"], PHOTON_LEVEL, "rise") if lo <= x < hi]
-    ons = [x for x in crossings(t, w["iav"], ONSET_CURRENT, "rise") if lo <= x < hi]
+    ons, blips = held_onsets(t, w["iav"], lo, hi)
+    for b in blips:
+        notes.append(f"a branch current above I_latch at {b * 1e9:.2f} ns fell back within "
+                     f"{LATCH_MIN * 1e9:g} ns: no avalanche (it never latched)")
     dout = [x for x in crossings(t, w["dout"], half, "rise") if lo <= x < hi]
     fig["photons"], fig["avalanches"], fig["dout_rises"] = len(ph), len(ons), len(dout)
     if len(ph) != len(kinds):

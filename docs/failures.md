@@ -764,3 +764,17 @@ post script; **after** on this branch. The cell alone on a scratch deck
   the anode until RSW pulls it off VQ. Not mended; a release that takes the
   shifter's fast complementary edge would need qdrive to take both QH and
   QHB as a set-reset pair, not tried.
+
+### Lock-up sweep (make lockup): one point judged as a count lost
+- **tt, SPAD 1 pF with no board (500 Ohm, V_EX 4 V): code0_ok = code3_ok
+  = 0, "avalanche at 107.67 ns: 0 DOUT rises".** The photon 1.46 ns after
+  REL's rise meets the anode on its way down from VQ: the diode crosses
+  breakdown in the pulse's last tens of picoseconds, the branch current
+  passes I_latch (100 uA) for 22 ps, peaks at 124 uA and dies; the anode
+  sits at 0 V, nothing to count, and the pixel counts the next photons.
+  Cause: the bench's measurement called any rise of the branch current
+  through I_latch an avalanche. Fix (benches/measure/lockup.py,
+  held_onsets, tested): an avalanche holds its current above I_latch for
+  0.2 ns; one that falls back sooner is a note. The same post script on
+  the lockup runs at the five corners gives the same figures; the sweep's
+  post logs were made again from their raw files with it.
