@@ -13,17 +13,15 @@ is not capped by the 1.8 V rail: the anode swings to VQ (4.75-5.25 V).
 
 Status: every block is transistors, drawn in Magic Tcl and signed off on
 its own (DRC in KLayout and Magic, LVS, its own rows on its extraction), and
-the top `quench_fe` is drawn from them, DRC-clean and LVS-matched. The
-specification's rows run on the drawn top's extraction at every corner and
-over 40 mismatch samples (thresh and jitter on the drawn sense, latch and
-lshift); all are met but photon 2's timing at ss_cold. The Python model
-(`model/`) is within 2.5 % of the transistors' avalanche charge; the
-routed timer passes its bench at gate level with annotated delays; the
-excess-bias sweep and the generated datasheet (`docs/datasheet.md`) are
-built. Every front-end bench gives the timer the routed netlist's own
-delay at its corner's supply (`flow/timer_delays.py`, from the flow's
-SDFs). What is not met or not built is listed in
-`signoff/pending` (CI prints it).
+the top `quench_fe` is drawn from them, with continuous guard rings round
+its 1.8 V area, DRC-clean and LVS-matched. The specification's rows run on
+the drawn top's extraction at every corner and over 40 mismatch samples;
+all are met but photon 2's timing at ss_cold, a row that the analysis in
+`docs/failures.md` shows out of reach (the lock marks it so), and one own
+budget, the VDD peak at power-up. An arrival anywhere in RESET is counted
+once and the pixel re-arms, for SPADs of 200 Ohm to 5 kOhm, 0.1 to 3 pF
+with up to 3 pF of board, V_EX 2 to 4.5 V (`docs/lockup.md`). What is not
+met or not built is listed in `signoff/pending` (CI prints it).
 
 ## Block diagram
 
@@ -49,107 +47,94 @@ SDFs). What is not met or not built is listed in
           FORCE and REL; every output from a flop (REL through one inverter)
 ```
 
-| cell | schematic | layout | what | area (um^2, run L5) |
+| cell | schematic | layout | what | area (um^2, run R11) |
 |---|---|---|---|---|
-| sense | `xschem/sense.sch` | `layout/sense.tcl` | keeper, cascodes (one 10-finger device in a 30 um^2 deep-n-well p-well), bleed, skewed threshold inverter, buffers | 511 |
-| latch | `xschem/latch.sch` | `layout/latch.tcl` | set/reset latch with arm flag, QIN/QINB, RIN/RINB, DOUT | 753 |
+| sense | `xschem/sense.sch` | `layout/sense.tcl` | keeper, cascodes (one 10-finger device in a 30 um^2 deep-n-well p-well), bleed, skewed threshold inverter, buffers | 551 |
+| latch | `xschem/latch.sch` | `layout/latch.tcl` | set/reset latch with arm flag (armed by a seen-clear SENSE or once REL and RCH are low, H6), no set while RCH is high, QIN/QINB, RIN/RINB, DOUT from the set term held low by FORCE | 986 |
 | lshift | `xschem/lshift.sch` | `layout/lshift.tcl` | cascoded cross-coupled 1.8-to-5 V shifter, pair mirrored, a power-up pull-down that brings it up OUT low while VDD is absent (used twice, xlsq connected swapped) | 330 |
-| qdrive | `xschem/qdrive.sch` | `layout/qdrive.tcl` | interlocked first gate, taper, QSW (pfet_g5v0d10v5 W = 64) | 471 |
+| qdrive | `xschem/qdrive.sch` | `layout/qdrive.tcl` | interlocked first gate, taper, QSW (pfet_g5v0d10v5 W = 64) | 619 |
 | rdrive | `xschem/rdrive.sch` | `layout/rdrive.tcl` | interlocked first gate, RC one-shot (5 V MOS capacitor) with discharge switch, taper, RSW (nfet_g5v0d10v5 W = 24) | 1979 |
 | decap | `xschem/decap.sch` | `layout/decap.tcl` | 13 pfet MOS capacitors (73 pF) VQ-VSSQ behind 3.6 Ohm; 32 MIM units (43 pF) VDD-VSS behind 3.3 Ohm, over them | 55624 |
-| quench_fe | `spice/quench_fe.spice` | `layout/quench_fe.tcl` | the top: the leaves placed and wired by coordinates, an n-well ring (VDD) inside a p+ ring (VSS) round the 1.8 V area (H4) | 83669 |
+| quench_fe | `spice/quench_fe.spice` | `layout/quench_fe.tcl` | the top: the leaves placed and wired by coordinates, an n-well ring (VDD) inside a p+ ring (VSS) round the 1.8 V area (H4) | 86638 |
 | quench_timer | `rtl/quench_timer.sv` | `flow/` (stock flow) | synchroniser, hold-off and reset counters | - |
 
 ## Results
 
 Runs named here, all on this machine kind (8 cores), 2026-12-23:
-- **R10**: `.ci/run` on a clean clone at commit 73f76c9 (below); the rows
-  marked R10 in the table are its figures.
-- **R8**: `signoff run signoff/quench.toml --only spec` at commit 7a8c0c9:
-  five corners (tt 1.8 V, VQ 5.0 V, 27 C; ss_cold 1.62, 4.75, -20 C;
-  ss_hot 1.62, 4.75, 85 C; ff_cold 1.98, 5.25, -20 C; ff_hot 1.98, 5.25,
-  85 C) and 40 fixed-seed mismatch samples at tt. Figures from the
-  **extracted layout**: the event, holdoff and modes benches simulate the
-  drawn top `quench_fe` as Magic extracts it (capacitance; parallel fingers
-  merged and sense's well junctions added by `layout/top_netlist.py`),
-  thresh and jitter the drawn sense, latch and lshift; the model bench's
-  figures are the **model**'s, fitted on block runs of the extracted top at
-  each corner. Every figure of the rows it shares with run R7 (the working
-  tree of commit 002a8a5, before the model and the gate-level run) is equal
-  to R7's digit for digit. Two rows fail (function at ss_cold, the VDD
-  peak), each in `signoff/pending`, so CI's run ends SIGNOFF OPEN.
-- **R5**: the same on the **schematic** (kit models, junction areas from the
-  schematics, sense's well junctions from the drawn well, estimated wire
-  loads), commit 64b7668; its figures stand in brackets below.
-- **L5**, **L6**: `signoff run signoff/CELL.toml` for each drawn cell,
-  figures from the **extracted layout** at each cell's corners: L5 at commit
-  64b7668, L6 (latch and the top, redrawn since) on the working tree of
-  002a8a5.
-- **M5**: `signoff sim signoff/quench.toml event --corner ff_cold --samples 40`
-  at commit 64b7668, outside CI (schematic).
-- **X6**: `make crossings` at commit 002a8a5 (docs/crossings.md), outside
-  CI, on the extracted top and cells: 51 of 56 figures met; photon 2's
-  timing at x_ss_rc_low (the ss_cold miss) and the latch's power-up DOUT
-  glitch, 0.18-0.20 V against the row's 0.1 V at all four (no count;
-  signoff/pending: crossing_power_up_silent).
-- **K1**: `signoff sim signoff/quench.toml lockup --corner tt --samples 0`
-  on the working tree of branch h12-lockup (circuit of commit f365af2),
-  outside CI, extracted top: the lock-up bench (H6) at tt only.
-- **V2**: `signoff sim signoff/quench.toml modes_vq_slow --corner C
-  --samples 0` at commit cb6e761 (branch h12-vqalone), the five corners,
-  **extracted top**; before it, the same deck on a copy of main at 920e6b3.
-  **L7**: `signoff run signoff/lshift.toml` at cb6e761 (extracted lshift).
-Earlier whole runs R1-R3 are named in `docs/failures.md`.
+- **R11**: `.ci/run` on a clean clone at commit 05cc615 with an empty HOME
+  (the table's figures, below; the wall time under "Set-up"). The front
+  end's rows at five corners (tt 1.8 V, VQ 5.0 V, 27 C; ss_cold 1.62,
+  4.75, -20 C; ss_hot 1.62, 4.75, 85 C; ff_cold 1.98, 5.25, -20 C; ff_hot
+  1.98, 5.25, 85 C) and 40 fixed-seed mismatch samples at tt. Figures from
+  the **extracted layout**: the front-end benches simulate the drawn top
+  `quench_fe` as Magic extracts it (capacitance; parallel fingers merged
+  and sense's well junctions added by `layout/top_netlist.py`), thresh and
+  jitter the drawn sense, latch and lshift; the model bench's figures are
+  the **model**'s, fitted on block runs of the extracted top at each corner.
+  The models configuration ends SIGNOFF OPEN: 41 of 43 items met; the two
+  open are the function row at ss_cold (out of reach) and the own row
+  review_g5_vdd_peak, both in `signoff/pending`. Four planted faults caught.
+- **K2**: the lock-up sweep (`docs/lockup.md`, its run named there): 70
+  runs, five corners, every case counted once and re-armed.
+- **X7**: `signoff sim benches/crossings/crossings.toml latch_tb drivers_tb
+  --corner x_ss_cold_high` (one crossing, this issue; `docs/crossings.md`
+  is from make crossings at commit 002a8a5, before this issue's repairs).
+Earlier runs (R1-R10, L5-L7, M5, X6, K1, V2) are named in `docs/failures.md`
+and the git history; figures in square brackets below are the last whole
+run before this issue's repairs (R10, commit 73f76c9).
 
 | row | limit | tt | worst (corner) | source, run | status |
 |---|---|---|---|---|---|
-| function_typical (event.ok) | = 1 at tt | 1 | - | extracted top, R8 | met |
-| function (event.ok) | = 1 | 1 | 0 (ss_cold) | extracted top, R8 | **missed** at ss_cold: photon 2's DOUT 1.34 ns after GR falls through 1.0 V (1 ns asked; 0.98 ns ss_hot, 0.79 ns tt) [schematic 1.10 ns]; pending |
-| quench time, headline | <= 3.0 ns tt | 2.17 ns | - | extracted top, R8 | met [1.94] |
-| quench time | <= 4.0 ns | 2.17 ns | 2.81 ns (ss_cold) | extracted top, R8 | met [2.40] |
-| reset time | <= 5.0 ns | 2.09 ns | 3.02 ns (ss_hot) | extracted top, R10 | met [2.55]; 2.89 ns in R8 |
-| sense peak | <= 1.95 V | 1.40 V | 1.66 V (ff_hot) | extracted top, R8 | met [1.53] |
-| 5 V device stress | <= 5.5 V | 5.14 V | 5.39 V (ff_cold) | extracted top, R8 | met, budget 5.4 V met [5.37] |
-| energy per event | <= 100 pJ tt | 44.1 pJ | - | extracted top, R10 | met [37.5]; 40.1 pJ in R8, before the benches took the routed timer's delay |
-| trip margin | >= 0.15 V ss_cold | - | 0.399 V (ss_cold) | extracted sense, latch, lshift, R8 | met [0.404] |
-| threshold spread, one sigma over 40 samples | <= 25 mV | 4.6 mV | - | extracted sense, latch, lshift, R8 | met [4.8] |
-| mismatch: function, quench, reset, sense peak, stress (40 samples, tt) | as above | all 40 pass; worst 2.19 ns, 2.10 ns, 1.40 V, 5.14 V | - | extracted top, R8 | met |
-| mismatch at ff_cold (40 samples, outside CI) | as above | - | 38 ran, all pass: worst stress 5.369 V, quench 1.66 ns, reset 1.55 ns, sense peak 1.40 V; 2 samples lost the solver's time step at 35.1 ns and gave no figure | schematic, M5 | recorded |
-| hold-off code 1 | 0-10 ns | 8.49 ns | 9.46 ns (ss_cold) | extracted top, R10 | met, with the routed timer's own delay at each supply (1.23 ns at 1.62 V) [8.20, RTL timer] |
-| hold-off code 8 | 35-45 ns | 43.50 ns | 44.47 ns (ss_cold) | extracted top, R10 | met, routed timer's delay [43.20, RTL timer] |
-| hold-off code 15 | 70-80 ns | 78.50 ns | 79.47 ns (ss_cold) | extracted top, R10 | met, routed timer's delay [78.20, RTL timer] |
-| model charge error (photon 1, model against the transistors) | <= 10 % at tt | 2.50 % | - | model against the extracted top, R8 | met (model 2.71 pC, transistors 2.78 pC) |
-| logic bench failures | 0 | 0 | - | Icarus, R8 | met |
-| flow violations | 0 | 0 | - | stock ORFS sky130hd, R8 | met |
-| flow slack slow / fast | >= 0 | 0.277 / 0.197 ns | - | stock ORFS, R8 | met (5 % derate, 200 MHz) |
-| stretch: charge per event | <= 3.0 pC | 2.78 pC | 3.37 pC (ss_cold) | extracted top, R8 | missed (printed, gates nothing) [2.99] |
-| stretch: jitter, an estimate from .noise | <= 10 ps | 0.26 ps | 0.74 ps (ss_cold) | extracted sense and latch, R8 | met (printed) |
-| own: loop delay (F8) | <= 1.75 ns | 1.70 ns | 2.40 ns (ss_cold) | extracted top, R8 | printed, missed (budget 1.5 ns at tt too); pending [1.44, 1.95] |
-| own: VDD ring at a photon (G5) | <= 50 mV | 32.8 mV | 43.2 mV (ff_cold) | extracted top, R8 | met [16.2, 22.1] |
-| own: VDD peak, power-up (G5) | <= 2.03 V | 1.854 V | 2.040 V (ff_cold) | extracted top, R8 | **missed** by 10 mV; pending [2.038] |
-| own: hold-off phases reached (G4) | <= 20 ps | 5.2 ps | 6.6 ps (ss_cold) | extracted top, R8 | met |
-| own: F1, F3, F5 (thresh) | see docs/review.md | met | met at every corner | extracted sense, latch, lshift, R8 | met |
-| own: modes (gate toggles, code-3 RESETs with photons, clock stopped, both supply orders, 2 pF SPAD at code 0) | ok = 1 | 1 | 1 at every corner | extracted top, R8 | met |
-| own: the model's quench time | <= 4.0 ns | 2.13 ns | 2.75 ns (ss_cold) | model, R8 | met (transistors 2.17 / 2.81 ns) |
-| own: gate-level run of the routed timer (SDF at ss 100 C 1.60 V) | 0 failures | 0 | - | routed netlist in Icarus, R10 | met |
-| own: slow VQ edge (1 us, VQ first, then VDD, three photons) | ok = 1 | 1 | 1 at every corner | extracted top, R10 | met |
-| own: VQ's current while VQ stands alone (1050-1100 ns of modes_vq_slow, VDD down) | <= 10 uA | 0.017 uA | 0.023 uA (ss_hot) | extracted top, V2 | met; the anode held at VQ by QSW at every corner (before the shifters' pull-down: 320 uA tt, 423 uA ff_cold, anode 0.18-0.45 V) |
-| own: lock-up (H6): 500 Ohm SPAD, 1 pF + 3 pF board, V_EX 4 V, photons across RESET at reset codes 0 and 3 | code0_ok, code3_ok = 1; both switches off with the anode up <= 4.0 ns | 0, 0; 59.9 ns | tt only | extracted top, K1 | **missed**: photons 1.45-2.66 ns after REL's rise lock the pixel up (22 DOUT rises for 32 photons); pending |
+| function_typical (event.ok) | = 1 at tt | 1 | - | extracted top, R11 | met |
+| function (event.ok) | = 1 | 1 | 0 (ss_cold) | extracted top, R11 | **out of reach** at ss_cold: photon 2's DOUT 1.32 ns after GR falls through 1.0 V (1 ns asked; 0.96 ns ss_hot, 0.78 ns tt) [1.34]; analysis and attempts in docs/failures.md; pending |
+| quench time, headline | <= 3.0 ns tt | 1.99 ns | - | extracted top, R11 | met [2.17] |
+| quench time | <= 4.0 ns | 1.99 ns | 2.72 ns (ss_cold) | extracted top, R11 | met [2.81] |
+| reset time | <= 5.0 ns | 2.45 ns | 3.42 ns (ss_hot) | extracted top, R11 | met [3.02]; QSW now lets go on the shifter's slow edge (H3) |
+| sense peak | <= 1.95 V | 1.39 V | 1.64 V (ff_hot) | extracted top, R11 | met [1.66] |
+| 5 V device stress | <= 5.5 V | 5.14 V | 5.39 V (ff_cold) | extracted top, R11 | met, budget 5.4 V met [5.39] |
+| energy per event | <= 100 pJ tt | 48.4 pJ | - | extracted top, R11 | met [44.1] |
+| trip margin | >= 0.15 V ss_cold | - | 0.399 V (ss_cold) | extracted sense, latch, lshift, R11 | met [0.399] |
+| threshold spread, one sigma over 40 samples | <= 25 mV | 6.1 mV | - | extracted sense, latch, lshift, R11 | met |
+| mismatch: function, quench, reset, sense peak, stress (40 samples, tt) | as above | all 40 pass; worst 2.01 ns, 2.51 ns, 1.39 V, 5.15 V | - | extracted top, R11 | met |
+| hold-off code 1 | 0-10 ns | 9.01 ns | 9.88 ns (ss_hot) | extracted top, R11 | met, 0.12 ns left [9.46, ss_cold] |
+| hold-off code 8 | 35-45 ns | 44.01 ns | 44.88 ns (ss_hot) | extracted top, R11 | met [44.47] |
+| hold-off code 15 | 70-80 ns | 79.01 ns | 79.88 ns (ss_hot) | extracted top, R11 | met [79.47] |
+| model charge error (photon 1, model against the transistors) | <= 10 % at tt | 2.27 % | - | model against the extracted top, R11 | met (model 2.53 pC, transistors 2.59 pC) |
+| logic bench failures | 0 | 0 | - | Icarus, R11 | met (RESET's tail in the reference) |
+| flow violations | 0 | 0 | - | stock ORFS sky130hd, R11 | met |
+| flow slack slow / fast | >= 0 | 0.078 / 0.210 ns | - | stock ORFS, R11 | met (5 % derate, 200 MHz) [0.277 / 0.197] |
+| stretch: charge per event | <= 3.0 pC | 2.59 pC | 3.30 pC (ss_cold) | extracted top, R11 | missed (printed, gates nothing) [3.37] |
+| stretch: jitter, an estimate from .noise | <= 10 ps | 0.27 ps | 0.74 ps (ss_cold) | extracted sense and latch, R11 | met (printed) |
+| own: loop delay (F8) | <= 1.75 ns | 1.55 ns | 2.34 ns (ss_cold) | extracted top, R11 | printed, missed (budget 1.5 ns at tt too) [1.70, 2.40]; pending |
+| own: VDD ring at a photon (G5) | <= 50 mV | 33.6 mV | 40.5 mV (ff_cold) | extracted top, R11 | met |
+| own: VDD peak, power-up (G5) | <= 2.03 V | 1.854 V | 2.040 V (ff_cold) | extracted top, R11 | **missed** by 10 mV; pending |
+| own: hold-off phases reached (G4) | <= 20 ps | 4.8 ps | 8.9 ps (ss_cold) | extracted top, R11 | met |
+| own: F1, F3, F5 (thresh) | see docs/review.md | met | met at every corner | extracted sense, latch, lshift, R11 | met |
+| own: modes (gate toggles, code-3 RESETs with photons, clock stopped, both supply orders, 2 pF SPAD at code 0, slow VQ edge) | ok = 1 | 1 | 1 at every corner | extracted top, R11 | met |
+| own: VQ's current while VQ stands alone (modes_vq_slow, VDD down) | <= 10 uA | 0.017 uA | 0.023 uA (ss_hot) | extracted top, R11 | met, the anode held at VQ by QSW [320-423 uA, anode 0.18-0.45 V] |
+| own: lock-up (H6): 500 Ohm SPAD, 1 pF + 3 pF board, V_EX 4 V, photons across RESET and its tail at reset codes 0 and 3 | every case counted once and re-armed; both switches off with the anode up <= 4.0 ns | 1; 1.12 ns | 1.90 ns (ss_cold) | extracted top, R11 | met [0 and 59.9 ns at tt, run K1] |
+| own: the model's quench time | <= 4.0 ns | 1.96 ns | 2.67 ns (ss_cold) | model, R11 | met (transistors 2.00 / 2.72 ns) |
+| own: gate-level run of the routed timer (SDF at ss 100 C 1.60 V) | 0 failures | 0 | - | routed netlist in Icarus, R11 | met |
 
-The drawn cells on their own (extracted layout, run L5; latch and the top
-run L6; lshift run L7; each also zero DRC errors in KLayout and Magic and an LVS match):
+The drawn cells on their own (extracted layout, each cell's configuration
+in run R11; each also zero DRC errors in KLayout and Magic and an LVS match):
 
-| cell | own row | limit | tt | worst (corner) |
+| cell | own row | limit | worst (corner) | range over its corners |
 |---|---|---|---|---|
-| sense | sense peak, anode ramped to VQ + 0.1 V | <= 1.75 V | 1.37 V | 1.62 V (ff_hot) |
-| sense | detection, anode 0.6 V -> DETB (stretch) | <= 0.52 ns | 0.20 ns | 0.59 ns (ss_cold): missed |
-| latch | late re-arm gives no DOUT (G2) | <= 0.1 V | 1.0 mV | 1.0 mV (tt) |
-| latch | set path DETB -> QIN (stretch) | <= 0.25 tt / 0.4 ns | 0.276 ns | 0.416 ns (ss_cold): missed |
-| lshift | quench edge INB -> OUTB rising (run L7; xlsq connected swapped) | <= 0.8 ns (0.45 tt, stretch) | 0.338 ns | 0.560 ns (ss_cold) |
-| qdrive | IN -> GQ | <= 0.5 ns | 0.305 ns | 0.305 ns (tt) |
-| rdrive | IN -> GR; RSW on-time with the request held | <= 0.5 ns; >= 30 ns | 0.248 ns; 63.3 ns | 0.305 ns (ss_hot); 53.2 ns (ff_cold) |
-| decap | VQ droop, one quench's 8.75 pC; VDD ring, the anode's kick | <= 0.1 V; <= 50 mV | 76 mV; 34 mV | 78 mV (ss_cold); 37 mV (ff_cold) |
-| quench_fe | quench time, one photon, the drawn top alone | <= 4.0 ns | 2.18 ns | 2.82 ns (ss_cold) |
+| sense | sense peak, anode ramped to VQ + 0.1 V | <= 1.75 V | 1.62 V (ff_hot) | 1.09-1.62 V |
+| sense | detection, anode 0.6 V -> DETB (stretch) | <= 0.52 ns | 0.59 ns (ss_cold): missed | 0.08-0.59 ns |
+| latch | set path DETB -> QIN (stretch) | <= 0.25 tt / 0.4 ns | 0.440 ns (ss_cold): missed; 0.295 ns tt | 0.225-0.440 ns |
+| latch | late re-arm gives no DOUT (G2) | <= 0.1 V | 18 mV (tt) | 15-18 mV |
+| latch | no set while RCH is high in RESET's tail (H6) | <= 0.1 V | 2.4 mV (tt) | 2.0-2.4 mV |
+| latch | DOUT after RCH falls with DETB held low (H6) | <= 2.0 ns | 1.64 ns (ss_cold) | 0.72-1.64 ns |
+| lshift | quench edge INB -> OUTB rising (xlsq connected swapped) | <= 0.8 ns (0.45 tt, stretch) | 0.560 ns (ss_cold); 0.338 ns tt | 0.236-0.560 ns |
+| qdrive | IN (QH) -> GQ | <= 0.5 ns | 0.233 ns (tt) | 0.196-0.233 ns |
+| rdrive | IN -> GR; RSW on-time with the request held | <= 0.5 ns; >= 30 ns | 0.305 ns (ss_hot); 53.2 ns (ff_cold) | 0.207-0.305 ns; 53.2-74.9 ns |
+| decap | VQ droop, one quench's 8.75 pC; VDD ring, the anode's kick | <= 0.1 V; <= 50 mV | 78 mV (ss_cold); 37 mV (ff_cold) | 74-78 mV; 32-37 mV |
+| quench_fe | quench time, one photon, the drawn top alone | <= 4.0 ns | 2.73 ns (ss_cold) | 1.64-2.73 ns |
+
+Areas (um^2, run R11): sense 551, latch 986, lshift 330 (used twice),
+qdrive 619, rdrive 1979, decap 55624, the top quench_fe 86638.
 
 SENSE's capacitance (`.ac`, anode at VQ, tt): 43.5 fF on the schematic, of
 which 11.3 fF is the p-well-to-deep-n-well junction estimated from the drawn
@@ -239,18 +224,15 @@ installs, builds, runs `make test`, runs `signoff run` on each configuration
 in `signoff/` (the front end's models configuration and one analog
 configuration per drawn cell and the top), and prints `signoff/pending`.
 
-CI wall time: 1011 s (17 minutes) for the whole of `.ci/run` on a clean
-clone with an empty HOME, 8 cores, 2026-12-23, commit 73f76c9 (run R10:
-the front end's sign-off SIGNOFF OPEN on the extracted top, 37 of 39 rows
-met, the two misses the pending function at ss_cold and VDD peak; each
-drawn cell and the top SIGNOFF PASS; five planted faults caught: four in
-the front end's configuration, one in lshift's). Rows marked R10 in the
-table moved with the timer's delay in the benches (hold-off codes, energy,
-ss_hot's reset time 2.89 -> 3.02 ns). Of the rows still marked R8, quench
-time, sense peak, stress, trip margin, charge, loop delay, VDD ring and
-peak and the model's quench time were compared with R10 and agree to the
-digits shown; the mismatch and thresh-only rows were not compared.
-`docs/datasheet.md` was generated from that run. The aim is 30 minutes.
+CI wall time: 1647 s (27 minutes) for the whole of `.ci/run` on a clean
+clone with an empty HOME, 8 cores, 2026-12-23, commit 05cc615 (run R11:
+`make test` 220 passed; the front end's sign-off SIGNOFF OPEN on the
+extracted top, 41 of 43 items met, the two open the out-of-reach function
+row at ss_cold and the VDD peak, both pending; each drawn cell and the top
+SIGNOFF PASS; four planted faults caught in the front end's configuration,
+one in lshift's). The datasheet (`docs/datasheet.md`) is still the one
+generated from run R10, before this issue's repairs; it is made again in
+the next issue. The aim is 30 minutes.
 
 ## Where things are
 
