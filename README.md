@@ -175,7 +175,7 @@ The model, the sweep and the datasheet:
   sweep and the cells' reports; no figure in it is typed in by hand (today's
   from CI's run R9, below, and make vex at a6e1852).
 
-Review findings: `docs/review.md` lists each (F1-F8, R1-R5, G1-G6) with its
+Review findings: `docs/review.md` lists each (F1-F8, R1-R5, G1-G6, H1-H6) with its
 test and latest result; `docs/failures.md` each design failure met;
 `docs/crossings.md` the crossing runs. Five planted faults are caught: in
 `signoff/quench.toml` the cascode's gate on VQ (sense_peak) and QSW a tenth
