@@ -12,13 +12,14 @@
 //                its first cycle is RESET's tail: rel=0 rch=1
 //         HOLD   force=0 rel=0 rch=0  (h - 1 cycles after the capture edge)
 // RESET's tail (lock-up rule, third review of the front end, H6): rch, the
-// reset switch's request, falls one cycle after rel. The latch may set from
-// rel's fall if SENSE was seen clear during RESET, and arms unconditionally
-// once rel and rch are both low, so an avalanche that holds the anode above
-// the trip through the reset switch is counted and quenched when rch falls,
+// reset switch's request, falls one cycle after rel. The latch never sets
+// while rch is high; it arms on a seen-clear SENSE, or unconditionally once
+// rel and rch are both low, so an avalanche that holds the anode above the
+// trip through the reset switch is counted and quenched when rch falls,
 // while an anode that is only slow to reset gets one more cycle of the
-// switch (a late re-arm never counts, G2). A capture in the tail (rch still
-// high) always passes through HOLD for at least one cycle with rch low, so
+// switch (a late re-arm never counts, G2). The front end's latch gives no
+// det rise in the tail; should one come (det is an input of this block),
+// the capture passes through HOLD for at least one cycle with rch low, so
 // that the quench switch turns on before rel rises again.
 // det: first synchroniser flop on the falling edge, second on the rising
 // edge; capture = the rising edge at which the second flop goes 0 -> 1.

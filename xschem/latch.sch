@@ -25,7 +25,7 @@ RIN = NOT(RX * RINB) (RX = NOT RCH), RINB = NOT(RCH * RIN). On every edge of Q, 
 rising output leads and the falling one starts only once it is up (weak, slow pull-downs), so a
 shifter's falling input never kicks its low node while the other node sits at VQ (5 V stress at ff).
 DOUT = NOT(QB * (DETB + ENB)): Q buffered, and straight from the set term (DETB low while armed
-and REL low) so that DOUT does not wait for Q and QB; FORCE acts after the latch (no DOUT) and
+with REL and RCH low) so that DOUT does not wait for Q and QB; FORCE acts after the latch (no DOUT) and
 holds DOUT low (MNF2).} -1500 -900 0 0 0.25 0.25 {}
 T {MN1 W=1: REL pulls Q low (reset, F1);
 the only pull-down path while REL is high.} -1500 -380 0 0 0.2 0.2 {}
@@ -371,7 +371,7 @@ C {lab_pin.sym} 420 750 0 0 {name=l222 lab=RX}
 C {lab_pin.sym} 460 780 0 1 {name=l223 lab=ARMB}
 C {lab_pin.sym} 460 750 0 1 {name=l224 lab=VDD}
 T {MPD1 (ENB, W=3) - MPD2 (DETB, W=3): DOUT's set term,
-ENB settled low (armed, REL low) long before a photon, so
+ENB settled low (armed, REL and RCH low) long before a photon, so
 PD sits at VDD and DETB's fall lifts DOUT at once, two
 stages before QB falls; DETB's device next to DOUT.
 MND2 (DETB, W=1) holds DOUT low while armed and clear.} 1780 620 0 0 0.2 0.2 {}

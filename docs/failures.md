@@ -149,14 +149,25 @@ Figures are from the block's own bench (named) unless another run is named.
   anode not within 0.3 V of VQ within 4 ns"). At tt the held anode (0.58 V)
   sits at the trip, DETB flickers high once, the flag arms, and the latch
   sets at REL's fall, five nanoseconds before RCH lets RSW go: QSW waited
-  for the interlock. Fix: a detection ends the tail's reset request (RX =
-  NAND(RCH, QINB), RINB = NOT(RCH * QINB * RIN), G1's edge order kept);
-  QINB rather than QB, whose fall is on the quench path (QB took the latch's
-  set path at ss_cold from 0.438 to 0.470 ns, QINB 0.443 ns).
+  for the interlock.
+- **Second cut: a detection ended the tail's reset request** (RX =
+  NAND(RCH, QINB), RINB = NOT(RCH * QINB * RIN), G1's edge order kept;
+  QINB rather than QB, whose fall is on the quench path: QB took the
+  latch's set path at ss_cold from 0.438 to 0.470 ns, QINB 0.443 ns).
+  lockup passed at tt and ss_cold but missed at ss_hot (code0 `extra`,
+  code3 `middle`, `before`, `extra`: the same miss): the release path
+  through QIN, QINB's and RIN's deliberately slow falls (G1), the reset
+  shifter's slow edge and rdrive took 2.9 ns from DOUT to GR's fall, and
+  the anode reached VQ 4.8 ns after DOUT. Reverted.
+- **Kept: no set while RCH is high** (ENB = NAND(RELB, ARM, RX), and MNA's
+  gate on ENB so that Q is held low whenever it may not set): a photon
+  held above the trip in RESET or its tail is counted at RCH's fall, when
+  GR falls by RESET's own path and QSW follows within the interlock.
 - **Result (extracted top, `signoff sim signoff/quench.toml lockup`):**
-  lockup.ok = 1 at tt and ss_cold, every case counted once and re-armed;
-  the longest time with both switches off and the anode up 1.08 ns (tt)
-  and 1.83 ns (ss_cold) against 4 ns (59.9 ns before). The latch alone
+  lockup.ok = 1 at all five corners, every case counted once and
+  re-armed; the longest time with both switches off and the anode up
+  0.79-1.82 ns against 4 ns (59.9 ns before; run R11 in the README: 0.82-
+  1.90 ns, after the shifter's power-up pull-down). The latch alone
   (`latch_alone_tb`, own rows tail_no_count and tail_count): no set while
   RCH is high (2.5 mV), DOUT 0.71-1.63 ns after RCH's fall (ff_cold,
   ss_cold; 2 ns row), the arm flag's four series nfets at minimum width
