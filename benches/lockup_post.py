@@ -22,23 +22,16 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import deck, event, lockup, modes, raw  # noqa: E402
+from measure import deck, lockup, modes, raw  # noqa: E402
 from measure.wave import crossings  # noqa: E402
 
 
 def waves(d):
     """The waveforms the judge reads, from the raw file's data."""
-    t = d["time"]
     case = sum(w * (raw.node(d, f"cn{b}") > 0.5) for b, w in ((3, 8), (2, 4), (1, 2), (0, 1)))
-    return {
-        "t": t, "anode": raw.node(d, "an"), "dout": raw.node(d, "dout"), "rel": raw.node(d, "rel"),
-        "rch": raw.node(d, "rch"), "gq": raw.node(d, "xdut.gq"), "gr": raw.node(d, "xdut.gr"),
-        "vq": raw.node(d, "vqp"), "vssq": raw.node(d, "vssqp"), "ph": raw.node(d, "ph"),
-        "iav": raw.current(d, "v.xspad.vav"),
-        "iqsw": raw.current(d, event.QSW_ID),
-        "irsw": raw.current(d, event.RSW_ID),
-        "case": case.astype(float),
-    }
+    w = modes.front_end_waves(d)
+    w["case"] = case.astype(float)
+    return w
 
 
 def judge_run(w, vdd, vq):

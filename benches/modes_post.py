@@ -91,14 +91,7 @@ def main(argv):
     wins = modes.case_windows(t, case)
     if sorted(wins) != sorted(cases):
         raise SystemExit(f"modes_post: the run shows cases {sorted(wins)}, {sorted(cases)} planned")
-    w = {
-        "t": t, "anode": raw.node(d, "an"), "dout": raw.node(d, "dout"), "rel": raw.node(d, "rel"),
-        "rch": raw.node(d, "rch"), "gq": raw.node(d, "xdut.gq"), "gr": raw.node(d, "xdut.gr"),
-        "vq": raw.node(d, "vqp"), "vssq": raw.node(d, "vssqp"), "ph": raw.node(d, "ph"),
-        "iav": raw.current(d, "v.xspad.vav"),
-        "iqsw": raw.current(d, event.QSW_ID),
-        "irsw": raw.current(d, event.RSW_ID),
-    }
+    w = modes.front_end_waves(d)
     for c in cases:
         lo, hi = wins[c]
         ok, charge, misses = modes.judge_case(w, lo, hi, vdd, vq, **plan[c])

@@ -16,7 +16,8 @@ each sample).
 """
 import numpy as np
 
-from .event import QUENCH_BAND, QUIET, RESET_LEVEL, SHOOT_MAX, VTN_RSW, VTP_QSW
+from . import raw
+from .event import QSW_ID, QUENCH_BAND, QUIET, RESET_LEVEL, RSW_ID, SHOOT_MAX, VTN_RSW, VTP_QSW
 from .wave import crossings, first_after, integral
 
 QUENCH_AFTER_DOUT = 4.0e-9   # anode within 0.3 V of VQ within 4 ns of DOUT
@@ -82,6 +83,20 @@ def case_windows(t, case):
         out[int(c[k])] = (t[k], t[j] if j < len(c) else t[-1])
         k = j
     return out
+
+
+def front_end_waves(d):
+    """The front end's waveforms that the modes and lock-up judges read,
+    from a raw file's data (benches/measure/raw.py): t, anode, dout, rel,
+    rch, gq, gr, vq, vssq, ph, iav (the SPAD's branch current), iqsw and
+    irsw (the switches' drain currents)."""
+    return {
+        "t": d["time"], "anode": raw.node(d, "an"), "dout": raw.node(d, "dout"),
+        "rel": raw.node(d, "rel"), "rch": raw.node(d, "rch"), "gq": raw.node(d, "xdut.gq"),
+        "gr": raw.node(d, "xdut.gr"), "vq": raw.node(d, "vqp"), "vssq": raw.node(d, "vssqp"),
+        "ph": raw.node(d, "ph"), "iav": raw.current(d, "v.xspad.vav"),
+        "iqsw": raw.current(d, QSW_ID), "irsw": raw.current(d, RSW_ID),
+    }
 
 
 def switch_misses(w, sel, dout, hi, vq, rail_margin):
