@@ -77,6 +77,8 @@ def test_known_figures():
     assert fig["overlap_ns"] == 0
     # GQ falls at onset + 0.5 ns (photon 1) and + 0.5 ns (photon 3), 0.1 ns edges
     assert fig["loop_ns"] == pytest.approx(0.5 + 0.1 * 0.6 / 5.0, abs=0.01)
+    # photon 2: GR crosses 1.0 V at 67.0 - 0.1 x 1/5 ns, DOUT VDD/2 at 67.55 ns
+    assert ph[1]["dout_after_gr_ns"] == pytest.approx(67.55 - 66.98, abs=0.005)
 
 
 @pytest.mark.parametrize("q1,q3", [(3.0, 1.5), (1.5, 3.0)])

@@ -83,6 +83,11 @@ def analyse(w, vdd, vq, holdoff):
                 misses.append("photon 2: GR never fell")
             else:
                 d = [x for x in dout_up if abs(x - g) <= PHOTON2_DOUT]
+                # its first DOUT rise after the onset, from GR's fall (the
+                # event.ok definition's 1 ns; negative if DOUT led GR)
+                d1 = first_after(dout_up, t0, nxt)
+                if d1 is not None:
+                    p["dout_after_gr_ns"] = (d1 - g) * 1e9
                 if len(d) != 1:
                     misses.append(f"photon 2: {len(d)} DOUT rises within 1 ns of GR falling")
                 tq = first_after(up_q, g)
