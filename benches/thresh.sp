@@ -96,7 +96,7 @@ echo "clamp_v = $&m_clamp"
 echo "trip_margin_v = $&trip_margin_v"
 echo "ianode_ua = $&ianode_ua"
 
-tran 5p 450n
+tran 5p 450n 0 20p
 meas tran tcross when v(anode)=$vth rise=1 from=9n to=25n
 meas tran tdet_fast when v(detb)=$hv fall=1 from=9n to=25n
 meas tran m_vdet find v(anode) at=$&tdet_fast
