@@ -252,6 +252,12 @@ Figures are from the block's own bench (named) unless another run is named.
   the event bench, but the decap's own bench (its 6 mA kick, with none of
   the front end's own capacitance on VDD) rang 51.5 mV at ss_cold against
   its 50 mV row; reverted. Listed in signoff/pending with its figure.
+  (6) Issue "The model's count rate, the stated deviation, the excess-bias
+  table and the release": RDD 6.1 Ohm (W 24 -> 13) on a scratch copy of the
+  drawn top: 2.0299 V at power-up but 57.7 mV at each photon at ff_cold
+  (40.5 mV at 3.3 Ohm); not kept. The three attempts' records are
+  docs/attempts/review_g5_vdd_peak_1.md to _3.md, named by the own row's
+  out_of_reach.
 
 ### 5 V stress at ff_cold after G1 (event bench)
 - **5.3986 V on rdrive's MNG (|Vgb|) at ff_cold, the architecture's budget
