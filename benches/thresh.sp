@@ -13,6 +13,9 @@ thresh: sense loaded by latch, anode ramps and DC sweep (detection threshold, cl
 *   clamp_v        SENSE with the anode at VQ (DC, bleed only)
 *   trip_margin_v  clamp_v - trip_v
 *   track_v        highest SENSE during the 1.25 V/ns ramp minus trip_v
+*   sense_dyn_v    SENSE 1 ns after the anode passes VDD on the 1.25 V/ns ramp
+*                  (review H5: the headroom while detecting, not the DC clamp)
+*   headroom_dyn_v sense_dyn_v - trip_v (the DC trip of this deck)
 *   vth_slow_v     anode at DETB falling on the slow ramp; rearm_slow_v on its way down
 *   det_delay_ns   anode crossing vth_anode_v -> DETB at VDD/2 on the fast ramp
 *   vdet_fast_v    anode voltage when DETB crosses VDD/2 on the fast ramp
@@ -74,6 +77,7 @@ let vddv = v(refd)
 let vqv = v(refq)
 let hvv = vddv/2
 let vqlov = vqv - 0.001
+set vddval = "$&vddv"
 * copy into variables: each analysis below opens its own plot
 set hv = "$&hvv"
 set vq = "$&vqv"
@@ -103,6 +107,9 @@ meas tran m_vdet find v(anode) at=$&tdet_fast
 meas tran tqin_fast when v(qin)=$hv rise=1 from=9n to=25n
 meas tran tlqb_fast when v(lqb)=$hq fall=1 from=9n to=25n
 meas tran sense_max_fast max v(sense) from=9n to=25n
+meas tran tvdd_fast when v(anode)=$vddval rise=1 from=9n to=25n
+let tdyn = tvdd_fast + 1n
+meas tran m_sense_dyn find v(sense) at=$&tdyn
 meas tran m_speak max v(sense) from=1n to=450n
 meas tran tlow when v(anode)=0.25 fall=1 from=25n to=35n
 meas tran tup when v(detb)=$hv rise=1 from=25n to=35n
@@ -114,6 +121,7 @@ meas tran m_dout_force find v(dout) at=3.4n
 meas tran m_vslow find v(anode) when v(detb)=$hv fall=1 from=40n to=240n
 meas tran m_vrearm find v(anode) when v(detb)=$hv rise=1 from=240n to=440n
 let track_v = sense_max_fast - $trip
+let headroom_dyn_v = m_sense_dyn - $trip
 let rearm_ns = (tup - tlow)*1e9
 let det_delay_ns = (tdet_fast - tcross)*1e9
 * DOUT's magnitudes: a low DOUT is judged against a lone max (a few nV
@@ -123,6 +131,8 @@ let dout_force_v = abs(m_dout_force)
 let qin_delay_ns = (tqin_fast - tcross)*1e9
 let lsq_delay_ns = (tlqb_fast - tcross)*1e9
 echo "track_v = $&track_v"
+echo "sense_dyn_v = $&m_sense_dyn"
+echo "headroom_dyn_v = $&headroom_dyn_v"
 echo "vth_slow_v = $&m_vslow"
 echo "rearm_slow_v = $&m_vrearm"
 echo "det_delay_ns = $&det_delay_ns"

@@ -87,6 +87,28 @@ def test_worst_photon_in_both_orders(q1, q3):
     assert fig["quench_ns"] == pytest.approx(3.0 * 0.94, abs=0.01)
 
 
+@pytest.mark.parametrize("q1,q3,low", [(2.0, 2.5, 2), (2.5, 2.0, 0)])
+def test_sense_1ns_known_and_both_orders(q1, q3, low):
+    """SENSE 1 ns after the anode passes VDD (review H5), the lower of
+    photons 1 and 3. With SENSE = anode / 5 and a linear ramp to VQ in q ns:
+    the anode passes 1.8 V at 1.8 / 5 q, 1 ns later it is (1.8 / 5 + 1 / q) x 5."""
+    w = build(q1=q1, q3=q3)
+    w["sense"] = w["anode"] / 5.0
+    fig, ph, misses = event.analyse(w, VDD, VQ, holdoff=2)
+    assert misses == []
+    want = {q: (1.8 / 5.0 + 1.0 / q) for q in (q1, q3)}
+    assert ph[0]["sense_1ns_v"] == pytest.approx(want[q1], abs=0.002)
+    assert ph[2]["sense_1ns_v"] == pytest.approx(want[q3], abs=0.002)
+    assert "sense_1ns_v" not in ph[1]
+    assert fig["sense_1ns_v"] == pytest.approx(ph[low]["sense_1ns_v"])
+    assert fig["sense_1ns_v"] == pytest.approx(1.8 / 5.0 + 1.0 / 2.5, abs=0.002)
+
+
+def test_sense_1ns_needs_both_photons():
+    fig, _, _ = event.analyse(build(photons=2), VDD, VQ, holdoff=2)
+    assert "sense_1ns_v" not in fig
+
+
 def test_slow_quench_fails_ok():
     fig, _, misses = event.analyse(build(q1=4.5), VDD, VQ, holdoff=2)
     assert fig["ok"] == 0

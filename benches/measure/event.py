@@ -35,6 +35,10 @@ VTN_RSW = 0.5
 # stricter reading is the highest threshold (GR crosses it earliest), an
 # upper bound over the corners.
 VTN_RSW_HIGH = 1.0
+# Dynamic headroom (review H5): SENSE this long after the anode passes VDD
+# on its way up, photons 1 and 3 (the real avalanche; the DC clamp is reached
+# only through leakage, so it overstates the headroom while detecting)
+SENSE_DYN_AFTER = 1.0e-9
 
 
 def onsets(t, iav):
@@ -63,6 +67,7 @@ def analyse(w, vdd, vq, holdoff):
     gr_dn = list(crossings(t, w["gr"], VTN_RSW_HIGH, "fall"))
     # QSW conducts once VQ - V(GQ) exceeds its threshold (loop delay, F8)
     qsw_on = list(crossings(t, w["vq"] - w["gq"], VTP_QSW, "rise"))
+    up_vdd = list(crossings(t, w["anode"], vdd, "rise"))
 
     if len(on) != 3:
         misses.append(f"{len(on)} avalanche onsets, not 3")
@@ -101,6 +106,9 @@ def analyse(w, vdd, vq, holdoff):
         tq = first_after(up_q, t0, nxt)
         if tq is not None:
             p["quench_ns"] = (tq - t0) * 1e9
+        tv = first_after(up_vdd, t0, nxt)
+        if k != 1 and tv is not None and tv + SENSE_DYN_AFTER <= t[-1]:
+            p["sense_1ns_v"] = float(np.interp(tv + SENSE_DYN_AFTER, t, w["sense"]))
         rel = first_after(rel_up, t0, nxt)
         if rel is not None:
             p["release_ns"] = rel * 1e9
@@ -147,6 +155,8 @@ def analyse(w, vdd, vq, holdoff):
         fig["quench_ns"] = max(p["quench_ns"] for p in measured)
     if len(measured) == 2 and all("loop_ns" in p for p in measured):
         fig["loop_ns"] = max(p["loop_ns"] for p in measured)
+    if len(measured) == 2 and all("sense_1ns_v" in p for p in measured):
+        fig["sense_1ns_v"] = min(p["sense_1ns_v"] for p in measured)
     rs = [p["reset_ns"] for p in photons if "reset_ns" in p]
     if len(photons) == 3 and len(rs) == 3:
         fig["reset_ns"] = max(rs)
