@@ -8,7 +8,7 @@ PYTHON   ?= python3
 CELLS := sense latch lshift qdrive rdrive decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists rtl layout layout-png extracted test event signoff logic flow gatesim plots crossings vex lockup datasheet linearity jitter clean
+.PHONY: all deps netlists rtl layout layout-png extracted test event signoff logic flow gatesim plots crossings vex lockup deviation datasheet linearity jitter clean
 all: netlists rtl layout
 
 # Python packages the benches' measurement code, the tests and the plots use
@@ -174,6 +174,18 @@ lockup: deps extracted
 	$(PYTHON) benches/lockup/table.py docs/lockup.md docs/lockup.png "$$run" --corners $(LOCKUP_CORNERS) \
 	  "series resistance=build/signoff/lockup_rs" "SPAD and board=build/signoff/lockup_c" \
 	  "excess bias=build/signoff/lockup_vex" && exit $$status
+
+# the stated deviation's recorded run (design review H1; outside CI): a copy
+# of the tree at HEAD in build/deviation/tree with MN, the threshold nfet, as
+# the specification's nfet_01v8 (benches/deviation/mn_nfet_01v8.patch: a copy
+# for the deviation's figures, not a fault and not a product option), built
+# there; event and thresh at the five corners on the copy and on the product,
+# each into its own --out folder; then docs/deviation.md side by side
+# (benches/deviation/table.py). The tree must be at HEAD (committed). Like
+# vex: a row the copy misses is written down, then the target exits with
+# signoff's status. About 40 minutes at -j 2 (DEV_JOBS, DEV_CORNERS trim it).
+deviation: deps extracted
+	benches/deviation/run.sh
 
 # docs/datasheet.md from the run folders (docs/datasheet.py): a whole
 # sign-off run's spec/ (SPEC_RUN, named by SPEC_RUN_NAME), the sweep of
