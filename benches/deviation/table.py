@@ -302,7 +302,12 @@ def write(out, run_name, data, corners, bnds):
         "the trip is joined here: event's sense_1ns_v less thresh's trip_v from the same",
         "signoff run (same commit and corner, the same drawn sense: inside the extracted",
         "top in event, on its own extraction loaded by the drawn latch in thresh).",
-        "No bound is judged on these figures.",
+        "No bound is judged on these figures, and no row follows from the circuit:",
+        "once the latch has set, DETB is ignored until REL rises (Q holds itself",
+        "through the REL-QB branch; the arm flag and DOUT are gated by QB), so SENSE's",
+        "level while the anode is held gates nothing. What SENSE must do is stay above",
+        "the trip until the latch has set: that is review_f5_tracking's track_v (SENSE",
+        "reaches trip + 0.1 V during the ramp), judged at every corner.",
         "",
         "| corner | side | clamp_v (DC) | trip_v (DC) | trip_margin_v (DC) | thresh sense_dyn_v | "
         "thresh headroom_dyn_v | event sense_1ns_v | event sense_1ns_v - trip_v |",

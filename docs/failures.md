@@ -789,3 +789,17 @@ post script; **after** on this branch. The cell alone on a scratch deck
   0.2 ns; one that falls back sooner is a note. The same post script on
   the lockup runs at the five corners gives the same figures; the sweep's
   post logs were made again from their raw files with it.
+
+### The specified threshold nfet (H1; make deviation at 036268f, docs/deviation.md)
+- **With MN as the specification's nfet_01v8 the front end misses the
+  function row at ss_cold and ss_hot** (a copy of the tree, never the
+  product; event and thresh at five corners on the extracted top): photon
+  2's DOUT 1.689 ns after GR's fall at ss_cold and 1.078 ns at ss_hot
+  against event.ok's 1 ns (the product: 1.314 and 0.954 ns); loop delay
+  2.711 ns at ss_cold (2.341), quench 3.071 ns (2.716), charge 3.57 pC
+  (3.30); tt, ff_cold and ff_hot still pass. Cause: the standard device's
+  higher threshold raises the DC detection threshold by 0.044-0.112 V and
+  leaves MN little overdrive while SENSE rises behind the cascode: every
+  corner is 0.10-0.37 ns slower from onset to QSW. Fix: none in the
+  product; the low-Vt device is kept as a stated deviation, with these
+  figures beside it.
