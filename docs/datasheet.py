@@ -458,19 +458,13 @@ def build(a):
         vexes, vcorners = vex_values(a.vex_run, [c["name"] for c in corners])
         res = vex_table.load(a.vex_run, vexes, vcorners)
         vrows = vex_table.locked_rows(os.path.join(a.root, "signoff", "quench.limits.toml"))
-        good, text = vex_table.usable(res, vrows, vex_table.judge(res, vrows), vexes, vcorners)
         name_p = os.path.join(a.vex_run, "run_name.txt")
         vname = open(name_p).read().strip() if os.path.exists(name_p) else "run not named"
         kinds = " and ".join(sorted({r["netlist"] for r in res.values()}))
-        L += ["", f"Usable excess bias ({kinds}, {vname}; every corner gives event.ok = 1",
-              "and every locked limit holds): " + text, ""]
-        L += ["| V_EX (V) | worst quench_ns | worst charge_pc | corners with event.ok = 1 |",
-              "|---|---|---|---|"]
-        for v in vexes:
-            q = [(res[(c, v)]["figs"].get("quench_ns"), c) for c in vcorners]
-            ch = [(res[(c, v)]["figs"].get("charge_pc"), c) for c in vcorners]
-            okc = [c for c in vcorners if res[(c, v)]["figs"]["ok"] == 1]
-            L.append(f"| {v:g} | {worst_over(q)} | {worst_over(ch)} | {', '.join(okc) or 'none'} |")
+        L += ["", f"Excess-bias sweep: {kinds}, run {vname} (docs/vex.md holds the same tables).", ""]
+        L += vex_table.range_lines(res, vrows, vexes, vcorners)
+        L += ["", f"Figures per V_EX and corner ({kinds}, run {vname}):", ""]
+        L += vex_table.figure_lines(res, vrows, vexes, vcorners)
         L.append("")
         L += image(a, "vex.png", "quench time and charge against V_EX", "not drawn (make vex)")
     else:

@@ -84,12 +84,10 @@ def test_figures_in_place(tree):
     assert "did not pass at every corner of the given run, or was not run; no slowest edge is stated" in text
     assert "VQ's ramp starts at 0 s, VDD's at 1000 ns" in text
     assert "C_j = 1 pF, R_s = 2 kOhm, V_BD = 20 V" in text
-    # the sweep judged by the case's limits (no stress row): 2 to 4 V
-    assert "V_EX = 2 to 4 V (swept: 1, 2, 4 V)" in text
+    # the sweep's usable range per corner, from benches/vex/table.py
+    assert "| tt | 2 to 4 V | 2 to 4 V |" in text
     assert "make vex, test, commit abc" in text
-    # the worst over corners: ss_cold's 3.6 ns at 2 V, tt's 2.9 below it
-    assert "| 2 | 3.600 (ss_cold) | 2.300 (ss_cold) | tt, ss_cold |" in text
-    assert "| 1 | 4.537 (tt); not measured at ss_cold |" in text
+    assert "| 2 | ss_cold | yes | 3.60 | 3.10 | 2.55 | 1.40 | yes | 0 |" in text
     assert "| quench_fe | 83669 |" in text
 
 

@@ -46,60 +46,117 @@ def test_known_range_and_limits(run, tmp_path):
     v = table.judge(res, rows)
     # V_EX = 1: event.ok 0 at both corners; at ss_cold quench time not measured
     assert any("quench_ns not measured" in f for f in v[("ss_cold", 1.0)])
-    assert any(f.startswith("quench_time: quench_ns = 4.537") for f in v[("tt", 1.0)])
-    # V_EX = 2: 150 pJ at ss_cold does not count (energy is a tt row); 3.6 ns < 4
-    assert v[("ss_cold", 2.0)] == [] and v[("tt", 2.0)] == []
+    assert any(f.startswith("quench_time: quench_ns = 4.54") for f in v[("tt", 1.0)])
+    # V_EX = 2: 150 pJ at ss_cold does not count (energy is a tt row); 3.6 ns < 4;
+    # photon 2's DOUT 1.4 ns after GR misses event.ok's 1 ns (the function row)
+    assert v[("tt", 2.0)] == []
+    assert v[("ss_cold", 2.0)] == ["function: ok = 0 (limit >= 1)"]
     # V_EX = 4: stress 5.6 V at ss_cold misses 5.5 V
-    assert v[("ss_cold", 4.0)] == ["device_stress: stress_v = 5.6 (limit <= 5.5 V)"]
+    assert v[("ss_cold", 4.0)] == ["device_stress: stress_v = 5.60 (limit <= 5.5 V)"]
     assert v[("tt", 4.0)] == []
     md = tmp_path / "vex.md"
-    good = table.write_md(str(md), "R-test", res, rows, VEX, CORNERS)
-    assert good == [2.0]
+    every = table.write_md(str(md), "R-test", res, rows, VEX, CORNERS)
+    assert every == [2.0, 4.0]
     text = md.read_text()
-    assert "V_EX = 2 V (swept: 1, 2, 4 V)" in text
-    assert "Upper end: at 4 V, ss_cold: device_stress" in text
-    assert "Lower end: at 1 V, tt: function_typical" in text
-    assert "| 4 | ss_cold | 1 | 2.810 | 2.546 | 3.370 | 1.104 | 5.600 | missed: device_stress" in text
-    assert "| 1 | ss_cold | 0 | - |" in text
+    # the usable range beside event.ok and the locked limits, one row a corner
+    assert "| tt | 2 to 4 V | 2 to 4 V | 2 to 4 V |" in text
+    assert "| ss_cold | 2 to 4 V | 4 V | none |" in text
+    assert "- tt: 2 to 4 V. Lower end: at 1 V, quench_ns = 4.54 ns > 4.0 ns" in text
+    assert "- ss_cold: 2 to 4 V. Lower end: at 1 V, not counted once (2 avalanche onsets, not 3" in text
+    assert "the highest value swept (4 V; none higher was run); nearest its limit there: " \
+           "quench_ns = 2.81 ns against 4.0 ns (30 % to spare)" in text
+    assert "At every corner at once: 2 to 4 V." in text
+    # the figures, three significant digits; photon 2 late but counted: usable, event.ok 0
+    assert ("| 2 | ss_cold | yes | 3.60 | 3.10 | 2.55 | 1.40 | yes | 0 | 2.30 | "
+            "missed: function: ok = 0 (limit >= 1) | photon 2: 0 DOUT rises within 1 ns of GR falling |") in text
+    assert "| 4 | ss_cold | yes | 2.81 | 2.60 | 2.55 | 0.900 | yes | 1 | 3.37 | missed: device_stress" in text
+    assert "| 1 | ss_cold | no: 2 avalanche onsets, not 3; 2 DOUT rises, not 3;" in text
+    assert "| 1 | tt | yes | 4.54 | - | 2.09 | 1.90 | no | 0 |" in text
     # VQ - V_EX: 4.75 - 4 at ss_cold is the least at 4 V
-    assert "0.75 (ss_cold)" in text
+    assert "0.750 (ss_cold)" in text
     png = tmp_path / "vex.png"
     table.plot(str(png), "R-test", res, VEX, CORNERS)
     assert png.stat().st_size > 1000
 
 
-def test_range_ends_inside_sweep(run, tmp_path):
-    """Only 2 V asked above 1 V: the top is the sweep's end, and the figure
-    nearest its limit there is named."""
-    rows = table.locked_rows(LIMITS)
+def test_range_ends_inside_sweep(run):
+    """Only 1 and 2 V asked: the top is the sweep's end, and the criterion's
+    figure nearest its limit there is named."""
     res = table.load(str(run), [1.0, 2.0], CORNERS)
-    good, text = table.usable(res, rows, table.judge(res, rows), [1.0, 2.0], CORNERS)
+    good, text = table.corner_range(res, [1.0, 2.0], "ss_cold")
     assert good == [2.0]
-    assert "the highest value swept (2 V)" in text
-    # tt quench 2.9 ns against the 3.0 ns headline (3 %) is nearer than
-    # ss_cold's 3.6 against 4.0 (10 %)
-    assert "quench_time_headline (quench_ns = 2.9 ns at tt" in text
+    assert "the highest value swept (2 V; none higher was run)" in text
+    # ss_cold at 2 V: quench 3.6 against 4.0 (10 %) is nearer than photon 2's
+    # 3.1 (22 %) and reset 2.55 against 5.0 (49 %)
+    assert "nearest its limit there: quench_ns = 3.60 ns against 4.0 ns (10 % to spare)" in text
 
 
-def _res(tt_quench, ss_quench):
+def _figs(q=2.0, q2=2.0, r=2.0, dout2=0.8):
+    f = {"ok": 1, "quench_ns": q, "photon2_quench_after_gr_ns": q2, "reset_ns": r,
+         "photon2_dout_after_gr_ns": dout2}
+    for k in (1, 2, 3):
+        f[f"photon{k}_onset_ns"] = 10.0 * k
+        f[f"photon{k}_release_ns"] = 10.0 * k + 5
+    return f
+
+
+@pytest.mark.parametrize("q, r, want", [(3.9, 2.0, "quench_ns = 3.90 ns"),
+                                        (2.0, 4.9, "reset_ns = 4.90 ns")])
+def test_margin_picks_nearest_both_orders(q, r, want):
+    assert table.margin(_figs(q=q, r=r)).startswith(want)
+
+
+@pytest.mark.parametrize("figs, want", [
+    (_figs(), []),
+    (_figs(q=4.2), ["quench_ns = 4.20 ns > 4.0 ns"]),
+    (_figs(q2=4.1), ["photon 2 quenched 4.10 ns after GR's fall > 4.0 ns"]),
+    (_figs(r=5.2), ["reset_ns = 5.20 ns > 5.0 ns"]),
+    # photon 2 late against event.ok's 1 ns is still counted once: usable
+    (_figs(dout2=1.7), []),
+])
+def test_criterion_each_limit(figs, want):
+    assert table.out_of_range(figs, []) == want
+
+
+def test_counted_once_from_figures_and_misses():
+    f = _figs()
+    assert table.counted_once(f, ["photon 2: 0 DOUT rises within 1 ns of GR falling"]) == []
+    assert table.counted_once(f, ["4 DOUT rises, not 3"]) == ["4 DOUT rises, not 3"]
+    assert table.counted_once(f, ["photon 3: DOUT high in the 10 ns before it"])
+    del f["photon2_dout_after_gr_ns"]
+    assert table.counted_once(f, []) == ["photon 2: no DOUT rise before photon 3"]
+    f = _figs()
+    del f["photon3_release_ns"]
+    assert table.counted_once(f, []) == ["photon 3: no REL rise after it"]
+
+
+def _res(tt, ss, vex=2.0):
     base = {"misses": [], "netlist": "extracted top", "folder": "", "vq": 5.0}
-    return {("tt", 2.0): dict(base, figs={"ok": 1, "quench_ns": tt_quench}),
-            ("ss_cold", 2.0): dict(base, figs={"ok": 1, "quench_ns": ss_quench})}
-
-
-@pytest.mark.parametrize("tt_q, ss_q, corner", [(2.0, 3.9, "ss_cold"), (3.9, 2.0, "tt")])
-def test_margin_picks_nearest_both_orders(tt_q, ss_q, corner):
-    rows = [("quench_time", "quench_ns", None, 4.0, None, "ns")]
-    text = table.margin(_res(tt_q, ss_q), rows, 2.0)
-    assert f"quench_ns = 3.9 ns at {corner}" in text
+    return {("tt", vex): dict(base, figs=tt), ("ss_cold", vex): dict(base, figs=ss)}
 
 
 def test_swapped_corner_fails_the_right_one():
     rows = [("quench_time", "quench_ns", None, 4.0, None, "ns")]
-    v = table.judge(_res(2.0, 4.2), rows)
+    v = table.judge(_res(_figs(q=2.0), _figs(q=4.2)), rows)
     assert v[("tt", 2.0)] == [] and v[("ss_cold", 2.0)]
-    v = table.judge(_res(4.2, 2.0), rows)
+    v = table.judge(_res(_figs(q=4.2), _figs(q=2.0)), rows)
     assert v[("ss_cold", 2.0)] == [] and v[("tt", 2.0)]
+    res = _res(_figs(q=2.0), _figs(q=4.2))
+    assert table.corner_range(res, [2.0], "tt")[0] == [2.0]
+    assert table.corner_range(res, [2.0], "ss_cold")[0] == []
+
+
+def test_gap_and_no_value():
+    res = {}
+    for v, q in ((1.0, 2.0), (2.0, 4.5), (3.0, 2.0)):
+        res.update(_res(_figs(q=q), _figs(q=4.5), vex=v))
+    good, text = table.corner_range(res, [1.0, 2.0, 3.0], "tt")
+    assert good == [1.0, 3.0]
+    assert text.startswith("1 and 3 V (2 V not). Inside it, at 2 V: quench_ns = 4.50 ns > 4.0 ns.")
+    good, text = table.corner_range(res, [1.0, 2.0, 3.0], "ss_cold")
+    assert good == [] and text.startswith("none of the swept values (1, 2, 3 V); at 3 V: quench_ns = 4.50")
+    lines = table.range_lines(res, [], [1.0, 2.0, 3.0], ["tt", "ss_cold"])
+    assert "At every corner at once: no swept value (ss_cold: usable at none)." in lines
 
 
 def test_missing_run_fails(run):
@@ -151,12 +208,7 @@ def test_ok_zero_without_a_reason_fails(run):
         table.load(str(run), VEX, CORNERS)
 
 
-def test_no_usable_value_names_the_corner(run):
-    """At 1 V alone every corner fails: the text says so, with each corner's
-    own passing values."""
-    rows = table.locked_rows(LIMITS)
-    res = table.load(str(run), [1.0, 4.0], CORNERS)
-    good, text = table.usable(res, rows, table.judge(res, rows), [1.0, 4.0], CORNERS)
-    assert good == []
-    assert "ss_cold fails at every V_EX; at 4 V: ss_cold: device_stress" in text
-    assert "- tt: 4 V pass" in text and "- ss_cold: no swept value passes" in text
+@pytest.mark.parametrize("vexes, corners", [([1.0, 2.0, 3.0], CORNERS), (VEX, ["tt", "ff_hot"])])
+def test_vex_or_corner_not_run_fails(run, vexes, corners):
+    with pytest.raises(SystemExit, match="no run of corner"):
+        table.load(str(run), vexes, corners)

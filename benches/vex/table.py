@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Writes docs/vex.md and docs/vex.png from an excess-bias sweep (make vex):
 the event bench over V_EX at every corner on the drawn top's extraction
-(second review of the circuit, G6), and the usable excess-bias range that
-follows from it.
+(second review of the circuit, G6), and each corner's usable excess-bias
+range that follows from it. The datasheet's generator (docs/datasheet.py)
+takes its excess-bias section from the same functions.
 
   python3 benches/vex/table.py OUT.md OUT.png RUN_NAME RUN_FOLDER \
       --vex 1,2,3,4,4.5 --corners tt,ss_cold,ss_hot,ff_cold,ff_hot \
@@ -14,19 +15,21 @@ spec/values.csv has one value per row and "CORNER vex=V".
 
 A bias at which a photon is missed or a limit fails is a result and is
 written down. An error stops the script before anything is written, with a
-non-zero exit: a run folder missing, a post.log with no event.ok or with a
-line it cannot parse (the run crashed or printed no figure), a deck whose
-V_EX is not the one its folder names, or a values.csv that disagrees with
-the run's own event.ok.
+non-zero exit: a V_EX or corner asked with no run folder, a post.log with no
+event.ok or with a line it cannot parse (the run crashed or printed no
+figure), a deck whose V_EX is not the one its folder names, or a values.csv
+that disagrees with the run's own event.ok.
 
-The usable range: the swept V_EX values at which every corner gives
-event.ok = 1 and every locked limit on an event figure holds (the locked
-table's rows, at the corners each names; mismatch rows are not run here;
-stretch rows are printed and gate nothing). A row is judged at every V_EX,
-the headline row too (the stricter reading).
+The usable range (CRITERION below): at one corner, the swept V_EX values at
+which every photon is counted once, quenched within 4.0 ns and reset within
+5.0 ns. event.ok (with photon 2's DOUT within 1 ns of GR's fall) and the
+locked table's rows on event figures (each at the corners it names, every
+V_EX, the headline row too: the stricter reading; mismatch rows are not run
+here; stretch rows are printed and gate nothing) stand beside it, unchanged.
 """
 import argparse
 import os
+import re
 import sys
 import tomllib
 
@@ -34,9 +37,34 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.dirname(HERE))
 from measure import deck, postlog, values  # noqa: E402
+from measure.event import QUENCH_MAX, RESET_MAX  # noqa: E402
+from measure.numfmt import sig  # noqa: E402
 
-# the figures of the table, in its column order (event_post.py's names)
-COLUMNS = ["ok", "quench_ns", "reset_ns", "charge_pc", "sense_peak_v", "stress_v"]
+QUENCH_NS = QUENCH_MAX * 1e9    # 4.0 ns, the specification's quench time
+RESET_NS = RESET_MAX * 1e9      # 5.0 ns, its reset time
+
+CRITERION = (
+    "a swept V_EX is usable at a corner when every photon of the event bench "
+    "is counted once (three avalanche onsets and three DOUT rises over the run, "
+    "one for each photon and none extra: no miss on the onset, DOUT or REL "
+    "counts, no DOUT in the 10 ns before photons 1 and 3, photon 2's DOUT "
+    "printed, and each photon's own REL rise), quenched within "
+    f"{QUENCH_NS:.1f} ns (photons 1 and 3 from their onset, quench_ns; photon "
+    "2, which lands in RESET, from GR's fall, photon2_quench_after_gr_ns) and "
+    f"reset within {RESET_NS:.1f} ns of its release (reset_ns, the largest of "
+    "the three). event.ok asks more (photon 2's DOUT within 1 ns of GR's "
+    "fall, held times, a quiet anode, no switch overlap or shoot-through) and "
+    "stands beside the range, unchanged, as do the locked rows' misses")
+
+# the event bench's misses that mean a photon was not counted exactly once
+# (benches/measure/event.py's texts)
+COUNT_MISSES = [re.compile(p) for p in (
+    r"^\d+ avalanche onsets, not 3$",
+    r"^\d+ DOUT rises, not 3$",
+    r"^\d+ REL rises after start-up, not 3$",
+    r"^photon \d: DOUT high in the 10 ns before it$",
+    r"^REL never fell",
+)]
 
 
 class VexError(SystemExit):
@@ -139,6 +167,122 @@ def locked_rows(path):
     return rows
 
 
+# ---------------------------------------------------------------- the range
+
+def counted_once(figs, misses):
+    """[why not]: empty when each of the three photons gave one DOUT and
+    none came extra, from the run's figures and misses."""
+    why = [m for m in misses if any(p.match(m) for p in COUNT_MISSES)]
+    for k in (1, 2, 3):
+        if f"photon{k}_onset_ns" not in figs:
+            why.append(f"photon {k}: no avalanche onset")
+            continue
+        if k == 2 and "photon2_dout_after_gr_ns" not in figs:
+            why.append("photon 2: no DOUT rise before photon 3")
+        if f"photon{k}_release_ns" not in figs:
+            why.append(f"photon {k}: no REL rise after it")
+    return why
+
+
+def out_of_range(figs, misses):
+    """[why not]: empty when the point is usable (CRITERION)."""
+    why = []
+    c = counted_once(figs, misses)
+    if c:
+        why.append("not counted once (" + "; ".join(c) + ")")
+    q = figs.get("quench_ns")
+    if q is None:
+        why.append("quench_ns not measured (photon 1 or 3 never quenched)")
+    elif q > QUENCH_NS:
+        why.append(f"quench_ns = {sig(q)} ns > {QUENCH_NS:.1f} ns")
+    q2 = figs.get("photon2_quench_after_gr_ns")
+    if q2 is None:
+        why.append(f"photon 2 not quenched within {QUENCH_NS:.1f} ns of GR's fall")
+    elif q2 > QUENCH_NS:
+        why.append(f"photon 2 quenched {sig(q2)} ns after GR's fall > {QUENCH_NS:.1f} ns")
+    r = figs.get("reset_ns")
+    if r is None:
+        why.append("reset_ns not measured (a photon never reset)")
+    elif r > RESET_NS:
+        why.append(f"reset_ns = {sig(r)} ns > {RESET_NS:.1f} ns")
+    return why
+
+
+# the criterion's figures with their limits, for the margin at a range's end
+CRITERION_FIGURES = [("quench_ns", QUENCH_NS), ("photon2_quench_after_gr_ns", QUENCH_NS),
+                     ("reset_ns", RESET_NS)]
+
+
+def margin(figs):
+    """The criterion's figure nearest its limit, as text."""
+    best = None
+    for key, lim in CRITERION_FIGURES:
+        if key in figs:
+            room = (lim - figs[key]) / lim
+            if best is None or room < best[0]:
+                best = (room, f"{key} = {sig(figs[key])} ns against {lim:.1f} ns "
+                              f"({100 * room:.0f} % to spare)")
+    return best[1] if best else "no criterion figure"
+
+
+def span_text(good, vexes):
+    """'2 to 4.5 V', '2 V', '2, 3 and 4.5 V (4 V not)' or 'none'."""
+    if not good:
+        return "none"
+    lo, hi = min(good), max(good)
+    inside = [v for v in vexes if lo <= v <= hi]
+    if lo == hi:
+        return f"{fmt_vex(lo)} V"
+    if inside == good:
+        return f"{fmt_vex(lo)} to {fmt_vex(hi)} V"
+    gaps = [v for v in inside if v not in good]
+    return (", ".join(fmt_vex(v) for v in good[:-1]) + f" and {fmt_vex(good[-1])} V ("
+            + ", ".join(fmt_vex(v) for v in gaps) + " V not)")
+
+
+def corner_range(results, vexes, corner):
+    """(usable V_EX, text of the range with what bounds each end)."""
+    why = {v: out_of_range(results[(corner, v)]["figs"], results[(corner, v)]["misses"])
+           for v in vexes}
+    good = [v for v in vexes if not why[v]]
+    swept = ", ".join(fmt_vex(v) for v in vexes)
+    if not good:
+        top = max(vexes)
+        return good, (f"none of the swept values ({swept} V); at {fmt_vex(top)} V: "
+                      + "; ".join(why[top]) + ".")
+    lo, hi = min(good), max(good)
+    text = span_text(good, vexes) + "."
+    for v in vexes:
+        if lo < v < hi and why[v]:
+            text += f" Inside it, at {fmt_vex(v)} V: " + "; ".join(why[v]) + "."
+    below = [v for v in vexes if v < lo]
+    above = [v for v in vexes if v > hi]
+    if below:
+        v = max(below)
+        text += (f" Lower end: at {fmt_vex(v)} V, " + "; ".join(why[v]) + f"; the bound lies "
+                 f"between {fmt_vex(v)} and {fmt_vex(lo)} V (no value between was run).")
+    else:
+        text += (f" Lower end: the lowest value swept ({fmt_vex(lo)} V; none lower was run); "
+                 f"nearest its limit there: {margin(results[(corner, lo)]['figs'])}.")
+    if above:
+        v = min(above)
+        text += (f" Upper end: at {fmt_vex(v)} V, " + "; ".join(why[v]) + f"; the bound lies "
+                 f"between {fmt_vex(hi)} and {fmt_vex(v)} V (no value between was run).")
+    else:
+        text += (f" Upper end: the highest value swept ({fmt_vex(hi)} V; none higher was run); "
+                 f"nearest its limit there: {margin(results[(corner, hi)]['figs'])}.")
+    return good, text
+
+
+def ranges(results, vexes, corners):
+    """{corner: (usable V_EX, text)} and the values usable at every corner."""
+    per = {c: corner_range(results, vexes, c) for c in corners}
+    every = [v for v in vexes if all(v in per[c][0] for c in corners)]
+    return per, every
+
+
+# ---------------------------------------------------------------- locked rows
+
 def bound_text(lo, hi, unit):
     parts = []
     if lo is not None:
@@ -161,128 +305,103 @@ def judge(results, rows):
             if val is None:
                 fails.append(f"{name}: {key} not measured")
             elif (lo is not None and val < lo) or (hi is not None and val > hi):
-                fails.append(f"{name}: {key} = {val:.4g} (limit {bound_text(lo, hi, unit)})")
+                fails.append(f"{name}: {key} = {sig(val, whole=not unit)} (limit {bound_text(lo, hi, unit)})")
         out[(c, v)] = fails
     return out
-
-
-def margin(results, rows, vex):
-    """The figure closest to its limit at one V_EX over the corners, as text."""
-    best = None
-    for (c, v), r in results.items():
-        if v != vex:
-            continue
-        for name, key, lo, hi, corners, unit in rows:
-            if (corners and c not in corners) or key == "ok" or key not in r["figs"]:
-                continue
-            val = r["figs"][key]
-            for lim in (lo, hi):
-                if lim is None or lim == 0:
-                    continue
-                room = abs(lim - val) / abs(lim)
-                if best is None or room < best[0]:
-                    best = (room, f"{name} ({key} = {val:.4g} {unit} at {c}, limit "
-                                  f"{bound_text(lo, hi, unit)}, {100 * room:.0f} % to spare)")
-    return best[1] if best else "no figure"
-
-
-def usable(results, rows, verdicts, vexes, corners):
-    """(list of usable V_EX, text of the range, what limits each end, and
-    the values each corner passes on its own)."""
-    good = [v for v in vexes if all(not verdicts[(c, v)] for c in corners)]
-
-    def why(v, only=None):
-        items = []
-        for c in corners:
-            if only and c != only:
-                continue
-            fails = list(verdicts[(c, v)])
-            if fails and results[(c, v)]["misses"]:
-                fails.append("event.ok = 0 because " + "; ".join(results[(c, v)]["misses"]))
-            if fails:
-                items.append(f"{c}: " + "; ".join(fails))
-        return "; ".join(items)
-
-    per_corner = []
-    for c in corners:
-        ok = [v for v in vexes if not verdicts[(c, v)]]
-        per_corner.append(f"- {c}: " + (", ".join(fmt_vex(v) for v in ok) + " V pass" if ok
-                                        else "no swept value passes"))
-    tail = "\n\nEach corner on its own (every locked limit at that corner):\n" + "\n".join(per_corner)
-    if not good:
-        first = {}
-        for v in vexes:
-            for c in corners:
-                if verdicts[(c, v)]:
-                    first.setdefault(c, []).append(v)
-        always = [c for c in corners if len(first.get(c, [])) == len(vexes)]
-        text = "None of the swept values: at every V_EX at least one corner fails."
-        if always:
-            top = max(vexes)
-            text += (" " + ", ".join(always) + " fail" + ("s" if len(always) == 1 else "")
-                     + f" at every V_EX; at {fmt_vex(top)} V: {why(top, always[0])}.")
-        return good, text + tail
-
-    lo, hi = min(good), max(good)
-    inside = [v for v in vexes if lo <= v <= hi]
-    span = f"{fmt_vex(lo)} V" if lo == hi else f"{fmt_vex(lo)} to {fmt_vex(hi)} V"
-    text = f"V_EX = {span} (swept: {', '.join(fmt_vex(v) for v in vexes)} V)"
-    if inside != good:
-        text += (" with gaps: only " + ", ".join(fmt_vex(v) for v in good) + " V pass; "
-                 + "; ".join(f"at {fmt_vex(v)} V {why(v)}" for v in inside if v not in good))
-    below = [v for v in vexes if v < lo]
-    above = [v for v in vexes if v > hi]
-    if below:
-        v = max(below)
-        text += (f".\n- Lower end: at {fmt_vex(v)} V, {why(v)}. The bound lies between "
-                 f"{fmt_vex(v)} and {fmt_vex(lo)} V; no value between was run.")
-    else:
-        text += (f".\n- Lower end: the lowest value swept ({fmt_vex(lo)} V); none lower was run. "
-                 f"Closest to its limit there: {margin(results, rows, lo)}.")
-    if above:
-        v = min(above)
-        text += (f"\n- Upper end: at {fmt_vex(v)} V, {why(v)}. The bound lies between "
-                 f"{fmt_vex(hi)} and {fmt_vex(v)} V; no value between was run.")
-    else:
-        text += (f"\n- Upper end: the highest value swept ({fmt_vex(hi)} V); none higher was run. "
-                 f"Closest to its limit there: {margin(results, rows, hi)}.")
-    return good, text + tail
 
 
 def headroom(results, vex):
     """Least VQ - V_EX over the corners at one V_EX, with its corner."""
     least = min(((r["vq"] - v, c) for (c, v), r in results.items() if v == vex))
-    return f"{least[0]:.2f} ({least[1]})"
+    return f"{sig(least[0])} ({least[1]})"
 
+
+# ---------------------------------------------------------------- text
 
 def cell(figs, key):
     if key not in figs:
         return "-"
-    return f"{figs[key]:g}" if key == "ok" else f"{figs[key]:.3f}"
+    return sig(figs[key], whole=(key == "ok"))
+
+
+def range_lines(results, rows, vexes, corners):
+    """The usable-range section's lines (criterion, one row a corner, each
+    corner's ends, the values usable at every corner); docs/vex.md and the
+    datasheet print the same."""
+    per, every = ranges(results, vexes, corners)
+    verdicts = judge(results, rows)
+    lines = ["Usable range, the criterion: " + CRITERION + ".", "",
+             "| corner | usable V_EX (counted once, quenched within "
+             f"{QUENCH_NS:.1f} ns, reset within {RESET_NS:.1f} ns) | event.ok = 1 at | "
+             "every locked limit met at |",
+             "|---|---|---|---|"]
+    for c in corners:
+        okv = [v for v in vexes if results[(c, v)]["figs"]["ok"] == 1]
+        lim = [v for v in vexes if not verdicts[(c, v)]]
+        lines.append(f"| {c} | {span_text(per[c][0], vexes)} | {span_text(okv, vexes)} | "
+                     f"{span_text(lim, vexes)} |")
+    lines += ["", "Each corner's range and what bounds it:"]
+    lines += [f"- {c}: {per[c][1]}" for c in corners]
+    if every:
+        at_all = span_text(every, vexes)
+    else:
+        none = [c for c in corners if not per[c][0]]
+        at_all = "no swept value" + (f" ({', '.join(none)}: usable at none)" if none
+                                     else " (the corners' ranges do not meet)")
+    lines += ["", f"At every corner at once: {at_all}."]
+    return lines
+
+
+FIGURE_HEAD = ("| V_EX (V) | corner | counted once | quench_ns | photon 2 quench after GR (ns) | "
+               "reset_ns | photon 2 DOUT after GR (ns) | usable | event.ok | charge_pc | "
+               "locked limits | why event.ok = 0 |")
+
+
+def figure_lines(results, rows, vexes, corners):
+    """The table per V_EX and corner."""
+    verdicts = judge(results, rows)
+    lines = [FIGURE_HEAD, "|" + "---|" * FIGURE_HEAD.count(" | ") + "---|"]
+    for v in vexes:
+        for c in corners:
+            r = results[(c, v)]
+            f = r["figs"]
+            once = counted_once(f, r["misses"])
+            why = out_of_range(f, r["misses"])
+            lim = "all met" if not verdicts[(c, v)] else "missed: " + "; ".join(verdicts[(c, v)])
+            lines.append(
+                f"| {fmt_vex(v)} | {c} | " + ("yes" if not once else "no: " + "; ".join(once))
+                + f" | {cell(f, 'quench_ns')} | {cell(f, 'photon2_quench_after_gr_ns')} | "
+                f"{cell(f, 'reset_ns')} | {cell(f, 'photon2_dout_after_gr_ns')} | "
+                + ("yes" if not why else "no") + f" | {cell(f, 'ok')} | {cell(f, 'charge_pc')} | "
+                f"{lim} | " + ("; ".join(r["misses"]) if r["misses"] else "-") + " |")
+    return lines
 
 
 def write_md(out, run_name, results, rows, vexes, corners):
-    verdicts = judge(results, rows)
-    good, range_text = usable(results, rows, verdicts, vexes, corners)
+    """docs/vex.md; returns the values usable at every corner."""
     kinds = sorted({r["netlist"] for r in results.values()})
+    _, every = ranges(results, vexes, corners)
     lines = [
         "# Excess-bias sweep",
         "",
         "Generated by `benches/vex/table.py` from the run: " + run_name + ".",
         "The event bench (architecture, \"Benches\": three photons, hold-off code 2,",
-        "reset code 0) with the SPAD's cathode at V_BD + V_EX, V_BD = 20 V, on the",
-        f"{' and '.join(kinds)} netlist (signoff's `--at vex=...`; each run's deck checked to",
-        "simulate its own V_EX). Figures as `benches/event_post.py` prints them;",
-        "\"-\" is a figure the bench did not print because its measure failed (a",
-        "photon not quenched or not reset). Limits: the locked table's rows on",
-        "event figures, each at the corners it names, judged at every V_EX (the",
+        "reset code 0; photon 2 lands in RESET) with the SPAD's cathode at V_BD + V_EX,",
+        f"V_BD = 20 V, on the {' and '.join(kinds)} netlist (signoff's `--at vex=...`;",
+        "each run's deck checked to simulate its own V_EX). Figures as",
+        "`benches/event_post.py` prints them, to three significant digits; \"-\" is",
+        "a figure the bench did not print because its measure failed (a photon not",
+        "quenched, not reset or with no DOUT). Locked limits: the locked table's rows",
+        "on event figures, each at the corners it names, judged at every V_EX (the",
         "headline row, 3.0 ns at tt, is stated at 4 V; it is judged at every V_EX",
-        "here, the stricter reading). charge_pc's 3.0 pC is a stretch row: printed,",
+        "here, the stricter reading); charge_pc's 3.0 pC is a stretch row: printed,",
         "it gates nothing.",
         "",
         "## Usable excess-bias range",
         "",
-        range_text,
+    ]
+    lines += range_lines(results, rows, vexes, corners)
+    lines += [
         "",
         "The quench takes the SPAD to VQ - V_EX below breakdown. The bench's SPAD",
         "model stops conducting at breakdown, so this headroom is not judged by",
@@ -294,38 +413,33 @@ def write_md(out, run_name, results, rows, vexes, corners):
         "",
         "## Figures per V_EX and corner",
         "",
-        "| V_EX (V) | corner | event.ok | quench_ns | reset_ns | charge_pc | sense_peak_v | stress_v | locked limits | why event.ok = 0 |",
-        "|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for v in vexes:
-        for c in corners:
-            r = results[(c, v)]
-            f = verdicts[(c, v)]
-            lim = "all met" if not f else "missed: " + "; ".join(f)
-            why = "; ".join(r["misses"]) if r["misses"] else "-"
-            lines.append(f"| {fmt_vex(v)} | {c} | " + " | ".join(cell(r["figs"], k) for k in COLUMNS)
-                         + f" | {lim} | {why} |")
-    lines += ["", "Plot: docs/vex.png (quench time and avalanche charge against V_EX, one line a corner)."]
+    lines += figure_lines(results, rows, vexes, corners)
+    lines += ["", "Plot: docs/vex.png (quench time, photon 2's DOUT after GR and avalanche "
+              "charge against V_EX, one line a corner)."]
     with open(out, "w") as fh:
         fh.write("\n".join(lines) + "\n")
-    return good
+    return every
 
 
 def plot(out, run_name, results, vexes, corners):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(1, 2, figsize=(9, 3.6))
+    keys = ("quench_ns", "photon2_dout_after_gr_ns", "charge_pc")
+    fig, ax = plt.subplots(1, 3, figsize=(11, 3.6))
     for c in corners:
-        for a, key in zip(ax, ("quench_ns", "charge_pc")):
+        for a, key in zip(ax, keys):
             pts = [(v, results[(c, v)]["figs"][key]) for v in vexes if key in results[(c, v)]["figs"]]
             if pts:
                 a.plot([p[0] for p in pts], [p[1] for p in pts], marker="o", label=c)
-    ax[0].axhline(4.0, color="k", ls="--", lw=0.8, label="limit 4.0 ns")
+    ax[0].axhline(QUENCH_NS, color="k", ls="--", lw=0.8, label=f"limit {QUENCH_NS:.1f} ns")
     ax[0].axhline(3.0, color="k", ls=":", lw=0.8, label="headline 3.0 ns (tt)")
-    ax[1].axhline(3.0, color="k", ls=":", lw=0.8, label="stretch 3.0 pC")
-    ax[0].set_ylabel("quench time (ns)")
-    ax[1].set_ylabel("avalanche charge, photons 1, 3 (pC)")
+    ax[1].axhline(1.0, color="k", ls="--", lw=0.8, label="event.ok's 1 ns")
+    ax[2].axhline(3.0, color="k", ls=":", lw=0.8, label="stretch 3.0 pC")
+    ax[0].set_ylabel("quench time, photons 1, 3 (ns)")
+    ax[1].set_ylabel("photon 2: DOUT after GR's fall (ns)")
+    ax[2].set_ylabel("avalanche charge, photons 1, 3 (pC)")
     for a in ax:
         a.set_xlabel("V_EX (V)")
         a.grid(alpha=0.3)
@@ -333,7 +447,7 @@ def plot(out, run_name, results, vexes, corners):
     kinds = " and ".join(sorted({r["netlist"] for r in results.values()}))
     fig.suptitle(f"event bench over V_EX, {kinds}; {run_name}", fontsize=8)
     fig.tight_layout()
-    fig.savefig(out, dpi=90)
+    fig.savefig(out, dpi=80)
     plt.close(fig)
 
 
@@ -356,10 +470,12 @@ def main(argv):
         raise VexError("vex: no V_EX or no corner asked")
     rows = locked_rows(a.limits)
     results = load(a.run_folder, vexes, corners)
-    good = write_md(a.out_md, a.run_name, results, rows, vexes, corners)
+    every = write_md(a.out_md, a.run_name, results, rows, vexes, corners)
     plot(a.out_png, a.run_name, results, vexes, corners)
+    per, _ = ranges(results, vexes, corners)
     print(f"vex: wrote {a.out_md} and {a.out_png}; usable V_EX: "
-          + (", ".join(fmt_vex(v) for v in good) or "none"))
+          + "; ".join(f"{c} {span_text(per[c][0], vexes)}" for c in corners)
+          + f"; at every corner {span_text(every, vexes)}")
 
 
 if __name__ == "__main__":
