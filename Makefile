@@ -187,10 +187,16 @@ REPORT_CELLS ?= quench_fe sense latch lshift qdrive rdrive decap
 REPORT_RUN_NAME ?= signoff run signoff/CELL.toml in $(REPORT_DIR)
 # what each named run was, one --run-about "NAME: command, commit, date" each
 RUN_ABOUT ?=
+# the specified threshold nfet's figures (H1): a `signoff sim signoff/quench.toml
+# event thresh --corner ... --out FOLDER` run of a copy with MN as nfet_01v8;
+# left empty, the datasheet says that run was not given
+DEVIATION_RUN ?=
+DEVIATION_RUN_NAME ?=
 datasheet: deps
 	$(PYTHON) docs/datasheet.py docs/datasheet.md \
 	  --name "make datasheet, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)" \
 	  --spec-run $(SPEC_RUN) --spec-run-name "$(SPEC_RUN_NAME)" --vex-run $(VEX_RUN) \
+	  $(if $(DEVIATION_RUN),--deviation-run $(DEVIATION_RUN) --deviation-run-name "$(DEVIATION_RUN_NAME)") \
 	  --report-run-name "$(REPORT_RUN_NAME)" $(RUN_ABOUT) \
 	  $(foreach c,$(REPORT_CELLS),$(if $(wildcard $(REPORT_DIR)/$(c)/report.json),--report $(REPORT_DIR)/$(c)/report.json))
 

@@ -4,21 +4,30 @@ from a run, none is typed in.
 
   python3 docs/datasheet.py OUT.md --name "make datasheet, DATE, commit C" \
       --spec-run DIR --spec-run-name "R7: ..." [--vex-run DIR] \
+      [--deviation-run DIR --deviation-run-name NAME] \
       [--report CELL_REPORT.json ...] [--root .]
 
 --spec-run is a sign-off run's out folder (spec/values.csv, spec/table.md,
 its bench folders spec/BENCH/CORNER/ and report.json); --vex-run the out
 folder of `make vex` (benches/vex/table.py reads it; run_name.txt names
-it); --report a drawn cell's sign-off report.json (its CELL.area_um2).
+it); --deviation-run the out folder of `signoff sim signoff/quench.toml event
+thresh` on a copy with the threshold nfet MN as the specification's
+nfet_01v8 (its DIR/spec/event/CORNER/post.log and DIR/spec/thresh/CORNER/run.log
+at every corner, set beside the product's in "Deviations from the
+specification"); --report a drawn cell's sign-off report.json (its CELL.area_um2).
 The project's own files are read from --root: signoff/quench.limits.toml
 and signoff/quench.toml (rows and corners), spice/quench_fe.spice (pins),
 benches/ (the ramps and SPAD of the benches), docs/*.png (the curves).
 
+Every figure is printed to three significant digits and names its run.
 Where an input is missing the datasheet says so in plain words (no sweep:
-no usable range stated; no model: no linearity curve). A garbled input (a
-values.csv or table.md that cannot be read, a row of the configuration
-missing from the table, a report that is not JSON with figures) stops the
-generator with a non-zero exit before anything is written.
+no usable range stated; no deviation run: the specified device's figures
+not stated; no model: no linearity curve). A garbled input (a values.csv or
+table.md that cannot be read, a row of the configuration missing from the
+table, a report that is not JSON with figures, a sweep or deviation run
+with a corner missing, a log it cannot parse or a figure it needs absent,
+a deviation run whose netlists still hold nfet_01v8_lvt) stops the generator
+with a non-zero exit before anything is written.
 """
 import argparse
 import csv
@@ -29,6 +38,9 @@ import sys
 import tomllib
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
+from measure import postlog  # noqa: E402
+from measure.numfmt import sig  # noqa: E402
 
 
 class DatasheetError(SystemExit):
@@ -88,6 +100,15 @@ def read_values(spec_run):
 TABLE_HEAD = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 
 
+def table_cells(line):
+    """A markdown table line's cells, split at unescaped pipes ('\\|' is a
+    pipe inside a cell, as signoff writes |current|)."""
+    s = line.strip()
+    s = s[1:] if s.startswith("|") else s
+    s = s[:-1] if s.endswith("|") and not s.endswith("\\|") else s
+    return [c.strip().replace("\\|", "|") for c in re.split(r"(?<!\\)\|", s)]
+
+
 def read_table(spec_run, rows):
     """{row name: {limit, worst, unit, where, status}} from spec/table.md,
     whose first column is a row's about text, or its name where it has none."""
@@ -105,7 +126,7 @@ def read_table(spec_run, rows):
     for n, line in enumerate(lines[2:], 3):
         if not line.strip():
             continue
-        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        cells = table_cells(line)
         if len(cells) != 8:
             raise DatasheetError(f"datasheet: {path}:{n}: {len(cells)} columns, not 8")
         names = [x for x in by_label.get(cells[0], []) if x not in out]
@@ -243,8 +264,10 @@ def source_of(row, netlists, cfg_lib):
     return "mixed: " + ", ".join(sorted(netlists))
 
 
-def fnum(v):
-    return f"{v:.4g}"
+def fnum(v, unit=""):
+    """A figure to three significant digits (a flag or count with no unit
+    as a whole number)."""
+    return sig(v, whole=not unit)
 
 
 def row_value(values, name, corner="tt"):
@@ -258,7 +281,11 @@ def worst_text(values, table, name):
     t = table[name]
     if not values.get(name):
         return "not measured"
-    return f"{t['worst']} {t['unit']}".strip() + f" ({t['where']})"
+    try:
+        w = fnum(float(t["worst"]), t["unit"])
+    except ValueError:
+        raise DatasheetError(f"datasheet: table.md: row {name}: unparsed worst {t['worst']!r}")
+    return f"{w} {t['unit']}".strip() + f" ({t['where']})"
 
 
 def image(a, name, what, missing):
@@ -282,15 +309,6 @@ def spice_value(text, unit):
         return f"{text} (unparsed)"
     num, pre = m.groups()
     return f"{float(num):g} {pre}{unit}"
-
-
-def worst_over(xs, digits=3):
-    """xs: [(value or None, corner)] -> 'value (corner)' of the largest, and
-    the corners where it was not measured."""
-    have = [x for x in xs if x[0] is not None]
-    miss = [c for x, c in xs if x is None]
-    s = f"{max(have)[0]:.{digits}f} ({max(have)[1]})" if have else "-"
-    return s + (f"; not measured at {', '.join(miss)}" if miss else "")
 
 
 def build(a):
@@ -317,8 +335,10 @@ def build(a):
           f"Generated by `docs/datasheet.py` ({a.name}); do not edit by hand. Figures",
           f"are read from the sign-off run {run}"
           + (", the excess-bias sweep of make vex" if a.vex_run else "")
+          + (f", the deviation run {a.deviation_run_name}" if a.deviation_run else "")
           + " and the drawn cells' sign-off reports; each says whether it comes from",
-          "the model, the schematic or an extracted layout.", ""]
+          "the model, the schematic or an extracted layout, and names its run; every",
+          "figure to three significant digits (limits and operating conditions as stated).", ""]
     if a.run_about:
         L += ["Runs named here:"] + [f"- {x}" for x in a.run_about] + [""]
 
@@ -336,12 +356,12 @@ def build(a):
           "the anode to ground, break-before-make. The sense devices never see the",
           "anode swing, so the excess bias is not capped by the 1.8 V rail.", ""]
     if hq is not None:
-        L.append(f"- Quench time at typical, 4 V excess bias: {fnum(hq)} ns "
+        L.append(f"- Quench time at typical, 4 V excess bias: {fnum(hq, 'ns')} ns "
                  f"(extracted layout, run {run}); worst corner {worst_text(values, table, 'quench_time')}.")
     else:
         L.append("- Quench time at typical: not measured in the given run.")
     if en is not None:
-        L.append(f"- Energy per event at typical: {fnum(en)} pJ (extracted layout, run {run}).")
+        L.append(f"- Energy per event at typical: {fnum(en, 'pJ')} pJ (extracted layout, run {run}).")
     L.append(f"- Sign-off verdict of run {run}: {verdict}"
              + (" (a partial run: `--only` left checks out)" if verdict == "PARTIAL" else "") + ".")
     L += ["", "Block diagram: see the README.", ""]
@@ -367,7 +387,7 @@ def build(a):
     th = [(c, f["vth_anode_v"]) for c, f in th if f and "vth_anode_v" in f]
     if th:
         L.append("Anode detection threshold (thresh bench, extracted sense, latch and lshift, run "
-                 f"{run}): " + ", ".join(f"{v:.3f} V ({c})" for c, v in th) + ".")
+                 f"{run}): " + ", ".join(f"{fnum(v, 'V')} V ({c})" for c, v in th) + ".")
     else:
         L.append("Anode detection threshold: no thresh run in the given folder.")
     L.append("")
@@ -390,11 +410,13 @@ def build(a):
         if v is None:
             L.append(f"- {what}: not measured in the given run.")
         else:
-            L.append(f"- {what}: {fnum(v)} {u} at tt, worst {worst_text(values, table, name)}; "
+            L.append(f"- {what}: {fnum(v, u)} {u} at tt, worst {worst_text(values, table, name)}; "
                      f"{source_of(next(r for r in rows if r['name'] == name), {x[3] for x in values[name]}, lib)}, run {run}.")
     L += ["", "Timing diagram: the event bench at tt (three photons: armed; during",
           "RESET; armed), drawn from its waveforms by `docs/plot_event.py`:", ""]
     L += image(a, "event_tt.png", "event bench at tt", "not drawn (make plots)")
+    L += ["The picture is drawn from the last `make event` run at tt before `make plots`; it "
+          "names its netlist in its title, and neither it nor docs/ records that run's commit.", ""]
 
     # ---- power-up
     tvq = ramp(a.root, "Vvq")
@@ -438,13 +460,14 @@ def build(a):
                  "at VQ from about 0.6 V). While VQ stands alone, before VDD, the level shifters "
                  "come up in OFF (their power-up pull-down): the quench switch holds the anode at VQ "
                  "and the reset switch is off"
-                 + (f"; VQ then draws at most {fnum(max(v for _, v, _, _ in alone))} uA "
+                 + (f"; VQ then draws at most {fnum(max(v for _, v, _, _ in alone), 'uA')} uA "
                     "(row modes_vq_alone_current, every corner of the given run)" if alone else "")
                  + ". Raise VDD soon after VQ, and the SPAD bias last.")
     else:
         L.append("Slowest VQ edge: the slow-edge case (modes_vq_slow) did not pass at every corner "
                  "of the given run, or was not run; no slowest edge is stated.")
     L.append("")
+    L += spad_bias_note(a, corners)
 
     # ---- excess bias and SPAD
     L += ["## Excess bias and SPAD", ""]
@@ -466,14 +489,16 @@ def build(a):
         L += ["", f"Figures per V_EX and corner ({kinds}, run {vname}):", ""]
         L += vex_table.figure_lines(res, vrows, vexes, vcorners)
         L.append("")
-        L += image(a, "vex.png", "quench time and charge against V_EX", "not drawn (make vex)")
+        L += image(a, "vex.png", "quench time, photon 2's DOUT and charge against V_EX",
+                   "not drawn (make vex)")
+        L += [record_run(a.root, "vex.md", "The plot (docs/vex.png)"), ""]
     else:
         L += ["", "Usable excess bias: not stated; the excess-bias sweep (make vex) was not given.", ""]
     vals = values.get("modes_late_rearm", [])
     cs = deck_param(os.path.join(a.root, "benches", "modes_spad.sp"), "cspad")
     if vals:
         L.append(f"A larger SPAD: the modes_spad bench ({spice_value(cs, 'F')} SPAD, reset code 0, three armed photons) "
-                 "gives ok = " + ", ".join(f"{v:g} ({w})" for w, v, _, _ in vals)
+                 "gives ok = " + ", ".join(f"{fnum(v)} ({w})" for w, v, _, _ in vals)
                  + f" (extracted layout, run {run}); no larger SPAD was run.")
     else:
         L.append("A larger SPAD: the modes_spad bench is not in the given run.")
@@ -483,23 +508,26 @@ def build(a):
     L += ["## Results: every row", "",
           f"From run {run}: spec/values.csv and spec/table.md. Worst over the corners",
           "(or the mismatch samples); \"tt\" is the typical corner's value.", "",
-          "| row | limit | tt | worst (where) | source | status |", "|---|---|---|---|---|---|"]
+          "| row | limit | tt | worst (where) | source, run | status |", "|---|---|---|---|---|---|"]
     for r in rows:
         t = table[r["name"]]
         v, u = row_value(values, r["name"])
-        tt = f"{fnum(v)} {u}".strip() if v is not None else "-"
+        tt = f"{fnum(v, u)} {u}".strip() if v is not None else "-"
         kind = "" if r["locked"] else " (own row)"
         L.append(f"| {r['name']}{kind} | {t['limit']} {r.get('unit', '')} | {tt} | "
                  f"{worst_text(values, table, r['name'])} | "
-                 f"{source_of(r, {x[3] for x in values.get(r['name'], [])}, lib)} | {t['status']} |")
+                 f"{source_of(r, {x[3] for x in values.get(r['name'], [])}, lib)}, {run} | {t['status']} |")
     L.append("")
+
+    # ---- deviations
+    L += deviations(a, rows, corners, table, values)
 
     # ---- area
     L += ["## Area", ""]
     if reports:
         L += ["| cell | area (um^2) | source | report verdict |", "|---|---|---|---|"]
         for cellname, area, ver, path in reports:
-            L.append(f"| {cellname} | {area:.0f} | drawn layout, {a.report_run_name} | {ver} |")
+            L.append(f"| {cellname} | {fnum(area, 'um^2')} | drawn layout, {a.report_run_name} | {ver} |")
         given = {c for c, _, _, _ in reports}
         L.append("")
         L.append("The top's area holds its cells'. " + (
@@ -520,9 +548,201 @@ def build(a):
     # ---- curves
     L += ["## Curves", ""]
     L += image(a, "quench_fe.png", "the drawn top quench_fe", "no picture of the drawn top (make layout)")
+    L += ["The drawn top (make layout-png): a picture of the layout, no run's figure.", ""]
+    L += ["### Count rate (model)", ""]
     L += image(a, "linearity.png", "count-rate linearity (model)", "model not built: no linearity curve")
+    L += [record_run(a.root, "linearity.md", "The count-rate curve and its table"), ""]
     L += image(a, "jitter.png", "jitter histogram (model)", "model not built: no jitter histogram")
+    L += [record_run(a.root, "jitter.md", "The jitter histogram"), ""]
     return "\n".join(L).rstrip() + "\n"
+
+
+# the figures set side by side for the threshold nfet (design review of the
+# drawn front end, H1): (bench, figure, column head, unit)
+DEVIATION_FIGURES = [
+    ("event", "ok", "event.ok", ""),
+    ("event", "photon2_dout_after_gr_ns", "photon 2 DOUT after GR (ns)", "ns"),
+    ("event", "loop_ns", "loop_ns", "ns"),
+    ("event", "quench_ns", "quench_ns", "ns"),
+    ("event", "charge_pc", "charge_pc", "pC"),
+    ("thresh", "trip_margin_v", "thresh trip_margin_v (V)", "V"),
+]
+
+
+def log_figures(path):
+    """Figures 'name = number' of a bench's run.log (ngspice's own lines
+    around them are left aside)."""
+    figs = {}
+    with open(path, errors="replace") as f:
+        for line in f:
+            m = FIG.match(line.strip())
+            if m:
+                figs[m.group(1)] = float(m.group(2))
+    return figs
+
+
+def corner_runs(folder, corner, who, strict):
+    """{bench: (figures, netlist text)} of one corner's event and thresh runs
+    in a signoff out folder (FOLDER/spec/event/CORNER/post.log,
+    FOLDER/spec/thresh/CORNER/run.log, each beside its cells.spice). A bench
+    not run is None; with strict, a run missing or garbled fails."""
+    out = {}
+    for bench, log in (("event", "post.log"), ("thresh", "run.log")):
+        d = os.path.join(folder, "spec", bench, corner)
+        path = os.path.join(d, log)
+        if not os.path.isfile(path):
+            if strict:
+                raise DatasheetError(f"datasheet: {who}: no {bench} run at {corner} ({path})")
+            out[bench] = None
+            continue
+        if bench == "event":
+            figs, _, _ = postlog.read(path, f"datasheet: {who}", DatasheetError)
+            if figs.get("ok") not in (0.0, 1.0):
+                raise DatasheetError(f"datasheet: {who}: {path}: no event.ok of 0 or 1")
+        else:
+            figs = log_figures(path)
+            if "trip_margin_v" not in figs:
+                raise DatasheetError(f"datasheet: {who}: {path}: no trip_margin_v (the run crashed?)")
+        try:
+            net = open(os.path.join(d, "cells.spice")).read()
+        except OSError as e:
+            if strict:
+                raise DatasheetError(f"datasheet: {who}: {d}: no netlist: {e}")
+            net = ""
+        out[bench] = (figs, net)
+    return out
+
+
+def mn_device(root):
+    """The threshold inverter's nfet MN in xschem/sense.sch ('nfet_01v8_lvt'),
+    or None where the schematic is not there."""
+    try:
+        text = open(os.path.join(root, "xschem", "sense.sch")).read()
+    except OSError:
+        return None
+    m = re.search(r"\{name=MN\b[^}]*?\bmodel=([\w]+)", text)
+    if not m:
+        raise DatasheetError("datasheet: xschem/sense.sch has no device MN with a model")
+    return m.group(1)
+
+
+def deviations(a, rows, corners, table, values):
+    """The section "Deviations from the specification": the threshold nfet
+    with both devices' figures side by side, then every row of the run that
+    is not met (the specification's, its stretch rows, the project's own)."""
+    run = a.spec_run_name
+    L = ["## Deviations from the specification", ""]
+    dev = mn_device(a.root)
+    L += ["### The threshold inverter's nfet (design review of the drawn front end, H1)", ""]
+    if dev == "nfet_01v8":
+        L += ["The threshold inverter's nfet MN (xschem/sense.sch) is nfet_01v8, as the "
+              "specification names it: no deviation here.", ""]
+    else:
+        L += ["The specification names a skewed nfet_01v8/pfet_01v8 threshold inverter. The "
+              "product's inverter nfet MN (xschem/sense.sch) is "
+              + (f"the kit's low-Vt {dev}" if dev else "the kit's low-Vt nfet_01v8_lvt (xschem/sense.sch "
+                 "not found in the given root)") + ". The reason: at 1.62 V, slow process and -20 C "
+              "the cascode's threshold (its gate on the 1.8 V rail, as specified) and MN's own fill "
+              "the 1.62 V supply, so SENSE reaches MN's threshold late and photon 2's DOUT after GR "
+              "comes later (the design failures record, \"Photon 2 at ss_cold: where the time "
+              "goes\").", ""]
+        if a.deviation_run:
+            dn = a.deviation_run_name
+            L += [f"Side by side at every corner: the product (MN as {dev or 'nfet_01v8_lvt'}) from "
+                  f"run {run}, and the specified device from run {dn}, a copy of the product with "
+                  "MN as nfet_01v8 (its event and thresh netlists hold no nfet_01v8_lvt; never a "
+                  "switch in the product). Both on the netlists each run simulated; \"-\": not "
+                  "printed in that run's log (a measure that failed, or a figure that bench did "
+                  "not print then).", "",
+                  "| corner | MN | run | " + " | ".join(h for _, _, h, _ in DEVIATION_FIGURES) + " |",
+                  "|---|---|---|" + "---|" * len(DEVIATION_FIGURES)]
+            for c in corners:
+                cn = c["name"]
+                prod = corner_runs(a.spec_run, cn, f"spec run {run}", strict=False)
+                spec = corner_runs(a.deviation_run, cn, f"deviation run {dn}", strict=True)
+                for bench in ("event", "thresh"):
+                    if "nfet_01v8_lvt" in spec[bench][1]:
+                        raise DatasheetError(f"datasheet: deviation run {dn}: its {bench} netlist at "
+                                             f"{cn} still holds nfet_01v8_lvt")
+                for label, runs, rn in ((dev or "nfet_01v8_lvt", prod, run), ("nfet_01v8", spec, dn)):
+                    cells = []
+                    for bench, key, _, unit in DEVIATION_FIGURES:
+                        got = runs[bench]
+                        if got is None:
+                            cells.append("not run")
+                        elif key in got[0]:
+                            cells.append(fnum(got[0][key], unit))
+                        else:
+                            cells.append("-")
+                    L.append(f"| {cn} | {label} | {rn} | " + " | ".join(cells) + " |")
+            L.append("")
+        else:
+            L += ["The specified device's figures: not stated; the deviation run (a copy with MN "
+                  "as nfet_01v8, --deviation-run) was not given.", ""]
+
+    # every row of the run that is not met
+    limits = read_toml(os.path.join(a.root, "signoff", "quench.limits.toml"))
+    reach = {r["name"]: r.get("out_of_reach") for r in limits.get("spec", [])}
+    groups = [("The specification's rows not met", lambda r: r["locked"] and not r.get("stretch")),
+              ("The specification's stretch rows missed (printed, they gate nothing)",
+               lambda r: r["locked"] and r.get("stretch")),
+              ("The project's own rows missed (budgets from the design review and the "
+               "architecture, not the specification's)", lambda r: not r["locked"])]
+    L += ["### Rows not met", "",
+          f"From run {run} (spec/table.md), worst over the corners against each row's limit:", ""]
+    for title, pick in groups:
+        miss = [r for r in rows if pick(r) and table[r["name"]]["status"].startswith("missed")]
+        if not miss:
+            L.append(f"- {title}: none.")
+            continue
+        items = []
+        for r in miss:
+            t = table[r["name"]]
+            why = (" (out of reach: the lock's analysis and its "
+                   f"{len(reach[r['name']])} recorded attempts)") if reach.get(r["name"]) else ""
+            items.append(f"{r['name']}, {worst_text(values, table, r['name'])} against "
+                         f"{t['limit']} {r.get('unit', '')}".rstrip() + why)
+        L.append(f"- {title}: " + "; ".join(items) + ".")
+    L.append("")
+    return L
+
+
+def spad_bias_note(a, corners):
+    """The SPAD's cathode bias while VQ stands alone (modes_vq_slow): the
+    quench switch holds the anode at VQ, so a cathode still at 0 V would
+    forward-bias the SPAD through it."""
+    held = []
+    for c in corners:
+        f = bench_figures(a.spec_run, "modes_vq_slow", c["name"])
+        if f and "vq_alone_anode_below_vq_v" in f:
+            held.append((f["vq_alone_anode_below_vq_v"], c["name"]))
+    if held:
+        worst = max(held)
+        where = (f"modes_vq_slow at {', '.join(c for _, c in held)} of run {a.spec_run_name}: "
+                 f"the anode at most {fnum(worst[0], 'V')} V below the on-chip VQ ({worst[1]}), "
+                 "VDD and the timer's outputs at 0 V")
+    else:
+        where = "modes_vq_slow's anode figures are not in the given run"
+    return ["SPAD bias while VQ stands alone: with VQ up and VDD absent the quench switch",
+            f"holds the anode at VQ ({where}). If the SPAD's cathode supply sits at 0 V then,",
+            "the SPAD is forward-biased from VQ through the quench switch. Bring the cathode",
+            "bias up after VQ and VDD. The benches do not simulate that case: their cathode",
+            "stands at V_BD + V_EX from the start (benches/frontend_env.sp) and the bench",
+            "SPAD has no forward branch (benches/spad.sp).", ""]
+
+
+def record_run(root, name, what):
+    """The run a record in docs/ names, as that record gives it (its first
+    line that starts with 'Generated by'); the record is read as it is."""
+    path = os.path.join(root, "docs", name)
+    try:
+        lines = open(path).read().splitlines()
+    except OSError:
+        return f"{what}: docs/{name} is not there, so its run is not named."
+    for line in lines:
+        if line.startswith("Generated by"):
+            return f"{what}, from the run docs/{name} names: {line.strip()}"
+    return f"{what}: docs/{name} names no run (no line 'Generated by')."
 
 
 def open_items(root):
@@ -591,12 +811,19 @@ def main(argv):
     ap.add_argument("--spec-run-name", required=True)
     ap.add_argument("--vex-run")
     ap.add_argument("--report", action="append", default=[])
+    ap.add_argument("--deviation-run", help="a signoff sim out folder of event and thresh on a copy "
+                    "with MN as nfet_01v8 (FOLDER/spec/event/CORNER, FOLDER/spec/thresh/CORNER)")
+    ap.add_argument("--deviation-run-name", help="the deviation run's name")
     ap.add_argument("--run-about", action="append", default=[],
                     help="what a named run was: 'R7: signoff run ... at commit ...'")
     ap.add_argument("--report-run-name", default="the drawn cell's sign-off",
                     help="the runs that wrote the reports")
     ap.add_argument("--root", default=os.path.dirname(HERE))
     a = ap.parse_args(argv)
+    if bool(a.deviation_run) != bool(a.deviation_run_name):
+        raise DatasheetError("datasheet: --deviation-run and --deviation-run-name go together")
+    if a.deviation_run and not os.path.isdir(a.deviation_run):
+        raise DatasheetError(f"datasheet: no deviation run at {a.deviation_run}")
     if a.vex_run and not os.path.isdir(a.vex_run):
         print(f"datasheet: no sweep at {a.vex_run}: the usable excess bias is not stated")
         a.vex_run = None

@@ -36,6 +36,14 @@ def tree(tmp_path):
         d = run / "spec" / "thresh" / corner
         d.mkdir(parents=True)
         shutil.copy(os.path.join(CASE, f"thresh_{corner}_run.txt"), d / "run.log")
+        shutil.copy(os.path.join(CASE, "cells.spice"), d / "cells.spice")
+        d = run / "spec" / "event" / corner
+        d.mkdir(parents=True)
+        shutil.copy(os.path.join(CASE, f"event_{corner}_post.txt"), d / "post.log")
+        shutil.copy(os.path.join(CASE, "cells.spice"), d / "cells.spice")
+        d = run / "spec" / "modes_vq_slow" / corner
+        d.mkdir(parents=True)
+        shutil.copy(os.path.join(CASE, f"modes_vq_slow_{corner}_post.txt"), d / "post.log")
     vex = tmp_path / "vex"
     ev = vex / "spec" / "event"
     ev.mkdir(parents=True)
@@ -50,6 +58,22 @@ def tree(tmp_path):
     rep = tmp_path / "quench_fe_report.json"
     shutil.copy(os.path.join(CASE, "quench_fe_report.json"), rep)
     return root, run, vex, rep
+
+
+@pytest.fixture
+def deviation(tmp_path):
+    """The deviation run (a copy with MN as nfet_01v8) laid out as signoff
+    sim lays it: FOLDER/spec/event/CORNER/post.log, FOLDER/spec/thresh/CORNER/run.log."""
+    dev = tmp_path / "deviation"
+    src = os.path.join(CASE, "deviation")
+    for corner in ("tt", "ss_cold"):
+        for bench, log, name in (("event", "post.log", f"event_{corner}_post.txt"),
+                                 ("thresh", "run.log", f"thresh_{corner}_run.txt")):
+            d = dev / "spec" / bench / corner
+            d.mkdir(parents=True)
+            shutil.copy(os.path.join(src, name), d / log)
+            shutil.copy(os.path.join(src, "cells.spice"), d / "cells.spice")
+    return dev
 
 
 def gen(tree, vex=True, report=True, extra=()):
@@ -73,10 +97,11 @@ def test_figures_in_place(tree):
     assert "| DOUT | no description in the header | output, 0 / VDD |" in text
     assert "VDD 1.62 to 1.8 V, VQ 4.75 to 5 V, -20 to 27 C" in text
     # rows: tt value, signoff's worst, source by bench and netlist
-    assert "| quench_time | at most 4 ns | 2.5 ns | 3.25 ns (ss_cold) | extracted layout | met |" in text
-    assert "| function | at least 1  | 1 | 0 (ss_cold) | extracted layout | missed |" in text
-    assert "| logic_bench | at most 0  | 0 | 0 (tt) | RTL, Icarus | met |" in text
-    assert "| modes_power_up_vq_first (own row) | at least 1  | 1 | 1 (tt) | schematic | met |" in text
+    # three significant digits, each row naming its run
+    assert "| quench_time | at most 4 ns | 2.50 ns | 3.25 ns (ss_cold) | extracted layout, RT | met |" in text
+    assert "| function | at least 1  | 1 | 0 (ss_cold) | extracted layout, RT | missed |" in text
+    assert "| logic_bench | at most 0  | 0 | 0 (tt) | RTL, Icarus, RT | met |" in text
+    assert "| modes_power_up_vq_first (own row) | at least 1  | 1 | 1 (tt) | schematic, RT | met |" in text
     assert "Energy per event at typical: 40.5 pJ" in text
     assert "0.574 V (tt), 0.603 V (ss_cold)" in text
     # power-up from the benches: VQ 15 ns, VDD 7 ns; no slow-edge case in this run
@@ -88,16 +113,73 @@ def test_figures_in_place(tree):
     assert "| tt | 2 to 4 V | 2 to 4 V |" in text
     assert "make vex, test, commit abc" in text
     assert "| 2 | ss_cold | yes | 3.60 | 3.10 | 2.55 | 1.40 | yes | 0 |" in text
-    assert "| quench_fe | 83669 |" in text
+    assert "| quench_fe | 83700 |" in text
+    # the SPAD bias while VQ stands alone: the worst corner of modes_vq_slow
+    assert "the anode at most 6.70e-07 V below the on-chip VQ (ss_cold)" in text
+    assert "Bring the cathode\nbias up after VQ and VDD." in text
+    # the deviation: MN read from the schematic; no deviation run given
+    assert "The product's inverter nfet MN (xschem/sense.sch) is the kit's low-Vt nfet_01v8_lvt." in text
+    assert "the deviation run (a copy with MN as nfet_01v8, --deviation-run) was not given" in text
+    # the rows not met, by kind, with the lock's out-of-reach attempts
+    assert "- The specification's rows not met: function, 0 (ss_cold) against at least 1." in text
 
 
-@pytest.mark.parametrize("xs, want", [
-    ([(2.0, "tt"), (3.0, "ss_cold")], "3.000 (ss_cold)"),
-    ([(3.0, "tt"), (2.0, "ss_cold")], "3.000 (tt)"),
-    ([(None, "tt"), (2.0, "ss_cold")], "2.000 (ss_cold); not measured at tt"),
+def test_deviation_side_by_side(tree, deviation):
+    text = gen(tree, extra=["--deviation-run", str(deviation), "--deviation-run-name", "D1"])
+    assert "the deviation run D1" in text
+    head = ("| corner | MN | run | event.ok | photon 2 DOUT after GR (ns) | loop_ns | quench_ns | "
+            "charge_pc | thresh trip_margin_v (V) |")
+    assert head in text
+    assert "| tt | nfet_01v8_lvt | RT | 1 | 0.780 | 1.55 | 1.99 | 2.59 | 0.470 |" in text
+    assert "| tt | nfet_01v8 | D1 | 1 | 0.851 | 1.62 | 2.05 | 2.70 | 0.452 |" in text
+    assert "| ss_cold | nfet_01v8_lvt | RT | 0 | 1.32 | 2.34 | 2.72 | 3.30 | 0.399 |" in text
+    # photon 2 gave no DOUT figure in the copy's run: said, not made up
+    assert "| ss_cold | nfet_01v8 | D1 | 0 | - | 2.75 | 3.14 | 3.62 | 0.318 |" in text
+
+
+@pytest.mark.parametrize("spoil, match", [
+    (lambda d: shutil.rmtree(d / "spec" / "thresh" / "ss_cold"), "no thresh run at ss_cold"),
+    (lambda d: (d / "spec" / "event" / "tt" / "post.log").write_text("Segmentation fault\n"), "unparsed"),
+    (lambda d: (d / "spec" / "event" / "tt" / "post.log").write_text("loop_ns = 1.5\n"), "no event.ok"),
+    (lambda d: (d / "spec" / "thresh" / "tt" / "run.log").write_text("ngspice: aborted\n"), "no trip_margin_v"),
+    (lambda d: (d / "spec" / "event" / "tt" / "cells.spice").write_text(
+        "X11 x SENSE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.7 l=0.15\n"), "still holds nfet_01v8_lvt"),
+    (lambda d: shutil.rmtree(d), "no deviation run"),
 ])
-def test_worst_both_orders(xs, want):
-    assert datasheet.worst_over(xs) == want
+def test_garbled_deviation_run_fails(tree, deviation, spoil, match):
+    spoil(deviation)
+    out = tree[0] / "docs" / "datasheet.md"
+    with pytest.raises(SystemExit, match=match):
+        gen(tree, extra=["--deviation-run", str(deviation), "--deviation-run-name", "D1"])
+    assert not out.exists()
+
+
+def test_deviation_name_needed(tree, deviation):
+    with pytest.raises(SystemExit, match="go together"):
+        gen(tree, extra=["--deviation-run", str(deviation)])
+
+
+@pytest.mark.parametrize("tt, ss, want", [("3.3e-07", "6.7e-07", "6.70e-07 V below the on-chip VQ (ss_cold)"),
+                                          ("6.7e-07", "3.3e-07", "6.70e-07 V below the on-chip VQ (tt)")])
+def test_vq_alone_worst_both_orders(tree, tt, ss, want):
+    for corner, v in (("tt", tt), ("ss_cold", ss)):
+        (tree[1] / "spec" / "modes_vq_slow" / corner / "post.log").write_text(f"vq_alone_anode_below_vq_v = {v}\n")
+    assert want in gen(tree)
+
+
+def test_table_cells_escaped_pipe():
+    assert datasheet.table_cells(r"| the largest \|current\| | at most 10 | 0.02 |") == \
+        ["the largest |current|", "at most 10", "0.02"]
+
+
+def test_records_name_their_runs(tree):
+    root = tree[0]
+    (root / "docs" / "linearity.md").write_text("# Count rate\n\nGenerated by `make linearity`, "
+                                                "2026-01-01, commit abc (model/linearity.py).\n")
+    text = gen(tree)
+    assert ("The count-rate curve and its table, from the run docs/linearity.md names: "
+            "Generated by `make linearity`, 2026-01-01, commit abc (model/linearity.py).") in text
+    assert "The jitter histogram: docs/jitter.md is not there, so its run is not named." in text
 
 
 def test_missing_inputs_said_in_words(tree):
