@@ -212,3 +212,10 @@ def test_ok_zero_without_a_reason_fails(run):
 def test_vex_or_corner_not_run_fails(run, vexes, corners):
     with pytest.raises(SystemExit, match="no run of corner"):
         table.load(str(run), vexes, corners)
+
+
+def test_plot_leaves_out_runs_not_counted_once(run):
+    """ss_cold at 1 V lost a photon: none of its figures is drawn."""
+    res = table.load(str(run), VEX, CORNERS)
+    assert table.plotted(res, VEX, "ss_cold", "energy_pj") == [(2.0, 150.0), (4.0, 41.0)]
+    assert table.plotted(res, VEX, "tt", "quench_ns") == [(1.0, 4.537), (2.0, 2.9), (4.0, 2.175)]

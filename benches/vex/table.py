@@ -416,10 +416,23 @@ def write_md(out, run_name, results, rows, vexes, corners):
     ]
     lines += figure_lines(results, rows, vexes, corners)
     lines += ["", "Plot: docs/vex.png (quench time, photon 2's DOUT after GR and avalanche "
-              "charge against V_EX, one line a corner)."]
+              "charge against V_EX, one line a corner; only the runs in which every photon "
+              "was counted once)."]
     with open(out, "w") as fh:
         fh.write("\n".join(lines) + "\n")
     return every
+
+
+def plotted(results, vexes, corner, key):
+    """[(V_EX, figure)] that the plot draws for one corner: only runs in
+    which every photon was counted once (elsewhere photon 2 and the charge
+    belong to other events than the bench's three photons)."""
+    pts = []
+    for v in vexes:
+        r = results[(corner, v)]
+        if key in r["figs"] and not counted_once(r["figs"], r["misses"]):
+            pts.append((v, r["figs"][key]))
+    return pts
 
 
 def plot(out, run_name, results, vexes, corners):
@@ -430,7 +443,7 @@ def plot(out, run_name, results, vexes, corners):
     fig, ax = plt.subplots(1, 3, figsize=(11, 3.6))
     for c in corners:
         for a, key in zip(ax, keys):
-            pts = [(v, results[(c, v)]["figs"][key]) for v in vexes if key in results[(c, v)]["figs"]]
+            pts = plotted(results, vexes, c, key)
             if pts:
                 a.plot([p[0] for p in pts], [p[1] for p in pts], marker="o", label=c)
     ax[0].axhline(QUENCH_NS, color="k", ls="--", lw=0.8, label=f"limit {QUENCH_NS:.1f} ns")
@@ -445,7 +458,8 @@ def plot(out, run_name, results, vexes, corners):
         a.grid(alpha=0.3)
         a.legend(fontsize=7)
     kinds = " and ".join(sorted({r["netlist"] for r in results.values()}))
-    fig.suptitle(f"event bench over V_EX, {kinds}; {run_name}", fontsize=8)
+    fig.suptitle(f"event bench over V_EX, {kinds}, runs with every photon counted once; {run_name}",
+                 fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
     plt.close(fig)
