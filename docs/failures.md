@@ -789,3 +789,24 @@ post script; **after** on this branch. The cell alone on a scratch deck
   0.2 ns; one that falls back sooner is a note. The same post script on
   the lockup runs at the five corners gives the same figures; the sweep's
   post logs were made again from their raw files with it.
+
+### Excess-bias table and the datasheet's generator (issue "The model's count rate, the stated deviation, the excess-bias table and the release", parts 4 and 5)
+- **The generator stopped on the last CI run's table** ("table.md:43: 10
+  columns, not 8"). Cause: the row modes_vq_alone_current's text holds
+  |current|, which signoff writes as `\|current\|`, and the generator split
+  the line at every pipe. Fix: cells split at unescaped pipes (tested).
+- **The sweep's plot drew figures of runs that lost a photon** (make vex on
+  a clean clone at 883139b): at V_EX = 1 V, ss_cold (two avalanche onsets)
+  printed photon 2's DOUT 25.2 ns before GR's fall, the second onset being
+  photon 3's, and ss_hot (six onsets) a charge of 5.22 pC; both were drawn
+  beside counted runs. Cause: the plot took every printed figure. Fix: it
+  draws only runs in which every photon was counted once; the table keeps
+  the others, marked "counted once: no" (tested). make vex again on a clean
+  clone at 9b53f38.
+- **The former usable range stated none** (docs/vex.md at b0ce3e0): it
+  asked event.ok and every locked row at every corner, and ss_cold misses
+  photon 2's 1 ns at every V_EX (the function row's miss), so the range
+  said nothing a user could choose a SPAD by. Fix: each corner's range by
+  what the user needs (every photon counted once, quenched within 4.0 ns,
+  reset within 5.0 ns), with event.ok and the locked rows' misses beside it,
+  unchanged.
