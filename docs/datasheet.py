@@ -680,9 +680,13 @@ def deviations(a, rows, corners, table, values):
             L += ["The specified device's figures: not stated; the deviation run (a copy with MN "
                   "as nfet_01v8, --deviation-run) was not given.", ""]
 
+    L += fo4_record(a.root)
+
     # every row of the run that is not met
     limits = read_toml(os.path.join(a.root, "signoff", "quench.limits.toml"))
     reach = {r["name"]: r.get("out_of_reach") for r in limits.get("spec", [])}
+    own = read_toml(os.path.join(a.root, "signoff", "quench.toml"))
+    reach.update({r["name"]: r.get("out_of_reach") for r in own.get("spec", [])})
     groups = [("The specification's rows not met", lambda r: r["locked"] and not r.get("stretch")),
               ("The specification's stretch rows missed (printed, they gate nothing)",
                lambda r: r["locked"] and r.get("stretch")),
@@ -698,13 +702,52 @@ def deviations(a, rows, corners, table, values):
         items = []
         for r in miss:
             t = table[r["name"]]
-            why = (" (out of reach: the lock's analysis and its "
+            whose = "the lock's" if r["locked"] else "the sign-off configuration's"
+            why = (f" (out of reach: {whose} analysis and its "
                    f"{len(reach[r['name']])} recorded attempts)") if reach.get(r["name"]) else ""
             items.append(f"{r['name']}, {worst_text(values, table, r['name'])} against "
                          f"{t['limit']} {r.get('unit', '')}".rstrip() + why)
         L.append(f"- {title}: " + "; ".join(items) + ".")
     L.append("")
     return L
+
+
+FO4_RECORD = os.path.join("docs", "deviation_fo4.md")
+
+
+def fo4_record(root):
+    """The quench driver's taper against the specification's fan-out four,
+    from its record (docs/deviation_fo4.md): the reason and its table of
+    the product against a fan-out-four copy, as the record gives them. A
+    missing record, or one without its table, fails."""
+    path = os.path.join(root, FO4_RECORD)
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise DatasheetError(f"datasheet: {FO4_RECORD}: {e}") from e
+    rows = [ln for ln in text.splitlines() if ln.startswith("| ") and not ln.startswith("| figure")]
+    if len(rows) < 1 or "|---|" not in text:
+        raise DatasheetError(f"datasheet: {FO4_RECORD}: no table of the product against the copy")
+    for ln in rows:
+        cells = table_cells(ln)
+        if len(cells) != 3:
+            raise DatasheetError(f"datasheet: {FO4_RECORD}: a row without three cells: {ln}")
+        for c in cells[1:]:
+            try:
+                float(c)
+            except ValueError as e:
+                raise DatasheetError(f"datasheet: {FO4_RECORD}: not a figure: {c!r}") from e
+    L = ["### The quench driver's taper (the specification's fan-out four)", "",
+         "The specification asks for a 5 V tapered inverter chain of fan-out four to the quench "
+         "switch. The product's qdrive tapers about 2.5 a stage over three inverting stages (the "
+         "interlock gate, an inverter, the GQ inverter): three inversions are set by the polarity "
+         "and QSW's width by its on-resistance (at least 65 Ohm at ff), so fan-out four with the "
+         "same ends would leave a first gate of about 1 um. The measured cost of fan-out four, "
+         f"from the record {FO4_RECORD} (schematic, tt, the qdrive block bench; its run named "
+         "there):", "",
+         "| figure (ns) | product (taper ~2.5) | copy (fan-out four) |", "|---|---|---|"]
+    return L + rows + [""]
 
 
 def spad_bias_note(a, corners):

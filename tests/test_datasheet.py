@@ -278,3 +278,25 @@ def test_ramp_number_or_parameter(tmp_path, line, want):
     (tmp_path / "benches" / "frontend_env.sp").write_text("* env\n" + line + "\n")
     assert datasheet.ramp(str(tmp_path), "Vvq") == want
     assert datasheet.ramp(str(tmp_path / "absent"), "Vvq") is None
+
+
+def test_fo4_record_in_deviations(tree):
+    text = gen(tree)
+    sec = text[text.index("### The quench driver's taper"):]
+    # the record's rows as it gives them, the product's before the copy's
+    assert "| IN rising -> GQ falling | 0.111 | 0.222 |" in sec
+    assert "| IN falling -> GQ rising | 0.333 | 0.444 |" in sec
+    assert sec.index("0.111") < sec.index("0.333")
+
+
+@pytest.mark.parametrize("body", ["# no table here\n", "| figure (ns) | a | b |\n|---|---|---|\n| x | 0.1 | fast |\n"])
+def test_fo4_record_garbled_fails(tree, body):
+    (tree[0] / "docs" / "deviation_fo4.md").write_text(body)
+    with pytest.raises(datasheet.DatasheetError, match="deviation_fo4"):
+        gen(tree)
+
+
+def test_fo4_record_missing_fails(tree):
+    os.remove(tree[0] / "docs" / "deviation_fo4.md")
+    with pytest.raises(datasheet.DatasheetError, match="deviation_fo4"):
+        gen(tree)
