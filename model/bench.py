@@ -16,6 +16,15 @@ prints no figure.
 Decks: trip.sp (DC: V_trip), qsw.sp (DC: QSW's I-V, the extracted device
 copied), blocks.sp (transient: C_a, delays, gate edge, reset time, R_on),
 photon.sp (transient: photon 1 with the SPAD bench model).
+
+The count rule on the clock's edges (design review of the drawn front end,
+H2) takes, at the corner: the routed timer's delay (the corner's
+{timer_delay}, build/rtl/timer_delay.spice at SIGNOFF_VDD) and, from
+blocks.sp, REL's request -> the anode below V_EX (the reset switch's window
+opens), RCH's request falling -> GR falling through 1.0 V, and GR's fall ->
+DOUT with the avalanche held through RSW (measured: the held anode rising to
+the trip, the latch and DOUT; the equations' estimate from I_held R_on is
+printed beside it as gr_dout_eq_ns).
 """
 import datetime
 import json
@@ -33,6 +42,8 @@ from model import equations as eq, fit, runinfo, spice  # noqa: E402
 DECKS = os.path.join(ROOT, "model", "decks")
 # times of the block deck (model/decks/blocks.sp), seconds
 PROBE_ON, PROBE_OFF, RELEASE, HELD_FROM, HELD_TO = 40e-9, 46e-9, 49e-9, 56.0e-9, 56.9e-9
+TAIL_FROM, BLOCKS_END = 61e-9, 68e-9   # RCH falls at 62 ns (RESET's tail), the deck ends
+TIMER_DELAY = os.path.join(ROOT, "build", "rtl", "timer_delay.spice")
 
 
 def env(name):
@@ -100,6 +111,18 @@ def fit_parameters(folder, k, vdd, vq):
                                  eventmod.RESET_LEVEL, HELD_FROM)
     p["r_on_ohm"] = fit.held_on_resistance_ohm(t, an, anode, raw.node(b, "vx"), p["r_s_ohm"],
                                                HELD_FROM, HELD_TO)
+    # the count rule on the clock's edges (H2): the reset switch's window and
+    # the count of an arrival held in it
+    gr, dout = raw.node(b, "xdut.gr"), raw.node(b, "dout")
+    p["t_open_s"] = fit.edge_delay_s(t, raw.node(b, "rel_v"), vdd / 2, "rise", an, p["v_ex_v"], "fall",
+                                     RELEASE, HELD_FROM, "REL's request -> the anode below V_EX")
+    p["t_rch_gr_s"] = fit.edge_delay_s(t, raw.node(b, "rch_v"), vdd / 2, "fall", gr,
+                                       eventmod.VTN_RSW_HIGH, "fall", TAIL_FROM, BLOCKS_END,
+                                       "RCH's request -> GR's fall")
+    p["t_gr_dout_s"] = fit.edge_delay_s(t, gr, eventmod.VTN_RSW_HIGH, "fall", dout, vdd / 2, "rise",
+                                        TAIL_FROM, BLOCKS_END, "GR's fall -> DOUT (held anode)")
+    p["v_held_v"] = float(fit.window(t, anode, HELD_FROM, HELD_TO).mean())
+    p["timer_delay_s"] = spice.timer_delay_s(open(TIMER_DELAY).read(), vdd)
     return p
 
 
@@ -145,6 +168,29 @@ def figures(p, q_spice, tq_spice):
     for name, h in (("dead_ns", 2), ("dead_h1_ns", 1), ("dead_h8_ns", 8), ("dead_h15_ns", 15)):
         fig[name] = eq.dead_time_s(t_dout, eq.holdoff_s(h), eq.reset_window_s(0, p["t_reset_s"])) * 1e9
     fig["max_count_mcps"] = 1e3 / fig["dead_h1_ns"]
+    # the count rule on the clock's edges (H2) at hold-off code 1, reset code 0
+    tm = eq.edge_timing(p, 1, 0)
+    t_eq = eq.passive_tau_gr_dout_s(p)
+    d_r = tm["d_reset_s"]
+    lo, mean, hi = eq.dead_armed_range_s(tm)
+    fig.update({
+        "timer_delay_ns": p["timer_delay_s"] * 1e9,
+        "request_ns": tm["t_req_s"] * 1e9,
+        "open_ns": p["t_open_s"] * 1e9,
+        "rch_gr_ns": p["t_rch_gr_s"] * 1e9,
+        "gr_dout_ns": p["t_gr_dout_s"] * 1e9,
+        "gr_dout_eq_ns": t_eq * 1e9,
+        "held_anode_v": p["v_held_v"],
+        "reset_dout_ns": d_r * 1e9,
+        "reset_capture_ns": eq.reset_capture_s(tm) * 1e9,
+        "reset_edge_margin_ns": eq.edge_margin_s(d_r) * 1e9,
+        "window_ns": eq.window_s(tm) * 1e9,
+        "dead_reset_h1_ns": eq.dead_reset_s(tm) * 1e9,
+        "dead_armed_h1_ns": mean * 1e9,
+        "dead_armed_h1_min_ns": lo * 1e9,
+        "dead_armed_h1_max_ns": hi * 1e9,
+        "sat_count_h1_mcps": 1e3 / (eq.dead_reset_s(tm) * 1e9),
+    })
     return fig, ev
 
 

@@ -17,12 +17,43 @@ One event from the armed state:
 An arrival in RESET: the avalanche is held through RSW's R_on,
   I_held = (V_EX - I_held R_on) / R_s = V_EX / (R_s + R_on),
   Q_held = I_held x (the rest of RESET).
-Dead time and count loss (second review of the plan, case 5: an arrival in
-RESET is one detection at RESET's end):
-  t_dead = t_dout + t_holdoff + t_RESET      (onset -> DOUT -> REL -> re-armed;
-           the quench and the held anode lie inside the hold-off)
-  mean interval between counts = t_dead + exp(-n t_RESET) / n
-  count rate = 1 / mean interval.
+Dead time and count loss, the old rule (second review of the plan, case 5:
+an arrival in RESET is one detection at RESET's end, the clock phase at its
+mean): kept for the bench's dead_* figures,
+  t_dead = t_dout + t_holdoff + t_RESET      (onset -> DOUT -> REL -> re-armed)
+  mean interval between counts = t_dead + exp(-n t_RESET) / n.
+Count rate on the clock's edges (design review of the drawn front end, H2;
+the timer's header in rtl/quench_timer.sv). Rising edges at 5 ns x k, the
+synchroniser samples DOUT on the falling edges (5 ns x k + 2.5 ns); the
+capture is the next rising edge; REL rises (h' - 1) edges after it (h' =
+max(h, 1)), stays high (r + 1) cycles, and RCH, the reset switch's request,
+falls one cycle after REL (RESET's tail). Each of the timer's outputs reaches
+the front end t_req after its clock edge (the routed timer's delay and the
+bench's bridges). The reset switch holds the anode from the window's opening
+(REL's request, t_open later the anode passes below V_EX: the SPAD is above
+breakdown again) until GR falls, t_close after RCH's edge. So after a count
+whose DOUT comes at t_D:
+  capture  C = (first falling edge after t_D) + T/2; the wait w = C - t_D
+  RCH's edge  E = C + t_held,  t_held = (h' - 1 + r + 2) T
+  window   [E - (r + 2) T + t_open, E + t_close), S = (r + 2) T + t_close - t_open
+Two kinds of count:
+  armed: an arrival after the window; DOUT t_dout after it, at any phase;
+  reset: arrivals in the window (any number) make one count, whose DOUT
+         comes d_R = t_req + t_RCH->GR + t_GR->DOUT after E, at a FIXED
+         phase: its wait w_R = w(d_R) is the same every time.
+Renewal argument, epochs at RCH's edges (one a count): the interval to the
+next epoch is
+  t_dead_R = d_R + w_R + t_held                        if the window held
+                                                       an arrival (p),
+  t_close + X + t_dout + w(t_close + X + t_dout) + t_held   otherwise,
+with p = 1 - exp(-n S) and X ~ Exp(n) the armed wait (Poisson: independent
+of the window). Counts a second = 1 / (mean interval),
+  mean interval = p t_dead_R + (1 - p) (1/n + t_dead_A),
+  t_dead_A = t_dout + E[w] + t_held + t_close  (arrival -> re-armed),
+where the armed DOUT's phase is the wrapped exponential X mod T from the
+re-arm's fixed phase: uniform at low rate (E[w] = T, w spread over
+T/2 .. 3T/2), weighted towards the re-arm's phase at a high one. With
+t_dead_R = t_dead_A the mean interval is the old rule's t_dead + exp(-n S)/n.
 Jitter (an estimate from .noise): sigma_t = sigma_v / (dV_a/dt at V_trip).
 """
 import numpy as np
@@ -30,6 +61,11 @@ from scipy.integrate import solve_ivp
 
 QUENCH_BAND_V = 0.3     # quenched: anode within 0.3 V of VQ (specification)
 CLOCK_PERIOD_S = 5e-9   # the timer's 200 MHz clock
+# the bench's bridges (benches/frontend_env.sp): the clock reaches the timer
+# 10 ps after its 50 % point (adc_bridge rise_delay), and a request's 50 %
+# point comes half its 100 ps ramp after the timer's output (dac_bridge)
+BRIDGE_IN_S = 10e-12
+BRIDGE_OUT_S = 50e-12
 
 
 def passive_rise_v(t_s, v_ex_v, tau_s):
@@ -213,3 +249,148 @@ def jitter_rms_s(sigma_v_v, slope_v_per_s):
     if slope_v_per_s <= 0:
         raise ValueError("the anode slope must be positive")
     return sigma_v_v / slope_v_per_s
+
+
+# ---- count rate on the clock's edges (H2; see the module's docstring) ----
+
+def request_delay_s(timer_delay_s):
+    """t_req: a rising clock edge's 50 % point -> the timer's request (REL,
+    RCH) at 50 %: the bench's input bridge, the routed timer's delay
+    ({timer_delay}) and half the output bridge's ramp."""
+    if timer_delay_s < 0:
+        raise ValueError("the timer's delay cannot be negative")
+    return BRIDGE_IN_S + timer_delay_s + BRIDGE_OUT_S
+
+
+def next_falling_edge_s(t_s, phase_s=0.0, period_s=CLOCK_PERIOD_S):
+    """The first falling (sampling) edge strictly after t; rising edges at
+    phase + k T, falling ones half a period later. A DOUT on the edge
+    itself waits for the next one."""
+    first = phase_s + period_s / 2
+    return first + (np.floor((t_s - first) / period_s) + 1) * period_s
+
+
+def capture_s(t_dout_s, phase_s=0.0, period_s=CLOCK_PERIOD_S):
+    """The capture edge (rising) of a DOUT at t: half a period after the
+    next falling edge."""
+    return next_falling_edge_s(t_dout_s, phase_s, period_s) + period_s / 2
+
+
+def capture_wait_s(t_dout_s, phase_s=0.0, period_s=CLOCK_PERIOD_S):
+    """w = capture - DOUT, within (T/2, 3T/2]."""
+    return capture_s(t_dout_s, phase_s, period_s) - t_dout_s
+
+
+def mean_wrapped_phase_s(a_s, rate_hz, period_s=CLOCK_PERIOD_S):
+    """E[(a + X) mod T] for X ~ Exp(n): with v = X mod T (density
+    n exp(-n v) / (1 - q) on [0, T), q = exp(-n T)),
+      E[v] = 1/n - T q / (1 - q),  P(v > T - a) = (exp(-n (T - a)) - q) / (1 - q),
+      E[(a + X) mod T] = a + E[v] - T P(v > T - a);  T/2 as n -> 0."""
+    n = float(rate_hz)
+    if n <= 0:
+        raise ValueError("arrival rate must be positive")
+    a = float(a_s) % period_s
+    one_q = -np.expm1(-n * period_s)                       # 1 - q
+    q = 1.0 - one_q
+    if n * period_s < 1e-6:                                 # the uniform limit
+        return period_s / 2
+    e_v = 1.0 / n - period_s * q / one_q
+    p_wrap = (np.exp(-n * (period_s - a)) - q) / one_q
+    return a + e_v - period_s * p_wrap
+
+
+def mean_armed_wait_s(t_rearm_dout_s, rate_hz, period_s=CLOCK_PERIOD_S):
+    """E[w] of an armed count whose DOUT comes X + t_rearm_dout after a
+    rising edge (X ~ Exp(n)): w = 3T/2 - u, u = time since the last falling
+    edge. T (the uniform phase's mean) at low rate."""
+    return 1.5 * period_s - mean_wrapped_phase_s(t_rearm_dout_s - period_s / 2, rate_hz, period_s)
+
+
+def edge_timing(p, holdoff_code, reset_code, period_s=CLOCK_PERIOD_S):
+    """The count rule's delays (s) from the model's fitted parameters p:
+    t_dout (armed onset -> DOUT), t_req, t_open (REL's edge -> the anode
+    below V_EX), t_close (RCH's edge -> GR falls), d_reset (RCH's edge ->
+    DOUT of a reset count), t_held (capture -> RCH's edge), period, codes."""
+    h = holdoff_s(holdoff_code) / period_s                 # h' = max(h, 1)
+    if not 0 <= int(reset_code) <= 3:
+        raise ValueError(f"reset code {reset_code} outside 0-3")
+    t_req = request_delay_s(p["timer_delay_s"])
+    t_dout = detection_time_s(p["v_trip_v"], p["v_ex_v"], p["tau_s"]) + p["t_dout_delay_s"]
+    for key in ("t_open_s", "t_rch_gr_s", "t_gr_dout_s"):
+        if not p[key] > 0:
+            raise ValueError(f"{key} must be positive")
+    tm = {"period_s": period_s, "holdoff_code": int(holdoff_code), "reset_code": int(reset_code),
+          "t_dout_s": t_dout, "t_req_s": t_req,
+          "t_open_s": t_req + p["t_open_s"],
+          "t_close_s": t_req + p["t_rch_gr_s"],
+          "d_reset_s": t_req + p["t_rch_gr_s"] + p["t_gr_dout_s"],
+          "t_held_s": (h - 1 + int(reset_code) + 2) * period_s}
+    if window_s(tm) <= 0:
+        raise ValueError("the reset switch's window is empty")
+    return tm
+
+
+def window_s(tm):
+    """S: the anode held by the reset switch, from the SPAD's re-bias in
+    RESET to GR's fall: (r + 2) T + t_close - t_open."""
+    return (tm["reset_code"] + 2) * tm["period_s"] + tm["t_close_s"] - tm["t_open_s"]
+
+
+def reset_capture_s(tm):
+    """RESET's end (RCH's clock edge) -> the capture of its reset count:
+    d_R + w(d_R)."""
+    return capture_s(tm["d_reset_s"], 0.0, tm["period_s"])
+
+
+def dead_reset_s(tm):
+    """t_dead_R: RESET's end -> the next RESET's end for a reset count
+    (deterministic): d_R + w_R + t_held."""
+    return reset_capture_s(tm) + tm["t_held_s"]
+
+
+def dead_armed_s(tm, wait_s):
+    """t_dead_A: an armed arrival -> re-armed, for a given wait w:
+    t_dout + w + t_held + t_close."""
+    return tm["t_dout_s"] + wait_s + tm["t_held_s"] + tm["t_close_s"]
+
+
+def dead_armed_range_s(tm):
+    """(shortest, mean over a uniform phase, longest) armed dead time: w
+    over T/2 .. 3T/2."""
+    T = tm["period_s"]
+    return dead_armed_s(tm, T / 2), dead_armed_s(tm, T), dead_armed_s(tm, 1.5 * T)
+
+
+def mean_interval_edges_s(rate_hz, tm):
+    """Mean time between counts with both kinds (module docstring):
+    p t_dead_R + (1 - p) (1/n + t_dead_A(E[w])), p = 1 - exp(-n S)."""
+    n = np.atleast_1d(np.asarray(rate_hz, float))
+    if np.any(n <= 0):
+        raise ValueError("arrival rate must be positive")
+    p_reset = -np.expm1(-n * window_s(tm))
+    ew = np.array([mean_armed_wait_s(tm["t_close_s"] + tm["t_dout_s"], x, tm["period_s"]) for x in n])
+    out = p_reset * dead_reset_s(tm) + (1 - p_reset) * (1.0 / n + dead_armed_s(tm, ew))
+    return out if np.ndim(rate_hz) else float(out[0])
+
+
+def count_rate_edges_hz(rate_hz, tm):
+    """Counts per second on the clock's edges: 1 / mean interval."""
+    return 1.0 / mean_interval_edges_s(rate_hz, tm)
+
+
+def edge_margin_s(t_s, phase_s=0.0, period_s=CLOCK_PERIOD_S):
+    """How far a DOUT at t lies from the nearest falling (sampling) edge: a
+    magnitude, at most T/2."""
+    after = (t_s - phase_s - period_s / 2) % period_s
+    return min(after, period_s - after)
+
+
+def passive_tau_gr_dout_s(p):
+    """The equations' estimate of GR's fall -> DOUT for a held avalanche:
+    the anode rises from the held level V_0 = I_held R_on through R_s into
+    C_a to the trip, tau ln((V_EX - V_0) / (V_EX - V_trip)), then the DOUT
+    delay (GR's own fall and RSW's turn-off left out)."""
+    v0 = held_current_a(p["v_ex_v"], p["r_s_ohm"], p["r_on_ohm"]) * p["r_on_ohm"]
+    if not v0 < p["v_trip_v"] < p["v_ex_v"]:
+        raise ValueError("the held anode is not below the trip")
+    return p["tau_s"] * np.log((p["v_ex_v"] - v0) / (p["v_ex_v"] - p["v_trip_v"])) + p["t_dout_delay_s"]

@@ -116,3 +116,12 @@ def avalanche_charge_c(t, i_av, onset_s, t1_s):
 def onset_s(t, i_av, i_latch_a, t0_s=0.0):
     """Avalanche onset: the branch current rising through I_latch."""
     return first_edge(crossings(t, i_av, i_latch_a, "rise"), t0_s, what="avalanche onset")
+
+
+def edge_delay_s(t, v_from, level_from, dir_from, v_to, level_to, dir_to, t0_s, t1_s, what):
+    """The first crossing of v_from through level_from (dir_from: 'rise' or
+    'fall') after t0, then the first crossing of v_to after it, both before
+    t1: returns their difference. A missing edge raises FitError."""
+    a = first_edge(crossings(t, v_from, level_from, dir_from), t0_s, t1_s, what + ": first edge")
+    b = first_edge(crossings(t, v_to, level_to, dir_to), a, t1_s, what + ": second edge")
+    return b - a

@@ -11,7 +11,7 @@ class FitFileError(Exception):
 
 
 REQUIRED = ("c_a_f", "tau_s", "v_trip_v", "v_ex_v", "t_dout_delay_s", "t_reset_s",
-            "r_on_ohm", "r_s_ohm")
+            "r_on_ohm", "r_s_ohm", "timer_delay_s", "t_open_s", "t_rch_gr_s", "t_gr_dout_s")
 
 
 def load_fit(path, corner="tt"):

@@ -107,3 +107,27 @@ def check_log(text):
         if _FATAL.search(line):
             return line.strip()
     return None
+
+
+_TIMER_PARAM = re.compile(r"^\.param\s+(timer_delay_low|timer_delay_typ|timer_delay_high)\s*=\s*(\S+)",
+                          re.I | re.M)
+_TIMER_SELECT = re.compile(r"^\.param\s+timer_delay\s*=\s*\{\s*vdd\s*<\s*([\d.]+)\s*\?\s*timer_delay_low\s*:"
+                           r"\s*\(\s*vdd\s*>\s*([\d.]+)\s*\?\s*timer_delay_high\s*:\s*timer_delay_typ\s*\)\s*\}",
+                           re.I | re.M)
+
+
+def timer_delay_s(text, vdd_v):
+    """The routed timer's delay {timer_delay} at supply vdd_v, from the
+    text of build/rtl/timer_delay.spice (flow/timer_delays.py): its three
+    .param values and the selection by VDD that the benches evaluate. A
+    file without all three, or with another selection, raises SpiceError."""
+    vals = {m.group(1).lower(): number(m.group(2)) for m in _TIMER_PARAM.finditer(text)}
+    sel = _TIMER_SELECT.search(text)
+    if len(vals) != 3 or not sel:
+        raise SpiceError("timer_delay.spice: not the three delays and their selection by VDD")
+    low, high = float(sel.group(1)), float(sel.group(2))
+    if vdd_v < low:
+        return vals["timer_delay_low"]
+    if vdd_v > high:
+        return vals["timer_delay_high"]
+    return vals["timer_delay_typ"]

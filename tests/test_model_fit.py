@@ -133,3 +133,15 @@ def test_switch_table_on_ngspice_nested_sweep(tmp_path):
     assert v_sd.size == 11 and v_sg.size == 6
     want = np.outer(v_sd, v_sg ** 2) / 10e3
     assert table == pytest.approx(want, abs=1e-9)
+
+
+def test_edge_delay_known_answer_and_missing_edge():
+    # RCH's request falls through 0.9 V at 52.05 ns, GR through 1.0 V at 53.4 ns
+    rch = ramp([(0, 1.8), (52.0, 1.8), (52.1, 0.0), (60, 0.0)])
+    gr = ramp([(0, 5.0), (53.0, 5.0), (53.5, 0.0), (60, 0.0)])
+    d = fit.edge_delay_s(T, rch, 0.9, "fall", gr, 1.0, "fall", 51e-9, 59e-9, "RCH -> GR")
+    assert d == pytest.approx(53.4e-9 - 52.05e-9, abs=5e-12)
+    with pytest.raises(fit.FitError):      # GR rises: the wrong edge
+        fit.edge_delay_s(T, rch, 0.9, "fall", gr, 1.0, "rise", 51e-9, 59e-9, "RCH -> GR")
+    with pytest.raises(fit.FitError):      # outside the window
+        fit.edge_delay_s(T, rch, 0.9, "fall", gr, 1.0, "fall", 53e-9, 59e-9, "RCH -> GR")

@@ -81,6 +81,10 @@ def test_fit_file_checks():
     with pytest.raises(runinfo.FitFileError):
         runinfo.load_fit(os.path.join(CASES, "fit_no_reset.json"), "tt")    # a parameter missing
     with pytest.raises(runinfo.FitFileError):
+        runinfo.load_fit(os.path.join(CASES, "fit_no_edges.json"), "tt")    # no delays of the edge rule
+    with pytest.raises(runinfo.FitFileError):
+        runinfo.load_fit(os.path.join(CASES, "fit_garbled_edge.json"), "tt")  # a delay as text
+    with pytest.raises(runinfo.FitFileError):
         runinfo.load_fit(os.path.join(CASES, "nothing.json"), "tt")
     with pytest.raises(runinfo.FitFileError):
         runinfo.load_fit(os.path.join(CASES, "jitter_run.txt"), "tt")        # not JSON
