@@ -200,10 +200,12 @@ plots: deps
 
 # the model's records (outside CI): the model bench at tt fits the model's
 # parameters on the drawn top's extraction (model/bench.py, its fit in
-# model_fit.json); linearity draws counts against Poisson arrival rate at
-# hold-off codes 1, 8, 15 (formula and seeded Monte Carlo) with three
+# model_fit.json, with the delays of the count rule on the clock's edges);
+# linearity draws counts against Poisson arrival rate at hold-off codes 1,
+# 8, 15 (formula and seeded Monte Carlo on the clock's edges) with three
 # transistor points at code 1 (model/poisson.py: the extracted top and the
-# timer under seeded Poisson photons, about ten minutes), jitter the
+# timer under seeded Poisson photons, about ten minutes, beside the model's
+# rule on the same arrivals and the bench's clock edges), jitter the
 # detection-time histogram from the jitter bench's .noise estimate and the
 # fitted anode slope. Each writes a PNG and a table in docs/ naming its run.
 MODEL_TT := build/signoff/model_tt

@@ -2,9 +2,12 @@
 """Transistor points of the count-rate curve (make linearity): the drawn
 top's extraction, the SPAD bench model and the timer (d_cosim) under seeded
 Poisson photons, at hold-off code 1, reset code 0, at a few arrival rates.
-Each point counts DOUT rises over its window and compares them with the
-model's rule applied to the very same arrivals (model/montecarlo.py,
-count_times, dead time from the model bench's fit).
+Each point counts DOUT rises over its run and compares them with the
+model's rules applied to the very same arrivals: the edge rule on the
+bench's own clock edges (model/montecarlo.py, edge_counts: rising edges at
+5 ns x k, the delays from the model bench's fit at the corner, a photon
+meeting the SPAD while its pulse is above half), and the old rule (count_times, the clock phase at its
+mean) beside it.
 
   python3 model/poisson.py MODEL_RUN_FOLDER OUT_JSON
 MODEL_RUN_FOLDER is the model bench's run at tt (its header.spice,
@@ -32,6 +35,9 @@ T_FIRST = 45e-9        # first photon: the front end armed since about 33 ns
 WINDOW = 400e-9        # photons over this window
 T_TAIL = 25e-9         # the run goes on past the window for the last count
 PULSE = 0.5e-9         # photon pulse, 50 ps edges
+# the SPAD model sets while the pulse is above half (0.5 V, benches/spad.sp):
+# until 25 ps past PULSE, half its falling edge
+PULSE_SET = PULSE + 25e-12
 SEED = 11
 
 
@@ -45,13 +51,24 @@ def arrivals(rate_hz, seed):
 def photon_pwl(t):
     """PWL text of 0/1 V pulses at arrivals t; an arrival within a pulse of
     the last one fired is in that pulse (the SPAD sees one)."""
-    pts, last = ["0 0"], -1.0
+    pts = ["0 0"]
+    for x in fired(t):
+        pts += [f"{x:.5e} 0", f"{x + 50e-12:.5e} 1", f"{x + PULSE:.5e} 1", f"{x + PULSE + 50e-12:.5e} 0"]
+    return " ".join(pts)
+
+
+CLOCK_PHASE = 0.0      # the bench's clock: rising 50 % points at 5 ns x k
+
+
+def fired(t):
+    """The arrivals that photon_pwl gives a pulse of their own."""
+    out, last = [], -1.0
     for x in t:
         if x < last + PULSE + 0.1e-9:
             continue
-        pts += [f"{x:.5e} 0", f"{x + 50e-12:.5e} 1", f"{x + PULSE:.5e} 1", f"{x + PULSE + 50e-12:.5e} 0"]
+        out.append(x)
         last = x
-    return " ".join(pts)
+    return np.asarray(out)
 
 
 def run_point(folder, k, rate_hz, seed, fields):
@@ -83,6 +100,7 @@ def main():
         t_dout = eq.detection_time_s(p["v_trip_v"], p["v_ex_v"], p["tau_s"]) + p["t_dout_delay_s"]
         t_rst = eq.reset_window_s(0, p["t_reset_s"])
         t_dead = eq.dead_time_s(t_dout, eq.holdoff_s(HOLDOFF), t_rst)
+        tm = eq.edge_timing(p, HOLDOFF, 0)
         vdd = p["vdd_v"]
         code = [(HOLDOFF >> b) & 1 for b in (3, 2, 1, 0)]
         fields = {"@HEADER@": os.path.abspath(os.path.join(run, "header.spice")),
@@ -102,20 +120,32 @@ def main():
     except (runinfo.FitFileError, spice.SpiceError, raw.RawError, ValueError, OSError) as e:
         raise SystemExit(f"poisson: {e}")
     points = []
+    t_stop = T_FIRST + WINDOW + T_TAIL
     for rate, (t, dout) in zip(RATES_HZ, results):
-        model_counts = mc.count_times(t, t_dead, t_rst)
+        old = mc.count_times(t, t_dead, t_rst)
+        d_rule, kinds = mc.edge_counts(fired(t), tm, CLOCK_PHASE, PULSE_SET)
+        keep = d_rule <= t_stop
+        close = mc.closest_calls(fired(t), d_rule[keep], tm, CLOCK_PHASE, PULSE_SET)
         points.append({"rate_hz": rate, "arrivals": int(t.size), "window_s": WINDOW,
-                       "spice_counts": int(dout.size), "model_counts": int(model_counts.size),
+                       "spice_counts": int(dout.size), "model_counts": int(np.count_nonzero(keep)),
+                       "old_rule_counts": int(old.size),
+                       "reset_counts": int(sum(1 for x, kd in zip(keep, kinds) if x and kd == "reset")),
+                       "spice_dout_s": [float(x) for x in dout],
+                       "model_dout_s": [float(x) for x in d_rule[keep]],
+                       "model_kinds": [kd for x, kd in zip(keep, kinds) if x],
+                       "closest": close,
                        "spice_rate_hz": dout.size / WINDOW,
-                       "formula_rate_hz": float(eq.count_rate_hz(rate, t_dead, t_rst))})
+                       "formula_rate_hz": float(eq.count_rate_edges_hz(rate, tm))})
     out_data = {"holdoff_code": HOLDOFF, "reset_code": 0, "t_dead_s": t_dead, "seed": SEED,
+                "timing": {key: val for key, val in tm.items()}, "pulse_s": PULSE_SET,
                 "run": runinfo.stamp("python3 model/poisson.py " + " ".join(sys.argv[1:]), ROOT),
                 "points": points}
     with open(out, "w") as f:
         json.dump(out_data, f, indent=1)
     for q in points:
         print(f"poisson: {q['rate_hz'] / 1e6:g} Mcps: {q['arrivals']} arrivals, "
-              f"{q['spice_counts']} DOUT (transistors), {q['model_counts']} by the model's rule")
+              f"{q['spice_counts']} DOUT (transistors), {q['model_counts']} by the model's edge rule "
+              f"({q['reset_counts']} of them reset counts), {q['old_rule_counts']} by the old rule")
 
 
 if __name__ == "__main__":

@@ -154,6 +154,24 @@ def test_edge_counts_known_sequence():
         mc.edge_counts(np.array([3.0, 1.0]) * NS, timing())
 
 
+def test_closest_calls_known_answer():
+    # as the known sequence, windows closing at 17.05, 37.05, 57.05 ns: the
+    # arrival nearest an opening is 47.6 (0.1 before 47.7), nearest a close
+    # 57.0 (0.05 before 57.05); DOUTs 1.3, 17.8, 38.2, 57.8 lie 0.3 ns at least
+    # from a falling edge
+    tm = timing(t_close=2.05)
+    arr = np.array([0.3, 7.0, 9.0, 37.2, 47.6, 57.0]) * NS
+    d, kinds = mc.edge_counts(arr, tm)
+    assert kinds == ["armed", "reset", "armed", "reset"]
+    c = mc.closest_calls(arr, d, tm)
+    assert c["open_s"] == pytest.approx(-0.1 * NS)
+    assert c["close_s"] == pytest.approx(-0.05 * NS)
+    assert c["edge_s"] == pytest.approx(0.3 * NS)
+    # a pulse moves the openings' distances by its length: 7.0's pulse then
+    # ends 0.2 ns before 7.7, nearer than 47.6's, 0.4 ns after 47.7
+    assert mc.closest_calls(arr, d, tm, pulse_s=0.5 * NS)["open_s"] == pytest.approx(-0.2 * NS)
+
+
 def test_edge_monte_carlo_seeded_repeats():
     tm = timing()
     assert mc.simulate_edges(1e8, tm, 10_000, 7) == mc.simulate_edges(1e8, tm, 10_000, 7)

@@ -5,7 +5,9 @@ model poisson: the whole front end under seeded Poisson photons (transistor poin
 * bench (benches/event.sp): the bench environment benches/frontend_env.sp,
 * the SPAD bench model, V_EX = 4 V, the timer rtl/quench_timer.sv through
 * d_cosim; reset code 0. Photons (0.5 ns, 50 ps edges) from 45 ns, when the
-* front end has been armed since REL fell (about 33 ns).
+* front end has been armed since REL fell (about 33 ns). Largest step 10 ps:
+* with 20 ps the 300 Mcps point lost its time step at a photon's edge
+* (docs/failures.md).
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/spad.sp
@@ -23,7 +25,7 @@ Vr0 r0_a 0 0
 .model timer d_cosim simulation="ivlng" sim_args=["@ROOT@/build/rtl/quench_timer.vvp"] delay={timer_delay}
 Atimer [clk rstn gate h3 h2 h1 h0 r1 r0 det] [rel_t rch_t force_t] timer
 .save v(dout) v(rel) v(an) v(ph) i(v.xspad.vav)
-.tran 2p @TSTOP@ 0 20p
+.tran 2p @TSTOP@ 0 10p
 .control
 set num_threads=1
 run

@@ -789,3 +789,27 @@ post script; **after** on this branch. The cell alone on a scratch deck
   0.2 ns; one that falls back sooner is a note. The same post script on
   the lockup runs at the five corners gives the same figures; the sweep's
   post logs were made again from their raw files with it.
+
+### The model's count rate on the clock's edges (H2; make linearity)
+- **The transistor points' cause, established** (the entry "Records from a
+  clean clone" above): an arrival while the reset switch holds the anode
+  gives DOUT a fixed delay after RCH's clock edge (0.689 ns to the request,
+  1.361 ns to GR's fall, 0.771 ns to DOUT at tt: 2.821 ns), 0.32 ns past the
+  falling sampling edge, so its capture waits a whole cycle; with RESET's
+  tail a reset count's dead time is 20 ns at hold-off code 1 against the
+  old rule's 10.9 ns. Fix: the model's rule and formula on the clock's
+  edges with two kinds of count (model/equations.py, model/montecarlo.py),
+  the delays fitted at every corner by the model bench.
+- **The 300 Mcps transistor point lost its time step** ("Timestep too
+  small", 2.5e-23 s, at 279.49 ns: the end of a photon pulse's rising edge
+  while the reset switch held an avalanche) with the 20 ps largest step;
+  gear with maxord = 2 stopped at the same point. Fix: a 10 ps largest
+  step for every transistor point (model/decks/poisson.sp); the run ran
+  through, 4.5 minutes for the three points at two ngspice.
+- **The edge rule's first cut parted from the transistors by one count at
+  300 Mcps** (a reset count on the transistors at 262.83 ns, an armed
+  count by the rule at 265.94 ns). The arrival at 252.203 ns met the
+  window's opening (252.704 ns) within its pulse, which the rule took as
+  0.5 ns; the SPAD model sets while the pulse is above half, until 25 ps
+  past 0.5 ns. Fix: the rule takes 0.525 ns (model/poisson.py, PULSE_SET);
+  every count then matched at the three points.
