@@ -149,8 +149,8 @@ def main():
     ax.loglog(RATES_HZ / 1e6, RATES_HZ / 1e6, "k:", lw=1, label="no loss")
     for h, (tm, f, m) in res.items():
         line, = ax.loglog(RATES_HZ / 1e6, f / 1e6,
-                          label=f"code {h}: formula, armed {eq.dead_armed_range_s(tm)[1] * 1e9:.1f} ns, "
-                                f"reset {eq.dead_reset_s(tm) * 1e9:.1f} ns")
+                          label=f"code {h}: formula, dead armed {eq.dead_armed_range_s(tm)[1] * 1e9:.1f} ns "
+                                f"(mean), reset {eq.dead_reset_s(tm) * 1e9:.1f} ns")
         ax.loglog(MC_RATES_HZ / 1e6, m / 1e6, "o", color=line.get_color(), mfc="none",
                   label=f"code {h}: Monte Carlo (clock edges)")
     if pts:
@@ -274,7 +274,9 @@ def main():
                          f"window's opening (its pulse's end - the opening), one "
                          f"{fmt_signed(c.get('close_s'))} from a window's close, a DOUT "
                          f"{fmt_ns(c.get('edge_s'))} from a sampling edge.")
-            notes.append(f"  Against the formula and the Monte Carlo: one window of {q['window_s'] * 1e9:g} ns "
+            same = ("The transistors and the rule agree on these arrivals, so what parts them from "
+                    "the formula and the Monte Carlo is these arrivals' own draw. " if fd is None else "")
+            notes.append(f"  Against the formula and the Monte Carlo: {same}One window of {q['window_s'] * 1e9:g} ns "
                          f"holds {q['spice_counts']} counts. The formula is the steady state's mean; a "
                          f"window that starts on an armed pixel with an arrival and counts to its last "
                          f"count holds {mean - fo:+.1f} counts more on average (the Monte Carlo's "

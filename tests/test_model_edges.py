@@ -272,3 +272,25 @@ def test_rule_against_the_timer_rtl(tmp_path):
     assert got["rel2"] == pytest.approx(rel2, abs=15e-12)
     assert got["rch1"] - got["rel1"] == pytest.approx(tm["t_held_s"], abs=15e-12)
     assert got["rch2"] - got["rel2"] == pytest.approx(tm["t_held_s"], abs=15e-12)
+
+
+def test_transistor_points_file_checks(tmp_path):
+    good = {"holdoff_code": 1, "reset_code": 0, "pulse_s": 0.525e-9, "run": "test",
+            "points": [{"rate_hz": 3e7, "arrivals": 3, "window_s": 4e-7, "spice_counts": 2,
+                        "model_counts": 2, "old_rule_counts": 2, "reset_counts": 1,
+                        "spice_dout_s": [1e-8, 3e-8], "model_dout_s": [1e-8, 3e-8],
+                        "model_kinds": ["armed", "reset"]}]}
+    import json
+    f = tmp_path / "p.json"
+    f.write_text(json.dumps(good))
+    assert linearity.load_points(str(f))["holdoff_code"] == 1
+    bad = json.loads(json.dumps(good))
+    bad["points"][0]["model_kinds"] = ["armed"]                  # a kind missing
+    f.write_text(json.dumps(bad))
+    with pytest.raises(linearity.runinfo.FitFileError):
+        linearity.load_points(str(f))
+    f.write_text(json.dumps(good)[:-20])                           # truncated
+    with pytest.raises(linearity.runinfo.FitFileError):
+        linearity.load_points(str(f))
+    with pytest.raises(linearity.runinfo.FitFileError):
+        linearity.load_points(str(tmp_path / "none.json"))
