@@ -57,7 +57,7 @@ marked otherwise.
 | # | finding | test or run | latest result |
 |---|---|---|---|
 | H1 | the threshold inverter's nfet is nfet_01v8_lvt where the specification names nfet_01v8, stated nowhere | kept as a stated deviation; `make deviation` (outside CI): a copy of the tree at HEAD with MN as nfet_01v8 (`benches/deviation/mn_nfet_01v8.patch`, schematic and layout, the product's W 6.7 um and L 0.15 um), built and extracted, event and thresh at five corners on the copy and on the product, `docs/deviation.md` side by side | recorded at commit 036268f (`docs/deviation.md`): with nfet_01v8 event.ok = 0 at ss_cold and ss_hot (photon 2's DOUT 1.689 and 1.078 ns after GR; the product 1.314 and 0.954 ns), loop delay 2.711 ns at ss_cold (2.341), quench 3.071 ns (2.716), charge 3.57 pC (3.30), trip margin 0.355 V (0.399); tt, ff_cold, ff_hot pass on both. The README and the datasheet do not state it yet |
-| H2 | the model's count rate misses a clock-phase wait after an arrival in RESET | next issue: the model's delay from RESET's end to capture, `make linearity` | not done in this issue; RESET's tail (H6) adds a cycle that the model must take too (signoff/pending: linearity_high_rate) |
+| H2 | the model's count rate misses a clock-phase wait after an arrival in RESET | the model's rule on the clock's edges (`model/equations.py`, `model/montecarlo.py`): two kinds of count, armed and reset, each with its own dead time; the model bench fits each corner's delay from RESET's end to capture (the routed timer's delay, RCH to GR, GR to DOUT measured with the avalanche held) from block runs of the extracted top; pytest with known answers (an edge missed by 0.1 ns waits one cycle, made by 0.1 ns none) and against the timer's RTL; `make linearity` from a clean clone (`docs/linearity.md`) | met: at 30, 100 and 300 Mcps (hold-off code 1, tt) the transistors count 10, 16 and 21 DOUTs and the rule on the same arrivals 10, 16 and 21, every count matched in order (the old rule: 11, 20, 36); formula and Monte Carlo within 0.41 %; a reset count's DOUT lands 0.32 ns past the falling sampling edge at tt and waits a cycle (20 ns a count at code 1); make linearity at 6e82670 |
 | H3 | the quench path waited for the shifter's slow edge | `qdrive` takes QH through NAND(QH, NOT GR) -> inverter -> GQ inverter (interlock against GR kept, stricter: QSW may turn on only below GR = 1.66 V at tt); `event` at every corner (loop_ns, charge_pc, quench_ns, stress_v, overlap); `drivers_tb`; `signoff/qdrive.toml` | loop delay 1.704 -> 1.470 ns at tt, 2.404 -> 2.212 ns at ss_cold; charge 3.37 -> 3.20 pC at ss_cold; overlap 0 at every corner (on the qdrive branch alone); in run R11, with the latch's changes of H6 and the shifter's power-up pull-down: loop 1.55 ns at tt, 2.34 ns at ss_cold, charge 3.30 pC at ss_cold, quench 1.99 / 2.72 ns, reset 2.45 / 3.42 ns (ss_hot), stress 5.39 V (ff_cold); budgets 1.5 / 1.75 ns and the 3.0 pC stretch still missed at the slow corners (signoff/pending) |
 | H4 | no guard ring between the 5 V and 1.8 V areas at the top | `layout/quench_fe.tcl`: a continuous n-well ring (VDD) inside a continuous p+ ring (VSS) round sense's 1.8 V part and the latch; `signoff/quench_fe.toml` DRC and LVS; `docs/quench_fe.png` (drawn by `docs/quench_fe_png.py`) | SIGNOFF PASS (DRC in KLayout and Magic, LVS) in run R11; event figures within 4 mV and 5 ps of before (the rings' own change) |
 | H5 | the trip margin is judged against the DC clamp, not the dynamic headroom | printed at every corner, the locked row unchanged: `thresh` sense_dyn_v and headroom_dyn_v (SENSE 1 ns after the anode passes VDD on the 1.25 V/ns ramp, less the deck's DC trip), `event` sense_1ns_v (the lower of photons 1 and 3), joined with thresh's trip at the same corner in `docs/deviation.md`; no own row (once the latch has set DETB is ignored until REL, so SENSE's level while the anode is held gates nothing; the set itself is review_f5_tracking) | make deviation at 036268f, product: at ss_cold SENSE 0.911 V (thresh) and 0.878 V (event) against the 1.002 V DC clamp, 0.308 and 0.275 V above the 0.603 V trip against the DC margin 0.399 V; 0.489-1.123 V at the other corners |
