@@ -168,7 +168,7 @@ def bench_figures(spec_run, bench, corner):
     if not os.path.isdir(folder):
         return None
     figs = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         p = os.path.join(folder, name)
         if os.path.exists(p):
             for line in open(p, errors="replace"):
@@ -550,11 +550,53 @@ def build(a):
     L += image(a, "quench_fe.png", "the drawn top quench_fe", "no picture of the drawn top (make layout)")
     L += ["The drawn top (make layout-png): a picture of the layout, no run's figure.", ""]
     L += ["### Count rate (model)", ""]
+    L += count_rate(a, corners)
     L += image(a, "linearity.png", "count-rate linearity (model)", "model not built: no linearity curve")
     L += [record_run(a.root, "linearity.md", "The count-rate curve and its table"), ""]
     L += image(a, "jitter.png", "jitter histogram (model)", "model not built: no jitter histogram")
     L += [record_run(a.root, "jitter.md", "The jitter histogram"), ""]
     return "\n".join(L).rstrip() + "\n"
+
+
+# the model bench's count figures at hold-off code 1, reset code 0 (the
+# rule on the clock's edges, design review H2): (figure, column head)
+COUNT_FIGURES = [
+    ("reset_dout_ns", "RESET's end -> DOUT of a reset count (ns)"),
+    ("reset_edge_margin_ns", "its distance from the sampling edge (ns)"),
+    ("reset_capture_ns", "RESET's end -> capture (ns)"),
+    ("dead_reset_h1_ns", "dead time, reset count (ns)"),
+    ("dead_armed_h1_min_ns", "dead time, armed count: shortest (ns)"),
+    ("dead_armed_h1_ns", "mean (ns)"),
+    ("dead_armed_h1_max_ns", "longest (ns)"),
+    ("sat_count_h1_mcps", "count ceiling (Mcps)"),
+]
+
+
+def count_rate(a, corners):
+    """Dead times and the count ceiling at every corner (hold-off code 1,
+    reset code 0) from the model bench's runs in the spec run. A corner
+    whose model run is absent is said; one that lacks a figure fails."""
+    run = a.spec_run_name
+    L = [f"Dead time at hold-off code 1, reset code 0, by the **model**'s rule on the clock's "
+         f"edges (design review H2), fitted on block runs of the extracted top at each corner, run "
+         f"{run}. A count of an arrival while the reset switch holds the anode (a reset count) gives "
+         "DOUT a fixed delay after RESET's end and is captured on the first rising edge after the "
+         "next falling (sampling) edge; an armed count's DOUT falls at any clock phase. The "
+         "ceiling is one reset count per reset dead time, the rate the counts reach as arrivals "
+         "grow.", "",
+         "| corner | " + " | ".join(h for _, h in COUNT_FIGURES) + " |",
+         "|---|" + "---|" * len(COUNT_FIGURES)]
+    for c in corners:
+        figs = bench_figures(a.spec_run, "model", c["name"])
+        if figs is None:
+            L.append(f"| {c['name']} | " + " | ".join("not run" for _ in COUNT_FIGURES) + " |")
+            continue
+        miss = [k for k, _ in COUNT_FIGURES if k not in figs]
+        if miss:
+            raise DatasheetError(f"datasheet: spec run {run}: model at {c['name']} printed no "
+                                 + ", ".join(miss))
+        L.append(f"| {c['name']} | " + " | ".join(fnum(figs[k], k.rsplit("_", 1)[1]) for k, _ in COUNT_FIGURES) + " |")
+    return L + [""]
 
 
 # the figures set side by side for the threshold nfet (design review of the

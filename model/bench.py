@@ -163,11 +163,6 @@ def figures(p, q_spice, tq_spice):
         "held_ma": eq.held_current_a(p["v_ex_v"], p["r_s_ohm"], p["r_on_ohm"]) * 1e3,
         "slope_v_per_ns": eq.passive_slope_v_per_s(p["v_trip_v"], p["v_ex_v"], p["tau_s"]) * 1e-9,
     }
-    # dead time at the event bench's codes (hold-off 2, reset 0), and at
-    # hold-off codes 1, 8, 15 with reset code 0
-    for name, h in (("dead_ns", 2), ("dead_h1_ns", 1), ("dead_h8_ns", 8), ("dead_h15_ns", 15)):
-        fig[name] = eq.dead_time_s(t_dout, eq.holdoff_s(h), eq.reset_window_s(0, p["t_reset_s"])) * 1e9
-    fig["max_count_mcps"] = 1e3 / fig["dead_h1_ns"]
     # the count rule on the clock's edges (H2) at hold-off code 1, reset code 0
     tm = eq.edge_timing(p, 1, 0)
     t_eq = eq.passive_tau_gr_dout_s(p)

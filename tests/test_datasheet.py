@@ -44,6 +44,9 @@ def tree(tmp_path):
         d = run / "spec" / "modes_vq_slow" / corner
         d.mkdir(parents=True)
         shutil.copy(os.path.join(CASE, f"modes_vq_slow_{corner}_post.txt"), d / "post.log")
+        d = run / "spec" / "model" / corner
+        d.mkdir(parents=True)
+        shutil.copy(os.path.join(CASE, f"model_{corner}_command.txt"), d / "command.log")
     vex = tmp_path / "vex"
     ev = vex / "spec" / "event"
     ev.mkdir(parents=True)
@@ -299,4 +302,18 @@ def test_fo4_record_garbled_fails(tree, body):
 def test_fo4_record_missing_fails(tree):
     os.remove(tree[0] / "docs" / "deviation_fo4.md")
     with pytest.raises(datasheet.DatasheetError, match="deviation_fo4"):
+        gen(tree)
+
+
+def test_count_rate_per_corner(tree):
+    text = gen(tree)
+    sec = text[text.index("### Count rate (model)"):]
+    assert "| tt | 2.82 | 0.321 | 10.0 | 20.0 | 15.4 | 17.9 | 20.4 | 50.0 |" in sec
+    assert "| ss_cold | 4.19 | 0.321 | 10.0 | 20.0 | 15.4 | 17.9 | 20.4 | 66.7 |" in sec
+
+
+def test_count_rate_figure_missing_fails(tree):
+    log = tree[1] / "spec" / "model" / "ss_cold" / "command.log"
+    log.write_text(log.read_text().replace("sat_count_h1_mcps = 66.67\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="sat_count_h1_mcps"):
         gen(tree)
