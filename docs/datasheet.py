@@ -391,15 +391,17 @@ def build(a):
     else:
         L.append("Anode detection threshold: no thresh run in the given folder.")
     L.append("")
+    L += headroom(a, corners)
 
     # ---- sequence
     L += ["## Sequence and timing", "",
-          "| state | quench switch | reset switch | REL | FORCE | ANODE | left by |",
-          "|---|---|---|---|---|---|---|",
-          "| OFF (rst_n low or gate low) | on | off | 1 | 1 | VQ | gate high: FORCE falls, one RESET |",
-          "| ARMED | off | off | 0 | 0 | 0 V | avalanche: the latch sets with no clock, DOUT rises |",
-          "| QUENCH/HOLD | on | off | 0 | 0 | VQ | hold-off code h: REL and RCH rise (h - 1) cycles after capture |",
-          "| RESET | off | on | 1 | 0 | to 0 V | reset code r: REL and RCH fall (r + 1) cycles later |",
+          "| state | quench switch | reset switch | REL | RCH | FORCE | ANODE | left by |",
+          "|---|---|---|---|---|---|---|---|",
+          "| OFF (rst_n low or gate low) | on | off | 1 | 0 | 1 | VQ | gate high: FORCE falls, one RESET |",
+          "| ARMED | off | off | 0 | 0 | 0 | 0 V | avalanche: the latch sets with no clock, DOUT rises |",
+          "| QUENCH/HOLD | on | off | 0 | 0 | 0 | VQ | hold-off code h: REL and RCH rise (h - 1) cycles after capture |",
+          "| RESET | off | on | 1 | 1 | 0 | to 0 V | reset code r: REL falls (r + 1) cycles later |",
+          "| RESET's tail (ARMED's first cycle) | off | on | 0 | 1 | 0 | 0 V | RCH falls one cycle after REL; the latch sets no DOUT while RCH is high, so an avalanche held by the reset switch is counted, and quenched, once RCH falls |",
           ""]
     for name, what in (("quench_time", "quench time (avalanche onset to anode within 0.3 V of VQ)"),
                        ("reset_time", "reset time (REL's rise to anode below 0.25 V)"),
@@ -752,6 +754,31 @@ def deviations(a, rows, corners, table, values):
         L.append(f"- {title}: " + "; ".join(items) + ".")
     L.append("")
     return L
+
+
+def headroom(a, corners):
+    """The dynamic headroom (design review H5): SENSE 1 ns after the anode
+    passes VDD, against the inverter's DC trip, at every corner: thresh's
+    1.25 V/ns ramp (sense_dyn_v, headroom_dyn_v) and the event bench's real
+    avalanche (sense_1ns_v, the lower of photons 1 and 3, less thresh's
+    trip_v at the same corner). A corner whose runs lack a figure is said."""
+    run = a.spec_run_name
+    L = ["Dynamic headroom (design review H5; printed, no row): SENSE 1 ns after the anode passes "
+         "VDD, and its distance above the inverter's DC trip, beside the locked DC trip margin "
+         f"(clamp - trip); extracted layout, run {run}:", "",
+         "| corner | trip (DC, V) | trip margin (DC, V) | thresh ramp: SENSE (V) | above the trip (V) "
+         "| event: SENSE (V) | above the trip (V) |", "|---|---|---|---|---|---|---|"]
+    for c in corners:
+        t = bench_figures(a.spec_run, "thresh", c["name"]) or {}
+        e = bench_figures(a.spec_run, "event", c["name"]) or {}
+        need = ("trip_v", "trip_margin_v", "sense_dyn_v", "headroom_dyn_v")
+        if not all(k in t for k in need) or "sense_1ns_v" not in e:
+            L.append(f"| {c['name']} | " + " | ".join(["not printed in this run"] * 6) + " |")
+            continue
+        L.append(f"| {c['name']} | " + " | ".join(fnum(v, "V") for v in (
+            t["trip_v"], t["trip_margin_v"], t["sense_dyn_v"], t["headroom_dyn_v"],
+            e["sense_1ns_v"], e["sense_1ns_v"] - t["trip_v"])) + " |")
+    return L + [""]
 
 
 FO4_RECORD = os.path.join("docs", "deviation_fo4.md")

@@ -317,3 +317,16 @@ def test_count_rate_figure_missing_fails(tree):
     log.write_text(log.read_text().replace("sat_count_h1_mcps = 66.67\n", ""))
     with pytest.raises(datasheet.DatasheetError, match="sat_count_h1_mcps"):
         gen(tree)
+
+
+def test_headroom_known_and_said_when_absent(tree):
+    run = tree[1]
+    t = run / "spec" / "thresh" / "tt" / "run.log"
+    t.write_text(t.read_text() + "trip_v = 0.603\nsense_dyn_v = 0.911\nheadroom_dyn_v = 0.308\n")
+    e = run / "spec" / "event" / "tt" / "post.log"
+    e.write_text(e.read_text() + "sense_1ns_v = 0.878\n")
+    text = gen(tree)
+    # SENSE above the trip in the event: 0.878 - 0.603 = 0.275 V (not the sum, not the ramp's)
+    assert "| tt | 0.603 | 0.470 | 0.911 | 0.308 | 0.878 | 0.275 |" in text
+    # ss_cold's runs print no such figure: said, not a zero
+    assert "| ss_cold | not printed in this run |" in text

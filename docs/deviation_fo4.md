@@ -23,7 +23,7 @@ applied on a copy):
 |---|---|---|
 | IN rising -> GQ falling (quench edge; row <= 0.5 ns) | 0.209 | 0.283 |
 | IN falling -> GQ rising (release) | 0.339 | 0.518 |
-| IN rising -> anode at VQ - 0.3 V | 1.043 | 1.131 |
+| IN rising -> anode at VQ - 0.3 V | 1.04 | 1.13 |
 
 Fan-out four costs 0.074 ns on the quench edge (in the loop delay, which
 misses its budget at the slow corners) and 0.179 ns on the release (in the
