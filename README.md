@@ -5,23 +5,22 @@ An active quenching front end for an external single-photon avalanche diode
 It senses the SPAD's anode through a protected voltage-mode stage (a 5 V
 nfet_g5v0d10v5 cascode with its gate on the 1.8 V rail, feeding a skewed
 1.8 V threshold inverter), sets an SR latch with no clock, and through
-1.8-to-5 V level shifters and 5 V fan-out-four chains drives a pfet quench
+1.8-to-5 V level shifters and tapered 5 V chains drives a pfet quench
 switch (anode to VQ) and an nfet reset switch (anode to ground),
 break-before-make. A SystemVerilog timer at 200 MHz counts hold-off and
 reset. Because the sense devices never see the anode swing, the excess bias
 is not capped by the 1.8 V rail: the anode swings to VQ (4.75-5.25 V).
 
-Status: every block is transistors, drawn in Magic Tcl and signed off on
-its own (DRC in KLayout and Magic, LVS, its own rows on its extraction), and
-the top `quench_fe` is drawn from them, with continuous guard rings round
-its 1.8 V area, DRC-clean and LVS-matched. The specification's rows run on
-the drawn top's extraction at every corner and over 40 mismatch samples;
-all are met but photon 2's timing at ss_cold, a row that the analysis in
-`docs/failures.md` shows out of reach (the lock marks it so), and one own
-budget, the VDD peak at power-up. An arrival anywhere in RESET is counted
-once and the pixel re-arms, for SPADs of 200 Ohm to 5 kOhm, 0.1 to 3 pF
-with up to 3 pF of board, V_EX 2 to 4.5 V (`docs/lockup.md`). What is not
-met or not built is listed in `signoff/pending` (CI prints it).
+Status (run R12, `.ci/run` on a clean clone, below): every cell and the top
+are drawn, DRC-clean and LVS-matched, each SIGNOFF PASS on its own rows. The
+front end's rows, on the drawn top's extraction at five corners and 40
+mismatch samples, end SIGNOFF OPEN: all met but two, each out of reach after
+recorded attempts: photon 2's timing at ss_cold (the function row) and the
+own budget on the VDD peak at power-up. Two departures from the
+specification are stated below, with their cost. The release run (R13) and
+its verdicts are under "Release". What is open is listed, with its best
+figure, in `signoff/pending` (CI prints it); the history of each design
+failure is in `docs/failures.md`.
 
 ## Block diagram
 
@@ -47,7 +46,7 @@ met or not built is listed in `signoff/pending` (CI prints it).
           FORCE and REL; every output from a flop (REL through one inverter)
 ```
 
-| cell | schematic | layout | what | area (um^2, run R11) |
+| cell | schematic | layout | what | area (um^2, run R12) |
 |---|---|---|---|---|
 | sense | `xschem/sense.sch` | `layout/sense.tcl` | keeper, cascodes (one 10-finger device in a 30 um^2 deep-n-well p-well), bleed, skewed threshold inverter, buffers | 551 |
 | latch | `xschem/latch.sch` | `layout/latch.tcl` | set/reset latch with arm flag (armed by a seen-clear SENSE or once REL and RCH are low, H6), no set while RCH is high, QIN/QINB, RIN/RINB, DOUT from the set term held low by FORCE | 986 |
@@ -60,195 +59,193 @@ met or not built is listed in `signoff/pending` (CI prints it).
 
 ## Results
 
-Runs named here, all on this machine kind (8 cores), 2026-12-23:
-- **R11**: `.ci/run` on a clean clone at commit 05cc615 with an empty HOME
-  (the table's figures, below; the wall time under "Set-up"). The front
-  end's rows at five corners (tt 1.8 V, VQ 5.0 V, 27 C; ss_cold 1.62,
-  4.75, -20 C; ss_hot 1.62, 4.75, 85 C; ff_cold 1.98, 5.25, -20 C; ff_hot
-  1.98, 5.25, 85 C) and 40 fixed-seed mismatch samples at tt. Figures from
-  the **extracted layout**: the front-end benches simulate the drawn top
-  `quench_fe` as Magic extracts it (capacitance; parallel fingers merged
-  and sense's well junctions added by `layout/top_netlist.py`), thresh and
-  jitter the drawn sense, latch and lshift; the model bench's figures are
-  the **model**'s, fitted on block runs of the extracted top at each corner.
-  The models configuration ends SIGNOFF OPEN: 41 of 43 items met; the two
-  open are the function row at ss_cold (out of reach) and the own row
-  review_g5_vdd_peak, both in `signoff/pending`. Four planted faults caught.
-- **K2**: the lock-up sweep (`docs/lockup.md`, its run named there): 70
-  runs, five corners, every case counted once and re-armed.
-- **X7**: `signoff sim benches/crossings/crossings.toml latch_tb drivers_tb
-  --corner x_ss_cold_high` (one crossing, this issue; `docs/crossings.md`
-  is from make crossings at commit 002a8a5, before this issue's repairs).
-Earlier runs (R1-R10, L5-L7, M5, X6, K1, V2) are named in `docs/failures.md`
-and the git history; figures in square brackets below are the last whole
-run before this issue's repairs (R10, commit 73f76c9).
+Run **R12**: `.ci/run` on a clean clone at commit 6b50883 with an empty HOME,
+8 cores, 2026-12-23 (its wall time under "Set-up"). The front end's rows
+at five corners (tt 1.8 V, VQ 5.0 V, 27 C; ss_cold 1.62, 4.75, -20 C;
+ss_hot 1.62, 4.75, 85 C; ff_cold 1.98, 5.25, -20 C; ff_hot 1.98, 5.25,
+85 C) and 40 fixed-seed mismatch samples at tt, on the **extracted
+layout**: the front-end benches simulate the drawn top `quench_fe` as
+Magic extracts it (capacitance; parallel fingers merged and sense's well
+junctions added by `layout/top_netlist.py`), thresh and jitter the drawn
+sense, latch and lshift. The model rows are the **model**'s, fitted on
+block runs of the extracted top. Every row, figure and corner is in the
+datasheet (`docs/datasheet.md`, generated from R12).
 
-| row | limit | tt | worst (corner) | source, run | status |
+| row | limit | tt | worst (corner) | source | status |
 |---|---|---|---|---|---|
-| function_typical (event.ok) | = 1 at tt | 1 | - | extracted top, R11 | met |
-| function (event.ok) | = 1 | 1 | 0 (ss_cold) | extracted top, R11 | **out of reach** at ss_cold: photon 2's DOUT 1.32 ns after GR falls through 1.0 V (1 ns asked; 0.96 ns ss_hot, 0.78 ns tt) [1.34]; analysis and attempts in docs/failures.md; pending |
-| quench time, headline | <= 3.0 ns tt | 1.99 ns | - | extracted top, R11 | met [2.17] |
-| quench time | <= 4.0 ns | 1.99 ns | 2.72 ns (ss_cold) | extracted top, R11 | met [2.81] |
-| reset time | <= 5.0 ns | 2.45 ns | 3.42 ns (ss_hot) | extracted top, R11 | met [3.02]; QSW now lets go on the shifter's slow edge (H3) |
-| sense peak | <= 1.95 V | 1.39 V | 1.64 V (ff_hot) | extracted top, R11 | met [1.66] |
-| 5 V device stress | <= 5.5 V | 5.14 V | 5.39 V (ff_cold) | extracted top, R11 | met, budget 5.4 V met [5.39] |
-| energy per event | <= 100 pJ tt | 48.4 pJ | - | extracted top, R11 | met [44.1] |
-| trip margin | >= 0.15 V ss_cold | - | 0.399 V (ss_cold) | extracted sense, latch, lshift, R11 | met [0.399] |
-| threshold spread, one sigma over 40 samples | <= 25 mV | 6.1 mV | - | extracted sense, latch, lshift, R11 | met |
-| mismatch: function, quench, reset, sense peak, stress (40 samples, tt) | as above | all 40 pass; worst 2.01 ns, 2.51 ns, 1.39 V, 5.15 V | - | extracted top, R11 | met |
-| hold-off code 1 | 0-10 ns | 9.01 ns | 9.88 ns (ss_hot) | extracted top, R11 | met, 0.12 ns left [9.46, ss_cold] |
-| hold-off code 8 | 35-45 ns | 44.01 ns | 44.88 ns (ss_hot) | extracted top, R11 | met [44.47] |
-| hold-off code 15 | 70-80 ns | 79.01 ns | 79.88 ns (ss_hot) | extracted top, R11 | met [79.47] |
-| model charge error (photon 1, model against the transistors) | <= 10 % at tt | 2.27 % | - | model against the extracted top, R11 | met (model 2.53 pC, transistors 2.59 pC) |
-| logic bench failures | 0 | 0 | - | Icarus, R11 | met (RESET's tail in the reference) |
-| flow violations | 0 | 0 | - | stock ORFS sky130hd, R11 | met |
-| flow slack slow / fast | >= 0 | 0.078 / 0.210 ns | - | stock ORFS, R11 | met (5 % derate, 200 MHz) [0.277 / 0.197] |
-| stretch: charge per event | <= 3.0 pC | 2.59 pC | 3.30 pC (ss_cold) | extracted top, R11 | missed (printed, gates nothing) [3.37] |
-| stretch: jitter, an estimate from .noise | <= 10 ps | 0.27 ps | 0.74 ps (ss_cold) | extracted sense and latch, R11 | met (printed) |
-| own: loop delay (F8) | <= 1.75 ns | 1.55 ns | 2.34 ns (ss_cold) | extracted top, R11 | printed, missed (budget 1.5 ns at tt too) [1.70, 2.40]; pending |
-| own: VDD ring at a photon (G5) | <= 50 mV | 33.6 mV | 40.5 mV (ff_cold) | extracted top, R11 | met |
-| own: VDD peak, power-up (G5) | <= 2.03 V | 1.854 V | 2.040 V (ff_cold) | extracted top, R11 | **missed** by 10 mV; pending |
-| own: hold-off phases reached (G4) | <= 20 ps | 4.8 ps | 8.9 ps (ss_cold) | extracted top, R11 | met |
-| own: F1, F3, F5 (thresh) | see docs/review.md | met | met at every corner | extracted sense, latch, lshift, R11 | met |
-| own: modes (gate toggles, code-3 RESETs with photons, clock stopped, both supply orders, 2 pF SPAD at code 0, slow VQ edge) | ok = 1 | 1 | 1 at every corner | extracted top, R11 | met |
-| own: VQ's current while VQ stands alone (modes_vq_slow, VDD down) | <= 10 uA | 0.017 uA | 0.023 uA (ss_hot) | extracted top, R11 | met, the anode held at VQ by QSW [320-423 uA, anode 0.18-0.45 V] |
-| own: lock-up (H6): 500 Ohm SPAD, 1 pF + 3 pF board, V_EX 4 V, photons across RESET and its tail at reset codes 0 and 3 | every case counted once and re-armed; both switches off with the anode up <= 4.0 ns | 1; 1.12 ns | 1.90 ns (ss_cold) | extracted top, R11 | met [0 and 59.9 ns at tt, run K1] |
-| own: the model's quench time | <= 4.0 ns | 1.96 ns | 2.67 ns (ss_cold) | model, R11 | met (transistors 2.00 / 2.72 ns) |
-| own: gate-level run of the routed timer (SDF at ss 100 C 1.60 V) | 0 failures | 0 | - | routed netlist in Icarus, R11 | met |
+| function_typical and function (event.ok: every photon detected once, quenched, held, reset, re-armed) | = 1 at tt; = 1 at every corner | 1 | 0 (ss_cold) | extracted layout | met at tt, ss_hot, ff_cold, ff_hot; at ss_cold photon 2's DOUT 1.31 ns after GR (1 ns asked; 0.954 ss_hot, 0.773 tt); **out of reach** (the lock), pending |
+| quench time, headline | <= 3.0 ns at tt | 1.99 ns | - | extracted layout | met |
+| quench time | <= 4.0 ns | 1.99 ns | 2.72 ns (ss_cold) | extracted layout | met |
+| reset time | <= 5.0 ns | 2.45 ns | 3.42 ns (ss_hot) | extracted layout | met |
+| sense peak | <= 1.95 V | 1.39 V | 1.64 V (ff_hot) | extracted layout | met |
+| 5 V device stress | <= 5.5 V | 5.14 V | 5.39 V (ff_cold) | extracted layout | met (budget 5.4 V) |
+| energy per event | <= 100 pJ at tt | 48.4 pJ | - | extracted layout | met |
+| trip margin (DC) | >= 0.15 V at ss_cold | - | 0.399 V (ss_cold) | extracted sense, latch, lshift | met; dynamic headroom (H5, printed) 0.275 V at ss_cold |
+| threshold spread, one sigma, 40 samples | <= 25 mV | 6.11 mV | - | extracted sense, latch, lshift | met |
+| mismatch, 40 samples at tt: function, quench, reset, sense peak, stress | as above | all 40 pass | 2.01 ns, 2.51 ns, 1.39 V, 5.14 V | extracted layout | met |
+| hold-off code 1 / 8 / 15 | 0-10 / 35-45 / 70-80 ns | 9.01 / 44.0 / 79.0 ns | 9.88 / 44.9 / 79.9 ns (ss_hot) | extracted layout | met (0.12 ns left at code 1) |
+| model charge error (photon 1) | <= 10 % at tt | 2.27 % | - | model against the extracted top | met |
+| logic bench; flow violations; gate-level run | 0 | 0; 0; 0 | - | RTL (Icarus); stock ORFS sky130hd; routed netlist with SDF | met |
+| flow slack, slow / fast | >= 0 | 0.078 / 0.210 ns | - | stock ORFS, 5 % derate, 200 MHz | met |
+| stretch: charge per event | <= 3.0 pC | 2.59 pC | 3.30 pC (ss_cold) | extracted layout | missed (gates nothing); pending |
+| stretch: jitter, an estimate from .noise | <= 10 ps | 0.265 ps | 0.742 ps (ss_cold) | extracted sense and latch | met |
+| own: loop delay (F8) | <= 1.75 ns (1.5 at tt) | 1.55 ns | 2.34 ns (ss_cold) | extracted layout | missed (stretch); pending |
+| own: VDD ring at a photon; VDD peak at power-up (G5) | <= 50 mV; <= 2.03 V | 33.6 mV; 1.85 V | 40.5 mV; 2.04 V (ff_cold) | extracted layout | ring met; peak **out of reach** (three records), pending |
+| own: F1, F3, F5, G4 | docs/review.md | met | met at every corner | extracted layout | met |
+| own: modes (gate toggles, code-3 RESETs with photons, clock stopped, both supply orders, a 2 pF SPAD at code 0, a slow VQ edge) | ok = 1 | 1 | 1 at every corner | extracted layout | met |
+| own: VQ's current while VQ stands alone | <= 10 uA | 0.0173 uA | 0.0228 uA (ss_hot) | extracted layout | met |
+| own: lock-up (H6): 500 Ohm SPAD, 3 pF board, photons across RESET at reset codes 0 and 3 | counted once and re-armed; both switches off with the anode up <= 4.0 ns | 1; 1.12 ns | 1; 1.90 ns (ss_cold) | extracted layout | met |
+| own: the model's quench time | <= 4.0 ns | 1.96 ns | 2.67 ns (ss_cold) | model | met (transistors 1.99 / 2.72 ns) |
+| model: dead time at hold-off code 1 (printed) | - | armed 17.9 ns mean, reset count 20.0 ns | ceiling 50.0 Mcps (tt, ss); 66.7 (ff) | model | the reset count's DOUT makes its sampling edge by 0.078 ns at ff_hot |
+
+Five planted faults are caught: the cascode's gate on VQ (sense_peak) and
+QSW a tenth as wide (quench_time, and the model's own quench row), each
+patched into a leaf's schematic and layout alike and simulated on the
+copy's extracted top, and the hold-off counter off by one (logic bench),
+in `signoff/quench.toml`; one gate strap on the wrong net in lshift's
+layout (LVS) in `signoff/lshift.toml`.
 
 The drawn cells on their own (extracted layout, each cell's configuration
-in run R11; each also zero DRC errors in KLayout and Magic and an LVS match):
+in run R12; each also zero DRC errors in KLayout and Magic and an LVS
+match):
 
 | cell | own row | limit | worst (corner) | range over its corners |
 |---|---|---|---|---|
 | sense | sense peak, anode ramped to VQ + 0.1 V | <= 1.75 V | 1.62 V (ff_hot) | 1.09-1.62 V |
-| sense | detection, anode 0.6 V -> DETB (stretch) | <= 0.52 ns | 0.59 ns (ss_cold): missed | 0.08-0.59 ns |
+| sense | detection, anode 0.6 V -> DETB (stretch) | <= 0.52 ns | 0.590 ns (ss_cold): missed | 0.0815-0.590 ns |
 | latch | set path DETB -> QIN (stretch) | <= 0.25 tt / 0.4 ns | 0.440 ns (ss_cold): missed; 0.295 ns tt | 0.225-0.440 ns |
-| latch | late re-arm gives no DOUT (G2) | <= 0.1 V | 18 mV (tt) | 15-18 mV |
-| latch | no set while RCH is high in RESET's tail (H6) | <= 0.1 V | 2.4 mV (tt) | 2.0-2.4 mV |
-| latch | DOUT after RCH falls with DETB held low (H6) | <= 2.0 ns | 1.64 ns (ss_cold) | 0.72-1.64 ns |
-| lshift | quench edge INB -> OUTB rising (xlsq connected swapped) | <= 0.8 ns (0.45 tt, stretch) | 0.560 ns (ss_cold); 0.338 ns tt | 0.236-0.560 ns |
-| qdrive | IN (QH) -> GQ | <= 0.5 ns | 0.233 ns (tt) | 0.196-0.233 ns |
-| rdrive | IN -> GR; RSW on-time with the request held | <= 0.5 ns; >= 30 ns | 0.305 ns (ss_hot); 53.2 ns (ff_cold) | 0.207-0.305 ns; 53.2-74.9 ns |
-| decap | VQ droop, one quench's 8.75 pC; VDD ring, the anode's kick | <= 0.1 V; <= 50 mV | 78 mV (ss_cold); 37 mV (ff_cold) | 74-78 mV; 32-37 mV |
-| quench_fe | quench time, one photon, the drawn top alone | <= 4.0 ns | 2.73 ns (ss_cold) | 1.64-2.73 ns |
+| latch | late re-arm gives no DOUT (G2); no set in RESET's tail; DOUT after RCH falls with DETB held low (H6) | <= 0.1 V; <= 0.1 V; <= 2.0 ns | 18.5 mV; 2.4 mV; 1.64 ns (ss_cold) | - |
+| lshift | quench edge INB -> OUTB rising | <= 0.8 ns (0.45 tt, stretch) | 0.560 ns (ss_cold); 0.338 ns tt | - |
+| qdrive | IN (QH) -> GQ | <= 0.5 ns | 0.233 ns | - |
+| rdrive | IN -> GR; RSW on-time with the request held | <= 0.5 ns; >= 30 ns | 0.305 ns; 53.2 ns | - |
+| decap | VQ droop, one quench's 8.75 pC; VDD ring, the anode's kick | <= 0.1 V; <= 50 mV | 77.9 mV; 37.0 mV | - |
+| quench_fe | quench time, one photon, the drawn top alone | <= 4.0 ns | 2.73 ns (ss_cold) | - |
 
-Areas (um^2, run R11): sense 551, latch 986, lshift 330 (used twice),
-qdrive 619, rdrive 1979, decap 55624, the top quench_fe 86638.
+## Deviations from the specification
 
-SENSE's capacitance (`.ac`, anode at VQ, tt): 43.5 fF on the schematic, of
-which 11.3 fF is the p-well-to-deep-n-well junction estimated from the drawn
-well (G3); Magic's extraction of the drawn sense gives 46.0 fF, and 57.2 fF
-with the junction estimates added (run L5). Magic leaves the junction out
-but counts the p-well's area over the deep n-well at 0.12 fF/um^2, 3.65 fF,
-which the estimate counts again: the estimate is kept, about 6 % of SENSE
-on the slow side. In the extracted top SENSE carries 14.8 fF of Magic's
-wire and well capacitance (sense alone: 14.4 fF), plus the estimate's
-11.3 fF (`make extracted` at commit 002a8a5, summed from
-build/extracted/quench_fe_sim.spice).
+1. **The threshold inverter's nfet MN is the kit's low-Vt
+   nfet_01v8_lvt; the specification names nfet_01v8** (design review of
+   the drawn front end, H1). Reason: at 1.62 V, slow process and -20 C the
+   cascode's threshold (its gate on the 1.8 V rail, as specified) and
+   MN's own nearly fill the supply, so SENSE reaches MN's threshold late.
+   Cost of the specified device, from run **D1** (`make deviation`: a copy
+   of the tree with `benches/deviation/mn_nfet_01v8.patch`, MN as
+   nfet_01v8 at the product's W 6.7 um and L 0.15 um in the schematic and
+   the layout, event and thresh at five corners on both extracted tops;
+   `docs/deviation.md`):
 
-The model, the sweep and the datasheet:
-- `model/` reads like its equations (passive rise, detection at the trip,
-  loop delay, active rise through QSW's fitted I-V, avalanche charge, the
-  held avalanche of an arrival in RESET, dead time, count loss with an
-  arrival in RESET counted once at RESET's end, jitter from `.noise`). Its
-  `model` bench fits it on block runs of the extracted top at each corner.
-  The fault that makes QSW a tenth as wide moves the model's quench time
-  to 4.66 ns (by hand at tt; in CI as the fault qsw_tenth_model).
-- `make linearity` (docs/linearity.md, .png): counts against arrival rate
-  from 0.1 to 300 Mcps at hold-off codes 1, 8, 15. The formula and a seeded
-  Monte Carlo agree within about 0.5 % (model). Three transistor points at
-  code 1 count 10, 17 and 27 against the rule's 11, 20 and 36 on the same
-  arrivals at 30, 100 and 300 Mcps: below the model at high rates since the
-  benches take the routed timer's delay (signoff/pending:
-  linearity_high_rate).
-- The three records were last made from a clean clone at commit b0ce3e0
-  (2026-12-23), each naming its run in its file.
-- `make jitter` (docs/jitter.md, .png): 0.29 ps rms at V_EX = 4 V, an
-  estimate from `.noise` on the extracted sense and latch. The SPAD's own
-  jitter is not included.
-- `make vex` (docs/vex.md, .png; extracted top): no swept excess bias
-  passes at every corner, since ss_cold misses photon 2's 1 ns at every
-  V_EX. tt and ss_hot pass at 4 and 4.5 V, ff at 3 to 4.5 V
-  (signoff/pending: vex_range).
-- `make datasheet` writes `docs/datasheet.md` from a whole sign-off run, the
-  sweep and the cells' reports; no figure in it is typed in by hand (today's
-  from CI's run R9, below, and make vex at a6e1852).
+   | corner | photon 2's DOUT after GR (ns, event.ok asks <= 1) | loop delay (ns) | quench time (ns) | charge (pC) | trip margin (V) | event.ok |
+   |---|---|---|---|---|---|---|
+   | tt | 0.773 -> 0.882 | 1.55 -> 1.65 | 1.99 -> 2.09 | 2.59 -> 2.70 | 0.651 -> 0.582 | 1 -> 1 |
+   | ss_cold | 1.31 -> 1.69 | 2.34 -> 2.71 | 2.72 -> 3.07 | 3.30 -> 3.57 | 0.399 -> 0.355 | 0 -> 0 |
+   | ss_hot | 0.954 -> 1.08 | 2.14 -> 2.27 | 2.63 -> 2.74 | 3.18 -> 3.28 | 0.566 -> 0.514 | 1 -> **0** |
+   | ff_cold | 0.645 -> 0.774 | 1.24 -> 1.36 | 1.63 -> 1.75 | 2.21 -> 2.35 | 0.801 -> 0.689 | 1 -> 1 |
+   | ff_hot | 0.592 -> 0.710 | 1.31 -> 1.43 | 1.79 -> 1.91 | 2.33 -> 2.47 | 1.01 -> 0.901 | 1 -> 1 |
 
-Review findings: `docs/review.md` lists each (F1-F8, R1-R5, G1-G6, H1-H6) with its
-test and latest result; `docs/failures.md` each design failure met;
-`docs/crossings.md` the crossing runs. Five planted faults are caught: in
-`signoff/quench.toml` the cascode's gate on VQ (sense_peak) and QSW a tenth
-as wide (quench_time, and again against the model's own quench row), each
-patched into a leaf's schematic and layout alike and simulated on the
-copy's extracted top, and the hold-off counter off by one (logic bench);
-in `signoff/lshift.toml` one gate strap on the wrong net in lshift's
-layout (LVS).
+   (product -> specified device, extracted layout.) With nfet_01v8 the
+   function row would miss at ss_hot too.
+2. **The quench driver tapers about 2.5 a stage, not fan-out four.** Three
+   inverting stages (the interlock gate, an inverter, the GQ inverter)
+   are set by the polarity, and QSW's width by its on-resistance (at least
+   65 Ohm at ff, to damp the SPAD's tank); fan-out four with the same ends
+   would leave a first gate of about 1 um. Cost of fan-out four
+   (`docs/deviation_fo4.md`, `benches/deviation/qdrive_fo4.patch` on a
+   copy, the qdrive block bench on the schematic at tt, run **D2**): the
+   quench edge IN -> GQ 0.209 -> 0.283 ns, the release 0.339 -> 0.518 ns;
+   no other corner and no extracted copy was run.
 
-The event bench's waveforms at tt (extracted top, `make event` then `make
-plots` at commit 002a8a5's circuits, drawn by `docs/plot_event.py`), and the drawn top (KLayout, `make layout` then `make
-layout-png`, drawn by `docs/quench_fe_png.py`; above the whole top, the
-decap filling the right; below the 1.8 V area in its guard rings):
+## The records outside CI
 
-![event bench at tt](docs/event_tt.png)
+Each file names its run (command, date, commit); all from clean clones on
+this machine kind.
+- `make linearity` (`docs/linearity.md`, .png; commit 6e82670):
+  counts against Poisson arrival rate at hold-off codes 1, 8, 15 by the
+  **model**'s rule on the clock's edges (H2: an arrival while the reset
+  switch holds the anode gives DOUT a fixed 2.82 ns after RESET's end at
+  tt, 0.32 ns past the falling sampling edge, so its capture waits a whole
+  cycle: 20 ns a count at code 1, a ceiling of 50 Mcps at tt and ss, 66.7
+  Mcps at ff). Formula and seeded Monte Carlo agree within 0.41 %. The
+  **transistor** points at code 1 (extracted top, tt) count 10, 16 and 21
+  DOUTs at 30, 100 and 300 Mcps, equal to the rule on the same arrivals,
+  every count matched in order. At ff_hot that DOUT makes its sampling
+  edge by only 0.08 ns (model bench), so the ff ceiling rests on it.
+- `make vex` (`docs/vex.md`, .png; commit 9b53f38; extracted top):
+  usable excess bias, where every photon is counted once, quenched within
+  4.0 ns and reset within 5.0 ns: 2 to 4.5 V at tt, ss_cold and ss_hot, 1
+  to 4.5 V at ff_cold and ff_hot. event.ok (photon 2's 1 ns) holds at 3 to
+  4.5 V at tt and ff, 4 to 4.5 V at ss_hot, at none at ss_cold (the
+  function row's miss).
+- **D1** `make deviation` (commit 036268f) and **D2** (commit ae5b7ae):
+  above. D1 also prints the dynamic headroom (H5): SENSE 1 ns after the
+  anode passes VDD stands 0.275 V above the trip at ss_cold in a real
+  avalanche (0.308 V on thresh's 1.25 V/ns ramp) against the DC margin's
+  0.399 V; at tt 0.798 V.
+- `make lockup` (`docs/lockup.md`, .png; commit b9dc20d): 70 runs,
+  SPADs of 200 Ohm to 5 kOhm, 0.1 to 3 pF with up to 3 pF of board, V_EX 2
+  to 4.5 V, photons across RESET at codes 0 and 3, five corners: every
+  photon counted once and the pixel re-armed.
+- `make jitter` (`docs/jitter.md`, .png; commit 6b50883): 0.290 ps
+  rms at V_EX = 4 V, an estimate from `.noise` on the extracted sense and
+  latch, the SPAD's own jitter not included.
+- `docs/crossings.md` (`make crossings`, commit 002a8a5) and one crossing
+  rerun at x_ss_cold_high (signoff/pending: crossing_power_up_silent).
 
-![the drawn top quench_fe](docs/quench_fe.png)
+## Release
+
+RELEASE
 
 ## Set-up and the two commands
 
 Needed tools (on this machine kind): ngspice 45 with d_cosim and Icarus
 (`ivlng`), Icarus Verilog 13, xschem, Magic, Netgen, KLayout, the sky130A
-kit under `$PDK_ROOT`,
-Python 3 with pip, OpenROAD-flow-scripts (`$FLOW_HOME`) for the flow, and
-`signoff`, the project's sign-off command. Only a `signoff` verdict of
-SIGNOFF PASS is signed off; today it ends in SIGNOFF OPEN (every failure is
-on the pending list).
+kit under `$PDK_ROOT`, Python 3 with pip, OpenROAD-flow-scripts
+(`$FLOW_HOME`) for the flow, and `signoff`, the project's sign-off
+command. Only a `signoff` verdict of SIGNOFF PASS is signed off.
 
 - Main bench: `make event` (installs the Python packages, netlists the
   schematics, compiles the timer, draws the layouts, extracts the top and
   runs the event bench on it at tt; about two minutes).
-- Tests: `make test` (the same set-up, then pytest on the measurement code).
+- Tests: `make test` (the same set-up, then pytest on the measurement
+  code, the model and the generators).
 
-Other targets: `make signoff` (the whole sign-off, about 15 minutes on 8
-cores), `make layout`, `make extracted` (the LVS netlists without the
-estimate capacitors, sense's extraction with its well junctions, and the
-drawn top's simulation netlist: signoff's extraction with parallel fingers
-merged, the two switches named for the benches' probes and sense's
-junction estimates added, `layout/top_netlist.py`), `make
-crossings` (outside CI), `make logic`, `make flow` (the stock flow, STA, and the timer's
-gate-level run with its SDF), `make gatesim` (that run alone, after the
-flow), `make vex`, `make lockup` (the lock-up sweep, docs/lockup.md),
-`make linearity`, `make jitter` (outside CI),
-`make datasheet`, `make plots`. `.ci/run`
-installs, builds, runs `make test`, runs `signoff run` on each configuration
-in `signoff/` (the front end's models configuration and one analog
-configuration per drawn cell and the top), and prints `signoff/pending`.
+`.ci/run` installs, builds, runs `make test`, runs `signoff run` on each
+configuration in `signoff/` (the front end's models configuration beside
+one analog configuration per drawn cell and the top) and prints
+`signoff/pending`. CI wall time: 1437 s (24 minutes) on a clean
+clone with an empty HOME, 8 cores, 2026-12-23, commit 6b50883 (run R12:
+`make test` 301 passed; the front end's sign-off SIGNOFF OPEN, 41 of 43
+items met, both open out of reach and pending; four planted faults caught
+there and one in lshift's; each drawn cell and the top SIGNOFF PASS).
 
-CI wall time: 1647 s (27 minutes) for the whole of `.ci/run` on a clean
-clone with an empty HOME, 8 cores, 2026-12-23, commit 05cc615 (run R11:
-`make test` 220 passed; the front end's sign-off SIGNOFF OPEN on the
-extracted top, 41 of 43 items met, the two open the out-of-reach function
-row at ss_cold and the VDD peak, both pending; each drawn cell and the top
-SIGNOFF PASS; four planted faults caught in the front end's configuration,
-one in lshift's). The datasheet (`docs/datasheet.md`) is still the one
-generated from run R10, before this issue's repairs; it is made again in
-the next issue. The aim is 30 minutes.
+Other targets: `make signoff` (the whole sign-off), `make layout`, `make
+layout-png`, `make extracted`, `make logic`, `make flow`, `make gatesim`,
+`make datasheet`, `make plots`, and outside CI `make linearity`, `make
+vex`, `make deviation`, `make lockup`, `make jitter`, `make crossings`.
+
+The event bench's waveforms at tt (extracted top, `make event` then `make
+plots` at commit 002a8a5's circuits, drawn by `docs/plot_event.py`), and
+the drawn top (KLayout, `make layout-png`, drawn by `docs/quench_fe_png.py`;
+above the whole top, the decap filling the right; below the 1.8 V area in
+its guard rings):
+
+![event bench at tt](docs/event_tt.png)
+
+![the drawn top quench_fe](docs/quench_fe.png)
 
 ## Where things are
 
 `xschem/` leaf cells; `spice/` the top; `layout/` one Magic Tcl script a
 cell and the top, and the netlist scripts for LVS, the estimates and the
-drawn top's simulation netlist;
-`benches/` sign-off decks (`event`, `thresh`, `holdoff`, `jitter`, `modes`,
-`modes_order`, `modes_spad`, `modes_vq_slow`, `lockup`), the bench environment, the SPAD bench model,
-the timer's photon schedulers and scenarios (`benches/stim/`) and the
-measurement code (`benches/measure/`); `benches/blocks/` block benches (one
-per drawn cell, drivers, timer through d_cosim); `benches/crossings/` the
-crossings' configuration and table; `benches/vex/` the sweep's table;
-`model/` the Python model, its bench's decks and its scripts (linearity,
-jitter, transistor points); `rtl/`, `tb/`, `flow/` the timer, its bench
-(RTL and gate level) and its flow; `tests/` pytest (`tests/cases/` inputs written here,
-`tests/faults/` the planted faults' patches); `signoff/` the configuration,
-the locked limits' copy and the pending list; `docs/` the datasheet and
-its generator, review table, failures, crossings, sweep, linearity,
-jitter, plots; `doc/` the design review record of the second review.
+drawn top's simulation netlist; `benches/` sign-off decks, the bench
+environment, the SPAD bench model, the timer's scenarios (`stim/`), the
+measurement code (`measure/`), block benches (`blocks/`), the crossings,
+the sweeps' tables (`vex/`, `lockup/`) and the deviation runs
+(`deviation/`); `model/` the Python model, its bench's decks and its
+scripts; `rtl/`, `tb/`, `flow/` the timer, its bench (RTL and gate level)
+and its flow; `tests/` pytest (`tests/cases/` inputs written here,
+`tests/faults/` the planted faults' patches); `signoff/` the
+configurations, the locked limits' copy and the pending list; `docs/` the
+datasheet and its generator, the review table (each finding F1-F8, R1-R5,
+G1-G6, H1-H6 with its test and latest result), failures, the records
+above, the attempts' records (`docs/attempts/`) and the plots; `doc/` the
+design review record of the second review.

@@ -831,6 +831,16 @@ post script; **after** on this branch. The cell alone on a scratch deck
   reset within 5.0 ns), with event.ok and the locked rows' misses beside it,
   unchanged.
 
+- **The datasheet's sequence table still had REL and RCH fall together**
+  (the datasheet made from run R12): the table is the generator's own text
+  and was written before RESET's tail (H6). Fix: a column for RCH and a row
+  for RESET's tail (RCH one cycle after REL; no DOUT while RCH is high).
+- **The model bench printed the old rule's dead times and a 91.9 Mcps
+  ceiling** beside the rule on the clock's edges (50 Mcps at tt): nothing
+  read them, and a reader of the log would take the wrong one. Fix: the old
+  figures are no longer printed; the datasheet's count-rate table reads the
+  new ones at every corner.
+
 ### The model's count rate on the clock's edges (H2; make linearity)
 - **The transistor points' cause, established** (the entry "Records from a
   clean clone" above): an arrival while the reset switch holds the anode
