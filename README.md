@@ -17,8 +17,10 @@ front end's rows, on the drawn top's extraction at five corners and 40
 mismatch samples, end SIGNOFF OPEN: all met but two, each out of reach after
 recorded attempts: photon 2's timing at ss_cold (the function row) and the
 own budget on the VDD peak at power-up. Two departures from the
-specification are stated below, with their cost. The release run (R13) and
-its verdicts are under "Release". What is open is listed, with its best
+specification are stated below, with their cost. The release (R13, under
+"Release"): every drawn cell and the top SIGNOFF PASS; the front end's
+configuration SIGNOFF FAIL on the function row alone, whose out-of-reach
+records in the lock signoff cannot read (a find for the lock's owner). What is open is listed, with its best
 figure, in `signoff/pending` (CI prints it); the history of each design
 failure is in `docs/failures.md`.
 
@@ -192,7 +194,24 @@ this machine kind.
 
 ## Release
 
-RELEASE
+Run **R13**: `signoff run signoff/CELL.toml --release` for each
+configuration, in R12's clean clone at commit 6b50883 after R12 (the
+locked limits compared: the clone given the shared lock beside it),
+2026-12-24:
+- sense, latch, lshift, qdrive, rdrive, decap and the drawn top
+  quench_fe: **SIGNOFF PASS** each (lock, DRC in KLayout and Magic, LVS,
+  extraction, their own rows).
+- The front end's models configuration, `signoff/quench.toml`: **SIGNOFF
+  FAIL**. Its one refused item is the function row at ss_cold (photon 2's
+  DOUT 1.31 ns after GR against 1 ns): the lock marks that row out of reach,
+  but its three out_of_reach entries are sentences, and signoff reads each
+  as the path of an attempt's record ("there is no file attempt 1
+  (schematic): ..."). The row is kept in `signoff/pending` with its
+  attempts and analysis, and the find for the lock's owner as the 'tool:'
+  row lock_out_of_reach_records; the project does not edit the lock. The
+  VDD peak's own row stands as out of reach (its three records in
+  `docs/attempts/`); the stretch rows missed (charge, loop delay) gate
+  nothing. Lock, faults (four caught) and every other row pass.
 
 ## Set-up and the two commands
 
