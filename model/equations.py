@@ -19,7 +19,8 @@ An arrival in RESET: the avalanche is held through RSW's R_on,
   Q_held = I_held x (the rest of RESET).
 Dead time and count loss, the old rule (second review of the plan, case 5:
 an arrival in RESET is one detection at RESET's end, the clock phase at its
-mean): kept for the bench's dead_* figures,
+mean): kept for the linearity record's old-rule column (model/poisson.py,
+model/linearity.py),
   t_dead = t_dout + t_holdoff + t_RESET      (onset -> DOUT -> REL -> re-armed)
   mean interval between counts = t_dead + exp(-n t_RESET) / n.
 Count rate on the clock's edges (design review of the drawn front end, H2;
