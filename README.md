@@ -11,13 +11,13 @@ break-before-make. A SystemVerilog timer at 200 MHz counts hold-off and
 reset. Because the sense devices never see the anode swing, the excess bias
 is not capped by the 1.8 V rail: the anode swings to VQ (4.75-5.25 V).
 
-Status (run R12, `.ci/run` on a clean clone, below): every cell and the top
+Status (run R14, `.ci/run` on a clean clone, below): every cell and the top
 are drawn, DRC-clean and LVS-matched, each SIGNOFF PASS on its own rows. The
 front end's rows, on the drawn top's extraction at five corners and 40
 mismatch samples, end SIGNOFF OPEN: all met but two, each out of reach after
 recorded attempts: photon 2's timing at ss_cold (the function row) and the
 own budget on the VDD peak at power-up. Two departures from the
-specification are stated below, with their cost. The release (R13, under
+specification are stated below, with their cost. The release (R15, under
 "Release"): every drawn cell and the top SIGNOFF PASS; the front end's
 configuration SIGNOFF FAIL on the function row alone, whose out-of-reach
 records in the lock signoff cannot read (a find for the lock's owner). What is open is listed, with its best
@@ -48,7 +48,7 @@ failure is in `docs/failures.md`.
           FORCE and REL; every output from a flop (REL through one inverter)
 ```
 
-| cell | schematic | layout | what | area (um^2, run R12) |
+| cell | schematic | layout | what | area (um^2, run R14) |
 |---|---|---|---|---|
 | sense | `xschem/sense.sch` | `layout/sense.tcl` | keeper, cascodes (one 10-finger device in a 30 um^2 deep-n-well p-well), bleed, skewed threshold inverter, buffers | 551 |
 | latch | `xschem/latch.sch` | `layout/latch.tcl` | set/reset latch with arm flag (armed by a seen-clear SENSE or once REL and RCH are low, H6), no set while RCH is high, QIN/QINB, RIN/RINB, DOUT from the set term held low by FORCE | 986 |
@@ -61,8 +61,8 @@ failure is in `docs/failures.md`.
 
 ## Results
 
-Run **R12**: `.ci/run` on a clean clone at commit 6b50883 with an empty HOME,
-8 cores, 2026-12-23 (its wall time under "Set-up"). The front end's rows
+Run **R14**: `.ci/run` on a clean clone at commit 8863520 with an empty HOME,
+8 cores, 2026-12-24 (its wall time under "Set-up"). The front end's rows
 at five corners (tt 1.8 V, VQ 5.0 V, 27 C; ss_cold 1.62, 4.75, -20 C;
 ss_hot 1.62, 4.75, 85 C; ff_cold 1.98, 5.25, -20 C; ff_hot 1.98, 5.25,
 85 C) and 40 fixed-seed mismatch samples at tt, on the **extracted
@@ -71,7 +71,7 @@ Magic extracts it (capacitance; parallel fingers merged and sense's well
 junctions added by `layout/top_netlist.py`), thresh and jitter the drawn
 sense, latch and lshift. The model rows are the **model**'s, fitted on
 block runs of the extracted top. Every row, figure and corner is in the
-datasheet (`docs/datasheet.md`, generated from R12).
+datasheet (`docs/datasheet.md`, generated from R14).
 
 | row | limit | tt | worst (corner) | source | status |
 |---|---|---|---|---|---|
@@ -108,7 +108,7 @@ in `signoff/quench.toml`; one gate strap on the wrong net in lshift's
 layout (LVS) in `signoff/lshift.toml`.
 
 The drawn cells on their own (extracted layout, each cell's configuration
-in run R12; each also zero DRC errors in KLayout and Magic and an LVS
+in run R14; each also zero DRC errors in KLayout and Magic and an LVS
 match):
 
 | cell | own row | limit | worst (corner) | range over its corners |
@@ -160,7 +160,7 @@ match):
 
 Each file names its run (command, date, commit); all from clean clones on
 this machine kind.
-- `make linearity` (`docs/linearity.md`, .png; commit 6e82670):
+- `make linearity` (`docs/linearity.md`, .png; commit 8863520):
   counts against Poisson arrival rate at hold-off codes 1, 8, 15 by the
   **model**'s rule on the clock's edges (H2: an arrival while the reset
   switch holds the anode gives DOUT a fixed 2.82 ns after RESET's end at
@@ -171,13 +171,13 @@ this machine kind.
   DOUTs at 30, 100 and 300 Mcps, equal to the rule on the same arrivals,
   every count matched in order. At ff_hot that DOUT makes its sampling
   edge by only 0.08 ns (model bench), so the ff ceiling rests on it.
-- `make vex` (`docs/vex.md`, .png; commit 9b53f38; extracted top):
+- `make vex` (`docs/vex.md`, .png; commit 8863520; extracted top):
   usable excess bias, where every photon is counted once, quenched within
   4.0 ns and reset within 5.0 ns: 2 to 4.5 V at tt, ss_cold and ss_hot, 1
   to 4.5 V at ff_cold and ff_hot. event.ok (photon 2's 1 ns) holds at 3 to
   4.5 V at tt and ff, 4 to 4.5 V at ss_hot, at none at ss_cold (the
   function row's miss).
-- **D1** `make deviation` (commit 036268f) and **D2** (commit ae5b7ae):
+- **D1** `make deviation` and **D2** (both at commit 8863520):
   above. D1 also prints the dynamic headroom (H5): SENSE 1 ns after the
   anode passes VDD stands 0.275 V above the trip at ss_cold in a real
   avalanche (0.308 V on thresh's 1.25 V/ns ramp) against the DC margin's
@@ -185,17 +185,24 @@ this machine kind.
 - `make lockup` (`docs/lockup.md`, .png; commit b9dc20d): 70 runs,
   SPADs of 200 Ohm to 5 kOhm, 0.1 to 3 pF with up to 3 pF of board, V_EX 2
   to 4.5 V, photons across RESET at codes 0 and 3, five corners: every
-  photon counted once and the pixel re-armed.
-- `make jitter` (`docs/jitter.md`, .png; commit 6b50883): 0.290 ps
+  photon counted once and the pixel re-armed. **Of an earlier commit**: it
+  was not run again on the submitted code (70 runs, about two hours);
+  since b9dc20d the shifter gained its power-up pull-down and the quench
+  driver its present form. The lockup bench's own rows (500 Ohm SPAD,
+  five corners) ran on the submitted code in R14: met, worst 1.90 ns.
+- `docs/crossings.md` is of commit 002a8a5 and the event plot
+  (`docs/event_tt.png`) of 002a8a5's circuits, both earlier than the
+  submitted code; neither was made again.
+- `make jitter` (`docs/jitter.md`, .png; commit 8863520): 0.290 ps
   rms at V_EX = 4 V, an estimate from `.noise` on the extracted sense and
   latch, the SPAD's own jitter not included.
-- `docs/crossings.md` (`make crossings`, commit 002a8a5) and one crossing
-  rerun at x_ss_cold_high (signoff/pending: crossing_power_up_silent).
+- One crossing rerun at x_ss_cold_high (issue "The review's circuit and layout repairs"; signoff/pending:
+  crossing_power_up_silent).
 
 ## Release
 
-Run **R13**: `signoff run signoff/CELL.toml --release` for each
-configuration, in R12's clean clone at commit 6b50883 after R12 (the
+Run **R15**: `signoff run signoff/CELL.toml --release` for each
+configuration, in R14's clean clone at commit 8863520 after R14 (the
 locked limits compared: the clone given the shared lock beside it),
 2026-12-24:
 - sense, latch, lshift, qdrive, rdrive, decap and the drawn top
@@ -230,9 +237,9 @@ command. Only a `signoff` verdict of SIGNOFF PASS is signed off.
 `.ci/run` installs, builds, runs `make test`, runs `signoff run` on each
 configuration in `signoff/` (the front end's models configuration beside
 one analog configuration per drawn cell and the top) and prints
-`signoff/pending`. CI wall time: 1437 s (24 minutes) on a clean
-clone with an empty HOME, 8 cores, 2026-12-23, commit 6b50883 (run R12:
-`make test` 301 passed; the front end's sign-off SIGNOFF OPEN, 41 of 43
+`signoff/pending`. CI wall time: 1402 s (23 minutes) on a clean
+clone with an empty HOME, 8 cores, 2026-12-24, commit 8863520 (run R14:
+`make test` 302 passed; the front end's sign-off SIGNOFF OPEN, 41 of 43
 items met, both open out of reach and pending; four planted faults caught
 there and one in lshift's; each drawn cell and the top SIGNOFF PASS).
 

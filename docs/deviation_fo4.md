@@ -16,7 +16,7 @@ Measured cost of the specified choice (schematic, tt, block bench
 `benches/blocks/qdrive_tb.sp` run by `ngspice -b` on the schematic netlist
 of each, IN from a source through 1 kOhm; issue "The model's count rate,
 the stated deviation, the excess-bias table and the release", 2026-12-23,
-commit ae5b7ae and the same with `benches/deviation/qdrive_fo4.patch`
+commit 8863520 and the same with `benches/deviation/qdrive_fo4.patch`
 applied on a copy):
 
 | figure (ns) | product (taper ~2.5) | copy (fan-out four) |

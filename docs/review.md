@@ -45,8 +45,8 @@ named otherwise.
 | G2 | a late re-arm could set the latch falsely | `latch`: an arm flag (set by DETB high, cleared by Q or FORCE) gates the set path; `latch_tb` case g2 (DETB back 3 ns after REL falls: no DOUT); own row `modes_late_rearm` (bench `modes_spad`: 2 pF SPAD, reset code 0, three photons, exactly three DOUT rises); `modes` benches print rearm_lead_ns | latch_tb g2_dout_max_v 0.1 mV at tt, ss_hot, ff_cold (schematic) and at most 1.1 mV at the crossings (extracted latch, run X6); 1.0 mV at most on the extracted latch (L6); modes_late_rearm met at every corner, run R |
 | G3 | SENSE's p-well-to-deep-n-well junction left out | `sense`: CPW (the junction, from the kit's cj and cjsw at the planned 49.1 um^2 / 30 um well and its bias) and CDN on the tie; tie on VQ (least junction capacitance); detection speed regained with a low-Vt threshold nfet; `thresh` and `event` at every corner; the extracted SENSE capacitance against the estimate once sense is drawn | loop delay 2.36 -> 1.95 ns at ss_cold on the schematic with the junction in, 2.40 ns on the extracted top (budget 1.75: open); sigma of vth_anode_v 4.6 mV over 40 samples, run R; SENSE 43.5 fF on the schematic, 46.0 fF extracted by Magic and 57.2 fF with the junction estimates (the README) |
 | G4 | the hold-off bench never tried the longest hold | `holdoff`: a photon scheduler beside the timer (benches/stim/holdoff_top.sv) measures the corner's own photon-to-DOUT delay in the run and places DOUT 0.05 ns before and after a falling edge and at the quarter phases; own row `review_g4_phase_reached` (place_err_ns <= 0.02) | every DOUT within 6.6 ps of its aim at every corner, run R; codes 1, 8, 15 at most 8.33, 43.34, 78.34 ns (ss_cold) |
-| G5 | the VDD decap was undamped | `decap`: 43 pF of MIM behind 3.3 Ohm; `event` prints photonK_vdd_pp_mv, vdd_ring_mv and vdd_max_v at every corner; own rows `review_g5_vdd_ring` (<= 50 mV) and `review_g5_vdd_peak` (<= 2.03 V); `decap_tb` row vdd_ring | 26.1-43.2 mV at a photon on the extracted top, run R (11.8-22.1 mV on the schematic; was 69-117: the MIM plates over the VQ capacitors couple the 5 V returns into VSS); power-up peak 2.040 V at ff_cold, over the 2.03 V budget: open (signoff/pending) |
-| G6 | the usable excess bias is not stated | `make vex` (the event bench over V_EX 1, 2, 3, 4, 4.5 V at every corner on the extracted top; `benches/vex/table.py`), the datasheet | no swept V_EX passes at every corner: ss_cold misses photon 2's 1 ns at every V_EX, tt and ss_hot pass at 4 and 4.5 V, ff at 3 to 4.5 V (docs/vex.md; signoff/pending: vex_range) |
+| G5 | the VDD decap was undamped | `decap`: 43 pF of MIM behind 3.3 Ohm; `event` prints photonK_vdd_pp_mv, vdd_ring_mv and vdd_max_v at every corner; own rows `review_g5_vdd_ring` (<= 50 mV) and `review_g5_vdd_peak` (<= 2.03 V); `decap_tb` row vdd_ring | 26.1-43.2 mV at a photon on the extracted top, run R (11.8-22.1 mV on the schematic; was 69-117: the MIM plates over the VQ capacitors couple the 5 V returns into VSS); power-up peak 2.040 V at ff_cold, over the 2.03 V budget: open (signoff/pending); the peak, 2.04 V at ff_cold (run R14), stands out of reach on three attempts' records (docs/attempts/), which signoff accepts |
+| G6 | the usable excess bias is not stated | `make vex` (the event bench over V_EX 1, 2, 3, 4, 4.5 V at every corner on the extracted top; `benches/vex/table.py`), the datasheet's excess-bias section | met: make vex at 8863520 (docs/vex.md): every photon counted once, quenched within 4.0 ns and reset within 5.0 ns at 2 to 4.5 V at tt, ss_cold and ss_hot, at 1 to 4.5 V at ff_cold and ff_hot; event.ok (photon 2's 1 ns) at 3 to 4.5 V at tt and ff, 4 to 4.5 V at ss_hot, none at ss_cold (the function row's miss) |
 
 ## Review of the drawn and extracted front end (findings H1-H6)
 
@@ -56,9 +56,9 @@ marked otherwise.
 
 | # | finding | test or run | latest result |
 |---|---|---|---|
-| H1 | the threshold inverter's nfet is nfet_01v8_lvt where the specification names nfet_01v8, stated nowhere | kept as a stated deviation; `make deviation` (outside CI): a copy of the tree at HEAD with MN as nfet_01v8 (`benches/deviation/mn_nfet_01v8.patch`, schematic and layout, the product's W 6.7 um and L 0.15 um), built and extracted, event and thresh at five corners on the copy and on the product, `docs/deviation.md` side by side | recorded at commit 036268f (`docs/deviation.md`): with nfet_01v8 event.ok = 0 at ss_cold and ss_hot (photon 2's DOUT 1.689 and 1.078 ns after GR; the product 1.314 and 0.954 ns), loop delay 2.711 ns at ss_cold (2.341), quench 3.071 ns (2.716), charge 3.57 pC (3.30), trip margin 0.355 V (0.399); tt, ff_cold, ff_hot pass on both. The README and the datasheet do not state it yet |
-| H2 | the model's count rate misses a clock-phase wait after an arrival in RESET | the model's rule on the clock's edges (`model/equations.py`, `model/montecarlo.py`): two kinds of count, armed and reset, each with its own dead time; the model bench fits each corner's delay from RESET's end to capture (the routed timer's delay, RCH to GR, GR to DOUT measured with the avalanche held) from block runs of the extracted top; pytest with known answers (an edge missed by 0.1 ns waits one cycle, made by 0.1 ns none) and against the timer's RTL; `make linearity` from a clean clone (`docs/linearity.md`) | met: at 30, 100 and 300 Mcps (hold-off code 1, tt) the transistors count 10, 16 and 21 DOUTs and the rule on the same arrivals 10, 16 and 21, every count matched in order (the old rule: 11, 20, 36); formula and Monte Carlo within 0.41 %; a reset count's DOUT lands 0.32 ns past the falling sampling edge at tt and waits a cycle (20 ns a count at code 1); make linearity at 6e82670 |
+| H1 | the threshold inverter's nfet is nfet_01v8_lvt where the specification names nfet_01v8, stated nowhere | kept as a stated deviation; `make deviation` (outside CI): a copy of the tree at HEAD with MN as nfet_01v8 (`benches/deviation/mn_nfet_01v8.patch`, schematic and layout, the product's W 6.7 um and L 0.15 um), built and extracted, event and thresh at five corners on the copy and on the product, `docs/deviation.md` side by side | recorded at commit 8863520 (`docs/deviation.md`): with nfet_01v8 event.ok = 0 at ss_cold and ss_hot (photon 2's DOUT 1.689 and 1.078 ns after GR; the product 1.314 and 0.954 ns), loop delay 2.711 ns at ss_cold (2.341), quench 3.071 ns (2.716), charge 3.57 pC (3.30), trip margin 0.355 V (0.399); tt, ff_cold, ff_hot pass on both. The README and the datasheet do not state it yet |
+| H2 | the model's count rate misses a clock-phase wait after an arrival in RESET | the model's rule on the clock's edges (`model/equations.py`, `model/montecarlo.py`): two kinds of count, armed and reset, each with its own dead time; the model bench fits each corner's delay from RESET's end to capture (the routed timer's delay, RCH to GR, GR to DOUT measured with the avalanche held) from block runs of the extracted top; pytest with known answers (an edge missed by 0.1 ns waits one cycle, made by 0.1 ns none) and against the timer's RTL; `make linearity` from a clean clone (`docs/linearity.md`) | met: at 30, 100 and 300 Mcps (hold-off code 1, tt) the transistors count 10, 16 and 21 DOUTs and the rule on the same arrivals 10, 16 and 21, every count matched in order (the old rule: 11, 20, 36); formula and Monte Carlo within 0.41 %; a reset count's DOUT lands 0.32 ns past the falling sampling edge at tt and waits a cycle (20 ns a count at code 1); make linearity at 8863520 |
 | H3 | the quench path waited for the shifter's slow edge | `qdrive` takes QH through NAND(QH, NOT GR) -> inverter -> GQ inverter (interlock against GR kept, stricter: QSW may turn on only below GR = 1.66 V at tt); `event` at every corner (loop_ns, charge_pc, quench_ns, stress_v, overlap); `drivers_tb`; `signoff/qdrive.toml` | loop delay 1.704 -> 1.470 ns at tt, 2.404 -> 2.212 ns at ss_cold; charge 3.37 -> 3.20 pC at ss_cold; overlap 0 at every corner (on the qdrive branch alone); in run R11, with the latch's changes of H6 and the shifter's power-up pull-down: loop 1.55 ns at tt, 2.34 ns at ss_cold, charge 3.30 pC at ss_cold, quench 1.99 / 2.72 ns, reset 2.45 / 3.42 ns (ss_hot), stress 5.39 V (ff_cold); budgets 1.5 / 1.75 ns and the 3.0 pC stretch still missed at the slow corners (signoff/pending) |
 | H4 | no guard ring between the 5 V and 1.8 V areas at the top | `layout/quench_fe.tcl`: a continuous n-well ring (VDD) inside a continuous p+ ring (VSS) round sense's 1.8 V part and the latch; `signoff/quench_fe.toml` DRC and LVS; `docs/quench_fe.png` (drawn by `docs/quench_fe_png.py`) | SIGNOFF PASS (DRC in KLayout and Magic, LVS) in run R11; event figures within 4 mV and 5 ps of before (the rings' own change) |
-| H5 | the trip margin is judged against the DC clamp, not the dynamic headroom | printed at every corner, the locked row unchanged: `thresh` sense_dyn_v and headroom_dyn_v (SENSE 1 ns after the anode passes VDD on the 1.25 V/ns ramp, less the deck's DC trip), `event` sense_1ns_v (the lower of photons 1 and 3), joined with thresh's trip at the same corner in `docs/deviation.md`; no own row (once the latch has set DETB is ignored until REL, so SENSE's level while the anode is held gates nothing; the set itself is review_f5_tracking) | make deviation at 036268f, product: at ss_cold SENSE 0.911 V (thresh) and 0.878 V (event) against the 1.002 V DC clamp, 0.308 and 0.275 V above the 0.603 V trip against the DC margin 0.399 V; 0.489-1.123 V at the other corners |
+| H5 | the trip margin is judged against the DC clamp, not the dynamic headroom | printed at every corner, the locked row unchanged: `thresh` sense_dyn_v and headroom_dyn_v (SENSE 1 ns after the anode passes VDD on the 1.25 V/ns ramp, less the deck's DC trip), `event` sense_1ns_v (the lower of photons 1 and 3), joined with thresh's trip at the same corner in `docs/deviation.md`; no own row (once the latch has set DETB is ignored until REL, so SENSE's level while the anode is held gates nothing; the set itself is review_f5_tracking) | make deviation at 8863520, product: at ss_cold SENSE 0.911 V (thresh) and 0.878 V (event) against the 1.002 V DC clamp, 0.308 and 0.275 V above the 0.603 V trip against the DC margin 0.399 V; 0.489-1.123 V at the other corners |
 | H6 | a photon early in RESET could lock the pixel up | RESET's tail: the timer holds RCH one cycle past REL; the latch arms once REL and RCH are both low and never sets while RCH is high, so an anode still above the trip when RCH falls is counted and quenched (`rtl/quench_timer.sv`, `xschem/latch.sch`); logic bench; `latch_alone_tb` rows tail_no_count and tail_count; bench `lockup` (500 Ohm SPAD, 1 pF + 3 pF board, V_EX 4 V, photons across RESET and its tail at reset codes 0 and 3) with own rows lockup_code0, lockup_code3, lockup_dead_time at every corner; `make lockup` sweep outside CI | lockup ok at all five corners in run R11, longest dead time 1.90 ns (ss_cold); the sweep docs/lockup.md: 70 runs, every case counted once and re-armed (before: 22 DOUTs for 32 photons at tt, the pixel dead for 60 ns); longest time with both switches off and the anode up 0.79-1.82 ns (limit 4 ns; 59.9 ns before); modes_late_rearm (G2) met at every corner, run R11 |
