@@ -56,9 +56,9 @@ def main():
     print(f"note: {len(devs)} 5 V devices judged for stress; worst {dev} |V{pair}|")
     for m in misses:
         print(f"miss: {m}")
-    for key in ("ok", "quench_ns", "reset_ns", "charge_pc", "energy_pj", "sense_peak_v",
-                "stress_v", "overlap_ns", "shoot_ua", "loop_ns", "vdd_ring_mv", "vdd_max_v",
-                "sense_1ns_v"):
+    for key in ("ok", "quench_ns", "quench_in_reset_ns", "reset_ns", "charge_pc",
+                "charge_in_reset_pc", "energy_pj", "sense_peak_v", "stress_v", "overlap_ns",
+                "shoot_ua", "loop_ns", "vdd_ring_mv", "vdd_max_v", "sense_1ns_v"):
         if key in fig:
             print(f"{key} = {fig[key]:.6g}")
 

@@ -2,7 +2,9 @@
 """Post-processing of the modes benches: reads modes.raw and prints, for
 each case the deck plans, caseN_ok (1 = every rule of benches/measure/modes.py
 held) and caseN_charge_pc (avalanche charge over the case), with a 'miss:'
-line for each rule broken.
+line for each rule broken. For modes it also prints quench_in_reset_ns, the
+largest onset-to-quench time of the reset-code-3 photons (case 2) that
+land while RCH is high.
 
   python3 benches/modes_post.py DECK [RUN_FOLDER]
 DECK is modes, modes_order, modes_spad or modes_vq_slow (its plan below);
@@ -50,6 +52,9 @@ EDGE_AND_STRESS = {"modes_vq_slow"}
 # from ALONE_SETTLE after VQ's ramp ends to VDD's ramp start
 VQ_ALONE = {"modes_vq_slow"}
 ALONE_SETTLE = 50e-9
+# decks with a case whose photons land in RESET (reset code 3): that case's
+# largest onset-to-quench time of an avalanche that starts while RCH is high
+QUENCH_IN_RESET = {"modes": 2}
 
 
 def stress_of_run(run, wave):
@@ -99,6 +104,14 @@ def main(argv):
             print(f"miss: case {c}: {m}")
         print(f"case{c}_ok = {ok}")
         print(f"case{c}_charge_pc = {charge:.5g}")
+    if argv[0] in QUENCH_IN_RESET:
+        lo, hi = wins[QUENCH_IN_RESET[argv[0]]]
+        try:
+            q = modes.quench_in_reset(t, w["iav"], w["rch"], w["anode"], vq, vdd, lo, hi)
+        except ValueError as e:
+            print(f"miss: case {QUENCH_IN_RESET[argv[0]]}: quench in RESET not measured: {e}")
+        else:
+            print(f"quench_in_reset_ns = {q * 1e9:.5g}")
     if argv[0] in VQ_ALONE:
         lo, hi = alone_window(run)
         try:

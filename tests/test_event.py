@@ -5,7 +5,7 @@ import pytest
 from measure import event, netlist
 
 VDD, VQ = 1.8, 5.0
-T = np.arange(0, 140e-9, 5e-12)
+T = np.arange(0, 160e-9, 5e-12)
 NS = 1e-9
 
 
@@ -14,38 +14,43 @@ def pwl(points):
     return np.interp(T, np.array(ts) * NS, vs)
 
 
-def build(q1=2.0, q3=2.5, rst=1.0, photons=3, overlap=False, dout_extra=False, shoot=False):
-    """Three events: onsets 50, 64 (in photon 1's RESET), 105 ns.
-    q1, q3: onset to anode at VQ (linear ramp); rst: anode fall time."""
-    on = [50.0, 64.0, 105.0][:photons]
-    rel_up = [61.0, 80.0, 116.0]
-    gr_fall_2 = 67.0
+def build(q1=2.0, q3=2.5, rst=1.0, photons=4, overlap=False, dout_extra=False, shoot=False,
+          g2=67.0, g4=124.0):
+    """Four events, the event bench's order: onsets 50 (armed), 64 (in
+    photon 1's RESET, held down until GR falls at g2), 105 (armed), 122 (in
+    photon 3's RESET tail, held down until GR falls at g4).
+    q1, q3: onset to anode at VQ (linear ramp); rst: anode fall time; the
+    photons in RESET ramp to VQ in 2 ns from GR's fall."""
+    on = [50.0, 64.0, 105.0, 122.0][:photons]
+    rel_up = [61.0, 80.0, 116.0, 135.0]
     rel = [(0, 1.8), (30, 1.8), (30.1, 0)]
     for r in rel_up:
         rel += [(r, 0), (r + 0.1, 1.8), (r + 5, 1.8), (r + 5.1, 0)]
     anode = [(0, 0), (50, 0), (50 + q1, VQ), (61.5, VQ), (61.5 + rst, 0)]
-    anode += [(gr_fall_2, 0), (gr_fall_2 + 2, VQ), (80.5, VQ), (80.5 + rst, 0)]
-    anode += [(105, 0), (105 + q3, VQ), (116.5, VQ), (116.5 + rst, 0), (140, 0)]
+    anode += [(g2, 0), (g2 + 2, VQ), (80.5, VQ), (80.5 + rst, 0)]
+    anode += [(105, 0), (105 + q3, VQ), (116.5, VQ), (116.5 + rst, 0)]
+    anode += [(g4, 0), (g4 + 2, VQ), (135.5, VQ), (135.5 + rst, 0), (160, 0)]
     dout = [(0, 0)]
-    for a, b in ((51.5, 61.5), (67.5, 80.5), (106.5, 116.5)):
+    for a, b in ((51.5, 61.5), (g2 + 0.5, 80.5), (106.5, 116.5), (g4 + 0.5, 135.5)):
         dout += [(a, 0), (a + 0.1, 1.8), (b, 1.8), (b + 0.1, 0)]
     if dout_extra:
-        dout += [(125, 0), (125.1, 1.8), (126, 1.8), (126.1, 0)]
-    dout += [(140, 0)]
+        dout += [(145, 0), (145.1, 1.8), (146, 1.8), (146.1, 0)]
+    dout += [(160, 0)]
     gr = [(0, 0), (25, 0), (25.1, 5), (30, 5), (30.1, 0)]
     for r in rel_up:
         g_on = r + 1.0 if not overlap else r - 0.5
-        g_off = gr_fall_2 if r == 61.0 else r + 6
+        g_off = {61.0: g2, 116.0: g4}.get(r, r + 6)
         gr += [(g_on, 0), (g_on + 0.1, 5), (g_off - 0.1, 5), (g_off, 0)]
-    gr += [(140, 0)]
+    gr += [(160, 0)]
     gq = [(0, 0), (25, 0), (25.1, VQ)]
-    for a, b in ((50.5, 61.5), (67.2, 80.5), (105.5, 116.5)):
+    for a, b in ((50.5, 61.5), (g2 + 0.2, 80.5), (105.5, 116.5), (g4 + 0.2, 135.5)):
         gq += [(a, VQ), (a + 0.1, 0), (b, 0), (b + 0.1, VQ)]
-    gq += [(140, VQ)]
+    gq += [(160, VQ)]
     iav = np.zeros_like(T)
-    for a, b in ((on[0], on[0] + 1.0), (64.0, gr_fall_2 + 0.5), (105.0, 106.0))[:photons]:
+    for a, b in ((50.0, 51.0), (64.0, g2 + 0.5), (105.0, 106.0), (122.0, g4 + 0.5))[:photons]:
         iav[(T >= a * NS) & (T < b * NS)] = 2e-3
-    ivq = np.where((T >= 50 * NS) & (T < 52 * NS), 1e-3, 0.0)
+    # energy: photon 3's window, 104 ns to photon 4's onset less 0.1 ns
+    ivq = np.where((T >= 105 * NS) & (T < 107 * NS), 1e-3, 0.0)
     # switch currents: QSW charges the anode, RSW discharges it; with
     # shoot=True both carry 0.5 mA at once for 1 ns at 90 ns
     iqsw = np.where((T >= 50 * NS) & (T < 51 * NS), 10e-3, 1e-9)
@@ -79,6 +84,26 @@ def test_known_figures():
     assert fig["loop_ns"] == pytest.approx(0.5 + 0.1 * 0.6 / 5.0, abs=0.01)
     # photon 2: GR crosses 1.0 V at 67.0 - 0.1 x 1/5 ns, DOUT VDD/2 at 67.55 ns
     assert ph[1]["dout_after_gr_ns"] == pytest.approx(67.55 - 66.98, abs=0.005)
+    # the photons in RESET, from their onsets: 64 -> 67 + 2 x 4.7/5 ns, and
+    # 122 -> 124 + 2 x 4.7/5 ns; the larger is photon 2's
+    assert ph[1]["quench_ns"] == pytest.approx(3.0 + 1.88, abs=0.01)
+    assert ph[3]["quench_ns"] == pytest.approx(2.0 + 1.88, abs=0.01)
+    assert fig["quench_in_reset_ns"] == pytest.approx(4.88, abs=0.01)
+    # charge: 2 mA for 1 ns armed; in RESET 2 mA until GR's fall + 0.5 ns
+    assert fig["charge_in_reset_pc"] == pytest.approx(2.0 * 3.5, rel=0.01)
+
+
+@pytest.mark.parametrize("g2,g4,want", [(67.0, 125.0, 3.0 + 1.88), (66.0, 126.0, 4.0 + 1.88)])
+def test_quench_in_reset_worst_in_both_orders(g2, g4, want):
+    fig, ph, _ = event.analyse(build(g2=g2, g4=g4), VDD, VQ, holdoff=2)
+    assert fig["quench_in_reset_ns"] == pytest.approx(want, abs=0.01)
+    assert fig["quench_ns"] == pytest.approx(2.5 * 0.94, abs=0.01)
+
+
+def test_quench_in_reset_needs_every_photon():
+    fig, _, misses = event.analyse(build(photons=3), VDD, VQ, holdoff=2)
+    assert "quench_in_reset_ns" not in fig and fig["ok"] == 0
+    assert any("3 avalanche onsets, not 4" in m for m in misses)
 
 
 @pytest.mark.parametrize("q1,q3", [(3.0, 1.5), (1.5, 3.0)])
@@ -99,7 +124,7 @@ def test_sense_1ns_known_and_both_orders(q1, q3, low):
     want = {q: (1.8 / 5.0 + 1.0 / q) for q in (q1, q3)}
     assert ph[0]["sense_1ns_v"] == pytest.approx(want[q1], abs=0.002)
     assert ph[2]["sense_1ns_v"] == pytest.approx(want[q3], abs=0.002)
-    assert "sense_1ns_v" not in ph[1]
+    assert "sense_1ns_v" not in ph[1] and "sense_1ns_v" not in ph[3]
     assert fig["sense_1ns_v"] == pytest.approx(ph[low]["sense_1ns_v"])
     assert fig["sense_1ns_v"] == pytest.approx(1.8 / 5.0 + 1.0 / 2.5, abs=0.002)
 

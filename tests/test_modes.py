@@ -285,3 +285,39 @@ def test_alone_window_from_deck(tmp_path):
         modes_post.alone_window(str(tmp_path))
     with pytest.raises(SystemExit):
         modes_post.alone_window(os.path.join(CASES, "no_dut"))
+
+
+def reset_photons_wave(quench_after=(3.0, 5.0)):
+    """Two avalanches that start while RCH is high (onsets 30 and 80 ns,
+    RCH high 28-48 and 78-98 ns), each followed by the anode at VQ
+    quench_after ns later (a 0.1 ns edge), and one armed avalanche at 150 ns
+    (RCH low), quenched 9 ns after: it must not count."""
+    anode, rch = [(0, 0)], [(0, 0)]
+    for x, q in zip((30.0, 80.0), quench_after):
+        anode += [(x + q - 0.1, 0), (x + q, VQ), (x + 10, VQ), (x + 10.1, 0)]
+        rch += [(x - 2, 0), (x - 1.9, VDD), (x + 18, VDD), (x + 18.1, 0)]
+    anode += [(158.9, 0), (159.0, VQ), (170, VQ), (170.1, 0), (200, 0)]
+    rch.append((200, 0))
+    iav = np.zeros_like(T)
+    for x in (30.0, 80.0, 150.0):
+        iav[(T >= x * NS) & (T < (x + 1) * NS)] = 2e-3
+    return pwl(anode), pwl(rch), iav
+
+
+def test_quench_in_reset_known_answer_and_both_orders():
+    for qa, want in (((3.0, 5.0), 5.0), ((5.0, 3.0), 5.0), ((2.0, 2.5), 2.5)):
+        anode, rch, iav = reset_photons_wave(qa)
+        q = modes.quench_in_reset(T, iav, rch, anode, VQ, VDD, 0.0, 200 * NS)
+        # the anode passes VQ - 0.3 V at 0.94 of its 0.1 ns edge
+        assert q == pytest.approx((want - 0.1 + 0.094) * NS, abs=0.02 * NS)
+
+
+def test_quench_in_reset_missing_fails():
+    anode, rch, iav = reset_photons_wave()
+    with pytest.raises(ValueError, match="no avalanche onset while RCH is high"):
+        modes.quench_in_reset(T, iav, np.zeros_like(T), anode, VQ, VDD, 0.0, 200 * NS)
+    with pytest.raises(ValueError, match="not quenched"):
+        modes.quench_in_reset(T, iav, rch, np.zeros_like(T), VQ, VDD, 0.0, 200 * NS)
+    # a window that ends before the first quench
+    with pytest.raises(ValueError, match="not quenched"):
+        modes.quench_in_reset(T, iav, rch, anode, VQ, VDD, 0.0, 32 * NS)

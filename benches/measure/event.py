@@ -41,17 +41,29 @@ VTN_RSW_HIGH = 1.0
 SENSE_DYN_AFTER = 1.0e-9
 
 
+# The event bench's photons in order (benches/event.sp): from the armed
+# state, or landing in RESET or its tail once the SPAD is back above
+# breakdown
+ARMED, IN_RESET = "armed", "in RESET"
+KINDS = (ARMED, IN_RESET, ARMED, IN_RESET)
+# energy per event: the armed photon whose window runs to the next onset
+# (photon 3: its quench, hold, release and reset all lie before photon 4)
+ENERGY_PHOTON = 2
+
+
 def onsets(t, iav):
     return list(crossings(t, iav, ONSET_CURRENT, "rise"))
 
 
-def analyse(w, vdd, vq, holdoff):
+def analyse(w, vdd, vq, holdoff, kinds=KINDS):
     """Return (figures, per_photon, misses). figures holds only what was
-    measured; misses lists every reason that event.ok is 0."""
+    measured; misses lists every reason that event.ok is 0. kinds gives
+    each photon's place in the sequence (ARMED or IN_RESET), in order."""
     t = w["t"]
     misses = []
     fig = {}
     half = vdd / 2
+    n = len(kinds)
     on = onsets(t, w["iav"])
     dout_up = list(crossings(t, w["dout"], half, "rise"))
     rel_up = list(crossings(t, w["rel"], half, "rise"))
@@ -69,23 +81,28 @@ def analyse(w, vdd, vq, holdoff):
     qsw_on = list(crossings(t, w["vq"] - w["gq"], VTP_QSW, "rise"))
     up_vdd = list(crossings(t, w["anode"], vdd, "rise"))
 
-    if len(on) != 3:
-        misses.append(f"{len(on)} avalanche onsets, not 3")
-    if len(dout_up) != 3:
-        misses.append(f"{len(dout_up)} DOUT rises, not 3")
+    if len(on) != n:
+        misses.append(f"{len(on)} avalanche onsets, not {n}")
+    if len(dout_up) != n:
+        misses.append(f"{len(dout_up)} DOUT rises, not {n}")
     rel_after = [x for x in rel_up if x > start]
-    if len(rel_after) != 3:
-        misses.append(f"{len(rel_after)} REL rises after start-up, not 3")
+    if len(rel_after) != n:
+        misses.append(f"{len(rel_after)} REL rises after start-up, not {n}")
 
     photons = []
-    for k, t0 in enumerate(on[:3]):
+    for k, t0 in enumerate(on[:n]):
         p = {"onset_ns": t0 * 1e9}
+        name = f"photon {k + 1}"
         nxt = on[k + 1] if k + 1 < len(on) else t[-1]
-        if k == 1:
+        armed = kinds[k] == ARMED
+        tq = first_after(up_q, t0, nxt)
+        if tq is not None:
+            p["quench_ns"] = (tq - t0) * 1e9
+        if not armed:
             g = first_after(gr_dn, t0)
             p["gr_fall_ns"] = None if g is None else g * 1e9
             if g is None:
-                misses.append("photon 2: GR never fell")
+                misses.append(f"{name}: GR never fell")
             else:
                 d = [x for x in dout_up if abs(x - g) <= PHOTON2_DOUT]
                 # its first DOUT rise after the onset, from GR's fall (the
@@ -94,20 +111,17 @@ def analyse(w, vdd, vq, holdoff):
                 if d1 is not None:
                     p["dout_after_gr_ns"] = (d1 - g) * 1e9
                 if len(d) != 1:
-                    misses.append(f"photon 2: {len(d)} DOUT rises within 1 ns of GR falling")
-                tq = first_after(up_q, g)
-                if tq is None or tq - g > QUENCH_MAX:
-                    misses.append("photon 2: anode not quenched within 4 ns of GR falling")
+                    misses.append(f"{name}: {len(d)} DOUT rises within 1 ns of GR falling")
+                tg = first_after(up_q, g)
+                if tg is None or tg - g > QUENCH_MAX:
+                    misses.append(f"{name}: anode not quenched within 4 ns of GR falling")
                 else:
-                    p["quench_after_gr_ns"] = (tq - g) * 1e9
+                    p["quench_after_gr_ns"] = (tg - g) * 1e9
         tl = first_after(qsw_on, t0, nxt)
-        if tl is not None and k != 1:
+        if tl is not None and armed:
             p["loop_ns"] = (tl - t0) * 1e9
-        tq = first_after(up_q, t0, nxt)
-        if tq is not None:
-            p["quench_ns"] = (tq - t0) * 1e9
         tv = first_after(up_vdd, t0, nxt)
-        if k != 1 and tv is not None and tv + SENSE_DYN_AFTER <= t[-1]:
+        if armed and tv is not None and tv + SENSE_DYN_AFTER <= t[-1]:
             p["sense_1ns_v"] = float(np.interp(tv + SENSE_DYN_AFTER, t, w["sense"]))
         rel = first_after(rel_up, t0, nxt)
         if rel is not None:
@@ -120,22 +134,22 @@ def analyse(w, vdd, vq, holdoff):
             if td is not None:
                 p["held_ns"] = (td - tq) * 1e9
         p["charge_pc"] = integral(t, w["iav"], max(t0 - 0.2e-9, t[0]), nxt) * 1e12
-        if k in (0, 2):
+        if armed:
             if "quench_ns" not in p or p["quench_ns"] > QUENCH_MAX * 1e9:
-                misses.append(f"photon {k + 1}: not quenched within 4 ns")
-            if "reset_ns" not in p or p["reset_ns"] > RESET_MAX * 1e9:
-                misses.append(f"photon {k + 1}: not reset below 0.25 V within 5 ns of release")
+                misses.append(f"{name}: not quenched within 4 ns")
             lo = t0 - QUIET
             if lo < start:
-                misses.append(f"photon {k + 1}: less than 10 ns armed before it")
+                misses.append(f"{name}: less than 10 ns armed before it")
             else:
                 if np.max(window(t, w["dout"], lo, t0)) >= half:
-                    misses.append(f"photon {k + 1}: DOUT high in the 10 ns before it")
+                    misses.append(f"{name}: DOUT high in the 10 ns before it")
                 if np.max(window(t, w["anode"], lo, t0)) >= RESET_LEVEL:
-                    misses.append(f"photon {k + 1}: anode not below 0.25 V in the 10 ns before it")
+                    misses.append(f"{name}: anode not below 0.25 V in the 10 ns before it")
+        if "reset_ns" not in p or p["reset_ns"] > RESET_MAX * 1e9:
+            misses.append(f"{name}: not reset below 0.25 V within 5 ns of release")
         h = max(holdoff, 1) * 5.0
         if "held_ns" not in p or abs(p["held_ns"] - h) > HELD_TOL * 1e9:
-            misses.append(f"photon {k + 1}: held time not within 5 ns of {h:g} ns")
+            misses.append(f"{name}: held time not within 5 ns of {h:g} ns")
         photons.append(p)
 
     # break-before-make (F7): never both switches past their own thresholds
@@ -150,22 +164,31 @@ def analyse(w, vdd, vq, holdoff):
     if fig["shoot_ua"] > SHOOT_MAX * 1e6:
         misses.append(f"shoot-through {fig['shoot_ua']:.3g} uA above 100 uA")
 
-    measured = [p for k, p in enumerate(photons) if k in (0, 2)]
-    if len(measured) == 2 and all("quench_ns" in p for p in measured):
-        fig["quench_ns"] = max(p["quench_ns"] for p in measured)
-    if len(measured) == 2 and all("loop_ns" in p for p in measured):
-        fig["loop_ns"] = max(p["loop_ns"] for p in measured)
-    if len(measured) == 2 and all("sense_1ns_v" in p for p in measured):
-        fig["sense_1ns_v"] = min(p["sense_1ns_v"] for p in measured)
-    rs = [p["reset_ns"] for p in photons if "reset_ns" in p]
-    if len(photons) == 3 and len(rs) == 3:
-        fig["reset_ns"] = max(rs)
-    if len(measured) == 2:
-        fig["charge_pc"] = max(p["charge_pc"] for p in measured)
-    if on and rel_dn:
-        end = on[1] - 0.1e-9 if len(on) > 1 else on[0] + 20e-9
-        e = integral(t, vdd * w["ivdd"] + vq * w["ivq"], on[0] - 1e-9, end)
+    complete = len(photons) == n
+    armed_p = [p for k, p in enumerate(photons) if kinds[k] == ARMED]
+    reset_p = [p for k, p in enumerate(photons) if kinds[k] != ARMED]
+
+    def worst(group, key, pick=max):
+        if complete and group and all(key in p for p in group):
+            return pick(p[key] for p in group)
+        return None
+
+    for key, group, name, pick in (
+            ("quench_ns", armed_p, "quench_ns", max),
+            ("loop_ns", armed_p, "loop_ns", max),
+            ("sense_1ns_v", armed_p, "sense_1ns_v", min),
+            ("quench_ns", reset_p, "quench_in_reset_ns", max),
+            ("reset_ns", photons, "reset_ns", max),
+            ("charge_pc", armed_p, "charge_pc", max),
+            ("charge_pc", reset_p, "charge_in_reset_pc", max)):
+        v = worst(group, key, pick)
+        if v is not None:
+            fig[name] = v
+    if complete and rel_dn and len(on) > ENERGY_PHOTON + 1:
+        a, b = on[ENERGY_PHOTON] - 1e-9, on[ENERGY_PHOTON + 1] - 0.1e-9
+        e = integral(t, vdd * w["ivdd"] + vq * w["ivq"], a, b)
         fig["energy_pj"] = e * 1e12
+    if on and rel_dn:
         fig["sense_peak_v"] = float(np.max(w["sense"][t > start]))
     fig["ok"] = 0 if misses else 1
     return fig, photons, misses

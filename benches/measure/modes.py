@@ -6,7 +6,8 @@ overlap and no shoot-through above 100 uA, the anode never outside the
 supplies by more than a junction's drop, and the case ending armed (anode
 below 0.25 V and REL low over its last 10 ns). Some cases add a rule:
 RESETs with a photon keep RSW on for the whole RESET (the one-shot restarts),
-and a stopped clock lets RSW go within the one-shot's bound; a slow VQ
+and a stopped clock lets RSW go within the one-shot's bound; the photons
+that land in RESET are timed from their onsets to the quench; a slow VQ
 edge before the photons (modes_vq_slow) gives no DOUT before the first
 photon, and the edge must be as slow as planned.
 
@@ -17,7 +18,8 @@ each sample).
 import numpy as np
 
 from . import raw
-from .event import QSW_ID, QUENCH_BAND, QUIET, RESET_LEVEL, RSW_ID, SHOOT_MAX, VTN_RSW, VTP_QSW
+from .event import (ONSET_CURRENT, QSW_ID, QUENCH_BAND, QUIET, RESET_LEVEL, RSW_ID, SHOOT_MAX,
+                    VTN_RSW, VTP_QSW)
 from .wave import crossings, first_after, integral
 
 QUENCH_AFTER_DOUT = 4.0e-9   # anode within 0.3 V of VQ within 4 ns of DOUT
@@ -181,6 +183,30 @@ def judge_case(w, lo, hi, vdd, vq, expect_dout, reset_photons=False, stopped_clo
                               f"{vq_rise_min * 1e9:g} ns")
     charge = integral(t, w["iav"], lo, hi) * 1e12
     return (0 if misses else 1), charge, misses
+
+
+def quench_in_reset(t, iav, rch, anode, vq, vdd, lo, hi):
+    """The largest time, over the avalanche onsets in [lo, hi) that come
+    while RCH is high (a RESET or its tail), from the onset (the branch
+    current through I_latch, as in the event bench) to the anode within
+    0.3 V of VQ, in s. The anode must get there before the next onset and
+    before hi. No such onset, or one never quenched, raises ValueError (no
+    figure)."""
+    ons = list(crossings(t, iav, ONSET_CURRENT, "rise"))
+    inside = [x for x in ons if lo <= x < hi and np.interp(x, t, rch) > vdd / 2]
+    if not inside:
+        raise ValueError("no avalanche onset while RCH is high")
+    up = list(crossings(t, anode, vq - QUENCH_BAND, "rise"))
+    worst = 0.0
+    for x in inside:
+        later = [y for y in ons if y > x]
+        end = min(later[0], hi) if later else hi
+        q = first_after(up, x, end)
+        if q is None:
+            raise ValueError(f"the avalanche at {x * 1e9:.2f} ns is not quenched before "
+                             f"{end * 1e9:.2f} ns")
+        worst = max(worst, q - x)
+    return worst
 
 
 def rearm_margin(t, detb, rel, vdd):
