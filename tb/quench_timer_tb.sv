@@ -7,15 +7,28 @@
 // transitions with their times and looks det up at the recorded times of
 // the two falling clock edges before each rising edge (no flip-flops);
 // HOLD and RESET ends are absolute edge numbers (no down-counters).
+// A capture in RESET goes to HOLD (REL and RCH fall), as one in RESET's
+// tail does, with h = max(code, 2).
 // Independent checks beside the cycle compare:
 //  - X/Z on an output at any compare (reset test: inputs X during reset);
 //  - an output that changes off a rising clock edge (rst_n fall excepted);
-//  - DOUT-to-REL within 5h +- 2.5 ns, h = max(code, 1), from the det rise;
-//  - directed REL counts (reset code 0 with a photon in RESET, F7; a det
-//    level at ARMED start is no event; gate toggles).
-// det is made by a latch model (lmode = 1: a photon sets it, REL clears it,
-// a photon in RESET or its tail fires once RCH falls, one in OFF is lost)
-// or driven directly (lmode = 0).
+//  - DOUT-to-REL within 5h +- 2.5 ns from the det rise, h = max(code, 1),
+//    max(code, 2) for a capture in RESET or its tail;
+//  - directed edge checks of a capture in RESET or its tail, from outputs
+//    sampled after each rising edge and just before the next (F7 at reset
+//    code 0, a photon and det itself; reset code 3 early, late and on
+//    RESET's last edge; hold-off codes 0, 1, 2 and 15): one capture, REL and
+//    RCH low from the capture edge for at least one whole cycle, REL and RCH
+//    high again (h - 1) edges after it;
+//  - directed REL counts (the captures above; a photon in HOLD; a det level
+//    at ARMED start is no event; gate toggles).
+// det is made by a latch model (lmode = 1) or driven directly (lmode = 0).
+// The latch model: a photon sets det 0.3 ns later when armed or in HOLD
+// (no change if already set); in RESET or its tail the reset switch holds
+// the anode down until it is reset, so det rises at max(photon + 0.3 ns,
+// RCH's rise + 3.0 ns); a photon in OFF is lost, and OFF drops one pending.
+// REL's rise clears det (0.3 ns); in OFF reached from RESET (REL already
+// high) det clears 1.5 ns after RCH falls (the front end's DONE clears).
 //
 // Gate-level mode (-DGATESIM, tb/run_gatesim.sh): the DUT is the routed
 // netlist with SDF delays, annotated from +sdf=FILE. The bench reads no
@@ -29,10 +42,14 @@
 //  - an output may change only within T_VALID of a rising edge or T_RST of
 //    rst_n's fall, at most once in that window (glitch-free), and never to
 //    X or Z after the first reset;
-//  - det moves no closer than T_DET to a falling edge: the routed
-//    synchroniser samples det at the falling edge plus its clock latency
-//    minus det's input delay, inside a setup/hold aperture (a few tenths of
-//    a ns at ss), which the reference does not model (nor metastability);
+//  - det moves no closer than T_DET_PRE before and T_DET after a falling
+//    edge: the routed synchroniser samples det at the falling edge plus its
+//    clock latency minus det's input delay, inside a setup/hold aperture
+//    (at ss 100 C about 0.1 ns before the edge to 0.5 ns after it), which
+//    the reference does not model (nor metastability); the band before the
+//    edge is the narrower, so that the latch model's clear 0.3 ns after REL
+//    rises (REL about 1.5 ns after its edge) still comes before the next
+//    falling edge, as it does in the front end;
 //  - DOUT-to-REL is judged from the det rise to the rising edge that
 //    launches REL (5h +- 2.5 ns, as in RTL); the pin-to-pin figure, with
 //    the gates' delays, is printed beside it.
@@ -56,7 +73,8 @@ module quench_timer_tb;
   localparam real T_VALID = 3.9;   // 5 - 0.1 uncertainty - 1.0 output delay
   localparam real T_RST   = 3.9;   // rst_n fall to OFF (input buffer, reset arc): the
                                    // same valid time; STA times no path from rst_n to an output
-  localparam real T_DET   = 1.0;   // det guard band around falling edges
+  localparam real T_DET   = 1.0;   // det guard band after falling edges
+  localparam real T_DET_PRE = 0.4; // and before them
   // The DUT's synchronous inputs, retimed to T_IN after each rising edge.
   logic       gl_rst_n, gl_gate;
   logic [3:0] gl_holdoff;
@@ -102,6 +120,7 @@ module quench_timer_tb;
   // ---------------- bookkeeping ----------------
   int  failures = 0;
   int  compares = 0, captures = 0, delay_checks = 0;
+  int  cap_reset = 0, cap_tail = 0;   // captures in RESET, in its tail
   int  seed = 12345, seed0;
   real dmin[16], dmax[16];   // DOUT-to-REL range seen per effective code
 `ifdef GATESIM
@@ -157,6 +176,28 @@ module quench_timer_tb;
     m = M_RESET; end_n = k + `D_RCODE + 1; e_rel = 1'b1; e_rch = 1'b1; e_frc = 1'b0;
   endtask
 
+  // synchronised det rose: high at the last falling edge, low at the one before
+  function automatic bit ref_rise();
+    ref_rise = (det_at(tf1) === 1'b1 && det_at(tf2) === 1'b0);
+  endfunction
+
+  // A capture at edge n; hmin: the least effective code (2 in RESET or its
+  // tail: RCH low, and REL low, for at least one edge).
+  task automatic ref_capture(input int hmin);
+    captures++;
+    cap_h = (`D_HOLDOFF == 0) ? 1 : `D_HOLDOFF;
+    if (cap_h < hmin) cap_h = hmin;
+    end_n = n + cap_h - 1;             // REL rises (h - 1) edges after capture
+    cap_td = -1.0;
+    for (int i = dlog_t.size() - 1; i >= 1; i--)
+      if (dlog_t[i] < tf1 && dlog_v[i] === 1'b1 && dlog_v[i-1] === 1'b0) begin
+        cap_td = dlog_t[i]; break;
+      end
+    e_rel = 1'b0; e_rch = 1'b0;
+    if (end_n == n) ref_reset_from(n);
+    else m = M_HOLD;
+  endtask
+
   always @(negedge `D_RST_N) ref_off();
 
   always @(posedge clk) begin
@@ -165,28 +206,16 @@ module quench_timer_tb;
     else if (`D_GATE !== 1'b1) ref_off();
     else if (m == M_OFF) ref_reset_from(n);
     else if (m == M_RESET) begin
-      // REL falls; RCH stays high for one more cycle (RESET's tail)
-      if (n == end_n) begin m = M_ARMED; e_rel = 1'b0; end
+      // a capture wins over RESET's end at the same edge: HOLD, REL and RCH
+      // fall; else at the end REL falls and RCH stays high for one more
+      // cycle (RESET's tail)
+      if (ref_rise()) begin cap_reset++; ref_capture(2); end
+      else if (n == end_n) begin m = M_ARMED; e_rel = 1'b0; end
     end else if (m == M_ARMED) begin
       logic tail;
       tail = e_rch;                    // this edge ends RESET's tail
       e_rch = 1'b0;
-      // synchronised det rose: high at the last falling edge, low at the one before
-      if (det_at(tf1) === 1'b1 && det_at(tf2) === 1'b0) begin
-        captures++;
-        cap_h = (`D_HOLDOFF == 0) ? 1 : `D_HOLDOFF;
-        // REL rises (h - 1) edges after capture; a capture in the tail
-        // holds at least one edge (RCH low, the quench switch on)
-        if (tail && cap_h < 2) cap_h = 2;
-        end_n = n + cap_h - 1;
-        cap_td = -1.0;
-        for (int i = dlog_t.size() - 1; i >= 1; i--)
-          if (dlog_t[i] < tf1 && dlog_v[i] === 1'b1 && dlog_v[i-1] === 1'b0) begin
-            cap_td = dlog_t[i]; break;
-          end
-        if (end_n == n) ref_reset_from(n);
-        else m = M_HOLD;
-      end
+      if (ref_rise()) begin cap_tail += tail; ref_capture(tail ? 2 : 1); end
     end else if (m == M_HOLD) begin
       if (n == end_n) ref_reset_from(n);
     end
@@ -280,20 +309,63 @@ module quench_timer_tb;
     end
   end
 
-  int rel_rises = 0;
-  always @(posedge rel) rel_rises++;
+  int  rel_rises = 0;
+  real rel_rise_t[$];        // the last 64 REL rises
+  always @(posedge rel) begin
+    rel_rises++;
+    rel_rise_t.push_back($realtime);
+    if (rel_rise_t.size() > 64) void'(rel_rise_t.pop_front());
+  end
+
+  function automatic int rel_rises_in(input real t0, input real t1);  // in (t0, t1]
+    rel_rises_in = 0;
+    foreach (rel_rise_t[i]) if (rel_rise_t[i] > t0 && rel_rise_t[i] <= t1) rel_rises_in++;
+  endfunction
+
+  // Outputs {rel, rch, force} sampled after each rising edge (at the
+  // compare's time) and just before the next, kept for the last 64 edges,
+  // for the directed edge checks.
+`ifdef GATESIM
+  localparam real S_AFTER = T_VALID;
+`else
+  localparam real S_AFTER = 0.1;
+`endif
+  real        eg_t[$];
+  logic [2:0] eg_a[$], eg_e[$];
+  always @(posedge clk) begin
+    real te;
+    logic [2:0] a;
+    te = $realtime;
+    #(S_AFTER);
+    a = {rel, rch, frc};
+    #(4.9 - S_AFTER);
+    eg_t.push_back(te); eg_a.push_back(a); eg_e.push_back({rel, rch, frc});
+    if (eg_t.size() > 64) begin void'(eg_t.pop_front()); void'(eg_a.pop_front()); void'(eg_e.pop_front()); end
+  end
+
+  // the samples of the rising edge at te (x if not kept)
+  task automatic outs_of(input real te, output logic [2:0] a, output logic [2:0] e);
+    a = 3'bxxx; e = 3'bxxx;
+    for (int i = eg_t.size() - 1; i >= 0; i--)
+      if (eg_t[i] > te - 0.01 && eg_t[i] < te + 0.01) begin a = eg_a[i]; e = eg_e[i]; return; end
+  endtask
 
   // ---------------- det sources ----------------
-  bit lmode = 1'b1;   // 1: latch model drives det
-  bit pend = 1'b0;    // photon in RESET waiting for REL to fall
+  bit  lmode = 1'b1;    // 1: latch model drives det
+  bit  pend = 1'b0;     // photon in RESET or its tail waiting for the anode's reset
+  int  pend_id = 0;     // which pending photon is live (OFF drops it)
+  int  pend_fire = 0;   // set to a pending photon's id at its time
+  real t_rch_rise = -1.0;
+  always @(posedge rch) t_rch_rise = $realtime;
 
 `ifdef GATESIM
-  // Keep det transitions at least T_DET off a falling clock edge (5k ns).
+  // Keep det transitions at least T_DET_PRE before and T_DET after a
+  // falling clock edge (5k ns).
   function automatic real off_edge(input real t);
     real ph;
     ph = t - 5.0 * $floor(t / 5.0);
     if (ph < T_DET) off_edge = t + (T_DET - ph) + 0.007;
-    else if (ph > 5.0 - T_DET) off_edge = t + (5.0 - ph) + T_DET + 0.007;
+    else if (ph > 5.0 - T_DET_PRE) off_edge = t + (5.0 - ph) + T_DET + 0.007;
     else off_edge = t;
   endfunction
 `else
@@ -306,32 +378,44 @@ module quench_timer_tb;
   endfunction
 `endif
 
+  // (a scheduled update, not a forked process: it holds its own time and
+  // value, however many are set in one time step)
   task automatic det_set_at(input real t, input logic v);
-    fork
-      begin
-        #(off_edge(t) - $realtime);
-        det = v;
-      end
-    join_none
+    det <= #(off_edge(t) - $realtime) v;
   endtask
 
-  // A photon at this moment (latch model). The reset switch holds the anode
-  // down while RCH is high (RESET and its tail): a photon then fires once
-  // RCH falls.
+  // A photon at this moment (latch model). In RESET and its tail (RCH
+  // high) the reset switch holds the anode down until it is reset, about
+  // 3 ns after RCH rises, then lets go: the avalanche sets the latch then,
+  // or at once if the anode is already reset.
   task automatic photon();
+    real t;
     if (!lmode) return;
     if (frc !== 1'b0) return;                  // OFF: lost
-    if (rel === 1'b1 || rch === 1'b1) pend = 1'b1;
-    else if (det === 1'b0) det_set_at($realtime + 0.3, 1'b1);
+    if (rel === 1'b1 || rch === 1'b1) begin
+      if (pend) return;                        // one avalanche already on its way
+      t = $realtime + 0.3;
+      if (t < t_rch_rise + 3.0) t = t_rch_rise + 3.0;
+      pend = 1'b1;
+      pend_id++;
+      pend_fire <= #(off_edge(t) - $realtime) pend_id;
+    end else if (det === 1'b0) det_set_at($realtime + 0.3, 1'b1);
   endtask
 
-  always @(negedge rch) if (lmode && pend) begin
+  // the pending photon's time: it sets det unless OFF dropped it
+  always @(pend_fire) if (pend && pend_fire == pend_id) begin
     pend = 1'b0;
-    #0.05;                                     // gate low at this edge: OFF, lost
-    if (frc === 1'b0 && rel === 1'b0) det_set_at($realtime + 0.35, 1'b1);
+    if (frc === 1'b0) det = 1'b1;
   end
+
   always @(posedge rel) if (lmode) det_set_at($realtime + 0.3, 1'b0);  // REL clears the latch
-  always @(posedge frc) pend = 1'b0;                                    // QSW quenches it
+  always @(posedge frc) pend = 1'b0;                                    // OFF: QSW quenches it
+  // OFF reached from RESET (REL already high): the latch clears once the
+  // front end's DONE clears, about 1.5 ns after RCH falls
+  always @(negedge rch) if (lmode) begin
+    #1.5;
+    if (lmode && frc === 1'b1 && rel === 1'b1 && det === 1'b1) det_set_at($realtime, 1'b0);
+  end
 
   // ---------------- stimulus helpers ----------------
   // Wait to phase p (ns) after the next rising clock edge.
@@ -361,7 +445,25 @@ module quench_timer_tb;
       if (m == M_ARMED && e_rel === 1'b0 && det === 1'b0 && !pend) quiet++;
       else quiet = 0;
     end
-    if (k >= 300) fail("never idle");
+    if (k >= 300) begin
+      fail("never idle");
+      // clear a latch left set: gate low (REL rises), then high again
+      #0.5 gate = 1'b0;
+      cycles(3);
+      #0.5 gate = 1'b1;
+      wait_idle_once();
+    end
+  endtask
+
+  task automatic wait_idle_once();   // wait_idle without the clearing
+    int k, quiet;
+    k = 0; quiet = 0;
+    while (quiet < 3 && k < 300) begin
+      @(posedge clk); #0.2; k++;
+      if (m == M_ARMED && e_rel === 1'b0 && det === 1'b0 && !pend) quiet++;
+      else quiet = 0;
+    end
+    if (k >= 300) fail("never idle after clearing");
   endtask
 
   // One photon timed so det rises at phase p after a rising edge.
@@ -370,6 +472,91 @@ module quench_timer_tb;
     cycles(1 + rnd(3));
     #((p >= 0.3) ? p - 0.3 : p + 4.7);   // det rises 0.3 ns after the photon
     photon();
+  endtask
+
+  // Directed: a capture in RESET or its tail. Hold-off code hc, reset code
+  // rc. An armed capture opens a RESET at edge e0 (REL and RCH rise; at
+  // codes 0 and 1 at the capture edge, else after HOLD); a second photon
+  // lands off ns after e0, or (direct, hold-off code 2 only) det itself,
+  // dropped in that HOLD, rises off ns after e0 (lmode 0). Its capture edge
+  // must be edge k_want after e0 (1 .. rc + 1: RESET, rc + 1 its last edge;
+  // rc + 2: the tail). Checks, from the outputs sampled after each rising
+  // edge and just before the next (rel rch force): 110 (RESET), or 010
+  // (tail), after the edge before the capture; 000 after the capture edge
+  // and to the end of its cycle, and after each of the next h - 2 edges;
+  // 110 after the (h - 1)th, h = max(hc, 2); one REL rise from e0 to the
+  // next ARMED (one capture).
+  task automatic rcap(input string name, input int hc, input int rc, input real off,
+                      input int k_want, input bit direct);
+    real r0, e0, t_ev, td, tc, t_end;
+    int h, k;
+    logic [2:0] a, e, a_want;
+    wait_idle();
+    #0.5 holdoff = hc; rcode = rc;
+    cycles(2);
+    r0 = $realtime;
+    #1.0;
+    if (direct) begin
+      if (hc != 2) $fatal(1, "rcap: det driven directly needs hold-off code 2");
+      lmode = 1'b0;
+      det_set_at(r0 + 1.3, 1'b1);      // captured at r0 + 5 (HOLD, one edge)
+      #5.0 det_set_at(r0 + 6.3, 1'b0); // low at r0 + 7.5: the next rise is fresh
+      e0 = r0 + 10.0;                  // REL and RCH rise: RESET
+      #(e0 + off - $realtime);
+      t_ev = $realtime;
+      det_set_at(t_ev, 1'b1);
+    end else begin
+      photon();                        // armed, det rises at r0 + 1.3
+      for (k = 0; k < 4000 && rch !== 1'b1; k++) #0.05;   // RESET starts, within 200 ns
+      if (rch !== 1'b1) begin
+        fail($sformatf("%s: no RESET after the armed photon", name));
+        return;
+      end
+      e0 = t_pos;
+      if ($realtime < e0 + off) #(e0 + off - $realtime);
+      t_ev = $realtime;
+      photon();                        // in RESET or its tail
+    end
+    #12.0;                             // det rises within this
+    td = -1.0;
+    foreach (dlog_t[i]) if (td < 0.0 && dlog_t[i] >= t_ev && dlog_v[i] === 1'b1) td = dlog_t[i];
+    if (td < 0.0) begin
+      fail($sformatf("%s: det did not rise", name));
+      if (direct) begin det_set_at($realtime + 0.3, 1'b0); cycles(2); lmode = 1'b1; end
+      return;
+    end
+    tc = 5.0 * $ceil(td / 5.0) + 2.5;  // falling edges at 5k ns: the rising edge after the next
+    k = $rtoi((tc - e0) / 5.0 + 0.5);
+    if (k != k_want)
+      fail($sformatf("%s: bench placed det at %0.3f ns, capture edge %0d after RESET's start, meant %0d",
+                     name, td, k, k_want));
+    h = (hc < 2) ? 2 : hc;
+    #(tc + 5.0 * (h - 1) + 5.0 - $realtime);
+    // before the capture edge: RESET, or its tail
+    a_want = (k <= rc + 1) ? 3'b110 : 3'b010;
+    outs_of(tc - 5.0, a, e);
+    if (a !== a_want || e !== a_want)
+      fail($sformatf("%s: before the capture edge rel/rch/force %b then %b, expected %b", name, a, e, a_want));
+    // REL and RCH fall at the capture edge and stay low a whole cycle, and
+    // on to the (h - 1)th edge
+    for (int j = 0; j <= h - 2; j++) begin
+      outs_of(tc + 5.0 * j, a, e);
+      if (a !== 3'b000 || e !== 3'b000)
+        fail($sformatf("%s: %0d edge(s) after the capture edge rel/rch/force %b then %b, expected 000 (h = %0d)",
+                       name, j, a, e, h));
+    end
+    // REL and RCH rise (h - 1) edges after the capture edge
+    outs_of(tc + 5.0 * (h - 1), a, e);
+    if (a !== 3'b110)
+      fail($sformatf("%s: %0d edge(s) after the capture edge rel/rch/force %b, expected 110 (h = %0d)",
+                     name, h - 1, a, h));
+    if (direct) det_set_at($realtime + 0.3, 1'b0);
+    // one capture: one REL rise from RESET's start to the next ARMED
+    t_end = tc + 5.0 * (h - 1) + 5.0 * (rc + 3) + 1.0;
+    #(t_end - $realtime);
+    if (rel_rises_in(e0 + S_AFTER, t_end) != 1)
+      fail($sformatf("%s: %0d REL rise(s) after the capture, expected 1", name, rel_rises_in(e0 + S_AFTER, t_end)));
+    if (direct) lmode = 1'b1;
   endtask
 
   // ---------------- main ----------------
@@ -422,18 +609,26 @@ module quench_timer_tb;
     for (int c = 0; c < 16; c++) if (c != 0 && dmin[c] < 1e8)
       $display("directed: code %0d DOUT-to-REL %0.3f .. %0.3f ns", c, dmin[c], dmax[c]);
 
-    // ---- F7: reset code 0, a photon in RESET fires once RCH falls ----
+    // ---- captures in RESET and its tail ----
+    // F7: reset code 0, a photon in RESET. det cannot rise before the anode
+    // is reset (RCH's rise + 3.0 ns), past the one falling edge of a
+    // one-cycle RESET: the capture is on the tail's edge.
+    rcap("F7, photon in RESET at reset code 0", 2, 0, 1.0, 2, 1'b0);
+    // F7, det itself rising before that falling edge: the capture is on
+    // the edge at which RESET ends, and wins
+    rcap("F7, det rise in RESET at reset code 0", 2, 0, 1.0, 1, 1'b1);
+    rcap("reset code 3, photon early in RESET", 3, 3, 0.5, 2, 1'b0);
+    rcap("reset code 3, photon late in RESET", 3, 3, 10.6, 3, 1'b0);
+    rcap("reset code 3, capture on RESET's last edge", 5, 3, 13.0, 4, 1'b0);
+    rcap("reset code 1, capture on RESET's last edge", 1, 1, 0.5, 2, 1'b0);
+    rcap("hold-off code 0, capture in RESET", 0, 2, 0.5, 2, 1'b0);
+    rcap("hold-off code 1, capture in RESET", 1, 2, 0.5, 2, 1'b0);
+    rcap("hold-off code 2, capture in RESET", 2, 2, 0.5, 2, 1'b0);
+    rcap("hold-off code 15, capture in RESET", 15, 2, 0.5, 2, 1'b0);
+    // a photon in HOLD (det already high) is not a second event
     wait_idle();
     #0.5 holdoff = 4'd2; rcode = 2'd0;
     cycles(2);
-    base = rel_rises;
-    #1.0 photon();                  // armed photon
-    @(posedge rel); #1.0;           // RESET (one cycle, code 0)
-    photon();                       // lands in RESET
-    cycles(12);
-    if (rel_rises - base != 2) fail($sformatf("F7: %0d REL rises for an armed photon and one in RESET, expected 2", rel_rises - base));
-    // a photon in HOLD (det already high) is not a second event
-    wait_idle();
     base = rel_rises;
     #1.0 photon();
     cycles(1); #2.0 photon();       // in HOLD
@@ -518,8 +713,8 @@ module quench_timer_tb;
     $display("gate-level: slowest output %0.3f ns after a rising edge (window %0.1f), %0.3f ns after rst_n fell (window %0.1f)",
              edge_out_max, T_VALID, rst_out_max, T_RST);
 `endif
-    $display("ran: %0d compares, %0d captures, %0d DOUT-to-REL checks, seed %0d",
-             compares, captures, delay_checks, seed0);
+    $display("ran: %0d compares, %0d captures (%0d in RESET, %0d in its tail), %0d DOUT-to-REL checks, seed %0d",
+             compares, captures, cap_reset, cap_tail, delay_checks, seed0);
     // Ran enough to judge? (delay checks need the DUT to agree, so they
     // only gate a clean result.)
     ok_counts = (compares > 50000 && captures > 1000 && (failures > 0 || delay_checks > 500));
