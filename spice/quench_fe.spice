@@ -14,7 +14,7 @@
 * routing, to VSS; they go away once the top is drawn and extracted.
 .subckt quench_fe ANODE VDD VQ VSS VSSQ DOUT REL RCH FORCE
 xsense ANODE SENSE DETB VDD VSS VQ sense
-xlatch DETB REL FORCE RCH QIN QINB RIN RINB DOUT VDD VSS latch
+xlatch DETB REL FORCE RCH QIN QINB RIN RINB DOUT VDD VSS DONELB REAVLB latch
 * level shifters: q carries the quench request, r the reset request. lshift
 * comes up OUT low, OUTB high while VDD is absent (its pull-down MX), so xlsq
 * is connected swapped (IN = QINB, INB = QIN, OUT = QHB, OUTB = QH): with VQ
@@ -23,9 +23,12 @@ xlsq QINB QIN QHB QH VDD VQ VSSQ VSS lshift
 xlsr RIN RINB RH RHB VDD VQ VSSQ VSS lshift
 * qdrive and rdrive take the active-high requests QH and RH (xlsq's OUTB and
 * xlsr's OUT, each the fast edge on the request); each first gate also takes the other
-* switch's gate. QHB and RHB are left unloaded.
-xqd QH GR GQ ANODE VQ VSSQ VSS qdrive
-xrd RH GQ GR ANODE VQ VSSQ VSS rdrive
+* switch's gate. QHB and RHB are left unloaded. rdrive's anode detector
+* ends RSW's conduction once the anode is reset and reports an avalanche
+* that restarts the anode in RESET or its tail: REAV to qdrive's first gate
+* (the quench), DONELB and REAVLB, shifted down on VDD, to the latch.
+xqd QH GR GQ ANODE VQ VSSQ VSS REAV qdrive
+xrd RH GQ GR ANODE VQ VSSQ VSS REAV DONELB REAVLB VDD rdrive
 xdc VQ VDD VSS VSSQ decap
 * estimated wire loads
 * ANODE: pad to sense, QSW and RSW drains, ~150 um of wide metal
@@ -45,4 +48,8 @@ cw_rh RH VSS 6f
 * driver's first gate (~100 um)
 cw_gq GQ VSS 20f
 cw_gr GR VSS 20f
+* rdrive to qdrive's first gate (~50 um), rdrive to the latch (~100 um each)
+cw_reav REAV VSS 10f
+cw_donelb DONELB VSS 20f
+cw_reavlb REAVLB VSS 20f
 .ends quench_fe

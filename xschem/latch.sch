@@ -7,32 +7,40 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {latch: set = det AND ARM AND NOT REL AND NOT RCH (det = NOT DETB), REL dominant (F1).
-Q = NOT(REL + QB * (DETB + ENB)), ENB = NAND(RELB, ARM, RX) = REL OR ARMB OR RCH, QB = NOT Q.
-Pull-up: hold branch REL-QB (MP1, MP3) beside the set branch ENB-DETB (MPE, MP2); pull-down MN1
-(REL) beside MN3 (QB) under MN2 (DETB) || MNA (ENB). A falling DETB still lifts Q through two
-series pfets in one stage. No set while RCH is high: RSW may still be on (RESET's tail, H6).
+T {latch: set = det AND ARM AND NOT RESW, or REAVL; RESW = (REL OR RCH) AND NOT DONEL (det = NOT DETB);
+clear = REL AND NOT DONEL, dominant (F1).
+Q = NOT(REL * DONELB + QB * (DETB + ENB)), ENB = NOT(REAVL + ARM * (RELB * RX + DONEL)), QB = NOT Q.
+Pull-up: hold branch (REL || DONELB)-QB (MP1 || MP1B, MP3) beside the set branch ENB-DETB (MPE, MP2);
+pull-down REL over DONELB (MN1, MN1B) beside MN3 (QB) under MN2 (DETB) || MNA (ENB).
+A falling DETB still lifts Q through two series pfets in one stage.
+DONELB and REAVLB come from rdrive (thick-oxide inverters on VDD). DONELB falls once the reset switch has reset the
+anode in this RESET (rdrive's detector; it rises again once RCH has fallen and RSW's request with it). From then on,
+for the rest of RESET and its tail, REL no longer holds the latch clear and an avalanche sets it as when armed: a
+photon that lands in RESET is counted and quenched at once. Until then, as before: REL clears, and no set while RCH is
+high, since RSW may still be on (H6). REAVLB falls when the anode rises back above rdrive's detector after the reset:
+an avalanche that started while RSW was still on, before SENSE could show clear (DETB still low); REAVL then pulls ENB
+low and the latch sets with DETB low (one DOUT; qdrive has already taken the quench from rdrive's REAV).
 ARM flag (G2, H6): ARMB = NOT(FORCEB * QB * (DETB + ARM + RELB * RX)), ARM = NOT ARMB: armed by
 DETB high (a seen-clear SENSE) or once REL and RCH are both low, disarmed by Q (a detection) or FORCE
-(OFF, power-up defined). The timer holds RCH (the reset switch) one cycle past REL's fall. A DETB still
-low when REL falls (late re-arm) finds ARM low and sets nothing: the reset switch gets one more cycle
-and arming waits for DETB high. An anode still above the trip when RCH falls is an avalanche held
-through the reset switch (a SPAD of low series resistance, H6): the flag arms, the latch sets, counts
-and quenches, so no state leaves both switches off with the anode held up.
+(OFF, power-up defined). The timer holds RCH (the reset switch's request) one cycle past REL's fall.
+A DETB still low when the anode has been reset (a slow SENSE or a large SPAD) finds ARM low and sets
+nothing, so a late re-arm only delays arming (G2). An anode held above rdrive's detector through the reset
+switch (a SPAD of very low series resistance) gives no DONE: RSW stays on to RCH's fall, the flag then arms,
+the latch sets, counts and quenches, so no state leaves both switches off with the anode held up (H6).
 Shifter inputs (G1), each pair made side by side, each fall gated by its complement's rise:
 QIN = NOT(QB * FORCEB * QINB) (= Q OR FORCE, F3), QINB = NOT((Q + FORCE) * QIN);
 RIN = NOT(RX * RINB) (RX = NOT RCH), RINB = NOT(RCH * RIN). On every edge of Q, FORCE and RCH the
 rising output leads and the falling one starts only once it is up (weak, slow pull-downs), so a
 shifter's falling input never kicks its low node while the other node sits at VQ (5 V stress at ff).
-DOUT = NOT(QB * (DETB + ENB)): Q buffered, and straight from the set term (DETB low while armed
-with REL and RCH low) so that DOUT does not wait for Q and QB; FORCE acts after the latch (no DOUT) and
-holds DOUT low (MNF2).} -1500 -900 0 0 0.25 0.25 {}
-T {MN1 W=1: REL pulls Q low (reset, F1);
-the only pull-down path while REL is high.} -1500 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1420 -250 0 0 {name=MN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+DOUT = NOT(QB * (DETB + ENB)): Q buffered, and straight from the set term (DETB low while ENB is low)
+so that DOUT does not wait for Q and QB; FORCE acts after the latch (no DOUT) and holds DOUT low (MNF2).} -1500 -900 0 0 0.25 0.25 {}
+T {MN1, MN1B W=2: REL over DONELB pulls Q low (reset, F1): the only
+pull-down path while REL is high; twice the old single device's
+width, so the pair clears as fast; DONELB low (anode reset) lets go.} -1500 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1420 -250 0 0 {name=MN1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1400 -280 0 1 {name=l1 lab=Q}
 C {lab_pin.sym} -1440 -250 0 0 {name=l2 lab=REL}
-C {lab_pin.sym} -1400 -220 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} -1400 -220 0 1 {name=l3 lab=NC1}
 C {lab_pin.sym} -1400 -250 0 1 {name=l4 lab=VSS}
 T {MN2 (DETB, W=1) || MNA (ENB) over MN3 (QB, W=1):
 hold Q low while armed-and-clear or not enabled; off the
@@ -69,7 +77,7 @@ C {lab_pin.sym} -800 -100 0 0 {name=l22 lab=DETB}
 C {lab_pin.sym} -760 -70 0 1 {name=l23 lab=Q}
 C {lab_pin.sym} -760 -100 0 1 {name=l24 lab=VDD}
 T {MP1, MP3 W=1: hold branch, Q high
-while REL low and QB low; not on the set path.} -560 -380 0 0 0.2 0.2 {}
+while (REL low or DONELB low: MP1B W=1) and QB low; not on the set path.} -560 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -480 -250 0 0 {name=MP1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -460 -280 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} -500 -250 0 0 {name=l26 lab=REL}
@@ -151,13 +159,14 @@ C {lab_pin.sym} 900 -280 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} 860 -250 0 0 {name=l78 lab=ARMB}
 C {lab_pin.sym} 900 -220 0 1 {name=l79 lab=ARM}
 C {lab_pin.sym} 900 -250 0 1 {name=l80 lab=VDD}
-T {MNR, MPR: RELB = NOT REL; MNE1, MNE2, MNE3
-(W=1) and MPE1, MPE2, MPE3 (W=1): ENB = NAND(RELB,
-ARM, RX) drives MPE's 3 um gate and DOUT's set term;
-RCH's fall (REL already low) arms the set path within
-two small gates (a photon in RESET, F2). RX in it (H6):
-the latch never sets while RSW may still be on, so a
-count is always followed by QSW within the interlock.} 1040 -380 0 0 0.2 0.2 {}
+T {MNR, MPR: RELB = NOT REL. ENB = NOT(REAVL + ARM * (RELB * RX
++ DONEL)) drives MPE's 3 um gate and DOUT's set term. Pull-down:
+MNE1 (ARM) over (MNE2 (RELB) over MNE3 (RX)) || MNE4 (DONEL),
+all W=1, beside MNE5 (REAVL, W=1); pull-up: MPE5 (REAVL, W=2)
+over MPE2 (ARM) || (MPE4 (DONEL, W=2) over MPE1 (RELB) || MPE3
+(RX)), W=1. RCH's fall (REL already low) arms the set path within
+two small gates. RX in it (H6): before the anode is reset the
+latch never sets while RSW may still be on.} 1040 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 -100 0 0 {name=MNR L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 -130 0 1 {name=l81 lab=RELB}
 C {lab_pin.sym} 1100 -100 0 0 {name=l82 lab=REL}
@@ -170,21 +179,21 @@ C {lab_pin.sym} 1140 -220 0 1 {name=l87 lab=RELB}
 C {lab_pin.sym} 1140 -250 0 1 {name=l88 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 -100 0 0 {name=MNE1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 -130 0 1 {name=l89 lab=ENB}
-C {lab_pin.sym} 1300 -100 0 0 {name=l90 lab=RELB}
+C {lab_pin.sym} 1300 -100 0 0 {name=l90 lab=ARM}
 C {lab_pin.sym} 1340 -70 0 1 {name=l91 lab=E1}
 C {lab_pin.sym} 1340 -100 0 1 {name=l92 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 50 0 0 {name=MNE2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 20 0 1 {name=l93 lab=E1}
-C {lab_pin.sym} 1300 50 0 0 {name=l94 lab=ARM}
+C {lab_pin.sym} 1300 50 0 0 {name=l94 lab=RELB}
 C {lab_pin.sym} 1340 80 0 1 {name=l95 lab=E2}
 C {lab_pin.sym} 1340 50 0 1 {name=l96 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 -250 0 0 {name=MPE1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1340 -280 0 1 {name=l97 lab=VDD}
+C {lab_pin.sym} 1340 -280 0 1 {name=l97 lab=PE4}
 C {lab_pin.sym} 1300 -250 0 0 {name=l98 lab=RELB}
 C {lab_pin.sym} 1340 -220 0 1 {name=l99 lab=ENB}
 C {lab_pin.sym} 1340 -250 0 1 {name=l100 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1520 -250 0 0 {name=MPE2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1540 -280 0 1 {name=l101 lab=VDD}
+C {lab_pin.sym} 1540 -280 0 1 {name=l101 lab=PE5}
 C {lab_pin.sym} 1500 -250 0 0 {name=l102 lab=ARM}
 C {lab_pin.sym} 1540 -220 0 1 {name=l103 lab=ENB}
 C {lab_pin.sym} 1540 -250 0 1 {name=l104 lab=VDD}
@@ -426,10 +435,90 @@ C {lab_pin.sym} 4300 1550 0 0 {name=l361 lab=RX}
 C {lab_pin.sym} 4340 1580 0 1 {name=l362 lab=VSS}
 C {lab_pin.sym} 4340 1550 0 1 {name=l363 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 4320 1400 0 0 {name=MPE3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4340 1370 0 1 {name=l364 lab=VDD}
+C {lab_pin.sym} 4340 1370 0 1 {name=l364 lab=PE4}
 C {lab_pin.sym} 4300 1400 0 0 {name=l365 lab=RX}
 C {lab_pin.sym} 4340 1430 0 1 {name=l366 lab=ENB}
 C {lab_pin.sym} 4340 1400 0 1 {name=l367 lab=VDD}
+T {MN1B (DONELB, W=2): under MN1, see MN1. MP1B (DONELB, W=1): beside MP1.
+MNE4 (DONEL, W=1), MPE4 (DONEL, W=2), MNE5 (REAVL, W=1), MPE5 (REAVL, W=2): see ENB.
+MIDP/MIDN (W 1 / 0.5): DONEL = NOT DONELB, two gates, no timing (set long before an avalanche
+can follow). MIRP/MIRN (W 2 / 1): REAVL = NOT REAVLB, on the path of an in-RESET count to DOUT.} 2700 1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1550 0 0 {name=MN1B L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 1520 0 1 {name=l368 lab=NC1}
+C {lab_pin.sym} 2680 1550 0 0 {name=l369 lab=DONELB}
+C {lab_pin.sym} 2720 1580 0 1 {name=l370 lab=VSS}
+C {lab_pin.sym} 2720 1550 0 1 {name=l371 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 1400 0 0 {name=MP1B L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 1370 0 1 {name=l372 lab=P1F}
+C {lab_pin.sym} 2880 1400 0 0 {name=l373 lab=DONELB}
+C {lab_pin.sym} 2920 1430 0 1 {name=l374 lab=PQ}
+C {lab_pin.sym} 2920 1400 0 1 {name=l375 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 1550 0 0 {name=MNE4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3120 1520 0 1 {name=l376 lab=E1}
+C {lab_pin.sym} 3080 1550 0 0 {name=l377 lab=DONEL}
+C {lab_pin.sym} 3120 1580 0 1 {name=l378 lab=VSS}
+C {lab_pin.sym} 3120 1550 0 1 {name=l379 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 1400 0 0 {name=MPE4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3120 1370 0 1 {name=l380 lab=PE5}
+C {lab_pin.sym} 3080 1400 0 0 {name=l381 lab=DONEL}
+C {lab_pin.sym} 3120 1430 0 1 {name=l382 lab=PE4}
+C {lab_pin.sym} 3120 1400 0 1 {name=l383 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 1550 0 0 {name=MNE5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 1520 0 1 {name=l384 lab=ENB}
+C {lab_pin.sym} 3280 1550 0 0 {name=l385 lab=REAVL}
+C {lab_pin.sym} 3320 1580 0 1 {name=l386 lab=NE5}
+C {lab_pin.sym} 3320 1550 0 1 {name=l387 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 1400 0 0 {name=MPE5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 1370 0 1 {name=l388 lab=VDD}
+C {lab_pin.sym} 3280 1400 0 0 {name=l389 lab=REAVL}
+C {lab_pin.sym} 3320 1430 0 1 {name=l390 lab=PE5}
+C {lab_pin.sym} 3320 1400 0 1 {name=l391 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 1400 0 0 {name=MIDP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 1370 0 1 {name=l392 lab=VDD}
+C {lab_pin.sym} 3480 1400 0 0 {name=l393 lab=DONELB}
+C {lab_pin.sym} 3520 1430 0 1 {name=l394 lab=DONEL}
+C {lab_pin.sym} 3520 1400 0 1 {name=l395 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 1550 0 0 {name=MIDN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 1520 0 1 {name=l396 lab=DONEL}
+C {lab_pin.sym} 3480 1550 0 0 {name=l397 lab=DONELB}
+C {lab_pin.sym} 3520 1580 0 1 {name=l398 lab=VSS}
+C {lab_pin.sym} 3520 1550 0 1 {name=l399 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 1400 0 0 {name=MIRP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 1370 0 1 {name=l400 lab=VDD}
+C {lab_pin.sym} 3680 1400 0 0 {name=l401 lab=REAVLB}
+C {lab_pin.sym} 3720 1430 0 1 {name=l402 lab=REAVL}
+C {lab_pin.sym} 3720 1400 0 1 {name=l403 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 1550 0 0 {name=MIRN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 1520 0 1 {name=l404 lab=REAVL}
+C {lab_pin.sym} 3680 1550 0 0 {name=l405 lab=REAVLB}
+C {lab_pin.sym} 3720 1580 0 1 {name=l406 lab=VSS}
+C {lab_pin.sym} 3720 1550 0 1 {name=l407 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 1550 0 0 {name=MN1F L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3920 1520 0 1 {name=l408 lab=NC1}
+C {lab_pin.sym} 3880 1550 0 0 {name=l409 lab=FORCE}
+C {lab_pin.sym} 3920 1580 0 1 {name=l410 lab=VSS}
+C {lab_pin.sym} 3920 1550 0 1 {name=l411 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 1400 0 0 {name=MP1F L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3920 1370 0 1 {name=l412 lab=VDD}
+C {lab_pin.sym} 3880 1400 0 0 {name=l413 lab=FORCE}
+C {lab_pin.sym} 3920 1430 0 1 {name=l414 lab=P1F}
+C {lab_pin.sym} 3920 1400 0 1 {name=l415 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 1550 0 0 {name=MNE5F L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4120 1520 0 1 {name=l416 lab=NE5}
+C {lab_pin.sym} 4080 1550 0 0 {name=l417 lab=FORCEB}
+C {lab_pin.sym} 4120 1580 0 1 {name=l418 lab=VSS}
+C {lab_pin.sym} 4120 1550 0 1 {name=l419 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 1400 0 0 {name=MPE5F L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4120 1370 0 1 {name=l420 lab=VDD}
+C {lab_pin.sym} 4080 1400 0 0 {name=l421 lab=FORCEB}
+C {lab_pin.sym} 4120 1430 0 1 {name=l422 lab=PE5}
+C {lab_pin.sym} 4120 1400 0 1 {name=l423 lab=VDD}
+T {FORCE masks DONELB and REAVLB in OFF and through power-up: their idle
+levels come from thick-oxide pfets on VDD (rdrive), off below VDD ~ 1 V,
+while FORCE follows VDD up. MN1F (FORCE, W=2) beside MN1B and MP1F
+(FORCE, W=1) over MP1B: the clear is REL AND (DONELB OR FORCE); MNE5F
+(FORCEB, W=1) under MNE5 and MPE5F (FORCEB, W=2) beside MPE5: ENB's
+REAVL term is REAVL AND FORCEB (without them DOUT rose at the VDD ramp).} 3900 1200 0 0 0.2 0.2 {}
 C {ipin.sym} -1800 -250 0 0 {name=p1 lab=DETB}
 C {ipin.sym} -1800 -210 0 0 {name=p2 lab=REL}
 C {ipin.sym} -1800 -170 0 0 {name=p3 lab=FORCE}
@@ -441,3 +530,6 @@ C {opin.sym} -1800 30 0 0 {name=p8 lab=RINB}
 C {opin.sym} -1800 70 0 0 {name=p9 lab=DOUT}
 C {iopin.sym} -1800 110 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -1800 150 0 0 {name=p11 lab=VSS}
+
+C {ipin.sym} -1800 190 0 0 {name=p12 lab=DONELB}
+C {ipin.sym} -1800 230 0 0 {name=p13 lab=REAVLB}

@@ -8,7 +8,8 @@ V {}
 S {}
 E {}
 T {qdrive: IN active high (lshift_q.OUT = QH, the shifter's fast edge: NOT XA, up as soon as XA falls).
-GRB = NOT GR; NA = NAND(IN, GRB) is low only while IN is high AND GR is low (RSW off), the interlock;
+GRB = NOT GR; NA = NOT((IN + REAV) GRB) is low only while a quench is asked (IN, or REAV from rdrive: an avalanche
+that restarted the anode after RSW reset it in RESET or its tail) AND GR is low (RSW off), the interlock;
 NA -> inverter MPX/MNX -> X (high: quench) -> inverter MP3/MN3 -> GQ -> QSW gate. QSW = pfet_g5v0d10v5 VQ -> ANODE,
 body VQ, on while GQ is low. Taper: NAND input ~10 fF -> inverter ~20 fF -> GQ inverter ~50 fF -> QSW gate ~150 fF.} -700 -520 0 0 0.3 0.3 {}
 T {MPG W=1: GRB pull-up, weak against MNG so that GRB
@@ -27,9 +28,10 @@ C {lab_pin.sym} -720 100 0 0 {name=l6 lab=GR}
 C {lab_pin.sym} -680 130 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -680 100 0 1 {name=l8 lab=VSUB}
 T {MPA W=2: NA pull-up on IN's fall (release);
-small to keep IN's load low (QH's long wire)} -560 -160 0 0 0.2 0.2 {}
+small to keep IN's load low (QH's long wire); in series
+with MPR (REAV), which is on except in an in-RESET quench} -560 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -450 -50 0 0 {name=MPA L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} -430 -80 0 1 {name=l9 lab=VQ}
+C {lab_pin.sym} -430 -80 0 1 {name=l9 lab=NP}
 C {lab_pin.sym} -470 -50 0 0 {name=l10 lab=IN}
 C {lab_pin.sym} -430 -20 0 1 {name=l11 lab=NA}
 C {lab_pin.sym} -430 -50 0 1 {name=l12 lab=VQ}
@@ -90,6 +92,20 @@ C {lab_pin.sym} 320 -80 0 1 {name=l41 lab=VQ}
 C {lab_pin.sym} 280 -50 0 0 {name=l42 lab=GQ}
 C {lab_pin.sym} 320 -20 0 1 {name=l43 lab=ANODE}
 C {lab_pin.sym} 320 -50 0 1 {name=l44 lab=VQ}
+T {MNR W=4 nf=2 (REAV): beside MNA, quenches an avalanche that
+restarts the anode in RESET straight from rdrive, without the
+latch and the shifter (~0.9 ns at ss_cold); MPR W=6 nf=2 (REAV):
+in series with MPA, wide so that the release loses little} -560 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -450 550 0 0 {name=MPR L=0.5 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -430 520 0 1 {name=l45 lab=VQ}
+C {lab_pin.sym} -470 550 0 0 {name=l46 lab=REAV}
+C {lab_pin.sym} -430 580 0 1 {name=l47 lab=NP}
+C {lab_pin.sym} -430 550 0 1 {name=l48 lab=VQ}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 550 0 0 {name=MNR L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -280 520 0 1 {name=l49 lab=NA}
+C {lab_pin.sym} -320 550 0 0 {name=l50 lab=REAV}
+C {lab_pin.sym} -280 580 0 1 {name=l51 lab=N1}
+C {lab_pin.sym} -280 550 0 1 {name=l52 lab=VSUB}
 C {ipin.sym} -900 -300 0 0 {name=p1 lab=IN}
 C {ipin.sym} -900 -260 0 0 {name=p2 lab=GR}
 C {opin.sym} 600 -300 0 0 {name=p3 lab=GQ}
@@ -97,3 +113,5 @@ C {iopin.sym} 600 -260 0 0 {name=p4 lab=ANODE}
 C {iopin.sym} 600 -220 0 0 {name=p5 lab=VQ}
 C {iopin.sym} 600 -180 0 0 {name=p6 lab=VSS}
 C {iopin.sym} 600 -140 0 0 {name=p7 lab=VSUB}
+
+C {ipin.sym} -900 -220 0 0 {name=p8 lab=REAV}

@@ -7,11 +7,18 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {rdrive: IN active high (lshift_r.OUT). Z = NAND3(GQ, IN, OSOK) -> inverter -> GR -> RSW gate.
-RSW (nfet_g5v0d10v5, ANODE -> VSS, body VSUB) is on only while IN is high AND GQ is high (QSW off) AND OSOK is high.
+T {rdrive: IN active high (lshift_r.OUT). Z = NAND4(GQ, IN, OSOK, DONEB) -> inverter -> GR -> RSW gate.
+RSW (nfet_g5v0d10v5, ANODE -> VSS, body VSUB) is on only while IN is high AND GQ is high (QSW off) AND OSOK is high
+AND the anode has not yet been reset in this request (DONEB high).
+Reset done: the anode detector (MAP/MAN, trip near 1 V on the anode) sets DONE once the anode has fallen below its
+trip while IN is high; DONE holds until IN falls. RSW lets go a few tenths of a ns later, the anode then near 0 V,
+so RSW conducts only until the anode is reset, and an avalanche that starts while it conducts is released at once.
+Re-avalanche: REAV = DONE AND AH (the anode back above the trip after it was reset): an avalanche in RESET or its
+tail. REAV goes straight to qdrive's first gate (QSW on, without the latch and shifter) and, shifted down, to the
+latch, which sets and counts it (REAVLB). DONELB tells the latch that the anode is reset (REL no longer holds it clear).
 One-shot: INBO = NOT IN. While IN is low, MNDIS holds VC at 0 and MPRC is off (no DC current).
 When IN rises, VC charges from VQ through MPRC + R1 into C1; after ~RC ln(VQ/(VQ-Vinv)) the slow inverter
-MPOS/MNOS drops OSOK and GR falls: RSW on-time is bounded even if IN stays high (stopped clock, F2).
+MPOS/MNOS drops OSOK and GR falls: RSW on-time is bounded even if IN stays high and the anode never falls (F2).
 When IN falls, MNDIS empties C1 (a 5 V MOS capacitor) in ~1 ns, so the next RESET gets the full on-time.} -700 -560 0 0 0.3 0.3 {}
 T {MP0/MN0 W=4/2: IN -> INBO, drives
 MNDIS (20 um) and MPRC gates} -640 -160 0 0 0.2 0.2 {}
@@ -71,9 +78,9 @@ C {lab_pin.sym} 120 70 0 1 {name=l27 lab=OSOK}
 C {lab_pin.sym} 80 100 0 0 {name=l28 lab=VC}
 C {lab_pin.sym} 120 130 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 120 100 0 1 {name=l30 lab=VSUB}
-T {NAND3 pull-ups: MPA (GQ) W=6 is strong so Z stays high
+T {NAND4 pull-ups: MPA (GQ) W=6 is strong so Z stays high
 until GQ is well up (QSW off) before GR may rise;
-MPB (IN) W=2, MPC (OSOK) W=1} 200 -200 0 0 0.2 0.2 {}
+MPB (IN) W=2, MPC (OSOK) W=1; MZP (DONEB) below} 200 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 250 -50 0 0 {name=MPA L=0.5 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 270 -80 0 1 {name=l31 lab=VQ}
 C {lab_pin.sym} 230 -50 0 0 {name=l32 lab=GQ}
@@ -89,11 +96,11 @@ C {lab_pin.sym} 470 -80 0 1 {name=l39 lab=VQ}
 C {lab_pin.sym} 430 -50 0 0 {name=l40 lab=OSOK}
 C {lab_pin.sym} 470 -20 0 1 {name=l41 lab=Z}
 C {lab_pin.sym} 470 -50 0 1 {name=l42 lab=VQ}
-T {NAND3 stack: MNA (GQ) W=4 next to Z (late input on release),
-MNB (IN) W=4, MNC (OSOK) W=8 at VSS: its gate also
-steadies OSOK against that kick} 200 340 0 0 0.2 0.2 {}
+T {NAND4 stack: MZD (DONEB, below) next to Z, then MNA (GQ) W=4
+(late input on release), MNB (IN) W=4, MNC (OSOK) W=8 at VSS: its
+gate also steadies OSOK against that kick} 200 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 350 100 0 0 {name=MNA L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 370 70 0 1 {name=l43 lab=Z}
+C {lab_pin.sym} 370 70 0 1 {name=l43 lab=NZ}
 C {lab_pin.sym} 330 100 0 0 {name=l44 lab=GQ}
 C {lab_pin.sym} 370 130 0 1 {name=l45 lab=N1}
 C {lab_pin.sym} 370 100 0 1 {name=l46 lab=VSUB}
@@ -128,6 +135,162 @@ C {lab_pin.sym} 820 70 0 1 {name=l63 lab=ANODE}
 C {lab_pin.sym} 780 100 0 0 {name=l64 lab=GR}
 C {lab_pin.sym} 820 130 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 820 100 0 1 {name=l66 lab=VSUB}
+T {Anode detector: MAP W=1 L=1 (weak pull-up, long so that the trip
+stays low) against MAN W=10 (5 fingers of 2 um: the kit's BSIM check at
+ss, -20 C): AL high while the anode is below about 1.0 V (DC 0.9-1.1 V
+over the corners); AL rises within ~0.2 ns of the anode passing it.
+MAN's gate is 25 fF on the anode. MHP/MHN: AH = NOT AL.} -700 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -600 600 0 0 {name=MAP L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -580 570 0 1 {name=l68 lab=VQ}
+C {lab_pin.sym} -620 600 0 0 {name=l69 lab=ANODE}
+C {lab_pin.sym} -580 630 0 1 {name=l70 lab=AL}
+C {lab_pin.sym} -580 600 0 1 {name=l71 lab=VQ}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -600 900 0 0 {name=MAN L=0.5 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -580 870 0 1 {name=l72 lab=AL}
+C {lab_pin.sym} -620 900 0 0 {name=l73 lab=ANODE}
+C {lab_pin.sym} -580 930 0 1 {name=l74 lab=VSS}
+C {lab_pin.sym} -580 900 0 1 {name=l75 lab=VSUB}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -450 600 0 0 {name=MHP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -430 570 0 1 {name=l76 lab=VQ}
+C {lab_pin.sym} -470 600 0 0 {name=l77 lab=AL}
+C {lab_pin.sym} -430 630 0 1 {name=l78 lab=AH}
+C {lab_pin.sym} -430 600 0 1 {name=l79 lab=VQ}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -450 900 0 0 {name=MHN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -430 870 0 1 {name=l80 lab=AH}
+C {lab_pin.sym} -470 900 0 0 {name=l81 lab=AL}
+C {lab_pin.sym} -430 930 0 1 {name=l82 lab=VSS}
+C {lab_pin.sym} -430 900 0 1 {name=l83 lab=VSUB}
+T {DONE latch: DONEB = NOT(IN (AL GR + DONE)), DONE = NOT DONEB.
+Set when the anode falls below the detector's trip while RSW is on
+(GR high), held while the reset is requested, cleared when the request
+falls. GR in the set term defines the state while VDD is absent (IN
+then sits near VQ / 2 and GR at 0 V: DONE held at 0 by MD10 and MD6).
+MD1 over MD9 (GR) over MD2 (AL, at VSS: its gate swings to VQ,
+so its source is not left floating) W=2: the set edge is on the path from the anode to GR's
+fall; MD3-MD6, MD10 W=1 (hold, clear: no timing). MD7 W=2 / MD8 W=1:
+DONE drives six gates.} -300 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -250 900 0 0 {name=MD1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -230 870 0 1 {name=l84 lab=DONEB}
+C {lab_pin.sym} -270 900 0 0 {name=l85 lab=IN}
+C {lab_pin.sym} -230 930 0 1 {name=l86 lab=ND1}
+C {lab_pin.sym} -230 900 0 1 {name=l87 lab=VSUB}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -250 1050 0 0 {name=MD9 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -230 1020 0 1 {name=l88 lab=ND1}
+C {lab_pin.sym} -270 1050 0 0 {name=l89 lab=GR}
+C {lab_pin.sym} -230 1080 0 1 {name=l90 lab=ND3}
+C {lab_pin.sym} -230 1050 0 1 {name=l91 lab=VSUB}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -250 1200 0 0 {name=MD2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -230 1170 0 1 {name=l92 lab=ND3}
+C {lab_pin.sym} -270 1200 0 0 {name=l93 lab=AL}
+C {lab_pin.sym} -230 1230 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} -230 1200 0 1 {name=l95 lab=VSUB}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -250 450 0 0 {name=MD10 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -230 420 0 1 {name=l96 lab=VQ}
+C {lab_pin.sym} -270 450 0 0 {name=l97 lab=GR}
+C {lab_pin.sym} -230 480 0 1 {name=l98 lab=ND2}
+C {lab_pin.sym} -230 450 0 1 {name=l99 lab=VQ}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 1050 0 0 {name=MD3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -80 1020 0 1 {name=l100 lab=ND1}
+C {lab_pin.sym} -120 1050 0 0 {name=l101 lab=DONE}
+C {lab_pin.sym} -80 1080 0 1 {name=l102 lab=VSS}
+C {lab_pin.sym} -80 1050 0 1 {name=l103 lab=VSUB}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -250 600 0 0 {name=MD4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -230 570 0 1 {name=l104 lab=VQ}
+C {lab_pin.sym} -270 600 0 0 {name=l105 lab=IN}
+C {lab_pin.sym} -230 630 0 1 {name=l106 lab=DONEB}
+C {lab_pin.sym} -230 600 0 1 {name=l107 lab=VQ}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 450 0 0 {name=MD5 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -80 420 0 1 {name=l108 lab=VQ}
+C {lab_pin.sym} -120 450 0 0 {name=l109 lab=AL}
+C {lab_pin.sym} -80 480 0 1 {name=l110 lab=ND2}
+C {lab_pin.sym} -80 450 0 1 {name=l111 lab=VQ}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 600 0 0 {name=MD6 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -80 570 0 1 {name=l112 lab=ND2}
+C {lab_pin.sym} -120 600 0 0 {name=l113 lab=DONE}
+C {lab_pin.sym} -80 630 0 1 {name=l114 lab=DONEB}
+C {lab_pin.sym} -80 600 0 1 {name=l115 lab=VQ}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 50 600 0 0 {name=MD7 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 70 570 0 1 {name=l116 lab=VQ}
+C {lab_pin.sym} 30 600 0 0 {name=l117 lab=DONEB}
+C {lab_pin.sym} 70 630 0 1 {name=l118 lab=DONE}
+C {lab_pin.sym} 70 600 0 1 {name=l119 lab=VQ}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 50 900 0 0 {name=MD8 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 70 870 0 1 {name=l120 lab=DONE}
+C {lab_pin.sym} 30 900 0 0 {name=l121 lab=DONEB}
+C {lab_pin.sym} 70 930 0 1 {name=l122 lab=VSS}
+C {lab_pin.sym} 70 900 0 1 {name=l123 lab=VSUB}
+T {MZD W=8 (nf=4): DONEB's nfet of the NAND4, next to Z, as wide as
+MNC so that the release (GR's rise) loses little; MZP W=4: lifts Z,
+and so drops GR, within ~0.2 ns of DONEB's fall (the onset-to-release
+part of an in-RESET avalanche's quench time)} 200 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 250 600 0 0 {name=MZP L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 270 570 0 1 {name=l124 lab=VQ}
+C {lab_pin.sym} 230 600 0 0 {name=l125 lab=DONEB}
+C {lab_pin.sym} 270 630 0 1 {name=l126 lab=Z}
+C {lab_pin.sym} 270 600 0 1 {name=l127 lab=VQ}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 250 900 0 0 {name=MZD L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 270 870 0 1 {name=l128 lab=Z}
+C {lab_pin.sym} 230 900 0 0 {name=l129 lab=DONEB}
+C {lab_pin.sym} 270 930 0 1 {name=l130 lab=NZ}
+C {lab_pin.sym} 270 900 0 1 {name=l131 lab=VSUB}
+T {REAVB = NAND(DONE, AH), W=1 each; MR5 W=4 / MR6 W=2: REAV
+drives qdrive's MNR and MPR (W 4 and 6, ~60 um of wire) and the
+down-shift MLRP/MLRN} 450 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 450 900 0 0 {name=MR1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 470 870 0 1 {name=l132 lab=REAVB}
+C {lab_pin.sym} 430 900 0 0 {name=l133 lab=DONE}
+C {lab_pin.sym} 470 930 0 1 {name=l134 lab=NR1}
+C {lab_pin.sym} 470 900 0 1 {name=l135 lab=VSUB}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 450 1050 0 0 {name=MR2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 470 1020 0 1 {name=l136 lab=NR1}
+C {lab_pin.sym} 430 1050 0 0 {name=l137 lab=AH}
+C {lab_pin.sym} 470 1080 0 1 {name=l138 lab=VSS}
+C {lab_pin.sym} 470 1050 0 1 {name=l139 lab=VSUB}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 450 600 0 0 {name=MR3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 470 570 0 1 {name=l140 lab=VQ}
+C {lab_pin.sym} 430 600 0 0 {name=l141 lab=DONE}
+C {lab_pin.sym} 470 630 0 1 {name=l142 lab=REAVB}
+C {lab_pin.sym} 470 600 0 1 {name=l143 lab=VQ}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 600 0 0 {name=MR4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 570 0 1 {name=l144 lab=VQ}
+C {lab_pin.sym} 580 600 0 0 {name=l145 lab=AH}
+C {lab_pin.sym} 620 630 0 1 {name=l146 lab=REAVB}
+C {lab_pin.sym} 620 600 0 1 {name=l147 lab=VQ}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 750 600 0 0 {name=MR5 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 770 570 0 1 {name=l148 lab=VQ}
+C {lab_pin.sym} 730 600 0 0 {name=l149 lab=REAVB}
+C {lab_pin.sym} 770 630 0 1 {name=l150 lab=REAV}
+C {lab_pin.sym} 770 600 0 1 {name=l151 lab=VQ}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 750 900 0 0 {name=MR6 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 770 870 0 1 {name=l152 lab=REAV}
+C {lab_pin.sym} 730 900 0 0 {name=l153 lab=REAVB}
+C {lab_pin.sym} 770 930 0 1 {name=l154 lab=VSS}
+C {lab_pin.sym} 770 900 0 1 {name=l155 lab=VSUB}
+T {Down-shifts to the latch's 1.8 V: thick-oxide inverters on VDD
+(their pfets' n-well on VDD), sources on VSUB (the latch's ground, not
+VSSQ). DONELB = NOT DONE, REAVLB = NOT REAV. The nfet (W=2, gate at
+VQ) makes the active edge fast; the pfet (W=2, Vgs = -VDD) only
+restores the idle level, within the hold-off.} 900 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 950 600 0 0 {name=MLDP L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 970 570 0 1 {name=l156 lab=VDD}
+C {lab_pin.sym} 930 600 0 0 {name=l157 lab=DONE}
+C {lab_pin.sym} 970 630 0 1 {name=l158 lab=DONELB}
+C {lab_pin.sym} 970 600 0 1 {name=l159 lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 950 900 0 0 {name=MLDN L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 970 870 0 1 {name=l160 lab=DONELB}
+C {lab_pin.sym} 930 900 0 0 {name=l161 lab=DONE}
+C {lab_pin.sym} 970 930 0 1 {name=l162 lab=VSUB}
+C {lab_pin.sym} 970 900 0 1 {name=l163 lab=VSUB}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 600 0 0 {name=MLRP L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1120 570 0 1 {name=l164 lab=VDD}
+C {lab_pin.sym} 1080 600 0 0 {name=l165 lab=REAV}
+C {lab_pin.sym} 1120 630 0 1 {name=l166 lab=REAVLB}
+C {lab_pin.sym} 1120 600 0 1 {name=l167 lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 900 0 0 {name=MLRN L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1120 870 0 1 {name=l168 lab=REAVLB}
+C {lab_pin.sym} 1080 900 0 0 {name=l169 lab=REAV}
+C {lab_pin.sym} 1120 930 0 1 {name=l170 lab=VSUB}
+C {lab_pin.sym} 1120 900 0 1 {name=l171 lab=VSUB}
 C {ipin.sym} -900 -300 0 0 {name=p1 lab=IN}
 C {ipin.sym} -900 -260 0 0 {name=p2 lab=GQ}
 C {opin.sym} 1000 -300 0 0 {name=p3 lab=GR}
@@ -135,3 +298,8 @@ C {iopin.sym} 1000 -260 0 0 {name=p4 lab=ANODE}
 C {iopin.sym} 1000 -220 0 0 {name=p5 lab=VQ}
 C {iopin.sym} 1000 -180 0 0 {name=p6 lab=VSS}
 C {iopin.sym} 1000 -140 0 0 {name=p7 lab=VSUB}
+
+C {opin.sym} 1000 -100 0 0 {name=p8 lab=REAV}
+C {opin.sym} 1000 -60 0 0 {name=p9 lab=DONELB}
+C {opin.sym} 1000 -20 0 0 {name=p10 lab=REAVLB}
+C {iopin.sym} 1000 20 0 0 {name=p11 lab=VDD}
