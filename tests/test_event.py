@@ -15,7 +15,7 @@ def pwl(points):
 
 
 def build(q1=2.0, q3=2.5, rst=1.0, photons=4, overlap=False, dout_extra=False, shoot=False,
-          g2=67.0, g4=124.0):
+          g2=65.5, g4=124.0):
     """Four events, the event bench's order: onsets 50 (armed), 64 (in
     photon 1's RESET, held down until GR falls at g2), 105 (armed), 122 (in
     photon 3's RESET tail, held down until GR falls at g4).
@@ -82,18 +82,26 @@ def test_known_figures():
     assert fig["overlap_ns"] == 0
     # GQ falls at onset + 0.5 ns (photon 1) and + 0.5 ns (photon 3), 0.1 ns edges
     assert fig["loop_ns"] == pytest.approx(0.5 + 0.1 * 0.6 / 5.0, abs=0.01)
-    # photon 2: GR crosses 1.0 V at 67.0 - 0.1 x 1/5 ns, DOUT VDD/2 at 67.55 ns
-    assert ph[1]["dout_after_gr_ns"] == pytest.approx(67.55 - 66.98, abs=0.005)
-    # the photons in RESET, from their onsets: 64 -> 67 + 2 x 4.7/5 ns, and
-    # 122 -> 124 + 2 x 4.7/5 ns; the larger is photon 2's
-    assert ph[1]["quench_ns"] == pytest.approx(3.0 + 1.88, abs=0.01)
+    # photon 2: GR crosses 1.0 V at 65.5 - 0.1 x 1/5 ns, DOUT VDD/2 at 66.05 ns
+    assert ph[1]["dout_after_gr_ns"] == pytest.approx(66.05 - 65.48, abs=0.005)
+    # the photons in RESET, from their onsets: 64 -> 65.5 + 2 x 4.7/5 ns, and
+    # 122 -> 124 + 2 x 4.7/5 ns; the larger is photon 4's
+    assert ph[1]["quench_ns"] == pytest.approx(1.5 + 1.88, abs=0.01)
     assert ph[3]["quench_ns"] == pytest.approx(2.0 + 1.88, abs=0.01)
-    assert fig["quench_in_reset_ns"] == pytest.approx(4.88, abs=0.01)
+    assert fig["quench_in_reset_ns"] == pytest.approx(3.88, abs=0.01)
     # charge: 2 mA for 1 ns armed; in RESET 2 mA until GR's fall + 0.5 ns
-    assert fig["charge_in_reset_pc"] == pytest.approx(2.0 * 3.5, rel=0.01)
+    assert fig["charge_in_reset_pc"] == pytest.approx(2.0 * 2.5, rel=0.01)
 
 
-@pytest.mark.parametrize("g2,g4,want", [(67.0, 125.0, 3.0 + 1.88), (66.0, 126.0, 4.0 + 1.88)])
+def test_slow_quench_in_reset_fails_ok():
+    """Photon 2 held down until GR falls at 67 ns: quenched 4.88 ns after
+    its onset, over 4.0 ns, though only 1.88 ns after GR's fall."""
+    fig, ph, misses = event.analyse(build(g2=67.0), VDD, VQ, holdoff=2)
+    assert fig["quench_in_reset_ns"] == pytest.approx(4.88, abs=0.01)
+    assert fig["ok"] == 0 and "photon 2: not quenched within 4 ns of its onset" in misses
+
+
+@pytest.mark.parametrize("g2,g4,want", [(65.8, 124.5, 2.5 + 1.88), (66.0, 123.5, 2.0 + 1.88)])
 def test_quench_in_reset_worst_in_both_orders(g2, g4, want):
     fig, ph, _ = event.analyse(build(g2=g2, g4=g4), VDD, VQ, holdoff=2)
     assert fig["quench_in_reset_ns"] == pytest.approx(want, abs=0.01)

@@ -8,6 +8,18 @@ ivdd, ivq (currents delivered by the VDD and VQ supplies, positive out of
 the supply); iqsw, irsw (the quench and reset switches' drain currents: the
 shoot-through from VQ to VSSQ is bounded by the smaller of the two).
 Thresholds below are the specification's or the architecture's.
+
+event.ok = 1 only if after start-up there are exactly as many avalanche
+onsets, DOUT rises and REL rises as photons, each photon gives one DOUT
+before the next onset, is quenched (the anode within 0.3 V of VQ) within
+4.0 ns of its onset, reset below 0.25 V within 5.0 ns of its release and
+held within 5 ns of 5h ns; each photon from the armed state finds DOUT low
+and the anode below 0.25 V for the 10 ns before it; the switches never
+overlap and no shoot-through passes 100 uA. A photon that lands in RESET
+or its tail is timed from its onset like any other (the specification's
+quench time); the architecture's earlier rule timed it from GR's fall
+(DOUT within 1 ns of it), when such a photon could only be counted once
+RESET had ended.
 """
 import numpy as np
 
@@ -19,7 +31,6 @@ QUENCH_MAX = 4.0e-9    # quench-time limit
 RESET_MAX = 5.0e-9     # reset-time limit
 HELD_TOL = 5.0e-9      # held time within 5 ns of 5h ns
 QUIET = 10.0e-9        # DOUT low and anode reset for 10 ns before photons 1, 3
-PHOTON2_DOUT = 1.0e-9  # photon 2: DOUT within 1 ns of GR falling
 SHOOT_MAX = 100e-6     # VQ-to-VSSQ shoot-through limit (F7)
 # The switches' drain currents as the benches save them: the drawn top's
 # netlist names QSW's and RSW's merged fingers XQSW and XRSW
@@ -31,9 +42,8 @@ ONSET_CURRENT = 100e-6 # avalanche onset: branch current above I_latch
 # 5 V devices reach over the corners is taken, so the test is the stricter one.
 VTP_QSW = 0.6
 VTN_RSW = 0.5
-# Photon 2 is timed from GR falling through RSW's threshold; there the
-# stricter reading is the highest threshold (GR crosses it earliest), an
-# upper bound over the corners.
+# GR's fall through RSW's highest threshold over the corners (the reset
+# switch letting go; printed for the photons in RESET, and the model's fit)
 VTN_RSW_HIGH = 1.0
 # Dynamic headroom (review H5): SENSE this long after the anode passes VDD
 # on its way up, photons 1 and 3 (the real avalanche; the DC clamp is reached
@@ -98,25 +108,19 @@ def analyse(w, vdd, vq, holdoff, kinds=KINDS):
         tq = first_after(up_q, t0, nxt)
         if tq is not None:
             p["quench_ns"] = (tq - t0) * 1e9
+        # one DOUT for each photon, before the next onset
+        d = [x for x in dout_up if t0 <= x < nxt]
+        if len(d) != 1:
+            misses.append(f"{name}: {len(d)} DOUT rises between its onset and the next, not 1")
         if not armed:
-            g = first_after(gr_dn, t0)
-            p["gr_fall_ns"] = None if g is None else g * 1e9
-            if g is None:
-                misses.append(f"{name}: GR never fell")
-            else:
-                d = [x for x in dout_up if abs(x - g) <= PHOTON2_DOUT]
-                # its first DOUT rise after the onset, from GR's fall (the
-                # event.ok definition's 1 ns; negative if DOUT led GR)
-                d1 = first_after(dout_up, t0, nxt)
-                if d1 is not None:
-                    p["dout_after_gr_ns"] = (d1 - g) * 1e9
-                if len(d) != 1:
-                    misses.append(f"{name}: {len(d)} DOUT rises within 1 ns of GR falling")
-                tg = first_after(up_q, g)
-                if tg is None or tg - g > QUENCH_MAX:
-                    misses.append(f"{name}: anode not quenched within 4 ns of GR falling")
-                else:
-                    p["quench_after_gr_ns"] = (tg - g) * 1e9
+            # where the reset switch let go between the onset and the DOUT,
+            # that fall and the DOUT after it (printed only)
+            g = first_after(gr_dn, t0, d[0]) if d else None
+            if g is not None:
+                p["gr_fall_ns"] = g * 1e9
+                p["dout_after_gr_ns"] = (d[0] - g) * 1e9
+            if "quench_ns" not in p or p["quench_ns"] > QUENCH_MAX * 1e9:
+                misses.append(f"{name}: not quenched within 4 ns of its onset")
         tl = first_after(qsw_on, t0, nxt)
         if tl is not None and armed:
             p["loop_ns"] = (tl - t0) * 1e9
