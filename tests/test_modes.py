@@ -17,10 +17,13 @@ def pwl(points):
     return np.interp(T, np.array(ts) * NS, vs)
 
 
-def case_wave(douts=(20.0, 50.0), quench=2.0, stop=False, rsw_drop=False, shoot=False):
+def case_wave(douts=(20.0, 50.0), quench=2.0, stop=False, rsw_early=False, rsw_late=False,
+              shoot=False):
     """Two cases: case 0 until 100 ns, case 1 after. Each DOUT at time x is
     followed by the anode reaching VQ `quench` ns later, held 10 ns, then a
-    RESET (RCH high 20 ns, GR high during it) that brings the anode back."""
+    RESET (RCH high 20 ns, GR high during it) that brings the anode back
+    below 0.25 V at x + 12.95 ns. rsw_early: GR falls at x + 12.6 ns, before
+    that; rsw_late: GR rises 3.5 ns after RCH."""
     anode, dout, rel, rch, gr = [(0, 0)], [(0, 0)], [(0, 0)], [(0, 0)], [(0, 0)]
     for x in douts:
         anode += [(x, 0), (x + quench, VQ), (x + 12, VQ), (x + 13, 0)]
@@ -28,8 +31,9 @@ def case_wave(douts=(20.0, 50.0), quench=2.0, stop=False, rsw_drop=False, shoot=
         rel += [(x + 12, 0), (x + 12.1, VDD), (x + 32, VDD), (x + 32.1, 0)]
         width = 150 if stop else 20
         rch += [(x + 12, 0), (x + 12.1, VDD), (x + 12 + width, VDD), (x + 12.1 + width, 0)]
-        g_end = x + 12 + (60 if stop else (8 if rsw_drop else 20))
-        gr += [(x + 12.2, 0), (x + 12.3, VQ), (g_end, VQ), (g_end + 0.1, 0)]
+        g_end = x + 12 + (60 if stop else (0.6 if rsw_early else 20))
+        g_on = x + 12.1 + (3.5 if rsw_late else 0.1)
+        gr += [(g_on, 0), (g_on + 0.1, VQ), (g_end, VQ), (g_end + 0.1, 0)]
     for lst in (anode, dout, rel, rch, gr):
         lst.append((200, lst[-1][1]))
     iav = np.zeros_like(T)
@@ -81,10 +85,13 @@ def test_slow_quench_and_shoot_through_fail():
     assert ok == 0 and any("shoot-through" in x for x in m)
 
 
-def test_rsw_let_go_inside_reset_fails():
-    ok, _, m = modes.judge_case(case_wave(rsw_drop=True), 0, 100 * NS, VDD, VQ,
+def test_rsw_let_go_before_reset_or_late_fails():
+    ok, _, m = modes.judge_case(case_wave(rsw_early=True), 0, 100 * NS, VDD, VQ,
                                 expect_dout=2, reset_photons=True)
-    assert ok == 0 and any("let go" in x for x in m)
+    assert ok == 0 and any("let go before the anode was reset" in x for x in m)
+    ok, _, m = modes.judge_case(case_wave(rsw_late=True), 0, 100 * NS, VDD, VQ,
+                                expect_dout=2, reset_photons=True)
+    assert ok == 0 and any("not on within 3 ns" in x for x in m)
 
 
 def test_stopped_clock():

@@ -5,8 +5,9 @@ quenched (anode within 0.3 V of VQ within 4 ns of its DOUT), no switch
 overlap and no shoot-through above 100 uA, the anode never outside the
 supplies by more than a junction's drop, and the case ending armed (anode
 below 0.25 V and REL low over its last 10 ns). Some cases add a rule:
-RESETs with a photon keep RSW on for the whole RESET (the one-shot restarts),
-and a stopped clock lets RSW go within the one-shot's bound; the photons
+in each RESET of a case with photons in RESET, RSW turns on within 3 ns of
+RCH's rise and lets go only once the anode is below 0.25 V; a stopped
+clock lets RSW go within the one-shot's bound; the photons
 that land in RESET are timed from their onsets to the quench; a slow VQ
 edge before the photons (modes_vq_slow) gives no DOUT before the first
 photon, and the edge must be as slow as planned.
@@ -25,7 +26,7 @@ from .wave import crossings, first_after, integral
 QUENCH_AFTER_DOUT = 4.0e-9   # anode within 0.3 V of VQ within 4 ns of DOUT
 JUNCTION = 0.8               # the anode may pass a rail by ringing and a junction
 RSW_ON = 1.0                 # GR above 1 V: RSW well on
-RESET_KEPT = 3.0e-9          # RSW may start or end within 3 ns of RCH's edges
+RESET_KEPT = 3.0e-9          # RSW on within 3 ns of RCH's rise
 ONE_SHOT_MAX = 100e-9        # a stopped clock: RSW off within 100 ns of RCH rising
 PHOTON_LEVEL = 0.5           # the photon pulse (0 / 1 V) is high above 0.5 V
 
@@ -147,14 +148,23 @@ def judge_case(w, lo, hi, vdd, vq, expect_dout, reset_photons=False, stopped_clo
     rch_up = [x for x in crossings(t, w["rch"], vdd / 2, "rise") if lo <= x < hi]
     rch_dn = list(crossings(t, w["rch"], vdd / 2, "fall"))
     if reset_photons:
+        gr = w["gr"] - w["vssq"]
+        gr_up = list(crossings(t, gr, RSW_ON, "rise"))
+        gr_dn = list(crossings(t, gr, RSW_ON, "fall"))
+        dn_r = list(crossings(t, w["anode"], RESET_LEVEL, "fall"))
         for a in rch_up:
             b = first_after(rch_dn, a)
             if b is None:
                 misses.append("a RESET never ends")
                 continue
-            inner = (t >= a + RESET_KEPT) & (t <= b - RESET_KEPT)
-            if np.any(inner) and np.min(w["gr"][inner] - w["vssq"][inner]) < RSW_ON:
-                misses.append(f"RSW let go inside the RESET at {a * 1e9:.2f} ns")
+            on = first_after(gr_up, a, b)
+            if on is None or on - a > RESET_KEPT:
+                misses.append(f"RSW not on within 3 ns of the RESET at {a * 1e9:.2f} ns")
+                continue
+            off = first_after(gr_dn, on)
+            low = first_after(dn_r, a)
+            if low is None or (off is not None and low > off):
+                misses.append(f"RSW let go before the anode was reset in the RESET at {a * 1e9:.2f} ns")
     if stopped_clock:
         long = [a for a in rch_up if (first_after(rch_dn, a) or t[-1]) - a > ONE_SHOT_MAX]
         if not long:
