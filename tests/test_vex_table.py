@@ -48,7 +48,7 @@ def test_known_range_and_limits(run, tmp_path):
     assert any("quench_ns not measured" in f for f in v[("ss_cold", 1.0)])
     assert any(f.startswith("quench_time: quench_ns = 4.54") for f in v[("tt", 1.0)])
     # V_EX = 2: 150 pJ at ss_cold does not count (energy is a tt row); 3.6 ns < 4;
-    # photon 2's DOUT 1.4 ns after GR misses event.ok's 1 ns (the function row)
+    # photon 2's held time misses event.ok (the function row), not the range
     assert v[("tt", 2.0)] == []
     assert v[("ss_cold", 2.0)] == ["function: ok = 0 (limit >= 1)"]
     # V_EX = 4: stress 5.6 V at ss_cold misses 5.5 V
@@ -62,16 +62,17 @@ def test_known_range_and_limits(run, tmp_path):
     assert "| tt | 2 to 4 V | 2 to 4 V | 2 to 4 V |" in text
     assert "| ss_cold | 2 to 4 V | 4 V | none |" in text
     assert "- tt: 2 to 4 V. Lower end: at 1 V, quench_ns = 4.54 ns > 4.0 ns" in text
-    assert "- ss_cold: 2 to 4 V. Lower end: at 1 V, not counted once (2 avalanche onsets, not 3" in text
+    assert "- ss_cold: 2 to 4 V. Lower end: at 1 V, not counted once (3 avalanche onsets, not 4" in text
     assert "the highest value swept (4 V; none higher was run); nearest its limit there: " \
            "quench_ns = 2.81 ns against 4.0 ns (30 % to spare)" in text
     assert "At every corner at once: 2 to 4 V." in text
-    # the figures, three significant digits; photon 2 late but counted: usable, event.ok 0
-    assert ("| 2 | ss_cold | yes | 3.60 | 3.10 | 2.55 | 1.40 | yes | 0 | 2.30 | "
-            "missed: function: ok = 0 (limit >= 1) | photon 2: 0 DOUT rises within 1 ns of GR falling |") in text
-    assert "| 4 | ss_cold | yes | 2.81 | 2.60 | 2.55 | 0.900 | yes | 1 | 3.37 | missed: device_stress" in text
-    assert "| 1 | ss_cold | no: 2 avalanche onsets, not 3; 2 DOUT rises, not 3;" in text
-    assert "| 1 | tt | yes | 4.54 | - | 2.09 | 1.90 | no | 0 |" in text
+    # the figures, three significant digits; photon 2 held too long but counted and
+    # quenched in time: usable, event.ok 0
+    assert ("| 2 | ss_cold | yes | 3.60 | 3.10 | 2.55 | yes | 0 | 2.30 | 3.00 | "
+            "missed: function: ok = 0 (limit >= 1) | photon 2: held time not within 5 ns of 10 ns |") in text
+    assert "| 4 | ss_cold | yes | 2.81 | 2.60 | 2.55 | yes | 1 | 3.37 | 4.10 | missed: device_stress" in text
+    assert "| 1 | ss_cold | no: 3 avalanche onsets, not 4; 3 DOUT rises, not 4;" in text
+    assert "| 1 | tt | yes | 4.54 | 5.20 | 2.09 | no | 0 | 1.12 | 1.30 |" in text
     # VQ - V_EX: 4.75 - 4 at ss_cold is the least at 4 V
     assert "0.750 (ss_cold)" in text
     png = tmp_path / "vex.png"
@@ -86,15 +87,14 @@ def test_range_ends_inside_sweep(run):
     good, text = table.corner_range(res, [1.0, 2.0], "ss_cold")
     assert good == [2.0]
     assert "the highest value swept (2 V; none higher was run)" in text
-    # ss_cold at 2 V: quench 3.6 against 4.0 (10 %) is nearer than photon 2's
-    # 3.1 (22 %) and reset 2.55 against 5.0 (49 %)
+    # ss_cold at 2 V: quench 3.6 against 4.0 (10 %) is nearer than the photons
+    # in RESET's 3.1 (22 %) and reset 2.55 against 5.0 (49 %)
     assert "nearest its limit there: quench_ns = 3.60 ns against 4.0 ns (10 % to spare)" in text
 
 
-def _figs(q=2.0, q2=2.0, r=2.0, dout2=0.8):
-    f = {"ok": 1, "quench_ns": q, "photon2_quench_after_gr_ns": q2, "reset_ns": r,
-         "photon2_dout_after_gr_ns": dout2}
-    for k in (1, 2, 3):
+def _figs(q=2.0, q2=2.0, r=2.0):
+    f = {"ok": 1, "quench_ns": q, "quench_in_reset_ns": q2, "reset_ns": r}
+    for k in (1, 2, 3, 4):
         f[f"photon{k}_onset_ns"] = 10.0 * k
         f[f"photon{k}_release_ns"] = 10.0 * k + 5
     return f
@@ -109,10 +109,10 @@ def test_margin_picks_nearest_both_orders(q, r, want):
 @pytest.mark.parametrize("figs, want", [
     (_figs(), []),
     (_figs(q=4.2), ["quench_ns = 4.20 ns > 4.0 ns"]),
-    (_figs(q2=4.1), ["photon 2 quenched 4.10 ns after GR's fall > 4.0 ns"]),
+    (_figs(q2=4.1), ["quench_in_reset_ns = 4.10 ns > 4.0 ns"]),
     (_figs(r=5.2), ["reset_ns = 5.20 ns > 5.0 ns"]),
-    # photon 2 late against event.ok's 1 ns is still counted once: usable
-    (_figs(dout2=1.7), []),
+    # a held time that event.ok misses is still counted once and usable
+    (dict(_figs(), ok=0), []),
 ])
 def test_criterion_each_limit(figs, want):
     assert table.out_of_range(figs, []) == want
@@ -120,11 +120,13 @@ def test_criterion_each_limit(figs, want):
 
 def test_counted_once_from_figures_and_misses():
     f = _figs()
-    assert table.counted_once(f, ["photon 2: 0 DOUT rises within 1 ns of GR falling"]) == []
-    assert table.counted_once(f, ["4 DOUT rises, not 3"]) == ["4 DOUT rises, not 3"]
+    assert table.counted_once(f, ["photon 2: held time not within 5 ns of 10 ns"]) == []
+    assert table.counted_once(f, ["5 DOUT rises, not 4"]) == ["5 DOUT rises, not 4"]
     assert table.counted_once(f, ["photon 3: DOUT high in the 10 ns before it"])
-    del f["photon2_dout_after_gr_ns"]
-    assert table.counted_once(f, []) == ["photon 2: no DOUT rise before photon 3"]
+    m = "photon 2: 0 DOUT rises between its onset and the next, not 1"
+    assert table.counted_once(f, [m]) == [m]
+    del f["photon4_onset_ns"]
+    assert table.counted_once(f, []) == ["photon 4: no avalanche onset"]
     f = _figs()
     del f["photon3_release_ns"]
     assert table.counted_once(f, []) == ["photon 3: no REL rise after it"]

@@ -21,9 +21,8 @@ figure), a deck whose V_EX is not the one its folder names, or a values.csv
 that disagrees with the run's own event.ok.
 
 The usable range (CRITERION below): at one corner, the swept V_EX values at
-which every photon is counted once, quenched within 4.0 ns and reset within
-5.0 ns. event.ok (with photon 2's DOUT within 1 ns of GR's fall) and the
-locked table's rows on event figures (each at the corners it names, every
+which every photon is counted once, quenched within 4.0 ns of its onset and
+reset within 5.0 ns. event.ok and the locked table's rows on event figures (each at the corners it names, every
 V_EX, the headline row too: the stricter reading; mismatch rows are not run
 here; stretch rows are printed and gate nothing) stand beside it, unchanged.
 """
@@ -45,24 +44,25 @@ RESET_NS = RESET_MAX * 1e9      # 5.0 ns, its reset time
 
 CRITERION = (
     "a swept V_EX is usable at a corner when every photon of the event bench "
-    "is counted once (three avalanche onsets and three DOUT rises over the run, "
+    "is counted once (four avalanche onsets and four DOUT rises over the run, "
     "one for each photon and none extra: no miss on the onset, DOUT or REL "
-    "counts, no DOUT in the 10 ns before photons 1 and 3, photon 2's DOUT "
-    "printed, and each photon's own REL rise), quenched within "
-    f"{QUENCH_NS:.1f} ns (photons 1 and 3 from their onset, quench_ns; photon "
-    "2, which lands in RESET, from GR's fall, photon2_quench_after_gr_ns) and "
-    f"reset within {RESET_NS:.1f} ns of its release (reset_ns, the largest of "
-    "the three). event.ok asks more (photon 2's DOUT within 1 ns of GR's "
-    "fall, held times, a quiet anode, no switch overlap or shoot-through) and "
-    "stands beside the range, unchanged, as do the locked rows' misses")
+    "counts, no DOUT in the 10 ns before photons 1 and 3, one DOUT between "
+    "each onset and the next, and each photon's own REL rise), quenched within "
+    f"{QUENCH_NS:.1f} ns of its onset (photons 1 and 3, armed, quench_ns; "
+    "photons 2 and 4, which land in RESET and in its tail, quench_in_reset_ns) "
+    f"and reset within {RESET_NS:.1f} ns of its release (reset_ns, the largest "
+    "of the four). event.ok asks more (held times, a quiet anode, no switch "
+    "overlap or shoot-through) and stands beside the range, unchanged, as do "
+    "the locked rows' misses")
 
 # the event bench's misses that mean a photon was not counted exactly once
 # (benches/measure/event.py's texts)
 COUNT_MISSES = [re.compile(p) for p in (
-    r"^\d+ avalanche onsets, not 3$",
-    r"^\d+ DOUT rises, not 3$",
-    r"^\d+ REL rises after start-up, not 3$",
+    r"^\d+ avalanche onsets, not 4$",
+    r"^\d+ DOUT rises, not 4$",
+    r"^\d+ REL rises after start-up, not 4$",
     r"^photon \d: DOUT high in the 10 ns before it$",
+    r"^photon \d: \d+ DOUT rises between its onset and the next, not 1$",
     r"^REL never fell",
 )]
 
@@ -170,15 +170,13 @@ def locked_rows(path):
 # ---------------------------------------------------------------- the range
 
 def counted_once(figs, misses):
-    """[why not]: empty when each of the three photons gave one DOUT and
+    """[why not]: empty when each of the four photons gave one DOUT and
     none came extra, from the run's figures and misses."""
     why = [m for m in misses if any(p.match(m) for p in COUNT_MISSES)]
-    for k in (1, 2, 3):
+    for k in (1, 2, 3, 4):
         if f"photon{k}_onset_ns" not in figs:
             why.append(f"photon {k}: no avalanche onset")
             continue
-        if k == 2 and "photon2_dout_after_gr_ns" not in figs:
-            why.append("photon 2: no DOUT rise before photon 3")
         if f"photon{k}_release_ns" not in figs:
             why.append(f"photon {k}: no REL rise after it")
     return why
@@ -195,11 +193,11 @@ def out_of_range(figs, misses):
         why.append("quench_ns not measured (photon 1 or 3 never quenched)")
     elif q > QUENCH_NS:
         why.append(f"quench_ns = {sig(q)} ns > {QUENCH_NS:.1f} ns")
-    q2 = figs.get("photon2_quench_after_gr_ns")
+    q2 = figs.get("quench_in_reset_ns")
     if q2 is None:
-        why.append(f"photon 2 not quenched within {QUENCH_NS:.1f} ns of GR's fall")
+        why.append("quench_in_reset_ns not measured (photon 2 or 4 never quenched)")
     elif q2 > QUENCH_NS:
-        why.append(f"photon 2 quenched {sig(q2)} ns after GR's fall > {QUENCH_NS:.1f} ns")
+        why.append(f"quench_in_reset_ns = {sig(q2)} ns > {QUENCH_NS:.1f} ns")
     r = figs.get("reset_ns")
     if r is None:
         why.append("reset_ns not measured (a photon never reset)")
@@ -209,7 +207,7 @@ def out_of_range(figs, misses):
 
 
 # the criterion's figures with their limits, for the margin at a range's end
-CRITERION_FIGURES = [("quench_ns", QUENCH_NS), ("photon2_quench_after_gr_ns", QUENCH_NS),
+CRITERION_FIGURES = [("quench_ns", QUENCH_NS), ("quench_in_reset_ns", QUENCH_NS),
                      ("reset_ns", RESET_NS)]
 
 
@@ -352,8 +350,8 @@ def range_lines(results, rows, vexes, corners):
     return lines
 
 
-FIGURE_HEAD = ("| V_EX (V) | corner | counted once | quench_ns | photon 2 quench after GR (ns) | "
-               "reset_ns | photon 2 DOUT after GR (ns) | usable | event.ok | charge_pc | "
+FIGURE_HEAD = ("| V_EX (V) | corner | counted once | quench_ns | quench_in_reset_ns | "
+               "reset_ns | usable | event.ok | charge_pc | charge_in_reset_pc | "
                "locked limits | why event.ok = 0 |")
 
 
@@ -370,9 +368,10 @@ def figure_lines(results, rows, vexes, corners):
             lim = "all met" if not verdicts[(c, v)] else "missed: " + "; ".join(verdicts[(c, v)])
             lines.append(
                 f"| {fmt_vex(v)} | {c} | " + ("yes" if not once else "no: " + "; ".join(once))
-                + f" | {cell(f, 'quench_ns')} | {cell(f, 'photon2_quench_after_gr_ns')} | "
-                f"{cell(f, 'reset_ns')} | {cell(f, 'photon2_dout_after_gr_ns')} | "
+                + f" | {cell(f, 'quench_ns')} | {cell(f, 'quench_in_reset_ns')} | "
+                f"{cell(f, 'reset_ns')} | "
                 + ("yes" if not why else "no") + f" | {cell(f, 'ok')} | {cell(f, 'charge_pc')} | "
+                f"{cell(f, 'charge_in_reset_pc')} | "
                 f"{lim} | " + ("; ".join(r["misses"]) if r["misses"] else "-") + " |")
     return lines
 
@@ -385,8 +384,9 @@ def write_md(out, run_name, results, rows, vexes, corners):
         "# Excess-bias sweep",
         "",
         "Generated by `benches/vex/table.py` from the run: " + run_name + ".",
-        "The event bench (architecture, \"Benches\": three photons, hold-off code 2,",
-        "reset code 0; photon 2 lands in RESET) with the SPAD's cathode at V_BD + V_EX,",
+        "The event bench (four photons, hold-off code 2, reset code 0: photons 1 and 3",
+        "from the armed state, photon 2 in RESET the instant the SPAD is back above",
+        "breakdown, photon 4 in RESET's tail) with the SPAD's cathode at V_BD + V_EX,",
         f"V_BD = 20 V, on the {' and '.join(kinds)} netlist (signoff's `--at vex=...`;",
         "each run's deck checked to simulate its own V_EX). Figures as",
         "`benches/event_post.py` prints them, to three significant digits; \"-\" is",
@@ -415,9 +415,9 @@ def write_md(out, run_name, results, rows, vexes, corners):
         "",
     ]
     lines += figure_lines(results, rows, vexes, corners)
-    lines += ["", "Plot: docs/vex.png (quench time, photon 2's DOUT after GR and avalanche "
-              "charge against V_EX, one line a corner; only the runs in which every photon "
-              "was counted once)."]
+    lines += ["", "Plot: docs/vex.png (quench time of the armed photons and of those in RESET, "
+              "and avalanche charge, against V_EX, one line a corner; only the runs in which "
+              "every photon was counted once)."]
     with open(out, "w") as fh:
         fh.write("\n".join(lines) + "\n")
     return every
@@ -425,8 +425,8 @@ def write_md(out, run_name, results, rows, vexes, corners):
 
 def plotted(results, vexes, corner, key):
     """[(V_EX, figure)] that the plot draws for one corner: only runs in
-    which every photon was counted once (elsewhere photon 2 and the charge
-    belong to other events than the bench's three photons)."""
+    which every photon was counted once (elsewhere a figure may belong to
+    another event than the bench's four photons)."""
     pts = []
     for v in vexes:
         r = results[(corner, v)]
@@ -439,7 +439,7 @@ def plot(out, run_name, results, vexes, corners):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    keys = ("quench_ns", "photon2_dout_after_gr_ns", "charge_pc")
+    keys = ("quench_ns", "quench_in_reset_ns", "charge_pc")
     fig, ax = plt.subplots(1, 3, figsize=(11, 3.6))
     for c in corners:
         for a, key in zip(ax, keys):
@@ -448,10 +448,10 @@ def plot(out, run_name, results, vexes, corners):
                 a.plot([p[0] for p in pts], [p[1] for p in pts], marker="o", label=c)
     ax[0].axhline(QUENCH_NS, color="k", ls="--", lw=0.8, label=f"limit {QUENCH_NS:.1f} ns")
     ax[0].axhline(3.0, color="k", ls=":", lw=0.8, label="headline 3.0 ns (tt)")
-    ax[1].axhline(1.0, color="k", ls="--", lw=0.8, label="event.ok's 1 ns")
+    ax[1].axhline(QUENCH_NS, color="k", ls="--", lw=0.8, label=f"limit {QUENCH_NS:.1f} ns")
     ax[2].axhline(3.0, color="k", ls=":", lw=0.8, label="stretch 3.0 pC")
     ax[0].set_ylabel("quench time, photons 1, 3 (ns)")
-    ax[1].set_ylabel("photon 2: DOUT after GR's fall (ns)")
+    ax[1].set_ylabel("quench time, photons 2, 4 in RESET (ns)")
     ax[2].set_ylabel("avalanche charge, photons 1, 3 (pC)")
     for a in ax:
         a.set_xlabel("V_EX (V)")
