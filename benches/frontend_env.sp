@@ -55,7 +55,10 @@ Vclk clk_a 0 pulse(0 {vdd} 4.95n 100p 100p 2.4n 5n)
 Vrst rstn_a 0 pwl(0 0 {t_rst} 0 {t_rst+0.1n} {vdd})
 Vgate gate_a 0 pwl(0 0 {t_gate} 0 {t_gate+0.1n} {vdd})
 Cdout dout vssp 20f
-.model a2d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+* the bridges into the timer: 13 ps, so that an input event never falls on
+* the co-simulator's 10 ps tick (an event on a tick lost ngspice's time step
+* at the timer's next output, "Timestep too small", at some output delays)
+.model a2d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=13p fall_delay=13p
 Aclk [clk_a] [clk] a2d
 Arst [rstn_a] [rstn] a2d
 Agate [gate_a] [gate] a2d

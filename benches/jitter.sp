@@ -41,7 +41,9 @@ RRCH RCHS RCH 1k
 * the deep n-well's tie (review G3) on the quench supply, as in quench_fe
 VQ VQ 0 {vq}
 XS ANODE SENSE DETB VDD 0 VQ sense
-XL DETB REL FORCE RCH QIN QINB RIN RINB DOUT VDD 0 latch
+* the reset driver's reset-done and re-avalanche inputs at their idle level
+* (VDD: the anode not reset in a RESET, no re-avalanche), as when armed
+XL DETB REL FORCE RCH QIN QINB RIN RINB DOUT VDD 0 VDD VDD latch
 CQIN QIN 0 20f
 CQINB QINB 0 20f
 CRIN RIN 0 20f

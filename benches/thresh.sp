@@ -58,7 +58,10 @@ VRCH RCHS 0 pwl(0 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
 RRCH RCHS RCH 1k
 
 XS ANODE SENSE DETB VDD 0 VQ sense
-XL DETB REL FORCE RCH QIN QINB RIN RINB DOUT VDD 0 latch
+* the reset driver's reset-done and re-avalanche inputs at their idle level
+* (VDD: the anode not reset in a RESET, no re-avalanche); this bench drives
+* REL and RCH as the timer does, with the anode ramped by the bench
+XL DETB REL FORCE RCH QIN QINB RIN RINB DOUT VDD 0 VDD VDD latch
 * the latch's real loads: both level shifters (q and r), their outputs loaded
 * with 10 fF standing in for the drivers' first gates; DOUT 20 fF + bridge
 VQ VQ 0 {vq}

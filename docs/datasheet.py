@@ -288,6 +288,28 @@ def worst_text(values, table, name):
     return f"{w} {t['unit']}".strip() + f" ({t['where']})"
 
 
+def charge_in_reset_lines(a, corners, run):
+    """The avalanche charge of a photon that lands in RESET or its tail
+    (event.charge_in_reset_pc, the larger of photons 2 and 4; printed by the
+    event bench, no row) beside an armed photon's (event.charge_pc), at each
+    corner of the given run. A corner whose event run printed neither is
+    said; a corner with one and not the other fails."""
+    cells = []
+    for c in corners:
+        f = bench_figures(a.spec_run, "event", c["name"])
+        if not f or ("charge_in_reset_pc" not in f and "charge_pc" not in f):
+            cells.append(f"not measured ({c['name']})")
+            continue
+        if "charge_in_reset_pc" not in f or "charge_pc" not in f:
+            raise DatasheetError(f"datasheet: event at {c['name']}: charge_pc and charge_in_reset_pc "
+                                 "must come together")
+        cells.append(f"{fnum(f['charge_in_reset_pc'], 'pC')} pC against {fnum(f['charge_pc'], 'pC')} pC "
+                     f"({c['name']})")
+    return [f"- avalanche charge of a photon that lands in RESET or its tail (the larger of the "
+            f"event bench's photons 2 and 4), against an armed photon's: " + "; ".join(cells)
+            + f"; extracted layout, run {run} (printed, no row)."]
+
+
 def image(a, name, what, missing):
     path = os.path.join(a.root, "docs", name)
     if os.path.isfile(path):
@@ -400,10 +422,12 @@ def build(a):
           "| OFF (rst_n low or gate low) | on | off | 1 | 0 | 1 | VQ | gate high: FORCE falls, one RESET |",
           "| ARMED | off | off | 0 | 0 | 0 | 0 V | avalanche: the latch sets with no clock, DOUT rises |",
           "| QUENCH/HOLD | on | off | 0 | 0 | 0 | VQ | hold-off code h: REL and RCH rise (h - 1) cycles after capture |",
-          "| RESET | off | on | 1 | 1 | 0 | to 0 V | reset code r: REL falls (r + 1) cycles later |",
-          "| RESET's tail (ARMED's first cycle) | off | on | 0 | 1 | 0 | 0 V | RCH falls one cycle after REL; the latch sets no DOUT while RCH is high, so an avalanche held by the reset switch is counted, and quenched, once RCH falls |",
+          "| RESET | off | on until the anode is reset (below the reset driver's detector, near 1 V, and a few tenths of a ns more), then off | 1 | 1 | 0 | to 0 V | reset code r: REL falls (r + 1) cycles later; an avalanche once the SPAD is back above breakdown: counted and quenched at once (one that starts while the reset switch is still on, once it lets go), the timer goes to HOLD |",
+          "| RESET's tail (ARMED's first cycle) | off | off (on to RCH's fall only if the anode was never reset: an avalanche held above the detector through the switch, counted and quenched once RCH falls) | 0 | 1 | 0 | 0 V | RCH falls one cycle after REL; an avalanche: counted and quenched at once, the timer goes to HOLD |",
           ""]
-    for name, what in (("quench_time", "quench time (avalanche onset to anode within 0.3 V of VQ)"),
+    for name, what in (("quench_time", "quench time (avalanche onset to anode within 0.3 V of VQ), photons from the armed state"),
+                       ("quench_time_in_reset", "quench time of a photon that lands in RESET or its tail, from its onset (the event bench: one the instant the SPAD is back above breakdown, one in RESET's tail; reset code 0)"),
+                       ("quench_time_in_reset_code3", "quench time of a photon that lands in RESET at reset code 3, from its onset (the modes bench)"),
                        ("reset_time", "reset time (REL's rise to anode below 0.25 V)"),
                        ("holdoff_code1", "held time at hold-off code 1"),
                        ("holdoff_code8", "held time at hold-off code 8"),
@@ -414,8 +438,10 @@ def build(a):
         else:
             L.append(f"- {what}: {fnum(v, u)} {u} at tt, worst {worst_text(values, table, name)}; "
                      f"{source_of(next(r for r in rows if r['name'] == name), {x[3] for x in values[name]}, lib)}, run {run}.")
-    L += ["", "Timing diagram: the event bench at tt (three photons: armed; during",
-          "RESET; armed), drawn from its waveforms by `docs/plot_event.py`:", ""]
+    L += charge_in_reset_lines(a, corners, run)
+    L += ["", "Timing diagram: the event bench at tt (four photons: armed; in RESET the",
+          "instant the SPAD is back above breakdown; armed; in RESET's tail), drawn from",
+          "its waveforms by `docs/plot_event.py`:", ""]
     L += image(a, "event_tt.png", "event bench at tt", "not drawn (make plots)")
     L += ["The picture is drawn from the last `make event` run at tt before `make plots`; it "
           "names its netlist in its title, and neither it nor docs/ records that run's commit.", ""]
@@ -491,7 +517,7 @@ def build(a):
         L += ["", f"Figures per V_EX and corner ({kinds}, run {vname}):", ""]
         L += vex_table.figure_lines(res, vrows, vexes, vcorners)
         L.append("")
-        L += image(a, "vex.png", "quench time, photon 2's DOUT and charge against V_EX",
+        L += image(a, "vex.png", "quench time (armed and in RESET) and charge against V_EX",
                    "not drawn (make vex)")
         L += [record_run(a.root, "vex.md", "The plot (docs/vex.png)"), ""]
     else:

@@ -115,7 +115,7 @@ def test_figures_in_place(tree):
     # the sweep's usable range per corner, from benches/vex/table.py
     assert "| tt | 2 to 4 V | 2 to 4 V |" in text
     assert "make vex, test, commit abc" in text
-    assert "| 2 | ss_cold | yes | 3.60 | 3.10 | 2.55 | 1.40 | yes | 0 |" in text
+    assert "| 2 | ss_cold | yes | 3.60 | 3.10 | 2.55 | yes | 0 | 2.30 | 3.00 |" in text
     assert "| quench_fe | 83700 |" in text
     # the SPAD bias while VQ stands alone: the worst corner of modes_vq_slow
     assert "the anode at most 6.70e-07 V below the on-chip VQ (ss_cold)" in text
@@ -133,9 +133,9 @@ def test_deviation_side_by_side(tree, deviation):
     head = ("| corner | MN | run | event.ok | photon 2 DOUT after GR (ns) | loop_ns | quench_ns | "
             "charge_pc | thresh trip_margin_v (V) |")
     assert head in text
-    assert "| tt | nfet_01v8_lvt | RT | 1 | 0.780 | 1.55 | 1.99 | 2.59 | 0.470 |" in text
+    assert "| tt | nfet_01v8_lvt | RT | 1 | 1.00 | 1.55 | 1.99 | 2.59 | 0.470 |" in text
     assert "| tt | nfet_01v8 | D1 | 1 | 0.851 | 1.62 | 2.05 | 2.70 | 0.452 |" in text
-    assert "| ss_cold | nfet_01v8_lvt | RT | 0 | 1.32 | 2.34 | 2.72 | 3.30 | 0.399 |" in text
+    assert "| ss_cold | nfet_01v8_lvt | RT | 0 | 1.96 | 2.34 | 2.72 | 3.30 | 0.399 |" in text
     # photon 2 gave no DOUT figure in the copy's run: said, not made up
     assert "| ss_cold | nfet_01v8 | D1 | 0 | - | 2.75 | 3.14 | 3.62 | 0.318 |" in text
 

@@ -9,7 +9,7 @@
 // fired at target_k - tdout, so that its det rises at target_k; det is DOUT
 // behind the bench's adc_bridge, and the fire and the det times carry the
 // same d_cosim output delay, so DOUT crosses VDD/2 at target_k less that
-// bridge's 10 ps, which the target adds back. benches/holdoff_post.py checks
+// bridge's 13 ps (benches/frontend_env.sp), which the target adds back. benches/holdoff_post.py checks
 // every DOUT against its aim (place_err_ns).
 `timescale 1ns / 10ps
 
@@ -37,7 +37,7 @@ module holdoff_top (
   // 1.25, 2.5 (the rising edge) and 3.75 ns after it, the order that
   // benches/holdoff_post.py holds as AIMS.
   localparam real CAL_FIRE = 45.0;
-  localparam real BRIDGE = 0.01;
+  localparam real BRIDGE = 0.013;
   real aim [0:4] = '{-0.05, 0.05, 1.25, 2.5, 3.75};
   real first_edge [0:2] = '{72.5, 227.5, 557.5};
   real spacing [0:2] = '{30.0, 65.0, 100.0};

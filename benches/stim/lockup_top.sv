@@ -118,6 +118,15 @@ module lockup_top #(
     #1 settle();
   endtask
 
+  // the RESET that a DOUT starts: REL low (a DOUT captured in RESET sends
+  // the timer to HOLD first), then REL high; a level, not an edge, would
+  // take the RESET the DOUT came in for its own
+  task next_reset();
+    bit s;
+    wait_rel(1'b0, T_EDGE, s);
+    wait_rel(1'b1, T_EDGE, s);
+  endtask
+
   // an armed photon, its DOUT, then the RESET that follows it, to quiet
   task armed_photon();
     bit s;
@@ -125,7 +134,7 @@ module lockup_top #(
     wait_det(T_DET, s);
     if (!s) release_by_gate();
     else begin
-      wait_rel(1'b1, T_EDGE, s);
+      next_reset();
       settle();
     end
   endtask
@@ -170,10 +179,10 @@ module lockup_top #(
         end
       endcase
       fire();                                 // B
-      // B's DOUT, if any, comes by RCH's fall and a loop delay; then its
-      // own hold and RESET
+      // B's DOUT, if any, comes by RCH's fall and a loop delay (at once
+      // where the front end counts in RESET); then its own hold and RESET
       wait_det(len_rel + len_extra + T_DET, s);
-      if (s) wait_rel(1'b1, T_EDGE, s);
+      if (s) next_reset();
       settle();
       armed_photon();                         // C
     end
