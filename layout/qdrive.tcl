@@ -7,13 +7,17 @@
 # their n-tap rings aligned), nfets in a p+-ringed row below (ring tops
 # aligned), a routing channel between the rows where the gates face each
 # other. QSW is the right-most device: the cell's right edge faces ANODE.
+#   col r: MPR (REAV) over MNR (REAV)
 #   col a: MPA (IN)  over MNA (IN)    col b: MPB (GRB) over MNB (GRB)
 #   col 1: MPG (GR)  over MNG (GR)    col 2: MPX (NA)  over MNX (NA)
 #   col 3: MP3 (X)   over MN3 (X)     col 4: QSW (GQ), ANODE strap at the edge
-# Columns a and b (the NAND) lie left of x = 0: the top places this cell
-# mirrored by its right edge and reads GR, GQ and the rails at fixed points
-# of this frame (GR's stub at x 1.95, GQ's bar at x 13.45, the rails from
-# x = 0), so the cell grows on its left side only and keeps those points.
+# Columns r, a and b (the NAND) lie left of x = 0: the top places this cell
+# mirrored by its right edge and reads IN, GR, GQ and the rails at fixed
+# points of this frame (IN's stub at x -4.875, GR's stub at x 1.95, GQ's bar
+# at x 13.45, the rails from x = 0), so the cell grows on its left side only
+# and keeps those points. MPR (REAV) is in series with MPA: MPA's source is
+# NP, MPR's drain; MNR (REAV) is beside MNA (NA to N1). REAV's port is on
+# metal 3 at the left edge.
 # Rails: VQ on metal1 along the top (pfet sources and n-well rings), VSS on
 # metal1 along the bottom (nfet sources), VSUB on metal1 along the nfet rings'
 # top side: VSUB is the only net that taps the substrate.
@@ -124,22 +128,25 @@ proc sx {d i} {return [lindex [dict get $d sx] $i]}
 
 # ---- placement
 set ca -4.325; set cb -0.715
+set cr [expr $ca - 3.61]
 set c1 2.5; set c2 6.11; set c3 9.72; set c4 15.70
-set xl -6.6          ;# left edge (the NAND's columns)
+set xl [expr $cr - 2.275]   ;# left edge (the NAND's columns)
 set yNt 5.9          ;# nfet rings' top line
 set yPb 9.3          ;# pfet rings' bottom line
 set yVQ 21.5         ;# VQ rail bottom (above MP3's ring, the tallest)
 
-# pfets: MPA W=2 (IN), MPB W=1 (GRB), MPG W=1 (GR), MPX W=8 nf=2 (NA),
-# MP3 W=20 nf=2 (X), QSW W=64 nf=8 (GQ)
+# pfets: MPR W=6 nf=2 (REAV), MPA W=2 (IN), MPB W=1 (GRB), MPG W=1 (GR),
+# MPX W=8 nf=2 (NA), MP3 W=20 nf=2 (X), QSW W=64 nf=8 (GQ)
+set mpr [mos MPR p 2 3 $cr $yPb]
 set mpa [mos MPA p 1 2 $ca $yPb]
 set mpb [mos MPB p 1 1 $cb $yPb]
 set mpg [mos MPG p 1 1 $c1 $yPb]
 set mpx [mos MPX p 2 4 $c2 $yPb]
 set mp3 [mos MP3 p 2 10 $c3 $yPb]
 set qsw [mos MQSW p 8 8 $c4 $yPb]
-# nfets: MNA W=4 nf=2 (IN), MNB W=4 nf=2 (GRB), MNG W=2 (GR), MNX W=2 (NA),
-# MN3 W=6 nf=2 (X)
+# nfets: MNR W=4 nf=2 (REAV), MNA W=4 nf=2 (IN), MNB W=4 nf=2 (GRB),
+# MNG W=2 (GR), MNX W=2 (NA), MN3 W=6 nf=2 (X)
+set mnr [mos MNR n 2 2 $cr $yNt]
 set mna [mos MNA n 2 2 $ca $yNt]
 set mnb [mos MNB n 2 2 $cb $yNt]
 set mng [mos MNG n 1 2 $c1 $yNt]
@@ -148,15 +155,17 @@ set mn3 [mos MN3 n 2 3 $c3 $yNt]
 
 set xr [expr $c4 + [dict get $qsw hx] + 1.4]   ;# right edge
 # one n-well under the small pfets: their own wells (nf = 1) stand 0.13-0.53 um
-# apart, under the 5 V well's 2.0 um spacing; filled from MPA's well to MPX's
-rect nwell [expr $ca-[dict get $mpa hx]-0.475] [expr $yPb-0.475] \
-    [expr $c2+[dict get $mpx hx]+0.475] [expr [dict get $mpa top]+0.475]
+# apart, under the 5 V well's 2.0 um spacing; filled from MPR's well to MPX's
+rect nwell [expr $cr-[dict get $mpr hx]-0.475] [expr $yPb-0.475] \
+    [expr $c2+[dict get $mpx hx]+0.475] [expr [dict get $mpr top]+0.475]
 
 # ---- rails
 rect m1 $xl $yVQ $xr [expr $yVQ+1.0]
 rect m1 $xl 0 $xr 0.8
-# VQ: pfet source strips up to the rail (each crosses its own ring's top)
-strap $mpa {0} [expr $yVQ+0.5]
+# VQ: pfet source strips up to the rail (each crosses its own ring's top);
+# MPA's source is NP (MPR's drain), its ring is tied to the rail
+strap $mpr {0 2} [expr $yVQ+0.5]
+rect m1 [expr $ca-0.2] [expr [dict get $mpa top]-0.1] [expr $ca+0.2] [expr $yVQ+0.5]
 strap $mpb {1} [expr $yVQ+0.5]
 strap $mpg {0} [expr $yVQ+0.5]
 strap $mpx {0 2} [expr $yVQ+0.5]
@@ -172,7 +181,7 @@ rect m1 $xl [expr $yNt-0.115] [expr $c3+[dict get $mn3 hx]-0.025] [expr $yNt+0.1
 
 # ---- gates: straps and stubs across the channel (metal2)
 set gvx -0.55
-foreach {p n c} [list $mpa $mna $ca $mpb $mnb $cb $mpg $mng $c1 $mpx $mnx $c2 $mp3 $mn3 $c3] {
+foreach {p n c} [list $mpr $mnr $cr $mpa $mna $ca $mpb $mnb $cb $mpg $mng $c1 $mpx $mnx $c2 $mp3 $mn3 $c3] {
     set ysp [gate $p [expr $c+$gvx] [expr $c+$gvx-0.16]]
     set ysn [gate $n [expr $c+$gvx] [expr $c+$gvx-0.16]]
     rect m2 [expr $c+$gvx-0.15] $ysn [expr $c+$gvx+0.15] $ysp
@@ -206,7 +215,8 @@ rect m2 $xn [expr $yNp-0.15] [sx $mpb 0] [expr $yNp+0.15]
 v2 $xn $yNp
 set yNn [expr [dict get $mna yb]-0.5]
 v1 $ca $yNn
-rect m2 $ca [expr $yNn-0.15] $xn [expr $yNn+0.15]
+v1 $cr $yNn
+rect m2 $cr [expr $yNn-0.15] $xn [expr $yNn+0.15]
 v2 $xn $yNn
 rect m3 [expr $xn-0.165] $yNn [expr $xn+0.165] $yNp
 set yNc 7.0
@@ -217,10 +227,12 @@ v1 [expr $c2+$gvx] $yNc h
 
 # ---- N1: MNA's outer strips and MNB's middle strip, metal 2 in the bodies
 set y1 [expr [dict get $mna yb]+0.5]
+v1 [sx $mnr 0] $y1
+v1 [sx $mnr 2] $y1
 v1 [sx $mna 0] $y1
 v1 [sx $mna 2] $y1
 v1 [sx $mnb 1] $y1
-rect m2 [sx $mna 0] [expr $y1-0.15] [sx $mnb 1] [expr $y1+0.15]
+rect m2 [sx $mnr 0] [expr $y1-0.15] [sx $mnb 1] [expr $y1+0.15]
 
 # ---- X: MPX strip 1, MNX strip 1 (metal3 at x = c2), column 3's gate stub
 set yXp [expr [dict get $mpx yb]-0.7]
@@ -246,6 +258,17 @@ rect m3 [expr $c3-0.165] $yGn [expr $c3+0.165] $yGp
 v2 $c3 $ysp
 rect m2 $c3 [expr $ysp-0.15] [expr [lindex $qg end]+0.16] [expr $ysp+0.15]
 
+# ---- NP: MPR's middle strip to MPA's strip 0 (metal 2 in the bodies)
+set yNP [expr [dict get $mpa yb]+0.6]
+v1 [sx $mpr 1] $yNP
+v1 [sx $mpa 0] $yNP
+rect m2 [sx $mpr 1] [expr $yNP-0.15] [sx $mpa 0] [expr $yNP+0.15]
+
+# ---- REAV: column r's gate stub out to the left edge on metal 3
+set yRV 7.6
+v2 [expr $cr+$gvx] $yRV
+rect m3 $xl [expr $yRV-0.165] [expr $cr+$gvx] [expr $yRV+0.165]
+
 # ---- ANODE: QSW's odd strips, three metal2 bars joined at the right edge
 set xa0 [expr $c4 + [dict get $qsw hx] + 0.4]
 foreach dy {-2.6 0 2.6} {
@@ -256,7 +279,7 @@ foreach dy {-2.6 0 2.6} {
 set yqb [dict get $qsw yb]
 rect m2 $xa0 [expr $yqb-2.85] $xr [expr $yqb+2.85]
 
-# ---- ports, in the schematic's order: IN GR GQ ANODE VQ VSS VSUB
+# ---- ports, in the schematic's order: IN GR GQ ANODE VQ VSS VSUB REAV
 pin IN m2 [expr $ca+$gvx-0.15] 7.0 [expr $ca+$gvx+0.15] 7.3 1
 pin GR m2 [expr $c1+$gvx-0.15] 7.0 [expr $c1+$gvx+0.15] 7.3 2
 pin GQ m2 [expr $c4-2.5] [expr $ysp-0.15] [expr $c4-2.0] [expr $ysp+0.15] 3
@@ -264,6 +287,7 @@ pin ANODE m2 $xa0 [expr $yqb-1.0] $xr [expr $yqb+1.0] 4
 pin VQ m1 $xl $yVQ [expr $xl+1.0] [expr $yVQ+1.0] 5
 pin VSS m1 $xl 0 [expr $xl+1.0] 0.8 6
 pin VSUB m1 $xl [expr $yNt-0.115] [expr $xl+0.6] [expr $yNt+0.115] 7
+pin REAV m3 $xl [expr $yRV-0.165] [expr $xl+0.6] [expr $yRV+0.165] 8
 
 # ---- check and write
 select top cell
