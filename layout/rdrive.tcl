@@ -1,4 +1,5 @@
-# rdrive: reset driver with its RC one-shot, 5 V domain only (xschem/rdrive.sch).
+# rdrive: reset driver with its RC one-shot, its anode detector and DONE
+# latch, 5 V domain, and two down-shifting inverters on VDD (xschem/rdrive.sch).
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rdrive.tcl
 # Writes build/layout/rdrive.mag (+ the generated device cells) and rdrive.gds.
@@ -12,11 +13,35 @@
 # one n-well row on top, nfets in a p+-ringed row below, gates facing a
 # routing channel between the rows (metal2 stubs down, metal3 lanes across).
 #   B: MPRC/MNDIS (INBO)  A: MP0/MN0 (IN)  C: MPOS/MNOS (VC)  D: MPC/MNC (OSOK)
-#   E: MPB/MNB (IN)       F: MPA/MNA (GQ)  G: MPG/MNG (Z)     H: RSW (GR)
+#   E: MPB/MNB (IN)       F: MPA/MNA (GQ)  G: MPG/MNG (Z)     Z: MZP/MZD (DONEB)
+#   H: RSW (GR)
 # RSW is the right-most device: the cell's right edge faces ANODE.
+# The anode detector, the DONE latch, REAV's gates and the down-shifters
+# lie left of x = 0 (in the top, which places this cell mirrored, on the
+# side away from the ANODE bus): the top reads GQ, GR, IN, VSUB and the
+# rails at fixed points of this frame (the rails from x = 0), so the cell
+# grows on its left side only and keeps those points. There, the same two
+# rows carry ten columns (right to left):
+#   1: MD4/MD1 (IN)  2: MD7/MD8 (DONEB)  3: MD6/MD3 (DONE)  4: MD10/MD9 (GR)
+#   5: MD5/MD2 (AL)  6: MHP/MHN (AL)     7: MAP/MAN (ANODE)  8: MR4/MR2 (AH)
+#   9: MR3/MR1 (DONE)  10: MR5/MR6 (REAVB)
+# and under them, left of C1, a lower tier with the VDD-powered inverters
+# MLRP/MLRN (REAV) and MLDP/MLDN (DONE): their pfets in their own n-well on
+# VDD (n-tap rings on VDD, far from every VQ well), their nfets' sources on
+# their p+ rings (VSUB). Between the two parts: DONEB in the channel
+# (lanes L4 and L2) to column Z; IN and GR on metal 3 over the pfet rows,
+# dropped onto their columns' stubs; ANODE down the right edge and on metal
+# 3 over C1 to column 7. AL, the node on the release path (its pull-up MAP
+# is weak), crosses the channel once, next to MAN, and reaches its four
+# gates by their straps. The wiring still costs the release about 0.2 ns
+# over the schematic (the anode -> GR row, release_delay in
+# signoff/rdrive.toml): AL, DONEB and Z carry 6, 14 and 11 fF of it.
+# The new ports REAV, DONELB, REAVLB (metal 3) and VDD (metal 2) are at the
+# left edge, away from ANODE.
 # Rails: VQ (metal1, top), VSS (metal1, under the nfet row, and under C1 for
 # its source/drain strips), VSUB on metal1 along the nfet rings' top side and R1's ring:
-# VSUB is the only net that taps the substrate.
+# VSUB is the only net that taps the substrate; VDD (metal 1) over the lower
+# tier's pfets.
 # Every device keeps the schematic's W, L and nf.
 
 set out build/layout
@@ -53,7 +78,7 @@ proc pin {name layer x1 y1 x2 y2 idx} {
 # One 5 V device from the kit's generator (see layout/qdrive.tcl).
 # kind p: gate contacts below the body, ybase = the ring's bottom centre line;
 # kind n: gate contacts above the body, ybase = the ring's top centre line.
-proc mos {name kind nf w l xc ybase} {
+proc mos {name kind nf w l xc ybase {ex {}}} {
     set p [expr $l + 0.29]
     set hx [expr $nf*$p/2.0 + 0.67]
     if {$kind == "p"} {
@@ -75,7 +100,7 @@ proc mos {name kind nf w l xc ybase} {
     }
     box values [f [expr $xc-$hx]]um [f [expr $yc-$hr]]um [f [expr $xc-$hx]]um [f [expr $yc-$hr]]um
     magic::gencell $dev $name w $w l $l nf $nf guard 1 \
-        {*}$opts viagt 100 viagb 0 viagl 0 viagr 0
+        {*}$opts viagt 100 viagb 0 viagl 0 viagr 0 {*}$ex
     set sx {}
     for {set i 0} {$i <= $nf} {incr i} {lappend sx [expr $xc + ($i - $nf/2.0)*$p]}
     set gx {}
@@ -148,6 +173,7 @@ set yPb [expr $yNt + 4.6]   ;# pfet rings' bottom line
 set yvq0 [expr $yPb + 5.67 + 0.45]
 set yvq1 [expr $yvq0 + 1.0]
 set xr [expr $capx + $capw]   ;# right edge
+set xl -34.4                  ;# left edge (the columns left of x = 0)
 
 # ---- columns
 set xR 3.5
@@ -159,6 +185,7 @@ set cE [expr $cD + 3.61]
 set cF [expr $cE + 3.61]
 set cG [expr $cF + 3.61]
 set cH [expr $xr - 1.4 - 2.25]
+set cZ [expr $cG + 4.4]        ;# MZD (4 fingers) between MNG and RSW
 
 # pfets (name kind nf w l x)
 set mprc [mos MPRC p 1 2 0.5 $cB $yPb]
@@ -168,8 +195,9 @@ set mpc  [mos MPC  p 1 1 0.5 $cD $yPb]
 set mpb  [mos MPB  p 1 2 0.5 $cE $yPb]
 set mpa  [mos MPA  p 2 3 0.5 $cF $yPb]
 set mpg  [mos MPG  p 2 4 0.5 $cG $yPb]
+set mzp  [mos MZP  p 1 4 0.5 $cZ $yPb]
 # one n-well over the whole pfet row (every pfet body is VQ)
-rect nwell [expr $cB-1.54] [expr $yPb-0.475] [expr $cG+1.935] [expr $yPb+5.67+0.475]
+rect nwell [expr $cB-1.54] [expr $yPb-0.475] [expr $cZ+1.54] [expr $yPb+5.67+0.475]
 # nfets
 set mndis [mos MNDIS n 2 10 0.5 $cB $yNt]
 set mn0  [mos MN0  n 1 2 0.5 $cA $yNt]
@@ -178,6 +206,7 @@ set mnc  [mos MNC  n 2 4 0.5 $cD $yNt]
 set mnb  [mos MNB  n 2 2 0.5 $cE $yNt]
 set mna  [mos MNA  n 2 2 0.5 $cF $yNt]
 set mng  [mos MNG  n 2 8 0.5 $cG $yNt]
+set mzd  [mos MZD  n 4 2 0.5 $cZ $yNt]
 set rsw  [mos MRSW n 4 6 0.5 $cH $yNt]
 # C1: the MOS capacitor, 10 fingers of W 14 L 4 (schematic W=140 nf=10)
 set cC1 [expr $capx + 22.12 + 0.1]
@@ -209,9 +238,9 @@ v1 $xj [expr $yRc - 10.0]
 vbar $xj $yCt [expr $yRc - 10.0]
 
 # ---- rails
-rect m1 0 $yvq0 $xr $yvq1
-rect m1 0 $yvss0 $xr $yvss1
-rect m1 0 0 $xr $capy           ;# VSS under C1, its source/drain strips come down to it
+rect m1 $xl $yvq0 $xr $yvq1
+rect m1 $xl $yvss0 $xr $yvss1
+rect m1 $xl 0 $xr $capy         ;# VSS under C1, its source/drain strips come down to it
 rect m1 0 0 0.8 $yvss1          ;# joins the two
 set ym [expr ($yvq0+$yvq1)/2.0]
 strap $mprc {0} $ym
@@ -221,6 +250,7 @@ strap $mpc {0} $ym
 strap $mpb {1} $ym
 strap $mpa {0 2} $ym
 strap $mpg {0 2} $ym
+strap $mzp {0} $ym
 set ys [expr ($yvss0+$yvss1)/2.0]
 strap $mndis {0 2} $ys
 strap $mn0 {1} $ys
@@ -247,7 +277,8 @@ col $mpos $mnos [expr $cC+0.55]      ;# VC
 col $mpc $mnc [expr $cD+0.55]        ;# OSOK
 col $mpb $mnb [expr $cE+0.55]        ;# IN
 col $mpa $mna [expr $cF-0.55]        ;# GQ
-col $mpg $mng [expr $cG-0.55]        ;# Z
+col $mpg $mng [expr $cG-1.0]         ;# Z (0.7 um from GR's link at cG)
+col $mzp $mzd [expr $cZ-0.55]        ;# DONEB
 gate $rsw [dict get $rsw gx]         ;# GR
 
 # channel lanes (metal3)
@@ -313,16 +344,33 @@ v2 $xo2 $L5
 v2 [expr $cD+0.55] $L5
 hbar $xo2 [expr $cD+0.55] $L5 0.33 m3
 
-# ---- Z: MPC strip 1, MPB strip 0, MPA strip 1 (bar), MNA strip 1 (link), column G's gates
+# ---- Z: MPC strip 1, MPB strip 0, MPA strip 1 (bar), down to lane L5 at cF,
+# column G's gates, MZD's and MZP's drains (MNA's drain is NZ, below)
 set yz [sdvia $mpc {1} 0.5]
 sdvia $mpb {0} 0.5
 sdvia $mpa {1} 0.5
 hbar [sx $mpc 1] [sx $mpa 1] $yz
-set y2 [sdvia $mna {1} -0.3]
-vbar $cF $y2 $yz
+vbar $cF $L5 $yz
 v2 $cF $L5
-v2 [expr $cG-0.55] $L5
-hbar $cF [expr $cG-0.55] $L5 0.33 m3
+v2 [expr $cG-1.0] $L5
+# MZD's drain: strips 1 and 3 (a bar at the body's foot), up on metal 3 at
+# strip 3 through lane L5 to MZP's strip 1 (its drain), 1.3 um from
+# column Z's DONEB stub
+set xzr [sx $mzd 3]
+hbar $cF $xzr $L5 0.33 m3
+set yzd [sdvia $mzd {1 3} 0.4]
+hbar [sx $mzd 1] [sx $mzd 3] $yzd
+v2 $xzr $yzd
+sdvia $mzp {1} 0.5
+hbar [sx $mzp 1] $xzr $yz
+v2 $xzr $yz
+vbar $xzr $yzd $yz m3
+
+# ---- NZ: MNA strip 1 (the NAND4's stack, GQ's nfet) to MZD's strips 0 2 4
+# (DONEB's nfet, next to Z), at mid body: under GR's link at cG and above N1
+set ynz [sdvia $mna {1} 1.0]
+sdvia $mzd {0 2 4} 1.0
+hbar $cF [sx $mzd 4] $ynz
 
 # ---- N1 (MNB outer strips, MNA outer strips) and N2 (MNC centre, MNB centre)
 set yn1 [sdvia $mnb {0 2} 0.4]
@@ -336,7 +384,13 @@ hbar [sx $mnc 1] [sx $mnb 1] $yn2
 set y1 [sdvia $mpg {1} 0.3]
 set y2 [sdvia $mng {1} -0.3]
 vbar $cG $y2 $y1
-hbar $cG [expr [lindex [dict get $rsw gx] end]+0.16] $ysn
+# MNG strip 1's foot to RSW's gate strap, round column Z's DONEB stub:
+# metal 2 under MZD, up at xgr between MZD and RSW
+set xgr [expr $cH - 3.8]
+set ygr [sdvia $mng {1} 0.4]
+hbar $cG $xgr $ygr
+vbar $xgr $ygr $ysn
+hbar $xgr [expr [lindex [dict get $rsw gx] end]+0.16] $ysn
 
 # ---- ANODE: RSW's odd strips, three metal2 bars joined at the right edge
 set xa0 [expr $cH + [dict get $rsw hx] + 0.4]
@@ -348,7 +402,241 @@ foreach dy {-2.0 0 2.0} {
 }
 rect m2 $xa0 [expr $yrb-2.25] $xr [expr $yrb+2.25]
 
-# ---- ports, in the schematic's order: IN GQ GR ANODE VQ VSS VSUB
+# ================= left of x = 0: detector, DONE latch, REAV, down-shifters
+# ten columns in the same two rows (pfets on yPb, nfets on yNt, the same
+# channel and lanes), right to left, 2.82 apart for single fingers
+set k1 -2.0
+set k2 [expr $k1 - 2.82]
+set k3 [expr $k2 - 2.82]
+set k4 [expr $k3 - 2.82]
+set k5 [expr $k4 - 2.82]
+set k6 [expr $k5 - 2.82]
+set k7 [expr $k6 - 4.4]       ;# MAN: 5 fingers
+set k8 [expr $k7 - 4.4]
+set k9 [expr $k8 - 2.82]
+set k10 [expr $k9 - 2.82]
+# the lower tier (VDD), left of C1, and the cell's left edge
+set yNt2 5.2                  ;# lower nfets' ring top line
+set yPb2 [expr $yNt2 + 4.6]   ;# lower pfets' ring bottom line
+set l1 -32.37                 ;# MLRP/MLRN (REAV)
+set l2 [expr $l1 + 2.82]      ;# MLDP/MLDN (DONE)
+
+# pfets (VQ well): latch pull-ups, detector, REAV's NAND and inverter
+set md4  [mos MD4  p 1 1 0.5 $k1 $yPb]
+set md7  [mos MD7  p 1 2 0.5 $k2 $yPb]
+set md6  [mos MD6  p 1 1 0.5 $k3 $yPb]
+set md10 [mos MD10 p 1 1 0.5 $k4 $yPb]
+set md5  [mos MD5  p 1 1 0.5 $k5 $yPb]
+set mhp  [mos MHP  p 1 1 0.5 $k6 $yPb]
+set map  [mos MAP  p 1 1 1   $k7 $yPb]
+set mr4  [mos MR4  p 1 1 0.5 $k8 $yPb]
+set mr3  [mos MR3  p 1 1 0.5 $k9 $yPb]
+set mr5  [mos MR5  p 1 4 0.5 $k10 $yPb]
+rect nwell [expr $k10-1.54] [expr $yPb-0.475] [expr $k1+1.54] [expr $yPb+5.67+0.475]
+# nfets
+set md1  [mos MD1  n 1 2 0.5 $k1 $yNt]
+set md8  [mos MD8  n 1 1 0.5 $k2 $yNt]
+set md3  [mos MD3  n 1 1 0.5 $k3 $yNt]
+set md9  [mos MD9  n 1 2 0.5 $k4 $yNt]
+set md2  [mos MD2  n 1 2 0.5 $k5 $yNt]
+set mhn  [mos MHN  n 1 1 0.5 $k6 $yNt]
+set man  [mos MAN  n 5 2 0.5 $k7 $yNt]
+set mr2  [mos MR2  n 1 1 0.5 $k8 $yNt]
+set mr1  [mos MR1  n 1 1 0.5 $k9 $yNt]
+set mr6  [mos MR6  n 1 2 0.5 $k10 $yNt]
+# lower tier: pfets in their own n-well on VDD; nfets with metal on their
+# rings' bottom side too, where their sources (VSUB) end
+set mlrp [mos MLRP p 1 2 0.5 $l1 $yPb2]
+set mldp [mos MLDP p 1 2 0.5 $l2 $yPb2]
+rect nwell [expr $l1-1.54] [expr $yPb2-0.475] [expr $l2+1.54] [expr $yPb2+3.67+0.475]
+set mlrn [mos MLRN n 1 2 0.5 $l1 $yNt2 {viagb 100}]
+set mldn [mos MLDN n 1 2 0.5 $l2 $yNt2 {viagb 100}]
+
+# ---- supplies
+strap $md4 {1} $ym
+strap $md7 {1} $ym
+strap $md10 {0} $ym
+strap $md5 {0} $ym
+strap $mhp {1} $ym
+strap $map {0} $ym
+strap $mr4 {1} $ym
+strap $mr3 {1} $ym
+strap $mr5 {1} $ym
+# MD6's source is ND2: its n-tap ring to the VQ rail
+rect m1 [expr $k3-0.2] [expr [dict get $md6 top]-0.1] [expr $k3+0.2] $ym
+strap $md8 {1} $ys
+strap $md3 {0} $ys
+strap $md2 {0} $ys
+strap $mhn {1} $ys
+strap $man {0 2 4} $ys
+strap $mr2 {1} $ys
+strap $mr6 {1} $ys
+# VSUB: these nfet rings' top metal joined to the row's, across R1
+rect m1 [expr $k10-1.2] [expr $yNt-0.115] [expr $xRc+2.045] [expr $yNt+0.115]
+# VDD rail over the lower pfets, their sources up to it
+set yvd0 [expr $yPb2 + 3.67 + 0.45]
+set yvd1 [expr $yvd0 + 0.8]
+set yvdm [expr ($yvd0+$yvd1)/2.0]
+rect m1 $xl $yvd0 [expr $l2+1.3] $yvd1
+strap $mlrp {1} $yvdm
+strap $mldp {1} $yvdm
+# lower nfets' sources down to their rings' bottom (VSUB); their rings' top
+# joined and taken by metal 2 to C1's ring (VSUB) at its top left corner
+set yrb2 [expr $yNt2 - 2*(1.0+0.81)]
+strap $mlrn {1} $yrb2
+strap $mldn {1} $yrb2
+set xvs2 -27.6
+rect m1 [expr $l1-1.2] [expr $yNt2-0.115] [expr $xvs2+0.2] [expr $yNt2+0.115]
+v1 $xvs2 $yNt2 h
+vbar $xvs2 $yNt2 $yCt
+hbar $xvs2 2.0 $yCt
+v1 2.0 $yCt h
+
+# ---- gates: straps and stubs (upper rows: the channel's ysn/ysp)
+col $md4 $md1 [expr $k1+0.55]       ;# IN
+col $md7 $md8 [expr $k2+0.55]       ;# DONEB
+col $md6 $md3 [expr $k3+0.55]       ;# DONE
+col $md10 $md9 [expr $k4+0.55]      ;# GR
+col $map $man [expr $k7-1.8]        ;# ANODE (at MAN's left end, away from AL's bar)
+# AL, the node on the release path (its pull-up MAP is weak on purpose):
+# one crossing of the channel, xal, just right of MAN, which carries the
+# drains of MAN and MAP and, by gate straps run on along each row, the
+# gates of MHN and MD2 (nfet row) and of MHP and MD5 (pfet row): no stubs,
+# no lane
+set xal [expr $k7 + 2.5]
+gate $md2 [list $xal]
+gate $md5 [list $xal]
+col $mr4 $mr2 [expr $k8+0.55]       ;# AH
+col $mr3 $mr1 [expr $k9+0.55]       ;# DONE
+col $mr5 $mr6 [expr $k10+0.55]      ;# REAVB
+set ysn2 [gate $mlrn [expr $l1+0.55]]
+set ysp2 [gate $mlrp [expr $l1+0.55]]
+vbar [expr $l1+0.55] $ysn2 $ysp2    ;# REAV
+gate $mldn [expr $l2+0.55]
+gate $mldp [expr $l2+0.55]
+vbar [expr $l2+0.55] $ysn2 $ysp2    ;# DONE
+
+# ---- drains: an nfet's strip to the pfet's strip above, metal 2 across the channel
+proc link {pd nd i} {
+    set x [sx $pd $i]
+    set y1 [sdvia $nd [list $i] -0.25]
+    set y2 [sdvia $pd [list $i] 0.25]
+    vbar $x $y1 $y2
+}
+link $md4 $md1 0          ;# DONEB
+link $md7 $md8 0          ;# DONE
+link $mhp $mhn 0          ;# AH
+link $mr5 $mr6 0          ;# REAV
+link $mlrp $mlrn 0        ;# REAVLB
+link $mldp $mldn 0        ;# DONELB
+# AL: MAN strips 1 3 5 (a bar at the body's top), MAP strip 1, to xal
+set y1 [sdvia $man {1 3 5} -0.25]
+hbar [sx $man 1] $xal $y1
+set y2 [sdvia $map {1} 0.25]
+hbar [sx $map 1] $xal $y2
+vbar $xal $y1 $y2
+# in the nfet bodies: ND1 (MD1, MD3, MD9), ND3 (MD9, MD2), NR1 (MR1, MR2)
+set ynd1 29.4; set ynd3 28.6
+foreach {d i} [list $md1 1 $md3 1 $md9 1] {v1 [sx $d $i] $ynd1}
+hbar [sx $md9 1] [sx $md1 1] $ynd1
+foreach {d i} [list $md9 0 $md2 1] {v1 [sx $d $i] $ynd3}
+hbar [sx $md2 1] [sx $md9 0] $ynd3
+foreach {d i} [list $mr1 1 $mr2 0] {v1 [sx $d $i] $ynd1}
+hbar [sx $mr1 1] [sx $mr2 0] $ynd1
+# in the pfet bodies: ND2 (MD6, MD10, MD5), REAVB (MR3, MR4; MR1 below)
+set ynd2 37.5
+foreach {d i} [list $md6 1 $md10 1 $md5 1 $mr3 0 $mr4 0] {v1 [sx $d $i] $ynd2}
+hbar [sx $md5 1] [sx $md6 1] $ynd2
+hbar [sx $mr3 0] [sx $mr4 0] $ynd2
+set y1 [sdvia $mr1 {0} -0.25]
+vbar [sx $mr1 0] $y1 $ynd2
+# MD6's drain (DONEB) down into the channel
+set y2 [sdvia $md6 {0} 0.25]
+vbar [sx $md6 0] $L1 $y2
+
+# ---- lanes (metal 3)
+# L1 DONEB: MD4/MD1's drains, column 2's gates, MD6's drain
+foreach x [list [sx $md4 0] [expr $k2+0.55] [sx $md6 0]] {v2 $x $L1}
+hbar [sx $md6 0] [sx $md4 0] $L1 0.33 m3
+# L2 DONE: MD7/MD8's drains, columns 3 and 9, down to MLDP/MLDN at xdn
+set xdn [expr $l2+0.55]
+foreach x [list [sx $md7 0] [expr $k3+0.55] [expr $k9+0.55]] {v2 $x $L2}
+hbar $xdn [sx $md7 0] $L2 0.33 m3
+# L3 REAVB: MR1/MR3's drains, column 10
+foreach x [list [sx $mr1 0] [expr $k10+0.55]] {v2 $x $L3}
+hbar [expr $k10+0.55] [sx $mr1 0] $L3 0.33 m3
+# L5 AH: MHP/MHN's drains, column 8 (L5, not L4: 1.6 um from AL's lane,
+# which falls as AH rises)
+foreach x [list [sx $mhp 0] [expr $k8+0.55]] {v2 $x $L5}
+hbar [sx $mhp 0] [expr $k8+0.55] $L5 0.33 m3
+# L5 REAV: MR5/MR6's drains, out to the left edge, down to MLRP/MLRN at xrv
+set xrv [expr $l1+0.55]
+v2 [sx $mr5 0] $L5
+hbar [expr $xl+0.165] [sx $mr5 0] $L5 0.33 m3
+# the lower gates, landed from above on their stubs' tops
+set yland [expr $ysp2 - 0.3]
+foreach {x yt} [list $xdn $L2 $xrv $L5] {
+    vbar $x $yland $yt m3
+    v2 $x $yland
+}
+# lower outputs to the left edge: REAVLB on lane ysn2+1.6, DONELB on ysn2+3.2
+set yrl [expr $ysn2 + 1.6]; set ydl [expr $ysn2 + 3.2]
+v2 [sx $mlrp 0] $yrl
+hbar [expr $xl+0.165] [sx $mlrp 0] $yrl 0.33 m3
+v2 [sx $mldp 0] $ydl
+hbar [expr $xl+0.165] [sx $mldp 0] $ydl 0.33 m3
+
+# ================= from the right-hand columns to the left-hand ones
+# DONEB from column 2 to column Z (about 40 um): lane L4, under metal 2
+# for a step where R1's RT riser (metal 3) crosses the channel, then down
+# (metal 2) at xj3 to lane L2, free from there on (L4 would run beside Z's
+# lane L5, which rises as DONEB falls)
+set xj1 4.0; set xj2 5.5; set xj3 17.5
+v2 [expr $k2+0.55] $L4
+hbar [expr $k2+0.55] $xj1 $L4 0.33 m3
+v2 $xj1 $L4
+hbar $xj1 $xj2 $L4
+v2 $xj2 $L4
+hbar $xj2 $xj3 $L4 0.33 m3
+v2 $xj3 $L4
+vbar $xj3 $L2 $L4
+v2 $xj3 $L2
+hbar $xj3 [expr $cZ-0.55] $L2 0.33 m3
+v2 [expr $cZ-0.55] $L2
+# IN and GR over the pfet rows on metal 3 (free there above the bodies'
+# via bars), each dropped onto its column's stub from above: IN from
+# column A's stub at yin, GR from its link at column G at ygt
+set yst [expr $ysp - 0.3]     ;# landing on a column's stub from above
+set yin [expr $yvq0 - 2.36]
+set ygt [expr $yvq0 - 1.56]
+v2 [expr $cA+0.55] $yst
+vbar [expr $cA+0.55] $yst $yin m3
+hbar [expr $cA+0.55] [expr $k1+0.55] $yin 0.33 m3
+vbar [expr $k1+0.55] $yst $yin m3
+v2 [expr $k1+0.55] $yst
+set y1 [sdvia $mpg {1} 0.3]
+v2 $cG $y1
+vbar $cG $y1 $ygt m3
+hbar $cG [expr $k4+0.55] $ygt 0.33 m3
+vbar [expr $k4+0.55] $yst $ygt m3
+v2 [expr $k4+0.55] $yst
+# ANODE on metal 3 over C1 (its poly under metal 1 takes the field: its
+# 1.7 pF does not notice it): the right edge's metal 2 down from RSW's
+# drain block to yan, left under everything, up beside MAN (so as not to
+# cross AL's bar in MAN's body) and across to column 7's stub
+set yan 3.0
+set yld [expr $ysn + 0.3]     ;# landing on a column's stub from below
+set xan [expr $xr - 0.4]
+set xau [expr $k7 - 3.3]
+rect m2 [expr $xr-0.8] [expr $yan-0.2] $xr [expr $yrb-2.25]
+v2 $xan $yan
+hbar $xan $xau $yan 0.33 m3
+vbar $xau $yan $yld m3
+hbar $xau [expr $k7-1.8] $yld 0.33 m3
+v2 [expr $k7-1.8] $yld
+
+# ---- ports, in the schematic's order: IN GQ GR ANODE VQ VSS VSUB REAV DONELB REAVLB VDD
+# (the new ones at the left edge)
 pin IN m2 [expr $cA+0.4] [expr $L2-0.15] [expr $cA+0.7] [expr $L2+0.15] 1
 pin GQ m2 [expr $cF-0.7] [expr $L3-0.15] [expr $cF-0.4] [expr $L3+0.15] 2
 pin GR m2 [expr $cH-1.5] [expr $ysn-0.15] [expr $cH-1.0] [expr $ysn+0.15] 3
@@ -356,6 +644,13 @@ pin ANODE m2 $xa0 [expr $yrb-1.0] $xr [expr $yrb+1.0] 4
 pin VQ m1 0 $yvq0 1.0 $yvq1 5
 pin VSS m1 0 $yvss0 0.8 $yvss1 6
 pin VSUB m1 [expr $xRc+2.045-0.115] [expr $yNt-0.115] [expr $xRc+2.5] [expr $yNt+0.115] 7
+pin REAV m3 $xl [expr $L5-0.165] [expr $xl+0.6] [expr $L5+0.165] 8
+pin DONELB m3 $xl [expr $ydl-0.165] [expr $xl+0.6] [expr $ydl+0.165] 9
+pin REAVLB m3 $xl [expr $yrl-0.165] [expr $xl+0.6] [expr $yrl+0.165] 10
+rect m2 $xl $yvd0 [expr $xl+1.2] $yvd1
+v1 [expr $xl+0.35] $yvdm h
+v1 [expr $xl+0.85] $yvdm h
+pin VDD m2 $xl $yvd0 [expr $xl+1.2] $yvd1 11
 
 # ---- check and write
 select top cell

@@ -10,7 +10,13 @@ drivers_tb: lshift x2 + qdrive + rdrive + decap, quench / release / held reset /
 *  overshoot_*_v: anode max during quench minus VQ; overlap_v: max over t of
 *  min(VQ - GQ - |Vtp|, GR - VSSQ - Vtn), > 0 is overlap; shoot_ua: max of min(|I_QSW|, |I_RSW|)
 *  oneshot_on: GR on-time with the reset request held; rst1-3_on: GR on-time of the 20 ns RESETs;
-*  os_recover: RESET end -> C1 below 0.05 V; stress_v: max |Vgs|,|Vgd|,|Vgb| of every 5 V device from 15 ns
+*  os_recover: RESET end -> C1 below 0.05 V (these on Xro, below); stress_v: max |Vgs|,|Vgd|,|Vgb| of
+*  the 5 V devices listed below, from 15 ns
+* rdrive lets RSW go once the anode is reset (its detector and DONE latch), so on Xrd the held request
+* and the three RESETs end within a nanosecond: the one-shot's figures come from Xro, a copy whose
+* anode is held by an avalanche that RSW cannot reset (4 V behind 60 Ohm), with the same request
+* sequence at VQ level. REAV joins rdrive to qdrive; DONELB and REAVLB carry 20 fF each (the
+* front end's wire estimate; no latch here); the copies' REAV inputs are low (idle).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/lshift.spice
 .include ../../build/xschem/qdrive.spice
@@ -53,20 +59,35 @@ Xr2p rin rinb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd
 * ---- the blocks (leaf VSS = VSSQ, VSUB = substrate = bench ground)
 Xlq qin qinb lqo lqob vdd vq vssq 0 lshift
 Xlr rin rinb lro lrob vdd vq vssq 0 lshift
-Xqd lqo gr gq anode vq vssq 0 qdrive
-Xrd lro gq gr anode vq vssq 0 rdrive
+Xqd lqo gr gq anode vq vssq 0 reav qdrive
+Xrd lro gq gr anode vq vssq 0 reav donelb reavlb vdd rdrive
+Cdlb donelb 0 20f
+Crlb reavlb 0 20f
 Xdc vq vdd 0 vssq decap
 
 
 * ---- switch resistances: copies of qdrive and rdrive with the switch held on, anode 0.1 V from its rail
+* (rdrive's copy no longer holds RSW on: with its anode below the detector's trip, DONE sets and GR
+* falls at once, so rsw_ohm reads the switch off)
 * (on an ideal VQ copy; read 10 ns after the enable edges, well inside the one-shot)
 Vqi vqi 0 pwl(0 0 1n 0 11n {vq})
 Vqen qen 0 pwl(0 0 15n 0 15.1n {vq})
 Vqin qinx 0 pwl(0 0 15n 0 15.1n {vq})
-Xqr qinx 0 gqx aq vqi 0 0 qdrive
+Xqr qinx 0 gqx aq vqi 0 0 0 qdrive
 Vaq aq vqi -0.1
-Xrr qen vqi grx ar vqi 0 0 rdrive
+Xrr qen vqi grx ar vqi 0 0 reavx donelbx reavlbx vdd rdrive
 Var ar 0 0.1
+
+* ---- the one-shot's copy: the reset request of Xrd (held 100 ns from 40 ns, then three 20 ns
+* RESETs 5 ns apart) at VQ level, the anode held at 2.1-2.5 V by an avalanche through RSW
+Vro ros 0 pwl(0 0 40n 0 40.1n {vq} 140n {vq} 140.1n 0
++ 160n 0 160.1n {vq} 180n {vq} 180.1n 0
++ 185n 0 185.1n {vq} 205n {vq} 205.1n 0
++ 210n 0 210.1n {vq} 230n {vq} 230.1n 0)
+Rro ros ron 1k
+Xro ron vqi gro aro vqi 0 0 reavo donelbo reavlbo vdd rdrive
+Vavo avo 0 4
+Ravo avo aro 60
 
 * ---- anode: chip side holds the rest (sense cascode drain, ~0.1 pF); SPAD 1 pF + pad 0.25 pF behind 1 nH + 0.1 Ohm
 Csense anode 0 0.1p
@@ -77,6 +98,7 @@ Cpad apad 0 0.25p
 Rbleed apad 0 10Meg
 
 .save v(vdd) v(vqx) v(vq) v(vssq) v(qin) v(rin) v(qinb) v(rinb) v(lqo) v(lqob) v(lro) v(lrob) v(gq) v(gr) v(anode) v(apad)
++ v(ron) v(gro) v(xro.vc)
 + i(Vaq) i(Var) v(xqd.x) v(xqd.na) v(xqd.grb) v(xqd.n1) v(xrd.z) v(xrd.vc) v(xrd.osok) v(xrd.inbo) v(xrd.rt) v(xrd.n1) v(xrd.n2) i(Vq)
 + @m.xqd.xmqsw.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xrd.xmrsw.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xqd.xmqsw.msky130_fd_pr__pfet_g5v0d10v5[vth] @m.xrd.xmrsw.msky130_fd_pr__nfet_g5v0d10v5[vth]
@@ -95,7 +117,8 @@ Rbleed apad 0 10Meg
 .meas tran qd_in_gq_off trig v(lqo) val={vq/2} fall=1 td=15n targ v(gq) val={vq/2} rise=1 td=15n
 * ---- rdrive: IN (lshift_r.OUT, VQ/2) -> GR (VQ/2): release edge (waits for GQ), and IN falling -> GR falling
 .meas tran rd_in_gr_on trig v(lro) val={vq/2} rise=1 td=15n targ v(gr) val={vq/2} rise=1 td=15n
-.meas tran rd_in_gr_off trig v(lro) val={vq/2} fall=2 td=15n targ v(gr) val={vq/2} fall=2 td=15n
+* (IN falling -> GR falling on Xro, the first short RESET: on Xrd GR has fallen long before IN)
+.meas tran rd_in_gr_off trig v(ron) val={vq/2} fall=1 td=150n targ v(gro) val={vq/2} fall=1 td=150n
 * ---- whole paths from the 1.8 V requests
 .meas tran qin_to_gq trig v(qin) val={vdd/2} rise=1 td=15n targ v(gq) val={vq/2} fall=1 td=15n
 .meas tran qin_to_gq_off trig v(qin) val={vdd/2} fall=1 td=15n targ v(gq) val={vq/2} rise=1 td=15n
@@ -115,14 +138,14 @@ Rbleed apad 0 10Meg
 .meas tran vq_max max v(vq) from=15n to=240n
 .meas tran vq_min min v(vq) from=15n to=240n
 * ---- one-shot: GR on-time while the reset request is held 100 ns; three 20 ns RESETs 5 ns apart
-.meas tran oneshot_on trig v(gr) val={vq/2} rise=1 td=38n targ v(gr) val={vq/2} fall=1 td=38n
-.meas tran rst1_on trig v(gr) val={vq/2} rise=1 td=150n targ v(gr) val={vq/2} fall=1 td=150n
-.meas tran rst2_on trig v(gr) val={vq/2} rise=1 td=183n targ v(gr) val={vq/2} fall=1 td=183n
-.meas tran rst3_on trig v(gr) val={vq/2} rise=1 td=208n targ v(gr) val={vq/2} fall=1 td=208n
-.meas tran vc_at_rst2 find v(xrd.vc) at=185n
-.meas tran vc_at_rst3 find v(xrd.vc) at=210n
-.meas tran vc_peak_rst1 max v(xrd.vc) from=160n to=182n
-.meas tran os_recover trig v(rin) val={vdd/2} fall=1 td=175n targ v(xrd.vc) val=0.05 fall=1 td=180n
+.meas tran oneshot_on trig v(gro) val={vq/2} rise=1 td=38n targ v(gro) val={vq/2} fall=1 td=38n
+.meas tran rst1_on trig v(gro) val={vq/2} rise=1 td=150n targ v(gro) val={vq/2} fall=1 td=150n
+.meas tran rst2_on trig v(gro) val={vq/2} rise=1 td=183n targ v(gro) val={vq/2} fall=1 td=183n
+.meas tran rst3_on trig v(gro) val={vq/2} rise=1 td=208n targ v(gro) val={vq/2} fall=1 td=208n
+.meas tran vc_at_rst2 find v(xro.vc) at=185n
+.meas tran vc_at_rst3 find v(xro.vc) at=210n
+.meas tran vc_peak_rst1 max v(xro.vc) from=160n to=182n
+.meas tran os_recover trig v(ron) val={vq/2} fall=1 td=175n targ v(xro.vc) val=0.05 fall=1 td=180n
 
 .control
 set num_threads=1
