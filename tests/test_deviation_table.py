@@ -18,22 +18,22 @@ _spec.loader.exec_module(table)
 CORNERS = ["tt", "ss_cold"]
 SUPPLY = {"tt": (1.8, 5.0), "ss_cold": (1.62, 4.75)}
 BASE_EVENT = {"ok": 1, "quench_ns": 1.99, "reset_ns": 2.45, "charge_pc": 2.59, "loop_ns": 1.55,
-              "photon2_dout_after_gr_ns": 0.77, "sense_1ns_v": 1.37}
+              "quench_in_reset_ns": 2.62, "sense_1ns_v": 1.37}
 BASE_THRESH = {"vth_anode_v": 0.574, "trip_v": 0.574, "clamp_v": 1.225, "trip_margin_v": 0.651,
                "track_v": 0.790, "sense_dyn_v": 1.212, "headroom_dyn_v": 0.638}
-# ss_cold: the product meets the photon-2 rule, the copy misses it, its
-# quench time and the trip margin (a known answer, not the circuit's figures)
+# ss_cold: the product meets the quench time in RESET, the copy misses it,
+# its quench time and the trip margin (a known answer, not the circuit's figures)
 FIGS = {
-    ("product", "ss_cold"): ({"photon2_dout_after_gr_ns": 0.95, "quench_ns": 3.10, "loop_ns": 2.40,
+    ("product", "ss_cold"): ({"quench_in_reset_ns": 2.95, "quench_ns": 3.10, "loop_ns": 2.40,
                               "charge_pc": 3.4, "sense_1ns_v": 0.80},
                              {"trip_v": 0.60, "clamp_v": 1.00, "trip_margin_v": 0.40,
                               "sense_dyn_v": 0.70, "headroom_dyn_v": 0.10, "vth_anode_v": 0.60}),
-    ("copy", "ss_cold"): ({"ok": 0, "photon2_dout_after_gr_ns": 1.71, "quench_ns": 4.20, "loop_ns": 2.75,
+    ("copy", "ss_cold"): ({"ok": 0, "quench_in_reset_ns": 4.31, "quench_ns": 4.20, "loop_ns": 2.75,
                            "charge_pc": 3.62, "sense_1ns_v": 0.78},
                           {"trip_v": 0.88, "clamp_v": 1.00, "trip_margin_v": 0.12,
                            "sense_dyn_v": 0.72, "headroom_dyn_v": -0.16, "vth_anode_v": 0.90}),
 }
-MISS = "photon 2: 0 DOUT rises within 1 ns of GR falling"
+MISS = "photon 2: not quenched within 4 ns of its onset"
 
 
 def make_side(root, side, device):
@@ -55,8 +55,7 @@ def make_side(root, side, device):
                 f"* The cells of bench {bench}\n* {cell}, extracted by the project\n"
                 f"{name} sky130_fd_pr__{device} ad=1.943 pd=13.98 w=6.7 l=0.15\n"
                 "X12 y x VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1 w=0.5 l=0.15\n")
-        post = [f"photon2_dout_after_gr_ns = {ev.pop('photon2_dout_after_gr_ns')}",
-                "note: 183 5 V devices judged for stress"]
+        post = ["photon2_onset_ns = 62.8", "note: 183 5 V devices judged for stress"]
         if ev["ok"] == 0:
             post.append(f"miss: {MISS}")
         post += [f"{k} = {v}" for k, v in ev.items()]
@@ -87,13 +86,13 @@ def test_known_table(runs, tmp_path):
     copy_only = table.write(str(md), "R-test", data, CORNERS, table.bounds())
     # gating bounds only: the stretch rows (loop delay, charge) are marked, not counted
     assert copy_only == ["ss_cold event.ok (function)",
-                         "ss_cold event.photon2_dout_after_gr_ns (event.ok's photon-2 rule)",
+                         "ss_cold event.quench_in_reset_ns (quench_time_in_reset)",
                          "ss_cold event.quench_ns (quench_time)",
                          "ss_cold thresh.trip_margin_v (trip_margin)"]
     text = md.read_text()
     assert "run: R-test." in text
-    assert ("| ss_cold | event.photon2_dout_after_gr_ns | <= 1 ns (event.ok's photon-2 rule) | 0.950 | "
-            "1.710 (missed) | +0.760 |") in text
+    assert ("| ss_cold | event.quench_in_reset_ns | <= 4 ns (quench_time_in_reset) | 2.950 | "
+            "4.310 (missed) | +1.360 |") in text
     assert "| ss_cold | event.ok | >= 1 (function) | 1 | 0 (missed) | -1 |" in text
     assert "| ss_cold | event.loop_ns | <= 1.75 ns (review_f8_loop_delay, stretch) | 2.400 (missed) |" in text
     # the headline row is judged at tt only, the trip margin at ss_cold only

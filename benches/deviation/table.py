@@ -31,7 +31,6 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.dirname(HERE))
 from measure import deck, postlog, values  # noqa: E402
-from measure.event import PHOTON2_DOUT  # noqa: E402
 
 LIMITS = os.path.join(ROOT, "signoff", "quench.limits.toml")
 CONFIG = os.path.join(ROOT, "signoff", "quench.toml")
@@ -40,7 +39,7 @@ CONFIG = os.path.join(ROOT, "signoff", "quench.toml")
 # of the sign-off configurations that bound it, or a bound of the bench's own)
 FIGURES = [
     ("event", "ok", "", ["function"]),
-    ("event", "photon2_dout_after_gr_ns", "ns", "photon2"),
+    ("event", "quench_in_reset_ns", "ns", ["quench_time_in_reset"]),
     ("event", "loop_ns", "ns", ["review_f8_loop_delay"]),
     ("event", "quench_ns", "ns", ["quench_time", "quench_time_headline"]),
     ("event", "charge_pc", "pC", ["charge_stretch"]),
@@ -60,8 +59,7 @@ class DeviationError(SystemExit):
 
 def bounds(limits=LIMITS, config=CONFIG):
     """{key: [(row name, min, max, corners or None, stretch)]} for FIGURES,
-    from the sign-off configuration's rows (the photon-2 bound is the event
-    rule's own 1 ns)."""
+    from the sign-off configuration's rows."""
     rows = {}
     for path in (limits, config):
         try:
@@ -73,9 +71,6 @@ def bounds(limits=LIMITS, config=CONFIG):
             rows[r["name"]] = r
     out = {}
     for bench, key, _unit, names in FIGURES:
-        if names == "photon2":
-            out[key] = [("event.ok's photon-2 rule", None, PHOTON2_DOUT * 1e9, None, False)]
-            continue
         got = []
         for n in names:
             if n not in rows:
@@ -252,9 +247,8 @@ def write(out, run_name, data, corners, bnds):
         "Figures as the benches print them (`benches/event_post.py`, `benches/thresh.sp`);",
         "\"-\" is a figure the bench did not print because its measure failed.",
         "Bounds: the sign-off configuration's rows on each figure at the corners each",
-        "names (stretch rows gate nothing); photon 2's DOUT within 1 ns of GR's fall",
-        "is event.ok's own rule; vth_anode_v has no bound here (its row is the",
-        "mismatch spread, not run).",
+        "names (stretch rows gate nothing); vth_anode_v has no bound here (its row is",
+        "the mismatch spread, not run).",
         "",
         "## Product and copy at every corner",
         "",
