@@ -7,29 +7,40 @@
 #
 # Floorplan, standard-cell like (x to the right, um):
 #   VDD rail (metal1) over an n-tap strip, top
-#   pfet row in one n-well: 33 columns, body bottoms aligned, gates down
+#   pfet row in one n-well: 40 columns, body bottoms aligned, gates down
 #   channel: 12 metal3 tracks (horizontal), metal2 stubs (vertical)
-#   nfet row: 33 columns, body tops aligned, gates up
+#   nfet row: 40 columns, body tops aligned, gates up
 #   VSS rail (metal1) over a p+ tap strip, bottom (the only substrate tie)
 # Each column holds one pfet over one nfet; most columns have the same gate
 # net above and below, joined by one metal2 stub across the channel.
 # Columns, left (inputs DETB REL FORCE RCH enter here on metal3) to right
 # (outputs QIN QINB RIN RINB DOUT leave here on metal3):
-#   0 FORCEB inverter  1 RELB inverter  2-4 ENB NAND3 (RELB, ARM, RX)
-#   5 ARM inverter     6-11 ARM flag (its RELB and RX arm term in 8-9,
-#   its QB gate last)  12-15 DOUT gate (QB, the set term DETB and ENB, QB)
-#   16 DOUT's FORCE pull-down (its pfet: half of the FORCEB inverter's)
-#   17-20 Q stage      21 QB inverter   22-24 QINB gate   25-27 QIN gate
-#   28 RX inverter     29-30 RIN gate   31-32 RINB gate
-# The set path DETB -> Q -> QB -> QIN runs over columns 17 to 25 only, and
-# QIN's track is the short one to the output edge.
+#   0 FORCEB inverter  1 RELB inverter  2 REAVL inverter (REAVLB in)
+#   3-8 ENB gate (FORCEB, REAVL, ARM, DONEL, RELB, RX)
+#   9 DONEL inverter (DONELB in)  10 ARM inverter
+#   11-16 ARM flag (its RELB and RX arm term in 13-14, its QB gate last)
+#   17-20 DOUT gate (QB, the set term DETB and ENB, QB)
+#   21 DOUT's FORCE pull-down (its pfet: half of the FORCEB inverter's)
+#   22-27 Q stage (the clear REL over DONELB || FORCE, the set path, the
+#   hold branch)  28 QB inverter  29-31 QINB gate  32-34 QIN gate
+#   35 RX inverter     36-37 RIN gate   38-39 RINB gate
+# The set path DETB -> Q -> QB -> QIN runs over columns 25 to 32 only, and
+# QIN's track is the short one to the output edge. The two inputs from the
+# reset driver, DONELB and REAVLB, enter at the bottom edge: each a metal3
+# riser from the edge up to its net's track 0 at its inverter's gate
+# column (2 and 9), where no lower track runs, so the top's wires from the
+# 5 V drivers below reach them on metal 4 with one via.
 # Wiring: series nodes between neighbours are metal1 jumpers across the gap
 # (the strips of adjacent columns that carry the same net); rails take their
-# strips on metal1; every other terminal reaches its net's metal3 track by a
-# metal2 stub (strips jog 0.55 um out of the device, gates straight from the
-# poly contact). The track of each net and the terminals that stub are
-# listed by hand below; the script only draws them and checks that no two
-# nets share a stub column or a track span.
+# strips on metal1; a node of three devices that no column order can share
+# (E1, PE4, PE5 of the ENB gate; NC1, NQ, PQ of the Q stage) is a metal2
+# link along its row, under the nfets' or over the pfets' strip vias, with
+# a via1 on each of its strips (all on devices of W >= 1); every other
+# terminal reaches its net's metal3 track by a metal2 stub (strips jog
+# 0.55 um out of the device, gates straight from the poly contact). The
+# track of each net and the terminals that stub are listed by hand below;
+# the script only draws them and checks that no two nets share a stub
+# column or a track span, and that no track runs under a riser.
 # Every device keeps the schematic's W, L and nf = 1.
 
 set out [file normalize build/layout]
@@ -73,7 +84,7 @@ proc pin {name layer x1 y1 x2 y2 idx} {
 # ---- geometry
 set P 1.6            ;# column pitch
 set x0 1.5           ;# column 0 centre
-set ncol 33
+set ncol 40
 set xr [expr $x0 + ($ncol-1)*$P + 1.5]   ;# right edge
 set yNt 3.4          ;# nfet body tops
 set yPb 12.80        ;# pfet body bottoms (over 12 tracks)
@@ -87,15 +98,23 @@ set ygp [expr $yPb - 0.32]   ;# pfet gate contact centre
 set ygn [expr $yNt + 0.275]  ;# nfet gate contact centre
 set ysp [expr $yPb + 0.21]   ;# pfet strip via / jumper centre
 set ysn [expr $yNt - 0.21]   ;# nfet strip via / jumper centre
+# metal2 links: 0.17 um clear of the strip vias' pads, on W >= 1 strips
+set ylp [expr $yPb + 0.75]   ;# pfet row link centre
+set yln [expr $yNt - 0.7]    ;# nfet row link centre
 
 # ---- devices: column {pfet W L left right gate  nfet W L left right gate}
 # (left and right are the strips' nets; source and drain are interchangeable)
 set cols {
     {MPF  0.42 0.15 VDD  FORCEB FORCE MNF  0.42 0.15 VSS  FORCEB FORCE}
     {MPR  0.84 0.15 VDD  RELB REL     MNR  0.42 0.15 VSS  RELB REL}
-    {MPE1 1    0.15 VDD  ENB  RELB    MNE1 1    0.15 ENB  E1   RELB}
-    {MPE2 1    0.15 ENB  VDD  ARM     MNE2 1    0.15 E1   E2   ARM}
-    {MPE3 1    0.15 VDD  ENB  RX      MNE3 1    0.15 E2   VSS  RX}
+    {MIRP 2    0.15 VDD  REAVL REAVLB MIRN 1    0.15 VSS  REAVL REAVLB}
+    {MPE5F 2   0.15 VDD  PE5  FORCEB  MNE5F 1   0.15 VSS  NE5  FORCEB}
+    {MPE5 2    0.15 VDD  PE5  REAVL   MNE5 1    0.15 NE5  ENB  REAVL}
+    {MPE2 1    0.15 ENB  PE5  ARM     MNE1 1    0.15 ENB  E1   ARM}
+    {MPE4 2    0.15 PE5  PE4  DONEL   MNE4 1    0.15 E1   VSS  DONEL}
+    {MPE1 1    0.15 PE4  ENB  RELB    MNE2 1    0.15 E1   E2   RELB}
+    {MPE3 1    0.15 ENB  PE4  RX      MNE3 1    0.15 E2   VSS  RX}
+    {MIDP 1    0.15 VDD  DONEL DONELB MIDN 0.5  0.15 VSS  DONEL DONELB}
     {MPI  0.84 0.15 VDD  ARM  ARMB    MNI  0.42 0.15 VSS  ARM  ARMB}
     {MPA3 0.42 0.15 VDD  A3   DETB    MNA3 0.42 0.15 VSS  A2   DETB}
     {MPA4 0.42 0.15 A3   A4   ARM     MNA4 0.42 0.15 A2   VSS  ARM}
@@ -108,9 +127,11 @@ set cols {
     {MPD1 3    0.15 PD   VDD  ENB     MND1 2    0.15 VSS  N2   ENB}
     {MP10B 2   0.15 VDD  DOUT QB      MN10B 2   0.15 N2   DOUT QB}
     {MPF2 0.42 0.15 VDD  FORCEB FORCE MNF2 1    0.15 DOUT VSS  FORCE}
+    {MP1F 1    0.15 VDD  P1F  FORCE   MN1F 2    0.15 VSS  NC1  FORCE}
+    {MP1B 1    0.15 P1F  PQ   DONELB  MN1B 2    0.15 VSS  NC1  DONELB}
+    {MP1  1    0.15 VDD  PQ   REL     MN1  2    0.15 NC1  Q    REL}
     {MP2  3    0.15 Q    PS   DETB    MN2  1    0.15 Q    NQ   DETB}
     {MPE  4    0.15 PS   VDD  ENB     MNA  0.42 0.15 NQ   Q    ENB}
-    {MP1  1    0.15 VDD  PQ   REL     MN1  1    0.15 Q    VSS  REL}
     {MP3  1    0.15 PQ   Q    QB      MN3  1    0.15 VSS  NQ   QB}
     {MP4  1.68 0.15 VDD  QB   Q       MN4  2    0.15 VSS  QB   Q}
     {MP7A 2    0.15 QINB PX   Q       MNQ1 0.84 0.15 VSS  NX   Q}
@@ -128,39 +149,58 @@ set cols {
 
 # ---- stubs to the tracks: net track {column side rows ...}
 # side L/R = left/right strip, G = gate; rows p, n or pn (both, one stub
-# across the channel). Track order bottom (0) to top (10); where one column
-# has a pfet stub over an nfet stub of another net, the pfet's net has the
-# higher track (ARMB over A2 in column 11, Q
-# over NQ in column 20). QB and DOUT swing in opposite senses at a
-# detection, so they are kept apart: QB between FORCEB and RCH, DOUT on
-# track 10 beside RCH (both static then). RX reaches the ENB NAND and
-# the arm term in columns 4 and 9 on its own top track 11; RELB shares track 10 with DOUT (spans
-# apart) and A4 track 8 with QB.
+# across the channel). Track order bottom (0) to top (11). The ports keep
+# the tracks that the top reads (DETB 4, REL 5, FORCE 6, RCH 9 at the left
+# edge; QINB 1, QIN 2, RIN 3, RINB 4, DOUT 10 at the right edge); DONELB
+# and REAVLB sit on track 0, under nothing, for their risers. Neighbours
+# chosen for the edges that matter: at a detection Q (track 0) has no
+# neighbour until QINB; DETB runs between ENB and REL, QB between RX and
+# RCH, DOUT between RCH and FORCEB, all static then (QB and DOUT swing in
+# opposite senses, so they are kept apart). At a re-avalanche ENB falls
+# and DOUT rises: ENB (track 3) is kept off DOUT's neighbours. Spans that
+# share a track: DONELB, Q, NX (0); REAVL, DONEL, A2, QINB (1); ARMB, QIN
+# (2); ENB, RIN (3); DETB, RINB (4); ARM, A4, QB (8); RELB, DOUT (10).
 set nets {
-    A2     0  {7 L n  8 L n  11 R n}
-    NQ     0  {18 L n  20 R n}
-    NX     0  {23 L n  24 L n}
-    ARMB   1  {9 L p  10 L pn  11 R p  5 G pn}
-    QINB   1  {22 L p  24 R pn  27 G pn}
-    ENB    2  {2 L n  2 R p  18 G pn  14 G pn  4 R p}
-    QIN    2  {25 L pn  26 R p  24 G pn}
-    ARM    3  {5 R pn  3 G pn  7 G pn}
-    Q      3  {17 L pn  19 L n  20 R p  21 G pn  22 G pn}
-    RIN    3  {29 L pn  30 R p  32 G pn}
-    DETB   4  {6 G pn  17 G pn  13 G pn}
-    RINB   4  {31 L p  32 R pn  30 G pn}
-    REL    5  {1 G pn  19 G pn}
-    FORCE  6  {0 G pn  23 G pn  16 G pn}
-    FORCEB 7  {0 R pn  10 G pn  26 G pn  16 R p}
-    QB     8  {21 R pn  11 G pn  12 G pn  15 G pn  20 G pn  25 G pn}
-    A4     8  {7 R p  9 R p}
-    RCH    9  {28 G pn  31 G pn}
-    DOUT  10  {12 R p  12 L n  15 R pn}
-    RELB  10  {1 R pn  2 G pn  8 G pn}
-    RX    11  {9 G pn  28 R pn  29 G pn  4 G pn}
+    REAVLB 0  {2 G pn}
+    DONELB 0  {9 G pn  23 G pn}
+    Q      0  {25 L pn  26 R n  27 R p  28 G pn  29 G pn}
+    NX     0  {30 L n  31 L n}
+    REAVL  1  {2 R pn  4 G pn}
+    DONEL  1  {6 G pn  9 R pn}
+    A2     1  {12 L n  13 L n  16 R n}
+    QINB   1  {29 L p  31 R pn  34 G pn}
+    ARMB   2  {10 G pn  13 R p  15 L pn  16 R p}
+    QIN    2  {31 G pn  32 L pn  33 R p}
+    ENB    3  {5 L pn  7 R p  19 G pn  26 G pn}
+    RIN    3  {36 L pn  37 R p  39 G pn}
+    DETB   4  {11 G pn  18 G pn  25 G pn}
+    RINB   4  {37 G pn  38 L p  39 R pn}
+    REL    5  {1 G pn  24 G pn}
+    FORCE  6  {0 G pn  21 G pn  22 G pn  30 G pn}
+    RX     7  {8 G pn  14 G pn  35 R pn  36 G pn}
+    ARM    8  {5 G pn  10 R pn  12 G pn}
+    A4     8  {13 L p  14 R p}
+    QB     8  {16 G pn  17 G pn  20 G pn  27 G pn  28 R pn  32 G pn}
+    RCH    9  {35 G pn  38 G pn}
+    RELB  10  {1 R pn  7 G pn  13 G pn}
+    DOUT  10  {17 L n  17 R p  20 R pn}
+    FORCEB 11 {0 R pn  3 G pn  15 G pn  21 R p  33 G pn}
 }
-set left_ports  {DETB REL FORCE RCH}
-set right_ports {QIN QINB RIN RINB DOUT}
+# ---- metal2 links along a row: net row {column side ...} (a via1 on each
+# strip, the link from the first to the last; they pass over the strips
+# between, and no two links of one row overlap)
+set links {
+    PE5 p {3 R  4 R  5 R}
+    PE4 p {6 R  8 R}
+    E1  n {6 L  7 L}
+    NC1 n {22 R  23 R}
+    PQ  p {23 R  24 R  27 L}
+    NQ  n {25 R  27 R}
+}
+set left_ports   {DETB REL FORCE RCH}
+set right_ports  {QIN QINB RIN RINB DOUT}
+# bottom ports: net column (the metal3 riser at the column's gate stub)
+set bottom_ports {REAVLB 2  DONELB 9}
 
 # ---- place the devices
 set pdev {}; set ndev {}
@@ -214,6 +254,34 @@ for {set i 0} {$i < $ncol} {incr i} {
             }
         }
     }
+}
+
+# ---- metal2 links along the rows
+set lspans {}
+foreach {net row sites} $links {
+    set dev [expr {$row == "p" ? $pdev : $ndev}]
+    set y [expr {$row == "p" ? $ylp : $yln}]
+    set xs {}
+    foreach {c side} $sites {
+        lassign [lindex $dev $c] xc dx w a b
+        set want [expr {$side == "L" ? $a : $b}]
+        if {$want != $net} {error "latch.tcl: link $net: column $c $side $row is $want"}
+        if {$w < 1} {error "latch.tcl: link $net: column $c is narrower than 1 um"}
+        set x [expr {$side == "L" ? $xc-$dx : $xc+$dx}]
+        v1s $x $y
+        lappend xs $x
+    }
+    set xa [tcl::mathfunc::min {*}$xs]; set xb [tcl::mathfunc::max {*}$xs]
+    rect m2 $xa [expr $y-0.1] $xb [expr $y+0.1]
+    foreach l $lspans {
+        lassign $l r2 a2 b2 n2
+        if {$r2 == $row && $xa < $b2 + 0.6 && $a2 < $xb + 0.6} {
+            error "latch.tcl: links $net and $n2 overlap"
+        }
+    }
+    lappend lspans [list $row $xa $xb $net]
+    box values [f [expr $xa-0.1]]um [f [expr $y-0.1]]um [f [expr $xa+0.1]]um [f [expr $y+0.1]]um
+    label $net c m2
 }
 
 # ---- stubs and tracks
@@ -280,8 +348,30 @@ foreach s1 $spans {
         }
     }
 }
+# bottom ports: a metal3 riser from the bottom edge to the net's track at
+# its column's gate stub; no other net's track may run below it there
+set risers {}
+foreach {net c} $bottom_ports {
+    set x [expr $x0 + $c*$P]
+    set k ""
+    foreach s $spans {
+        lassign $s ks xa xb n
+        if {$n == $net} {set k $ks}
+    }
+    if {$k == ""} {error "latch.tcl: bottom port $net has no track"}
+    foreach s $spans {
+        lassign $s ks xa xb n
+        if {$n != $net && $ks < $k && $xa - 0.7 < $x && $x < $xb + 0.7} {
+            error "latch.tcl: riser of $net crosses the track of $n"
+        }
+    }
+    set yt [expr $yT0 + $k*$dT]
+    rect m3 [expr $x-0.15] 0 [expr $x+0.15] $yt
+    lappend risers $net $x
+}
 
-# ---- ports, in the schematic's order, on metal3 at the track ends; rails on metal1
+# ---- ports, in the schematic's order, on metal3 at the track ends (the
+# bottom ports at their risers' feet); rails on metal1
 set idx 1
 foreach net {DETB REL FORCE RCH QIN QINB RIN RINB DOUT} {
     foreach s $spans {
@@ -298,10 +388,17 @@ foreach net {DETB REL FORCE RCH QIN QINB RIN RINB DOUT} {
 }
 pin VDD m1 0 $yVDD 1.0 $ytop 10
 pin VSS m1 0 0 1.0 0.8 11
+set idx 12
+foreach net {DONELB REAVLB} {
+    set x [dict get $risers $net]
+    pin $net m3 [expr $x-0.15] 0.035 [expr $x+0.15] 0.535 $idx
+    puts "latch: port $net at x = [f $x], y = 0.035 to 0.535 (metal3, bottom edge)"
+    incr idx
+}
 # inner nets named on their tracks (extraction keeps the schematic's names)
 foreach s $spans {
     lassign $s k xa xb n
-    if {[lsearch [concat $left_ports $right_ports] $n] >= 0} continue
+    if {[lsearch [concat $left_ports $right_ports [dict keys $bottom_ports]] $n] >= 0} continue
     set yt [expr $yT0 + $k*$dT]
     box values [f [expr $xa-0.1]]um [f [expr $yt-0.1]]um [f [expr $xa+0.1]]um [f [expr $yt+0.1]]um
     label $n c m3

@@ -6,6 +6,9 @@ latch_tb: latch with both level shifters, power-up, arming (G2), F1, FORCE (F3),
 * shifters (outputs 10 fF each, standing in for the drivers' first gates), 10 fF of wire
 * on QIN, QINB, RIN, RINB, 4 fF on DETB, 20 fF on DOUT. VQ ideal (the supply's own ringing
 * is the event bench's business), VDD ramps 1-3 ns with VQ already up (datasheet order).
+* DONELB and REAVLB (the reset driver's anode-reset and re-avalanche flags) are tied to
+* VDD, their idle levels: the latch then behaves as before them (their cases are in
+* latch_alone_tb).
 * Sequence (ns):
 *   0-10    power-up in OFF: REL and FORCE high (timer in reset), DETB low (anode at VQ)
 * RCH falls one cycle (5 ns) after REL, as the timer makes it (RESET's tail, H6).
@@ -72,7 +75,7 @@ RFORCE forces force 1k
 RDETB detbs detb 1k
 
 * ---- the latch and its loads
-XL detb rel force rch qin qinb rin rinb dout vdd 0 latch
+XL detb rel force rch qin qinb rin rinb dout vdd 0 vdd vdd latch
 XLSQ qin qinb lq lqb vdd vq 0 0 lshift
 XLSR rin rinb lr lrb vdd vq 0 0 lshift
 CLQ lq 0 10f
