@@ -367,6 +367,8 @@ foreach {net c} $bottom_ports {
     }
     set yt [expr $yT0 + $k*$dT]
     rect m3 [expr $x-0.15] 0 [expr $x+0.15] $yt
+    # its foot: a 0.5 x 0.6 pad, room for the top's via3 and its enclosure
+    rect m3 [expr $x-0.25] 0 [expr $x+0.25] 0.6
     lappend risers $net $x
 }
 
@@ -391,8 +393,8 @@ pin VSS m1 0 0 1.0 0.8 11
 set idx 12
 foreach net {DONELB REAVLB} {
     set x [dict get $risers $net]
-    pin $net m3 [expr $x-0.15] 0.035 [expr $x+0.15] 0.535 $idx
-    puts "latch: port $net at x = [f $x], y = 0.035 to 0.535 (metal3, bottom edge)"
+    pin $net m3 [expr $x-0.25] 0 [expr $x+0.25] 0.6 $idx
+    puts "latch: port $net at x = [f $x], y = 0 to 0.6 (metal3 pad 0.5 wide, bottom edge)"
     incr idx
 }
 # inner nets named on their tracks (extraction keeps the schematic's names)
