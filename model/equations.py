@@ -14,47 +14,72 @@ One event from the armed state:
                     I_av < I_latch (the SPAD's latching current)
   charge            Q = integral of I_av dt until the avalanche stops
   quench time       onset -> V_a >= VQ - 0.3 V
-An arrival in RESET: the avalanche is held through RSW's R_on,
+An arrival in RESET before the release (below): the avalanche is held
+through RSW's R_on,
   I_held = (V_EX - I_held R_on) / R_s = V_EX / (R_s + R_on),
-  Q_held = I_held x (the rest of RESET).
-Dead time and count loss, the old rule (second review of the plan, case 5:
-an arrival in RESET is one detection at RESET's end, the clock phase at its
-mean): kept for the linearity record's old-rule column (model/poisson.py,
-model/linearity.py),
-  t_dead = t_dout + t_holdoff + t_RESET      (onset -> DOUT -> REL -> re-armed)
-  mean interval between counts = t_dead + exp(-n t_RESET) / n.
-Count rate on the clock's edges (design review of the drawn front end, H2;
-the timer's header in rtl/quench_timer.sv). Rising edges at 5 ns x k, the
-synchroniser samples DOUT on the falling edges (5 ns x k + 2.5 ns); the
-capture is the next rising edge; REL rises (h' - 1) edges after it (h' =
-max(h, 1)), stays high (r + 1) cycles, and RCH, the reset switch's request,
-falls one cycle after REL (RESET's tail). Each of the timer's outputs reaches
-the front end t_req after its clock edge (the routed timer's delay and the
-bench's bridges). The reset switch holds the anode from the window's opening
-(REL's request, t_open later the anode passes below V_EX: the SPAD is above
-breakdown again) until GR falls, t_close after RCH's edge. So after a count
-whose DOUT comes at t_D:
-  capture  C = (first falling edge after t_D) + T/2; the wait w = C - t_D
-  RCH's edge  E = C + t_held,  t_held = (h' - 1 + r + 2) T
-  window   [E - (r + 2) T + t_open, E + t_close), S = (r + 2) T + t_close - t_open
-Two kinds of count:
-  armed: an arrival after the window; DOUT t_dout after it, at any phase;
-  reset: arrivals in the window (any number) make one count, whose DOUT
-         comes d_R = t_req + t_RCH->GR + t_GR->DOUT after E, at a FIXED
-         phase: its wait w_R = w(d_R) is the same every time.
-Renewal argument, epochs at RCH's edges (one a count): the interval to the
-next epoch is
-  t_dead_R = d_R + w_R + t_held                        if the window held
-                                                       an arrival (p),
-  t_close + X + t_dout + w(t_close + X + t_dout) + t_held   otherwise,
-with p = 1 - exp(-n S) and X ~ Exp(n) the armed wait (Poisson: independent
-of the window). Counts a second = 1 / (mean interval),
-  mean interval = p t_dead_R + (1 - p) (1/n + t_dead_A),
-  t_dead_A = t_dout + E[w] + t_held + t_close  (arrival -> re-armed),
-where the armed DOUT's phase is the wrapped exponential X mod T from the
-re-arm's fixed phase: uniform at low rate (E[w] = T, w spread over
-T/2 .. 3T/2), weighted towards the re-arm's phase at a high one. With
-t_dead_R = t_dead_A the mean interval is the old rule's t_dead + exp(-n S)/n.
+  Q_held = I_held x (the rest of the window, arrival -> release)
+         + the quench's charge after the release: the same active rise from
+           V_a = I_held R_on at GR's fall, QSW conducting t_gr_qsw later
+           (rdrive's REAV on qdrive's first gate).
+  I_held over the window is an upper bound: while the anode is still
+  falling to the held level the avalanche carries less (the model bench
+  prints the block run's charge of an arrival at the re-bias beside it).
+
+Count rate on the clock's edges (the timer's header in rtl/quench_timer.sv;
+rdrive's and the latch's first comments in xschem/). Rising edges at
+5 ns x k, the synchroniser samples DOUT on the falling edges (5 ns x k +
+2.5 ns); the capture is the next rising edge. Each of the timer's outputs
+reaches the front end t_req after its clock edge (the routed timer's delay
+and the bench's bridges). An epoch is a rising edge at which REL rises
+(RESET, (r + 1) cycles; RCH, the reset switch's request, falls one cycle
+after REL: RESET's tail). After an epoch E:
+  [E, E + t_open)       the anode falls through RSW and is still above V_EX:
+                        the SPAD is below breakdown, an arrival is lost;
+  [E + t_open, E + t_release)
+                        the SPAD is re-biased and RSW still conducts: any
+                        arrivals here are held through RSW and make ONE
+                        count, a held count, whose DOUT comes at
+                        E + d_H, d_H = t_release + t_GR->DOUT, a FIXED phase;
+  E + t_release         the release: rdrive's detector has seen the anode
+                        below its trip (DONE) and GR falls;
+                        t_release = t_req + t_REL->GR,
+                        S = t_release - t_open, whatever the reset code;
+  after the release     for the rest of RESET, its tail and ARMED, an
+                        arrival is detected and quenched at once: an armed
+                        count, DOUT t_dout after it, at any phase.
+From a count's arrival to the next epoch's re-bias every arrival is lost
+(the quench and the hold). A count's DOUT at t_D is captured at
+C = (first falling edge after t_D) + T/2 (the wait w = C - t_D, T/2 < w <=
+3T/2), and the next epoch is
+  E' = C + (h'' - 1) T   for a capture in RESET or its tail (C <= E + (r + 2) T),
+                         h'' = max(h, 2) (the timer goes to HOLD, REL and
+                         RCH fall at C);
+  E' = C + (h' - 1) T    for a capture in ARMED past the tail,
+                         h' = max(h, 1) (at h' = 1 REL rises at C).
+Renewal argument, epochs at REL's rises, one count between two: the
+interval to the next epoch is
+  t_dead_H = C_H + (h_H - 1) T, C_H = capture of d_H      (deterministic)
+                        if the window held an arrival (p = 1 - exp(-n S)),
+  t_release + X + t_dout + w + (h_x - 1) T                otherwise,
+with X ~ Exp(n) the wait after the release (Poisson: independent of the
+window), and h_x = h'' for a capture in RESET or its tail (DOUT before the
+falling edge at E + (r + 3/2) T), h' after. Counts a second = 1 / (mean
+interval):
+  mean interval = p t_dead_H
+                + (1 - p) (t_release + 1/n + t_dout + E[w] + (h' - 1) T
+                           + (h'' - h') T P(DOUT < E + (r + 3/2) T)),
+  P(DOUT < E + (r + 3/2) T) = 1 - exp(-n ((r + 3/2) T - t_release - t_dout))
+                              (0 if that is negative),
+where the armed DOUT's phase is the wrapped exponential X mod T from
+t_release + t_dout (a fixed phase): uniform at a low rate (E[w] = T),
+weighted towards that phase at a high one. Dead times: an armed count's
+arrival -> the next re-bias, t_dead_A = t_dout + w + (h_x - 1) T + t_open;
+the count ceiling is one held count per t_dead_H, the rate the counts reach
+as the arrivals grow.
+No rule of the earlier circuits is kept (RSW holding the anode through all
+of RESET and its tail, an arrival there counted at a fixed phase after
+RCH's edge; before it, an arrival in RESET counted at RESET's end, the
+clock at its mean phase): no bench, record or row reads them any more.
 Jitter (an estimate from .noise): sigma_t = sigma_v / (dV_a/dt at V_trip).
 """
 import numpy as np
@@ -94,15 +119,16 @@ def avalanche_current_a(v_a_v, v_ex_v, r_s_ohm):
 
 
 def held_current_a(v_ex_v, r_s_ohm, r_on_ohm):
-    """The avalanche held by RSW in RESET: I = (V_EX - I R_on) / R_s
+    """The avalanche held by RSW before the release: I = (V_EX - I R_on) / R_s
     = V_EX / (R_s + R_on)."""
     return v_ex_v / (r_s_ohm + r_on_ohm)
 
 
 def held_charge_c(v_ex_v, r_s_ohm, r_on_ohm, t_rest_s):
-    """Charge of an arrival in RESET: I_held over the rest of RESET."""
+    """Charge of an arrival in the window until the release: I_held over the
+    rest of the window (the arrival -> the release)."""
     if t_rest_s < 0:
-        raise ValueError("the rest of RESET cannot be negative")
+        raise ValueError("the rest of the window cannot be negative")
     return held_current_a(v_ex_v, r_s_ohm, r_on_ohm) * t_rest_s
 
 
@@ -149,20 +175,31 @@ def gate_drive_v(t_s, t_on_s, t_edge_s, v_tp_v, vq_v):
     return min(vq_v, v_tp_v + (vq_v - v_tp_v) * (t_s - t_on_s) / t_edge_s)
 
 
-def event(p, v_ex_v=None, t_end_s=20e-9, max_step_s=2e-12):
-    """One photon from the armed state, integrated from onset.
+def event(p, v_ex_v=None, t_end_s=20e-9, max_step_s=2e-12, v0_v=0.0, t_on_s=None):
+    """One avalanche, integrated from t = 0.
 
+    From the armed state (v0_v = 0, t_on_s None): t = 0 is the onset, QSW
+    conducts t_det + t_loop later. A held avalanche at its release: v0_v is
+    the held anode, t = 0 is GR's fall and t_on_s QSW's onset after it
+    (no detection time, t_det_s None).
     p: parameters (dict) with c_a_f, r_s_ohm, v_ex_v, v_trip_v, t_loop_s,
     t_edge_s, v_tp_v, vq_v, i_latch_a, switch (SwitchIV). v_ex_v overrides
-    p's. Returns a dict: t_det_s, t_on_s, charge_c, t_stop_s (the avalanche
-    stops), quench_s (None if the anode never comes within 0.3 V of VQ),
-    and the waveform t_s, v_a_v, i_av_a.
+    p's. Returns a dict: t_det_s, t_on_s, charge_c (from t = 0), t_stop_s
+    (the avalanche stops), quench_s (None if the anode never comes within
+    0.3 V of VQ), and the waveform t_s, v_a_v, i_av_a.
     """
     v_ex = p["v_ex_v"] if v_ex_v is None else v_ex_v
     c_a, r_s, vq = p["c_a_f"], p["r_s_ohm"], p["vq_v"]
     tau = r_s * c_a
-    t_det = detection_time_s(p["v_trip_v"], v_ex, tau)
-    t_on = t_det + p["t_loop_s"]
+    if t_on_s is None:
+        t_det = detection_time_s(p["v_trip_v"], v_ex, tau)
+        t_on = t_det + p["t_loop_s"]
+    else:
+        if t_on_s < 0:
+            raise ValueError("QSW's onset cannot come before t = 0")
+        t_det, t_on = None, t_on_s
+    if not 0 <= v0_v < v_ex:
+        raise ValueError(f"the anode at t = 0 ({v0_v} V) is not between 0 and V_EX")
     sw = p["switch"]
 
     def rhs(t, y):
@@ -177,7 +214,7 @@ def event(p, v_ex_v=None, t_end_s=20e-9, max_step_s=2e-12):
     stops.terminal = True
     stops.direction = -1
 
-    sol1 = solve_ivp(rhs, (0.0, t_end_s), [0.0, 0.0, 1.0], events=stops,
+    sol1 = solve_ivp(rhs, (0.0, t_end_s), [v0_v, 0.0, 1.0], events=stops,
                      max_step=max_step_s, rtol=1e-8, atol=[1e-9, 1e-18, 1e-9])
     if not sol1.t_events[0].size:
         raise ValueError("the avalanche never stopped within the window")
@@ -194,47 +231,24 @@ def event(p, v_ex_v=None, t_end_s=20e-9, max_step_s=2e-12):
     if k.size:
         j = k[0]
         quench = float(np.interp(level, [v[j - 1], v[j]], [t[j - 1], t[j]])) if j else float(t[0])
-    return {"t_det_s": float(t_det), "t_on_s": float(t_on), "charge_c": float(y_stop[1]),
-            "t_stop_s": t_stop, "quench_s": quench, "t_s": t, "v_a_v": v, "i_av_a": i_av}
+    return {"t_det_s": None if t_det is None else float(t_det), "t_on_s": float(t_on),
+            "charge_c": float(y_stop[1]), "t_stop_s": t_stop, "quench_s": quench,
+            "t_s": t, "v_a_v": v, "i_av_a": i_av}
 
 
-def holdoff_s(code):
-    """DOUT -> REL of the timer: 5 ns x h, code 0 acting as 1 (architecture,
-    "Sequence": 5h +- 2.5 ns over the clock phase, 5h on average)."""
-    if not 0 <= int(code) <= 15:
-        raise ValueError(f"hold-off code {code} outside 0-15")
-    return CLOCK_PERIOD_S * max(int(code), 1)
-
-
-def reset_window_s(code, t_reset_s):
-    """REL high (RESET): (reset code + 1) cycles; re-armed no earlier than
-    the anode's reset (a late re-arm only delays arming, G2)."""
-    if not 0 <= int(code) <= 3:
-        raise ValueError(f"reset code {code} outside 0-3")
-    return max(CLOCK_PERIOD_S * (int(code) + 1), t_reset_s)
-
-
-def dead_time_s(t_dout_s, t_holdoff_s, t_reset_window_s):
-    """t_dead = detection (onset -> DOUT) + hold-off (DOUT -> REL, the
-    quench and the held anode inside it) + RESET (REL -> re-armed)."""
-    return t_dout_s + t_holdoff_s + t_reset_window_s
-
-
-def mean_interval_s(rate_hz, t_dead_s, t_sensitive_s):
-    """Mean time between counts under Poisson arrivals at rate n:
-    t_dead + exp(-n t_sensitive) / n (an arrival in RESET, the last
-    t_sensitive of t_dead, is counted once at RESET's end)."""
-    n = np.asarray(rate_hz, float)
-    if np.any(n <= 0):
-        raise ValueError("arrival rate must be positive")
-    if not 0 <= t_sensitive_s <= t_dead_s:
-        raise ValueError("t_sensitive must lie within t_dead")
-    return t_dead_s + np.exp(-n * t_sensitive_s) / n
-
-
-def count_rate_hz(rate_hz, t_dead_s, t_sensitive_s):
-    """Counts per second: 1 / mean interval."""
-    return 1.0 / mean_interval_s(rate_hz, t_dead_s, t_sensitive_s)
+def held_arrival(p, t_rest_s):
+    """An arrival held through RSW for t_rest_s (the arrival -> the release),
+    then released and quenched: I_held t_rest, then the active rise from the
+    held anode V_0 = I_held R_on at GR's fall, QSW conducting t_gr_qsw_s
+    later. p as event's, with r_on_ohm and t_gr_qsw_s. Returns a dict:
+    charge_c (the whole), held_c, quench_c (after the release), quench_s
+    (the release -> the anode within 0.3 V of VQ, None if never), v0_v."""
+    i_h = held_current_a(p["v_ex_v"], p["r_s_ohm"], p["r_on_ohm"])
+    q_h = held_charge_c(p["v_ex_v"], p["r_s_ohm"], p["r_on_ohm"], t_rest_s)
+    v0 = i_h * p["r_on_ohm"]
+    ev = event(p, v0_v=v0, t_on_s=p["t_gr_qsw_s"])
+    return {"charge_c": q_h + ev["charge_c"], "held_c": q_h, "quench_c": ev["charge_c"],
+            "quench_s": ev["quench_s"], "v0_v": v0}
 
 
 def charge_error_pct(q_model_c, q_ref_c):
@@ -252,7 +266,7 @@ def jitter_rms_s(sigma_v_v, slope_v_per_s):
     return sigma_v_v / slope_v_per_s
 
 
-# ---- count rate on the clock's edges (H2; see the module's docstring) ----
+# ---- count rate on the clock's edges (see the module's docstring) ----
 
 def request_delay_s(timer_delay_s):
     """t_req: a rising clock edge's 50 % point -> the timer's request (REL,
@@ -307,70 +321,125 @@ def mean_armed_wait_s(t_rearm_dout_s, rate_hz, period_s=CLOCK_PERIOD_S):
     return 1.5 * period_s - mean_wrapped_phase_s(t_rearm_dout_s - period_s / 2, rate_hz, period_s)
 
 
+def holdoff_edges(code, in_reset):
+    """REL rises (this - 1) edges after a capture: h'' = max(h, 2) for a
+    capture in RESET or its tail (the timer goes to HOLD), h' = max(h, 1)
+    for one in ARMED past the tail."""
+    if not 0 <= int(code) <= 15:
+        raise ValueError(f"hold-off code {code} outside 0-15")
+    return max(int(code), 2 if in_reset else 1)
+
+
 def edge_timing(p, holdoff_code, reset_code, period_s=CLOCK_PERIOD_S):
-    """The count rule's delays (s) from the model's fitted parameters p:
-    t_dout (armed onset -> DOUT), t_req, t_open (REL's edge -> the anode
-    below V_EX), t_close (RCH's edge -> GR falls), d_reset (RCH's edge ->
-    DOUT of a reset count), t_held (capture -> RCH's edge), period, codes."""
-    h = holdoff_s(holdoff_code) / period_s                 # h' = max(h, 1)
+    """The count rule's delays (s) from the model's fitted parameters p,
+    each from the epoch (REL's rising clock edge) unless said: t_req, t_open
+    (the SPAD re-biased: REL's request -> the anode below V_EX, after
+    t_req), t_release (GR's fall by DONE: REL's request -> GR, after t_req),
+    d_held (DOUT of a held count: the release + GR's fall -> DOUT), t_dout
+    (an armed arrival -> its DOUT), hold_s and hold_in_reset_s (a capture ->
+    the next epoch: (h' - 1) T past the tail, (h'' - 1) T in RESET or its
+    tail), reset_end_s (the last edge of RESET's tail, (r + 2) T), period,
+    codes. A missing delay raises KeyError; one not positive, a window that
+    closes before it opens, or a release before the epoch's first sampling
+    edge (T/2), ValueError."""
     if not 0 <= int(reset_code) <= 3:
         raise ValueError(f"reset code {reset_code} outside 0-3")
-    t_req = request_delay_s(p["timer_delay_s"])
-    t_dout = detection_time_s(p["v_trip_v"], p["v_ex_v"], p["tau_s"]) + p["t_dout_delay_s"]
-    for key in ("t_open_s", "t_rch_gr_s", "t_gr_dout_s"):
+    h1, h2 = holdoff_edges(holdoff_code, False), holdoff_edges(holdoff_code, True)
+    for key in ("t_open_s", "t_rel_gr_s", "t_gr_dout_s"):
         if not p[key] > 0:
             raise ValueError(f"{key} must be positive")
+    t_req = request_delay_s(p["timer_delay_s"])
+    t_dout = detection_time_s(p["v_trip_v"], p["v_ex_v"], p["tau_s"]) + p["t_dout_delay_s"]
     tm = {"period_s": period_s, "holdoff_code": int(holdoff_code), "reset_code": int(reset_code),
           "t_dout_s": t_dout, "t_req_s": t_req,
           "t_open_s": t_req + p["t_open_s"],
-          "t_close_s": t_req + p["t_rch_gr_s"],
-          "d_reset_s": t_req + p["t_rch_gr_s"] + p["t_gr_dout_s"],
-          "t_held_s": (h - 1 + int(reset_code) + 2) * period_s}
+          "t_release_s": t_req + p["t_rel_gr_s"],
+          "d_held_s": t_req + p["t_rel_gr_s"] + p["t_gr_dout_s"],
+          "hold_s": (h1 - 1) * period_s,
+          "hold_in_reset_s": (h2 - 1) * period_s,
+          "reset_end_s": (int(reset_code) + 2) * period_s}
     if window_s(tm) <= 0:
-        raise ValueError("the reset switch's window is empty")
+        raise ValueError("the release comes before the SPAD's re-bias: no window")
+    if not tm["t_release_s"] > period_s / 2:
+        # the rule takes DOUT low at the epoch's first sampling edge (REL
+        # cleared the latch) and a count's DOUT after it (the timer's header)
+        raise ValueError("the release comes before the epoch's first sampling edge")
     return tm
 
 
 def window_s(tm):
-    """S: the anode held by the reset switch, from the SPAD's re-bias in
-    RESET to GR's fall: (r + 2) T + t_close - t_open."""
-    return (tm["reset_code"] + 2) * tm["period_s"] + tm["t_close_s"] - tm["t_open_s"]
+    """S: the SPAD re-biased and RSW still on, t_release - t_open (the same
+    at every reset code)."""
+    return tm["t_release_s"] - tm["t_open_s"]
 
 
-def reset_capture_s(tm):
-    """RESET's end (RCH's clock edge) -> the capture of its reset count:
-    d_R + w(d_R)."""
-    return capture_s(tm["d_reset_s"], 0.0, tm["period_s"])
+def next_epoch_s(tm, t_dout_s, epoch_s=None, phase_s=0.0):
+    """The epoch (REL's rising edge) that follows a count whose DOUT is at
+    t_dout_s: its capture C plus (h'' - 1) T if C is an edge of RESET or its
+    tail after epoch_s (C <= epoch + (r + 2) T), else (h' - 1) T. epoch_s
+    None: the count found the pixel armed past any tail."""
+    T = tm["period_s"]
+    c = capture_s(t_dout_s, phase_s, T)
+    in_reset = epoch_s is not None and c < epoch_s + tm["reset_end_s"] + T / 2
+    return c + (tm["hold_in_reset_s"] if in_reset else tm["hold_s"])
 
 
-def dead_reset_s(tm):
-    """t_dead_R: RESET's end -> the next RESET's end for a reset count
-    (deterministic): d_R + w_R + t_held."""
-    return reset_capture_s(tm) + tm["t_held_s"]
+def held_capture_s(tm):
+    """The epoch -> the capture of its held count: d_H + w(d_H)."""
+    return capture_s(tm["d_held_s"], 0.0, tm["period_s"])
 
 
-def dead_armed_s(tm, wait_s):
-    """t_dead_A: an armed arrival -> re-armed, for a given wait w:
-    t_dout + w + t_held + t_close."""
-    return tm["t_dout_s"] + wait_s + tm["t_held_s"] + tm["t_close_s"]
+def dead_held_s(tm):
+    """t_dead_H: an epoch -> the next epoch for a held count (deterministic):
+    its capture, then (h'' - 1) T or (h' - 1) T."""
+    return next_epoch_s(tm, tm["d_held_s"], 0.0)
+
+
+def dead_armed_s(tm, wait_s, in_reset=False):
+    """t_dead_A: an armed count's arrival -> the next re-bias, for a wait w:
+    t_dout + w + (h_x - 1) T + t_open, h_x = h'' for a capture in RESET or
+    its tail, h' past it."""
+    return (tm["t_dout_s"] + wait_s + (tm["hold_in_reset_s"] if in_reset else tm["hold_s"])
+            + tm["t_open_s"])
 
 
 def dead_armed_range_s(tm):
-    """(shortest, mean over a uniform phase, longest) armed dead time: w
-    over T/2 .. 3T/2."""
+    """(shortest, mean at a low rate, longest) armed dead time. Shortest: w
+    -> T/2 past the tail; mean: w = T (a uniform phase) past the tail, where
+    a low rate's arrivals fall; longest: w = 3T/2 past the tail, or in RESET
+    or its tail, where an arrival just after the release is captured, the
+    longest wait there, min(3T/2, (r + 2) T - t_release - t_dout), with
+    (h'' - 1) T."""
     T = tm["period_s"]
-    return dead_armed_s(tm, T / 2), dead_armed_s(tm, T), dead_armed_s(tm, 1.5 * T)
+    lo, mean, hi = dead_armed_s(tm, T / 2), dead_armed_s(tm, T), dead_armed_s(tm, 1.5 * T)
+    u0 = tm["t_release_s"] + tm["t_dout_s"]
+    if u0 < tm["reset_end_s"] - T / 2:
+        hi = max(hi, dead_armed_s(tm, min(1.5 * T, tm["reset_end_s"] - u0), in_reset=True))
+    return lo, mean, hi
+
+
+def tail_capture_probability(rate_hz, tm):
+    """P(an armed count after the release is captured in RESET or its tail):
+    its DOUT before the falling edge at (r + 3/2) T,
+    1 - exp(-n ((r + 3/2) T - t_release - t_dout)), 0 if that is negative."""
+    n = np.asarray(rate_hz, float)
+    span = tm["reset_end_s"] - tm["period_s"] / 2 - tm["t_release_s"] - tm["t_dout_s"]
+    return -np.expm1(-n * max(span, 0.0))
 
 
 def mean_interval_edges_s(rate_hz, tm):
-    """Mean time between counts with both kinds (module docstring):
-    p t_dead_R + (1 - p) (1/n + t_dead_A(E[w])), p = 1 - exp(-n S)."""
+    """Mean time between counts (module docstring): p t_dead_H + (1 - p)
+    (t_release + 1/n + t_dout + E[w] + (h' - 1) T + (h'' - h') T P_tail),
+    p = 1 - exp(-n S)."""
     n = np.atleast_1d(np.asarray(rate_hz, float))
     if np.any(n <= 0):
         raise ValueError("arrival rate must be positive")
-    p_reset = -np.expm1(-n * window_s(tm))
-    ew = np.array([mean_armed_wait_s(tm["t_close_s"] + tm["t_dout_s"], x, tm["period_s"]) for x in n])
-    out = p_reset * dead_reset_s(tm) + (1 - p_reset) * (1.0 / n + dead_armed_s(tm, ew))
+    p_held = -np.expm1(-n * window_s(tm))
+    u0 = tm["t_release_s"] + tm["t_dout_s"]
+    ew = np.array([mean_armed_wait_s(u0, x, tm["period_s"]) for x in n])
+    armed = (tm["t_release_s"] + 1.0 / n + tm["t_dout_s"] + ew + tm["hold_s"]
+             + (tm["hold_in_reset_s"] - tm["hold_s"]) * tail_capture_probability(n, tm))
+    out = p_held * dead_held_s(tm) + (1 - p_held) * armed
     return out if np.ndim(rate_hz) else float(out[0])
 
 

@@ -71,17 +71,52 @@ def reset_s(t, v_rel, v_anode, t0_s, vdd_v, level_v, t1_s):
     return t_low - t_rel
 
 
-def held_on_resistance_ohm(t, v_an, v_anode, v_x, r_s_ohm, t0_s, t1_s):
-    """RSW's on-resistance at the held avalanche's current: the mean of
-    V(anode) / I over (t0, t1), I = (V_x - V(an)) / R_s the probe's current.
-    An anode not held (I below 0.1 mA) raises FitError."""
-    va = window(t, v_anode, t0_s, t1_s)
-    i = (window(t, v_x, t0_s, t1_s) - window(t, v_an, t0_s, t1_s)) / r_s_ohm
-    if np.min(i) < 1e-4:
-        raise FitError("held avalanche: the probe's current is below 0.1 mA")
-    if np.ptp(va) > 0.05 * np.mean(va) + 1e-3:
-        raise FitError("held avalanche: the anode is not settled")
-    return float(np.mean(va / i))
+def held_point(v_d, i_d, v_ex_v, r_s_ohm):
+    """The held avalanche's operating point on RSW's DC sweep (drain voltage
+    rising from 0, i_d the current into the drain): where RSW's current
+    meets the avalanche's (V_EX - V) / R_s. Returns (V, I). A sweep that is
+    not rising, a current that does not rise with the drain (a sign
+    garbled), or a switch that cannot carry the avalanche within the sweep
+    raises FitError."""
+    v = np.asarray(v_d, float)
+    i = np.asarray(i_d, float)
+    if v.size < 3 or v.shape != i.shape or np.any(np.diff(v) <= 0):
+        raise FitError("RSW's sweep: not a rising drain voltage with a current at each point")
+    if np.min(i) < -1e-9 or not i[-1] > i[0]:
+        raise FitError("RSW's sweep: the drain current does not rise with the drain voltage")
+    f = i - (v_ex_v - v) / r_s_ohm
+    k = np.nonzero((f[:-1] < 0) & (f[1:] >= 0))[0]
+    if not k.size:
+        raise FitError(f"RSW cannot carry the held avalanche below {v[-1]:.3g} V")
+    j = k[0]
+    x = v[j] + (v[j + 1] - v[j]) * (-f[j]) / (f[j + 1] - f[j])
+    return float(x), float((v_ex_v - x) / r_s_ohm)
+
+
+def held_release_s(t, v_rel, v_gr, v_dout, v_sg, v_an, v_x, r_s_ohm, vdd_v, gr_level_v, v_tp_v,
+                   t0_s, t1_s):
+    """An avalanche held through RSW from the SPAD's re-bias until the
+    release, between t0 and t1: REL's request rising through VDD/2, GR
+    falling through gr_level (the release, by DONE), DOUT rising through
+    VDD/2 and QSW's V_SG rising through |V_tp| after it. Returns
+    (REL's request -> GR's fall, GR's fall -> DOUT, GR's fall -> QSW's
+    onset, the time of GR's fall). A missing edge, a DOUT that rises before
+    the release (the avalanche was not held), or a probe that carries less
+    than 0.1 mA at the release (no avalanche held) raises FitError."""
+    t = np.asarray(t, float)
+    t_rel = first_edge(crossings(t, v_rel, vdd_v / 2, "rise"), t0_s, t1_s, "REL's request")
+    t_gr = first_edge(crossings(t, v_gr, gr_level_v, "fall"), t_rel, t1_s, "GR's fall (the release)")
+    ups = list(crossings(t, v_dout, vdd_v / 2, "rise"))
+    early = first_after(ups, t_rel, t_gr)
+    if early is not None:
+        raise FitError(f"DOUT rose at {early * 1e9:.3f} ns, before the release at {t_gr * 1e9:.3f} ns: "
+                       "the avalanche was not held")
+    i_rel = float(np.interp(t_gr, t, (np.asarray(v_x, float) - np.asarray(v_an, float)) / r_s_ohm))
+    if i_rel < 1e-4:
+        raise FitError(f"no avalanche held at the release (the probe carries {i_rel * 1e3:.3g} mA)")
+    t_dout = first_edge(ups, t_gr, t1_s, "DOUT after the release")
+    t_on = first_edge(crossings(t, v_sg, v_tp_v, "rise"), t_gr, t1_s, "QSW's onset after the release")
+    return t_gr - t_rel, t_dout - t_gr, t_on - t_gr, t_gr
 
 
 def switch_table(v_d, v_g, i_d, vq_v):

@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
-"""Transistor points of the count-rate curve (make linearity): the drawn
-top's extraction, the SPAD bench model and the timer (d_cosim) under seeded
-Poisson photons, at hold-off code 1, reset code 0, at a few arrival rates.
-Each point counts DOUT rises over its run and compares them with the
-model's rules applied to the very same arrivals: the edge rule on the
-bench's own clock edges (model/montecarlo.py, edge_counts: rising edges at
-5 ns x k, the delays from the model bench's fit at the corner, a photon
-meeting the SPAD while its pulse is above half), and the old rule (count_times, the clock phase at its
-mean) beside it.
+"""Transistor points of the count-rate curve (make linearity): the top of
+the model bench's run (the drawn top's extraction; the schematic top when
+that run was `--schematic`), the SPAD bench model and the timer (d_cosim)
+under seeded Poisson photons, at hold-off code 1, reset code 0, at a few
+arrival rates. Each point counts DOUT rises over its run and compares them
+with the model's rule applied to the very same arrivals on the bench's own
+clock edges (model/montecarlo.py, edge_counts: rising edges at 5 ns x k,
+the delays from the model bench's fit at the corner, a photon meeting the
+SPAD while its pulse is above half).
 
   python3 model/poisson.py MODEL_RUN_FOLDER OUT_JSON
 MODEL_RUN_FOLDER is the model bench's run at tt (its header.spice,
@@ -31,7 +31,7 @@ from model import bench, equations as eq, montecarlo as mc, runinfo, spice  # no
 
 RATES_HZ = (30e6, 100e6, 300e6)
 HOLDOFF = 1
-T_FIRST = 45e-9        # first photon: the front end armed since about 33 ns
+T_FIRST = 45e-9        # first photon: armed past RESET's tail (RCH falls at 40 ns)
 WINDOW = 400e-9        # photons over this window
 T_TAIL = 25e-9         # the run goes on past the window for the last count
 PULSE = 0.5e-9         # photon pulse, 50 ps edges
@@ -97,9 +97,6 @@ def main():
         p = data["params"]
         k = bench.bench_constants()
         k["vdd"] = p["vdd_v"]
-        t_dout = eq.detection_time_s(p["v_trip_v"], p["v_ex_v"], p["tau_s"]) + p["t_dout_delay_s"]
-        t_rst = eq.reset_window_s(0, p["t_reset_s"])
-        t_dead = eq.dead_time_s(t_dout, eq.holdoff_s(HOLDOFF), t_rst)
         tm = eq.edge_timing(p, HOLDOFF, 0)
         vdd = p["vdd_v"]
         code = [(HOLDOFF >> b) & 1 for b in (3, 2, 1, 0)]
@@ -122,21 +119,19 @@ def main():
     points = []
     t_stop = T_FIRST + WINDOW + T_TAIL
     for rate, (t, dout) in zip(RATES_HZ, results):
-        old = mc.count_times(t, t_dead, t_rst)
         d_rule, kinds = mc.edge_counts(fired(t), tm, CLOCK_PHASE, PULSE_SET)
         keep = d_rule <= t_stop
         close = mc.closest_calls(fired(t), d_rule[keep], tm, CLOCK_PHASE, PULSE_SET)
         points.append({"rate_hz": rate, "arrivals": int(t.size), "window_s": WINDOW,
                        "spice_counts": int(dout.size), "model_counts": int(np.count_nonzero(keep)),
-                       "old_rule_counts": int(old.size),
-                       "reset_counts": int(sum(1 for x, kd in zip(keep, kinds) if x and kd == "reset")),
+                       "held_counts": int(sum(1 for x, kd in zip(keep, kinds) if x and kd == mc.HELD)),
                        "spice_dout_s": [float(x) for x in dout],
                        "model_dout_s": [float(x) for x in d_rule[keep]],
                        "model_kinds": [kd for x, kd in zip(keep, kinds) if x],
                        "closest": close,
                        "spice_rate_hz": dout.size / WINDOW,
                        "formula_rate_hz": float(eq.count_rate_edges_hz(rate, tm))})
-    out_data = {"holdoff_code": HOLDOFF, "reset_code": 0, "t_dead_s": t_dead, "seed": SEED,
+    out_data = {"holdoff_code": HOLDOFF, "reset_code": 0, "seed": SEED,
                 "timing": {key: val for key, val in tm.items()}, "pulse_s": PULSE_SET,
                 "run": runinfo.stamp("python3 model/poisson.py " + " ".join(sys.argv[1:]), ROOT),
                 "points": points}
@@ -144,8 +139,8 @@ def main():
         json.dump(out_data, f, indent=1)
     for q in points:
         print(f"poisson: {q['rate_hz'] / 1e6:g} Mcps: {q['arrivals']} arrivals, "
-              f"{q['spice_counts']} DOUT (transistors), {q['model_counts']} by the model's edge rule "
-              f"({q['reset_counts']} of them reset counts), {q['old_rule_counts']} by the old rule")
+              f"{q['spice_counts']} DOUT (transistors), {q['model_counts']} by the model's rule "
+              f"({q['held_counts']} of them held counts)")
 
 
 if __name__ == "__main__":

@@ -11,12 +11,13 @@ class FitFileError(Exception):
 
 
 REQUIRED = ("c_a_f", "tau_s", "v_trip_v", "v_ex_v", "t_dout_delay_s", "t_reset_s",
-            "r_on_ohm", "r_s_ohm", "timer_delay_s", "t_open_s", "t_rch_gr_s", "t_gr_dout_s")
+            "r_on_ohm", "r_s_ohm", "timer_delay_s", "t_open_s", "t_rel_gr_s", "t_gr_dout_s")
 
 
 def load_fit(path, corner="tt"):
-    """The model bench's model_fit.json; a missing file, another corner or
-    a missing parameter raises FitFileError."""
+    """The model bench's model_fit.json; a missing file, another corner, a
+    missing parameter or a run that does not say which top it simulated
+    raises FitFileError."""
     try:
         with open(path) as f:
             data = json.load(f)
@@ -28,6 +29,7 @@ def load_fit(path, corner="tt"):
     missing = [k for k in REQUIRED if not isinstance(p.get(k), (int, float))]
     if missing or "figures" not in data:
         raise FitFileError(f"{path} lacks {', '.join(missing) or 'figures'}")
+    fit_top(data)
     return data
 
 
@@ -49,9 +51,25 @@ def stamp(command, root):
     return f"`{command}`, {day}, commit {commit(root)}"
 
 
+# the top a model bench run simulated (model/bench.py writes run.top)
+TOPS = {"extracted": "drawn top's extraction",
+        "schematic": "schematic top (build/lvs/quench_fe.spice, signoff sim --schematic)"}
+
+
+def fit_top(data, short=False):
+    """What the fit's run simulated, in words (short: 'extracted top' or
+    'schematic top'); a fit that does not say, or says something else,
+    raises FitFileError."""
+    top = data.get("run", {}).get("top")
+    if top not in TOPS:
+        raise FitFileError(f"the model's fit does not say which top it ran on ({top!r})")
+    return f"{top} top" if short else TOPS[top]
+
+
 def fit_run(data, path):
     """The line naming the fit's own run."""
     r = data.get("run", {})
-    return (f"the model bench at {data['corner']} (`signoff sim signoff/quench.toml model "
-            f"--corner {data['corner']} --samples 0`, {r.get('date', '?')}, commit "
-            f"{r.get('commit', '?')}; {os.path.relpath(path)})")
+    flag = " --schematic" if r.get("top") == "schematic" else ""
+    return (f"the model bench at {data['corner']} on the {fit_top(data)} (`signoff sim "
+            f"signoff/quench.toml model --corner {data['corner']} --samples 0{flag}`, "
+            f"{r.get('date', '?')}, commit {r.get('commit', '?')}; {os.path.relpath(path)})")

@@ -66,6 +66,19 @@ def device_line(text, name):
     return words[1:k - 1], words[k - 1], " ".join(words[k:])
 
 
+def switch_line(text, names):
+    """(name, nodes, model, params) of a switch named by one of NAMES in a
+    netlist text: the drawn top's extraction names QSW and RSW XQSW and XRSW
+    (layout/top_netlist.py), the schematic XMQSW and XMRSW inside qdrive and
+    rdrive. Exactly one line among them all, or SpiceError."""
+    joined = re.sub(r"\n\+", " ", text)
+    want = {n.lower() for n in names}
+    hits = [ln.split()[0] for ln in joined.splitlines() if ln.split() and ln.split()[0].lower() in want]
+    if len(hits) != 1:
+        raise SpiceError(f"{len(hits)} device lines named {' or '.join(names)}, one expected")
+    return (hits[0],) + device_line(text, hits[0])
+
+
 # an ngspice log line that voids a run
 _FATAL = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                     r"no such vector|doanalyses:|singular matrix|cannot open|not found",

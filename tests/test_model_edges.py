@@ -1,7 +1,7 @@
-"""Known answers of the count rule on the clock's edges (design review of the
-drawn front end, H2): model/equations.py's edge functions and formula,
-model/montecarlo.py's cycle-accurate rule, the timer delay's reader, and the
-rule's edges against the timer's own RTL (d_cosim in ngspice)."""
+"""Known answers of the count rule on the clock's edges (model/equations.py's
+edge functions and formula; the cycle-accurate rule against them is in
+test_model_montecarlo.py), the timer delay's reader, linearity's helpers,
+and the rule's epochs against the timer's own RTL (d_cosim in ngspice)."""
 import os
 import shutil
 import subprocess
@@ -12,17 +12,19 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from model import equations as eq, linearity, montecarlo as mc, spice  # noqa: E402
+from model import equations as eq, linearity, spice  # noqa: E402
 
 NS = 1e-9
 T = 5 * NS
 
 
-def timing(d_reset=2.8, t_open=2.7, t_close=2.1, t_dout=1.0, h=1, r=0):
-    """An edge timing by hand (ns): hold-off code h, reset code r."""
+def timing(d_held=4.4, t_open=2.7, t_release=3.6, t_dout=1.0, h=1, r=0):
+    """An edge timing by hand (ns from the epoch): hold-off code h, reset
+    code r."""
     return {"period_s": T, "holdoff_code": h, "reset_code": r, "t_dout_s": t_dout * NS,
-            "t_req_s": 0.7 * NS, "t_open_s": t_open * NS, "t_close_s": t_close * NS,
-            "d_reset_s": d_reset * NS, "t_held_s": (max(h, 1) - 1 + r + 2) * T}
+            "t_req_s": 0.7 * NS, "t_open_s": t_open * NS, "t_release_s": t_release * NS,
+            "d_held_s": d_held * NS, "hold_s": (max(h, 1) - 1) * T,
+            "hold_in_reset_s": (max(h, 2) - 1) * T, "reset_end_s": (r + 2) * T}
 
 
 def test_an_edge_missed_by_a_tenth_waits_one_cycle():
@@ -45,23 +47,64 @@ def test_edge_margin_is_a_magnitude():
     assert eq.edge_margin_s(0.0) == pytest.approx(2.5 * NS)
 
 
-def test_reset_count_made_or_missed_by_a_tenth():
-    # RESET's end -> DOUT 2.4 ns makes the falling edge at 2.5 (capture at 5);
-    # 2.6 ns misses it and waits a cycle (capture at 10)
-    made, missed = timing(d_reset=2.4), timing(d_reset=2.6)
-    assert eq.reset_capture_s(made) == pytest.approx(5 * NS)
-    assert eq.reset_capture_s(missed) == pytest.approx(10 * NS)
-    # hold-off code 1, reset code 0: capture -> RCH's edge 2 cycles
-    assert eq.dead_reset_s(made) == pytest.approx(15 * NS)
-    assert eq.dead_reset_s(missed) == pytest.approx(20 * NS)
-    assert eq.dead_reset_s(timing(d_reset=2.6, h=8)) == pytest.approx(55 * NS)
+def test_holdoff_edges_in_and_past_reset():
+    # h' = max(h, 1) past the tail, h'' = max(h, 2) in RESET or its tail
+    assert [eq.holdoff_edges(h, False) for h in (0, 1, 2, 8)] == [1, 1, 2, 8]
+    assert [eq.holdoff_edges(h, True) for h in (0, 1, 2, 8)] == [2, 2, 2, 8]
+    with pytest.raises(ValueError):
+        eq.holdoff_edges(16, False)
 
 
-def test_armed_dead_time_spreads_over_one_period():
+def test_held_count_made_or_missed_by_a_tenth():
+    # the epoch -> DOUT 7.4 ns makes the falling edge at 7.5 (capture at 10),
+    # 7.6 ns misses it (capture at 15). Reset code 1: 10 is in RESET, 15 its
+    # tail's edge, so both wait h'' - 1 = 1 more edge at code 1: 15 and 20.
+    # Reset code 0: 10 is the tail's edge (-> 15), 15 is past it (h' = 1: REL
+    # rises at the capture, 15): the missed edge costs nothing there
+    made, missed = timing(d_held=7.4, r=1), timing(d_held=7.6, r=1)
+    assert eq.held_capture_s(made) == pytest.approx(10 * NS)
+    assert eq.held_capture_s(missed) == pytest.approx(15 * NS)
+    assert eq.dead_held_s(made) == pytest.approx(15 * NS)
+    assert eq.dead_held_s(missed) == pytest.approx(20 * NS)
+    assert eq.dead_held_s(timing(d_held=7.4)) == pytest.approx(15 * NS)
+    assert eq.dead_held_s(timing(d_held=7.6)) == pytest.approx(15 * NS)
+    # code 8: seven edges after the capture, wherever it is
+    assert eq.dead_held_s(timing(d_held=7.6, h=8)) == pytest.approx(50 * NS)
+    assert eq.dead_held_s(timing(d_held=4.4, h=8)) == pytest.approx(45 * NS)
+
+
+def test_capture_in_the_tail_or_past_it():
+    # a capture at 15 ns is past the tail at reset code 0 (the tail's edge is
+    # 10): h' = 1, the next epoch at the capture; at reset code 1 it is the
+    # tail's edge: h'' = 2, one edge later
+    assert eq.next_epoch_s(timing(r=0), 7.6 * NS, 0.0) == pytest.approx(15 * NS)
+    assert eq.next_epoch_s(timing(r=1), 7.6 * NS, 0.0) == pytest.approx(20 * NS)
+    # a count that found the pixel armed (no epoch before it): h'
+    assert eq.next_epoch_s(timing(r=3), 7.6 * NS, None) == pytest.approx(15 * NS)
+    # a capture edge moves with the clock's phase
+    assert eq.next_epoch_s(timing(), 7.6 * NS, None, phase_s=0.2 * NS) == pytest.approx(10.2 * NS)
+
+
+def test_window_is_the_same_at_every_reset_code():
+    assert eq.window_s(timing()) == pytest.approx(0.9 * NS)
+    assert eq.window_s(timing(r=3)) == pytest.approx(0.9 * NS)
+
+
+def test_armed_dead_time_range_known_answer():
+    # t_dout 1 + w + hold + t_open 2.7; at code 1 past the tail hold 0:
+    # w 2.5, 5, 7.5 -> 6.2, 8.7, 11.2. An arrival just after the release
+    # (3.6) has DOUT at 4.6, captured at 10 (the tail's edge): w 5.4 with
+    # hold 5 -> 14.1, the longest
     lo, mean, hi = eq.dead_armed_range_s(timing())
-    # t_dout 1 + w (2.5 .. 7.5) + t_held 10 + t_close 2.1
-    assert (lo, mean, hi) == pytest.approx((15.6 * NS, 18.1 * NS, 20.6 * NS))
-    assert eq.window_s(timing()) == pytest.approx((10 + 2.1 - 2.7) * NS)
+    assert (lo, mean, hi) == pytest.approx((6.2 * NS, 8.7 * NS, 14.1 * NS))
+    # reset code 1: that DOUT is still captured at 15 in the tail (w 7.5 at
+    # most): 1 + 7.5 + 5 + 2.7
+    assert eq.dead_armed_range_s(timing(r=1))[2] == pytest.approx(16.2 * NS)
+    # code 8: hold 35 whatever the capture
+    assert eq.dead_armed_range_s(timing(h=8)) == pytest.approx((41.2 * NS, 43.7 * NS, 46.2 * NS))
+    # a release so late that no armed DOUT is captured in RESET or its tail
+    late = timing(t_release=7.0, d_held=7.8)
+    assert eq.dead_armed_range_s(late)[2] == pytest.approx(11.2 * NS)
 
 
 def test_request_delay_adds_the_bridges():
@@ -72,20 +115,28 @@ def test_request_delay_adds_the_bridges():
 
 def test_edge_timing_from_the_fit():
     p = {"timer_delay_s": 0.629 * NS, "v_trip_v": 0.5, "v_ex_v": 4.0, "tau_s": 3 * NS,
-         "t_dout_delay_s": 0.5 * NS, "t_open_s": 2.0 * NS, "t_rch_gr_s": 1.36 * NS,
-         "t_gr_dout_s": 0.77 * NS}
+         "t_dout_delay_s": 0.5 * NS, "t_open_s": 1.5 * NS, "t_rel_gr_s": 2.5 * NS,
+         "t_gr_dout_s": 0.66 * NS}
     tm = eq.edge_timing(p, 1, 0)
-    assert tm["t_close_s"] == pytest.approx(2.049 * NS)
-    assert tm["t_open_s"] == pytest.approx(2.689 * NS)
-    assert tm["d_reset_s"] == pytest.approx(2.819 * NS)
+    assert tm["t_open_s"] == pytest.approx(2.189 * NS)
+    assert tm["t_release_s"] == pytest.approx(3.189 * NS)
+    assert tm["d_held_s"] == pytest.approx(3.849 * NS)
+    assert eq.window_s(tm) == pytest.approx(1.0 * NS)
     assert tm["t_dout_s"] == pytest.approx(-3 * NS * np.log(1 - 0.5 / 4) + 0.5 * NS)
-    assert tm["t_held_s"] == pytest.approx(10 * NS)
-    assert eq.edge_timing(p, 0, 0)["t_held_s"] == pytest.approx(10 * NS)     # code 0 acts as 1
-    assert eq.edge_timing(p, 15, 3)["t_held_s"] == pytest.approx((14 + 5) * T)
+    assert (tm["hold_s"], tm["hold_in_reset_s"], tm["reset_end_s"]) == pytest.approx((0, T, 2 * T))
+    assert eq.edge_timing(p, 0, 0)["hold_s"] == pytest.approx(0.0)                 # code 0 acts as 1
+    tm = eq.edge_timing(p, 15, 3)
+    assert (tm["hold_s"], tm["hold_in_reset_s"], tm["reset_end_s"]) == pytest.approx((14 * T, 14 * T, 5 * T))
     with pytest.raises(ValueError):
         eq.edge_timing(dict(p, t_gr_dout_s=0.0), 1, 0)
+    with pytest.raises(ValueError):                       # released before the re-bias: swapped
+        eq.edge_timing(dict(p, t_open_s=2.5 * NS, t_rel_gr_s=1.5 * NS), 1, 0)
+    with pytest.raises(ValueError):                       # released before the first sampling edge
+        eq.edge_timing(dict(p, t_open_s=1.0 * NS, t_rel_gr_s=1.7 * NS), 1, 0)
+    with pytest.raises(ValueError):
+        eq.edge_timing(p, 1, 4)
     with pytest.raises(KeyError):
-        eq.edge_timing({k: v for k, v in p.items() if k != "t_rch_gr_s"}, 1, 0)
+        eq.edge_timing({k: v for k, v in p.items() if k != "t_rel_gr_s"}, 1, 0)
 
 
 def test_mean_wrapped_phase_limits_and_a_known_value():
@@ -105,9 +156,9 @@ def test_mean_wrapped_phase_limits_and_a_known_value():
 def test_edge_formula_limits():
     tm = timing()
     assert eq.count_rate_edges_hz(1e3, tm) == pytest.approx(1e3, rel=1e-4)
-    # saturation: every count a reset count, one each t_dead_R
-    assert eq.count_rate_edges_hz(1e12, tm) == pytest.approx(1 / (20 * NS), rel=1e-6)
-    assert eq.count_rate_edges_hz(1e12, timing(d_reset=2.4)) == pytest.approx(1 / (15 * NS), rel=1e-6)
+    # saturation: every count a held count, one each t_dead_H
+    assert eq.count_rate_edges_hz(1e12, tm) == pytest.approx(1 / (15 * NS), rel=1e-6)
+    assert eq.count_rate_edges_hz(1e12, timing(d_held=7.6, r=1)) == pytest.approx(1 / (20 * NS), rel=1e-6)
     # arrays and scalars alike
     both = eq.count_rate_edges_hz(np.array([1e7, 1e8]), tm)
     assert both[1] == pytest.approx(eq.count_rate_edges_hz(1e8, tm))
@@ -115,68 +166,23 @@ def test_edge_formula_limits():
         eq.mean_interval_edges_s(-1.0, tm)
 
 
-@pytest.mark.parametrize("rate", [1e6, 3e7, 1e8, 3e8])
-@pytest.mark.parametrize("d_reset", [2.4, 2.8])
-def test_edge_formula_against_monte_carlo(rate, d_reset):
-    tm = timing(d_reset=d_reset)
-    _, _, mean, frac = mc.simulate_edges(rate, tm, arrivals=200_000, seed=3)
-    assert mean == pytest.approx(eq.mean_interval_edges_s(rate, tm), rel=0.01)
-    assert frac == pytest.approx(-np.expm1(-rate * eq.window_s(tm)), abs=0.01)
+def test_tail_capture_probability_known_answer():
+    # DOUT of an arrival at the release at 4.6; before the falling edge at
+    # 7.5 (reset code 0): 1 - exp(-n 2.9 ns); at reset code 1, 12.5: 7.9 ns
+    n = 1e8
+    assert eq.tail_capture_probability(n, timing()) == pytest.approx(1 - np.exp(-n * 2.9 * NS))
+    assert eq.tail_capture_probability(n, timing(r=1)) == pytest.approx(1 - np.exp(-n * 7.9 * NS))
+    assert eq.tail_capture_probability(n, timing(t_release=7.0, d_held=7.8)) == 0.0
 
 
-def test_edge_formula_against_monte_carlo_at_code_8():
-    tm = timing(h=8)
-    _, _, mean, _ = mc.simulate_edges(1e8, tm, arrivals=100_000, seed=6)
-    assert mean == pytest.approx(eq.mean_interval_edges_s(1e8, tm), rel=0.01)
-
-
-def test_edge_counts_known_sequence():
-    # 0.3 armed: DOUT 1.3, capture 5, REL's edge 5, window [7.7, 17.1), RCH 15;
-    # 7.0 lost (before the window); 9.0 in it: a reset count, DOUT 15 + 2.8;
-    # capture 25, window [27.7, 37.1); 37.2 armed (just after it): DOUT 38.2;
-    # capture 45, window [47.7, 57.1); 47.6 lost (0.1 before); 57.0 in it
-    # (0.1 before its close): DOUT 55 + 2.8
-    arr = np.array([0.3, 7.0, 9.0, 37.2, 47.6, 57.0]) * NS
-    d, kinds = mc.edge_counts(arr, timing())
-    assert d == pytest.approx(np.array([1.3, 17.8, 38.2, 57.8]) * NS)
-    assert kinds == ["armed", "reset", "armed", "reset"]
-    # a photon pulse of 0.5 ns lets 7.3 meet the re-biased SPAD (7.7), not 7.0
-    d, kinds = mc.edge_counts(np.array([0.3, 7.3]) * NS, timing(), pulse_s=0.5 * NS)
-    assert kinds == ["armed", "reset"]
-    d, kinds = mc.edge_counts(np.array([0.3, 7.0]) * NS, timing(), pulse_s=0.5 * NS)
-    assert kinds == ["armed"]
-    # the reset count made by 0.1 ns: DOUT 15 + 2.4, captured at 20, so the
-    # next window is [22.7, 32.1): 31.0 is a reset count (at 30 + 2.4)
-    d, kinds = mc.edge_counts(np.array([0.3, 9.0, 31.0]) * NS, timing(d_reset=2.4))
-    assert d == pytest.approx(np.array([1.3, 17.4, 32.4]) * NS)
-    assert kinds == ["armed", "reset", "reset"]
-    with pytest.raises(ValueError):
-        mc.edge_counts(np.array([3.0, 1.0]) * NS, timing())
-
-
-def test_closest_calls_known_answer():
-    # as the known sequence, windows closing at 17.05, 37.05, 57.05 ns: the
-    # arrival nearest an opening is 47.6 (0.1 before 47.7), nearest a close
-    # 57.0 (0.05 before 57.05); DOUTs 1.3, 17.8, 38.2, 57.8 lie 0.3 ns at least
-    # from a falling edge
-    tm = timing(t_close=2.05)
-    arr = np.array([0.3, 7.0, 9.0, 37.2, 47.6, 57.0]) * NS
-    d, kinds = mc.edge_counts(arr, tm)
-    assert kinds == ["armed", "reset", "armed", "reset"]
-    c = mc.closest_calls(arr, d, tm)
-    assert c["open_s"] == pytest.approx(-0.1 * NS)
-    assert c["close_s"] == pytest.approx(-0.05 * NS)
-    assert c["edge_s"] == pytest.approx(0.3 * NS)
-    # a pulse moves the openings' distances by its length: 7.0's pulse then
-    # ends 0.2 ns before 7.7, nearer than 47.6's, 0.4 ns after 47.7
-    assert mc.closest_calls(arr, d, tm, pulse_s=0.5 * NS)["open_s"] == pytest.approx(-0.2 * NS)
-
-
-def test_edge_monte_carlo_seeded_repeats():
-    tm = timing()
-    assert mc.simulate_edges(1e8, tm, 10_000, 7) == mc.simulate_edges(1e8, tm, 10_000, 7)
-    with pytest.raises(ValueError):
-        mc.simulate_edges(0.0, tm)
+def test_edge_formula_hand_computed_at_100_mcps():
+    # code 1, reset code 0, n = 100 Mcps: p = 1 - exp(-0.09); armed: 3.6 +
+    # 10 + 1 + E[w] + 5 P_tail, E[w] from the wrapped phase of 4.6 ns
+    n, tm = 1e8, timing()
+    p = 1 - np.exp(-n * 0.9 * NS)
+    ew = 1.5 * T - eq.mean_wrapped_phase_s(4.6 * NS - T / 2, n)
+    armed = (3.6 + 10 + 1) * NS + ew + T * (1 - np.exp(-n * 2.9 * NS))
+    assert eq.mean_interval_edges_s(n, tm) == pytest.approx(p * 15 * NS + (1 - p) * armed, rel=1e-9)
 
 
 def test_timer_delay_reader():
@@ -212,13 +218,14 @@ DECK = """timer edges against the rule
 Vclk clk_a 0 pulse(0 {vdd} 4.95n 100p 100p 2.4n 5n)
 Vrst rstn_a 0 pwl(0 0 24n 0 24.1n {vdd})
 Vgate gate_a 0 pwl(0 0 27n 0 27.1n {vdd})
-Vd dout 0 pwl(0 0 52.35n 0 52.45n {vdd} 60n {vdd} 60.1n 0 87.55n 0 87.65n {vdd} 95n {vdd} 95.1n 0)
+Vd dout 0 pwl(0 0 52.35n 0 52.45n {vdd} 56n {vdd} 56.1n 0 59.35n 0 59.45n {vdd} 68n {vdd} 68.1n 0
++ 82.35n 0 82.45n {vdd} 88n {vdd} 88.1n 0 102.55n 0 102.65n {vdd} 108n {vdd} 108.1n 0)
 Vh3 h3_a 0 0
 Vh2 h2_a 0 0
 Vh1 h1_a 0 0
 Vh0 h0_a 0 {vdd}
 Vr1 r1_a 0 0
-Vr0 r0_a 0 0
+Vr0 r0_a 0 {vdd}
 .model a2d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 Aclk [clk_a] [clk] a2d
 Arst [rstn_a] [rstn] a2d
@@ -232,24 +239,33 @@ Atimer [clk rstn gate h3 h2 h1 h0 r1 r0 det] [rel_t rch_t force_t] timer
 Aout [rel_t rch_t force_t] [rel_d rch_d force_d] d2a
 Brel rel_v 0 V = V(rel_d) * {vdd}
 Brch rch_v 0 V = V(rch_d) * {vdd}
-.tran 2p 120n 0 20p
+.tran 2p 115n 0 20p
 .control
 set num_threads=1
 run
-meas tran rel1 when v(rel_v)=0.9 rise=2
-meas tran rch1 when v(rch_v)=0.9 fall=2
-meas tran rel2 when v(rel_v)=0.9 rise=3
-meas tran rch2 when v(rch_v)=0.9 fall=3
+meas tran rel2 when v(rel_v)=0.9 rise=2
+meas tran rel3 when v(rel_v)=0.9 rise=3
+meas tran rel4 when v(rel_v)=0.9 rise=4
+meas tran rel5 when v(rel_v)=0.9 rise=5
 .endc
 .end
 """
 
+# DOUTs of the RTL deck (50 % points, ns; reset code 1: RESET two cycles,
+# then its tail) and where each falls. Each DOUT is low across a falling
+# edge before it rises, as the latch's is (cleared by REL, set no sooner
+# than the release, 2.5 ns or more after the epoch).
+RTL_DOUTS = (52.4,      # ARMED past the tail: captured at 55, REL rises there (h' = 1)
+             59.4,      # in RESET from 55 (to 65): captured at 65, HOLD, REL at 70 (h'' = 2)
+             82.4,      # in RESET's tail (80-85): captured at 85, REL at 90
+             102.6)     # past the tail (RESET 90-100, tail to 105): captured at 110, REL there
+
 
 def test_rule_against_the_timer_rtl(tmp_path):
-    """The timer's RTL in d_cosim, hold-off code 1, reset code 0, the
-    bench's clock and bridges: a DOUT 0.1 ns before the falling edge at
-    52.5 ns and one 0.1 ns after that at 87.5 ns; REL's and RCH's requests
-    come where the rule puts them (capture + t_req; RCH 2 cycles later)."""
+    """The timer's RTL in d_cosim, hold-off code 1, reset code 1, the
+    bench's clock and bridges: DOUTs past the tail, in RESET, in its tail
+    and past it again; each REL's request comes where the rule puts the
+    next epoch (equations.next_epoch_s), t_req after it."""
     vvp = os.path.join(ROOT, "build", "rtl", "quench_timer.vvp")
     delay = os.path.join(ROOT, "build", "rtl", "timer_delay.spice")
     if not (os.path.exists(vvp) and os.path.exists(delay)) or not shutil.which("ngspice"):
@@ -258,34 +274,49 @@ def test_rule_against_the_timer_rtl(tmp_path):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     out = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True,
                          text=True, timeout=300).stdout
+    names = ("rel2", "rel3", "rel4", "rel5")
     got = {}
     for line in out.splitlines():
         w = line.split()
-        if len(w) >= 3 and w[1] == "=" and w[0] in ("rel1", "rch1", "rel2", "rch2"):
+        if len(w) >= 3 and w[1] == "=" and w[0] in names:
             got[w[0]] = float(w[2])
-    assert set(got) == {"rel1", "rch1", "rel2", "rch2"}, out[-2000:]
+    assert set(got) == set(names), out[-2000:]
     t_req = eq.request_delay_s(spice.timer_delay_s(open(delay).read(), 1.8))
-    tm = timing(h=1)
-    rel1 = eq.capture_s(52.40 * NS) + t_req             # made by 0.1 ns: 55 ns
-    rel2 = eq.capture_s(87.60 * NS) + t_req             # missed by 0.1 ns: 95 ns
-    assert got["rel1"] == pytest.approx(rel1, abs=15e-12)
-    assert got["rel2"] == pytest.approx(rel2, abs=15e-12)
-    assert got["rch1"] - got["rel1"] == pytest.approx(tm["t_held_s"], abs=15e-12)
-    assert got["rch2"] - got["rel2"] == pytest.approx(tm["t_held_s"], abs=15e-12)
+    tm = timing(h=1, r=1)
+    epoch, want = None, []
+    for d in RTL_DOUTS:
+        epoch = eq.next_epoch_s(tm, d * NS, epoch)
+        want.append(epoch)
+    assert want == pytest.approx(np.array([55, 70, 90, 110]) * NS)
+    # within 25 ps: d_cosim's output event reaches the analog side up to
+    # one 20 ps time step late (55.67 ns out of ARMED, 70.69 ns out of HOLD)
+    for name, e in zip(names, want):
+        assert got[name] == pytest.approx(e + t_req, abs=25e-12), name
 
 
 def test_transistor_points_file_checks(tmp_path):
     good = {"holdoff_code": 1, "reset_code": 0, "pulse_s": 0.525e-9, "run": "test",
             "points": [{"rate_hz": 3e7, "arrivals": 3, "window_s": 4e-7, "spice_counts": 2,
-                        "model_counts": 2, "old_rule_counts": 2, "reset_counts": 1,
+                        "model_counts": 2, "held_counts": 1,
                         "spice_dout_s": [1e-8, 3e-8], "model_dout_s": [1e-8, 3e-8],
-                        "model_kinds": ["armed", "reset"]}]}
+                        "model_kinds": ["armed", "held"]}]}
     import json
     f = tmp_path / "p.json"
     f.write_text(json.dumps(good))
     assert linearity.load_points(str(f))["holdoff_code"] == 1
     bad = json.loads(json.dumps(good))
     bad["points"][0]["model_kinds"] = ["armed"]                  # a kind missing
+    f.write_text(json.dumps(bad))
+    with pytest.raises(linearity.runinfo.FitFileError):
+        linearity.load_points(str(f))
+    bad = json.loads(json.dumps(good))
+    bad["points"][0]["model_kinds"] = ["armed", "reset"]         # an earlier rule's kind
+    f.write_text(json.dumps(bad))
+    with pytest.raises(linearity.runinfo.FitFileError):
+        linearity.load_points(str(f))
+    bad = json.loads(json.dumps(good))
+    del bad["points"][0]["held_counts"]                          # an earlier rule's file
+    bad["points"][0]["reset_counts"] = 1
     f.write_text(json.dumps(bad))
     with pytest.raises(linearity.runinfo.FitFileError):
         linearity.load_points(str(f))

@@ -43,9 +43,10 @@ def test_slope_and_currents_signs():
     assert eq.passive_slope_v_per_s(0.0, V_EX, TAU) == pytest.approx(V_EX / TAU)
     assert eq.avalanche_current_a(1.0, V_EX, R_S) == pytest.approx(1.5e-3)
     assert eq.avalanche_current_a(4.5, V_EX, R_S) == 0.0    # below breakdown
-    # the held avalanche: V_EX / (R_s + R_on), and its charge over 5 ns
+    # the held avalanche: V_EX / (R_s + R_on), and its charge over 1 ns of
+    # the window
     assert eq.held_current_a(V_EX, R_S, 100.0) == pytest.approx(4.0 / 2100.0)
-    assert eq.held_charge_c(V_EX, R_S, 100.0, 5e-9) == pytest.approx(5e-9 * 4.0 / 2100.0)
+    assert eq.held_charge_c(V_EX, R_S, 100.0, 1e-9) == pytest.approx(1e-9 * 4.0 / 2100.0)
     with pytest.raises(ValueError):
         eq.held_charge_c(V_EX, R_S, 100.0, -1e-9)
 
@@ -87,34 +88,35 @@ def test_switch_table_shape_and_zero_below_vq():
         eq.SwitchIV(np.linspace(0, 5, 3), np.linspace(0, 5, 4), np.zeros((4, 3)))
 
 
-def test_holdoff_and_reset_window():
-    assert eq.holdoff_s(0) == pytest.approx(5e-9)       # code 0 acts as 1
-    assert eq.holdoff_s(8) == pytest.approx(40e-9)
+def test_held_arrival_with_a_stiff_switch():
+    # held 1 ns at V_EX / (R_s + R_on), then released from V_0 = I_held R_on:
+    # the passive rise from V_0 until QSW, a 10 Ohm switch fully on at once,
+    # lifts the anode to VQ at t_on = 0.5 ns: C_a (V_EX - V_0)(1 - exp(-t_on / tau))
+    p = dict(params(resistor_switch(10.0), t_edge=1e-12), r_on_ohm=100.0, t_gr_qsw_s=0.5e-9)
+    h = eq.held_arrival(p, 1e-9)
+    i_h = V_EX / (R_S + 100.0)
+    v0 = i_h * 100.0
+    assert h["v0_v"] == pytest.approx(v0)
+    assert h["held_c"] == pytest.approx(i_h * 1e-9)
+    q = C_A * (V_EX - v0) * (1 - np.exp(-0.5e-9 / TAU))
+    assert h["quench_c"] == pytest.approx(q, rel=0.01)
+    assert h["charge_c"] == pytest.approx(i_h * 1e-9 + q, rel=0.01)
+    assert h["quench_s"] == pytest.approx(0.5e-9, abs=0.1e-9)
+    # QSW twice as late: more charge after the release, later quench
+    late = eq.held_arrival(dict(p, t_gr_qsw_s=1.0e-9), 1e-9)
+    assert late["quench_c"] > 1.5 * h["quench_c"] and late["quench_s"] > h["quench_s"] + 0.4e-9
     with pytest.raises(ValueError):
-        eq.holdoff_s(16)
-    # the longer of RESET and the anode's reset, in both orders
-    assert eq.reset_window_s(0, 2e-9) == pytest.approx(5e-9)
-    assert eq.reset_window_s(0, 7e-9) == pytest.approx(7e-9)
-    assert eq.reset_window_s(3, 7e-9) == pytest.approx(20e-9)
+        eq.held_arrival(p, -1e-9)
+    with pytest.raises(KeyError):
+        eq.held_arrival({k: v for k, v in p.items() if k != "t_gr_qsw_s"}, 1e-9)
 
 
-def test_dead_time_sum():
-    assert eq.dead_time_s(1e-9, 10e-9, 5e-9) == pytest.approx(16e-9)
-
-
-def test_mean_interval_limits():
-    td, ts = 16e-9, 5e-9
-    # no sensitive part: the non-paralysable t_dead + 1/n
-    assert eq.mean_interval_s(1e7, td, 0.0) == pytest.approx(td + 1e-7)
-    # low rate: counts equal arrivals; high rate: one count each t_dead
-    assert eq.count_rate_hz(1e3, td, ts) == pytest.approx(1e3, rel=1e-4)
-    assert eq.count_rate_hz(1e12, td, ts) == pytest.approx(1 / td, rel=1e-6)
-    # the RESET part makes counts higher than the plain dead time at a high rate
-    assert eq.count_rate_hz(3e8, td, ts) > eq.count_rate_hz(3e8, td, 0.0)
+def test_event_from_a_held_anode_needs_an_anode_below_v_ex():
+    p = params(resistor_switch(10.0))
     with pytest.raises(ValueError):
-        eq.mean_interval_s(1e7, ts, td)             # sensitive longer than dead: swapped
+        eq.event(p, v0_v=V_EX + 0.1, t_on_s=0.5e-9)
     with pytest.raises(ValueError):
-        eq.mean_interval_s(0.0, td, ts)
+        eq.event(p, v0_v=0.1, t_on_s=-0.5e-9)
 
 
 def test_jitter_is_noise_over_slope():

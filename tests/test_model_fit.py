@@ -86,13 +86,77 @@ def test_reset_known_answer():
         fit.reset_s(T, rel, 5 + 0 * anode, 49e-9, 1.8, 0.25, 56e-9)    # never reset
 
 
-def test_held_on_resistance_known_answer():
-    an = np.full_like(T, 0.15)
-    vx = np.full_like(T, 4.0)
-    r = fit.held_on_resistance_ohm(T, an, an, vx, 2e3, 56e-9, 57e-9)
-    assert r == pytest.approx(0.15 / (3.85 / 2e3), rel=1e-6)
+def test_held_point_known_answer():
+    # RSW as an 80 Ohm resistor: V = V_EX R / (R_s + R), I = V_EX / (R_s + R)
+    v = np.linspace(0, 1, 201)
+    v_h, i_h = fit.held_point(v, v / 80.0, 4.0, 2e3)
+    assert v_h == pytest.approx(4.0 * 80 / 2080, rel=1e-6)
+    assert i_h == pytest.approx(4.0 / 2080, rel=1e-6)
+    # twice the resistance, nearly twice the held anode
+    assert fit.held_point(v, v / 160.0, 4.0, 2e3)[0] == pytest.approx(4.0 * 160 / 2160, rel=1e-6)
+
+
+def test_held_point_garbled_or_weak_switch_fails():
+    v = np.linspace(0, 1, 201)
     with pytest.raises(fit.FitError):
-        fit.held_on_resistance_ohm(T, an, an, 0 * vx, 2e3, 56e-9, 57e-9)   # no current
+        fit.held_point(v, -v / 80.0, 4.0, 2e3)         # the current's sign garbled (i(Vrd) as read)
+    with pytest.raises(fit.FitError):
+        fit.held_point(v, v / 5e3, 4.0, 2e3)          # 5 kOhm: cannot hold the avalanche below 1 V
+    with pytest.raises(fit.FitError):
+        fit.held_point(v[::-1], v[::-1] / 80.0, 4.0, 2e3)   # not a rising sweep
+    with pytest.raises(fit.FitError):
+        fit.held_point(v[:2], v[:2] / 80.0, 4.0, 2e3)
+
+
+T_HELD = np.arange(0, 90e-9, 2e-12)
+
+
+def held_ramp(points):
+    ts, vs = zip(*points)
+    return np.interp(T_HELD, np.array(ts) * NS, vs)
+
+
+def held_release_waves(dout_early=False):
+    """REL's request rises through 0.9 V at 72.05 ns, GR falls through 1.0 V
+    at 74.6 ns, DOUT rises through 0.9 V at 75.25 ns (having fallen at
+    72.35 ns, the latch cleared), QSW's V_SG through 0.6 V at 75.3 ns; the
+    probe carries 1.9 mA at the release (V_x 4 V, the anode 0.2 V)."""
+    rel = held_ramp([(0, 0), (72.0, 0), (72.1, 1.8), (90, 1.8)])
+    gr = held_ramp([(0, 0), (72.5, 0), (72.6, 5.0), (74.5, 5.0), (74.7, -3.0), (90, -3.0)])
+    up = (73.2, 73.3) if dout_early else (75.2, 75.3)
+    dout = held_ramp([(0, 1.8), (72.3, 1.8), (72.4, 0.0), (up[0], 0.0), (up[1], 1.8), (90, 1.8)])
+    v_sg = held_ramp([(0, 0), (75.0, 0), (75.6, 1.2), (76, 5.0), (90, 5.0)])
+    an = held_ramp([(0, 5.0), (72.5, 5.0), (74.6, 0.2), (76, 5.0), (90, 5.0)])
+    vx = np.full_like(T_HELD, 4.0)
+    return rel, gr, dout, v_sg, an, vx
+
+
+def held_release(rel, gr, dout, v_sg, an, vx):
+    return fit.held_release_s(T_HELD, rel, gr, dout, v_sg, an, vx, 2e3, 1.8, 1.0, 0.6, 71e-9, 82e-9)
+
+
+def test_held_release_known_answer():
+    rel_gr, gr_dout, gr_qsw, t_gr = held_release(*held_release_waves())
+    # GR: 5 V at 74.5 ns -> -3 V at 74.7 ns passes 1.0 V at 74.6 ns
+    assert t_gr == pytest.approx(74.6e-9, abs=3e-12)
+    assert rel_gr == pytest.approx(74.6e-9 - 72.05e-9, abs=3e-12)
+    assert gr_dout == pytest.approx(75.25e-9 - 74.6e-9, abs=3e-12)
+    assert gr_qsw == pytest.approx(75.3e-9 - 74.6e-9, abs=3e-12)
+
+
+def test_held_release_failures():
+    rel, gr, dout, v_sg, an, vx = held_release_waves()
+    early = held_release_waves(dout_early=True)[2]
+    with pytest.raises(fit.FitError, match="before the release"):     # DOUT before GR fell
+        held_release(rel, gr, early, v_sg, an, vx)
+    with pytest.raises(fit.FitError, match="no avalanche held"):       # the probe off
+        held_release(rel, gr, dout, v_sg, an, 0 * vx)
+    with pytest.raises(fit.FitError, match="GR's fall"):               # GR never falls (no DONE)
+        held_release(rel, 0 * gr + 5.0, dout, v_sg, an, vx)
+    with pytest.raises(fit.FitError, match="REL's request"):           # REL falls: the wrong edge
+        held_release(1.8 - rel, gr, dout, v_sg, an, vx)
+    with pytest.raises(fit.FitError, match="QSW's onset"):             # QSW never conducts
+        held_release(rel, gr, dout, 0 * v_sg, an, vx)
 
 
 def test_charge_of_known_pulses():

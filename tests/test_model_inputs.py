@@ -58,6 +58,26 @@ def test_device_line_with_continuation():
         spice.device_line(case("netlist.spice"), "XNOSUCH")
 
 
+def test_switch_line_in_the_extraction_or_the_schematic():
+    name, nodes, model, params = spice.switch_line(case("netlist.spice"), ("XQSW", "XMQSW"))
+    assert (name, model) == ("XQSW", "sky130_fd_pr__pfet_g5v0d10v5") and "mult=8" in params
+    name, nodes, model, _ = spice.switch_line(case("netlist.spice"), ("XRSW", "XMRSW"))
+    assert (name, model) == ("XRSW", "sky130_fd_pr__nfet_g5v0d10v5")
+    name, nodes, model, params = spice.switch_line(case("netlist_schematic.spice"), ("XQSW", "XMQSW"))
+    assert (name, nodes) == ("XMQSW", ["ANODE", "GQ", "VQ", "VQ"])
+    assert "as='int((nf+2)/2) * W/nf * 0.29'" in params            # the continuation joined
+    name, _, model, _ = spice.switch_line(case("netlist_schematic.spice"), ("XRSW", "XMRSW"))
+    assert (name, model) == ("XMRSW", "sky130_fd_pr__nfet_g5v0d10v5")
+    # both names in one netlist, two of one name, or none: fail
+    both = case("netlist.spice") + case("netlist_schematic.spice")
+    with pytest.raises(spice.SpiceError):
+        spice.switch_line(both, ("XQSW", "XMQSW"))
+    with pytest.raises(spice.SpiceError):
+        spice.switch_line(case("netlist_two_qsw.spice"), ("XQSW", "XMQSW"))
+    with pytest.raises(spice.SpiceError):
+        spice.switch_line(case("netlist_two_qsw.spice"), ("XRSW", "XMRSW"))
+
+
 def test_log_errors_are_found():
     assert spice.check_log("Doing analysis\nNo. of Data Rows : 10\n") is None
     assert "timestep too small" in spice.check_log("x\ndoAnalyses: TRAN:  Timestep too small\n").lower()
@@ -85,9 +105,26 @@ def test_fit_file_checks():
     with pytest.raises(runinfo.FitFileError):
         runinfo.load_fit(os.path.join(CASES, "fit_garbled_edge.json"), "tt")  # a delay as text
     with pytest.raises(runinfo.FitFileError):
+        runinfo.load_fit(os.path.join(CASES, "fit_earlier_rule.json"), "tt")  # RCH -> GR, not REL -> GR
+    with pytest.raises(runinfo.FitFileError):
+        runinfo.load_fit(os.path.join(CASES, "fit_no_top.json"), "tt")      # which top, unsaid
+    with pytest.raises(runinfo.FitFileError):
+        runinfo.load_fit(os.path.join(CASES, "fit_garbled_top.json"), "tt")  # an unknown top
+    with pytest.raises(runinfo.FitFileError):
         runinfo.load_fit(os.path.join(CASES, "nothing.json"), "tt")
     with pytest.raises(runinfo.FitFileError):
         runinfo.load_fit(os.path.join(CASES, "jitter_run.txt"), "tt")        # not JSON
+
+
+def test_fit_run_names_its_top():
+    d = runinfo.load_fit(os.path.join(CASES, "fit_tt.json"), "tt")
+    assert "drawn top's extraction" in runinfo.fit_run(d, "x.json")
+    assert "--schematic" not in runinfo.fit_run(d, "x.json")
+    assert runinfo.fit_top(d, short=True) == "extracted top"
+    d["run"]["top"] = "schematic"
+    assert "schematic top" in runinfo.fit_top(d)
+    assert runinfo.fit_top(d, short=True) == "schematic top"
+    assert "--samples 0 --schematic`" in runinfo.fit_run(d, "x.json")
 
 
 def test_jitter_figures_and_referral():

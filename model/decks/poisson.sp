@@ -1,11 +1,12 @@
 model poisson: the whole front end under seeded Poisson photons (transistor points of make linearity)
 * Written by model/poisson.py, which fills in the @...@ fields: the corner's
-* header and extracted netlist (those of the model bench's run at tt), the
+* header and netlist (those of the model bench's run at tt: the drawn top's
+* extraction, or the schematic top for a --schematic run), the
 * project's root, the hold-off code pins and the photon pulses. As the event
 * bench (benches/event.sp): the bench environment benches/frontend_env.sp,
 * the SPAD bench model, V_EX = 4 V, the timer rtl/quench_timer.sv through
 * d_cosim; reset code 0. Photons (0.5 ns, 50 ps edges) from 45 ns, when the
-* front end has been armed since REL fell (about 33 ns). Largest step 10 ps:
+* front end has been armed since RESET's tail ended (RCH falls at 40 ns). Largest step 10 ps:
 * with 20 ps the 300 Mcps point lost its time step at a photon's edge
 * (docs/failures.md).
 .include @HEADER@

@@ -1,9 +1,9 @@
-model qsw: QSW's I-V (DC), a copy of the drawn top's extracted switch
+model qsw: QSW's I-V (DC), a copy of the top's quench switch
 * Written into the run folder by model/bench.py, which fills in the @...@
-* fields: the corner's header, VQ, and @QSW@, the extracted QSW device line
-* of the corner's netlist (layout/top_netlist.py names it XQSW: fingers
-* merged, its own parameters) on its own nodes, so that its gate can be
-* swept. Source and body on VQ; drain (the anode) swept 0 -> VQ, gate
+* fields: the corner's header, VQ, and @QSW@, the QSW device line of the
+* corner's netlist (XQSW in the drawn top's extraction, layout/top_netlist.py:
+* fingers merged, its own parameters; XMQSW in qdrive's schematic) on its own
+* nodes, so that its gate can be swept. Source and body on VQ; drain (the anode) swept 0 -> VQ, gate
 * 0 -> VQ in 0.25 V steps; the drain current into the anode (qsw.raw).
 .include @HEADER@
 .option num_threads=1
