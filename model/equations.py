@@ -88,9 +88,9 @@ from scipy.integrate import solve_ivp
 QUENCH_BAND_V = 0.3     # quenched: anode within 0.3 V of VQ (specification)
 CLOCK_PERIOD_S = 5e-9   # the timer's 200 MHz clock
 # the bench's bridges (benches/frontend_env.sp): the clock reaches the timer
-# 10 ps after its 50 % point (adc_bridge rise_delay), and a request's 50 %
+# 13 ps after its 50 % point (adc_bridge rise_delay), and a request's 50 %
 # point comes half its 100 ps ramp after the timer's output (dac_bridge)
-BRIDGE_IN_S = 10e-12
+BRIDGE_IN_S = 13e-12
 BRIDGE_OUT_S = 50e-12
 
 

@@ -108,7 +108,7 @@ def test_armed_dead_time_range_known_answer():
 
 
 def test_request_delay_adds_the_bridges():
-    assert eq.request_delay_s(0.629 * NS) == pytest.approx(0.689 * NS)
+    assert eq.request_delay_s(0.629 * NS) == pytest.approx(0.692 * NS)
     with pytest.raises(ValueError):
         eq.request_delay_s(-1 * NS)
 
@@ -118,9 +118,9 @@ def test_edge_timing_from_the_fit():
          "t_dout_delay_s": 0.5 * NS, "t_open_s": 1.5 * NS, "t_rel_gr_s": 2.5 * NS,
          "t_gr_dout_s": 0.66 * NS}
     tm = eq.edge_timing(p, 1, 0)
-    assert tm["t_open_s"] == pytest.approx(2.189 * NS)
-    assert tm["t_release_s"] == pytest.approx(3.189 * NS)
-    assert tm["d_held_s"] == pytest.approx(3.849 * NS)
+    assert tm["t_open_s"] == pytest.approx(2.192 * NS)
+    assert tm["t_release_s"] == pytest.approx(3.192 * NS)
+    assert tm["d_held_s"] == pytest.approx(3.852 * NS)
     assert eq.window_s(tm) == pytest.approx(1.0 * NS)
     assert tm["t_dout_s"] == pytest.approx(-3 * NS * np.log(1 - 0.5 / 4) + 0.5 * NS)
     assert (tm["hold_s"], tm["hold_in_reset_s"], tm["reset_end_s"]) == pytest.approx((0, T, 2 * T))
@@ -226,7 +226,7 @@ Vh1 h1_a 0 0
 Vh0 h0_a 0 {vdd}
 Vr1 r1_a 0 0
 Vr0 r0_a 0 {vdd}
-.model a2d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model a2d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=13p fall_delay=13p
 Aclk [clk_a] [clk] a2d
 Arst [rstn_a] [rstn] a2d
 Agate [gate_a] [gate] a2d
@@ -239,7 +239,7 @@ Atimer [clk rstn gate h3 h2 h1 h0 r1 r0 det] [rel_t rch_t force_t] timer
 Aout [rel_t rch_t force_t] [rel_d rch_d force_d] d2a
 Brel rel_v 0 V = V(rel_d) * {vdd}
 Brch rch_v 0 V = V(rch_d) * {vdd}
-.tran 2p 115n 0 20p
+.tran 2p 115n 0 5p
 .control
 set num_threads=1
 run
@@ -289,7 +289,8 @@ def test_rule_against_the_timer_rtl(tmp_path):
         want.append(epoch)
     assert want == pytest.approx(np.array([55, 70, 90, 110]) * NS)
     # within 25 ps: d_cosim's output event reaches the analog side up to
-    # one 20 ps time step late (55.67 ns out of ARMED, 70.69 ns out of HOLD)
+    # one time step late (5 ps largest step here; with 20 ps the request
+    # out of HOLD came 27 ps late)
     for name, e in zip(names, want):
         assert got[name] == pytest.approx(e + t_req, abs=25e-12), name
 

@@ -17,14 +17,14 @@ def run(script, *args):
 
 
 def test_linearity_table_of_a_known_fit(tmp_path):
-    # fit_tt.json: t_req 0.689, t_open 1.5 + t_req, REL -> GR 2.5, GR -> DOUT
-    # 0.8: the held count's DOUT at 3.989 ns after the epoch, captured at 10
+    # fit_tt.json: t_req 0.692, t_open 1.5 + t_req, REL -> GR 2.5, GR -> DOUT
+    # 0.8: the held count's DOUT at 3.992 ns after the epoch, captured at 10
     # (the tail's edge at reset code 0), the next epoch at 15: 66.67 Mcps
     png, md = tmp_path / "l.png", tmp_path / "l.md"
     p = run("linearity.py", os.path.join(CASES, "fit_tt.json"), png, md)
     assert p.returncode == 0, p.stderr
     text = md.read_text()
-    assert "| the epoch -> DOUT of a held count | 3.989 | sum |" in text
+    assert "| the epoch -> DOUT of a held count | 3.992 | sum |" in text
     assert "| the window S (any reset code) | 1.000 | rule |" in text
     assert "| 1 | " in text and " | 15.00 | " in text and "| 66.67 |" in text
     assert "drawn top's extraction" in text
