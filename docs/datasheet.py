@@ -589,10 +589,10 @@ def build(a):
 # the model bench's count figures at hold-off code 1, reset code 0 (the
 # rule on the clock's edges, design review H2): (figure, column head)
 COUNT_FIGURES = [
-    ("reset_dout_ns", "RESET's end -> DOUT of a reset count (ns)"),
+    ("reset_dout_ns", "REL's edge -> DOUT of a held count (ns)"),
     ("reset_edge_margin_ns", "its distance from the sampling edge (ns)"),
-    ("reset_capture_ns", "RESET's end -> capture (ns)"),
-    ("dead_reset_h1_ns", "dead time, reset count (ns)"),
+    ("reset_capture_ns", "REL's edge -> capture (ns)"),
+    ("dead_reset_h1_ns", "dead time, held count (ns)"),
     ("dead_armed_h1_min_ns", "dead time, armed count: shortest (ns)"),
     ("dead_armed_h1_ns", "mean (ns)"),
     ("dead_armed_h1_max_ns", "longest (ns)"),
@@ -607,11 +607,14 @@ def count_rate(a, corners):
     run = a.spec_run_name
     L = [f"Dead time at hold-off code 1, reset code 0, by the **model**'s rule on the clock's "
          f"edges (design review H2), fitted on block runs of the extracted top at each corner, run "
-         f"{run}. A count of an arrival while the reset switch holds the anode (a reset count) gives "
-         "DOUT a fixed delay after RESET's end and is captured on the first rising edge after the "
-         "next falling (sampling) edge; an armed count's DOUT falls at any clock phase. The "
-         "ceiling is one reset count per reset dead time, the rate the counts reach as arrivals "
-         "grow.", "",
+         f"{run}. Epochs are REL's rising clock edges (a RESET starts). Arrivals while the reset "
+         "switch still holds the anode, from the SPAD's re-bias to the switch's release, make one "
+         "count (a held count), whose DOUT comes a fixed delay after the epoch and is captured on "
+         "the first rising edge after the next falling (sampling) edge; a later arrival, in RESET, "
+         "its tail or armed, is counted at once (an armed count), its DOUT at any clock phase; "
+         "arrivals before the re-bias, and from a count to the next re-bias, are lost. A capture "
+         "in RESET or its tail holds at least one cycle before the next RESET. The ceiling is one "
+         "held count per held dead time, the rate the counts reach as arrivals grow.", "",
          "| corner | " + " | ".join(h for _, h in COUNT_FIGURES) + " |",
          "|---|" + "---|" * len(COUNT_FIGURES)]
     for c in corners:
@@ -631,7 +634,7 @@ def count_rate(a, corners):
 # drawn front end, H1): (bench, figure, column head, unit)
 DEVIATION_FIGURES = [
     ("event", "ok", "event.ok", ""),
-    ("event", "photon2_dout_after_gr_ns", "photon 2 DOUT after GR (ns)", "ns"),
+    ("event", "quench_in_reset_ns", "quench_in_reset_ns", "ns"),
     ("event", "loop_ns", "loop_ns", "ns"),
     ("event", "quench_ns", "quench_ns", "ns"),
     ("event", "charge_pc", "charge_pc", "pC"),
@@ -713,9 +716,8 @@ def deviations(a, rows, corners, table, values):
               + (f"the kit's low-Vt {dev}" if dev else "the kit's low-Vt nfet_01v8_lvt (xschem/sense.sch "
                  "not found in the given root)") + ". The reason: at 1.62 V, slow process and -20 C "
               "the cascode's threshold (its gate on the 1.8 V rail, as specified) and MN's own fill "
-              "the 1.62 V supply, so SENSE reaches MN's threshold late and photon 2's DOUT after GR "
-              "comes later (the design failures record, \"Photon 2 at ss_cold: where the time "
-              "goes\").", ""]
+              "the 1.62 V supply, so SENSE reaches MN's threshold late and detection comes later "
+              "(the design failures record, \"Photon 2 at ss_cold: where the time goes\").", ""]
         if a.deviation_run:
             dn = a.deviation_run_name
             L += [f"Side by side at every corner: the product (MN as {dev or 'nfet_01v8_lvt'}) from "

@@ -130,13 +130,13 @@ def test_figures_in_place(tree):
 def test_deviation_side_by_side(tree, deviation):
     text = gen(tree, extra=["--deviation-run", str(deviation), "--deviation-run-name", "D1"])
     assert "the deviation run D1" in text
-    head = ("| corner | MN | run | event.ok | photon 2 DOUT after GR (ns) | loop_ns | quench_ns | "
+    head = ("| corner | MN | run | event.ok | quench_in_reset_ns | loop_ns | quench_ns | "
             "charge_pc | thresh trip_margin_v (V) |")
     assert head in text
-    assert "| tt | nfet_01v8_lvt | RT | 1 | 1.00 | 1.55 | 1.99 | 2.59 | 0.470 |" in text
-    assert "| tt | nfet_01v8 | D1 | 1 | 0.851 | 1.62 | 2.05 | 2.70 | 0.452 |" in text
-    assert "| ss_cold | nfet_01v8_lvt | RT | 0 | 1.96 | 2.34 | 2.72 | 3.30 | 0.399 |" in text
-    # photon 2 gave no DOUT figure in the copy's run: said, not made up
+    assert "| tt | nfet_01v8_lvt | RT | 1 | 2.62 | 1.55 | 1.99 | 2.59 | 0.470 |" in text
+    assert "| tt | nfet_01v8 | D1 | 1 | 2.71 | 1.62 | 2.05 | 2.70 | 0.452 |" in text
+    assert "| ss_cold | nfet_01v8_lvt | RT | 0 | 2.98 | 2.34 | 2.72 | 3.30 | 0.399 |" in text
+    # photon 2 never quenched in the copy's run: no figure, said, not made up
     assert "| ss_cold | nfet_01v8 | D1 | 0 | - | 2.75 | 3.14 | 3.62 | 0.318 |" in text
 
 
