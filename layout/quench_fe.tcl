@@ -29,10 +29,27 @@
 #   of qdrive, to the drivers' IN.
 # - GQ and GR between qdrive and rdrive on metal 4 over the cells, GQ crossing
 #   GR on metal 3 in the channel between the two drivers.
+# - rdrive's anode detector: its ports REAV, DONELB, REAVLB and VDD are on
+#   its far edge (the right one, mirrored), and the wires leave it to the
+#   right, in columns 0.75, 2.15 and 5.15 um off it, over nothing of the
+#   top's but the metal-1 feeds and rdrive's VSUB (metal 2): REAV (5 V, the
+#   in-RESET quench) all on metal 3, up beside rdrive and left over the
+#   empty ground right of qdrive into its right edge (70 um, no via);
+#   REAVLB and DONELB (1.8 V, the count of an avalanche in RESET) up, left
+#   3 and 6 um over REAV and up on metal 3 into the latch's bottom pads,
+#   crossing RH, QH (metal 4) and the two rings (metal 1) there: REAVLB
+#   up and left on metal 4 (105 um), DONELB all on metal 3 (98 um, no via),
+#   each its ports' distance and twice its column's offset. The pads are in
+#   the reverse order of the ports, so DONELB's stub crosses REAVLB's
+#   metal-4 column once; the two columns are 3 um apart (1.4 um apart on
+#   one metal 4 they coupled 3.3 fF). rdrive's VDD (its down-shifters'
+#   supply, metal 2) runs on on metal 2, 0.8 um wide, 82 um under the other
+#   trunks to the VDD trunk, which comes down to it.
 # - supplies: vertical metal-4 trunks VSS VSSQ VQ VDD between the circuit and
 #   the decap; the drivers' and shifters' metal-1 rails run on right to them
 #   (feeds on metal 1-3 cross the other trunks freely); the latch's and sense's
-#   rails and the shifters' VDD reach them by metal-5 straps over the top row.
+#   rails and the shifters' VDD reach them by metal-5 straps over the top row;
+#   the VDD trunk runs down to rdrive's VDD feed (metal 2).
 #   VSUB of the 5 V leaves is VSS (the netlist's rule), VSSQ taps no substrate.
 # - decap mirrored, to the right: its VQ and VDD ports face the circuit; its
 #   VSS (the metal-3 riser beside its resistors) and VSSQ (a gate bar carried
@@ -404,6 +421,46 @@ v3 $ix $iy
 hw m4 $ix $rx $yrh 0.4
 vw m4 $ix $iy $yrh 0.4
 
+# ================= rdrive's anode detector: REAV, DONELB, REAVLB =================
+# rdrive's new ports are on its left edge, in the top (mirrored) its right
+# one, at x = xre; the wires leave it to the right (nothing of the top's
+# there but the metal-1 feeds and rdrive's VSUB on metal 2), turn up in
+# three columns side by side, innermost first, and turn left above qdrive's
+# level, over nothing: each L is no longer than the ports' distance plus
+# the few um of its column. REAV (5 V) into qdrive's right edge, all on
+# metal 3 (no via): it is the innermost, lowest L. REAVLB and DONELB (1.8 V,
+# to the latch's bottom pads), then up on metal 3 into the pads, crossing
+# RH, QH (metal 4) and the two rings on metal 3: REAVLB up and left on
+# metal 4, 3 um over REAV; DONELB all on metal 3, 3 um further out and up.
+# Their pads lie in the reverse order of their ports (REAVLB is the lower
+# port, the left pad), so the pair crosses once: DONELB's stub over
+# REAVLB's metal-4 column.
+set xre [lindex [pport xrd REAV] 2]
+set r [pport xrd REAV]; set yra [cy $r]; set ra [expr [lindex $r 3]-[lindex $r 1]]
+set r [pport xqd REAV]; set xqa [lindex $r 2]; set yqa [cy $r]
+set xca [expr $xre + 0.75]                 ;# REAV's column (metal 3)
+hw m3 [expr $xre-0.2] $xca $yra $ra
+vw m3 $xca $yra $yqa 0.3
+hw m3 $xca [expr $xqa-0.2] $yqa $ra
+set r [pport xrd REAVLB]; set yrl [cy $r]
+set r [pport xrd DONELB]; set ydl [cy $r]
+set xcr [expr $xca + 1.4]                  ;# REAVLB's column (metal 4)
+set xcd [expr $xcr + 3.0]                  ;# DONELB's column (metal 3, 3 um off REAVLB's)
+set yhr [expr $yqa + 3.0]                  ;# REAVLB left, on metal 4
+set yhd [expr $yhr + 3.0]                  ;# DONELB left, on metal 3
+set r [pport xlatch REAVLB]; set xpr [cx $r]; set ypr [lindex $r 1]
+set r [pport xlatch DONELB]; set xpd [cx $r]; set ypd [lindex $r 1]
+hw m3 [expr $xre-0.2] $xcr $yrl $ra
+v3 $xcr $yrl
+vw m4 $xcr $yrl $yhr 0.4
+hw m4 $xcr $xpr $yhr 0.4
+v3 $xpr $yhr
+vw m3 $xpr $yhr [expr $ypr+0.3] 0.3
+hw m3 [expr $xre-0.2] $xcd $ydl $ra
+vw m3 $xcd $ydl $yhd 0.3
+hw m3 $xcd $xpd $yhd 0.3
+vw m3 $xpd $yhd [expr $ypd+0.3] 0.3
+
 # ================= supplies =================
 set xte [expr $tX(VDD) + $tw/2.0]
 proc trunk {net y1 y2} {
@@ -434,6 +491,12 @@ foreach {net ly1 ly2} {VQ 21.5 22.5 VSSQ 0 0.8} {
 }
 lassign [xy xqd 0 5.785] x y1
 feed1 VSS [expr $x-0.5] $y1 [expr $y1+0.5]
+# rdrive's VDD (its down-shifters' supply, metal 2 on its far edge): carried
+# on on metal 2 under the other trunks to the VDD trunk, which runs down to it
+set r [pport xrd VDD]
+set yvr [cy $r]
+rect m2 [lindex $r 0] [lindex $r 1] [expr $tX(VDD)+1.2] [lindex $r 3]
+foreach dx {-1.0 0 1.0} {stack [expr $tX(VDD)+$dx] $yvr 2 4}
 # sense's VQ tie: metal 1 down the gap to qdrive's VQ rail
 if {$have_sense} {
     set r [pport xsense VQ]
@@ -525,7 +588,7 @@ set yd(VSSQ) $y
 trunk VSS [expr $vy-1.0] [expr max($yd(VSS), $yvs)+1.0]
 trunk VSSQ -0.5 [expr max($yd(VSSQ), $yS+1.0)+1.0]
 trunk VQ [expr $yd(VQ)-1.5] [expr $yS+24.11+0.5]
-trunk VDD [expr $yvd-1.0] [expr $yd(VDD)+1.5]
+trunk VDD [expr $yvr-1.0] [expr $yd(VDD)+1.5]
 
 # ================= ports of the top =================
 pin ANODE m2 0 [expr $yQ-1.0] $xb1 [expr $yQ+1.0] 1
