@@ -7,9 +7,9 @@
 #
 # Floorplan, standard-cell like (x to the right, um):
 #   VDD rail (metal1) over an n-tap strip, top
-#   pfet row in one n-well: 40 columns, body bottoms aligned, gates down
+#   pfet row in one n-well: 42 columns, body bottoms aligned, gates down
 #   channel: 12 metal3 tracks (horizontal), metal2 stubs (vertical)
-#   nfet row: 40 columns, body tops aligned, gates up
+#   nfet row: 42 columns, body tops aligned, gates up
 #   VSS rail (metal1) over a p+ tap strip, bottom (the only substrate tie)
 # Each column holds one pfet over one nfet; most columns have the same gate
 # net above and below, joined by one metal2 stub across the channel.
@@ -21,15 +21,23 @@
 #   11-16 ARM flag (its RELB and RX arm term in 13-14, its QB gate last)
 #   17-20 DOUT gate (QB, the set term DETB and ENB, QB)
 #   21 DOUT's FORCE pull-down (its pfet: half of the FORCEB inverter's)
-#   22-27 Q stage (the clear REL over DONELB || FORCE, the set path, the
-#   hold branch)  28 QB inverter  29-31 QINB gate  32-34 QIN gate
-#   35 RX inverter     36-37 RIN gate   38-39 RINB gate
-# The set path DETB -> Q -> QB -> QIN runs over columns 25 to 32 only, and
+#   22-23 DOUT from a re-avalanche: MPDR (REAVLB) over MPDF (FORCE) from
+#   VDD to DOUT, and under them MNDR (REAVLB), the foot NDR of DOUT's two
+#   pull-down branches (MND2's and MND1's sources, columns 18-19)
+#   24-29 Q stage (the clear REL over DONELB || FORCE, the set path, the
+#   hold branch)  30 QB inverter  31-33 QINB gate  34-36 QIN gate
+#   37 RX inverter     38-39 RIN gate   40-41 RINB gate
+# The set path DETB -> Q -> QB -> QIN runs over columns 27 to 34 only, and
 # QIN's track is the short one to the output edge. The two inputs from the
 # reset driver, DONELB and REAVLB, enter at the bottom edge: each a metal3
 # riser from the edge up to its net's track 0 at its inverter's gate
 # column (2 and 9), where no lower track runs, so the top's wires from the
-# 5 V drivers below reach them on metal 4 with one via.
+# 5 V drivers below reach them on metal 4 with one via. REAVLB goes on from
+# its riser to columns 22-23 on a metal2 bus under the nfet row (below).
+# Columns 22-23 were inserted beside DOUT's gate (the cell grew from 40
+# columns, 65.4 um, to 42, 68.6 um; the ports kept their tracks and the
+# bottom pads their places): DOUT's new pfet drain is one stub from DOUT's
+# track, NDR four columns of track 1 from MND2 and MND1.
 # Wiring: series nodes between neighbours are metal1 jumpers across the gap
 # (the strips of adjacent columns that carry the same net); rails take their
 # strips on metal1; a node of three devices that no column order can share
@@ -41,7 +49,9 @@
 # track of each net and the terminals that stub are listed by hand below;
 # the script only draws them and checks that no two nets share a stub
 # column or a track span, and that no track runs under a riser.
-# Every device keeps the schematic's W, L and nf = 1.
+# Every device keeps the schematic's W, L and nf = 1, but for MNDR (W = 4,
+# taller than the nfet row): drawn as two halves of W = 2 side by side
+# (MNDR, MNDR_2, one strip of NDR between them); LVS adds parallel widths.
 
 set out [file normalize build/layout]
 file mkdir $out
@@ -84,7 +94,7 @@ proc pin {name layer x1 y1 x2 y2 idx} {
 # ---- geometry
 set P 1.6            ;# column pitch
 set x0 1.5           ;# column 0 centre
-set ncol 40
+set ncol 42
 set xr [expr $x0 + ($ncol-1)*$P + 1.5]   ;# right edge
 set yNt 3.4          ;# nfet body tops
 set yPb 12.80        ;# pfet body bottoms (over 12 tracks)
@@ -123,10 +133,12 @@ set cols {
     {MPA1 0.42 0.15 ARMB VDD  FORCEB  MNA1 0.42 0.15 ARMB A1   FORCEB}
     {MPA2 0.42 0.15 VDD  ARMB QB      MNA2 0.42 0.15 A1   A2   QB}
     {MP10 2    0.15 VDD  DOUT QB      MN10 2    0.15 DOUT N1   QB}
-    {MPD2 3    0.15 DOUT PD   DETB    MND2 1    0.15 N1   VSS  DETB}
-    {MPD1 3    0.15 PD   VDD  ENB     MND1 2    0.15 VSS  N2   ENB}
+    {MPD2 3    0.15 DOUT PD   DETB    MND2 1    0.15 N1   NDR  DETB}
+    {MPD1 3    0.15 PD   VDD  ENB     MND1 2    0.15 NDR  N2   ENB}
     {MP10B 2   0.15 VDD  DOUT QB      MN10B 2   0.15 N2   DOUT QB}
     {MPF2 0.42 0.15 VDD  FORCEB FORCE MNF2 1    0.15 DOUT VSS  FORCE}
+    {MPDR 4    0.15 DOUT PDR  REAVLB  MNDR 2    0.15 VSS  NDR  REAVLB}
+    {MPDF 4    0.15 PDR  VDD  FORCE   MNDR_2 2  0.15 NDR  VSS  REAVLB}
     {MP1F 1    0.15 VDD  P1F  FORCE   MN1F 2    0.15 VSS  NC1  FORCE}
     {MP1B 1    0.15 P1F  PQ   DONELB  MN1B 2    0.15 VSS  NC1  DONELB}
     {MP1  1    0.15 VDD  PQ   REL     MN1  2    0.15 NC1  Q    REL}
@@ -158,33 +170,38 @@ set cols {
 # RCH, DOUT between RCH and FORCEB, all static then (QB and DOUT swing in
 # opposite senses, so they are kept apart). At a re-avalanche ENB falls
 # and DOUT rises: ENB (track 3) is kept off DOUT's neighbours. Spans that
-# share a track: DONELB, Q, NX (0); REAVL, DONEL, A2, QINB (1); ARMB, QIN
-# (2); ENB, RIN (3); DETB, RINB (4); ARM, A4, QB (8); RELB, DOUT (10).
+# share a track: REAVLB, DONELB, Q, NX (0); REAVL, DONEL, A2, NDR, QINB
+# (1); ARMB, REAVLB, QIN (2); ENB, RIN (3); DETB, RINB (4); ARM, A4, QB
+# (8); RELB, DOUT (10). NDR (columns 18-22) runs over DONELB, static at a
+# re-avalanche, and beside REAVLB only over columns 21-22, where REAVLB's
+# fall turns MNDR off anyway.
 set nets {
     REAVLB 0  {2 G pn}
-    DONELB 0  {9 G pn  23 G pn}
-    Q      0  {25 L pn  26 R n  27 R p  28 G pn  29 G pn}
-    NX     0  {30 L n  31 L n}
+    DONELB 0  {9 G pn  25 G pn}
+    Q      0  {27 L pn  28 R n  29 R p  30 G pn  31 G pn}
+    NX     0  {32 L n  33 L n}
     REAVL  1  {2 R pn  4 G pn}
     DONEL  1  {6 G pn  9 R pn}
     A2     1  {12 L n  13 L n  16 R n}
-    QINB   1  {29 L p  31 R pn  34 G pn}
+    NDR    1  {18 R n  22 R n}
+    QINB   1  {31 L p  33 R pn  36 G pn}
     ARMB   2  {10 G pn  13 R p  15 L pn  16 R p}
-    QIN    2  {31 G pn  32 L pn  33 R p}
-    ENB    3  {5 L pn  7 R p  19 G pn  26 G pn}
-    RIN    3  {36 L pn  37 R p  39 G pn}
-    DETB   4  {11 G pn  18 G pn  25 G pn}
-    RINB   4  {37 G pn  38 L p  39 R pn}
-    REL    5  {1 G pn  24 G pn}
-    FORCE  6  {0 G pn  21 G pn  22 G pn  30 G pn}
-    RX     7  {8 G pn  14 G pn  35 R pn  36 G pn}
+    REAVLB 2  {22 G pn  23 G n}
+    QIN    2  {33 G pn  34 L pn  35 R p}
+    ENB    3  {5 L pn  7 R p  19 G pn  28 G pn}
+    RIN    3  {38 L pn  39 R p  41 G pn}
+    DETB   4  {11 G pn  18 G pn  27 G pn}
+    RINB   4  {39 G pn  40 L p  41 R pn}
+    REL    5  {1 G pn  26 G pn}
+    FORCE  6  {0 G pn  21 G pn  23 G p  24 G pn  32 G pn}
+    RX     7  {8 G pn  14 G pn  37 R pn  38 G pn}
     ARM    8  {5 G pn  10 R pn  12 G pn}
     A4     8  {13 L p  14 R p}
-    QB     8  {16 G pn  17 G pn  20 G pn  27 G pn  28 R pn  32 G pn}
-    RCH    9  {35 G pn  38 G pn}
+    QB     8  {16 G pn  17 G pn  20 G pn  29 G pn  30 R pn  34 G pn}
+    RCH    9  {37 G pn  40 G pn}
     RELB  10  {1 R pn  7 G pn  13 G pn}
-    DOUT  10  {17 L n  17 R p  20 R pn}
-    FORCEB 11 {0 R pn  3 G pn  15 G pn  21 R p  33 G pn}
+    DOUT  10  {17 L n  17 R p  20 R pn  22 L p}
+    FORCEB 11 {0 R pn  3 G pn  15 G pn  21 R p  35 G pn}
 }
 # ---- metal2 links along a row: net row {column side ...} (a via1 on each
 # strip, the link from the first to the last; they pass over the strips
@@ -193,9 +210,9 @@ set links {
     PE5 p {3 R  4 R  5 R}
     PE4 p {6 R  8 R}
     E1  n {6 L  7 L}
-    NC1 n {22 R  23 R}
-    PQ  p {23 R  24 R  27 L}
-    NQ  n {25 R  27 R}
+    NC1 n {24 R  25 R}
+    PQ  p {25 R  26 R  29 L}
+    NQ  n {27 R  29 R}
 }
 set left_ports   {DETB REL FORCE RCH}
 set right_ports  {QIN QINB RIN RINB DOUT}
@@ -330,6 +347,26 @@ foreach {net k stubs} $nets {
     rect m3 [expr $xa-0.165] [expr $yt-0.15] [expr $xb+0.165] [expr $yt+0.15]
     lappend spans [list $k $xa $xb $net]
 }
+# REAVLB to the DOUT columns (MPDR, MNDR): from its riser at column 2 a
+# metal-2 bus along the bottom, under the nfet row (only the metal-1 VSS
+# straps cross there; the strips' vias and the row links sit higher), to
+# the gap between columns 21 and 22, where neither has a strip stub below
+# the tracks, then up to its track-2 span over columns 22 and 23. (Its
+# track 0 runs into DONELB's at column 9, and a gate stub fed from below
+# would pass beside the strips' vias.)
+set ybus 1.1
+set xrb [expr $x0 + 2*$P]
+set xbu [expr $x0 + 21.5*$P]
+set k2 2
+set yt2 [expr $yT0 + $k2*$dT]
+v2 $xrb $ybus
+rect m2 $xrb [expr $ybus-0.1] [expr $xbu+0.1] [expr $ybus+0.1]
+seg $xbu [expr $ybus-0.1] $yt2 REAVLB
+v2 $xbu $yt2
+set i [lsearch -exact $spans [lsearch -inline $spans "$k2 * REAVLB"]]
+lassign [lindex $spans $i] k xa xb n
+rect m3 [expr $xbu-0.165] [expr $yt2-0.15] [expr $xa+0.165] [expr $yt2+0.15]
+set spans [lreplace $spans $i $i [list $k2 $xbu $xb REAVLB]]
 # check the hand assignment: no two nets in one stub column, none on one
 # track within 0.7 um
 foreach s1 $segs {
@@ -356,9 +393,9 @@ foreach {net c} $bottom_ports {
     set k ""
     foreach s $spans {
         lassign $s ks xa xb n
-        if {$n == $net} {set k $ks}
+        if {$n == $net && $xa - 0.01 < $x && $x < $xb + 0.01} {set k $ks}
     }
-    if {$k == ""} {error "latch.tcl: bottom port $net has no track"}
+    if {$k == ""} {error "latch.tcl: bottom port $net has no track at its column"}
     foreach s $spans {
         lassign $s ks xa xb n
         if {$n != $net && $ks < $k && $xa - 0.7 < $x && $x < $xb + 0.7} {
