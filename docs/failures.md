@@ -864,3 +864,78 @@ post script; **after** on this branch. The cell alone on a scratch deck
   0.5 ns; the SPAD model sets while the pulse is above half, until 25 ps
   past 0.5 ns. Fix: the rule takes 0.525 ns (model/poisson.py, PULSE_SET);
   every count then matched at the three points.
+
+## A photon that lands while the reset switch is on (issue "quenched 8.4-10.3 ns after its onset")
+- **An avalanche that started in RESET or its tail was quenched 10.9-11.8
+  ns after its onset** (the event bench with photon 2 fired the instant the
+  SPAD is back above breakdown in photon 1's RESET and photon 4 in RESET's
+  tail, on the extracted top of commit b6e0442: 11.1 ns tt, 11.8 ss_cold,
+  11.5 ss_hot, 10.9 ff_cold, 11.0 ff_hot; the modes bench's reset-code-3
+  photons 24.2 ns at tt; limit 4.0 ns). Cause: RSW stayed on for the rest
+  of REL's (r + 1) cycles and RCH's tail, and the latch could not set while
+  RCH was high, so the avalanche flowed through RSW and was detected only
+  once GR fell. event.ok passed because it timed such a photon from GR's
+  fall. Fix: RSW conducts only until the anode is reset, and an avalanche
+  after that is quenched at once (below).
+- **Releasing RSW from SENSE's return was too slow** (rejected from the
+  extracted top's own edges, not simulated): DETB comes back 0.65 ns (tt)
+  and 1.16 ns (ss_cold) after the anode passes 0.6 V, and RCH's fall takes
+  1.34 / 1.57 ns to GR's fall through the latch, the shifter's slow edge
+  and rdrive: with the quench after GR's fall (2.57 ns at ss_cold) about
+  5.7 ns at ss_cold. The detector, skewed for a fast fall, is slow to show
+  clear, and a photon held at 0.16 V by RSW never lets DETB rise at all.
+  Fix: the decision in the 5 V domain: rdrive's anode detector (a 5 V
+  inverter on ANODE, trip near 1 V) sets DONE, GR falls a few tenths of a ns
+  later, and an anode that rises back past the detector after DONE (REAV)
+  is an avalanche: it drives qdrive's first gate directly and, shifted down
+  on VDD, sets the latch (DONELB lifts REL's clear, REAVLB pulls ENB low).
+  First cut on a patched copy of the extracted top: 2.84 ns tt, 2.88 ns
+  ss_cold from onset to quench.
+- **The count of that avalanche came 3.0 ns after GR's fall at ss_cold**
+  (after the quench, and captured a cycle late: held 17 ns). Cause: the
+  down-shift's active edge was its thick pfet, whose gate drive at VDD =
+  1.62 V is about 0.4 V over threshold. Fix: the active edge on the thick
+  nfet (gate at VQ), then a 1.8 V inverter; REAVL pulls ENB low directly,
+  not through the arm flag's minimum devices: 2.0 ns.
+- **A pfet_g5v0d10v5 W = 4 nf = 2 (2 um fingers) stopped the run at tt**
+  ("Pclm = -0.04 is not positive"): the kit's bin. Fix: nf = 1.
+- **DOUT rose during the VDD ramp (a fifth DOUT).** The down-shifts' idle
+  levels come from thick pfets on VDD, off below about 1 V, so REAVL and
+  DONEL came up high and enabled the set term. Fix: FORCE (high in OFF and
+  through power-up) masks both: the clear is REL AND (DONELB OR FORCE), the
+  re-avalanche term REAVL AND FORCEB.
+- **DONE came up set with VQ alone** (RH sits near VQ / 2 while VDD is
+  absent, and the anode was low early in VQ's ramp), so REAV was high until
+  VDD came; its fall kicked qdrive's NA to -0.16 V: 5.45 V on MPX at ff_hot.
+  Fix: GR in DONE's set term (the anode fell below the trip *with RSW on*);
+  GR is 0 V while VDD is absent, so DONE is held clear by a signal.
+- **MD2's source floated between series devices**: 5.47 V gate to source
+  at ff_cold. Fix: the stack reordered, AL's nfet at VSS.
+- **The floating NAND4 stack in rdrive** (after DONE, MZD off and IN
+  falling left N1 at -0.66 V: MNA's gate to source 5.66 V at tt in
+  drivers_tb). Fix: MNZK holds N1 at VSS while DONE is set.
+- **holdoff and lockup lost ngspice's time step** ("Timestep too small",
+  2.5e-23 s, 20-30 ps after a timer output) with the new timer's 0.610 ns
+  output delay, on the old extracted top and the new schematic alike, at the
+  same instant. Cause: d_cosim truncates a step to a breakpoint when the
+  co-simulator outputs in the past of the analog step; an input event
+  exactly on Icarus's 10 ps tick (the 10 ps bridges from the clock's
+  5 ns x k edges) gave an output time it could not place. Fix: the bridges
+  into the timer at 13 ps (benches/frontend_env.sp): both ran through.
+- **The lock-up scenario put its next armed photon into a RESET.** It
+  waited for REL *high* after photon B's DOUT, which a DOUT counted in RESET
+  already found; it then took the HOLD's low REL for the end of B's RESET.
+  Fix: REL low then high (benches/stim/lockup_top.sv).
+- **The modes rule "RSW on for the whole RESET" (R2) no longer described
+  the circuit.** Fix: in each RESET RSW turns on within 3 ns of RCH and lets
+  go only once the anode is below 0.25 V.
+- **rdrive's release missed its own 0.8 ns budget on the drawn cell**
+  (anode through 1.0 V to GR through 1.0 V: 0.855 ns tt, 1.084 ns ss_hot;
+  schematic 0.640 / 0.809): the detector's weak pull-up charging AL took
+  0.38 ns of it at tt, the wires on AL, DONEB and Z 0.21 ns. The first
+  routing, under the rows over C1, put 17.5 fF on DONEB. Fix: below.
+- **DONELB and REAVLB coupled 3.3 fF** in the top's first routing (both
+  columns on metal 4, 1.4 um apart over 50 um). Fix: DONELB's column on
+  metal 3, 3 um away: 0.49 fF.
+- **The latch's first track plan put ENB beside DOUT**, which fall and rise
+  together at a re-avalanche. Fix: ENB on another track.

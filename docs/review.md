@@ -62,3 +62,9 @@ marked otherwise.
 | H4 | no guard ring between the 5 V and 1.8 V areas at the top | `layout/quench_fe.tcl`: a continuous n-well ring (VDD) inside a continuous p+ ring (VSS) round sense's 1.8 V part and the latch; `signoff/quench_fe.toml` DRC and LVS; `docs/quench_fe.png` (drawn by `docs/quench_fe_png.py`) | SIGNOFF PASS (DRC in KLayout and Magic, LVS) in run R11; event figures within 4 mV and 5 ps of before (the rings' own change) |
 | H5 | the trip margin is judged against the DC clamp, not the dynamic headroom | printed at every corner, the locked row unchanged: `thresh` sense_dyn_v and headroom_dyn_v (SENSE 1 ns after the anode passes VDD on the 1.25 V/ns ramp, less the deck's DC trip), `event` sense_1ns_v (the lower of photons 1 and 3), joined with thresh's trip at the same corner in `docs/deviation.md`; no own row (once the latch has set DETB is ignored until REL, so SENSE's level while the anode is held gates nothing; the set itself is review_f5_tracking) | make deviation at 8863520, product: at ss_cold SENSE 0.911 V (thresh) and 0.878 V (event) against the 1.002 V DC clamp, 0.308 and 0.275 V above the 0.603 V trip against the DC margin 0.399 V; 0.489-1.123 V at the other corners |
 | H6 | a photon early in RESET could lock the pixel up | RESET's tail: the timer holds RCH one cycle past REL; the latch arms once REL and RCH are both low and never sets while RCH is high, so an anode still above the trip when RCH falls is counted and quenched (`rtl/quench_timer.sv`, `xschem/latch.sch`); logic bench; `latch_alone_tb` rows tail_no_count and tail_count; bench `lockup` (500 Ohm SPAD, 1 pF + 3 pF board, V_EX 4 V, photons across RESET and its tail at reset codes 0 and 3) with own rows lockup_code0, lockup_code3, lockup_dead_time at every corner; `make lockup` sweep outside CI | lockup ok at all five corners in run R11, longest dead time 1.90 ns (ss_cold); the sweep docs/lockup.md: 70 runs, every case counted once and re-armed (before: 22 DOUTs for 32 photons at tt, the pixel dead for 60 ns); longest time with both switches off and the anode up 0.79-1.82 ns (limit 4 ns; 59.9 ns before); modes_late_rearm (G2) met at every corner, run R11 |
+
+## Filed by a session
+
+| # | finding | test or run | latest result |
+|---|---|---|---|
+| I22 | an avalanche that starts while the reset switch is on was quenched only after RESET, 8.4-11.8 ns from onset | locked rows quench_time_in_reset (event photons 2, 4) and quench_time_in_reset_code3 (modes), every corner | see the README's results |
