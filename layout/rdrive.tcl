@@ -25,17 +25,25 @@
 #   1: MD4/MD1 (IN)  2: MD7/MD8 (DONEB)  3: MD6/MD3 (DONE)  4: MD10/MD9 (GR)
 #   5: MD5/MD2 (AL)  6: MHP/MHN (AL)     7: MAP/MAN (ANODE)  8: MR4/MR2 (AH)
 #   9: MR3/MR1 (DONE)  10: MR5/MR6 (REAVB)
+# (MAN in 7 fingers of 3 um: columns 8-10 sit 1.58 um further left than
+# with 5 fingers, in the room that the left edge had; MD9 and MD2, 4 um
+# single fingers, only reach further down into the nfet row)
 # and under them, left of C1, a lower tier with the VDD-powered inverters
 # MLRP/MLRN (REAV) and MLDP/MLDN (DONE): their pfets in their own n-well on
 # VDD (n-tap rings on VDD, far from every VQ well), their nfets' sources on
 # their p+ rings (VSUB). Between the two parts: DONEB in the channel
 # (lanes L4 and L2) to column Z; IN and GR on metal 3 over the pfet rows,
 # dropped onto their columns' stubs; ANODE down the right edge and on metal
-# 3 over C1 to column 7. AL, the node on the release path (its pull-up MAP
-# is weak), crosses the channel once, next to MAN, and reaches its four
-# gates by their straps. The wiring still costs the release about 0.2 ns
-# over the schematic (the anode -> GR row, release_delay in
-# signoff/rdrive.toml): AL, DONEB and Z carry 6, 14 and 11 fF of it.
+# 3 over C1 to column 7. AL, the node on the release path, crosses the
+# channel once, next to MAN, and reaches its four gates by their straps.
+# The wiring costs the release (the anode -> GR row, release_delay in
+# signoff/rdrive.toml) 0.10-0.15 ns over the schematic; AL, DONEB and Z
+# carry 8.5, 16 and 12 fF extracted. DONE also reaches MNZK, under MZD on
+# the right: up from lane L2 at x = -5, along y = 41.1 on metal 3 (inside
+# the VQ rail's edge, above GR's lane), down beside MZD; N1 comes to it on
+# metal 2 under MNG. MNZK's ring is joined to the nfet rings' top metal (VSUB).
+# REAV rises to its lane at the left edge (x = -33.55), clear of column
+# 10's REAVB lane.
 # The new ports REAV, DONELB, REAVLB (metal 3) and VDD (metal 2) are at the
 # left edge, away from ANODE.
 # Rails: VQ (metal1, top), VSS (metal1, under the nfet row, and under C1 for
@@ -195,7 +203,7 @@ set mpc  [mos MPC  p 1 1 0.5 $cD $yPb]
 set mpb  [mos MPB  p 1 2 0.5 $cE $yPb]
 set mpa  [mos MPA  p 2 3 0.5 $cF $yPb]
 set mpg  [mos MPG  p 2 4 0.5 $cG $yPb]
-set mzp  [mos MZP  p 1 4 0.5 $cZ $yPb]
+set mzp  [mos MZP  p 2 4 0.5 $cZ $yPb]
 # one n-well over the whole pfet row (every pfet body is VQ)
 rect nwell [expr $cB-1.54] [expr $yPb-0.475] [expr $cZ+1.54] [expr $yPb+5.67+0.475]
 # nfets
@@ -208,6 +216,16 @@ set mna  [mos MNA  n 2 2 0.5 $cF $yNt]
 set mng  [mos MNG  n 2 8 0.5 $cG $yNt]
 set mzd  [mos MZD  n 4 2 0.5 $cZ $yNt]
 set rsw  [mos MRSW n 4 6 0.5 $cH $yNt]
+# MNZK (DONE: holds N1 at VSS while DONE is set) under MZD, gate contact at
+# xzk; its ring (VSUB) joined by metal 2 at xzv to the nfet rings' top metal
+set xzk 36.6
+set xzv 37.45
+set yzr [expr [dict get $mzd bot] - 0.69]
+set mnzk [mos MNZK n 1 2 0.5 [expr $xzk-0.55] $yzr]
+rect m1 [expr $xzk-0.55] [expr $yzr-0.115] [expr $xzv+0.16] [expr $yzr+0.115]
+v1 $xzv $yzr h
+v1 $xzv $yNt h
+vbar $xzv $yzr $yNt
 # C1: the MOS capacitor, 10 fingers of W 14 L 4 (schematic W=140 nf=10)
 set cC1 [expr $capx + 22.12 + 0.1]
 set c1 [mos C1 n 10 14 4 $cC1 $yCt]
@@ -250,7 +268,7 @@ strap $mpc {0} $ym
 strap $mpb {1} $ym
 strap $mpa {0 2} $ym
 strap $mpg {0 2} $ym
-strap $mzp {0} $ym
+strap $mzp {0 2} $ym
 set ys [expr ($yvss0+$yvss1)/2.0]
 strap $mndis {0 2} $ys
 strap $mn0 {1} $ys
@@ -411,8 +429,8 @@ set k3 [expr $k2 - 2.82]
 set k4 [expr $k3 - 2.82]
 set k5 [expr $k4 - 2.82]
 set k6 [expr $k5 - 2.82]
-set k7 [expr $k6 - 4.4]       ;# MAN: 5 fingers
-set k8 [expr $k7 - 4.4]
+set k7 [expr $k6 - 5.19]      ;# MAN: 7 fingers
+set k8 [expr $k7 - 5.19]
 set k9 [expr $k8 - 2.82]
 set k10 [expr $k9 - 2.82]
 # the lower tier (VDD), left of C1, and the cell's left edge
@@ -428,19 +446,19 @@ set md6  [mos MD6  p 1 1 0.5 $k3 $yPb]
 set md10 [mos MD10 p 1 1 0.5 $k4 $yPb]
 set md5  [mos MD5  p 1 1 0.5 $k5 $yPb]
 set mhp  [mos MHP  p 1 1 0.5 $k6 $yPb]
-set map  [mos MAP  p 1 1 1   $k7 $yPb]
+set map  [mos MAP  p 1 2.1 1 $k7 $yPb]
 set mr4  [mos MR4  p 1 1 0.5 $k8 $yPb]
 set mr3  [mos MR3  p 1 1 0.5 $k9 $yPb]
 set mr5  [mos MR5  p 1 4 0.5 $k10 $yPb]
 rect nwell [expr $k10-1.54] [expr $yPb-0.475] [expr $k1+1.54] [expr $yPb+5.67+0.475]
 # nfets
-set md1  [mos MD1  n 1 2 0.5 $k1 $yNt]
+set md1  [mos MD1  n 1 1 0.5 $k1 $yNt]
 set md8  [mos MD8  n 1 1 0.5 $k2 $yNt]
 set md3  [mos MD3  n 1 1 0.5 $k3 $yNt]
-set md9  [mos MD9  n 1 2 0.5 $k4 $yNt]
-set md2  [mos MD2  n 1 2 0.5 $k5 $yNt]
+set md9  [mos MD9  n 1 4 0.5 $k4 $yNt]
+set md2  [mos MD2  n 1 4 0.5 $k5 $yNt]
 set mhn  [mos MHN  n 1 1 0.5 $k6 $yNt]
-set man  [mos MAN  n 5 2 0.5 $k7 $yNt]
+set man  [mos MAN  n 7 3 0.5 $k7 $yNt]
 set mr2  [mos MR2  n 1 1 0.5 $k8 $yNt]
 set mr1  [mos MR1  n 1 1 0.5 $k9 $yNt]
 set mr6  [mos MR6  n 1 2 0.5 $k10 $yNt]
@@ -453,7 +471,6 @@ set mlrn [mos MLRN n 1 2 0.5 $l1 $yNt2 {viagb 100}]
 set mldn [mos MLDN n 1 2 0.5 $l2 $yNt2 {viagb 100}]
 
 # ---- supplies
-strap $md4 {1} $ym
 strap $md7 {1} $ym
 strap $md10 {0} $ym
 strap $md5 {0} $ym
@@ -468,7 +485,7 @@ strap $md8 {1} $ys
 strap $md3 {0} $ys
 strap $md2 {0} $ys
 strap $mhn {1} $ys
-strap $man {0 2 4} $ys
+strap $man {0 2 4 6} $ys
 strap $mr2 {1} $ys
 strap $mr6 {1} $ys
 # VSUB: these nfet rings' top metal joined to the row's, across R1
@@ -497,13 +514,13 @@ col $md4 $md1 [expr $k1+0.55]       ;# IN
 col $md7 $md8 [expr $k2+0.55]       ;# DONEB
 col $md6 $md3 [expr $k3+0.55]       ;# DONE
 col $md10 $md9 [expr $k4+0.55]      ;# GR
-col $map $man [expr $k7-1.8]        ;# ANODE (at MAN's left end, away from AL's bar)
+col $map $man [expr $k7-2.59]       ;# ANODE (at MAN's left end, away from AL's bar)
 # AL, the node on the release path (its pull-up MAP is weak on purpose):
 # one crossing of the channel, xal, just right of MAN, which carries the
 # drains of MAN and MAP and, by gate straps run on along each row, the
 # gates of MHN and MD2 (nfet row) and of MHP and MD5 (pfet row): no stubs,
 # no lane
-set xal [expr $k7 + 2.5]
+set xal [expr $k7 + 3.29]
 gate $md2 [list $xal]
 gate $md5 [list $xal]
 col $mr4 $mr2 [expr $k8+0.55]       ;# AH
@@ -529,24 +546,27 @@ link $mhp $mhn 0          ;# AH
 link $mr5 $mr6 0          ;# REAV
 link $mlrp $mlrn 0        ;# REAVLB
 link $mldp $mldn 0        ;# DONELB
-# AL: MAN strips 1 3 5 (a bar at the body's top), MAP strip 1, to xal
-set y1 [sdvia $man {1 3 5} -0.25]
+# AL: MAN strips 1 3 5 7 (a bar at the body's top), MAP strip 1, to xal
+set y1 [sdvia $man {1 3 5 7} -0.25]
 hbar [sx $man 1] $xal $y1
 set y2 [sdvia $map {1} 0.25]
 hbar [sx $map 1] $xal $y2
 vbar $xal $y1 $y2
-# in the nfet bodies: ND1 (MD1, MD3, MD9), ND3 (MD9, MD2), NR1 (MR1, MR2)
+# in the nfet bodies: ND1 (MD1, MD3: the hold term), ND3 (MD9, MD2: the
+# set term), NR1 (MR1, MR2); MD9's strip 0 (DONEB) up to lane L1
 set ynd1 29.4; set ynd3 28.6
-foreach {d i} [list $md1 1 $md3 1 $md9 1] {v1 [sx $d $i] $ynd1}
-hbar [sx $md9 1] [sx $md1 1] $ynd1
-foreach {d i} [list $md9 0 $md2 1] {v1 [sx $d $i] $ynd3}
-hbar [sx $md2 1] [sx $md9 0] $ynd3
+foreach {d i} [list $md1 1 $md3 1] {v1 [sx $d $i] $ynd1}
+hbar [sx $md3 1] [sx $md1 1] $ynd1
+foreach {d i} [list $md9 1 $md2 1] {v1 [sx $d $i] $ynd3}
+hbar [sx $md2 1] [sx $md9 1] $ynd3
+set y1 [sdvia $md9 {0} -0.25]
+vbar [sx $md9 0] $y1 $L1
 foreach {d i} [list $mr1 1 $mr2 0] {v1 [sx $d $i] $ynd1}
 hbar [sx $mr1 1] [sx $mr2 0] $ynd1
-# in the pfet bodies: ND2 (MD6, MD10, MD5), REAVB (MR3, MR4; MR1 below)
+# in the pfet bodies: ND2 (MD6, MD10, MD5, MD4), REAVB (MR3, MR4; MR1 below)
 set ynd2 37.5
-foreach {d i} [list $md6 1 $md10 1 $md5 1 $mr3 0 $mr4 0] {v1 [sx $d $i] $ynd2}
-hbar [sx $md5 1] [sx $md6 1] $ynd2
+foreach {d i} [list $md4 1 $md6 1 $md10 1 $md5 1 $mr3 0 $mr4 0] {v1 [sx $d $i] $ynd2}
+hbar [sx $md5 1] [sx $md4 1] $ynd2
 hbar [sx $mr3 0] [sx $mr4 0] $ynd2
 set y1 [sdvia $mr1 {0} -0.25]
 vbar [sx $mr1 0] $y1 $ynd2
@@ -555,13 +575,14 @@ set y2 [sdvia $md6 {0} 0.25]
 vbar [sx $md6 0] $L1 $y2
 
 # ---- lanes (metal 3)
-# L1 DONEB: MD4/MD1's drains, column 2's gates, MD6's drain
-foreach x [list [sx $md4 0] [expr $k2+0.55] [sx $md6 0]] {v2 $x $L1}
-hbar [sx $md6 0] [sx $md4 0] $L1 0.33 m3
+# L1 DONEB: MD4/MD1's drains, column 2's gates, MD6's drain, MD9's drain
+foreach x [list [sx $md4 0] [expr $k2+0.55] [sx $md6 0] [sx $md9 0]] {v2 $x $L1}
+hbar [sx $md9 0] [sx $md4 0] $L1 0.33 m3
 # L2 DONE: MD7/MD8's drains, columns 3 and 9, down to MLDP/MLDN at xdn
 set xdn [expr $l2+0.55]
 foreach x [list [sx $md7 0] [expr $k3+0.55] [expr $k9+0.55]] {v2 $x $L2}
-hbar $xdn [sx $md7 0] $L2 0.33 m3
+set xdr -5.0                  ;# DONE's riser to MNZK (below)
+hbar $xdn $xdr $L2 0.33 m3
 # L3 REAVB: MR1/MR3's drains, column 10
 foreach x [list [sx $mr1 0] [expr $k10+0.55]] {v2 $x $L3}
 hbar [expr $k10+0.55] [sx $mr1 0] $L3 0.33 m3
@@ -575,10 +596,13 @@ v2 [sx $mr5 0] $L5
 hbar [expr $xl+0.165] [sx $mr5 0] $L5 0.33 m3
 # the lower gates, landed from above on their stubs' tops
 set yland [expr $ysp2 - 0.3]
-foreach {x yt} [list $xdn $L2 $xrv $L5] {
-    vbar $x $yland $yt m3
-    v2 $x $yland
-}
+vbar $xdn $yland $L2 m3
+v2 $xdn $yland
+# REAV up at the left edge (xrr), clear of column 10's REAVB lane (L3)
+set xrr -33.55
+vbar $xrr $yland $L5 m3
+hbar $xrr $xrv $yland 0.33 m3
+v2 $xrv $yland
 # lower outputs to the left edge: REAVLB on lane ysn2+1.6, DONELB on ysn2+3.2
 set yrl [expr $ysn2 + 1.6]; set ydl [expr $ysn2 + 3.2]
 v2 [sx $mlrp 0] $yrl
@@ -627,13 +651,33 @@ v2 [expr $k4+0.55] $yst
 set yan 3.0
 set yld [expr $ysn + 0.3]     ;# landing on a column's stub from below
 set xan [expr $xr - 0.4]
-set xau [expr $k7 - 3.3]
+set xau [expr $k7 - 4.2]
 rect m2 [expr $xr-0.8] [expr $yan-0.2] $xr [expr $yrb-2.25]
 v2 $xan $yan
 hbar $xan $xau $yan 0.33 m3
 vbar $xau $yan $yld m3
-hbar $xau [expr $k7-1.8] $yld 0.33 m3
-v2 [expr $k7-1.8] $yld
+hbar $xau [expr $k7-2.59] $yld 0.33 m3
+v2 [expr $k7-2.59] $yld
+
+# ---- MNZK: source to VSS, drain to N1 (MNA's strip 2, down and along
+# under MNG and MZD), gate to DONE: from lane L2's right end (xdr) up on
+# metal 3, over GR's lane on metal 2, along y = ydk on metal 3 over the VQ
+# rail's inner side (above GR's and IN's lanes), down at xzk beside MZD
+strap $mnzk {0} $ys
+set yzk [dict get $mnzk yb]
+v1 [sx $mnzk 1] $yzk
+vbar [sx $mna 2] $yzk $yn1
+hbar [sx $mna 2] [sx $mnzk 1] $yzk
+set vzk [gate $mnzk [list $xzk]]
+set ydk [expr $yvq0 - 0.76]
+set ydh [expr $ygt - 0.7]
+vbar $xdr $L2 $ydh m3
+v2 $xdr $ydh
+vbar $xdr $ydh $ydk
+v2 $xdr $ydk
+hbar $xdr $xzk $ydk 0.33 m3
+vbar $xzk $vzk $ydk m3
+v2 $xzk $vzk
 
 # ---- ports, in the schematic's order: IN GQ GR ANODE VQ VSS VSUB REAV DONELB REAVLB VDD
 # (the new ones at the left edge)

@@ -11,8 +11,10 @@ T {rdrive: IN active high (lshift_r.OUT). Z = NAND4(GQ, IN, OSOK, DONEB) -> inve
 RSW (nfet_g5v0d10v5, ANODE -> VSS, body VSUB) is on only while IN is high AND GQ is high (QSW off) AND OSOK is high
 AND the anode has not yet been reset in this request (DONEB high).
 Reset done: the anode detector (MAP/MAN, trip near 1 V on the anode) sets DONE once the anode has fallen below its
-trip while IN is high; DONE holds until IN falls. RSW lets go a few tenths of a ns later, the anode then near 0 V,
-so RSW conducts only until the anode is reset, and an avalanche that starts while it conducts is released at once.
+trip while RSW is on (GR high); DONE holds until IN falls. RSW lets go a few tenths of a ns later (anode through
+1.0 V -> GR through 1.0 V: 0.45-0.69 ns over the corners, extracted), the anode then near 0 V, so RSW conducts
+only until the anode is reset, and an avalanche that starts while it conducts is released at once.
+While DONE is set MNZK holds the NAND4 stack's inner node N1 (and NZ) at VSS: MZD is off then, and N1 would float.
 Re-avalanche: REAV = DONE AND AH (the anode back above the trip after it was reset): an avalanche in RESET or its
 tail. REAV goes straight to qdrive's first gate (QSW on, without the latch and shifter) and, shifted down, to the
 latch, which sets and counts it (REAVLB). DONELB tells the latch that the anode is reset (REL no longer holds it clear).
@@ -135,17 +137,20 @@ C {lab_pin.sym} 820 70 0 1 {name=l63 lab=ANODE}
 C {lab_pin.sym} 780 100 0 0 {name=l64 lab=GR}
 C {lab_pin.sym} 820 130 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 820 100 0 1 {name=l66 lab=VSUB}
-T {Anode detector: MAP W=1 L=1 (weak pull-up, long so that the trip
-stays low) against MAN W=10 (5 fingers of 2 um: the kit's BSIM check at
-ss, -20 C): AL high while the anode is below about 1.0 V (DC 0.9-1.1 V
-over the corners); AL rises within ~0.2 ns of the anode passing it.
-MAN's gate is 25 fF on the anode. MHP/MHN: AH = NOT AL.} -700 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -600 600 0 0 {name=MAP L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {Anode detector: MAP W=2.1 L=1 (the pull-up that charges AL on the release
+path: twice W=1, which took 0.38 of the 0.85 ns release at tt; long so that
+the trip stays low) against MAN W=21 (7 fingers of 3 um; the 1:10 ratio keeps
+the trip: W=20 in 10 fingers stops ngspice at ss, -20 C, BSIM Pclm < 0 in the
+kit's W 15-20 um bin): AL high while the anode is below the trip, DC 0.995 V tt,
+1.073 ss_cold, 0.982 ss_hot, 0.992 ff_cold, 0.908 ff_hot (rdrive_tb's trip_v,
+row 0.9-1.1 V); AL through VQ/2 0.24-0.37 ns after the anode through 1.0 V.
+MAN and MAP gates: ~26 fF on the anode at most. MHP/MHN: AH = NOT AL.} -700 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -600 600 0 0 {name=MAP L=1 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -580 570 0 1 {name=l68 lab=VQ}
 C {lab_pin.sym} -620 600 0 0 {name=l69 lab=ANODE}
 C {lab_pin.sym} -580 630 0 1 {name=l70 lab=AL}
 C {lab_pin.sym} -580 600 0 1 {name=l71 lab=VQ}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -600 900 0 0 {name=MAN L=0.5 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -600 900 0 0 {name=MAN L=0.5 W=21 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -580 870 0 1 {name=l72 lab=AL}
 C {lab_pin.sym} -620 900 0 0 {name=l73 lab=ANODE}
 C {lab_pin.sym} -580 930 0 1 {name=l74 lab=VSS}
@@ -160,26 +165,31 @@ C {lab_pin.sym} -430 870 0 1 {name=l80 lab=AH}
 C {lab_pin.sym} -470 900 0 0 {name=l81 lab=AL}
 C {lab_pin.sym} -430 930 0 1 {name=l82 lab=VSS}
 C {lab_pin.sym} -430 900 0 1 {name=l83 lab=VSUB}
-T {DONE latch: DONEB = NOT(IN (AL GR + DONE)), DONE = NOT DONEB.
+T {DONE latch: DONEB = NOT(AL GR + IN DONE), DONE = NOT DONEB.
 Set when the anode falls below the detector's trip while RSW is on
 (GR high), held while the reset is requested, cleared when the request
-falls. GR in the set term defines the state while VDD is absent (IN
-then sits near VQ / 2 and GR at 0 V: DONE held at 0 by MD10 and MD6).
-MD1 over MD9 (GR) over MD2 (AL, at VSS: its gate swings to VQ,
-so its source is not left floating) W=2: the set edge is on the path from the anode to GR's
-fall; MD3-MD6, MD10 W=1 (hold, clear: no timing). MD7 W=2 / MD8 W=1:
-DONE drives six gates.} -300 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -250 900 0 0 {name=MD1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+falls. GR high implies IN high (GR = IN AND GQ AND OSOK AND DONEB), so
+the set term needs no IN: a two-high set stack, MD9 (GR) over MD2 (AL,
+at VSS: its gate swings to VQ, so its source is not left floating),
+W=4 each (one 4 um finger: the set edge is on the path from the anode to
+GR's fall). Hold term MD1 (IN) over MD3 (DONE) W=1: MD1 turns off as IN
+falls, and its small channel charge leaves DONEB at -0.05 V, not -0.16 V
+(W=4 in the set stack as before: 5.40 V on MD7). Pull-up (MD5 AL | MD10 GR)
+then (MD4 IN | MD6 DONE), W=1 (clear: no timing). GR in the set term
+defines the state while VDD is absent (IN then sits near VQ / 2 and GR at
+0 V: DONE held at 0 by MD10 and MD6). MD7 W=2 / MD8 W=1: DONE drives
+seven gates.} -300 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -250 900 0 0 {name=MD1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -230 870 0 1 {name=l84 lab=DONEB}
 C {lab_pin.sym} -270 900 0 0 {name=l85 lab=IN}
 C {lab_pin.sym} -230 930 0 1 {name=l86 lab=ND1}
 C {lab_pin.sym} -230 900 0 1 {name=l87 lab=VSUB}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -250 1050 0 0 {name=MD9 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} -230 1020 0 1 {name=l88 lab=ND1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -250 1050 0 0 {name=MD9 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -230 1020 0 1 {name=l88 lab=DONEB}
 C {lab_pin.sym} -270 1050 0 0 {name=l89 lab=GR}
 C {lab_pin.sym} -230 1080 0 1 {name=l90 lab=ND3}
 C {lab_pin.sym} -230 1050 0 1 {name=l91 lab=VSUB}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -250 1200 0 0 {name=MD2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -250 1200 0 0 {name=MD2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -230 1170 0 1 {name=l92 lab=ND3}
 C {lab_pin.sym} -270 1200 0 0 {name=l93 lab=AL}
 C {lab_pin.sym} -230 1230 0 1 {name=l94 lab=VSS}
@@ -195,7 +205,7 @@ C {lab_pin.sym} -120 1050 0 0 {name=l101 lab=DONE}
 C {lab_pin.sym} -80 1080 0 1 {name=l102 lab=VSS}
 C {lab_pin.sym} -80 1050 0 1 {name=l103 lab=VSUB}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -250 600 0 0 {name=MD4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} -230 570 0 1 {name=l104 lab=VQ}
+C {lab_pin.sym} -230 570 0 1 {name=l104 lab=ND2}
 C {lab_pin.sym} -270 600 0 0 {name=l105 lab=IN}
 C {lab_pin.sym} -230 630 0 1 {name=l106 lab=DONEB}
 C {lab_pin.sym} -230 600 0 1 {name=l107 lab=VQ}
@@ -220,10 +230,11 @@ C {lab_pin.sym} 30 900 0 0 {name=l121 lab=DONEB}
 C {lab_pin.sym} 70 930 0 1 {name=l122 lab=VSS}
 C {lab_pin.sym} 70 900 0 1 {name=l123 lab=VSUB}
 T {MZD W=8 (nf=4): DONEB's nfet of the NAND4, next to Z, as wide as
-MNC so that the release (GR's rise) loses little; MZP W=4: lifts Z,
-and so drops GR, within ~0.2 ns of DONEB's fall (the onset-to-release
-part of an in-RESET avalanche's quench time)} 200 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 250 600 0 0 {name=MZP L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+MNC so that the release (GR's rise) loses little; MZP W=8 (2 fingers):
+lifts Z (MPG and MNG's 24 um of gate, ~12 fF of wire), and so drops GR,
+within ~0.15 ns of DONEB's fall (W=4 took 0.25 ns at tt: the onset-to-
+release part of an in-RESET avalanche's quench time)} 200 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 250 600 0 0 {name=MZP L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 270 570 0 1 {name=l124 lab=VQ}
 C {lab_pin.sym} 230 600 0 0 {name=l125 lab=DONEB}
 C {lab_pin.sym} 270 630 0 1 {name=l126 lab=Z}
@@ -233,6 +244,17 @@ C {lab_pin.sym} 270 870 0 1 {name=l128 lab=Z}
 C {lab_pin.sym} 230 900 0 0 {name=l129 lab=DONEB}
 C {lab_pin.sym} 270 930 0 1 {name=l130 lab=NZ}
 C {lab_pin.sym} 270 900 0 1 {name=l131 lab=VSUB}
+T {MNZK W=2 L=0.5 (DONE): holds N1, and NZ through MNA, at VSS while DONE is set.
+Then MZD is off and no current flows through it: it only has to hold the
+node while IN falls and MNB's channel charge flows out into N1 (without it,
+N1 floated and was kicked to -0.75 V: 6.0 V on MNA at ff_cold). W=1 still
+let N1 reach -0.21 V (5.47 V on MNA, drivers_tb, 5.25 V corners); W=2 keeps
+it above -0.13 V (5.38 V on MNA). ~3 fF more on DONE, off the release path} 200 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 250 1050 0 0 {name=MNZK L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 270 1020 0 1 {name=l172 lab=N1}
+C {lab_pin.sym} 230 1050 0 0 {name=l173 lab=DONE}
+C {lab_pin.sym} 270 1080 0 1 {name=l174 lab=VSS}
+C {lab_pin.sym} 270 1050 0 1 {name=l175 lab=VSUB}
 T {REAVB = NAND(DONE, AH), W=1 each; MR5 W=4 / MR6 W=2: REAV
 drives qdrive's MNR and MPR (W 4 and 6, ~60 um of wire) and the
 down-shift MLRP/MLRN} 450 440 0 0 0.2 0.2 {}

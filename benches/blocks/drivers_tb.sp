@@ -11,7 +11,7 @@ drivers_tb: lshift x2 + qdrive + rdrive + decap, quench / release / held reset /
 *  min(VQ - GQ - |Vtp|, GR - VSSQ - Vtn), > 0 is overlap; shoot_ua: max of min(|I_QSW|, |I_RSW|)
 *  oneshot_on: GR on-time with the reset request held; rst1-3_on: GR on-time of the 20 ns RESETs;
 *  os_recover: RESET end -> C1 below 0.05 V (these on Xro, below); stress_v: max |Vgs|,|Vgd|,|Vgb| of
-*  the 5 V devices listed below, from 15 ns
+*  the 5 V devices listed below (every device of rdrive), from 15 ns
 * rdrive lets RSW go once the anode is reset (its detector and DONE latch), so on Xrd the held request
 * and the three RESETs end within a nanosecond: the one-shot's figures come from Xro, a copy whose
 * anode is held by an avalanche that RSW cannot reset (4 V behind 60 Ohm), with the same request
@@ -100,6 +100,8 @@ Rbleed apad 0 10Meg
 .save v(vdd) v(vqx) v(vq) v(vssq) v(qin) v(rin) v(qinb) v(rinb) v(lqo) v(lqob) v(lro) v(lrob) v(gq) v(gr) v(anode) v(apad)
 + v(ron) v(gro) v(xro.vc)
 + i(Vaq) i(Var) v(xqd.x) v(xqd.na) v(xqd.grb) v(xqd.n1) v(xrd.z) v(xrd.vc) v(xrd.osok) v(xrd.inbo) v(xrd.rt) v(xrd.n1) v(xrd.n2) i(Vq)
++ v(xrd.al) v(xrd.ah) v(xrd.done) v(xrd.doneb) v(xrd.nd1) v(xrd.nd2) v(xrd.nd3) v(xrd.nz) v(xrd.nr1) v(xrd.reavb)
++ v(reav) v(donelb) v(reavlb)
 + @m.xqd.xmqsw.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xrd.xmrsw.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xqd.xmqsw.msky130_fd_pr__pfet_g5v0d10v5[vth] @m.xrd.xmrsw.msky130_fd_pr__nfet_g5v0d10v5[vth]
 
@@ -230,7 +232,54 @@ let m63 = vecmax(abs(v(xqd.na) - v(xqd.x)) * win)
 let m64 = vecmax(abs(v(xqd.na) - v(vq)) * win)
 let m65 = vecmax(abs(v(xqd.na) - v(vssq)) * win)
 let m66 = vecmax(abs(v(xqd.na)) * win)
-let allm = vector(66)
+* rdrive: the gate of each of its devices against that device's drain, source and body, the pairs not
+* above (the anode detector, the DONE latch, MZD/MZP, MNZK, REAV's gates and the down-shifters)
+let m67 = vecmax(abs(v(gq) - v(xrd.nz)) * win)
+let m68 = vecmax(abs(v(anode) - v(xrd.al)) * win)
+let m69 = vecmax(abs(v(anode) - v(vq)) * win)
+let m70 = vecmax(abs(v(anode) - v(vssq)) * win)
+let m71 = vecmax(abs(v(anode)) * win)
+let m72 = vecmax(abs(v(xrd.al) - v(xrd.ah)) * win)
+let m73 = vecmax(abs(v(xrd.al) - v(vq)) * win)
+let m74 = vecmax(abs(v(xrd.al) - v(vssq)) * win)
+let m75 = vecmax(abs(v(xrd.al)) * win)
+let m76 = vecmax(abs(v(lro) - v(xrd.doneb)) * win)
+let m77 = vecmax(abs(v(lro) - v(xrd.nd1)) * win)
+let m78 = vecmax(abs(v(gr) - v(xrd.doneb)) * win)
+let m79 = vecmax(abs(v(gr) - v(xrd.nd3)) * win)
+let m80 = vecmax(abs(v(xrd.al) - v(xrd.nd3)) * win)
+let m81 = vecmax(abs(v(gr) - v(xrd.nd2)) * win)
+let m82 = vecmax(abs(v(xrd.done) - v(xrd.nd1)) * win)
+let m83 = vecmax(abs(v(xrd.done) - v(vssq)) * win)
+let m84 = vecmax(abs(v(xrd.done)) * win)
+let m85 = vecmax(abs(v(lro) - v(xrd.nd2)) * win)
+let m86 = vecmax(abs(v(xrd.al) - v(xrd.nd2)) * win)
+let m87 = vecmax(abs(v(xrd.done) - v(xrd.doneb)) * win)
+let m88 = vecmax(abs(v(xrd.done) - v(xrd.nd2)) * win)
+let m89 = vecmax(abs(v(xrd.done) - v(vq)) * win)
+let m90 = vecmax(abs(v(xrd.doneb) - v(vq)) * win)
+let m91 = vecmax(abs(v(xrd.doneb) - v(vssq)) * win)
+let m92 = vecmax(abs(v(xrd.doneb)) * win)
+let m93 = vecmax(abs(v(xrd.doneb) - v(xrd.z)) * win)
+let m94 = vecmax(abs(v(xrd.doneb) - v(xrd.nz)) * win)
+let m95 = vecmax(abs(v(xrd.done) - v(xrd.n1)) * win)
+let m96 = vecmax(abs(v(xrd.done) - v(xrd.reavb)) * win)
+let m97 = vecmax(abs(v(xrd.done) - v(xrd.nr1)) * win)
+let m98 = vecmax(abs(v(xrd.ah) - v(xrd.nr1)) * win)
+let m99 = vecmax(abs(v(xrd.ah) - v(vssq)) * win)
+let m100 = vecmax(abs(v(xrd.ah)) * win)
+let m101 = vecmax(abs(v(xrd.ah) - v(xrd.reavb)) * win)
+let m102 = vecmax(abs(v(xrd.ah) - v(vq)) * win)
+let m103 = vecmax(abs(v(xrd.reavb) - v(reav)) * win)
+let m104 = vecmax(abs(v(xrd.reavb) - v(vq)) * win)
+let m105 = vecmax(abs(v(xrd.reavb) - v(vssq)) * win)
+let m106 = vecmax(abs(v(xrd.reavb)) * win)
+let m107 = vecmax(abs(v(xrd.done) - v(donelb)) * win)
+let m108 = vecmax(abs(v(xrd.done) - v(vdd)) * win)
+let m109 = vecmax(abs(v(reav) - v(reavlb)) * win)
+let m110 = vecmax(abs(v(reav) - v(vdd)) * win)
+let m111 = vecmax(abs(v(reav)) * win)
+let allm = vector(111)
 let allm[0] = m1
 let allm[1] = m2
 let allm[2] = m3
@@ -297,6 +346,51 @@ let allm[62] = m63
 let allm[63] = m64
 let allm[64] = m65
 let allm[65] = m66
+let allm[66] = m67
+let allm[67] = m68
+let allm[68] = m69
+let allm[69] = m70
+let allm[70] = m71
+let allm[71] = m72
+let allm[72] = m73
+let allm[73] = m74
+let allm[74] = m75
+let allm[75] = m76
+let allm[76] = m77
+let allm[77] = m78
+let allm[78] = m79
+let allm[79] = m80
+let allm[80] = m81
+let allm[81] = m82
+let allm[82] = m83
+let allm[83] = m84
+let allm[84] = m85
+let allm[85] = m86
+let allm[86] = m87
+let allm[87] = m88
+let allm[88] = m89
+let allm[89] = m90
+let allm[90] = m91
+let allm[91] = m92
+let allm[92] = m93
+let allm[93] = m94
+let allm[94] = m95
+let allm[95] = m96
+let allm[96] = m97
+let allm[97] = m98
+let allm[98] = m99
+let allm[99] = m100
+let allm[100] = m101
+let allm[101] = m102
+let allm[102] = m103
+let allm[103] = m104
+let allm[104] = m105
+let allm[105] = m106
+let allm[106] = m107
+let allm[107] = m108
+let allm[108] = m109
+let allm[109] = m110
+let allm[110] = m111
 let stress_v = vecmax(allm)
 * worst lshift delay over both instances and both edges (control-side copies of the lsq_/lsr_ measures)
 let hd = vecmax(v(vdd)) / 2

@@ -25,6 +25,8 @@ rdrive_tb: rdrive alone: IN rising -> GR rising, the release once the anode is r
 * reset (4 V through 60 Ohm: 2.1-2.5 V with RSW on, above the detector's
 * trip), as a stopped clock with such an avalanche would hold it.
 *   5 ns    IN rises, held to 155 ns: the one-shot ends GR (F2)
+* XTR, the detector's copy: IN low, VQ ideal, its anode on VTR, swept (DC) from
+* 0.5 to 1.5 V before the transient (held at 0 V during it)
 * Prints (this deck, ns; V):
 *   in_gr_on_ns       IN rising through VQ/2 -> GR rising through VQ/2
 *   anode_fall_ns     IN rising through VQ/2 -> ANODE (chip side) below 0.25 V
@@ -35,6 +37,7 @@ rdrive_tb: rdrive alone: IN rising -> GR rising, the release once the anode is r
 *                     (0 if REAV leads; the lead is reav_lead_ns)
 *   reavlb_ns         REAV rising through VQ/2 -> REAVLB falling through VDD/2
 *   oneshot_ns        XOS: GR above VQ/2 with IN held high (the one-shot's on-time, F2)
+*   trip_v            XTR: the anode (DC) at which AL crosses VQ/2 (the detector's trip)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/rdrive.spice
 .param vdd=1.8 vq=5.0
@@ -103,9 +106,18 @@ CREAV2 reav2 0 20f
 CDLB2 donelb2 0 20f
 CRLB2 reavlb2 0 20f
 
-.save v(in) v(gr) v(anode) v(vq) v(gq) v(reav) v(donelb) v(reavlb) v(vdd) v(in2) v(gr2) v(vq2)
+* ---- XTR: the detector's DC trip
+VTR tra 0 0
+XTR 0 vqx grt tra vqx 0 0 reavt donelbt reavlbt vdd rdrive
+
+.save v(xtr.al) v(tra) v(vqx) v(in) v(gr) v(anode) v(vq) v(gq) v(reav) v(donelb) v(reavlb) v(vdd) v(in2) v(gr2) v(vq2)
 .control
 set num_threads=1
+dc VTR 0.5 1.5 1m
+let hqt = vecmax(v(vqx)) / 2
+meas dc t_trip find v(tra) when v(xtr.al)=$&hqt fall=1
+let trip_v = t_trip
+echo "trip_v = $&trip_v"
 tran 10p 170n
 let hq = vecmax(v(vq)) / 2
 let hd = vecmax(v(vdd)) / 2
