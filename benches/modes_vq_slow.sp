@@ -72,6 +72,8 @@ Rcn0 cn0 0 1meg
 .save v(xdut.xdc_vqd) v(xdut.xlsq_na) v(xdut.xlsq_nb) v(xdut.xlsq_xa) v(xdut.xlsq_xb)
 .save v(xdut.xlsr_na) v(xdut.xlsr_nb) v(xdut.xlsr_xa) v(xdut.xlsr_xb) v(xdut.xqd_x) v(xdut.xqd_na) v(xdut.xqd_grb) v(xdut.xqd_n1)
 .save v(xdut.xrd_inbo) v(xdut.xrd_n1) v(xdut.xrd_n2) v(xdut.xrd_osok) v(xdut.xrd_rt) v(xdut.xrd_vc) v(xdut.xrd_z)
+.save v(xdut.xqd_np) v(xdut.xrd_ah) v(xdut.xrd_al) v(xdut.xrd_done) v(xdut.xrd_doneb) v(xdut.xrd_nd1) v(xdut.xrd_nd2) v(xdut.xrd_nd3)
+.save v(xdut.xrd_nr1) v(xdut.xrd_nz) v(xdut.xrd_reavb) v(xdut.reav) v(xdut.donelb) v(xdut.reavlb)
 .tran 5p 1280n 0 50p
 .control
 set num_threads=1
