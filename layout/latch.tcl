@@ -149,9 +149,9 @@ set cols {
     {MP7A 2    0.15 QINB PX   Q       MNQ1 0.84 0.15 VSS  NX   Q}
     {MP7B 4    0.15 PX   VDD  FORCE   MNF1 0.84 0.15 NX   VSS  FORCE}
     {MP7  1.5  0.15 VDD  QINB QIN     MN7  0.6  0.15 NX   QINB QIN}
-    {MP5  4    0.15 QIN  VDD  QB      MN5  0.6  0.15 QIN  NN   QB}
-    {MP6  2    0.15 VDD  QIN  FORCEB  MN6  0.6  0.15 NN   NN2  FORCEB}
-    {MPQ  0.42 0.15 QIN  VDD  QINB    MNQ  0.6  0.15 NN2  VSS  QINB}
+    {MP5  4    0.15 QIN  VDD  QB      MN5  1.2  0.15 QIN  NN   QB}
+    {MP6  2    0.15 VDD  QIN  FORCEB  MN6  1.2  0.15 NN   NN2  FORCEB}
+    {MPQ  0.42 0.15 QIN  VDD  QINB    MNQ  1.2  0.15 NN2  VSS  QINB}
     {MP8  3    0.15 VDD  RX   RCH     MN8  1.5  0.15 VSS  RX   RCH}
     {MP9  3    0.15 RIN  VDD  RX      MN9  0.42 0.3  RIN  RN   RX}
     {MPR2 1.5  0.15 VDD  RIN  RINB    MNR2 0.84 0.15 RN   VSS  RINB}
