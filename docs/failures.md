@@ -939,3 +939,20 @@ post script; **after** on this branch. The cell alone on a scratch deck
   metal 3, 3 um away: 0.49 fF.
 - **The latch's first track plan put ENB beside DOUT**, which fall and rise
   together at a re-avalanche. Fix: ENB on another track.
+- **The held time at hold-off code 1 reached 10.029 ns at ss_hot** (limit
+  10; 45.03 and 80.03 ns at codes 8 and 15; CI run of commit f36b5a9,
+  extracted top), 9.88 ns before this issue. Cause: REL to the anode
+  leaving VQ took 2.81 ns at ss_hot, and 1.03 ns of it was QIN's fall
+  through the latch's three W = 0.6 nfets: the shifter's QH (qdrive's input)
+  falls only once QIN lets its XB rise, so that fall is on the release path
+  (the schematic's note said it was not); qdrive's NA pull-up, now through
+  MPR in series with MPA, added to the rest. Fix: MN5, MN6, MNQ at W = 1.2:
+  QIN falls 0.51 ns after QINB, held time 9.898, 44.90, 79.90 ns at ss_hot.
+  On a scratch copy of the extracted top, qdrive's MNX at W = 4 took
+  another 0.08 ns off but added 0.02 ns to the quench loop; not kept.
+- **Two checks broke on the renamed and new nets** (CI of commit f36b5a9):
+  the planted fault qsw_tenth's patch no longer applied to qdrive's layout
+  script (its context line had changed), and modes_vq_slow, which saves
+  named nets only, lacked rdrive's new 5 V nets that its stress figure
+  reads. Fix: the patch regenerated against the script; the deck saves
+  NZ, AL, AH, DONE, DONEB, ND1-ND3, NR1, REAVB, NP, REAV, DONELB, REAVLB.
