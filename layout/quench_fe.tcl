@@ -26,7 +26,8 @@
 #   drops to its left input.
 #   The outputs QH (xlsq) and RH (xlsr) go up to metal 4, down over the
 #   shifters and left, QH along the channel above qdrive, RH lower, right
-#   of qdrive, to the drivers' IN.
+#   of qdrive, to the drivers' IN; RHB (xlsr's OUTB) lower still, to
+#   rdrive's RHB port on its top edge (its MNGK, which holds GR low).
 # - GQ and GR between qdrive and rdrive on metal 4 over the cells, GQ crossing
 #   GR on metal 3 in the channel between the two drivers.
 # - rdrive's anode detector: its ports REAV, DONELB, REAVLB and VDD are on
@@ -420,6 +421,19 @@ lassign [xy xrd 18.3 32.91] ix iy
 v3 $ix $iy
 hw m4 $ix $rx $yrh 0.4
 vw m4 $ix $iy $yrh 0.4
+# RHB: xlsr OUTB (its right side, where xlsq's OUTB gives QH), down over
+# xlsr, left along y = 62.6 (4 um under RH, 3.6 um over DONELB's metal 3,
+# REAVLB's metal 4 ending 6.6 um lower), down right of qdrive, 5.3 um from
+# RH's drop, onto rdrive's RHB port (metal 3, its top edge, mirrored)
+lassign [xy xlsr 5.58 18.64] bx by
+stack $bx $by 2 4
+set yrhb 62.6
+vw m4 $bx $yrhb $by 0.4
+set r [pport xrd RHB]
+set bix [cx $r]; set biy [cy $r]
+v3 $bix $biy
+hw m4 $bix $bx $yrhb 0.4
+vw m4 $bix $biy $yrhb 0.4
 
 # ================= rdrive's anode detector: REAV, DONELB, REAVLB =================
 # rdrive's new ports are on its left edge, in the top (mirrored) its right

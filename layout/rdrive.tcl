@@ -42,10 +42,16 @@
 # the right: up from lane L2 at x = -5, along y = 41.1 on metal 3 (inside
 # the VQ rail's edge, above GR's lane), down beside MZD; N1 comes to it on
 # metal 2 under MNG. MNZK's ring is joined to the nfet rings' top metal (VSUB).
+# MNGK (RHB: holds GR low while no reset is asked) stands over RSW, in the
+# room right of the pfet row: its drain down on metal 2 to GR's bar at
+# RSW's gate strap, its source on metal 3 down between MZD's and RSW's
+# rings to the VSS rail, its ring's bottom side on the nfet rings' top
+# metal (VSUB), its gate up on metal 3 to RHB's lane over the VQ rail.
 # REAV rises to its lane at the left edge (x = -33.55), clear of column
 # 10's REAVB lane.
-# The new ports REAV, DONELB, REAVLB (metal 3) and VDD (metal 2) are at the
-# left edge, away from ANODE.
+# The ports REAV, DONELB, REAVLB (metal 3) and VDD (metal 2) are at the
+# left edge, away from ANODE; RHB (metal 3) is on the top edge at x = 13,
+# over the VQ rail, where the top comes down to it beside qdrive.
 # Rails: VQ (metal1, top), VSS (metal1, under the nfet row, and under C1 for
 # its source/drain strips), VSUB on metal1 along the nfet rings' top side and R1's ring:
 # VSUB is the only net that taps the substrate; VDD (metal 1) over the lower
@@ -226,6 +232,11 @@ rect m1 [expr $xzk-0.55] [expr $yzr-0.115] [expr $xzv+0.16] [expr $yzr+0.115]
 v1 $xzv $yzr h
 v1 $xzv $yNt h
 vbar $xzv $yzr $yNt
+# MNGK (RHB: holds GR low while no reset is asked) over RSW, in the room
+# right of the pfet row, its ring 0.69 above the nfet rings' (3.62: its
+# ring's height), metal on its ring's bottom side too (joined to VSUB below)
+set xgk 41.5
+set mngk [mos MNGK n 1 2 0.5 $xgk [expr $yNt + 0.69 + 3.62] {viagb 100}]
 # C1: the MOS capacitor, 10 fingers of W 14 L 4 (schematic W=140 nf=10)
 set cC1 [expr $capx + 22.12 + 0.1]
 set c1 [mos C1 n 10 14 4 $cC1 $yCt]
@@ -679,8 +690,36 @@ hbar $xdr $xzk $ydk 0.33 m3
 vbar $xzk $vzk $ydk m3
 v2 $xzk $vzk
 
-# ---- ports, in the schematic's order: IN GQ GR ANODE VQ VSS VSUB REAV DONELB REAVLB VDD
-# (the new ones at the left edge)
+# ---- MNGK: drain (strip 1) down on metal 2 to GR's bar at ysn; source
+# (strip 0) on metal 3 left to xks, down between MZD's and RSW's rings to
+# the VSS rail; its ring's bottom side (VSUB) joined by metal 1 to the nfet
+# rings' top metal below; gate (RHB) from its strap, run on right over its
+# ring to xkg, up on metal 3 to lane yrh over the VQ rail and left to the
+# port at xrh on the top edge, where the top comes down to it (clear of
+# qdrive and of the top's GQ and GR, 5.3 um from its drop of IN)
+set ykm [dict get $mngk yb]
+v1 [sx $mngk 1] $ykm
+vbar [sx $mngk 1] $ykm $ysn
+set xks 39.3
+v1 [sx $mngk 0] $ykm
+v2 [sx $mngk 0] $ykm
+hbar $xks [sx $mngk 0] $ykm 0.33 m3
+vbar $xks $ys $ykm m3
+v2 $xks $ys
+v1 $xks $ys
+set ykb [dict get $mngk bot]
+rect m1 [expr $xgk-0.9] $yNt [expr $xgk+0.9] $ykb
+set xkg [expr $xgk + 0.7]
+set xrh 13.0
+set yrh [expr $yvq1 - 0.36]
+set vgk [gate $mngk [list $xkg]]
+v2 $xkg $vgk
+vbar $xkg $vgk $yrh m3
+hbar $xkg $xrh $yrh 0.33 m3
+rect m3 [expr $xrh-0.3] [expr $yrh-0.165] [expr $xrh+0.3] $yvq1
+
+# ---- ports, in the schematic's order: IN GQ GR ANODE VQ VSS VSUB REAV DONELB REAVLB VDD RHB
+# (REAV to VDD at the left edge, RHB on the top edge)
 pin IN m2 [expr $cA+0.4] [expr $L2-0.15] [expr $cA+0.7] [expr $L2+0.15] 1
 pin GQ m2 [expr $cF-0.7] [expr $L3-0.15] [expr $cF-0.4] [expr $L3+0.15] 2
 pin GR m2 [expr $cH-1.5] [expr $ysn-0.15] [expr $cH-1.0] [expr $ysn+0.15] 3
@@ -695,6 +734,7 @@ rect m2 $xl $yvd0 [expr $xl+1.2] $yvd1
 v1 [expr $xl+0.35] $yvdm h
 v1 [expr $xl+0.85] $yvdm h
 pin VDD m2 $xl $yvd0 [expr $xl+1.2] $yvd1 11
+pin RHB m3 [expr $xrh-0.3] [expr $yvq1-0.6] [expr $xrh+0.3] $yvq1 12
 
 # ---- check and write
 select top cell

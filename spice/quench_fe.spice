@@ -23,12 +23,13 @@ xlsq QINB QIN QHB QH VDD VQ VSSQ VSS lshift
 xlsr RIN RINB RH RHB VDD VQ VSSQ VSS lshift
 * qdrive and rdrive take the active-high requests QH and RH (xlsq's OUTB and
 * xlsr's OUT, each the fast edge on the request); each first gate also takes the other
-* switch's gate. QHB and RHB are left unloaded. rdrive's anode detector
+* switch's gate. QHB is left unloaded; RHB (xlsr's OUTB, high whenever no
+* reset is asked) holds rdrive's GR low (its MNGK). rdrive's anode detector
 * ends RSW's conduction once the anode is reset and reports an avalanche
 * that restarts the anode in RESET or its tail: REAV to qdrive's first gate
 * (the quench), DONELB and REAVLB, shifted down on VDD, to the latch.
 xqd QH GR GQ ANODE VQ VSSQ VSS REAV qdrive
-xrd RH GQ GR ANODE VQ VSSQ VSS REAV DONELB REAVLB VDD rdrive
+xrd RH GQ GR ANODE VQ VSSQ VSS REAV DONELB REAVLB VDD RHB rdrive
 xdc VQ VDD VSS VSSQ decap
 * estimated wire loads
 * ANODE: pad to sense, QSW and RSW drains, ~150 um of wide metal
@@ -44,6 +45,8 @@ cw_rinb RINB VSS 10f
 * level shifters to the drivers' first gates (~30 um)
 cw_qh QH VSS 6f
 cw_rh RH VSS 6f
+* RHB: the release shifter beside RH, then across rdrive to MNGK (~50 um)
+cw_rhb RHB VSS 10f
 * switch gates: along the multi-finger switches and across to the other
 * driver's first gate (~100 um)
 cw_gq GQ VSS 20f

@@ -8,6 +8,7 @@ V {}
 S {}
 E {}
 T {rdrive: IN active high (lshift_r.OUT). Z = NAND4(GQ, IN, OSOK, DONEB) -> inverter -> GR -> RSW gate.
+RHB (lshift_r.OUTB, IN's complement) holds GR low through MNGK whenever no reset is asked.
 RSW (nfet_g5v0d10v5, ANODE -> VSS, body VSUB) is on only while IN is high AND GQ is high (QSW off) AND OSOK is high
 AND the anode has not yet been reset in this request (DONEB high).
 Reset done: the anode detector (MAP/MAN, trip near 1 V on the anode) sets DONE once the anode has fallen below its
@@ -129,6 +130,17 @@ C {lab_pin.sym} 620 70 0 1 {name=l59 lab=GR}
 C {lab_pin.sym} 580 100 0 0 {name=l60 lab=Z}
 C {lab_pin.sym} 620 130 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 620 100 0 1 {name=l62 lab=VSUB}
+T {MNGK W=2 L=0.5 (RHB): holds RSW off by a signal while VQ ramps with VDD
+present: then every 5 V gate is near threshold, Z floats (0.5-0.8 V) and
+MNG let GR float up to 0.66 V with QSW on (ss_cold, extracted; 0.32 V with
+MNGK). RHB is high whenever no reset is asked and follows VQ. In a RESET
+RHB falls 0.1 ns after RH rises, before the NAND lets GR rise: MNGK does
+not fight the release; at RESET's end it helps MNG drop GR (drivers_tb tt)} 700 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 300 0 0 {name=MNGK L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 270 0 1 {name=l176 lab=GR}
+C {lab_pin.sym} 580 300 0 0 {name=l177 lab=RHB}
+C {lab_pin.sym} 620 330 0 1 {name=l178 lab=VSS}
+C {lab_pin.sym} 620 300 0 1 {name=l179 lab=VSUB}
 T {RSW W=24 L=0.5 (4 fingers): 81 Ohm tt, 69 Ohm ff_cold
 at 5.25 V (>= 65: damps the anode tank), 100 Ohm ss_hot
 (<= 125: anode VQ -> 0.25 V in 0.59 ns tt)} 720 160 0 0 0.2 0.2 {}
@@ -325,3 +337,4 @@ C {opin.sym} 1000 -100 0 0 {name=p8 lab=REAV}
 C {opin.sym} 1000 -60 0 0 {name=p9 lab=DONELB}
 C {opin.sym} 1000 -20 0 0 {name=p10 lab=REAVLB}
 C {iopin.sym} 1000 20 0 0 {name=p11 lab=VDD}
+C {ipin.sym} -900 -220 0 0 {name=p12 lab=RHB}

@@ -17,6 +17,8 @@ drivers_tb: lshift x2 + qdrive + rdrive + decap, quench / release / held reset /
 * anode is held by an avalanche that RSW cannot reset (4 V behind 60 Ohm), with the same request
 * sequence at VQ level. REAV joins rdrive to qdrive; DONELB and REAVLB carry 20 fF each (the
 * front end's wire estimate; no latch here); the copies' REAV inputs are low (idle).
+* rdrive's RHB (MNGK's gate) is Xlr's OUTB on Xrd, as in the front end; on the copies Xrr and Xro
+* a source that is the complement of their IN.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/lshift.spice
 .include ../../build/xschem/qdrive.spice
@@ -60,7 +62,7 @@ Xr2p rin rinb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd
 Xlq qin qinb lqo lqob vdd vq vssq 0 lshift
 Xlr rin rinb lro lrob vdd vq vssq 0 lshift
 Xqd lqo gr gq anode vq vssq 0 reav qdrive
-Xrd lro gq gr anode vq vssq 0 reav donelb reavlb vdd rdrive
+Xrd lro gq gr anode vq vssq 0 reav donelb reavlb vdd lrob rdrive
 Cdlb donelb 0 20f
 Crlb reavlb 0 20f
 Xdc vq vdd 0 vssq decap
@@ -73,9 +75,11 @@ Xdc vq vdd 0 vssq decap
 Vqi vqi 0 pwl(0 0 1n 0 11n {vq})
 Vqen qen 0 pwl(0 0 15n 0 15.1n {vq})
 Vqin qinx 0 pwl(0 0 15n 0 15.1n {vq})
+* Xrr's RHB: the complement of its IN (qen), following the VQ ramp until 15 ns
+Vqenb qenb 0 pwl(0 0 1n 0 11n {vq} 15n {vq} 15.1n 0)
 Xqr qinx 0 gqx aq vqi 0 0 0 qdrive
 Vaq aq vqi -0.1
-Xrr qen vqi grx ar vqi 0 0 reavx donelbx reavlbx vdd rdrive
+Xrr qen vqi grx ar vqi 0 0 reavx donelbx reavlbx vdd qenb rdrive
 Var ar 0 0.1
 
 * ---- the one-shot's copy: the reset request of Xrd (held 100 ns from 40 ns, then three 20 ns
@@ -85,7 +89,13 @@ Vro ros 0 pwl(0 0 40n 0 40.1n {vq} 140n {vq} 140.1n 0
 + 185n 0 185.1n {vq} 205n {vq} 205.1n 0
 + 210n 0 210.1n {vq} 230n {vq} 230.1n 0)
 Rro ros ron 1k
-Xro ron vqi gro aro vqi 0 0 reavo donelbo reavlbo vdd rdrive
+* its RHB: the complement of that request (high from the VQ ramp on, low in each RESET)
+Vrob robs 0 pwl(0 0 1n 0 11n {vq} 40n {vq} 40.1n 0 140n 0 140.1n {vq}
++ 160n {vq} 160.1n 0 180n 0 180.1n {vq}
++ 185n {vq} 185.1n 0 205n 0 205.1n {vq}
++ 210n {vq} 210.1n 0 230n 0 230.1n {vq})
+Rrob robs robn 1k
+Xro ron vqi gro aro vqi 0 0 reavo donelbo reavlbo vdd robn rdrive
 Vavo avo 0 4
 Ravo avo aro 60
 
@@ -233,7 +243,7 @@ let m64 = vecmax(abs(v(xqd.na) - v(vq)) * win)
 let m65 = vecmax(abs(v(xqd.na) - v(vssq)) * win)
 let m66 = vecmax(abs(v(xqd.na)) * win)
 * rdrive: the gate of each of its devices against that device's drain, source and body, the pairs not
-* above (the anode detector, the DONE latch, MZD/MZP, MNZK, REAV's gates and the down-shifters)
+* above (the anode detector, the DONE latch, MZD/MZP, MNZK, MNGK, REAV's gates and the down-shifters)
 let m67 = vecmax(abs(v(gq) - v(xrd.nz)) * win)
 let m68 = vecmax(abs(v(anode) - v(xrd.al)) * win)
 let m69 = vecmax(abs(v(anode) - v(vq)) * win)
@@ -279,7 +289,9 @@ let m108 = vecmax(abs(v(xrd.done) - v(vdd)) * win)
 let m109 = vecmax(abs(v(reav) - v(reavlb)) * win)
 let m110 = vecmax(abs(v(reav) - v(vdd)) * win)
 let m111 = vecmax(abs(v(reav)) * win)
-let allm = vector(111)
+* MNGK: RHB (lrob) against GR (against VSSQ and the body: m51, m53)
+let m112 = vecmax(abs(v(lrob) - v(gr)) * win)
+let allm = vector(112)
 let allm[0] = m1
 let allm[1] = m2
 let allm[2] = m3
@@ -391,6 +403,7 @@ let allm[107] = m108
 let allm[108] = m109
 let allm[109] = m110
 let allm[110] = m111
+let allm[111] = m112
 let stress_v = vecmax(allm)
 * worst lshift delay over both instances and both edges (control-side copies of the lsq_/lsr_ measures)
 let hd = vecmax(v(vdd)) / 2

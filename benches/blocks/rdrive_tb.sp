@@ -4,7 +4,9 @@ rdrive_tb: rdrive alone: IN rising -> GR rising, the release once the anode is r
 * its bond wire as VSSQ; VDD, the 1.8 V rail, ideal). IN (active high, from
 * lshift_r.OUT in the front end) comes from a VQ-level source through 1 kOhm
 * with 100 ps edges; GQ (QSW's gate) is held at VQ through 1 kOhm (QSW off),
-* so the interlock lets RSW turn on. The outputs carry what they carry in
+* so the interlock lets RSW turn on. RHB (MNGK's gate; lshift_r.OUTB in the
+* front end) is IN's complement, from a source of the same kind with the
+* opposite edges. The outputs carry what they carry in
 * the front end: REAV qdrive's MNR (nfet W=4 nf=2) and MPR (pfet W=6 nf=2)
 * gates and 10 fF of wire; DONELB and REAVLB 20 fF each and a 1.8 V inverter
 * input (the latch's MIDP/MIDN W 1/0.5 and MIRP/MIRN W 2/1).
@@ -25,7 +27,7 @@ rdrive_tb: rdrive alone: IN rising -> GR rising, the release once the anode is r
 * reset (4 V through 60 Ohm: 2.1-2.5 V with RSW on, above the detector's
 * trip), as a stopped clock with such an avalanche would hold it.
 *   5 ns    IN rises, held to 155 ns: the one-shot ends GR (F2)
-* XTR, the detector's copy: IN low, VQ ideal, its anode on VTR, swept (DC) from
+* XTR, the detector's copy: IN low (RHB at VQ), VQ ideal, its anode on VTR, swept (DC) from
 * 0.5 to 1.5 V before the transient (held at 0 V during it)
 * Prints (this deck, ns; V):
 *   in_gr_on_ns       IN rising through VQ/2 -> GR rising through VQ/2
@@ -56,9 +58,11 @@ RG vg1 0 0.1
 * inputs: IN low (armed) -> high at 5 ns -> low at 60 ns; GQ held at VQ
 VIN ins 0 pwl(0 0 5n 0 5.1n {vq} 60n {vq} 60.1n 0)
 RIN ins in 1k
+VINB insb 0 pwl(0 {vq} 5n {vq} 5.1n 0 60n 0 60.1n {vq})
+RINB insb inb 1k
 RGQ vqx gq 1k
 
-XDUT in gq gr anode vq vss 0 reav donelb reavlb vdd rdrive
+XDUT in gq gr anode vq vss 0 reav donelb reavlb vdd inb rdrive
 
 * anode load as in the front end; QSW on until the release at 4.8 ns
 VGQL gql 0 pwl(0 0 4.8n 0 4.9n {vq})
@@ -94,9 +98,11 @@ LG2 vss2 vg21 1n
 RG2 vg21 0 0.1
 VIN2 ins2 0 pwl(0 0 5n 0 5.1n {vq} 155n {vq} 155.1n 0)
 RIN2 ins2 in2 1k
+VINB2 insb2 0 pwl(0 {vq} 5n {vq} 5.1n 0 155n 0 155.1n {vq})
+RINB2 insb2 inb2 1k
 RGQ2 vqx2 gq2 1k
 
-XOS in2 gq2 gr2 anode2 vq2 vss2 0 reav2 donelb2 reavlb2 vdd rdrive
+XOS in2 gq2 gr2 anode2 vq2 vss2 0 reav2 donelb2 reavlb2 vdd inb2 rdrive
 
 * the avalanche held through RSW: 4 V behind 60 Ohm
 VAV2 av2 0 4
@@ -108,7 +114,7 @@ CRLB2 reavlb2 0 20f
 
 * ---- XTR: the detector's DC trip
 VTR tra 0 0
-XTR 0 vqx grt tra vqx 0 0 reavt donelbt reavlbt vdd rdrive
+XTR 0 vqx grt tra vqx 0 0 reavt donelbt reavlbt vdd vqx rdrive
 
 .save v(xtr.al) v(tra) v(vqx) v(in) v(gr) v(anode) v(vq) v(gq) v(reav) v(donelb) v(reavlb) v(vdd) v(in2) v(gr2) v(vq2)
 .control

@@ -939,3 +939,23 @@ post script; **after** on this branch. The cell alone on a scratch deck
   metal 3, 3 um away: 0.49 fF.
 - **The latch's first track plan put ENB beside DOUT**, which fall and rise
   together at a re-avalanche. Fix: ENB on another track.
+- **GR floated up while VQ ramped with VDD present** (extracted top, bench
+  modes_order at ss_cold, the reverse supply order: VQ 0 -> 4.75 V over
+  about 15 ns from 1000 ns with a photon pending, so GQ fell while VQ was
+  near 1.7 V): GR reached 0.66 V while VQ was 1-1.9 V, and RSW (GR - VSSQ >
+  0.5 V) and QSW (VQ - GQ > 0.6 V) counted on together for 0.3 ns
+  (1005.6-1005.9 ns): "switches overlap", row modes_power_up_vdd_first
+  missed (met before the last rdrive change). Cause: GR was held low only
+  by MNG, whose gate Z (the NAND on VQ) was 0.5-0.8 V with every 5 V
+  device near threshold. Fix: MNGK (nfet_g5v0d10v5 W 2 L 0.5) from GR to
+  VSS, its gate on RHB (xlsr's OUTB, so far unloaded), which is high
+  whenever no reset is asked and follows VQ: GR held by a signal. Largest
+  GR while QSW is on, extracted: 0.315 V ss_cold, 0.009 V ss_hot, 0.217 V
+  ff_cold, the row met at the three. The scratch copy with RHB joined
+  without its wire gave 0.03 V at ss_cold (0.027 V here with the routed
+  RHB's capacitance taken out): the drawn RHB (about 190 um, 15 fF, most
+  of it to VSS) lags VQ by about 0.6 ns near VQ = 1.3 V, where xlsr's
+  output pfet is just on, so GR comes down about 0.5 ns later, as QSW
+  turns on. In a RESET RHB falls 0.09 ns after RH rises, before GR may
+  rise (drivers_tb tt, schematic: IN -> GR 0.757 ns as before, GR's fall
+  at RESET's end 0.31 -> 0.25 ns, overlap_v -0.49 -> -0.63 V).
