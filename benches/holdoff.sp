@@ -41,8 +41,13 @@ Vr0 r0_a 0 0
 * in the module's port order); photon pulses 0 / 1 V with 50 ps edges
 * delay = the routed timer's delay at this supply (benches/frontend_env.sp;
 * 0.4 to 1.2 ns; with 10 ps the analog solver often stepped back behind the
-* co-simulator, "XSPICE time is behind vtime")
-.model timer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/holdoff_top.vvp"] delay={timer_delay}
+* co-simulator, "XSPICE time is behind vtime"), plus 5 ps: the scheduler's
+* photons leave Icarus on its 10 ps ticks, and with the delay a multiple of
+* 10 ps (1.19 ns at 1.62 V) a photon could land on the analog solver's 20 ps
+* steps from a clock edge, a few 1e-21 s from its own breakpoint ("Timestep
+* too small" at 959.72 ns at ss_cold); the 5 ps keeps every timer output off
+* that grid and makes each held time 5 ps longer, the pessimistic side
+.model timer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/holdoff_top.vvp"] delay={timer_delay + 5p}
 Atimer [clk rstn gate h3 h2 h1 h0 r1 r0 det] [rel_t rch_t force_t ph_t] timer
 .model d2ph dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=50p t_fall=50p
 Aph [ph_t] [ph] d2ph

@@ -976,3 +976,11 @@ post script; **after** on this branch. The cell alone on a scratch deck
   turns on. In a RESET RHB falls 0.09 ns after RH rises, before GR may
   rise (drivers_tb tt, schematic: IN -> GR 0.757 ns as before, GR's fall
   at RESET's end 0.31 -> 0.25 ns, overlap_v -0.49 -> -0.63 V).
+- **holdoff lost ngspice's time step at ss_cold** ("Timestep too small"
+  at 959.72 ns, after the latch change above): the photon scheduler's
+  output leaves Icarus on a 10 ps tick and, with d_cosim's delay of 1.19 ns,
+  landed on the analog solver's 20 ps steps from the last clock edge, a few
+  1e-21 s from the photon's own breakpoint. Fix: the deck's d_cosim delay
+  is the timer's plus 5 ps, off that grid (each held time 5 ps longer);
+  code 1 / 8 / 15 at ss_cold on a copy of the run: 9.839, 44.84, 79.84 ns.
+  A copy with a 19 ps largest step also ran through (9.856 ns).
