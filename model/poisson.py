@@ -82,6 +82,12 @@ def run_point(folder, k, rate_hz, seed, fields):
         f.write(text)
     with open(os.path.join(d, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    # the timer's vvp by a relative name: ngspice lowercases the model line's
+    # sim_args, so an absolute path with capitals (a mktemp folder) is lost
+    link = os.path.join(d, "timer.vvp")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(os.path.join(ROOT, "build", "rtl", "quench_timer.vvp"), link)
     spice.run_ngspice(os.path.join(d, "poisson.sp"), d, timeout_s=3600)
     w = raw.read_raw(os.path.join(d, "poisson.raw"))
     dout = crossings(w["time"], raw.node(w, "dout"), k["vdd"] / 2, "rise")

@@ -233,7 +233,7 @@ Agate [gate_a] [gate] a2d
 Ah [h3_a h2_a h1_a h0_a] [h3 h2 h1 h0] a2d
 Ar [r1_a r0_a] [r1 r0] a2d
 Adet [dout] [det] a2d
-.model timer d_cosim simulation="ivlng" sim_args=["@ROOT@/build/rtl/quench_timer.vvp"] delay={timer_delay}
+.model timer d_cosim simulation="ivlng" sim_args=["./timer.vvp"] delay={timer_delay}
 Atimer [clk rstn gate h3 h2 h1 h0 r1 r0 det] [rel_t rch_t force_t] timer
 .model d2a dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
 Aout [rel_t rch_t force_t] [rel_d rch_d force_d] d2a
@@ -271,6 +271,9 @@ def test_rule_against_the_timer_rtl(tmp_path):
     if not (os.path.exists(vvp) and os.path.exists(delay)) or not shutil.which("ngspice"):
         pytest.fail("needs ngspice and build/rtl (make rtl)")
     (tmp_path / "t.sp").write_text(DECK.replace("@ROOT@", ROOT))
+    # linked and named relatively, as signoff does: ngspice lowercases the
+    # model line's sim_args, and a clone in a folder with capitals lost it
+    (tmp_path / "timer.vvp").symlink_to(vvp)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     out = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True,
                          text=True, timeout=300).stdout

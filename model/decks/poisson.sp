@@ -23,7 +23,7 @@ Vh1 h1_a 0 @H1@
 Vh0 h0_a 0 @H0@
 Vr1 r1_a 0 0
 Vr0 r0_a 0 0
-.model timer d_cosim simulation="ivlng" sim_args=["@ROOT@/build/rtl/quench_timer.vvp"] delay={timer_delay}
+.model timer d_cosim simulation="ivlng" sim_args=["./timer.vvp"] delay={timer_delay}
 Atimer [clk rstn gate h3 h2 h1 h0 r1 r0 det] [rel_t rch_t force_t] timer
 .save v(dout) v(rel) v(an) v(ph) i(v.xspad.vav)
 .tran 2p @TSTOP@ 0 10p

@@ -984,3 +984,10 @@ post script; **after** on this branch. The cell alone on a scratch deck
   is the timer's plus 5 ps, off that grid (each held time 5 ps longer);
   code 1 / 8 / 15 at ss_cold on a copy of the run: 9.839, 44.84, 79.84 ns.
   A copy with a 19 ps largest step also ran through (9.856 ns).
+- **The model's RTL rule test lost the timer in a clone under a folder
+  with capitals** (`.ci/run` in a mktemp folder: "mismatched
+  XSPICE/co-simulator output counts: 3/0", no REL at all). Cause: ngspice
+  lowercases the d_cosim model line's sim_args, so an absolute vvp path
+  with capitals names no file; the benches were immune, as signoff links
+  the vvp into each run folder. Fix: the test and the model's Poisson deck
+  link the vvp into their run folder and name it `./timer.vvp`.

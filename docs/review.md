@@ -61,7 +61,7 @@ marked otherwise.
 | H3 | the quench path waited for the shifter's slow edge | `qdrive` takes QH through NAND(QH, NOT GR) -> inverter -> GQ inverter (interlock against GR kept, stricter: QSW may turn on only below GR = 1.66 V at tt); `event` at every corner (loop_ns, charge_pc, quench_ns, stress_v, overlap); `drivers_tb`; `signoff/qdrive.toml` | loop delay 1.704 -> 1.470 ns at tt, 2.404 -> 2.212 ns at ss_cold; charge 3.37 -> 3.20 pC at ss_cold; overlap 0 at every corner (on the qdrive branch alone); in run R11, with the latch's changes of H6 and the shifter's power-up pull-down: loop 1.55 ns at tt, 2.34 ns at ss_cold, charge 3.30 pC at ss_cold, quench 1.99 / 2.72 ns, reset 2.45 / 3.42 ns (ss_hot), stress 5.39 V (ff_cold); budgets 1.5 / 1.75 ns and the 3.0 pC stretch still missed at the slow corners (signoff/pending) |
 | H4 | no guard ring between the 5 V and 1.8 V areas at the top | `layout/quench_fe.tcl`: a continuous n-well ring (VDD) inside a continuous p+ ring (VSS) round sense's 1.8 V part and the latch; `signoff/quench_fe.toml` DRC and LVS; `docs/quench_fe.png` (drawn by `docs/quench_fe_png.py`) | SIGNOFF PASS (DRC in KLayout and Magic, LVS) in run R11; event figures within 4 mV and 5 ps of before (the rings' own change) |
 | H5 | the trip margin is judged against the DC clamp, not the dynamic headroom | printed at every corner, the locked row unchanged: `thresh` sense_dyn_v and headroom_dyn_v (SENSE 1 ns after the anode passes VDD on the 1.25 V/ns ramp, less the deck's DC trip), `event` sense_1ns_v (the lower of photons 1 and 3), joined with thresh's trip at the same corner in `docs/deviation.md`; no own row (once the latch has set DETB is ignored until REL, so SENSE's level while the anode is held gates nothing; the set itself is review_f5_tracking) | make deviation at 8863520, product: at ss_cold SENSE 0.911 V (thresh) and 0.878 V (event) against the 1.002 V DC clamp, 0.308 and 0.275 V above the 0.603 V trip against the DC margin 0.399 V; 0.489-1.123 V at the other corners |
-| H6 | a photon early in RESET could lock the pixel up | RESET's tail: the timer holds RCH one cycle past REL; the latch arms once REL and RCH are both low and never sets while RCH is high, so an anode still above the trip when RCH falls is counted and quenched (`rtl/quench_timer.sv`, `xschem/latch.sch`); logic bench; `latch_alone_tb` rows tail_no_count and tail_count; bench `lockup` (500 Ohm SPAD, 1 pF + 3 pF board, V_EX 4 V, photons across RESET and its tail at reset codes 0 and 3) with own rows lockup_code0, lockup_code3, lockup_dead_time at every corner; `make lockup` sweep outside CI | lockup ok at all five corners in run R11, longest dead time 1.90 ns (ss_cold); the sweep docs/lockup.md: 70 runs, every case counted once and re-armed (before: 22 DOUTs for 32 photons at tt, the pixel dead for 60 ns); longest time with both switches off and the anode up 0.79-1.82 ns (limit 4 ns; 59.9 ns before); modes_late_rearm (G2) met at every corner, run R11 |
+| H6 | a photon early in RESET could lock the pixel up | RESET's tail: the timer holds RCH one cycle past REL; the latch arms once REL and RCH are both low and does not set while RCH is high before the anode is reset (since I22 the reset driver's DONE lifts that, and an avalanche after it is counted at once), so an anode still above the trip when RCH falls is counted and quenched (`rtl/quench_timer.sv`, `xschem/latch.sch`); logic bench; `latch_alone_tb` rows tail_no_count and tail_count; bench `lockup` (500 Ohm SPAD, 1 pF + 3 pF board, V_EX 4 V, photons across RESET and its tail at reset codes 0 and 3) with own rows lockup_code0, lockup_code3, lockup_dead_time at every corner; `make lockup` sweep outside CI | lockup ok at all five corners in run R11, longest dead time 1.90 ns (ss_cold); the sweep docs/lockup.md: 70 runs, every case counted once and re-armed (before: 22 DOUTs for 32 photons at tt, the pixel dead for 60 ns); longest time with both switches off and the anode up 0.79-1.82 ns (limit 4 ns; 59.9 ns before); modes_late_rearm (G2) met at every corner, run R11 |
 
 ## Filed by a session
 
