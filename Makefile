@@ -59,7 +59,7 @@ extracted: all
 	signoff extract signoff/quench_fe.toml quench_fe -D est=
 	$(PYTHON) layout/top_netlist.py
 
-rtl: build/rtl/quench_timer.vvp build/rtl/holdoff_top.vvp build/rtl/modes_top.vvp build/rtl/modes_order.vvp build/rtl/modes_spad.vvp build/rtl/lockup_top.vvp build/rtl/event_top.vvp build/rtl/timer_delay.spice
+rtl: build/rtl/quench_timer.vvp build/rtl/holdoff_top.vvp build/rtl/modes_top.vvp build/rtl/modes_order.vvp build/rtl/modes_spad.vvp build/rtl/lockup_top.vvp build/rtl/event_top.vvp build/rtl/rch_fall_top.vvp build/rtl/timer_delay.spice
 
 build/rtl/quench_timer.vvp: rtl/quench_timer.sv
 	@mkdir -p build/rtl
@@ -69,18 +69,20 @@ build/rtl/quench_timer.vvp: rtl/quench_timer.sv
 # it: the holdoff bench's photon scheduler, the modes benches' scenario
 # built three ways (every case; the power-up case alone; three armed photons)
 # the lock-up bench's scenario (photons across RESET, H6) and the event
-# bench's photon scheduler (photons 2 and 4, which land in RESET)
+# bench's photon scheduler (photons 2 and 4, which land in RESET); the
+# rch_fall bench's window (a photon in RESET's tail as RCH falls)
 STIM_holdoff_top := benches/stim/holdoff_top.sv
 STIM_modes_top   := benches/stim/modes_top.sv
 STIM_modes_order := benches/stim/modes_top.sv
 STIM_modes_spad  := benches/stim/modes_top.sv
 STIM_lockup_top  := benches/stim/lockup_top.sv
 STIM_event_top   := benches/stim/event_top.sv
+STIM_rch_fall_top := benches/stim/rch_fall_top.sv
 DEFS_modes_top   := -DFULL
 DEFS_modes_spad  := -DSPAD_CASE
 .SECONDEXPANSION:
 build/rtl/holdoff_top.vvp build/rtl/modes_top.vvp build/rtl/modes_order.vvp build/rtl/modes_spad.vvp \
-  build/rtl/lockup_top.vvp build/rtl/event_top.vvp: \
+  build/rtl/lockup_top.vvp build/rtl/event_top.vvp build/rtl/rch_fall_top.vvp: \
   build/rtl/%.vvp: rtl/quench_timer.sv $$(STIM_$$*)
 	@mkdir -p build/rtl
 	iverilog -g2012 $(DEFS_$*) -o $@ $^

@@ -16,8 +16,9 @@
 # points of this frame (IN's stub at x -4.875, GR's stub at x 1.95, GQ's bar
 # at x 13.45, the rails from x = 0), so the cell grows on its left side only
 # and keeps those points. MPR (REAV) is in series with MPA: MPA's source is
-# NP, MPR's drain; MNR (REAV) is beside MNA (NA to N1). REAV's port is on
-# metal 3 at the left edge.
+# VQ and its drain NP, MPR's outer strips; MPR's middle strip is NA; MNR
+# (REAV) is beside MNA (NA to N1). REAV's port is on metal 3 at the left
+# edge.
 # Rails: VQ on metal1 along the top (pfet sources and n-well rings), VSS on
 # metal1 along the bottom (nfet sources), VSUB on metal1 along the nfet rings'
 # top side: VSUB is the only net that taps the substrate.
@@ -135,9 +136,9 @@ set yNt 5.9          ;# nfet rings' top line
 set yPb 9.3          ;# pfet rings' bottom line
 set yVQ 21.5         ;# VQ rail bottom (above MP3's ring, the tallest)
 
-# pfets: MPR W=6 nf=2 (REAV), MPA W=2 (IN), MPB W=1 (GRB), MPG W=1 (GR),
+# pfets: MPR W=3 nf=2 (REAV), MPA W=2 (IN), MPB W=1 (GRB), MPG W=1 (GR),
 # MPX W=8 nf=2 (NA), MP3 W=20 nf=2 (X), QSW W=64 nf=8 (GQ)
-set mpr [mos MPR p 2 3 $cr $yPb]
+set mpr [mos MPR p 2 1.5 $cr $yPb]
 set mpa [mos MPA p 1 2 $ca $yPb]
 set mpb [mos MPB p 1 1 $cb $yPb]
 set mpg [mos MPG p 1 1 $c1 $yPb]
@@ -145,27 +146,28 @@ set mpx [mos MPX p 2 4 $c2 $yPb]
 set mp3 [mos MP3 p 2 10 $c3 $yPb]
 set qsw [mos MQSW p 8 8 $c4 $yPb]
 # nfets: MNR W=4 nf=2 (REAV), MNA W=4 nf=2 (IN), MNB W=4 nf=2 (GRB),
-# MNG W=2 (GR), MNX W=2 (NA), MN3 W=6 nf=2 (X)
+# MNG W=2 (GR), MNX W=4 nf=2 (NA), MN3 W=6 nf=2 (X)
 set mnr [mos MNR n 2 2 $cr $yNt]
 set mna [mos MNA n 2 2 $ca $yNt]
 set mnb [mos MNB n 2 2 $cb $yNt]
 set mng [mos MNG n 1 2 $c1 $yNt]
-set mnx [mos MNX n 1 2 $c2 $yNt]
+set mnx [mos MNX n 2 2 $c2 $yNt]
 set mn3 [mos MN3 n 2 3 $c3 $yNt]
 
 set xr [expr $c4 + [dict get $qsw hx] + 1.4]   ;# right edge
 # one n-well under the small pfets: their own wells (nf = 1) stand 0.13-0.53 um
 # apart, under the 5 V well's 2.0 um spacing; filled from MPR's well to MPX's
 rect nwell [expr $cr-[dict get $mpr hx]-0.475] [expr $yPb-0.475] \
-    [expr $c2+[dict get $mpx hx]+0.475] [expr [dict get $mpr top]+0.475]
+    [expr $c2+[dict get $mpx hx]+0.475] \
+    [expr max([dict get $mpr top], [dict get $mpa top])+0.475]
 
 # ---- rails
 rect m1 $xl $yVQ $xr [expr $yVQ+1.0]
 rect m1 $xl 0 $xr 0.8
 # VQ: pfet source strips up to the rail (each crosses its own ring's top);
-# MPA's source is NP (MPR's drain), its ring is tied to the rail
-strap $mpr {0 2} [expr $yVQ+0.5]
-rect m1 [expr $ca-0.2] [expr [dict get $mpa top]-0.1] [expr $ca+0.2] [expr $yVQ+0.5]
+# MPR's strips are NP and NA, its ring is tied to the rail
+rect m1 [expr $cr-0.2] [expr [dict get $mpr top]-0.1] [expr $cr+0.2] [expr $yVQ+0.5]
+strap $mpa {1} [expr $yVQ+0.5]
 strap $mpb {1} [expr $yVQ+0.5]
 strap $mpg {0} [expr $yVQ+0.5]
 strap $mpx {0 2} [expr $yVQ+0.5]
@@ -174,7 +176,7 @@ strap $qsw {0 2 4 6 8} [expr $yVQ+0.5]
 # VSS: nfet sources down to the rail (MNA's sources are N1)
 strap $mnb {0 2} 0.4
 strap $mng {0} 0.4
-strap $mnx {0} 0.4
+strap $mnx {0 2} 0.4
 strap $mn3 {0 2} 0.4
 # VSUB: the nfet rings' top metal joined along the row
 rect m1 $xl [expr $yNt-0.115] [expr $c3+[dict get $mn3 hx]-0.025] [expr $yNt+0.115]
@@ -204,14 +206,14 @@ v2 $xg $yGB
 v2 [expr $cb+$gvx] $yGB
 rect m3 [expr $cb+$gvx] [expr $yGB-0.15] $xg [expr $yGB+0.15]
 
-# ---- NA: MPA strip 1 and MPB strip 0 by a metal-2 bar in the pfet bodies,
-# MNA's middle strip; metal-3 riser at MPA's strip 1; metal 1 along the
-# channel (y = 7.0) to column 2's gate stub
+# ---- NA: MPR's middle strip and MPB strip 0 by a metal-2 bar in the pfet
+# bodies (over MPA's strips), MNA's middle strip; metal-3 riser at MPA's
+# strip 1; metal 1 along the channel (y = 7.0) to column 2's gate stub
 set xn [sx $mpa 1]
 set yNp [dict get $mpb yb]
-v1 $xn $yNp
+v1 [sx $mpr 1] $yNp
 v1 [sx $mpb 0] $yNp
-rect m2 $xn [expr $yNp-0.15] [sx $mpb 0] [expr $yNp+0.15]
+rect m2 [sx $mpr 1] [expr $yNp-0.15] [sx $mpb 0] [expr $yNp+0.15]
 v2 $xn $yNp
 set yNn [expr [dict get $mna yb]-0.5]
 v1 $ca $yNn
@@ -234,13 +236,13 @@ v1 [sx $mna 2] $y1
 v1 [sx $mnb 1] $y1
 rect m2 [sx $mnr 0] [expr $y1-0.15] [sx $mnb 1] [expr $y1+0.15]
 
-# ---- X: MPX strip 1, MNX strip 1 (metal3 at x = c2), column 3's gate stub
+# ---- X: MPX strip 1, MNX strip 1 (both at x = c2, joined by metal 3),
+# column 3's gate stub
 set yXp [expr [dict get $mpx yb]-0.7]
 sdvia $mpx {1} -0.7
 v2 $c2 $yXp
 set yXn [expr [dict get $mnx yb]+0.5]
 v1 [sx $mnx 1] $yXn
-rect m2 $c2 [expr $yXn-0.15] [sx $mnx 1] [expr $yXn+0.15]
 v2 $c2 $yXn
 rect m3 [expr $c2-0.165] $yXn [expr $c2+0.165] $yXp
 set yXc 7.6
@@ -258,11 +260,13 @@ rect m3 [expr $c3-0.165] $yGn [expr $c3+0.165] $yGp
 v2 $c3 $ysp
 rect m2 $c3 [expr $ysp-0.15] [expr [lindex $qg end]+0.16] [expr $ysp+0.15]
 
-# ---- NP: MPR's middle strip to MPA's strip 0 (metal 2 in the bodies)
-set yNP [expr [dict get $mpa yb]+0.6]
-v1 [sx $mpr 1] $yNP
+# ---- NP: MPR's outer strips to MPA's strip 0 (metal 2 in the bodies,
+# above NA's bar and within MPR's shorter strips)
+set yNP [expr [dict get $mpr yb]+0.4]
+v1 [sx $mpr 0] $yNP
+v1 [sx $mpr 2] $yNP
 v1 [sx $mpa 0] $yNP
-rect m2 [sx $mpr 1] [expr $yNP-0.15] [sx $mpa 0] [expr $yNP+0.15]
+rect m2 [sx $mpr 0] [expr $yNP-0.15] [sx $mpa 0] [expr $yNP+0.15]
 
 # ---- REAV: column r's gate stub out to the left edge on metal 3
 set yRV 7.6

@@ -27,13 +27,15 @@ C {lab_pin.sym} -680 70 0 1 {name=l5 lab=GRB}
 C {lab_pin.sym} -720 100 0 0 {name=l6 lab=GR}
 C {lab_pin.sym} -680 130 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -680 100 0 1 {name=l8 lab=VSUB}
-T {MPA W=2: NA pull-up on IN's fall (release);
-small to keep IN's load low (QH's long wire); in series
-with MPR (REAV), which is on except in an in-RESET quench} -560 -160 0 0 0.2 0.2 {}
+T {MPA W=2: NA pull-up on IN's fall (release), at VQ's end of
+the series pair so that NP, not NA, is its drain: NP stays at VQ
+when REAV pulls NA down with IN low (next to NA, IN's gate rode
+NA's 5 V fall and QH went 0.3 V below ground); small to keep
+IN's load low (QH's long wire)} -560 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -450 -50 0 0 {name=MPA L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} -430 -80 0 1 {name=l9 lab=NP}
+C {lab_pin.sym} -430 -80 0 1 {name=l9 lab=VQ}
 C {lab_pin.sym} -470 -50 0 0 {name=l10 lab=IN}
-C {lab_pin.sym} -430 -20 0 1 {name=l11 lab=NA}
+C {lab_pin.sym} -430 -20 0 1 {name=l11 lab=NP}
 C {lab_pin.sym} -430 -50 0 1 {name=l12 lab=VQ}
 T {MPB W=1: NA pull-up while GR is high (reset):
 holds QSW off, no timing} -360 -240 0 0 0.2 0.2 {}
@@ -63,9 +65,10 @@ C {lab_pin.sym} -80 -80 0 1 {name=l25 lab=VQ}
 C {lab_pin.sym} -120 -50 0 0 {name=l26 lab=NA}
 C {lab_pin.sym} -80 -20 0 1 {name=l27 lab=X}
 C {lab_pin.sym} -80 -50 0 1 {name=l28 lab=VQ}
-T {MNX W=2: lowers X (release); the release
-edge has the 5 ns reset budget, not the quench} -200 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 100 0 0 {name=MNX L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {MNX W=4 nf=2: lowers X (release), the held time's
+path at hold-off code 1 (W=2: 0.08 ns slower; +0.02 ns
+on the quench edge from its gate on NA)} -200 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 100 0 0 {name=MNX L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -80 70 0 1 {name=l29 lab=X}
 C {lab_pin.sym} -120 100 0 0 {name=l30 lab=NA}
 C {lab_pin.sym} -80 130 0 1 {name=l31 lab=VSS}
@@ -94,12 +97,15 @@ C {lab_pin.sym} 320 -20 0 1 {name=l43 lab=ANODE}
 C {lab_pin.sym} 320 -50 0 1 {name=l44 lab=VQ}
 T {MNR W=4 nf=2 (REAV): beside MNA, quenches an avalanche that
 restarts the anode in RESET straight from rdrive, without the
-latch and the shifter (~0.9 ns at ss_cold); MPR W=6 nf=2 (REAV):
-in series with MPA, wide so that the release loses little} -560 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -450 550 0 0 {name=MPR L=0.5 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} -430 520 0 1 {name=l45 lab=VQ}
+latch and the shifter (~0.9 ns at ss_cold); MPR W=3 nf=2 (REAV):
+in series with MPA, NA its middle strip; as REAV rises its channel's
+charge lifts NP above VQ against MPA (W=6: 5.51 V on MPA's gate
+to NP at ss, 1.62 V, VQ 5.25 V; W=3: 5.44 V), and the release
+(IN's fall) charges NP through MPA (W=3: +0.07 ns)} -560 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -450 550 0 0 {name=MPR L=0.5 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -430 520 0 1 {name=l45 lab=NP}
 C {lab_pin.sym} -470 550 0 0 {name=l46 lab=REAV}
-C {lab_pin.sym} -430 580 0 1 {name=l47 lab=NP}
+C {lab_pin.sym} -430 580 0 1 {name=l47 lab=NA}
 C {lab_pin.sym} -430 550 0 1 {name=l48 lab=VQ}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 550 0 0 {name=MNR L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -280 520 0 1 {name=l49 lab=NA}

@@ -268,7 +268,7 @@ C {lab_pin.sym} 230 1050 0 0 {name=l173 lab=DONE}
 C {lab_pin.sym} 270 1080 0 1 {name=l174 lab=VSS}
 C {lab_pin.sym} 270 1050 0 1 {name=l175 lab=VSUB}
 T {REAVB = NAND(DONE, AH), W=1 each; MR5 W=4 / MR6 W=2: REAV
-drives qdrive's MNR and MPR (W 4 and 6, ~60 um of wire) and the
+drives qdrive's MNR and MPR (W 4 and 3, ~60 um of wire) and the
 down-shift MLRP/MLRN} 450 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 450 900 0 0 {name=MR1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 470 870 0 1 {name=l132 lab=REAVB}

@@ -7,7 +7,7 @@ rdrive_tb: rdrive alone: IN rising -> GR rising, the release once the anode is r
 * so the interlock lets RSW turn on. RHB (MNGK's gate; lshift_r.OUTB in the
 * front end) is IN's complement, from a source of the same kind with the
 * opposite edges. The outputs carry what they carry in
-* the front end: REAV qdrive's MNR (nfet W=4 nf=2) and MPR (pfet W=6 nf=2)
+* the front end: REAV qdrive's MNR (nfet W=4 nf=2) and MPR (pfet W=3 nf=2)
 * gates and 10 fF of wire; DONELB and REAVLB 20 fF each and a 1.8 V inverter
 * input (the latch's MIDP/MIDN W 1/0.5 and MIRP/MIRN W 2/1).
 * XDUT, the main one: ANODE carries what it carries in the front end: an off
@@ -80,7 +80,7 @@ IAV 0 apad pwl(0 0 25n 0 25.05n 2m 45n 2m 45.05n 0)
 * output loads: REAV on qdrive's MNR and MPR gates and ~60 um of wire;
 * DONELB and REAVLB on ~100 um of wire and the latch's input inverters
 XLNR 0 reav 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-XLPR vq reav vq vq sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0
+XLPR vq reav vq vq sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
 CREAV reav 0 10f
 CDLB donelb 0 20f
 XLDP dl1 donelb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0

@@ -991,3 +991,52 @@ post script; **after** on this branch. The cell alone on a scratch deck
   with capitals names no file; the benches were immune, as signoff links
   the vvp into each run folder. Fix: the test and the model's Poisson deck
   link the vvp into their run folder and name it `./timer.vvp`.
+
+## A photon that lands as RCH falls (issue "pushes QH 0.31 V below ground")
+Bench `rch_fall` (`benches/rch_fall.sp`): the extracted top, hold-off code 1,
+reset code 0, an armed photon and a second whose onset lands toff ns from
+RCH's fall through VDD/2 at the end of the first's RESET tail; `signoff sim
+signoff/quench.toml rch_fall --corner C --at vq=5.25 --at toff=...`,
+2026-12-25. Scratch variants were run on copies of a run folder with the
+extracted netlist edited by hand, the same deck and corner.
+- **A photon landing as RCH falls took the stress to 5.533 V** (slow,
+  1.62 V, VQ 5.25 V, -20 C; toff -0.35 ns; above 5.5 V from -0.55 to
+  -0.15 ns, 5.47-5.48 V elsewhere in the sweep; the extracted top of commit
+  b31b57a): xlsq's W = 1 output nfet, gate at VQ, drain QH at -0.275 V, and
+  qdrive's MPA gate to bulk (5.52 V). Cause: the second avalanche restarts
+  the anode after DONE, REAV rises and, through MNR, pulls NA down by 5 V;
+  MPA (gate QH, on while QH is low) sat between NA and NP, so NP followed
+  NA and MPA's channel and MNA's gate-drain overlap pushed QH below ground,
+  just as the latch's set reached xlsq and its nfet let QH go. The event
+  bench's photons in RESET never land at that instant, and no corner pairs
+  slow transistors with VQ 5.25 V. Fix (the last item).
+- **MPA and MPR swapped, MPR W = 6 kept: 5.515 V** (scratch, toff -0.4 ns).
+  QH now dipped to -0.15 V only (NP stays at VQ through MPA), but as REAV
+  rose MPR's channel charge lifted NP to 5.48 V against MPA (W = 2): MPA's
+  gate to NP. Not taken.
+- **MPR W = 3 in the old order: 5.535 V** (scratch): no help; the push
+  comes through MPA's channel. Not taken.
+- **Swapped, MPR W = 4, 3, 2 (nf = 2): 5.48, 5.449, 5.425 V** over the worst
+  offsets (scratch), but the release then charges NP through MPA: held time
+  at hold-off code 1 at ss_hot (holdoff bench, scratch) 9.943, 9.971 and
+  10.03 ns against 9.901 ns before (limit 10).
+- **REAV on a NAND of its own** (NA2 = NOT(REAV GRB), X = NOT(NA NA2),
+  scratch): the release ran faster (9.791 ns), but X's rise through NA2
+  while NA stood high lifted NA to 5.585 V through MNX's channel and MPX's
+  overlap: 5.67 V on MPA. Not taken.
+- **Kept: MPA at VQ's end of the pair (drain NP), MPR W = 3 nf = 2 at NA's
+  end, MNX W = 4 nf = 2** (schematic, layout, extraction). Extracted:
+  rch_fall at slow, 1.62 V, VQ 5.25 V, -20 C over toff -0.6 to 0.6 ns in
+  0.05 ns steps 5.413-5.440 V (worst toff -0.2 ns, MPA's gate to NP), every
+  photon counted once, photon 2 quenched 2.149-2.157 ns after its onset,
+  each onset within 0.8 ps of its aim; holdoff at ss_hot 9.869, 44.87,
+  79.88 ns; event at tt loop 1.626 ns (1.60 before), quench 2.08 ns, charge
+  2.72 pC. The same bench (0.1 ns steps) at the other crossings: ff_cold
+  5.436-5.457 V, ff_hot 5.436-5.470 V (rdrive's nfets on RH, gate to bulk,
+  as RH rings past VQ: 5.455 and 5.470 V with the old qdrive, unchanged),
+  ss_hot and tt at VQ 5.25 V 5.405-5.418 V, slow -20 C at VDD 1.98 V and
+  VQ 5.25 V 5.412 V.
+- **The bench's window stayed open at ff_cold** (four photons at toff
+  -0.6 ns): it closed 10 ns after REL's fall, on the clock edge where
+  photon 2's own REL rose, and the next RESETs each fired a photon. Fix:
+  the window closes 7.5 ns after REL's fall, between clock edges.

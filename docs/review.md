@@ -68,3 +68,4 @@ marked otherwise.
 | # | finding | test or run | latest result |
 |---|---|---|---|
 | I22 | an avalanche that starts while the reset switch is on was quenched only after RESET, 8.4-11.8 ns from onset | locked rows quench_time_in_reset (event photons 2, 4) and quench_time_in_reset_code3 (modes), every corner | see the README's results |
+| I25 | a photon landing as RCH falls pushed QH below ground: 5.53 V on xlsq's nfet and qdrive's MPA (slow, 1.62 V, VQ 5.25 V) | own rows rch_fall_stress, rch_fall_counted, rch_fall_placed (bench rch_fall, 25 onsets around RCH's fall) | see the README's results |
