@@ -472,7 +472,7 @@ set mhn  [mos MHN  n 1 1 0.5 $k6 $yNt]
 set man  [mos MAN  n 7 3 0.5 $k7 $yNt]
 set mr2  [mos MR2  n 1 1 0.5 $k8 $yNt]
 set mr1  [mos MR1  n 1 1 0.5 $k9 $yNt]
-set mr6  [mos MR6  n 1 2 0.5 $k10 $yNt]
+set mr6  [mos MR6  n 1 3 0.5 $k10 $yNt]
 # lower tier: pfets in their own n-well on VDD; nfets with metal on their
 # rings' bottom side too, where their sources (VSUB) end
 set mlrp [mos MLRP p 1 2 0.5 $l1 $yPb2]

@@ -267,9 +267,11 @@ C {lab_pin.sym} 270 1020 0 1 {name=l172 lab=N1}
 C {lab_pin.sym} 230 1050 0 0 {name=l173 lab=DONE}
 C {lab_pin.sym} 270 1080 0 1 {name=l174 lab=VSS}
 C {lab_pin.sym} 270 1050 0 1 {name=l175 lab=VSUB}
-T {REAVB = NAND(DONE, AH), W=1 each; MR5 W=4 / MR6 W=2: REAV
+T {REAVB = NAND(DONE, AH), W=1 each; MR5 W=4 / MR6 W=3: REAV
 drives qdrive's MNR and MPR (W 4 and 3, ~60 um of wire) and the
-down-shift MLRP/MLRN} 450 440 0 0 0.2 0.2 {}
+down-shift MLRP/MLRN; MR6 holds REAV low while each quench pulls
+MPR's channel (NP, NA) down 5 V under it (W=2: REAV at -0.14 V,
+5.436 V on MR5/MR6 at ff_hot; W=3: 5.41 V elsewhere)} 450 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 450 900 0 0 {name=MR1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 470 870 0 1 {name=l132 lab=REAVB}
 C {lab_pin.sym} 430 900 0 0 {name=l133 lab=DONE}
@@ -295,7 +297,7 @@ C {lab_pin.sym} 770 570 0 1 {name=l148 lab=VQ}
 C {lab_pin.sym} 730 600 0 0 {name=l149 lab=REAVB}
 C {lab_pin.sym} 770 630 0 1 {name=l150 lab=REAV}
 C {lab_pin.sym} 770 600 0 1 {name=l151 lab=VQ}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 750 900 0 0 {name=MR6 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 750 900 0 0 {name=MR6 L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 770 870 0 1 {name=l152 lab=REAV}
 C {lab_pin.sym} 730 900 0 0 {name=l153 lab=REAVB}
 C {lab_pin.sym} 770 930 0 1 {name=l154 lab=VSS}

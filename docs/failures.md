@@ -1036,6 +1036,15 @@ extracted netlist edited by hand, the same deck and corner.
   as RH rings past VQ: 5.455 and 5.470 V with the old qdrive, unchanged),
   ss_hot and tt at VQ 5.25 V 5.405-5.418 V, slow -20 C at VDD 1.98 V and
   VQ 5.25 V 5.412 V.
+- **Every quench now pulled REAV below ground** (CI of commit d055290,
+  event: 5.436 V at ff_hot and ff_cold on rdrive's REAV driver MR5/MR6,
+  gate REAVB to drain REAV; 5.403 V in R16, the 5.4 V budget's pending
+  row): with MPR at NA's end its channel, on while REAV is low, falls 5 V
+  with NA and NP at each quench and pushed REAV to -0.14 V against MR6
+  (W = 2). Fix: MR6 W = 3 (on a scratch copy W = 4 gave 5.420 V: REAV's
+  faster fall then pushes NA below ground through MPR); extracted event
+  5.408 V at ff_hot and ff_cold, rch_fall 5.421-5.437 V at its worst five
+  onsets.
 - **The bench's window stayed open at ff_cold** (four photons at toff
   -0.6 ns): it closed 10 ns after REL's fall, on the clock edge where
   photon 2's own REL rose, and the next RESETs each fired a photon. Fix:
