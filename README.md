@@ -14,15 +14,18 @@ that, still inside RESET, is quenched and counted at once. Because the
 sense devices never see the anode swing, the excess bias is not capped by
 the 1.8 V rail: the anode swings to VQ (4.75-5.25 V).
 
-Status (runs R16 and R17, `.ci/run` on clean clones, below): every cell and
-the top are drawn, DRC-clean and LVS-matched, each SIGNOFF PASS on its own
+Status (run R18, `.ci/run` on a clean clone, below): every cell and the
+top are drawn, DRC-clean and LVS-matched, each SIGNOFF PASS on its own
 rows. The front end's rows, on the drawn top's extraction at five corners
 and 40 mismatch samples, are all met but the own budget on the VDD peak at
-power-up, out of reach after recorded attempts (R16); with the pending list
-that follows, R17 re-runs CI (its result below). An avalanche that starts while the reset
-switch is on (in RESET or its tail) is quenched within 3.26 ns of its onset
-at every corner (2.85 ns at tt), against the specification's 4.0 ns (2.36
-ns at reset code 3). The function row is met at every corner. Two
+power-up, out of reach after recorded attempts: SIGNOFF OPEN. An avalanche
+that starts while the reset switch is on (in RESET or its tail) is
+quenched within 3.28 ns of its onset at every corner (2.87 ns at tt),
+against the specification's 4.0 ns (2.38 ns at reset code 3). A photon
+that lands as RCH falls at the end of RESET's tail stresses no 5 V device
+past 5.44 V at slow, 1.62 V, VQ 5.25 V, -20 C (own row, 25 onsets from
+0.6 ns before to 0.6 ns after RCH's fall). The function row is met at
+every corner. Two
 departures from the specification are stated below, with their cost. What
 is open is listed, with its best figure, in `signoff/pending` (CI prints
 it); the history of each design failure is in `docs/failures.md`.
@@ -60,7 +63,7 @@ it); the history of each design failure is in `docs/failures.md`.
           FORCE and REL; every output from a flop (REL through one inverter)
 ```
 
-| cell | schematic | layout | what | area (um^2, run R16) |
+| cell | schematic | layout | what | area (um^2, run R18) |
 |---|---|---|---|---|
 | sense | `xschem/sense.sch` | `layout/sense.tcl` | keeper, cascodes (one 10-finger device in a 30 um^2 deep-n-well p-well), bleed, skewed threshold inverter, buffers | 551 |
 | latch | `xschem/latch.sch` | `layout/latch.tcl` | set/reset latch with arm flag (armed by a seen-clear SENSE or once REL and RCH are low, H6); REL's clear and the RESET mask lifted once the anode is reset (DONELB); a re-avalanche (REAVLB) sets it and drives DOUT directly; QIN/QINB, RIN/RINB; DOUT held low by FORCE | 1249 |
@@ -73,54 +76,50 @@ it); the history of each design failure is in `docs/failures.md`.
 
 ## Results
 
-Run **R16**: `.ci/run` on a clean clone at commit fda2962 with an empty
-HOME, 8 cores, 2026-12-24/25 (beside make vex, make deviation and make
-linearity on the same machine, so its wall time is not the CI's own). The
-front end's rows at five corners (tt 1.8 V, VQ 5.0 V, 27 C; ss_cold 1.62,
+Run **R18**: `.ci/run` on a clean clone at commit efe7367 with an empty
+HOME, 8 cores, 2026-12-25, nothing else running. The front end's rows at five corners (tt 1.8 V, VQ 5.0 V, 27 C; ss_cold 1.62,
 4.75, -20 C; ss_hot 1.62, 4.75, 85 C; ff_cold 1.98, 5.25, -20 C; ff_hot
 1.98, 5.25, 85 C) and 40 fixed-seed mismatch samples at tt, on the
 **extracted layout**: the front-end benches simulate the drawn top
 `quench_fe` as Magic extracts it (capacitance; parallel fingers merged and
 sense's well junctions added by `layout/top_netlist.py`), thresh and jitter
 the drawn sense, latch and lshift. The model rows are the **model**'s,
-fitted on block runs of the extracted top. R16's front-end verdict was
-SIGNOFF FAIL on the commit's pending list alone: it still held the function
-row and the two rows of a photon in RESET, which R16 met ("nothing fails
-under the pending row"), besides the VDD peak's own row (out of reach).
-Those three rows left the list in the next commit; run **R17** (below)
-is `.ci/run` on that list. Every row, figure and corner is in the
-datasheet (`docs/datasheet.md`, generated from R16).
+fitted on block runs of the extracted top. R18's front-end verdict is
+SIGNOFF OPEN: all that fails is the VDD peak's own row, recorded out of
+reach. Every row, figure and corner is in the datasheet
+(`docs/datasheet.md`, generated from R18).
 
 | row | limit | tt | worst (corner) | source | status |
 |---|---|---|---|---|---|
 | function_typical and function (event.ok: every photon detected once, quenched, held, reset, re-armed; photons 2 and 4 in RESET each give one DOUT and are quenched within 4.0 ns of onset) | = 1 at tt; = 1 at every corner | 1 | 1 at every corner | extracted layout | met |
-| quench time, headline | <= 3.0 ns at tt | 2.05 ns | - | extracted layout | met |
-| quench time (photons 1 and 3, armed) | <= 4.0 ns | 2.05 ns | 2.79 ns (ss_cold) | extracted layout | met |
-| quench time of a photon in RESET or its tail, from onset (event photons 2 and 4, reset code 0) | <= 4.0 ns | 2.85 ns | 3.26 ns (ss_hot) | extracted layout | met (8.4-11.8 ns before this issue) |
-| the same at reset code 3 (modes) | <= 4.0 ns | 2.08 ns | 2.36 ns (ss_hot) | extracted layout | met (24.2 ns before) |
+| quench time, headline | <= 3.0 ns at tt | 2.08 ns | - | extracted layout | met |
+| quench time (photons 1 and 3, armed) | <= 4.0 ns | 2.08 ns | 2.81 ns (ss_cold) | extracted layout | met |
+| quench time of a photon in RESET or its tail, from onset (event photons 2 and 4, reset code 0) | <= 4.0 ns | 2.87 ns | 3.28 ns (ss_hot) | extracted layout | met (8.4-11.8 ns before the reset driver's detector) |
+| the same at reset code 3 (modes) | <= 4.0 ns | 2.10 ns | 2.38 ns (ss_hot) | extracted layout | met (24.2 ns before the detector) |
 | reset time | <= 5.0 ns | 2.62 ns | 3.54 ns (ss_hot) | extracted layout | met |
 | sense peak | <= 1.95 V | 1.40 V | 1.65 V (ff_hot) | extracted layout | met |
-| 5 V device stress | <= 5.5 V | 5.21 V | 5.40 V (ff_cold) | extracted layout | met (budget 5.4 V missed by 3 mV; pending) |
-| energy per event | <= 100 pJ at tt | 52.3 pJ | - | extracted layout | met |
+| 5 V device stress | <= 5.5 V | 5.16 V | 5.41 V (ff_hot) | extracted layout | met (budget 5.4 V missed by 8 mV; pending) |
+| own: 5 V stress of a photon landing as RCH falls (bench rch_fall: onsets 0.6 ns before to 0.6 ns after RCH's fall in 0.05 ns steps; slow, 1.62 V, VQ 5.25 V, -20 C); each photon counted and quenched; onsets placed | <= 5.5 V; = 1; <= 20 ps | - | 5.44 V (toff -0.2 ns); 1; 0.6 ps | extracted layout | met (5.53 V before this issue's qdrive change) |
+| energy per event | <= 100 pJ at tt | 52.7 pJ | - | extracted layout | met |
 | trip margin (DC) | >= 0.15 V at ss_cold | - | 0.399 V (ss_cold) | extracted sense, latch, lshift | met |
 | threshold spread, one sigma, 40 samples | <= 25 mV | 6.11 mV | - | extracted sense, latch, lshift | met |
-| mismatch, 40 samples at tt: function, quench, reset, sense peak, stress | as above | all 40 pass | 2.07 ns, 2.63 ns, 1.40 V, 5.26 V | extracted layout | met |
-| hold-off code 1 / 8 / 15 | 0-10 / 35-45 / 70-80 ns | 9.02 / 44.0 / 79.0 ns | 9.90 / 44.9 / 79.9 ns (ss_hot) | extracted layout | met (0.10 ns left at code 1) |
-| model charge error (photon 1) | <= 10 % at tt | 1.40 % | - | model against the extracted top | met |
+| mismatch, 40 samples at tt: function, quench, reset, sense peak, stress | as above | all 40 pass | 2.10 ns, 2.63 ns, 1.40 V, 5.19 V | extracted layout | met |
+| hold-off code 1 / 8 / 15 | 0-10 / 35-45 / 70-80 ns | 8.99 / 44.0 / 79.0 ns | 9.87 / 44.9 / 79.9 ns (ss_hot) | extracted layout | met (0.13 ns left at code 1) |
+| model charge error (photon 1) | <= 10 % at tt | 1.38 % | - | model against the extracted top | met |
 | logic bench; flow violations; gate-level run | 0 | 0; 0; 0 | - | RTL (Icarus); stock ORFS sky130hd; routed netlist with SDF | met |
 | flow slack, slow / fast | >= 0 | 0.070 / 0.206 ns | - | stock ORFS, 5 % derate, 200 MHz | met |
-| stretch: charge per event | <= 3.0 pC | 2.69 pC | 3.42 pC (ss_cold) | extracted layout | missed (gates nothing); pending |
+| stretch: charge per event | <= 3.0 pC | 2.72 pC | 3.44 pC (ss_cold) | extracted layout | missed (gates nothing); pending |
 | stretch: jitter, an estimate from .noise | <= 10 ps | 0.265 ps | 0.742 ps (ss_cold) | extracted sense and latch | met |
-| own: loop delay (F8) | <= 1.75 ns (1.5 at tt) | 1.60 ns | 2.40 ns (ss_cold) | extracted layout | missed (stretch); pending |
-| own: VDD ring at a photon; VDD peak at power-up (G5) | <= 50 mV; <= 2.03 V | 36.0 mV; 1.85 V | 44.1 mV; 2.04 V (ff_cold) | extracted layout | ring met; peak **out of reach** (three records), pending |
+| own: loop delay (F8) | <= 1.75 ns (1.5 at tt) | 1.63 ns | 2.43 ns (ss_cold) | extracted layout | missed (stretch); pending |
+| own: VDD ring at a photon; VDD peak at power-up (G5) | <= 50 mV; <= 2.03 V | 35.6 mV; 1.85 V | 44.1 mV; 2.04 V (ff_cold) | extracted layout | ring met; peak **out of reach** (three records), pending |
 | own: F1, F3, F5, G4 | docs/review.md | met | met at every corner | extracted layout | met |
 | own: modes (gate toggles, code-3 RESETs with photons, clock stopped, both supply orders, a 2 pF SPAD at code 0, a slow VQ edge) | ok = 1 | 1 | 1 at every corner | extracted layout | met |
-| own: VQ's current while VQ stands alone | <= 10 uA | 0.0204 uA | 0.0265 uA (ff_hot) | extracted layout | met |
-| own: lock-up (H6): 500 Ohm SPAD, 3 pF board, photons across RESET at reset codes 0 and 3 | counted once and re-armed; both switches off with the anode up <= 4.0 ns | 1; 1.15 ns | 1; 1.93 ns (ss_cold) | extracted layout | met |
-| own: the model's quench time | <= 4.0 ns | 2.04 ns | 2.75 ns (ss_cold) | model | met (transistors 2.05 / 2.79 ns) |
+| own: VQ's current while VQ stands alone | <= 10 uA | 0.0219 uA | 0.0286 uA (ff_hot) | extracted layout | met |
+| own: lock-up (H6): 500 Ohm SPAD, 3 pF board, photons across RESET at reset codes 0 and 3 | counted once and re-armed; both switches off with the anode up <= 4.0 ns | 1; 1.18 ns | 1; 1.97 ns (ss_cold) | extracted layout | met |
+| own: the model's quench time | <= 4.0 ns | 2.07 ns | 2.78 ns (ss_cold) | model | met (transistors 2.08 / 2.81 ns) |
 
-A photon in RESET carries more charge than an armed one (3.83 pC at tt,
-4.27 pC at ss_hot, R16): its avalanche flows through RSW until the reset
+A photon in RESET carries more charge than an armed one (3.85 pC at tt,
+4.29 pC at ss_hot, R18): its avalanche flows through RSW until the reset
 driver's detector sees the anode rise past its trip. Count rate at hold-off
 code 1 (model, `make linearity`): ceiling 66.7 Mcps at tt.
 
@@ -129,10 +128,10 @@ QSW a tenth as wide (quench_time, and the model's own quench row), each
 patched into a leaf's schematic and layout alike and simulated on the
 copy's extracted top, and the hold-off counter off by one (logic bench),
 in `signoff/quench.toml`; one gate strap on the wrong net in lshift's
-layout (LVS) in `signoff/lshift.toml`. All five caught in R16 (faults 4 of 4 in the front end's configuration, 658 s).
+layout (LVS) in `signoff/lshift.toml`. All five caught in R18 (faults 4 of 4 in the front end's configuration, 225 s).
 
 The drawn cells on their own (extracted layout, each cell's configuration
-in run R16, each SIGNOFF PASS with zero DRC errors in KLayout and Magic
+in run R18, each SIGNOFF PASS with zero DRC errors in KLayout and Magic
 and an LVS match):
 
 | cell | own row | limit | worst (corner) |
@@ -143,11 +142,11 @@ and an LVS match):
 | latch | late re-arm gives no DOUT (G2); no set in RESET's tail before the anode is reset; DOUT after RCH falls with DETB held low (H6) | <= 0.1 V; <= 0.1 V; <= 2.0 ns | 15.4 mV; 4.3 mV; 1.71 ns |
 | latch | a re-avalanche in RESET (REAVLB) -> DOUT; a count in RESET once DONELB lifts the clear | <= 0.5 ns; <= 0.5 ns | 0.336 ns; 0.384 ns |
 | lshift | quench edge INB -> OUTB rising | <= 0.8 ns (0.45 tt, stretch) | 0.560 ns (ss_cold); 0.338 ns tt |
-| qdrive | IN (QH) -> GQ; REAV -> GQ | <= 0.5 ns; <= 0.5 ns | 0.239 ns; 0.250 ns |
+| qdrive | IN (QH) -> GQ; REAV -> GQ | <= 0.5 ns; <= 0.5 ns | 0.263 ns; 0.255 ns |
 | rdrive | IN -> GR; RSW on-time with the request held | <= 0.5 ns; >= 30 ns | 0.430 ns; 53.4 ns |
-| rdrive | release: anode through 1.0 V -> GR through 1.0 V; anode at release; REAV and its down-shift; detector trip | <= 0.8 ns; <= 0.25 V; <= 0.3 ns each; 0.9-1.1 V | 0.690 ns; 0.043 V; 0.166 / 0.052 ns; 0.907 V (nearest bound) |
+| rdrive | release: anode through 1.0 V -> GR through 1.0 V; anode at release; REAV and its down-shift; detector trip | <= 0.8 ns; <= 0.25 V; <= 0.3 ns each; 0.9-1.1 V | 0.689 ns; 0.043 V; 0.181 / 0.053 ns; 0.907 V (nearest bound) |
 | decap | VQ droop, one quench's 8.75 pC; VDD ring, the anode's kick | <= 0.1 V; <= 50 mV | 77.9 mV; 37.0 mV |
-| quench_fe | quench time, one photon, the drawn top alone | <= 4.0 ns | 2.79 ns (ss_cold) |
+| quench_fe | quench time, one photon, the drawn top alone | <= 4.0 ns | 2.82 ns (ss_cold) |
 ## Deviations from the specification
 
 1. **The threshold inverter's nfet MN is the kit's low-Vt
@@ -155,7 +154,7 @@ and an LVS match):
    the drawn front end, H1). Reason: at 1.62 V, slow process and -20 C the
    cascode's threshold (its gate on the 1.8 V rail, as specified) and
    MN's own nearly fill the supply, so SENSE reaches MN's threshold late.
-   Cost of the specified device, from run **D3** (`make deviation`: a copy
+   Cost of the specified device, from run **D4** (`make deviation`: a copy
    of the tree with `benches/deviation/mn_nfet_01v8.patch`, MN as
    nfet_01v8 at the product's W 6.7 um and L 0.15 um in the schematic and
    the layout, event and thresh at five corners on both extracted tops;
@@ -163,11 +162,11 @@ and an LVS match):
 
    | corner | event.ok | quench in RESET (ns) | loop delay (ns) | quench time (ns) | charge (pC) | trip margin (V) |
    |---|---|---|---|---|---|---|
-   | tt | 1 -> 1 | 2.85 -> 2.85 | 1.60 -> 1.70 | 2.05 -> 2.15 | 2.69 -> 2.80 | 0.651 -> 0.582 |
-   | ss_cold | 1 -> 1 | 2.91 -> 2.91 | 2.40 -> 2.78 | 2.79 -> 3.15 | 3.42 -> 3.71 | 0.399 -> 0.355 |
-   | ss_hot | 1 -> 1 | 3.26 -> 3.26 | 2.19 -> 2.32 | 2.69 -> 2.81 | 3.29 -> 3.39 | 0.566 -> 0.514 |
-   | ff_cold | 1 -> 1 | 2.33 -> 2.41 | 1.27 -> 1.40 | 1.68 -> 1.80 | 2.28 -> 2.43 | 0.801 -> 0.689 |
-   | ff_hot | 1 -> 1 | 2.67 -> 2.70 | 1.34 -> 1.47 | 1.85 -> 1.96 | 2.41 -> 2.55 | 1.01 -> 0.901 |
+   | tt | 1 -> 1 | 2.87 -> 2.87 | 1.63 -> 1.73 | 2.08 -> 2.18 | 2.72 -> 2.83 | 0.651 -> 0.582 |
+   | ss_cold | 1 -> 1 | 2.92 -> 2.92 | 2.43 -> 2.81 | 2.81 -> 3.18 | 3.44 -> 3.73 | 0.399 -> 0.355 |
+   | ss_hot | 1 -> 1 | 3.28 -> 3.28 | 2.23 -> 2.35 | 2.73 -> 2.85 | 3.32 -> 3.42 | 0.566 -> 0.514 |
+   | ff_cold | 1 -> 1 | 2.36 -> 2.44 | 1.30 -> 1.42 | 1.71 -> 1.83 | 2.31 -> 2.46 | 0.801 -> 0.689 |
+   | ff_hot | 1 -> 1 | 2.70 -> 2.73 | 1.38 -> 1.50 | 1.88 -> 1.99 | 2.45 -> 2.59 | 1.01 -> 0.901 |
 
    (product -> specified device, extracted layout.) Every row would still
    be met with nfet_01v8; the loop delay and the charge, already over
@@ -180,27 +179,29 @@ and an LVS match):
    would leave a first gate of about 1 um. Cost of fan-out four
    (`docs/deviation_fo4.md`, `benches/deviation/qdrive_fo4.patch` on a
    copy, the qdrive block bench on the schematic at tt, run **D2** at
-   commit 8863520, before this issue's change to qdrive's first gate; not
-   made again): the quench edge IN -> GQ 0.209 -> 0.283 ns, the release
+   commit 8863520, before the later changes to qdrive's first gate (REAV's
+   input, the order of its series pfets) and MNX's width; not made again): the quench edge IN -> GQ 0.209 -> 0.283 ns, the release
    0.339 -> 0.518 ns; no other corner and no extracted copy was run.
 
 ## The records outside CI
 
 Each file names its run (command, date, commit).
-- `make vex` (`docs/vex.md`, .png; commit 9d75195, this issue's
-  circuit; extracted top): usable excess bias, where every photon of the
+- **V4** `make vex` (`docs/vex.md`, .png; commit efe7367, the circuit of
+  R18; extracted top): usable excess bias, where every photon of the
   event bench (four: two armed, two in RESET) is counted once, quenched
   within 4.0 ns of its onset and reset within 5.0 ns: 2 to 4.5 V at tt, ff_cold and ff_hot, 3 to 4.5 V at ss_cold and ss_hot
-  (at 2 V a photon in RESET takes 4.14-4.30 ns at the slow corners; at 1 V
-  4.1-4.9 ns at the others).
-- **D3** `make deviation` (commit 9d75195, this issue's circuit) and
-  **D2** (commit 8863520): above. D3 also prints the dynamic headroom
+  (at 2 V a photon in RESET takes 4.17-4.34 ns at the slow corners; at 1 V
+  4.13-4.91 ns at the others).
+- **D4** `make deviation` (commit efe7367, the circuit of R18) and
+  **D2** (commit 8863520): above. D4 also prints the dynamic headroom
   (H5) beside the trip margin.
 - `make linearity` (`docs/linearity.md`, .png) and `make jitter`
-  (`docs/jitter.md`, .png): of this issue's circuit
-  (`make linearity` and `make jitter`, both at commit 05cea35; the
-  working tree differed from that commit only in `signoff/pending`, hence
-  the files' "+dirty"). Linearity: counts against Poisson arrival rate at
+  (`docs/jitter.md`, .png): both at commit 05cea35 (the working tree
+  differed from that commit only in `signoff/pending`, hence the files'
+  "+dirty"), before qdrive's series pfets were reordered and MNX widened
+  and rdrive's MR6 widened, and not made again: jitter runs on the
+  extracted sense and latch, which those changes did not touch; the
+  linearity's transistor points ran on the whole top of that commit. Linearity: counts against Poisson arrival rate at
   hold-off codes 1, 8, 15 by the **model**'s rule on the clock's edges
   (formula and seeded Monte Carlo within 0.41 %; ceiling 66.7 Mcps at code
   1, tt); the **transistor** points at code 1 (extracted top, tt) count
@@ -214,7 +215,7 @@ Each file names its run (command, date, commit).
   photon counted once and the pixel re-armed. **Of an earlier commit**,
   before this issue's reset driver: it was not run again (70 runs, about
   two hours). The lockup bench's own rows (500 Ohm SPAD, five corners) ran
-  on the submitted code in R16.
+  on the submitted code in R18.
 - `docs/crossings.md` is of commit 002a8a5, earlier than the submitted
   code, and was not made again; one crossing rerun at x_ss_cold_high
   before this issue (signoff/pending: crossing_power_up_silent).
@@ -226,7 +227,7 @@ limits compared) were last made as run R15 at commit 8863520, before this
 issue's change, and were not made again: then every drawn cell and the top
 SIGNOFF PASS, and the front end's configuration SIGNOFF FAIL on the
 function row alone, whose out-of-reach records signoff could not read. The
-function row is now met at every corner (R16).
+function row is now met at every corner (R18).
 
 ## Set-up and the two commands
 
@@ -245,20 +246,17 @@ command. Only a `signoff` verdict of SIGNOFF PASS is signed off.
 `.ci/run` installs, builds, runs `make test`, runs `signoff run` on each
 configuration in `signoff/` (the front end's models configuration beside
 one analog configuration per drawn cell and the top) and prints
-`signoff/pending`. Run R16 (commit fda2962): `make test` 320 passed; each
-drawn cell and the top SIGNOFF PASS; the front end SIGNOFF FAIL on three
-pending rows it met (removed in commit 53d0306) besides the VDD peak's
-out-of-reach row; five planted faults caught; wall time 7878 s, beside the
-records' runs on the same 8 cores. Run R17 (`.ci/run` at commit 53d0306, a
-clean clone, an empty HOME, 8 cores, nothing else running): not finished
-when this was written.
+`signoff/pending`. Run R18 (commit efe7367, a clean clone, an empty HOME,
+8 cores, nothing else running): `make test` 326 passed; each drawn cell
+and the top SIGNOFF PASS; the front end SIGNOFF OPEN (the VDD peak's
+out-of-reach row only); five planted faults caught; wall time 1816 s.
 
 Other targets: `make signoff` (the whole sign-off), `make layout`, `make
 layout-png`, `make extracted`, `make logic`, `make flow`, `make gatesim`,
 `make datasheet`, `make plots`, and outside CI `make linearity`, `make
 vex`, `make deviation`, `make lockup`, `make jitter`, `make crossings`.
 
-The event bench's waveforms at tt (extracted top, run R16's event folder,
+The event bench's waveforms at tt (extracted top, run R18's event folder,
 drawn by `docs/plot_event.py`; `make event` then `make plots` makes the
 same from a fresh run): four photons, two armed and two landing in RESET,
 each quenched and counted once. The drawn top (KLayout, `make layout-png`,
