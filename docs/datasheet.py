@@ -383,7 +383,8 @@ def build(a):
     else:
         L.append("- Quench time at typical: not measured in the given run.")
     if en is not None:
-        L.append(f"- Energy per event at typical: {fnum(en, 'pJ')} pJ (extracted layout, run {run}).")
+        L.append(f"- Energy per event at typical: {fnum(en, 'pJ')} pJ {ENERGY_SPAN} "
+                 f"(extracted layout, run {run}).")
     L.append(f"- Sign-off verdict of run {run}: {verdict}"
              + (" (a partial run: `--only` left checks out)" if verdict == "PARTIAL" else "") + ".")
     L += ["", "Block diagram: see the README.", ""]
@@ -542,7 +543,8 @@ def build(a):
         v, u = row_value(values, r["name"])
         tt = f"{fnum(v, u)} {u}".strip() if v is not None else "-"
         kind = "" if r["locked"] else " (own row)"
-        L.append(f"| {r['name']}{kind} | {t['limit']} {r.get('unit', '')} | {tt} | "
+        note = f" ({ROW_NOTES[r['name']]})" if r["name"] in ROW_NOTES else ""
+        L.append(f"| {r['name']}{kind}{note} | {t['limit']} {r.get('unit', '')} | {tt} | "
                  f"{worst_text(values, table, r['name'])} | "
                  f"{source_of(r, {x[3] for x in values.get(r['name'], [])}, lib)}, {run} | {t['status']} |")
     L.append("")
@@ -810,6 +812,15 @@ def headroom(a, corners):
 
 
 FO4_RECORD = os.path.join("docs", "deviation_fo4.md")
+
+# What the event bench's energy figure spans (benches/measure/event.py): from
+# 1 ns before an armed photon's onset to the next photon's, which lands 1 ns
+# after REL falls with RCH still high; RCH's fall and the re-arm lie after it
+ENERGY_SPAN = ("from 1 ns before the onset to RESET's tail; the energy drawn when RCH "
+               "falls and the pixel re-arms is not included")
+# words after a row's name in the table of every row
+ROW_NOTES = {"energy": "1 ns before the onset to RESET's tail; RCH's fall and the re-arm "
+                       "not included"}
 
 
 def fo4_record(root):

@@ -106,6 +106,11 @@ def test_figures_in_place(tree):
     assert "| logic_bench | at most 0  | 0 | 0 (tt) | RTL, Icarus, RT | met |" in text
     assert "| modes_power_up_vq_first (own row) | at least 1  | 1 | 1 (tt) | schematic, RT | met |" in text
     assert "Energy per event at typical: 40.5 pJ" in text
+    # the energy's span, in the summary and on its row: RCH's fall left out
+    assert ("Energy per event at typical: 40.5 pJ from 1 ns before the onset to RESET's tail; "
+            "the energy drawn when RCH falls and the pixel re-arms is not included") in text
+    assert ("| energy (1 ns before the onset to RESET's tail; RCH's fall and the re-arm "
+            "not included) | at most 100 pJ | 40.5 pJ |") in text
     assert "0.574 V (tt), 0.603 V (ss_cold)" in text
     # power-up from the benches: VQ 15 ns, VDD 7 ns; no slow-edge case in this run
     assert "ramps VQ from 0 to its corner value in 15 ns and VDD in 7 ns" in text

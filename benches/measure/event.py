@@ -57,7 +57,9 @@ SENSE_DYN_AFTER = 1.0e-9
 ARMED, IN_RESET = "armed", "in RESET"
 KINDS = (ARMED, IN_RESET, ARMED, IN_RESET)
 # energy per event: the armed photon whose window runs to the next onset
-# (photon 3: its quench, hold, release and reset all lie before photon 4)
+# (photon 3: from 1 ns before its onset to photon 4's, which lands 1 ns
+# after REL falls with RCH still high; its quench, hold, release and reset
+# lie in the window, RCH's fall and the re-arm after it)
 ENERGY_PHOTON = 2
 
 

@@ -100,7 +100,7 @@ reach. Every row, figure and corner is in the datasheet
 | sense peak | <= 1.95 V | 1.40 V | 1.65 V (ff_hot) | extracted layout | met |
 | 5 V device stress | <= 5.5 V | 5.16 V | 5.41 V (ff_hot) | extracted layout | met (budget 5.4 V missed by 8 mV; pending) |
 | own: 5 V stress of a photon landing as RCH falls (bench rch_fall: onsets 0.6 ns before to 0.6 ns after RCH's fall in 0.05 ns steps; slow, 1.62 V, VQ 5.25 V, -20 C); each photon counted and quenched; onsets placed | <= 5.5 V; = 1; <= 20 ps | - | 5.44 V (toff -0.2 ns); 1; 0.6 ps | extracted layout | met (5.53 V before this issue's qdrive change) |
-| energy per event | <= 100 pJ at tt | 52.7 pJ | - | extracted layout | met |
+| energy per event, from 1 ns before the onset to RESET's tail (the energy drawn when RCH falls and the pixel re-arms is not included) | <= 100 pJ at tt | 52.7 pJ | - | extracted layout | met |
 | trip margin (DC) | >= 0.15 V at ss_cold | - | 0.399 V (ss_cold) | extracted sense, latch, lshift | met |
 | threshold spread, one sigma, 40 samples | <= 25 mV | 6.11 mV | - | extracted sense, latch, lshift | met |
 | mismatch, 40 samples at tt: function, quench, reset, sense peak, stress | as above | all 40 pass | 2.10 ns, 2.63 ns, 1.40 V, 5.19 V | extracted layout | met |
