@@ -22,7 +22,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import deck, event, netlist, raw  # noqa: E402
+from measure import deck, event, modes, netlist, raw  # noqa: E402
 from measure.wave import crossings, first_after  # noqa: E402
 
 
@@ -51,20 +51,15 @@ def main(argv=None):
         def wave(name):
             return raw.node(data, name)
 
-        w = {
-            "t": data["time"], "anode": wave("an"), "dout": wave("dout"), "rel": wave("rel"),
-            "gq": wave("xdut.gq"), "gr": wave("xdut.gr"), "vq": wave("vqp"),
-            "vssq": wave("vssqp"), "sense": wave("xdut.sense"),
-            "iav": raw.current(data, "v.xspad.vav"),
-            "ivdd": -raw.current(data, "vvdd"), "ivq": -raw.current(data, "vvq"),
-            "iqsw": raw.current(data, event.QSW_ID),
-            "irsw": raw.current(data, event.RSW_ID),
-        }
-        rch = wave("rch")
+        # the front end's waveforms as the modes and lock-up judges read them,
+        # and what the event bench's judge reads besides
+        w = modes.front_end_waves(data)
+        w.update(sense=wave("xdut.sense"), ivdd=-raw.current(data, "vvdd"),
+                 ivq=-raw.current(data, "vvq"))
     except (OSError, deck.DeckError, raw.RawError) as e:
         raise SystemExit(f"rch_fall_post: {e}")
     try:
-        t2, t_rch = rch_offset(w["t"], rch, w["iav"], vdd)
+        t2, t_rch = rch_offset(w["t"], w["rch"], w["iav"], vdd)
     except ValueError as e:
         raise SystemExit(f"rch_fall_post: {e}")
     off = (t2 - t_rch) * 1e9

@@ -208,7 +208,8 @@ rect m3 [expr $cb+$gvx] [expr $yGB-0.15] $xg [expr $yGB+0.15]
 
 # ---- NA: MPR's middle strip and MPB strip 0 by a metal-2 bar in the pfet
 # bodies (over MPA's strips), MNA's middle strip; metal-3 riser at MPA's
-# strip 1; metal 1 along the channel (y = 7.0) to column 2's gate stub
+# strip 1's x (over that VQ strip, no via to it); metal 1 along the channel
+# (y = 7.0) to column 2's gate stub
 set xn [sx $mpa 1]
 set yNp [dict get $mpb yb]
 v1 [sx $mpr 1] $yNp

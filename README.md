@@ -250,6 +250,8 @@ one analog configuration per drawn cell and the top) and prints
 8 cores, nothing else running): `make test` 326 passed; each drawn cell
 and the top SIGNOFF PASS; the front end SIGNOFF OPEN (the VDD peak's
 out-of-reach row only); five planted faults caught; wall time 1816 s.
+Run R19, the same at commit 04dd0b6 (the energy's wording in the
+documents after R18), gave every figure of R18 again; 1864 s.
 
 Other targets: `make signoff` (the whole sign-off), `make layout`, `make
 layout-png`, `make extracted`, `make logic`, `make flow`, `make gatesim`,
